@@ -1,0 +1,178 @@
+* Four-stage ring oscillator
+.subckt ring VRING VSS B0 B1 B2 B3 P0 P1 P2 P3 P4 P5 P6 P7
+
+* stage 0, with the crossed feedback from stage 3
+* 192 slvt fins hold VRING near 0.42 V at 3.7 mA, which leaves the source 0.22 V
+* of headroom at the slow corner
+Npa0 P0 P3 VRING VRING pmos_slvt l=20n nfin=192
+Nna0 P0 P3 VSS VSS nmos_slvt l=20n nfin=192
+Npb0 P4 P7 VRING VRING pmos_slvt l=20n nfin=192
+Nnb0 P4 P7 VSS VSS nmos_slvt l=20n nfin=192
+* stage 0 latch
+* A third of the main pair keeps the taps apart from any start and leaves the
+* stage delay to the main pair.
+Npla0 P0 P4 VRING VRING pmos_slvt l=20n nfin=64
+Nnla0 P0 P4 VSS VSS nmos_slvt l=20n nfin=64
+Nplb0 P4 P0 VRING VRING pmos_slvt l=20n nfin=64
+Nnlb0 P4 P0 VSS VSS nmos_slvt l=20n nfin=64
+
+* stage 1
+Npa1 P1 P4 VRING VRING pmos_slvt l=20n nfin=192
+Nna1 P1 P4 VSS VSS nmos_slvt l=20n nfin=192
+Npb1 P5 P0 VRING VRING pmos_slvt l=20n nfin=192
+Nnb1 P5 P0 VSS VSS nmos_slvt l=20n nfin=192
+* stage 1 latch
+Npla1 P1 P5 VRING VRING pmos_slvt l=20n nfin=64
+Nnla1 P1 P5 VSS VSS nmos_slvt l=20n nfin=64
+Nplb1 P5 P1 VRING VRING pmos_slvt l=20n nfin=64
+Nnlb1 P5 P1 VSS VSS nmos_slvt l=20n nfin=64
+
+* stage 2
+Npa2 P2 P5 VRING VRING pmos_slvt l=20n nfin=192
+Nna2 P2 P5 VSS VSS nmos_slvt l=20n nfin=192
+Npb2 P6 P1 VRING VRING pmos_slvt l=20n nfin=192
+Nnb2 P6 P1 VSS VSS nmos_slvt l=20n nfin=192
+* stage 2 latch
+Npla2 P2 P6 VRING VRING pmos_slvt l=20n nfin=64
+Nnla2 P2 P6 VSS VSS nmos_slvt l=20n nfin=64
+Nplb2 P6 P2 VRING VRING pmos_slvt l=20n nfin=64
+Nnlb2 P6 P2 VSS VSS nmos_slvt l=20n nfin=64
+
+* stage 3
+Npa3 P3 P6 VRING VRING pmos_slvt l=20n nfin=192
+Nna3 P3 P6 VSS VSS nmos_slvt l=20n nfin=192
+Npb3 P7 P2 VRING VRING pmos_slvt l=20n nfin=192
+Nnb3 P7 P2 VSS VSS nmos_slvt l=20n nfin=192
+* stage 3 latch
+Npla3 P3 P7 VRING VRING pmos_slvt l=20n nfin=64
+Nnla3 P3 P7 VSS VSS nmos_slvt l=20n nfin=64
+Nplb3 P7 P3 VRING VRING pmos_slvt l=20n nfin=64
+Nnlb3 P7 P3 VSS VSS nmos_slvt l=20n nfin=64
+
+* fixed load, equal on every tap
+* With the bank it spans 2.5:1 at the window centre and puts 5.0 GHz in band 5 at typical.
+CfixP0 P0 VSS {84f*cscale}
+CfixP1 P1 VSS {84f*cscale}
+CfixP2 P2 VSS {84f*cscale}
+CfixP3 P3 VSS {84f*cscale}
+CfixP4 P4 VSS {84f*cscale}
+CfixP5 P5 VSS {84f*cscale}
+CfixP6 P6 VSS {84f*cscale}
+CfixP7 P7 VSS {84f*cscale}
+
+* band bank bit 0
+* 16 switch fins per 13 fF keep the switch RC near 4 ps
+Cb0P0 P0 bp0P0 {13f*cscale}
+Nsw0P0 bp0P0 B0 VSS VSS nmos_lvt l=20n nfin=16
+Cb0P1 P1 bp0P1 {13f*cscale}
+Nsw0P1 bp0P1 B0 VSS VSS nmos_lvt l=20n nfin=16
+Cb0P2 P2 bp0P2 {13f*cscale}
+Nsw0P2 bp0P2 B0 VSS VSS nmos_lvt l=20n nfin=16
+Cb0P3 P3 bp0P3 {13f*cscale}
+Nsw0P3 bp0P3 B0 VSS VSS nmos_lvt l=20n nfin=16
+Cb0P4 P4 bp0P4 {13f*cscale}
+Nsw0P4 bp0P4 B0 VSS VSS nmos_lvt l=20n nfin=16
+Cb0P5 P5 bp0P5 {13f*cscale}
+Nsw0P5 bp0P5 B0 VSS VSS nmos_lvt l=20n nfin=16
+Cb0P6 P6 bp0P6 {13f*cscale}
+Nsw0P6 bp0P6 B0 VSS VSS nmos_lvt l=20n nfin=16
+Cb0P7 P7 bp0P7 {13f*cscale}
+Nsw0P7 bp0P7 B0 VSS VSS nmos_lvt l=20n nfin=16
+
+* band bank bit 1
+Cb1P0 P0 bp1P0 {26f*cscale}
+Nsw1P0 bp1P0 B1 VSS VSS nmos_lvt l=20n nfin=32
+Cb1P1 P1 bp1P1 {26f*cscale}
+Nsw1P1 bp1P1 B1 VSS VSS nmos_lvt l=20n nfin=32
+Cb1P2 P2 bp1P2 {26f*cscale}
+Nsw1P2 bp1P2 B1 VSS VSS nmos_lvt l=20n nfin=32
+Cb1P3 P3 bp1P3 {26f*cscale}
+Nsw1P3 bp1P3 B1 VSS VSS nmos_lvt l=20n nfin=32
+Cb1P4 P4 bp1P4 {26f*cscale}
+Nsw1P4 bp1P4 B1 VSS VSS nmos_lvt l=20n nfin=32
+Cb1P5 P5 bp1P5 {26f*cscale}
+Nsw1P5 bp1P5 B1 VSS VSS nmos_lvt l=20n nfin=32
+Cb1P6 P6 bp1P6 {26f*cscale}
+Nsw1P6 bp1P6 B1 VSS VSS nmos_lvt l=20n nfin=32
+Cb1P7 P7 bp1P7 {26f*cscale}
+Nsw1P7 bp1P7 B1 VSS VSS nmos_lvt l=20n nfin=32
+
+* band bank bit 2
+Cb2P0 P0 bp2P0 {52f*cscale}
+Nsw2P0 bp2P0 B2 VSS VSS nmos_lvt l=20n nfin=64
+Cb2P1 P1 bp2P1 {52f*cscale}
+Nsw2P1 bp2P1 B2 VSS VSS nmos_lvt l=20n nfin=64
+Cb2P2 P2 bp2P2 {52f*cscale}
+Nsw2P2 bp2P2 B2 VSS VSS nmos_lvt l=20n nfin=64
+Cb2P3 P3 bp2P3 {52f*cscale}
+Nsw2P3 bp2P3 B2 VSS VSS nmos_lvt l=20n nfin=64
+Cb2P4 P4 bp2P4 {52f*cscale}
+Nsw2P4 bp2P4 B2 VSS VSS nmos_lvt l=20n nfin=64
+Cb2P5 P5 bp2P5 {52f*cscale}
+Nsw2P5 bp2P5 B2 VSS VSS nmos_lvt l=20n nfin=64
+Cb2P6 P6 bp2P6 {52f*cscale}
+Nsw2P6 bp2P6 B2 VSS VSS nmos_lvt l=20n nfin=64
+Cb2P7 P7 bp2P7 {52f*cscale}
+Nsw2P7 bp2P7 B2 VSS VSS nmos_lvt l=20n nfin=64
+
+* band bank bit 3
+Cb3P0 P0 bp3P0 {104f*cscale}
+Nsw3P0 bp3P0 B3 VSS VSS nmos_lvt l=20n nfin=128
+Cb3P1 P1 bp3P1 {104f*cscale}
+Nsw3P1 bp3P1 B3 VSS VSS nmos_lvt l=20n nfin=128
+Cb3P2 P2 bp3P2 {104f*cscale}
+Nsw3P2 bp3P2 B3 VSS VSS nmos_lvt l=20n nfin=128
+Cb3P3 P3 bp3P3 {104f*cscale}
+Nsw3P3 bp3P3 B3 VSS VSS nmos_lvt l=20n nfin=128
+Cb3P4 P4 bp3P4 {104f*cscale}
+Nsw3P4 bp3P4 B3 VSS VSS nmos_lvt l=20n nfin=128
+Cb3P5 P5 bp3P5 {104f*cscale}
+Nsw3P5 bp3P5 B3 VSS VSS nmos_lvt l=20n nfin=128
+Cb3P6 P6 bp3P6 {104f*cscale}
+Nsw3P6 bp3P6 B3 VSS VSS nmos_lvt l=20n nfin=128
+Cb3P7 P7 bp3P7 {104f*cscale}
+Nsw3P7 bp3P7 B3 VSS VSS nmos_lvt l=20n nfin=128
+
+* wire load
+CwP0 P0 VSS {0.15f*wire}
+CwP1 P1 VSS {0.15f*wire}
+CwP2 P2 VSS {0.15f*wire}
+CwP3 P3 VSS {0.15f*wire}
+CwP4 P4 VSS {0.15f*wire}
+CwP5 P5 VSS {0.15f*wire}
+CwP6 P6 VSS {0.15f*wire}
+CwP7 P7 VSS {0.15f*wire}
+CwVRING VRING VSS {0.15f*wire}
+Cwbp0P0 bp0P0 VSS {0.15f*wire}
+Cwbp0P1 bp0P1 VSS {0.15f*wire}
+Cwbp0P2 bp0P2 VSS {0.15f*wire}
+Cwbp0P3 bp0P3 VSS {0.15f*wire}
+Cwbp0P4 bp0P4 VSS {0.15f*wire}
+Cwbp0P5 bp0P5 VSS {0.15f*wire}
+Cwbp0P6 bp0P6 VSS {0.15f*wire}
+Cwbp0P7 bp0P7 VSS {0.15f*wire}
+Cwbp1P0 bp1P0 VSS {0.15f*wire}
+Cwbp1P1 bp1P1 VSS {0.15f*wire}
+Cwbp1P2 bp1P2 VSS {0.15f*wire}
+Cwbp1P3 bp1P3 VSS {0.15f*wire}
+Cwbp1P4 bp1P4 VSS {0.15f*wire}
+Cwbp1P5 bp1P5 VSS {0.15f*wire}
+Cwbp1P6 bp1P6 VSS {0.15f*wire}
+Cwbp1P7 bp1P7 VSS {0.15f*wire}
+Cwbp2P0 bp2P0 VSS {0.15f*wire}
+Cwbp2P1 bp2P1 VSS {0.15f*wire}
+Cwbp2P2 bp2P2 VSS {0.15f*wire}
+Cwbp2P3 bp2P3 VSS {0.15f*wire}
+Cwbp2P4 bp2P4 VSS {0.15f*wire}
+Cwbp2P5 bp2P5 VSS {0.15f*wire}
+Cwbp2P6 bp2P6 VSS {0.15f*wire}
+Cwbp2P7 bp2P7 VSS {0.15f*wire}
+Cwbp3P0 bp3P0 VSS {0.15f*wire}
+Cwbp3P1 bp3P1 VSS {0.15f*wire}
+Cwbp3P2 bp3P2 VSS {0.15f*wire}
+Cwbp3P3 bp3P3 VSS {0.15f*wire}
+Cwbp3P4 bp3P4 VSS {0.15f*wire}
+Cwbp3P5 bp3P5 VSS {0.15f*wire}
+Cwbp3P6 bp3P6 VSS {0.15f*wire}
+Cwbp3P7 bp3P7 VSS {0.15f*wire}
+.ends ring

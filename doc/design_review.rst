@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+requirements and the plan. Each row below is a fault that they showed with a
+failing case, the fix now in the plan, and the test or run that covers it.
+Where that test belongs to a part that is not built yet, the row says so and
+the part stands in ``signoff/pending``.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With fc = fref/45 the closed-loop -3 dB point is 1.4 to 1.5 times fc,
+       10.3 to 10.5 MHz at a 312.5 MHz reference, over the 10 MHz limit.
+     - critical
+     - fc = fref/53 (R 4.6 kOhm, C1 36 pF, C2 1.2 pF, Ip 20 uA,
+       M·Rvi 78 kOhm·k), 6.5 to 9.0 MHz over both reference ends and the
+       passive spread. The loop-gain factor k is measured and held within ±8 %.
+     - Model bench (bandwidth at both reference ends, known-answer test of the
+       bandwidth routine, small phase modulation of the behavioural loop).
+       Not built yet.
+   * - 2
+     - Ip·R = 0.125 V gives only ±5.6 % of fine range at gm·Rvi = 4, and the
+       top band pair overlaps by 0.6 % with capacitors at +20 %.
+     - major
+     - Ip·R = 0.092 V, gm·Rvi of 10 or more, VMID at the window centre.
+     - At typical: ``make ring-sweep`` prints the fine range of every band and
+       each adjacent overlap. At every corner: the ring bench, not built yet.
+   * - 3
+     - From 20° the ten-cycle drift after 300 ns is 1.5 to 3.0 ps, a 0.1 %
+       preset error adds 3 ps, and the run takes 15 to 35 minutes.
+     - critical
+     - A 20 ns run with the detectors off measures the ring, the preset is
+       corrected once, the loop starts 10° off and runs 400 ns, and the bench
+       prints its CPU time.
+     - Loop bench (``lock_drift_ps``, ``loop_cpu_s``) and ``make preset-study``,
+       which runs tt with the corrected preset and 1.8 mV off it.
+   * - 4
+     - In closed loop the monitor count moves by 2 at most, so a 1 % step never
+       alarms, and a window opened at reset alarms while LOCK is high.
+     - critical
+     - HOLD self-test, windows start at LOCK rising or at HOLD, VCTRL leakage
+       under 20 nA.
+     - Model bench and logic bench. Not built yet.
+   * - 5
+     - Four decisions from band 8 never reach band 0, and a stopped divider
+       reads as lock.
+     - major
+     - A fifth count, LOCK needs the last count within 64 ± 2, CAL_FAIL on a
+       count below 32 or an end band more than 5 % off.
+     - Logic bench cases (target in band 0, in band 15, oscillator stopped).
+       Not built yet. The loop bench's own band search in Python reaches every
+       band.
+   * - 6
+     - The detector gain is Ip/π only within ±td; one slope fitted to ±100 ps
+       gives 0.61·Ip/π and a model bandwidth of 4.75 MHz.
+     - major
+     - The plan states both slopes, and the model's detector is the gate
+       logic with Ip and td fitted separately.
+     - ``make pdvi-skew``: the pdvi bench sweeps the skew from -300 to 300 ps at
+       VCTRL 0.20, 0.325 and 0.45 V and prints both slopes and td.
+   * - 7
+     - The quadrature budget summed exactly to 4°, and a 0.3 ps buffer sigma
+       alone gives about 2°.
+     - major
+     - Buffer delay sigma 0.15 ps or less, budgets as sigmas, expected worst
+       case 3.0°.
+     - Quadrature bench with mismatch on the ring alone and on the buffers
+       alone. Not built yet.
+   * - 8
+     - ringsrc flicker (about -85 dBc/Hz at 1 MHz) and VMID noise were left out
+       of the jitter budget.
+     - major
+     - Ring and ringsrc share 2.0 ps, VMID is filtered and budgeted at 0.5 ps,
+       2.2 ps RSS in total.
+     - .noise of ringsrc and VMID in the jitter budget. Not built yet.
+   * - 9
+     - The range rows assumed frequency falls as VCTRL rises, so the loop could
+       be closed with positive feedback.
+     - major
+     - The plan states that frequency rises with VCTRL and that a lagging
+       divider opens UP.
+     - Loop bench prints ``df_dvctrl_sign`` and ``vctrl_rise_mv`` from the
+       lagging start.

@@ -1,0 +1,71 @@
+Design failures
+===============
+
+Each entry is a failure met while building Lipsq, with its cause and the fix
+now in the design or its benches.
+
+Clock path
+----------
+
+Tap buffer delay mismatch
+   A DC-coupled ratioed first stage (nmos_lvt 32 fins, pmos_rvt 8 fins) gave a
+   rising-delay sigma of 0.17 ps against 0.15 ps. On a fast rising edge the
+   input NMOS alone sets the threshold. More fins on that device brought it
+   to 0.12 ps.
+
+Tap buffer duty cycle
+   With a DC-coupled input the duty cycle moved from 48.0 to 52.6 % as the
+   tap's high level (the ring supply) moved from 0.45 to 0.6 V, and from 46.6
+   to 54.0 % over corners, because a fixed threshold met a tap whose midpoint
+   follows VRING. The input is now AC-coupled (20 fF) into an inverter
+   self-biased at its own threshold through 100 kOhm, and the duty cycle stays
+   within 50.1 to 50.6 %. The cost is a 3.4 fF load on each tap and a bias
+   that needs about 10 ns to settle, so benches measure after 10 ns.
+
+Quadrature divider slave slower than master
+   The slave latch was fed from the held master node, which made its latency
+   5.7 ps longer and put Q 90.29° after I at 625 MHz. The slave is now fed
+   from an inverter copy of the master, and the two latencies are 31.8 and
+   31.0 ps.
+
+TSPC output duty
+   The state node rose slower than it fell, so DIV8 stayed high 6 ps longer
+   than low and skewed I against Q. The output pull-up went from 2 to 4 fins.
+
+Operating point of divider benches
+   The floating TSPC nodes stopped the operating point at ff even with
+   .ic on them. The divider benches set .ic on each state node and start
+   with uic.
+
+Behavioural loop
+----------------
+
+Operating point singular on unused outputs
+   The behavioural stand-in left CK90, CK180 and CK270 driving only their
+   10 fF loads, so the operating point had no DC path on them. Each output of
+   the stand-in is now tied down through 1 MOhm.
+
+Trapezoidal step collapse at a divider edge
+   With the Verilog-A oscillator and filter around the transistor detectors,
+   trapezoidal integration stopped at a divider edge (18.6 ns, time step
+   2.5e-24 s) in the 20 ns measurement run at VCTRL 0.35 V. The behavioural
+   deck now integrates with Gear, which passes. The transistor deck keeps
+   trapezoidal integration.
+
+Transistor loop
+---------------
+
+Operating point of the whole deck fails
+   Every block found its operating point alone, but the whole deck did not.
+   The tap buffers sit at their switching threshold in DC, so the divider's
+   clock rests at mid-rail, where its latches have no clean DC solution and
+   Newton iteration fails with gmin and source stepping. The loop bench now
+   holds the divider clock and outputs at logic levels (and both filter
+   capacitors at the preset) while the operating point is found, and releases
+   them at the start of the transient. This also sets the divider state that
+   the phase-error start relies on.
+
+Maximum time step above 2 ps
+   The whole deck stops with a collapsing time step at a maximum step of 3 or
+   4 ps. The loop bench uses 2 ps, at about 5 s of CPU time a simulated
+   nanosecond at typical.

@@ -1,0 +1,1 @@
+"""Lipsq quadrature clock PLL: bench scripts and measurements."""

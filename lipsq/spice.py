@@ -1,0 +1,147 @@
+"""ngspice runs for Lipsq benches."""
+
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "lipsq.limits.toml"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+OSDI = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+VERILOG_A = ROOT / "build" / "va"
+MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+# Lines of an ngspice log that void a run. ngspice exits 0 after most of them.
+FATAL = re.compile(
+    r"(^|\s)(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+    r"no convergence|could not|unknown (model|subckt|device)|"
+    r"too few nodes|can't find",
+    re.IGNORECASE,
+)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        data = tomllib.load(handle)
+    return {corner["name"]: corner for corner in data["corner"]}
+
+
+def corners_vdd(corner_name):
+    if os.environ.get("SIGNOFF_VDD") and os.environ.get("SIGNOFF_CORNER") == corner_name:
+        return float(os.environ["SIGNOFF_VDD"])
+    return float(corners()[corner_name]["vdd"])
+
+
+def header(corner_name, seed=1, temperature=None):
+    """Corner header equal in content to the one that signoff writes.
+
+    A temperature other than the corner's serves the crossing runs outside
+    the sign-off.
+    """
+    if os.environ.get("SIGNOFF_HEADER") and temperature is None:
+        return Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    corner = dict(corners()[corner_name])
+    if temperature is not None:
+        corner["temp"] = temperature
+    model = PDK_ROOT / "asap7" / "models" / "ngspice" / MODEL_FILES[corner["process"]]
+    lines = [
+        f"* {corner_name}",
+        f".include {model}",
+        f".option seed={seed}",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ]
+    for key, value in corner.get("params", {}).items():
+        lines.append(f".param {key}={value}")
+    return "\n".join(lines) + "\n"
+
+
+def netlist(cells):
+    """Leaf subcircuits, from signoff's netlist when it gave one."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    return "\n".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in cells)
+
+
+def levels(names):
+    """Level files, which only instantiate leaf blocks."""
+    return "\n".join(f".include {ROOT / 'circuits' / name}.sp" for name in names)
+
+
+def write_spiceinit(folder, osdi=()):
+    libraries = [OSDI, *[Path(path) for path in osdi]]
+    for library in libraries:
+        if not library.is_file():
+            raise SpiceError(f"missing compiled model {library}")
+    lines = [f"osdi {library}" for library in libraries] + ["set num_threads=1"]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def check_log(text):
+    bad = [line for line in text.splitlines() if FATAL.search(line)]
+    if bad:
+        raise SpiceError("ngspice reported: " + " | ".join(bad[:5]))
+
+
+def run_timed(deck_text, folder, name="deck", osdi=()):
+    """Run one deck in batch mode; return its log and the CPU seconds of ngspice."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder, osdi)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    with open(folder / f"{name}.out", "w") as output:
+        process = subprocess.Popen(
+            ["ngspice", "-b", deck.name, "-o", log.name],
+            cwd=folder,
+            stdin=subprocess.DEVNULL,
+            stdout=output,
+            stderr=subprocess.STDOUT,
+        )
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    text = log.read_text() if log.is_file() else ""
+    text += (folder / f"{name}.out").read_text()
+    if process.returncode != 0:
+        raise SpiceError(f"ngspice exited with {process.returncode}; see {log}")
+    check_log(text)
+    return text, usage.ru_utime + usage.ru_stime
+
+
+def run(deck_text, folder, name="deck", osdi=()):
+    """Run one deck in batch mode and return its log text."""
+    return run_timed(deck_text, folder, name, osdi)[0]
+
+
+def main(argv):
+    """Run a block deck: rundeck DECK CORNER CELL [CELL ...]."""
+    if len(argv) < 3:
+        print("usage: python3 -m lipsq.spice DECK CORNER CELL [CELL ...]", file=sys.stderr)
+        return 2
+    deck, corner, cells = Path(argv[0]), argv[1], argv[2:]
+    body = deck.read_text()
+    title, _, rest = body.partition("\n")
+    text = "\n".join([title, header(corner), netlist(cells), rest])
+    folder = ROOT / "build" / "benches" / f"{deck.stem}.{corner}"
+    try:
+        log = run(text, folder, deck.stem)
+    except SpiceError as error:
+        print(error, file=sys.stderr)
+        return 1
+    for line in log.splitlines():
+        if "=" in line and not line.startswith(("*", "Note", "Warning")):
+            print(line.strip())
+    print(f"log in {folder}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

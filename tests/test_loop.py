@@ -1,0 +1,46 @@
+import numpy as np
+import pytest
+
+from benches import loop
+from lipsq import spice
+
+
+def bank(band):
+    return 6.5e9 / (1 + 0.09 * band)
+
+
+@pytest.mark.parametrize("target", [6.5e9, 5.0e9, 4.4e9, 3.1e9])
+def test_band_search_finds_the_nearest_band(target):
+    best, seen = loop.choose_band(bank, target)
+    nearest = min(range(16), key=lambda band: abs(bank(band) - target))
+    assert best == nearest
+    assert len(seen) <= 6
+
+
+def test_band_search_reaches_both_ends():
+    assert loop.choose_band(bank, 9e9)[0] == 0
+    assert loop.choose_band(bank, 1e9)[0] == 15
+
+
+def test_initial_state_holds_the_divider_and_filter():
+    line = loop.initial_state(0.31, 0.7, behavioural=False)
+    assert "v(xpll.vctrl)=0.310000" in line
+    assert "v(xpll.xlpf.nz)=0.310000" in line
+    assert "v(xpll.divib)=0.700000" in line
+    assert loop.initial_state(0.31, 0.7, behavioural=True) == ".ic v(xpll.vctrl)=0.310000"
+
+
+def test_garbled_waveform_fails(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        loop.read_wave(tmp_path)
+    (tmp_path / "wave.txt").write_text("time a b\n" + "0 1 2\n" * 200)
+    with pytest.raises(spice.SpiceError):
+        loop.read_wave(tmp_path)
+
+
+def test_waveform_columns_and_supply_sign(tmp_path):
+    rows = np.column_stack([np.arange(200) * 1e-12] + [np.full(200, value) for value in (1, 2, 3, 4, -5e-3)])
+    np.savetxt(tmp_path / "wave.txt", rows, header="names", comments="")
+    wave = loop.read_wave(tmp_path)
+    assert wave["ref"][0] == 1 and wave["divi"][0] == 2 and wave["vctrl"][0] == 3 and wave["ck0"][0] == 4
+    assert wave["supply"][0] == pytest.approx(5e-3)

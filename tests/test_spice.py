@@ -1,0 +1,34 @@
+import pytest
+
+from lipsq import spice
+
+
+def test_clean_log_passes():
+    spice.check_log("Warning: singular matrix:  check node x\nNo. of Data Rows : 6051\n")
+
+
+@pytest.mark.parametrize("line", [
+    "doAnalyses: TRAN:  Timestep too small; time = 1.86e-08",
+    "run simulation(s) aborted",
+    "Error: The operating point could not be simulated successfully.",
+    "Error: unknown subckt: xpll lipsq_pll",
+])
+def test_abort_lines_fail(line):
+    with pytest.raises(spice.SpiceError):
+        spice.check_log("Note: Starting dynamic gmin stepping\n" + line + "\n")
+
+
+def test_header_of_each_corner():
+    text = spice.header("ss")
+    assert "7nm_SS.pm" in text
+    assert ".temp 125" in text
+    assert ".param vdd=0.665" in text
+    assert ".param rscale=1.2" in text
+    with pytest.raises(KeyError):
+        spice.header("nokit")
+
+
+def test_missing_model_library_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "OSDI", tmp_path / "absent.osdi")
+    with pytest.raises(spice.SpiceError):
+        spice.write_spiceinit(tmp_path)
