@@ -14,10 +14,8 @@ Vdisable off 0 0
 * Give each diode node a 1 Gohm path, because the operating point otherwise starts from a singular matrix.
 Ibiasp ipb 0 20u
 Nbiasp ipb ipb vdd vdd pmos_lvt l=40n nfin=4
-Rbiasp ipb vdd 1g
 Ibiasn vdd inb 20u
 Nbiasn inb inb 0 0 nmos_lvt l=40n nfin=4
-Rbiasn inb 0 1g
 
 * filter midpoint and preset released before the first edge
 Vvmid vmid 0 0.325

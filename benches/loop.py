@@ -2,8 +2,8 @@
 
 import argparse
 import concurrent.futures
-import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -27,6 +27,7 @@ MAX_STEP = "2p"
 KVCO_STEP_V = 0.025
 SETTLED_CYCLES = 32
 DRIFT_CYCLES = 10
+ANCHOR_S = 10e-9
 
 BEHAVIOURAL = """
 * behavioural oscillator, dividers and filter around the transistor detectors
@@ -54,9 +55,12 @@ BENCH = """
 Vdd vdd 0 {vdd}
 Vlogic vlogic 0 {vdd}
 
-* reference through 50 ohm
+* reference through 50 ohm and 20 fF of input routing
+* Without the routing load the 50 ohm node has a femtosecond time constant,
+* and the time step collapses on it at -40 C.
 Vref refsrc 0 pulse(0 {vdd} REF_DELAY 30p 30p REF_HIGH REF_PERIOD)
 Rref refsrc refclk 50
+Cref refclk 0 20f
 
 * logic output stage
 .subckt driver VDD VSS IN OUT
@@ -94,7 +98,7 @@ Xsyncoor vlogic 0 oor oor_sampled driver
 INITIAL
 
 .option method=METHOD
-.tran 1p STOP 0 MAX_STEP
+.tran 1p STOP 0 MAX_STEP START
 .control
 set wr_singlescale
 set wr_vecnames
@@ -105,24 +109,55 @@ wrdata wave.txt v(xpll.ref) v(xpll.divi) v(xpll.vctrl) v(ck0) i(vdd)
 """
 
 
-def initial_state(vstart, vdd, behavioural):
-    """Operating-point constraints: both filter capacitors, a ring kick and the divider state.
+def initial_state(vstart, vdd, behavioural, vmid=VMID):
+    """Initial conditions: both filter capacitors, the bias filter, a ring kick and the divider state.
 
-    The divider's latches sit at mid-rail in a free operating point and Newton
-    does not converge there, so its clock and outputs are held at logic levels
-    until the transient starts.
+    The transistor deck starts without an operating point, because Newton does
+    not converge on the whole deck at every corner and temperature (the
+    divider's latches and the AC-coupled tap buffers sit at mid-rail there).
     """
     nodes = {"xpll.vctrl": vstart}
     if not behavioural:
         nodes.update({
-            "xpll.xlpf.nz": vstart, "xpll.p0": 0.0, "xpll.p4": 0.4,
+            "xpll.xlpf.nz": vstart, "xpll.vmid": vmid, "xpll.p0": 0.0, "xpll.p4": 0.4,
             "xpll.divck": 0.0, "xpll.divi": 0.0, "xpll.divib": vdd,
             "xpll.divq": 0.0, "xpll.divqb": vdd, "div8": 0.0,
         })
     return ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in nodes.items())
 
 
-def deck(corner, band, vstart, stop_ns, ref_delay=None, enable_at=None, stage="transistor", temperature=None):
+BIAS_DECK = """Lipsq bias operating point
+HEADER
+NETLIST
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Xbias vdd 0 en vmid icoarse bias
+Rload vdd icoarse 20k
+.op
+.control
+run
+print v(vmid)
+.endc
+.end
+"""
+
+
+def settled_vmid(corner, folder, temperature=None):
+    """Window centre from an operating point of the bias block alone."""
+    text = BIAS_DECK.replace("HEADER", spice.header(corner, temperature=temperature))
+    text = text.replace("NETLIST", spice.netlist(CELLS))
+    log = spice.run(text, folder, "bias")
+    found = re.search(r"^v\(vmid\)\s*=\s*(\S+)", log, re.MULTILINE)
+    if not found:
+        raise spice.SpiceError("the bias operating point printed no VMID")
+    vmid = float(found.group(1))
+    if not 0.2 < vmid < 0.45:
+        raise spice.SpiceError(f"VMID of {vmid:.3f} V lies outside the control window")
+    return vmid
+
+
+def deck(corner, band, vstart, stop_ns, ref_delay=None, enable_at=None, stage="transistor", temperature=None,
+         vmid=VMID):
     """Whole transistor deck with the bench around it, or a behavioural stage of the loop."""
     behavioural = stage != "transistor"
     vdd = spice.corners_vdd(corner)
@@ -140,7 +175,8 @@ def deck(corner, band, vstart, stop_ns, ref_delay=None, enable_at=None, stage="t
         "REF_HIGH": f"{period / 2 - 30e-12:.6e}",
         "REF_PERIOD": f"{period:.6e}",
         "ENABLE_SOURCE": enable,
-        "INITIAL": initial_state(vstart, vdd, behavioural),
+        "INITIAL": initial_state(vstart, vdd, behavioural, vmid),
+        "START": "" if behavioural else "uic",
         "STOP": f"{stop_ns}n",
         "MAX_STEP": MAX_STEP,
         "METHOD": "gear" if behavioural else "trap",
@@ -190,10 +226,12 @@ class Runner:
         self.stage = stage
         self.behavioural = stage != "transistor"
         self.cpu = {}
+        self.vmid = VMID if self.behavioural else settled_vmid(corner, self.folder / "bias", temperature)
 
     def simulate(self, name, band, vstart, stop_ns, ref_delay=None, enable_at=None):
         folder = self.folder / name
-        text = deck(self.corner, band, vstart, stop_ns, ref_delay, enable_at, self.stage, self.temperature)
+        text = deck(self.corner, band, vstart, stop_ns, ref_delay, enable_at, self.stage, self.temperature,
+                    self.vmid)
         osdi = [spice.VERILOG_A / "lipsq_osc.osdi", spice.VERILOG_A / "lipsq_filter.osdi"]
         _, cpu = spice.run_timed(text, folder, "deck", osdi if self.behavioural else ())
         self.cpu[name] = cpu
@@ -290,9 +328,9 @@ def main(argv=None):
     if ref_edges.size == 0:
         raise spice.SpiceError("reference buffer gave no edge")
     ref_offset = ref_edges[0] - 1e-9
-    anchor = div_edges[div_edges > 3e-9]
+    anchor = div_edges[div_edges > ANCHOR_S]
     if anchor.size == 0:
-        raise spice.SpiceError("divider gave no edge after 3 ns")
+        raise spice.SpiceError(f"divider gave no edge after {ANCHOR_S * 1e9:.0f} ns")
     lead = START_ERROR_DEG / 360 * period
     ref_delay = anchor[0] - lead - ref_offset
     enable_at = ref_delay - 0.3e-9

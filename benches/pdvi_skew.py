@@ -18,6 +18,7 @@ INNER_SKEWS_PS = tuple(range(-30, 31, 3))
 OUTER_SKEWS_PS = (40, 60, 100, 160, 230, 300)
 SKEWS_PS = tuple(sorted({*INNER_SKEWS_PS, *OUTER_SKEWS_PS, *(-skew for skew in OUTER_SKEWS_PS)}))
 OUTER_FROM_PS = 40.0
+DISABLED_SKEW_PS = 300
 JOBS = 2
 SETTLE_FC = 0.01
 SETTLE_RELATIVE = 0.01
@@ -106,11 +107,21 @@ def deck_parameters(text):
     return seconds, dict(zip(LEVELS, (float(level) for level in levels.groups())))
 
 
-def run_skew(corner, skew_ps, folder):
+def set_deck_values(body, skew_ps, enable):
+    """Deck text with the skew and the enable set."""
+    body, skews = re.subn(r"^(\.param period=\S+) skew=\S+$", rf"\1 skew={skew_ps}p", body, flags=re.MULTILINE)
+    body, enables = re.subn(r"^(\.param start=\S+) enable=\S+$", rf"\1 enable={int(enable)}", body,
+                            flags=re.MULTILINE)
+    if skews != 1 or enables != 1:
+        raise spice.SpiceError(f"{DECK} lacks its skew or enable parameter")
+    return body
+
+
+def run_skew(corner, skew_ps, folder, enable=True):
     """Mean currents in uA at the three levels and the VMID power for one skew."""
     title, _, body = DECK.read_text().partition("\n")
     period, _ = deck_parameters(body)
-    body = re.sub(r"^(\.param period=\S+) skew=\S+$", rf"\1 skew={skew_ps}p", body, flags=re.MULTILINE)
+    body = set_deck_values(body, skew_ps, enable)
     text = "\n".join([title, spice.header(corner), spice.netlist(["pdvi"]), body])
     log = spice.run(text, folder, "pdvi_skew")
 
@@ -141,9 +152,12 @@ def main(argv):
     results = {}
     with ProcessPoolExecutor(max_workers=JOBS) as pool:
         jobs = {skew: pool.submit(run_skew, corner, skew, folder / f"skew_{skew:+04d}") for skew in SKEWS_PS}
+        disabled_job = pool.submit(run_skew, corner, DISABLED_SKEW_PS, folder / "disabled", False)
         for count, skew in enumerate(SKEWS_PS, 1):
             results[skew] = jobs[skew].result()
             print(f"pdvi_skew {corner}: skew {skew} ps done ({count}/{len(SKEWS_PS)})", file=sys.stderr, flush=True)
+        disabled = disabled_job.result()[0]
+        print(f"pdvi_skew {corner}: EN low at skew {DISABLED_SKEW_PS} ps done", file=sys.stderr, flush=True)
 
     # fit each level
     skews = np.array(SKEWS_PS, dtype=float)
@@ -173,6 +187,8 @@ def main(argv):
         values = [fits[level][f"slope_{branch}"] * period_ps for level in LEVELS]
         print(f"ip_{branch}_spread_pct = {spread_percent(values, fits['mid'][f'slope_{branch}'] * period_ps):.2f}")
     print(f"inner_to_outer = {mid['slope_inner'] / mid['slope_outer']:.3f}")
+    for level in LEVELS:
+        print(f"disabled_{level}_na = {disabled[level] * 1e3:.3f}")
     nearest = min(SKEWS_PS, key=abs)
     print(f"power_uw = {results[nearest][1]:.2f}")
     return 0

@@ -1,22 +1,20 @@
 PDVI skew bench
 .param period=3.2n skew=0
 .param control_low=0.2 control_mid=0.325 control_high=0.45
-.param start=0.5n
+.param start=0.5n enable=1
 .option method=trap
 
 * supplies and enable, the VMID detector apart
 Vsupply vdd 0 {vdd}
 Vsupplymid vddmid 0 {vdd}
-Venable en 0 {vdd}
+Venable en 0 {enable*vdd}
 
 * unit bias diodes
 * Give each diode node a 1 Gohm path, because the operating point otherwise starts from a singular matrix.
 Ibiasp ipb 0 20u
 Nbiasp ipb ipb vdd vdd pmos_lvt l=40n nfin=4
-Rbiasp ipb vdd 1g
 Ibiasn vdd inb 20u
 Nbiasn inb inb 0 0 nmos_lvt l=40n nfin=4
-Rbiasn inb 0 1g
 
 * clock sources, inverted by the drivers
 Vrefsource refsource 0 pulse({vdd} 0 {start} 20p 20p {period/2-20p} {period})

@@ -2,6 +2,7 @@
 
 import argparse
 import concurrent.futures
+import os
 import sys
 from pathlib import Path
 
@@ -24,10 +25,11 @@ def drift_pct(frequencies):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--band", type=int, default=5)
     args = parser.parse_args(argv)
-    folder = spice.ROOT / "build" / "temperature_drift" / args.corner
+    folder = Path(args.folder or spice.ROOT / "build" / "temperature_drift" / args.corner)
 
     # run the ring at each temperature
     print(f"temperature drift {args.corner}: band {args.band}, VCTRL {VMID} V", flush=True)

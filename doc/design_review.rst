@@ -92,3 +92,55 @@ Review of the plan
        divider opens UP.
      - Loop bench prints ``df_dvctrl_sign`` and ``vctrl_rise_mv`` from the
        lagging start.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification gave three more cases.
+Each was checked with the shortest run that could show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 10
+     - A part that locks at -40 °C and warms to 125 °C keeps its band. After
+       the band search's worst error (half a band step and one count) only
+       about 1.7 % of the fine range is left for drift, and no row starts and
+       ends at different temperatures. At typical process, band 5 and VCTRL
+       0.325 V run at 4.740 GHz at -40 °C and 5.496 GHz at 125 °C, a drift
+       of 14.8 %, so lock would be lost while the part warms.
+     - critical
+     - Still open. The coarse current of the bias block rises with
+       temperature and must be compensated (and the fine range sized for the
+       remaining drift plus the search error), which moves Ip·R, the filter
+       and the noise budget.
+     - Own row ``temperature_drift`` (at most 1.7 %) on the bench
+       ``temperature``. Listed in ``signoff/pending`` with its figure.
+   * - 11
+     - Bandwidth and margin rest on the detector gain at lock, Ip/π, which
+       holds only if both td windows open fully. A slope of 0.6 of 2·Ip/T at
+       zero error puts the bandwidth at 4 to 5.5 MHz, and neither the model
+       (which takes only Ip and td) nor the agreement run (dominated by
+       errors far outside ±td) would show it.
+     - major
+     - The pdvi bench fits the slope within ±td/2 from points 3 ps apart and
+       prints its ratio to the outer slope (2.0 when the windows open fully).
+       The model must take Kpd from that slope, not from Ip/π.
+     - ``make pdvi-skew``. The model's use of the measured slope is listed in
+       ``signoff/pending`` with the model.
+   * - 12
+     - HOLD conflicts with loss-of-lock recovery. An alarm under HOLD restarts
+       closure, which HOLD keeps open, so LOCK can rise on an open loop, and
+       clearing HOLD leaves an arbitrary phase.
+     - major
+     - Not built yet. The rule for the logic: under HOLD, LOCK is held low
+       and an alarm sets only ALARM, with no recovery. When HOLD clears, the
+       sequencer enters closure without counting a failure or setting
+       LOL_STICKY.
+     - Logic bench case, listed in ``signoff/pending`` with the logic.

@@ -45,8 +45,14 @@ def header(corner_name, seed=1, temperature=None):
     A temperature other than the corner's serves the crossing runs outside
     the sign-off.
     """
-    if os.environ.get("SIGNOFF_HEADER") and temperature is None:
-        return Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    if os.environ.get("SIGNOFF_HEADER"):
+        text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        if temperature is None:
+            return text
+        text, count = re.subn(r"^\.temp\s+\S+$", f".temp {temperature}", text, flags=re.MULTILINE)
+        if count != 1:
+            raise SpiceError("the corner header has no single .temp line")
+        return text
     corner = dict(corners()[corner_name])
     if temperature is not None:
         corner["temp"] = temperature

@@ -98,3 +98,14 @@ def test_deck_parameters_match_the_plan():
     period, voltages = pdvi_skew.deck_parameters(pdvi_skew.DECK.read_text())
     assert period == pytest.approx(3.2e-9)
     assert voltages == {"low": pytest.approx(0.20), "mid": pytest.approx(0.325), "high": pytest.approx(0.45)}
+
+
+def test_deck_values_are_set():
+    body = pdvi_skew.set_deck_values(pdvi_skew.DECK.read_text(), -12, False)
+    assert ".param period=3.2n skew=-12p\n" in body
+    assert ".param start=0.5n enable=0\n" in body
+
+
+def test_deck_without_its_parameters_is_refused():
+    with pytest.raises(spice.SpiceError):
+        pdvi_skew.set_deck_values(".param period=3.2n\n.param start=0.5n enable=1\n", 0, True)
