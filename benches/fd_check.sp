@@ -4,14 +4,18 @@ FD check bench
 .option method=trap
 
 * supplies, the idle and the active detector apart
-Vsupply vdd 0 {vdd}
-Vsupplylock vddlock 0 {vdd}
-Vsupplylag100 vddlag100 0 {vdd}
-Venable en 0 {vdd}
+* Ramp the supplies from 0 V, because the operating point of six detectors fails to converge at ff.
+Vsupply vdd 0 pulse(0 {vdd} 0 100p 100p 1 2)
+Vsupplylock vddlock 0 pulse(0 {vdd} 0 100p 100p 1 2)
+Vsupplylag100 vddlag100 0 pulse(0 {vdd} 0 100p 100p 1 2)
+
+* enable
+* Raise EN half a period before a REF edge, so that each PFD starts in the state that reads
+* the phase within +/-180 deg. A PFD enabled at random may read -100 deg as +260 deg.
+Venable en 0 pulse(0 {vdd} {start+1.5*period} 20p 20p 1 2)
 Vdisable off 0 0
 
 * unit bias diodes
-* Give each diode node a 1 Gohm path, because the operating point otherwise starts from a singular matrix.
 Ibiasp ipb 0 20u
 Nbiasp ipb ipb vdd vdd pmos_lvt l=40n nfin=4
 Ibiasn vdd inb 20u
@@ -46,6 +50,7 @@ Xq VDD VSS QIN q driver
 Xfd DETVDD VSS ref i q EN IPB INB vfd OOR fd
 Vcurrent vfd vctrl 0
 Xlpf vctrl VMID PRESET VSS lpf
+* control logic input
 Clogic OOR VSS 1f
 .ends case
 

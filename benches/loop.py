@@ -5,6 +5,7 @@ import concurrent.futures
 import os
 import re
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -20,10 +21,12 @@ DIVIDE = 16
 TARGET_HZ = DIVIDE * REFERENCE_HZ
 VMID = 0.325
 START_ERROR_DEG = 10.0
-PRESET_NS = 20.0
-SEARCH_NS = 12.0
+PRESET_NS = 14.0
+SEARCH_NS = 8.0
 LOOP_NS = 400.0
-MAX_STEP = "2p"
+# Largest time step, and the finer one that a run falls back to. With fast or
+# cold devices the whole deck stops with a collapsing step at 2 ps.
+MAX_STEPS = ["2p", "1p"]
 KVCO_STEP_V = 0.025
 SETTLED_CYCLES = 32
 DRIFT_CYCLES = 10
@@ -97,8 +100,8 @@ Xsyncoor vlogic 0 oor oor_sampled driver
 * control voltage on both capacitors, and a kick to start the ring
 INITIAL
 
-.option method=METHOD
-.tran 1p STOP 0 MAX_STEP START
+.option method=METHOD OPTIONS
+.tran 1p STOP 0 MAX_STEP
 .control
 set wr_singlescale
 set wr_vecnames
@@ -110,11 +113,11 @@ wrdata wave.txt v(xpll.ref) v(xpll.divi) v(xpll.vctrl) v(ck0) i(vdd)
 
 
 def initial_state(vstart, vdd, behavioural, vmid=VMID):
-    """Initial conditions: both filter capacitors, the bias filter, a ring kick and the divider state.
+    """Operating-point constraints: both filter capacitors, the bias filter, a ring kick and the divider state.
 
-    The transistor deck starts without an operating point, because Newton does
-    not converge on the whole deck at every corner and temperature (the
-    divider's latches and the AC-coupled tap buffers sit at mid-rail there).
+    The divider's latches and the AC-coupled tap buffers sit at mid-rail in a
+    free operating point, where Newton does not converge, so the divider's
+    clock and outputs are held at logic levels until the transient starts.
     """
     nodes = {"xpll.vctrl": vstart}
     if not behavioural:
@@ -157,7 +160,7 @@ def settled_vmid(corner, folder, temperature=None):
 
 
 def deck(corner, band, vstart, stop_ns, ref_delay=None, enable_at=None, stage="transistor", temperature=None,
-         vmid=VMID):
+         vmid=VMID, max_step="2p"):
     """Whole transistor deck with the bench around it, or a behavioural stage of the loop."""
     behavioural = stage != "transistor"
     vdd = spice.corners_vdd(corner)
@@ -176,9 +179,9 @@ def deck(corner, band, vstart, stop_ns, ref_delay=None, enable_at=None, stage="t
         "REF_PERIOD": f"{period:.6e}",
         "ENABLE_SOURCE": enable,
         "INITIAL": initial_state(vstart, vdd, behavioural, vmid),
-        "START": "" if behavioural else "uic",
+        "OPTIONS": "" if behavioural else "rshunt=1e9",
         "STOP": f"{stop_ns}n",
-        "MAX_STEP": MAX_STEP,
+        "MAX_STEP": max_step,
         "METHOD": "gear" if behavioural else "trap",
     }
     for index, bit in enumerate(bits):
@@ -226,15 +229,31 @@ class Runner:
         self.stage = stage
         self.behavioural = stage != "transistor"
         self.cpu = {}
+        self.steps = list(MAX_STEPS)
+        self.lock = threading.Lock()
         self.vmid = VMID if self.behavioural else settled_vmid(corner, self.folder / "bias", temperature)
 
     def simulate(self, name, band, vstart, stop_ns, ref_delay=None, enable_at=None):
+        """Run one deck; on a collapsing time step, rerun it and every later deck at a finer step."""
         folder = self.folder / name
-        text = deck(self.corner, band, vstart, stop_ns, ref_delay, enable_at, self.stage, self.temperature,
-                    self.vmid)
         osdi = [spice.VERILOG_A / "lipsq_osc.osdi", spice.VERILOG_A / "lipsq_filter.osdi"]
-        _, cpu = spice.run_timed(text, folder, "deck", osdi if self.behavioural else ())
-        self.cpu[name] = cpu
+        while True:
+            step = self.steps[0]
+            text = deck(self.corner, band, vstart, stop_ns, ref_delay, enable_at, self.stage, self.temperature,
+                        self.vmid, step)
+            try:
+                _, cpu = spice.run_timed(text, folder, "deck", osdi if self.behavioural else ())
+                break
+            except spice.SpiceError as error:
+                if "timestep too small" not in str(error).lower():
+                    raise
+                with self.lock:
+                    if self.steps[0] == step:
+                        if len(self.steps) == 1:
+                            raise
+                        self.steps.pop(0)
+                print(f"  {name}: time step collapsed at {step}s, rerun at {self.steps[0]}s", flush=True)
+        self.cpu[name] = self.cpu.get(name, 0.0) + cpu
         return read_wave(folder)
 
     def ring_frequency(self, name, band, vstart, stop_ns):
@@ -281,6 +300,8 @@ def main(argv=None):
                         help="behavioural: Verilog-A oscillator, dividers and filter around the transistor "
                              "detectors; filter: the same with the transistor filter; transistor: every block")
     parser.add_argument("--stop-ns", type=float, default=LOOP_NS)
+    parser.add_argument("--start-error-deg", type=float, default=START_ERROR_DEG,
+                        help="divider lag at the first reference edge")
     parser.add_argument("--preset-offset-mv", type=float, default=0.0,
                         help="start the loop this far from the corrected preset")
     args = parser.parse_args(argv)
@@ -331,8 +352,8 @@ def main(argv=None):
     anchor = div_edges[div_edges > ANCHOR_S]
     if anchor.size == 0:
         raise spice.SpiceError(f"divider gave no edge after {ANCHOR_S * 1e9:.0f} ns")
-    lead = START_ERROR_DEG / 360 * period
-    ref_delay = anchor[0] - lead - ref_offset
+    advance = args.start_error_deg / 360 * period
+    ref_delay = anchor[0] - advance - ref_offset
     enable_at = ref_delay - 0.3e-9
 
     # close the loop
@@ -361,6 +382,7 @@ def main(argv=None):
     power = measure.mean_power(wave["time"], wave["supply"], runner.vdd,
                                settle_start, settle_start + (SETTLED_CYCLES - 1) * period)
     print(f"power_mw = {power * 1e3:.4f}")
+    print(f"max_step_ps = {float(runner.steps[0].rstrip('p')):.2f}")
     print(f"loop_cpu_s = {runner.cpu['loop']:.1f}")
     print(f"loop_cpu_s_per_ns = {runner.cpu['loop'] / args.stop_ns:.3f}")
     print(f"bench_cpu_s = {sum(runner.cpu.values()):.1f}")

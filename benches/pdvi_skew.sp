@@ -10,7 +10,6 @@ Vsupplymid vddmid 0 {vdd}
 Venable en 0 {enable*vdd}
 
 * unit bias diodes
-* Give each diode node a 1 Gohm path, because the operating point otherwise starts from a singular matrix.
 Ibiasp ipb 0 20u
 Nbiasp ipb ipb vdd vdd pmos_lvt l=40n nfin=4
 Ibiasn vdd inb 20u

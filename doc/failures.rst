@@ -63,9 +63,21 @@ Operating point of the whole deck fails
    holds the divider clock and outputs at logic levels (and both filter
    capacitors at the preset) while the operating point is found, and releases
    them at the start of the transient. This also sets the divider state that
-   the phase-error start relies on.
+   the phase-error start relies on. At ff and at -40 °C the operating point
+   still failed until every node got a 1 GOhm shunt (``rshunt``), which moves
+   no measured figure.
 
-Maximum time step above 2 ps
-   The whole deck stops with a collapsing time step at a maximum step of 3 or
-   4 ps. The loop bench uses 2 ps, at about 5 s of CPU time a simulated
-   nanosecond at typical.
+Reference node with no capacitance
+   The 50 Ohm reference source drove only the gate of the reference buffer, a
+   node with a time constant of femtoseconds, and the time step collapsed
+   there at -40 °C. The bench now models the reference input routing as
+   20 fF.
+
+Time step collapse at cold and fast corners
+   At ff, and at tt at -40 °C, the whole deck stops with a collapsing time
+   step at a maximum step of 2 ps or 1.5 ps, at the first divider stage as it
+   switches. Starting without an operating point (all nodes at 0) made it
+   worse and also failed at tt. A run that collapses is now rerun at a 1 ps
+   maximum step, and every later run of that bench stays at 1 ps. At 2 ps the
+   typical loop costs about 5 s of CPU time a simulated nanosecond, and about
+   twice that at 1 ps.

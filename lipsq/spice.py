@@ -91,7 +91,7 @@ def write_spiceinit(folder, osdi=()):
 
 
 def check_log(text):
-    bad = [line for line in text.splitlines() if FATAL.search(line)]
+    bad = [line.strip() for line in text.splitlines() if FATAL.search(line)]
     if bad:
         raise SpiceError("ngspice reported: " + " | ".join(bad[:5]))
 
@@ -116,9 +116,9 @@ def run_timed(deck_text, folder, name="deck", osdi=()):
         process.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text() if log.is_file() else ""
     text += (folder / f"{name}.out").read_text()
+    check_log(text)
     if process.returncode != 0:
         raise SpiceError(f"ngspice exited with {process.returncode}; see {log}")
-    check_log(text)
     return text, usage.ru_utime + usage.ru_stime
 
 

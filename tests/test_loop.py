@@ -44,3 +44,37 @@ def test_waveform_columns_and_supply_sign(tmp_path):
     wave = loop.read_wave(tmp_path)
     assert wave["ref"][0] == 1 and wave["divi"][0] == 2 and wave["vctrl"][0] == 3 and wave["ck0"][0] == 4
     assert wave["supply"][0] == pytest.approx(5e-3)
+
+
+def fake_runner(monkeypatch, tmp_path, failures):
+    calls = []
+
+    def run_timed(text, folder, name, osdi=()):
+        step = text.split(".tran 1p ")[1].split()[2]
+        calls.append(step)
+        if failures:
+            raise spice.SpiceError(failures.pop(0))
+        rows = np.column_stack([np.arange(200) * 1e-12] + [np.zeros(200)] * 4 + [np.full(200, -1e-3)])
+        np.savetxt(folder / "wave.txt", rows, header="names", comments="")
+        return "", 1.0
+
+    monkeypatch.setattr(loop, "settled_vmid", lambda *args: 0.325)
+    monkeypatch.setattr(spice, "run_timed", run_timed)
+    (tmp_path / "run").mkdir(exist_ok=True)
+    return loop.Runner("ff", tmp_path), calls
+
+
+def test_collapsed_step_reruns_finer_and_stays_finer(monkeypatch, tmp_path):
+    runner, calls = fake_runner(monkeypatch, tmp_path, ["ngspice reported: Timestep too small; time = 1e-9"])
+    runner.simulate("run", 5, 0.3, 1.0)
+    runner.simulate("run", 5, 0.3, 1.0)
+    assert calls == ["2p", "1p", "1p"]
+
+
+def test_other_errors_and_the_last_step_fail(monkeypatch, tmp_path):
+    runner, _ = fake_runner(monkeypatch, tmp_path, ["ngspice reported: Error: unknown subckt"])
+    with pytest.raises(spice.SpiceError):
+        runner.simulate("run", 5, 0.3, 1.0)
+    runner, _ = fake_runner(monkeypatch, tmp_path, ["Timestep too small"] * 3)
+    with pytest.raises(spice.SpiceError):
+        runner.simulate("run", 5, 0.3, 1.0)

@@ -1,3 +1,5 @@
+"""PDVI skew fit tests."""
+
 import numpy as np
 import pytest
 
