@@ -88,6 +88,12 @@ Xdisabled vdd 0 vdd refsource ilag100source qlag100source off ipb inb vmid prese
 .meas tran oor_lead100_v avg v(oorlead100) from={start+2.5*period} to={start+4.5*period}
 .meas tran oor_disabled_v avg v(oordisabled) from={start+2.5*period} to={start+4.5*period}
 
+* UP and DN pulse widths in lock, both nonzero when the PFD has no dead zone
+.meas tran up_width_lock trig v(xlock.xfd.up) val={vdd/2} td={start+2.5*period} rise=1 targ v(xlock.xfd.up) val={vdd/2} td={start+2.5*period} fall=1
+.meas tran dn_width_lock trig v(xlock.xfd.dn) val={vdd/2} td={start+2.5*period} rise=1 targ v(xlock.xfd.dn) val={vdd/2} td={start+2.5*period} fall=1
+.meas tran up_width_lock_ps param='up_width_lock*1e12'
+.meas tran dn_width_lock_ps param='dn_width_lock*1e12'
+
 * detector power, idle in lock and active beyond +/-90 deg
 .meas tran supply_lock avg i(Vsupplylock) from={start+2.5*period} to={start+4.5*period}
 .meas tran supply_lag100 avg i(Vsupplylag100) from={start+2.5*period} to={start+4.5*period}

@@ -34,8 +34,10 @@ Review of the plan
        top band pair overlaps by 0.6 % with capacitors at +20 %.
      - major
      - Ip·R = 0.092 V, gm·Rvi of 10 or more, VMID at the window centre.
-     - At typical: ``make ring-sweep`` prints the fine range of every band and
-       each adjacent overlap. At every corner: the ring bench, not built yet.
+     - At typical: benches/ring_tune.sp for every band at VCTRL 0.20, 0.325
+       and 0.45 V, with the fine range and each adjacent overlap in
+       doc/oscillator.rst. ``make ring-sweep`` repeats the sweep on the whole
+       deck and was not run. At every corner: the ring bench, not built yet.
    * - 3
      - From 20° the ten-cycle drift after 300 ns is 1.5 to 3.0 ps, a 0.1 %
        preset error adds 3 ps, and the run takes 15 to 35 minutes.

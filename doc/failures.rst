@@ -37,6 +37,50 @@ Operating point of divider benches
    .ic on them. The divider benches set .ic on each state node and start
    with uic.
 
+Detectors
+---------
+
+Dead-zone step in the merged detector
+   With plain drain switches, the idle source drain sat at a rail and dumped
+   its charge into VCTRL at every turn-on, which put a step at ±td in the
+   skew characteristic (outer lines crossing zero at ±21 ps against an inner
+   break near ±12 ps). The unit source and sink are now always on and steered
+   between VCTRL and a diode dump near VMID.
+
+Steering switches both off
+   lvt switches driven by a NAND3 were both off at the gate crossing, and the
+   source drain swung to 0.63 V. The switches are now slvt with 8 fins, the
+   inputs are buffered, and the window gate is a NAND2.
+
+Slow window edges
+   The first cut (NAND3 windows, a three-inverter delay) gave td of about
+   10 ps and an inner-to-outer slope ratio of 2.6. A faster dump or switch
+   drive made the ratio worse (2.5 to 3.0), because the dump let go before
+   VCTRL took the current, so the slow 2-fin dump inverter stays.
+
+Near-lock slope above twice the outer slope (open)
+   The slope within ±td/2 is 2.30 times the outer slope at tt (2.35 at ss,
+   2.26 at ff) where the plan expects 2. The 15 ps windows are too short for
+   the switched current to settle. A model built from Ip and td alone would
+   be 13 % low near lock, so the model must take the measured inner slope.
+
+UP source out of headroom (open)
+   The unit PMOS loses 18 % of its current from VCTRL 0.20 to 0.45 V at ss,
+   where only 0.215 V is left across it. The mean of UP and DN stays within
+   5.4 %, but the UP current alone spreads 20.7 % at ss and 10.3 % at tt
+   against 10 %. It needs a non-unit output device or a local mirror.
+
+Frequency detector leakage
+   lvt drain switches leaked 23 nA net into VCTRL at ss with the detector
+   idle, over the 20 nA budget. rvt switches leak 4.95 nA, with about 2 % less
+   current.
+
+Frequency detector start state
+   The detector read -100° as +260° at ss, because the PFD state depends on
+   which edge comes first after the enable. Its bench now raises EN half a
+   period before a REF edge. In the loop the detector can still take the long
+   way round after FD_EN rises.
+
 Behavioural loop
 ----------------
 

@@ -91,7 +91,7 @@ through 100 Ohm. Run them through the deck runner, for example::
 
 Each deck sets ``.option rshunt=1e12``. Without it the AC-coupled buffer
 inputs make the first gmin step of the operating point report a singular
-matrix, which the runner treats as a failed run.
+matrix.
 
 .. list-table::
    :header-rows: 1

@@ -27,7 +27,41 @@ REFCLK ->[refbuf]| pdvi  |------------->| lpf |------>| ringsrc |------>| ring (
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic (transistors with estimated wire loads),
+since no layout is drawn on this kit. The closed-loop figures come from
+`signoff run signoff/lipsq.toml` (bench `loop`) on a clean clone. The tuning
+figures come from the block benches named in doc/oscillator.rst.
+
+| Figure | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Reference to divider drift, last ten cycles | 2 ps | 0.38 ps | 0.03 ps | FF_DRIFT | loop bench, 400 ns from a 10° lag |
+| Reference spur | -35 dBc | -77.0 dBc | -114.1 dBc | FF_SPUR | loop bench, VCTRL ripple times measured Kvco |
+| Supply power in lock at 5.0 GHz | 20 mW | 3.24 mW | | | loop bench |
+| Band chosen, Kvco at 5.0 GHz | | 5, 3.52 GHz/V | 1, 2.61 GHz/V | 12, 3.93 GHz/V | loop bench band search and preset runs |
+| Frequency span over all bands and VCTRL 0.20 to 0.45 V | 4.0 to 5.0 GHz | 2.75 to 8.07 GHz | 2.04 to 5.95 GHz | 4.00 to 11.22 GHz | benches/ring_tune.sp |
+| Least overlap of adjacent bands | 3 % | 8.3 % | 3.1 % | 11.2 % | benches/ring_tune.sp |
+| Oscillator drift, band 5, -40 to 125 °C | 1.7 % (own row) | 14.8 % | | | bench `temperature` |
+| Detector slope near lock over outer slope | 2.0 expected | 2.30 | 2.35 | 2.26 | benches/pdvi_skew.py |
+
+Still open: the drift of the oscillator over temperature at a fixed band, the
+UP current's spread over the control window (10.3 % at tt, 20.7 % at ss
+against 10 %), and every row that needs the control logic, the fitted model,
+the ring and quadrature benches or the flow. signoff/pending lists them with
+their reasons. The bandwidth, phase margin, jitter, lock time and monitor rows
+have no figure yet.
+
+![Lock transient at tt](doc/plots/lock_transient.png)
+
+The plot shows VCTRL and the divider's lag behind the reference in the tt run
+of the loop bench above (schematic, 400 ns from a 10° lag, drawn by
+doc/plots/lock_transient.py). VCTRL rises first, because the divider starts
+late. The lag crosses zero after about 90 ns and settles within 2 ps.
+
+The transistor loop at tt costs 6.9 s of CPU time a simulated nanosecond (2744 s
+for the 400 ns run, 3247 s for the whole bench with its band search and preset
+runs), so one corner takes about 55 minutes, over the 30 minutes that the plan
+allows for the whole-transistor run. The corners run in parallel.
+
 
 ## Running it
 
