@@ -223,3 +223,32 @@ at each corner, with VCTRL held by a source at 0.20, 0.325 and 0.45 V.
 The oscillator drifts from 4.744 GHz at -40 °C to 5.497 GHz at 125 °C at band 5
 and VCTRL 0.325 V (bench ``temperature``, typical process and supply), 14.8 %
 against the 1.7 % that the band search leaves. This row is open.
+
+Preset study
+------------
+
+``make preset-study`` runs the tt loop twice, once from the corrected preset
+and once with the preset 1.8 mV above it, which starts the oscillator 0.13 %
+fast. Both are schematic runs of 400 ns from a 10° lag.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start
+     - Oscillator at the preset
+     - Drift, last ten cycles
+     - Phase error at the end
+     - CPU time of the 400 ns run
+   * - corrected preset (0.30826 V)
+     - 5.00049 GHz
+     - 0.38 ps
+     - -1.87 ps
+     - 2849 s
+   * - 1.8 mV above it (0.31006 V)
+     - 5.00692 GHz
+     - 0.74 ps
+     - -3.65 ps
+     - 2774 s
+
+Both runs shared the machine with other simulations, so their CPU times are
+about 5 % above those of a run alone.
