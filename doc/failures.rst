@@ -96,6 +96,12 @@ Trapezoidal step collapse at a divider edge
    deck now integrates with Gear, which passes. The transistor deck keeps
    trapezoidal integration.
 
+Swapping the Verilog-A filter for the transistor filter broke nothing. Both
+stages gave 1.42 ps of drift and -16.9 ps of final phase error after 200 ns at
+tt (loop bench with --stage behavioural and --stage filter). These two runs
+had the frequency detector replaced by a stub that holds OOR low, because the
+detector was not finished then, and they used an earlier pdvi.
+
 Transistor loop
 ---------------
 
