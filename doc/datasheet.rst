@@ -158,22 +158,22 @@ off, corrects the preset once, and starts the loop 10° behind.
      - 2 ps
      - 0.38 ps
      - 0.03 ps
-     - FF_DRIFT
+     - not recorded
    * - Phase error at the start and the end of the run
      -
      - 89.1 and -1.9 ps
      - 88.9 and -1.3 ps
-     - FF_ERRORS
+     - not recorded
    * - Reference spur
      - -35 dBc
      - -77.0 dBc
      - -114.1 dBc
-     - FF_SPUR
+     - not recorded
    * - Supply power in lock
      - 20 mW
      - 3.24 mW
      - 2.77 mW
-     - FF_POWER
+     - not recorded
    * - Band and Kvco at 5.0 GHz
      -
      - 5, 3.52 GHz/V
@@ -183,7 +183,7 @@ off, corrects the preset once, and starts the loop 10° behind.
      -
      - 2744 s (6.9 s/ns)
      - 2667 s (6.7 s/ns)
-     - FF_CPU
+     - not recorded
 
 Power is judged at tt only. The ss and ff values are printed by the same bench.
 The ff corner runs at a 1 ps maximum time step, because the deck's time step

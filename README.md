@@ -34,8 +34,8 @@ figures come from the block benches named in doc/oscillator.rst.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Reference to divider drift, last ten cycles | 2 ps | 0.38 ps | 0.03 ps | FF_DRIFT | loop bench, 400 ns from a 10° lag |
-| Reference spur | -35 dBc | -77.0 dBc | -114.1 dBc | FF_SPUR | loop bench, VCTRL ripple times measured Kvco |
+| Reference to divider drift, last ten cycles | 2 ps | 0.38 ps | 0.03 ps | not recorded | loop bench, 400 ns from a 10° lag |
+| Reference spur | -35 dBc | -77.0 dBc | -114.1 dBc | not recorded | loop bench, VCTRL ripple times measured Kvco |
 | Supply power in lock at 5.0 GHz | 20 mW | 3.24 mW | | | loop bench |
 | Band chosen, Kvco at 5.0 GHz | | 5, 3.52 GHz/V | 1, 2.61 GHz/V | 12, 3.93 GHz/V | loop bench band search and preset runs |
 | Frequency span over all bands and VCTRL 0.20 to 0.45 V | 4.0 to 5.0 GHz | 2.75 to 8.07 GHz | 2.04 to 5.95 GHz | 4.00 to 11.22 GHz | benches/ring_tune.sp |
@@ -48,7 +48,9 @@ UP current's spread over the control window (10.3 % at tt, 20.7 % at ss
 against 10 %), and every row that needs the control logic, the fitted model,
 the ring and quadrature benches or the flow. signoff/pending lists them with
 their reasons. The bandwidth, phase margin, jitter, lock time and monitor rows
-have no figure yet.
+have no figure yet. The ff loop run, at a 1 ps maximum step, had not finished
+when these figures were recorded, so its cells are empty here and the sign-off
+report holds its figures.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
