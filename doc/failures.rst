@@ -131,3 +131,12 @@ Time step collapse at cold and fast corners
    maximum step, and every later run of that bench stays at 1 ps. At 2 ps the
    typical loop costs about 5 s of CPU time a simulated nanosecond, and about
    twice that at 1 ps.
+
+ff loop over the bench's time limit
+   At ff the loop bench falls back to a 1 ps step in its first band-search
+   run, and the 400 ns loop then takes about 80 minutes of CPU time. In the
+   clean-clone sign-off run the whole ff bench had not finished after
+   90 minutes and was stopped, so lock and spur have no ff figure. The
+   two-run fallback of the plan (a behavioural settling run and ten reference
+   cycles on transistors) is the fix, and it is not built yet.
+

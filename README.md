@@ -48,9 +48,10 @@ UP current's spread over the control window (10.3 % at tt, 20.7 % at ss
 against 10 %), and every row that needs the control logic, the fitted model,
 the ring and quadrature benches or the flow. signoff/pending lists them with
 their reasons. The bandwidth, phase margin, jitter, lock time and monitor rows
-have no figure yet. The ff loop run, at a 1 ps maximum step, had not finished
-when these figures were recorded, so its cells are empty here and the sign-off
-report holds its figures.
+have no figure yet. The ff loop run needs a 1 ps maximum step and about 95
+minutes, over the bench's limit of 75 minutes, so it has no figure yet and the
+rows judged at every corner (lock and spur) stay open until the two-run
+fallback is built.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
