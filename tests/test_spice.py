@@ -32,3 +32,15 @@ def test_missing_model_library_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "OSDI", tmp_path / "absent.osdi")
     with pytest.raises(spice.SpiceError):
         spice.write_spiceinit(tmp_path)
+
+
+def test_signoff_header_takes_another_temperature(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 25\n.param vdd=0.7\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    assert spice.header("tt") == header.read_text()
+    assert ".temp -40\n" in spice.header("tt", temperature=-40)
+    assert ".temp 25" not in spice.header("tt", temperature=-40)
+    header.write_text("* tt\n.param vdd=0.7\n")
+    with pytest.raises(spice.SpiceError):
+        spice.header("tt", temperature=-40)
