@@ -36,7 +36,7 @@ BEHAVIOURAL = """
 * behavioural oscillator, dividers and filter around the transistor detectors
 .model osc_model lipsq_osc f0=5.0e9 kvco=3.2e9 vmid=0.325 vhigh={vdd}
 .model filter_model lipsq_filter r={4.6k*rscale} c1={36p*cscale} c2={1.2p*cscale}
-.subckt lipsq_pll VDD VSS REFCLK B0 B1 B2 B3 PRESET PD_EN FD_EN BIAS_EN CK0 CK90 CK180 CK270 DIV8 OOR
+.subckt lipsq_pll VDD VSS REFCLK B0 B1 B2 B3 PRESET PD_EN FD_EN BIAS_EN SETTLE CK0 CK90 CK180 CK270 DIV8 OOR
 Xrefbuf VDD VSS REFCLK ref refbuf
 Xpdvi VDD VSS ref divi divq PD_EN ipb inb vctrl pdvi
 Xfd VDD VSS ref divi divq FD_EN ipb inb vctrl OOR fd
@@ -85,11 +85,13 @@ Xdb2 vlogic 0 nb2 b2 driver
 Xdb3 vlogic 0 nb3 b3 driver
 Xdpreset vlogic 0 npreset preset driver
 Xdbias vlogic 0 nbias bias_en driver
+Vsettle nsettle 0 {vdd}
+Xdsettle vlogic 0 nsettle settle driver
 Xdpd vlogic 0 nenable pd_en driver
 Xdfd vlogic 0 nenable fd_en driver
 
 * the PLL and its loads
-Xpll vdd 0 refclk b0 b1 b2 b3 preset pd_en fd_en bias_en ck0 ck90 ck180 ck270 div8 oor lipsq_pll
+Xpll vdd 0 refclk b0 b1 b2 b3 preset pd_en fd_en bias_en settle ck0 ck90 ck180 ck270 div8 oor lipsq_pll
 Cck0 ck0 0 10f
 Cck90 ck90 0 10f
 Cck180 ck180 0 10f
@@ -134,7 +136,7 @@ HEADER
 NETLIST
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
-Xbias vdd 0 en vmid icoarse bias
+Xbias vdd 0 en 0 vmid icoarse bias
 Rload vdd icoarse 20k
 .op
 .control

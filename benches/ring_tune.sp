@@ -33,7 +33,7 @@ Vctl vctl_src 0 {vctrl}
 Rctl vctl_src vctrl 100
 
 * enable the ring at 200 ps with the bias already on and every ring node at 0
-Xbias vdd_bias 0 vdd_bias vmid icoarse bias
+Xbias vdd_bias 0 vdd_bias 0 vmid icoarse bias
 Xsrc vdd_src 0 vctrl vmid icoarse en vring_src ipb inb ringsrc
 Viring vring_src vring 0
 Xring vring 0 b0 b1 b2 b3 p0 p1 p2 p3 p4 p5 p6 p7 ring

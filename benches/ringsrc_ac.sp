@@ -8,7 +8,7 @@ Ven en 0 {vdd}
 * drive VCTRL with an AC source
 Vctl vctrl 0 dc 0.325 ac 1
 
-Xbias vdd_bias 0 en vmid icoarse bias
+Xbias vdd_bias 0 en 0 vmid icoarse bias
 Xsrc vdd_src 0 vctrl vmid icoarse en vring ipb inb ringsrc
 
 * replace the ring by its small-signal resistance to its operating point

@@ -1,5 +1,6 @@
 * Ring bias
-.subckt bias VDD VSS EN VMID ICOARSE
+.subckt bias VDD VSS EN SETTLE VMID ICOARSE
+*.PININFO VDD:B VSS:B EN:I SETTLE:I VMID:O ICOARSE:B
 
 * enable inverter
 Npen ENB EN VDD VDD pmos_lvt l=20n nfin=2
