@@ -16,9 +16,9 @@ Venable en 0 pulse(0 {vdd} {start+1.5*period} 20p 20p 1 2)
 Vdisable off 0 0
 
 * unit bias diodes
-Ibiasp ipb 0 20u
+Ibiasp ipb 0 13u
 Nbiasp ipb ipb vdd vdd pmos_lvt l=40n nfin=4
-Ibiasn vdd inb 20u
+Ibiasn vdd inb 13u
 Nbiasn inb inb 0 0 nmos_lvt l=40n nfin=4
 
 * filter midpoint and preset released before the first edge

@@ -1,5 +1,6 @@
 * Frequency detector
 .subckt fd VDD VSS REF I Q EN IPB INB VCTRL OOR
+*.PININFO VDD:B VSS:B REF:I I:I Q:I EN:I IPB:I INB:I VCTRL:O OOR:O
 
 * local clock complements
 Nprc ref_bar REF VDD VDD pmos_lvt l=20n nfin=2

@@ -1,5 +1,6 @@
 * Merged phase detector
 .subckt pdvi VDD VSS REF I Q EN IPB INB VCTRL
+*.PININFO VDD:B VSS:B REF:I I:I Q:I EN:I IPB:I INB:I VCTRL:O
 
 * quadrature and enable block, qoff = Q or not EN
 Npenb enb EN VDD VDD pmos_lvt l=20n nfin=2
@@ -64,13 +65,25 @@ Nndn2 dn_stack dn_open VSS VSS nmos_lvt l=20n nfin=6
 Npdni dn dnb VDD VDD pmos_lvt l=20n nfin=4
 Nndni dn dnb VSS VSS nmos_lvt l=20n nfin=4
 
-* UP source steered between VCTRL and its dump
+* UP source, a local copy of the unit sink
+* The UP current is taken from INB rather than IPB, because a unit PMOS source runs out of
+* headroom at VCTRL 0.45 V. 32 fins keep the local mirror in weak inversion.
+Nsnkup mirror_up INB VSS VSS nmos_lvt l=40n nfin=4
+Nmdup mirror_up mirror_up VDD VDD pmos_lvt l=40n nfin=32
+Nsrcup src_up mirror_up VDD VDD pmos_lvt l=40n nfin=32
+
+* UP cascode and its bias
+* The cascode holds src_up 0.2 to 0.3 V below VDD whatever VCTRL is, which the rvt diode sets.
+Nsnkcas vcas INB VSS VSS nmos_lvt l=40n nfin=4
+Ndcas vcas vcas VDD VDD pmos_rvt l=20n nfin=2
+Ccas vcas VSS {50f*cscale}
+Ncasup steer_up vcas src_up VDD pmos_slvt l=20n nfin=8
+
+* UP steering between VCTRL and its dump
 * Keep the source on and park its drain on a diode near VMID, because a drain left at VDD
 * would dump its charge into VCTRL at every turn-on.
-* unit source, slvt 8-fin switches for 30 mV at VCTRL 0.45 V, dump diode 8 fins for about 0.32 V
-Nsrcup src_up IPB VDD VDD pmos_lvt l=40n nfin=4
-Nswup VCTRL upb src_up VDD pmos_slvt l=20n nfin=8
-Ndmpup dump_up up src_up VDD pmos_slvt l=20n nfin=8
+Nswup VCTRL upb steer_up VDD pmos_slvt l=20n nfin=8
+Ndmpup dump_up up steer_up VDD pmos_slvt l=20n nfin=8
 Nldup dump_up dump_up VSS VSS nmos_lvt l=40n nfin=8
 
 * DN sink steered between VCTRL and its dump
@@ -107,4 +120,7 @@ Cw23 src_up VSS {0.15f*wire}
 Cw24 dump_up VSS {0.15f*wire}
 Cw25 src_dn VSS {0.15f*wire}
 Cw26 dump_dn VSS {0.15f*wire}
+Cw27 mirror_up VSS {0.15f*wire}
+Cw28 vcas VSS {0.15f*wire}
+Cw29 steer_up VSS {0.15f*wire}
 .ends pdvi
