@@ -107,12 +107,12 @@ Nngd3 dn_gate dn_gate_bar VSS VSS nmos_lvt l=20n nfin=4
 * unit source and sink with drain switches
 * The FD opens only outside +/-90 deg, for hundreds of ps, so the charge that a drain switch
 * shares at turn-on is negligible and no dump path is spent on it.
-* Use rvt switches, because an idle drain sits at a rail and lvt leaks over 20 nA into VCTRL at 125 C.
-* 8 fins keep the current within 2 % of lvt switches
+* Use rvt switches of twice the minimum length, because an idle drain sits at a rail. At ff and
+* 125 C an 8-fin rvt switch at 20 nm leaks 13 nA into VCTRL at 0.20 V, and at 40 nm 5 nA.
 Nsrcup src_up IPB VDD VDD pmos_lvt l=40n nfin=4
-Nswup VCTRL up_gate_bar src_up VDD pmos_rvt l=20n nfin=8
+Nswup VCTRL up_gate_bar src_up VDD pmos_rvt l=40n nfin=8
 Nsrcdn src_dn INB VSS VSS nmos_lvt l=40n nfin=4
-Nswdn VCTRL dn_gate src_dn VSS nmos_rvt l=20n nfin=8
+Nswdn VCTRL dn_gate src_dn VSS nmos_rvt l=40n nfin=8
 
 * wire load
 Cw1 ref_bar VSS {0.15f*wire}

@@ -67,17 +67,17 @@ Nndni dn dnb VSS VSS nmos_lvt l=20n nfin=4
 
 * UP source, a local copy of the unit sink
 * The UP current is taken from INB rather than IPB, because a unit PMOS source runs out of
-* headroom at VCTRL 0.45 V. 32 fins keep the local mirror in weak inversion.
+* headroom at VCTRL 0.45 V. 48 fins keep the local mirror in weak inversion.
 Nsnkup mirror_up INB VSS VSS nmos_lvt l=40n nfin=4
-Nmdup mirror_up mirror_up VDD VDD pmos_lvt l=40n nfin=32
-Nsrcup src_up mirror_up VDD VDD pmos_lvt l=40n nfin=32
+Nmdup mirror_up mirror_up VDD VDD pmos_lvt l=40n nfin=48
+Nsrcup src_up mirror_up VDD VDD pmos_lvt l=40n nfin=48
 
 * UP cascode and its bias
 * The cascode holds src_up 0.2 to 0.3 V below VDD whatever VCTRL is, which the rvt diode sets.
 Nsnkcas vcas INB VSS VSS nmos_lvt l=40n nfin=4
-Ndcas vcas vcas VDD VDD pmos_rvt l=20n nfin=2
-Ccas vcas VSS {50f*cscale}
-Ncasup steer_up vcas src_up VDD pmos_slvt l=20n nfin=8
+Ndcas vcas vcas VDD VDD pmos_rvt l=20n nfin=3
+Ccas vcas VDD {50f*cscale}
+Ncasup steer_up vcas src_up VDD pmos_slvt l=20n nfin=16
 
 * UP steering between VCTRL and its dump
 * Keep the source on and park its drain on a diode near VMID, because a drain left at VDD
@@ -86,11 +86,22 @@ Nswup VCTRL upb steer_up VDD pmos_slvt l=20n nfin=8
 Ndmpup dump_up up steer_up VDD pmos_slvt l=20n nfin=8
 Nldup dump_up dump_up VSS VSS nmos_lvt l=40n nfin=8
 
-* DN sink steered between VCTRL and its dump
-* unit sink, slvt 8-fin switches for 20 mV at VCTRL 0.20 V, dump diode 8 fins for about 0.35 V
-Nsrcdn src_dn INB VSS VSS nmos_lvt l=40n nfin=4
-Nswdn VCTRL dn src_dn VSS nmos_slvt l=20n nfin=8
-Ndmpdn dump_dn dnb src_dn VSS nmos_slvt l=20n nfin=8
+* DN sink, a local copy of the unit source
+Nsrcdn mirror_dn IPB VDD VDD pmos_lvt l=40n nfin=4
+Nmddn mirror_dn mirror_dn VSS VSS nmos_lvt l=40n nfin=32
+Nsnkdn src_dn mirror_dn VSS VSS nmos_lvt l=40n nfin=32
+
+* DN cascode and its bias
+* The cascode holds src_dn near 0.15 V whatever VCTRL is, which the rvt diode sets.
+Nsrccas vcasn IPB VDD VDD pmos_lvt l=40n nfin=4
+Ndcasn vcasn vcasn VSS VSS nmos_rvt l=20n nfin=3
+Ccasn vcasn VSS {50f*cscale}
+Ncasdn steer_dn vcasn src_dn VSS nmos_slvt l=20n nfin=8
+
+* DN steering between VCTRL and its dump
+* dump diode 8 fins for about 0.35 V
+Nswdn VCTRL dn steer_dn VSS nmos_slvt l=20n nfin=8
+Ndmpdn dump_dn dnb steer_dn VSS nmos_slvt l=20n nfin=8
 Nlddn dump_dn dump_dn VDD VDD pmos_lvt l=40n nfin=8
 
 * wire load
@@ -123,4 +134,7 @@ Cw26 dump_dn VSS {0.15f*wire}
 Cw27 mirror_up VSS {0.15f*wire}
 Cw28 vcas VSS {0.15f*wire}
 Cw29 steer_up VSS {0.15f*wire}
+Cw30 mirror_dn VSS {0.15f*wire}
+Cw31 vcasn VSS {0.15f*wire}
+Cw32 steer_dn VSS {0.15f*wire}
 .ends pdvi

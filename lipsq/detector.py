@@ -15,8 +15,12 @@ from lipsq import spice
 IP_UA = 13.0
 LEVELS = {"low": 0.20, "mid": 0.325, "high": 0.45}
 INNER_SKEWS_PS = (-6, -3, 0, 3, 6)
-OUTER_SKEWS_PS = (40, 300, 700)
+OUTER_SKEWS_PS = (40, 300)
 END_SKEWS_PS = (40, 300)
+# The charge of a window does not depend on the cycle, so the end levels run at
+# half the reference period to halve their cost, and their charges are still
+# divided by the reference period.
+END_CYCLE_FRACTION = 0.5
 OUTER_FROM_PS = 40.0
 WARM_CYCLES = 1
 SETTLE_FC = 0.02
@@ -134,18 +138,19 @@ def cycle_windows(period_ps, count, start_ps):
             for k in range(count)]
 
 
-def skew_deck(corner, levels, skews_ps, reference_hz, cells_text):
+def skew_deck(corner, levels, skews_ps, cycle_ps, cells_text):
     """Deck with one pdvi at each named VCTRL level, I moved by one skew a cycle."""
-    period_ps = 1e12 / reference_hz
-    start_ps = period_ps / 2 + 100
+    if max(abs(skew) for skew in skews_ps) + 50 > cycle_ps / 4:
+        raise ValueError(f"skews beyond {cycle_ps / 4 - 50:g} ps need a longer cycle than {cycle_ps:g} ps")
+    start_ps = cycle_ps / 2 + 100
     skews = [0] * WARM_CYCLES + list(skews_ps)
     count = len(skews)
 
     # I and Q edges of every cycle
-    i_edges = [(start_ps + k * period_ps + skew, start_ps + k * period_ps + skew + period_ps / 2)
+    i_edges = [(start_ps + k * cycle_ps + skew, start_ps + k * cycle_ps + skew + cycle_ps / 2)
                for k, skew in enumerate(skews)]
-    q_edges = [(fall + period_ps / 4, rise + period_ps / 4) for fall, rise in i_edges]
-    stop_ps = start_ps + count * period_ps
+    q_edges = [(fall + cycle_ps / 4, rise + cycle_ps / 4) for fall, rise in i_edges]
+    stop_ps = start_ps + count * cycle_ps
 
     lines = [
         "PDVI skew sweep",
@@ -160,9 +165,12 @@ def skew_deck(corner, levels, skews_ps, reference_hz, cells_text):
         "Nbiasp ipb ipb vdd vdd pmos_lvt l=40n nfin=4",
         f"Ibiasn vdd inb {IP_UA}u",
         "Nbiasn inb inb 0 0 nmos_lvt l=40n nfin=4",
+        "* bias line routing, without which the time step collapses on ipb at -40 C",
+        "Cipb ipb 0 20f",
+        "Cinb inb 0 20f",
         "",
         "* clock sources, inverted by the drivers",
-        f"Vrefsource refsource 0 pulse({{vdd}} 0 {start_ps - 20:g}p 20p 20p {period_ps / 2 - 20:g}p {period_ps:g}p)",
+        f"Vrefsource refsource 0 pulse({{vdd}} 0 {start_ps - 20:g}p 20p 20p {cycle_ps / 2 - 20:g}p {cycle_ps:g}p)",
         clock_pwl("Visource", "isource", i_edges),
         clock_pwl("Vqsource", "qsource", q_edges),
         "",
@@ -187,8 +195,8 @@ def skew_deck(corner, levels, skews_ps, reference_hz, cells_text):
         ]
 
     # charge of every cycle and the supply current of the last
-    lines += ["", f".tran {MAX_STEP} {stop_ps + period_ps / 2:g}p 0 {MAX_STEP}"]
-    windows = cycle_windows(period_ps, count, start_ps)
+    lines += ["", f".tran {MAX_STEP} {stop_ps + cycle_ps / 2:g}p 0 {MAX_STEP}"]
+    windows = cycle_windows(cycle_ps, count, start_ps)
     for level in levels:
         for k, (begin, end) in enumerate(windows[WARM_CYCLES:], WARM_CYCLES):
             lines.append(f".meas tran charge_{level}_{k} integ i(V{level}) from={begin:g}p to={end:g}p")
@@ -196,12 +204,12 @@ def skew_deck(corner, levels, skews_ps, reference_hz, cells_text):
         lines.append(f".meas tran supply_{level} avg i(Vsupply{level}) from={begin:g}p to={end:g}p")
         lines.append(f".meas tran power_{level}_uw param='-supply_{level}*vdd*1e6'")
     lines.append(".end")
-    return "\n".join(lines) + "\n", period_ps
+    return "\n".join(lines) + "\n"
 
 
-def run_skews(corner, folder, levels, skews, reference_hz, cells_text):
-    """Mean currents in uA a level and skew, and the supply power in uW at lock."""
-    deck, period_ps = skew_deck(corner, levels, skews, reference_hz, cells_text)
+def run_skews(corner, folder, levels, skews, cycle_ps, period_ps, cells_text):
+    """Mean currents in uA at the reference period a level and skew, and the supply power in uW."""
+    deck = skew_deck(corner, levels, skews, cycle_ps, cells_text)
     log = spice.run(deck, folder, "pdvi_skew")
     cycles = range(WARM_CYCLES, WARM_CYCLES + len(skews))
     names = [f"charge_{level}_{k}" for level in levels for k in cycles]
@@ -243,17 +251,22 @@ def leakage_deck(corner, temperature, cells_text):
         header,
         cells_text,
         ".option method=trap",
-        "Vsupply vdd 0 {vdd}",
+        "",
+        "* supply ramped from 0 V, because the operating point of six detectors fails to converge at ff",
+        "Vsupply vdd 0 pulse(0 {vdd} 0 100p 100p 1 2)",
         "",
         "* unit bias diodes",
         f"Ibiasp ipb 0 {IP_UA}u",
         "Nbiasp ipb ipb vdd vdd pmos_lvt l=40n nfin=4",
         f"Ibiasn vdd inb {IP_UA}u",
         "Nbiasn inb inb 0 0 nmos_lvt l=40n nfin=4",
+        "* bias line routing, without which the time step collapses on ipb at -40 C",
+        "Cipb ipb 0 20f",
+        "Cinb inb 0 20f",
         "",
-        "* EN rises at 2 ns, REF and I rise together at 5 ns, Q stays low",
-        "Venable en 0 pulse(0 {vdd} 2n 20p 20p 1 2)",
-        "Vclocksource clocksource 0 pulse({vdd} 0 5n 20p 20p 1 2)",
+        "* EN rises at 1 ns, REF and I rise together at 2 ns, Q stays low",
+        "Venable en 0 pulse(0 {vdd} 1n 20p 20p 1 2)",
+        "Vclocksource clocksource 0 pulse({vdd} 0 2n 20p 20p 1 2)",
         "Vqsource qsource 0 {vdd}",
         "Xclock vdd 0 clocksource clock driver",
         "Xq vdd 0 qsource q driver",
@@ -273,10 +286,10 @@ def leakage_deck(corner, temperature, cells_text):
             f"Vfd{level} vfd{level} 0 {volts}",
             f"Coor{level} oor{level} 0 1f",
         ]
-    lines += ["", ".tran 5p 8n 0 5p"]
+    lines += ["", ".tran 2p 3n 0 2p"]
 
-    # average the last nanosecond of each state
-    spans = {"disabled": (1.0, 2.0), "idle_low": (4.0, 5.0), "idle_high": (7.0, 8.0)}
+    # average the last 0.3 ns of each state
+    spans = {"disabled": (0.7, 1.0), "idle_low": (1.7, 2.0), "idle_high": (2.7, 3.0)}
     for state, (begin, end) in spans.items():
         for level in LEVELS:
             for block in ("pd", "fd"):
@@ -347,9 +360,10 @@ def sweep(corner, folder, reference_hz=312.5e6, jobs=2):
     mid_skews = sweep_skews(INNER_SKEWS_PS, OUTER_SKEWS_PS)
     end_skews = sweep_skews((), END_SKEWS_PS)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        mid = pool.submit(run_skews, corner, folder / "skew_mid", ["mid"], mid_skews, reference_hz, cells_text)
-        ends = pool.submit(run_skews, corner, folder / "skew_ends", ["low", "high"], end_skews, reference_hz,
-                           cells_text)
+        mid = pool.submit(run_skews, corner, folder / "skew_mid", ["mid"], mid_skews, period_ps, period_ps,
+                          cells_text)
+        ends = pool.submit(run_skews, corner, folder / "skew_ends", ["low", "high"], end_skews,
+                           END_CYCLE_FRACTION * period_ps, period_ps, cells_text)
         at_corner = pool.submit(run_leakage, corner, folder / "leakage", None, cells_text)
         at_hot = pool.submit(run_leakage, corner, folder / "leakage_hot", LEAKAGE_TEMPERATURE, cells_text)
         currents, power = mid.result()

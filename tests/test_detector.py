@@ -148,13 +148,14 @@ def test_clock_edges_follow_the_skews():
 
 def test_skew_deck_measures_every_cycle():
     skews = detector.sweep_skews((), (40,))
-    deck, period = detector.skew_deck("tt", ["low", "high"], skews, 312.5e6, "* cells")
-    assert period == pytest.approx(PERIOD_PS)
+    deck = detector.skew_deck("tt", ["low", "high"], skews, PERIOD_PS, "* cells")
     assert deck.startswith("PDVI skew sweep\n")
     assert deck.count(" pdvi\n") == 2
     assert "Vlow vlow 0 0.2\n" in deck and "Vhigh vhigh 0 0.45\n" in deck
     assert deck.count(".meas tran charge_") == 2 * len(skews)
     assert f".tran {detector.MAX_STEP} " in deck
+    with pytest.raises(ValueError, match="longer cycle"):
+        detector.skew_deck("tt", ["mid"], detector.sweep_skews((), (300,)), PERIOD_PS / 4, "* cells")
 
 
 def test_leakage_deck_holds_both_detectors_at_each_level():
