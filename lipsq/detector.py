@@ -14,13 +14,13 @@ from lipsq import spice
 # detectors alone. Ip = IRING/M is 13 uA in the plan.
 IP_UA = 13.0
 LEVELS = {"low": 0.20, "mid": 0.325, "high": 0.45}
-INNER_SKEWS_PS = (-6, -3, 0, 3, 6)
+INNER_SKEWS_PS = (-6, -4, -2, 0, 2, 4, 6)
 OUTER_SKEWS_PS = (40, 300)
 END_SKEWS_PS = (40, 300)
-# The charge of a window does not depend on the cycle, so the end levels run at
-# half the reference period to halve their cost, and their charges are still
-# divided by the reference period.
-END_CYCLE_FRACTION = 0.5
+# The charge of a window does not depend on the cycle, so the sweeps run at half
+# the reference period to halve their cost, and their charges are still divided
+# by the reference period. A lock run at the reference period checks this.
+SWEEP_CYCLE_FRACTION = 0.5
 OUTER_FROM_PS = 40.0
 WARM_CYCLES = 1
 SETTLE_FC = 0.02
@@ -66,8 +66,6 @@ def fit_outer(skews_ps, currents_ua, outer_from_ps=OUTER_FROM_PS):
     crossing_up = -intercept_up / slope_up
     crossing_dn = -intercept_dn / slope_dn
     td = (crossing_dn - crossing_up) / 2
-    if td <= 0:
-        raise ValueError(f"outer lines give td = {td:.2f} ps, a dead zone")
     return {
         "slope_outer": (slope_up + slope_dn) / 2,
         "slope_up": slope_up,
@@ -80,13 +78,20 @@ def fit_outer(skews_ps, currents_ua, outer_from_ps=OUTER_FROM_PS):
 def fit_characteristic(skews_ps, currents_ua, outer_from_ps=OUTER_FROM_PS):
     """Slopes in uA/ps and td in ps of a mean current against REF-to-I skew."""
     fit = fit_outer(skews_ps, currents_ua, outer_from_ps)
+    if fit["td"] <= 0:
+        raise ValueError(f"outer lines give td = {fit['td']:.2f} ps, a dead zone")
     skews = np.asarray(skews_ps, dtype=float)
     currents = np.asarray(currents_ua, dtype=float)
 
     # fit the inner line within +/-td/2
+    # A narrow td leaves too few skews there, so the three nearest zero are taken
+    # instead, as long as they lie within +/-td.
     inner = np.abs(skews) <= fit["td"] / 2
     if inner.sum() < 3:
-        raise ValueError(f"need three or more skews within +/-{fit['td'] / 2:.1f} ps")
+        inner = np.zeros(len(skews), dtype=bool)
+        inner[np.argsort(np.abs(skews), kind="stable")[:3]] = True
+        if np.any(np.abs(skews[inner]) > fit["td"]):
+            raise ValueError(f"need three or more skews within +/-{fit['td']:.1f} ps")
     fit["slope_inner"], _ = fit_line(skews[inner], currents[inner])
     return fit
 
@@ -224,6 +229,15 @@ def run_skews(corner, folder, levels, skews, cycle_ps, period_ps, cells_text):
     return currents, power
 
 
+def check_cycle(sweep_ua, lock_ua, period_ps):
+    """Refuse a sweep whose lock charge differs from that of a full reference cycle."""
+    sweep_fc = sweep_ua * period_ps * 1e-3
+    lock_fc = lock_ua * period_ps * 1e-3
+    if abs(sweep_fc - lock_fc) > SETTLE_FC + SETTLE_RELATIVE * max(abs(sweep_fc), abs(lock_fc)):
+        raise spice.SpiceError(f"lock charge is {sweep_fc:.4f} fC in the sweep and {lock_fc:.4f} fC "
+                               "at the reference period, so the short cycle does not settle")
+
+
 def settled_currents(skews, charges_fc, period_ps, label):
     """Mean currents in uA a skew from charges a cycle, the repeated lock cycle last."""
     if len(skews) != len(charges_fc) or skews[-1] != 0 or skews[:-1].count(0) != 1:
@@ -356,20 +370,27 @@ def sweep(corner, folder, reference_hz=312.5e6, jobs=2):
     cells_text = spice.netlist(["pdvi", "fd"])
     period_ps = 1e12 / reference_hz
 
-    # run the skew decks and both leakage decks, two at a time
+    # run the skew decks, the lock deck and both leakage decks, two at a time
     mid_skews = sweep_skews(INNER_SKEWS_PS, OUTER_SKEWS_PS)
     end_skews = sweep_skews((), END_SKEWS_PS)
+    cycle_ps = SWEEP_CYCLE_FRACTION * period_ps
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        mid = pool.submit(run_skews, corner, folder / "skew_mid", ["mid"], mid_skews, period_ps, period_ps,
+        mid = pool.submit(run_skews, corner, folder / "skew_mid", ["mid"], mid_skews, cycle_ps, period_ps,
                           cells_text)
-        ends = pool.submit(run_skews, corner, folder / "skew_ends", ["low", "high"], end_skews,
-                           END_CYCLE_FRACTION * period_ps, period_ps, cells_text)
+        ends = pool.submit(run_skews, corner, folder / "skew_ends", ["low", "high"], end_skews, cycle_ps,
+                           period_ps, cells_text)
+        lock = pool.submit(run_skews, corner, folder / "lock", ["mid"], sweep_skews((), ()), period_ps, period_ps,
+                           cells_text)
         at_corner = pool.submit(run_leakage, corner, folder / "leakage", None, cells_text)
         at_hot = pool.submit(run_leakage, corner, folder / "leakage_hot", LEAKAGE_TEMPERATURE, cells_text)
-        currents, power = mid.result()
+        currents, _ = mid.result()
         end_currents, _ = ends.result()
-        currents.update(end_currents)
+        lock_currents, power = lock.result()
         leakage, leakage_hot = at_corner.result(), at_hot.result()
+
+    # check the short sweep cycle against a cycle of the reference
+    check_cycle(currents["mid"][0], lock_currents["mid"][0], period_ps)
+    currents.update(end_currents)
 
     # gather the figures
     fits, figures = characterize(currents, period_ps)

@@ -85,6 +85,13 @@ def test_too_few_inner_skews_are_refused():
         detector.fit_characteristic(skews, characteristic(skews))
 
 
+def test_narrow_td_takes_the_three_nearest_skews():
+    skews = [-300, -40, -2, 0, 2, 40, 300]
+    fit = detector.fit_characteristic(skews, characteristic(skews, td_ps=3.0))
+    assert fit["td"] == pytest.approx(3.0, rel=1e-6)
+    assert fit["slope_inner"] == pytest.approx(2 * 13.0 / PERIOD_PS, rel=1e-6)
+
+
 def test_spread_in_both_orders():
     assert detector.spread_percent([12.35, 13.0, 13.65], 13.0) == pytest.approx(10.0)
     assert detector.spread_percent([13.65, 13.0, 12.35], 13.0) == pytest.approx(10.0)
