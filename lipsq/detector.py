@@ -10,8 +10,8 @@ import numpy as np
 from lipsq import spice
 
 # IPB and INB come from unit diodes (l=40n, 4 fins, as in ringsrc) fed at the
-# replica current, not from ringsrc itself, so the figures belong to the
-# detectors alone. Ip = IRING/M is 13 uA in the plan.
+# replica current Ip = IRING/M, not from ringsrc itself, so the figures belong
+# to the detectors alone.
 IP_UA = 13.0
 LEVELS = {"low": 0.20, "mid": 0.325, "high": 0.45}
 INNER_SKEWS_PS = (-6, -4, -2, 0, 2, 4, 6)
@@ -27,7 +27,7 @@ SETTLE_FC = 0.02
 SETTLE_RELATIVE = 0.01
 MAX_STEP = "1p"
 LEAKAGE_TEMPERATURE = 125
-LEAKAGE_LIMIT_NA = 10.0
+BLOCKS = ("pd", "fd")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -258,7 +258,7 @@ LEAKAGE_STATES = {
 
 
 def leakage_deck(corner, temperature, cells_text):
-    """Deck holding pdvi and fd at each VCTRL level through the three idle states."""
+    """Deck holding pdvi, fd and the filter at each VCTRL level through the three idle states."""
     header = spice.header(corner, temperature=temperature)
     lines = [
         "Detector leakage",
@@ -285,6 +285,9 @@ def leakage_deck(corner, temperature, cells_text):
         "Xclock vdd 0 clocksource clock driver",
         "Xq vdd 0 qsource q driver",
         "",
+        "* filter midpoint, the preset switch open",
+        "Vvmid vmid 0 0.325",
+        "",
         ".subckt driver VDD VSS IN OUT",
         "Np OUT IN VDD VDD pmos_lvt l=20n nfin=4",
         "Nn OUT IN VSS VSS nmos_lvt l=20n nfin=4",
@@ -299,6 +302,8 @@ def leakage_deck(corner, temperature, cells_text):
             f"Xfd{level} vdd 0 clock clock q en ipb inb vfd{level} oor{level} fd",
             f"Vfd{level} vfd{level} 0 {volts}",
             f"Coor{level} oor{level} 0 1f",
+            f"Xlpf{level} vpreset{level} vmid 0 0 lpf",
+            f"Vpreset{level} vpreset{level} 0 {volts}",
         ]
     lines += ["", ".tran 2p 3n 0 2p"]
 
@@ -306,28 +311,29 @@ def leakage_deck(corner, temperature, cells_text):
     spans = {"disabled": (0.7, 1.0), "idle_low": (1.7, 2.0), "idle_high": (2.7, 3.0)}
     for state, (begin, end) in spans.items():
         for level in LEVELS:
-            for block in ("pd", "fd"):
+            for block in (*BLOCKS, "preset"):
                 lines.append(f".meas tran leak_{block}_{level}_{state} avg i(V{block}{level}) from={begin}n to={end}n")
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
 def run_leakage(corner, folder, temperature, cells_text):
-    """Current into VCTRL in nA from pdvi and fd, a state and level."""
+    """Current into VCTRL in nA from pdvi, fd and the filter's preset switch, a state and level."""
     log = spice.run(leakage_deck(corner, temperature, cells_text), folder, "leakage")
-    names = [f"leak_{block}_{level}_{state}" for state in LEAKAGE_STATES for level in LEVELS for block in ("pd", "fd")]
+    blocks = (*BLOCKS, "preset")
+    names = [f"leak_{block}_{level}_{state}" for state in LEAKAGE_STATES for level in LEVELS for block in blocks]
     values = read_measures(log, names)
-    return {state: {level: {block: values[f"leak_{block}_{level}_{state}"] * 1e9 for block in ("pd", "fd")}
+    return {state: {level: {block: values[f"leak_{block}_{level}_{state}"] * 1e9 for block in blocks}
                     for level in LEVELS}
             for state in LEAKAGE_STATES}
 
 
-def worst_leakage(leakage):
-    """Largest magnitude of the summed pdvi and fd current over states and levels, and where."""
+def worst_leakage(leakage, blocks=BLOCKS):
+    """Largest magnitude of the summed current of the blocks over states and levels, and where."""
     worst = None
     for state, levels in leakage.items():
-        for level, blocks in levels.items():
-            total = sum(blocks.values())
+        for level, currents in levels.items():
+            total = sum(currents[block] for block in blocks)
             if not math.isfinite(total):
                 raise ValueError(f"leakage at {state}, {level} is not finite")
             if worst is None or abs(total) > abs(worst[0]):
@@ -367,7 +373,7 @@ def characterize(currents, period_ps):
 def sweep(corner, folder, reference_hz=312.5e6, jobs=2):
     """Figures, fits, mean currents and leakage of pdvi and fd at one corner."""
     folder = Path(folder)
-    cells_text = spice.netlist(["pdvi", "fd"])
+    cells_text = spice.netlist(["pdvi", "fd", "lpf"])
     period_ps = 1e12 / reference_hz
 
     # run the skew decks, the lock deck and both leakage decks, two at a time
@@ -409,6 +415,9 @@ def sweep(corner, folder, reference_hz=312.5e6, jobs=2):
         figures[f"leakage_{state}_{LEAKAGE_TEMPERATURE}c_na"] = abs(worst_leakage({state: leakage_hot[state]})[0])
     figures["leakage_na"] = abs(worst_leakage(leakage)[0])
     figures[f"leakage_{LEAKAGE_TEMPERATURE}c_na"] = abs(worst_leakage(leakage_hot)[0])
+    with_preset = (*BLOCKS, "preset")
+    figures["leakage_with_preset_na"] = abs(worst_leakage(leakage, with_preset)[0])
+    figures[f"leakage_with_preset_{LEAKAGE_TEMPERATURE}c_na"] = abs(worst_leakage(leakage_hot, with_preset)[0])
     for name, value in figures.items():
         if not math.isfinite(value):
             raise ValueError(f"{name} is not finite")

@@ -146,6 +146,12 @@ def test_worst_leakage_in_both_orders():
         detector.worst_leakage({})
 
 
+def test_worst_leakage_sums_the_named_blocks():
+    currents = {"a": {"low": {"pd": 1.0, "fd": 2.0, "preset": -8.0}}}
+    assert detector.worst_leakage(currents)[0] == pytest.approx(3.0)
+    assert detector.worst_leakage(currents, ("pd", "fd", "preset"))[0] == pytest.approx(-5.0)
+
+
 def test_clock_edges_follow_the_skews():
     line = detector.clock_pwl("Vi", "i", [(100, 1700), (3300, 4900)], vdd="0.7")
     assert line == "Vi i 0 pwl(0p 0.7 80p 0.7 100p 0 1680p 0 1700p 0.7 3280p 0.7 3300p 0 4880p 0 4900p 0.7)"
@@ -168,5 +174,5 @@ def test_skew_deck_measures_every_cycle():
 def test_leakage_deck_holds_both_detectors_at_each_level():
     deck = detector.leakage_deck("tt", 125, "* cells")
     assert ".temp 125" in deck
-    assert deck.count(" pdvi\n") == 3 and deck.count(" fd\n") == 3
-    assert deck.count(".meas tran leak_") == 3 * 3 * 2
+    assert deck.count(" pdvi\n") == 3 and deck.count(" fd\n") == 3 and deck.count(" lpf\n") == 3
+    assert deck.count(".meas tran leak_") == 3 * 3 * 3
