@@ -73,33 +73,36 @@ Nmdup mirror_up mirror_up VDD VDD pmos_lvt l=40n nfin=48
 Nsrcup src_up mirror_up VDD VDD pmos_lvt l=40n nfin=48
 
 * UP cascode and its bias
-* The cascode holds src_up 0.2 to 0.3 V below VDD whatever VCTRL is, which the rvt diode sets.
+* The cascode holds src_up about 0.2 V below VDD over the control window, as the rvt diode sets.
+* A 3-fin diode sets that drop, and 16 cascode fins leave the least drop at VCTRL 0.45 V.
 Nsnkcas vcas INB VSS VSS nmos_lvt l=40n nfin=4
 Ndcas vcas vcas VDD VDD pmos_rvt l=20n nfin=3
 Ccas vcas VDD {50f*cscale}
 Ncasup steer_up vcas src_up VDD pmos_slvt l=20n nfin=16
 
 * UP steering between VCTRL and its dump
-* Keep the source on and park its drain on a diode near VMID, because a drain left at VDD
-* would dump its charge into VCTRL at every turn-on.
+* Keep the source on and park its current on a diode near VMID, because a steering node left
+* at VDD would dump its charge into VCTRL at every turn-on.
 Nswup VCTRL upb steer_up VDD pmos_slvt l=20n nfin=8
 Ndmpup dump_up up steer_up VDD pmos_slvt l=20n nfin=8
 Nldup dump_up dump_up VSS VSS nmos_lvt l=40n nfin=8
 
 * DN sink, a local copy of the unit source
+* 32 fins keep the local mirror in weak inversion, so the sink holds its current at VCTRL 0.20 V.
 Nsrcdn mirror_dn IPB VDD VDD pmos_lvt l=40n nfin=4
 Nmddn mirror_dn mirror_dn VSS VSS nmos_lvt l=40n nfin=32
 Nsnkdn src_dn mirror_dn VSS VSS nmos_lvt l=40n nfin=32
 
 * DN cascode and its bias
-* The cascode holds src_dn near 0.15 V whatever VCTRL is, which the rvt diode sets.
+* The cascode holds src_dn 0.15 to 0.2 V above VSS over the control window, as the 3-fin rvt
+* diode sets.
 Nsrccas vcasn IPB VDD VDD pmos_lvt l=40n nfin=4
 Ndcasn vcasn vcasn VSS VSS nmos_rvt l=20n nfin=3
 Ccasn vcasn VSS {50f*cscale}
 Ncasdn steer_dn vcasn src_dn VSS nmos_slvt l=20n nfin=8
 
 * DN steering between VCTRL and its dump
-* dump diode 8 fins for about 0.35 V
+* slvt 8-fin switches like the UP ones, dump diode 8 fins for about 0.35 V
 Nswdn VCTRL dn steer_dn VSS nmos_slvt l=20n nfin=8
 Ndmpdn dump_dn dnb steer_dn VSS nmos_slvt l=20n nfin=8
 Nlddn dump_dn dump_dn VDD VDD pmos_lvt l=40n nfin=8

@@ -15,12 +15,12 @@ from lipsq import spice
 IP_UA = 13.0
 LEVELS = {"low": 0.20, "mid": 0.325, "high": 0.45}
 INNER_SKEWS_PS = (-6, -4, -2, 0, 2, 4, 6)
-OUTER_SKEWS_PS = (40, 300)
-END_SKEWS_PS = (40, 300)
-# The charge of a window does not depend on the cycle, so the sweeps run at half
-# the reference period to halve their cost, and their charges are still divided
-# by the reference period. A lock run at the reference period checks this.
-SWEEP_CYCLE_FRACTION = 0.5
+OUTER_SKEWS_PS = (40, 200)
+END_SKEWS_PS = (40, 200)
+# The charge of a window does not depend on the cycle, so the sweeps run at a
+# 1 ns cycle to cut their cost, and their charges are still divided by the
+# reference period. A lock run at the reference period checks this.
+SWEEP_CYCLE_PS = 1000.0
 OUTER_FROM_PS = 40.0
 WARM_CYCLES = 1
 SETTLE_FC = 0.02
@@ -215,7 +215,7 @@ def skew_deck(corner, levels, skews_ps, cycle_ps, cells_text):
 def run_skews(corner, folder, levels, skews, cycle_ps, period_ps, cells_text):
     """Mean currents in uA at the reference period a level and skew, and the supply power in uW."""
     deck = skew_deck(corner, levels, skews, cycle_ps, cells_text)
-    log = spice.run(deck, folder, "pdvi_skew")
+    log, cpu = spice.run_timed(deck, folder, "pdvi_skew")
     cycles = range(WARM_CYCLES, WARM_CYCLES + len(skews))
     names = [f"charge_{level}_{k}" for level in levels for k in cycles]
     values = read_measures(log, names + [f"power_{level}_uw" for level in levels])
@@ -226,7 +226,7 @@ def run_skews(corner, folder, levels, skews, cycle_ps, period_ps, cells_text):
         charges = [values[f"charge_{level}_{k}"] * 1e15 for k in cycles]
         currents[level] = settled_currents(skews, charges, period_ps, level)
     power = {level: values[f"power_{level}_uw"] for level in levels}
-    return currents, power
+    return currents, power, cpu
 
 
 def check_cycle(sweep_ua, lock_ua, period_ps):
@@ -278,9 +278,9 @@ def leakage_deck(corner, temperature, cells_text):
         "Cipb ipb 0 20f",
         "Cinb inb 0 20f",
         "",
-        "* EN rises at 1 ns, REF and I rise together at 2 ns, Q stays low",
-        "Venable en 0 pulse(0 {vdd} 1n 20p 20p 1 2)",
-        "Vclocksource clocksource 0 pulse({vdd} 0 2n 20p 20p 1 2)",
+        "* EN rises at 0.6 ns, REF and I rise together at 1.2 ns, Q stays low",
+        "Venable en 0 pulse(0 {vdd} 0.6n 20p 20p 1 2)",
+        "Vclocksource clocksource 0 pulse({vdd} 0 1.2n 20p 20p 1 2)",
         "Vqsource qsource 0 {vdd}",
         "Xclock vdd 0 clocksource clock driver",
         "Xq vdd 0 qsource q driver",
@@ -305,10 +305,10 @@ def leakage_deck(corner, temperature, cells_text):
             f"Xlpf{level} vpreset{level} vmid 0 0 lpf",
             f"Vpreset{level} vpreset{level} 0 {volts}",
         ]
-    lines += ["", ".tran 2p 3n 0 2p"]
+    lines += ["", ".tran 2p 1.8n 0 2p"]
 
-    # average the last 0.3 ns of each state
-    spans = {"disabled": (0.7, 1.0), "idle_low": (1.7, 2.0), "idle_high": (2.7, 3.0)}
+    # average the last 0.2 ns of each state
+    spans = {"disabled": (0.4, 0.6), "idle_low": (1.0, 1.2), "idle_high": (1.6, 1.8)}
     for state, (begin, end) in spans.items():
         for level in LEVELS:
             for block in (*BLOCKS, "preset"):
@@ -319,13 +319,22 @@ def leakage_deck(corner, temperature, cells_text):
 
 def run_leakage(corner, folder, temperature, cells_text):
     """Current into VCTRL in nA from pdvi, fd and the filter's preset switch, a state and level."""
-    log = spice.run(leakage_deck(corner, temperature, cells_text), folder, "leakage")
+    log, cpu = spice.run_timed(leakage_deck(corner, temperature, cells_text), folder, "leakage")
     blocks = (*BLOCKS, "preset")
     names = [f"leak_{block}_{level}_{state}" for state in LEAKAGE_STATES for level in LEVELS for block in blocks]
     values = read_measures(log, names)
-    return {state: {level: {block: values[f"leak_{block}_{level}_{state}"] * 1e9 for block in blocks}
-                    for level in LEVELS}
-            for state in LEAKAGE_STATES}
+    leakage = {state: {level: {block: values[f"leak_{block}_{level}_{state}"] * 1e9 for block in blocks}
+                           for level in LEVELS}
+               for state in LEAKAGE_STATES}
+    return leakage, cpu
+
+
+def corner_temperature(header_text):
+    """Temperature in C of a corner header."""
+    found = re.findall(rf"^\.temp\s+({NUMBER})\s*$", header_text, re.MULTILINE)
+    if len(found) != 1:
+        raise spice.SpiceError("the corner header has no single .temp line")
+    return float(found[0])
 
 
 def worst_leakage(leakage, blocks=BLOCKS):
@@ -379,7 +388,8 @@ def sweep(corner, folder, reference_hz=312.5e6, jobs=2):
     # run the skew decks, the lock deck and both leakage decks, two at a time
     mid_skews = sweep_skews(INNER_SKEWS_PS, OUTER_SKEWS_PS)
     end_skews = sweep_skews((), END_SKEWS_PS)
-    cycle_ps = SWEEP_CYCLE_FRACTION * period_ps
+    cycle_ps = min(SWEEP_CYCLE_PS, period_ps)
+    hot_apart = corner_temperature(spice.header(corner)) != LEAKAGE_TEMPERATURE
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         mid = pool.submit(run_skews, corner, folder / "skew_mid", ["mid"], mid_skews, cycle_ps, period_ps,
                           cells_text)
@@ -388,11 +398,13 @@ def sweep(corner, folder, reference_hz=312.5e6, jobs=2):
         lock = pool.submit(run_skews, corner, folder / "lock", ["mid"], sweep_skews((), ()), period_ps, period_ps,
                            cells_text)
         at_corner = pool.submit(run_leakage, corner, folder / "leakage", None, cells_text)
-        at_hot = pool.submit(run_leakage, corner, folder / "leakage_hot", LEAKAGE_TEMPERATURE, cells_text)
-        currents, _ = mid.result()
-        end_currents, _ = ends.result()
-        lock_currents, power = lock.result()
-        leakage, leakage_hot = at_corner.result(), at_hot.result()
+        if hot_apart:
+            at_hot = pool.submit(run_leakage, corner, folder / "leakage_hot", LEAKAGE_TEMPERATURE, cells_text)
+        currents, _, cpu_mid = mid.result()
+        end_currents, _, cpu_ends = ends.result()
+        lock_currents, power, cpu_lock = lock.result()
+        leakage, cpu_leakage = at_corner.result()
+        leakage_hot, cpu_hot = at_hot.result() if hot_apart else (leakage, 0.0)
 
     # check the short sweep cycle against a cycle of the reference
     check_cycle(currents["mid"][0], lock_currents["mid"][0], period_ps)
@@ -409,6 +421,7 @@ def sweep(corner, folder, reference_hz=312.5e6, jobs=2):
         "inner_to_outer": mid["slope_inner"] / mid["slope_outer"],
         "kpd_a_per_rad": gain_per_radian(mid["slope_inner"], reference_hz),
         "power_uw": power["mid"],
+        "cpu_s": cpu_mid + cpu_ends + cpu_lock + cpu_leakage + cpu_hot,
     })
     for state in LEAKAGE_STATES:
         figures[f"leakage_{state}_na"] = abs(worst_leakage({state: leakage[state]})[0])

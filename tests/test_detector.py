@@ -152,6 +152,15 @@ def test_worst_leakage_sums_the_named_blocks():
     assert detector.worst_leakage(currents, ("pd", "fd", "preset"))[0] == pytest.approx(-5.0)
 
 
+def test_corner_temperature_is_read():
+    assert detector.corner_temperature(spice.header("ss")) == pytest.approx(125.0)
+    assert detector.corner_temperature(spice.header("ff")) == pytest.approx(-40.0)
+    with pytest.raises(spice.SpiceError):
+        detector.corner_temperature("* tt\n.param vdd=0.7\n")
+    with pytest.raises(spice.SpiceError):
+        detector.corner_temperature(".temp 25\n.temp 125\n")
+
+
 def test_clock_edges_follow_the_skews():
     line = detector.clock_pwl("Vi", "i", [(100, 1700), (3300, 4900)], vdd="0.7")
     assert line == "Vi i 0 pwl(0p 0.7 80p 0.7 100p 0 1680p 0 1700p 0.7 3280p 0.7 3300p 0 4880p 0 4900p 0.7)"
@@ -168,7 +177,7 @@ def test_skew_deck_measures_every_cycle():
     assert deck.count(".meas tran charge_") == 2 * len(skews)
     assert f".tran {detector.MAX_STEP} " in deck
     with pytest.raises(ValueError, match="longer cycle"):
-        detector.skew_deck("tt", ["mid"], detector.sweep_skews((), (300,)), PERIOD_PS / 4, "* cells")
+        detector.skew_deck("tt", ["mid"], detector.sweep_skews((), (300,)), detector.SWEEP_CYCLE_PS, "* cells")
 
 
 def test_leakage_deck_holds_both_detectors_at_each_level():
