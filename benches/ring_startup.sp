@@ -32,7 +32,7 @@ Nn OUT IN VSS VSS nmos_lvt l=20n nfin=4
 Vctl vctl_src 0 0.325
 Rctl vctl_src vctrl 100
 
-Xbias vdd_bias 0 en 0 vmid icoarse bias
+Xbias vdd_bias 0 en en vmid icoarse bias
 Xsrc vdd_src 0 vctrl vmid icoarse en vring ipb inb ringsrc
 Xring vring 0 b0 b1 b2 b3 p0 p1 p2 p3 p4 p5 p6 p7 ring
 
