@@ -8,16 +8,34 @@ Nnen ENB EN VSS VSS nmos_lvt l=20n nfin=2
 Npst SETB SETTLE VDD VDD pmos_lvt l=20n nfin=8
 Nnst SETB SETTLE VSS VSS nmos_lvt l=20n nfin=8
 
+* filter switch control, closed during the Bias step and while disabled
+Npo1 OB1 ENB VDD VDD pmos_lvt l=20n nfin=8
+Npo2 SHB SETTLE OB1 VDD pmos_lvt l=20n nfin=8
+Nno1 SHB SETTLE VSS VSS nmos_lvt l=20n nfin=4
+Nno2 SHB ENB VSS VSS nmos_lvt l=20n nfin=4
+Npsh SH SHB VDD VDD pmos_lvt l=20n nfin=8
+Nnsh SH SHB VSS VSS nmos_lvt l=20n nfin=8
+
+* boost control, two stages after the filter switch
+* The boost legs must let go only after the filter switch has opened, because
+* their release kicks D by 0.2 V through the gate capacitance of Npd2.
+Npbs1 BSB SH VDD VDD pmos_lvt l=20n nfin=4
+Nnbs1 BSB SH VSS VSS nmos_lvt l=20n nfin=4
+Npbs2 BST BSB VDD VDD pmos_lvt l=20n nfin=8
+Nnbs2 BST BSB VSS VSS nmos_lvt l=20n nfin=8
+
 * threshold-step reference, I = (VGS lvt - VGS slvt)/Rref
 * The lvt to slvt step is about 62 mV at every process and flat in temperature.
-* Five slvt fins against eight lvt fins tilt it so that IRING rises about 7 %
+* Eleven slvt fins against eight lvt fins tilt it so that IRING rises 6 to 9 %
 * from -40 to 125 C, against the ring, which slows by 3 to 6 % at a fixed current.
+* The cascode holds the slvt drain still, because its DIBL moved the current with VDD.
 Nnr1 A A VSS VSS nmos_lvt l=40n nfin=8
-Nnr2 B A S VSS nmos_slvt l=40n nfin=5
-Rref S VSS {1.6k*rscale}
-* Rsup pulls the reference down as the supply rises, about as much as the VMID
-* divider and the mirrors' output conductance push IRING up at a fixed VCTRL.
-Rsup TS S {52k*rscale}
+Nnr2 BK A S VSS nmos_slvt l=40n nfin=11
+Nnr2k B A BK VSS nmos_slvt l=20n nfin=16
+Rref S VSS {3.15k*rscale}
+* Rsup pulls the reference down as the supply rises, about as much as the
+* mirrors' output conductance pushes IRING up at a fixed VCTRL.
+Rsup TS S {150k*rscale}
 Npsup TS ENB VDD VDD pmos_lvt l=20n nfin=16
 * 80 nm mirror, long for its output resistance at 0.33 V of drain swing
 Npr1 A B VDD VDD pmos_lvt l=80n nfin=8
@@ -35,23 +53,34 @@ Nnsue J EN VSS VSS nmos_lvt l=20n nfin=2
 Nndr A ENB VSS VSS nmos_lvt l=20n nfin=2
 Npdr B EN VDD VDD pmos_lvt l=20n nfin=2
 
-* coarse gate line, one fifth of a ringsrc tail at the same density
-Nnc D A VSS VSS nmos_lvt l=40n nfin=12
-Npd D D VDD VDD pmos_lvt l=80n nfin=48
+* coarse gate line diode, at the density of the ringsrc tails and coarse share
+* The slvt cascode keeps the sink's drain at a fixed voltage below A, so its copy
+* of the reference does not follow VDD through D.
+Nnc DC A VSS VSS nmos_lvt l=40n nfin=15
+Nncd D A DC VSS nmos_slvt l=20n nfin=24
+Npd D D VDD VDD pmos_lvt l=80n nfin=10
 
-* ten more diodes and sinks during the Bias step, for slew and settling into the filter
-Nnc2 E2 A VSS VSS nmos_lvt l=40n nfin=120
-Nnc2s D SETTLE E2 VSS nmos_lvt l=20n nfin=128
-Npd2 E1 D VDD VDD pmos_lvt l=80n nfin=480
-Npd2s E1 SETB D VDD pmos_slvt l=20n nfin=128
+* eighty more diode legs during the Bias step, for slew and settling into the filter
+* The extra diode and its cascoded sink balance each other, so the switch to D
+* carries current only while D moves and never shifts the settled gate voltage.
+Nnc2 EC A VSS VSS nmos_lvt l=40n nfin=1200
+Nnc2k EK A EC VSS nmos_slvt l=20n nfin=1920
+Nnc2d E BST EK VSS nmos_lvt l=20n nfin=160
+Npd2 E D VDD VDD pmos_lvt l=80n nfin=800
+Nnes E BST D VSS nmos_lvt l=20n nfin=192
+Npes E BSB D VDD pmos_lvt l=20n nfin=192
 
-* coarse filter, pole near 8 kHz, shorted during the Bias step
-* Its resistor noise on the tail gates falls as 1/(2 pi f C sqrt(R)), so the
-* resistor is large and the capacitor sits on VDD beside the tails' sources.
-Rcf D ICOARSE {1M*rscale}
-Ccf ICOARSE VDD {20p*cscale}
-Nncs D SETTLE ICOARSE VSS nmos_slvt l=20n nfin=8
-Npcs D SETB ICOARSE VDD pmos_slvt l=20n nfin=8
+* coarse filter, pole near 13 kHz, shorted during the Bias step and while disabled
+* Its noise at 1 MHz falls as 1/(C sqrt(R)), but the gate leakage of the coarse
+* devices, about 2 nA hot, must drop under 0.3 mV across it, so the resistor
+* stays at 150 kohm and the capacitor carries the filtering. It sits on VDD
+* beside the sources of the devices it drives.
+Rcf D ICOARSE {150k*rscale}
+Ccf ICOARSE VDD {80p*cscale}
+Nncs D SH ICOARSE VSS nmos_slvt l=20n nfin=96
+Npcs D SHB ICOARSE VDD pmos_slvt l=20n nfin=32
+* lift the gate line while disabled, on the diode side where its leakage does no harm
+Npdd D EN VDD VDD pmos_lvt l=20n nfin=2
 
 * window centre divider, with a switch at each end
 Npsw T ENB VDD VDD pmos_lvt l=20n nfin=8
@@ -61,9 +90,11 @@ Nnsw U EN VSS VSS nmos_lvt l=20n nfin=4
 * hold VMID low while disabled, against the leakage of the fast divider's top switch
 Nnmd M ENB VSS VSS nmos_lvt l=20n nfin=4
 
-* VMID filter, pole near 100 kHz, shorted during the Bias step
+* VMID filter, pole near 20 kHz, shorted during the Bias step
+* VMID enters IRING through the fine path's 7.7 mS, so 400 kohm on 4 pF was the
+* largest noise source at 1 MHz.
 Rmf M VMID {400k*rscale}
-Cmid VMID VSS {4p*cscale}
+Cmid VMID VSS {20p*cscale}
 Nnms M SETTLE VMID VSS nmos_slvt l=20n nfin=64
 Npms M SETB VMID VDD pmos_slvt l=20n nfin=64
 
@@ -82,6 +113,7 @@ Cw2 SETB VSS {0.15f*wire}
 Cw3 A VSS {0.15f*wire}
 Cw4 B VSS {0.15f*wire}
 Cw5 S VSS {0.15f*wire}
+Cw25 BK VSS {0.15f*wire}
 Cw6 K1 VSS {0.15f*wire}
 Cw7 K2 VSS {0.15f*wire}
 Cw8 X VSS {0.15f*wire}
@@ -93,6 +125,13 @@ Cw13 TF VSS {0.15f*wire}
 Cw14 BF VSS {0.15f*wire}
 Cw15 U VSS {0.15f*wire}
 Cw16 TS VSS {0.15f*wire}
-Cw17 E1 VSS {0.15f*wire}
-Cw18 E2 VSS {0.15f*wire}
+Cw17 E VSS {0.15f*wire}
+Cw18 EC VSS {0.15f*wire}
+Cw23 EK VSS {0.15f*wire}
+Cw22 DC VSS {0.15f*wire}
+Cw19 OB1 VSS {0.15f*wire}
+Cw20 SHB VSS {0.15f*wire}
+Cw21 SH VSS {0.15f*wire}
+Cw26 BSB VSS {0.15f*wire}
+Cw27 BST VSS {0.15f*wire}
 .ends bias

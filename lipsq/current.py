@@ -196,7 +196,7 @@ def settle_deck(corner, settled=False, step_s=BIAS_STEP_S):
         "Nn OUT IN VSS VSS nmos_lvt l=20n nfin=4",
         ".ends drive_inv",
         "Xlpf vctrl vmid preset 0 lpf",
-        ".option method=trap",
+        ".option method=gear rshunt=1e12",
         ".control",
     ]
     if settled:
@@ -204,7 +204,7 @@ def settle_deck(corner, settled=False, step_s=BIAS_STEP_S):
                   "print settled_iring_a settled_vmid_v"]
     else:
         lines += [
-            f"tran 20p {stop:.4e} 0 50p",
+            f"tran 5p {stop:.4e} 0 5p",
             f"meas tran end_iring_a find i(Vmeter) at={end:.4e}",
             f"meas tran end_vctrl_v find v(vctrl) at={end:.4e}",
             f"meas tran end_vmid_v find v(vmid) at={end:.4e}",
