@@ -77,6 +77,14 @@ def main(argv=None):
     print(f"bias_power_mw = {1e3 * noise['bias_w']:.4f}")
     print(f"iring_noise_1meg_pa = {1e12 * noise['onoise_1meg']:.2f}")
     print(f"iring_noise_relative_1meg = {noise['onoise_1meg'] / iring:.3e}")
+    for group in ("vmid", "bias", "ringsrc"):
+        print(f"iring_noise_{group}_pa = {1e12 * noise['group_' + group]:.2f}")
+
+    # supply step of 20 mV with VCTRL held
+    print(f"current path {corner}: 20 mV supply step", flush=True)
+    step = current.supply_step_run(corner, folder / "supply_step")
+    step_pct = current.peak_step_pct(step["before_iring_a"], step["max_iring_a"], step["min_iring_a"])
+    print(f"supply_step_iring_pct = {step_pct:.3f}")
     if args.skip_ring:
         return 0
 
@@ -98,6 +106,8 @@ def main(argv=None):
                                 ring["window_low"]["iring_ma"], ring["window_high"]["iring_ma"])
     print(f"current_gain = {gain:.3f}")
     print(f"ringsrc_noise_dbc = {current.phase_noise_dbc(CENTRE_HZ, gain, noise['onoise_1meg'], iring, OFFSET_HZ):.2f}")
+    print(f"vmid_noise_dbc = {current.phase_noise_dbc(CENTRE_HZ, gain, noise['group_vmid'], iring, OFFSET_HZ):.2f}")
+    print(f"supply_step_f_pct = {gain * step_pct:.3f}")
     return 0
 
 

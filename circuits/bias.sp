@@ -92,9 +92,13 @@ Nnmd M ENB VSS VSS nmos_lvt l=20n nfin=4
 
 * VMID filter, pole near 20 kHz, shorted during the Bias step
 * VMID enters IRING through the fine path's 7.7 mS, so 400 kohm on 4 pF was the
-* largest noise source at 1 MHz.
+* largest noise source at 1 MHz. A third of the capacitor sits on VDD, so that a
+* fast supply step moves VMID by about a third of the step. That cancels the
+* output conductance of the ringsrc devices, which the divider's DC share and
+* Rsup only cancel slowly.
 Rmf M VMID {400k*rscale}
-Cmid VMID VSS {20p*cscale}
+Cmid VMID VSS {13.6p*cscale}
+Cmid2 VMID VDD {6.4p*cscale}
 Nnms M SETTLE VMID VSS nmos_slvt l=20n nfin=64
 Npms M SETB VMID VDD pmos_slvt l=20n nfin=64
 

@@ -135,6 +135,8 @@ def noise_deck(corner, vctrl=VMID):
         "noise v(isense) Vctl dec 10 10k 100meg",
         "setplot noise1",
         "print onoise_spectrum",
+        "noise v(isense) Vctl dec 1 1meg 1meg 1",
+        "print all",
         ".endc",
         ".end",
     ])
@@ -155,11 +157,45 @@ def spectrum_at(log, frequency):
 NOISE_MEASURES = ["iring_a", "src_w", "bias_w", "ipb_a"]
 
 
+VMID_SOURCES = ("r.xbias.rmf", "r.xbias.rtop", "r.xbias.rbot", "n.xbias.npsw", "n.xbias.nnsw")
+
+
+def noise_contributions(log):
+    """Output noise at 1 MHz by device, from the summary of the one-point noise run."""
+    found = re.findall(r"^onoise_([a-z0-9_.]+)\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE | re.IGNORECASE)
+    shares = {}
+    for name, value in found:
+        name = name.lower()
+        if name in ("spectrum", "total") or name.endswith(("_id", "_1overf", "_thermal", "_rd", "_rs", "_igs", "_igd", "_igb")):
+            continue
+        shares[name] = float(value)
+    if not shares:
+        raise spice.SpiceError("the noise run printed no contributions")
+    return shares
+
+
+def group_noise(shares):
+    """Root-sum-square of the contributions of VMID, the rest of bias, and ringsrc."""
+    groups = {"vmid": 0.0, "bias": 0.0, "ringsrc": 0.0}
+    for name, value in shares.items():
+        if name in VMID_SOURCES:
+            key = "vmid"
+        elif ".xbias." in name:
+            key = "bias"
+        elif ".xsrc." in name:
+            key = "ringsrc"
+        else:
+            continue
+        groups[key] += value ** 2
+    return {key: math.sqrt(value) for key, value in groups.items()}
+
+
 def noise_run(corner, folder):
     log = spice.run(noise_deck(corner), folder, "noise")
     values = parse_measures(log, NOISE_MEASURES)
     for name, frequency in (("onoise_100k", 1e5), ("onoise_1meg", 1e6), ("onoise_10meg", 1e7)):
         values[name] = spectrum_at(log, frequency)
+    values.update({f"group_{key}": value for key, value in group_noise(noise_contributions(log)).items()})
     return values
 
 
@@ -221,6 +257,47 @@ def settle_run(corner, folder):
     values = parse_measures(spice.run(settle_deck(corner, settled=True), folder, "settled"), SETTLED_MEASURES)
     values.update(parse_measures(spice.run(settle_deck(corner), folder, "step"), STEP_MEASURES))
     return values
+
+
+def supply_step_deck(corner, step_v=0.02, stop_s=60e-9):
+    """A supply step of step_v with a 100 ps edge at 2 ns, EN high, SETTLE low, VCTRL held.
+
+    The excursion is taken from 3 ns on, which leaves out the coupling spike of
+    the edge itself, shorter than one reference cycle.
+    """
+    vdd = spice.corners_vdd(corner)
+    return "\n".join([
+        "Lipsq supply step",
+        header(corner),
+        spice.netlist(["bias", "ringsrc"]),
+        _source(f"pwl(0 {vdd} 2n {vdd} 2.1n {vdd + step_v})"),
+        "Ven en 0 {vdd}",
+        "Vset settle 0 0",
+        f"Vctl vctrl 0 {VMID}",
+        ".option method=trap",
+        ".control",
+        f"tran 10p {stop_s:.4e} 0 20p",
+        "meas tran before_iring_a find i(Vmeter) at=1.9n",
+        f"meas tran max_iring_a max i(Vmeter) from=3n to={stop_s:.4e}",
+        f"meas tran min_iring_a min i(Vmeter) from=3n to={stop_s:.4e}",
+        f"meas tran after_iring_a find i(Vmeter) at={stop_s - 1e-10:.4e}",
+        ".endc",
+        ".end",
+    ])
+
+
+STEP_MEASURES = ["before_iring_a", "max_iring_a", "min_iring_a", "after_iring_a"]
+
+
+def supply_step_run(corner, folder, step_v=0.02):
+    return parse_measures(spice.run(supply_step_deck(corner, step_v), folder, "supply_step"), STEP_MEASURES)
+
+
+def peak_step_pct(before, largest, smallest):
+    """Largest excursion of a trace from its value before a step, in percent of that value."""
+    if before == 0:
+        raise ValueError("value before the step is zero")
+    return 100 * max(abs(largest - before), abs(smallest - before)) / abs(before)
 
 
 def leakage_deck(corner, temperature=125):

@@ -55,3 +55,36 @@ def test_spectrum_at_picks_nearest_and_fails_when_far():
         current.spectrum_at(log, 1e8)
     with pytest.raises(spice.SpiceError):
         current.spectrum_at("garbled", 1e6)
+
+
+def test_noise_groups_split_by_instance():
+    log = ("onoise_r.xbias.rmf = 3e-11\nonoise_r.xbias.rmf_thermal = 3e-11\nonoise_n.xbias.npd = 4e-11\n"
+           "onoise_n.xsrc.npt2 = 3e-11\nonoise_n.xsrc.nns2 = 4e-11\nonoise_spectrum = 9e-11\n")
+    groups = current.group_noise(current.noise_contributions(log))
+    assert groups["vmid"] == pytest.approx(3e-11)
+    assert groups["bias"] == pytest.approx(4e-11)
+    assert groups["ringsrc"] == pytest.approx(5e-11)
+
+
+def test_noise_contributions_missing_fails():
+    with pytest.raises(spice.SpiceError):
+        current.noise_contributions("onoise_spectrum = 1e-10\n")
+
+
+def test_peak_step_either_direction():
+    assert current.peak_step_pct(1.0, 1.02, 0.99) == pytest.approx(2.0)
+    assert current.peak_step_pct(1.0, 1.01, 0.97) == pytest.approx(3.0)
+    with pytest.raises(ValueError):
+        current.peak_step_pct(0.0, 1.0, 0.5)
+
+
+def test_ring_deck_sets_band_and_control():
+    text = current.ring_deck("tt", 9, 0.2, temperature=125, vdd=0.665)
+    assert ".param band=9" in text and ".param vctrl=0.2" in text
+    assert ".param vdd=0.665" in text and ".temp 125" in text
+    assert ".param band=7" not in text
+
+
+def test_header_rejects_unknown_corner():
+    with pytest.raises(KeyError):
+        current.header("nokit")
