@@ -54,6 +54,7 @@ def main(argv=None):
     # settle from BIAS_EN rising through the Bias step
     print(f"current path {corner}: Bias step", flush=True)
     settle = current.settle_run(corner, folder / "settle")
+    print(f"  Bias step run with {settle['attempt']}")
     print(f"bias_settle_pct = {current.settle_error_pct(settle['end_iring_a'], settle['settled_iring_a']):.3f}")
     print(f"bias_settle_after_pct = {current.settle_error_pct(settle['late_iring_a'], settle['settled_iring_a']):.3f}")
     print(f"preset_error_mv = {1e3 * abs(settle['end_vctrl_v'] - settle['settled_vmid_v']):.3f}")

@@ -83,10 +83,10 @@ Npcs D SHB ICOARSE VDD pmos_slvt l=20n nfin=32
 Npdd D EN VDD VDD pmos_lvt l=20n nfin=2
 
 * window centre divider, with a switch at each end
-Npsw T ENB VDD VDD pmos_lvt l=20n nfin=8
+Npsw T ENB VDD VDD pmos_rvt l=20n nfin=16
 Rtop T M {10.4k*rscale}
-Rbot M U {8.44k*rscale}
-Nnsw U EN VSS VSS nmos_lvt l=20n nfin=4
+Rbot M U {8.72k*rscale}
+Nnsw U EN VSS VSS nmos_rvt l=20n nfin=8
 * hold VMID low while disabled, against the leakage of the fast divider's top switch
 Nnmd M ENB VSS VSS nmos_lvt l=20n nfin=4
 
@@ -99,17 +99,17 @@ Nnmd M ENB VSS VSS nmos_lvt l=20n nfin=4
 Rmf M VMID {400k*rscale}
 Cmid VMID VSS {13.6p*cscale}
 Cmid2 VMID VDD {6.4p*cscale}
-Nnms M SETTLE VMID VSS nmos_slvt l=20n nfin=64
-Npms M SETB VMID VDD pmos_slvt l=20n nfin=64
+Nnms M SETTLE VMID VSS nmos_slvt l=20n nfin=192
+Npms M SETB VMID VDD pmos_slvt l=20n nfin=192
 
 * divider at 1/40 of the resistance during the Bias step
 * It charges the loop filter through the preset switch. Its resistors and
 * switches are 40 copies of the main divider's, so both ratios hold alike over
 * corners. It sits on M, not on VMID, so its off leakage never flows through Rmf.
-Npfs TF SETB VDD VDD pmos_lvt l=20n nfin=320
+Npfs TF SETB VDD VDD pmos_rvt l=20n nfin=640
 Rtopf TF M {260*rscale}
-Rbotf M BF {211*rscale}
-Nnfs BF SETTLE VSS VSS nmos_lvt l=20n nfin=160
+Rbotf M BF {218*rscale}
+Nnfs BF SETTLE VSS VSS nmos_rvt l=20n nfin=320
 
 * wire load
 Cw1 ENB VSS {0.15f*wire}

@@ -199,14 +199,13 @@ def noise_run(corner, folder):
     return values
 
 
-def settle_deck(corner, settled=False, step_s=BIAS_STEP_S):
+def settle_deck(corner, settled=False, step_s=BIAS_STEP_S, method="trap", rise=20e-12):
     """Power-up from BIAS_EN rising, SETTLE high for the Bias step, PRESET high.
 
     The loop filter starts at 0 V, from the operating point with EN low. With
     settled, the deck is the operating point with EN high and SETTLE low.
     """
     vdd = spice.corners_vdd(corner)
-    rise = 20e-12
     end = ENABLE_AT_S + step_s
     stop = end + 2e-9
     if settled:
@@ -232,7 +231,7 @@ def settle_deck(corner, settled=False, step_s=BIAS_STEP_S):
         "Nn OUT IN VSS VSS nmos_lvt l=20n nfin=4",
         ".ends drive_inv",
         "Xlpf vctrl vmid preset 0 lpf",
-        ".option method=gear rshunt=1e12",
+        f".option method={method} rshunt=1e12",
         ".control",
     ]
     if settled:
@@ -253,10 +252,27 @@ SETTLED_MEASURES = ["settled_iring_a", "settled_vmid_v"]
 STEP_MEASURES = ["end_iring_a", "end_vctrl_v", "end_vmid_v", "late_iring_a"]
 
 
+# The power-up step collapses the time step at some corners, at the EN edge where
+# the boost legs, the fast divider and the core all start at once. Each attempt
+# below changes only the integration method or the 20 ps edge of the drivers.
+SETTLE_ATTEMPTS = (("trap", 20e-12), ("gear", 20e-12), ("trap", 50e-12), ("gear", 50e-12))
+
+
 def settle_run(corner, folder):
     values = parse_measures(spice.run(settle_deck(corner, settled=True), folder, "settled"), SETTLED_MEASURES)
-    values.update(parse_measures(spice.run(settle_deck(corner), folder, "step"), STEP_MEASURES))
-    return values
+    errors = []
+    for method, rise in SETTLE_ATTEMPTS:
+        try:
+            log = spice.run(settle_deck(corner, method=method, rise=rise), folder, "step")
+        except spice.SpiceError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            errors.append(f"{method} {rise * 1e12:.0f} ps")
+            continue
+        values.update(parse_measures(log, STEP_MEASURES))
+        values["attempt"] = f"{method}, {rise * 1e12:.0f} ps edges"
+        return values
+    raise spice.SpiceError("the Bias step collapsed its time step with " + ", ".join(errors))
 
 
 def supply_step_deck(corner, step_v=0.02, stop_s=60e-9):
@@ -286,11 +302,11 @@ def supply_step_deck(corner, step_v=0.02, stop_s=60e-9):
     ])
 
 
-STEP_MEASURES = ["before_iring_a", "max_iring_a", "min_iring_a", "after_iring_a"]
+SUPPLY_STEP_MEASURES = ["before_iring_a", "max_iring_a", "min_iring_a", "after_iring_a"]
 
 
 def supply_step_run(corner, folder, step_v=0.02):
-    return parse_measures(spice.run(supply_step_deck(corner, step_v), folder, "supply_step"), STEP_MEASURES)
+    return parse_measures(spice.run(supply_step_deck(corner, step_v), folder, "supply_step"), SUPPLY_STEP_MEASURES)
 
 
 def peak_step_pct(before, largest, smallest):
