@@ -11,30 +11,32 @@ Nnen ENB EN VSS VSS nmos_lvt l=20n nfin=2
 * stage adds noise after the filter.
 Npmc VRING ICOARSE VDD VDD pmos_lvt l=80n nfin=1108
 
-* tails at 11x the bias diode and the follower bias at 1.4x
+* tails at 11.5x the bias diode and the follower bias at 2.8x
 * 80 nm channels keep these ratios within a few percent over corners and supply,
 * because the standing current of the VMID follower is their difference.
-Npt1 S1 ICOARSE VDD VDD pmos_lvt l=80n nfin=106
-Npt2 S2 ICOARSE VDD VDD pmos_lvt l=80n nfin=106
-Npnb NB ICOARSE VDD VDD pmos_lvt l=80n nfin=14
-Nnnb NB NB VSS VSS nmos_lvt l=40n nfin=8
+Npt1 S1 ICOARSE VDD VDD pmos_lvt l=80n nfin=115
+Npt2 S2 ICOARSE VDD VDD pmos_lvt l=80n nfin=115
+Npnb NB ICOARSE VDD VDD pmos_lvt l=80n nfin=28
+Nnnb NB NB VSS VSS nmos_lvt l=80n nfin=16
 
 * flipped followers copy VCTRL and VMID onto the ends of Rvi
 * 384 slvt fins keep the inputs in weak inversion, so S1 stays 0.1 V below VDD at
-* VCTRL = 0.45 V. The shunts are long lvt devices, because S2 falls by 0.13 V
-* from -40 to 125 C and short slvt shunts then moved the fine mirror's ratio.
-Npi1 D1 VCTRL S1 VDD pmos_slvt l=20n nfin=384
-Npi2 D2 VMID S2 VDD pmos_slvt l=20n nfin=384
-Nnb1 D1 NB VSS VSS nmos_lvt l=40n nfin=8
-Nnb2 D2 NB VSS VSS nmos_lvt l=40n nfin=8
-Nns1 S1 D1 VSS VSS nmos_lvt l=40n nfin=100
-Nns2 S2 D2 VSS VSS nmos_lvt l=40n nfin=100
+* VCTRL = 0.45 V. With Rvi at 785 ohm the followers need about 13 mS, so the
+* inputs run at 60 uA on 40 nm and their drains see 80 nm sinks. The shunts are
+* long lvt devices, because S2 falls by 0.13 V from -40 to 125 C and short slvt
+* shunts then moved the fine mirror's ratio.
+Npi1 D1 VCTRL S1 VDD pmos_slvt l=40n nfin=384
+Npi2 D2 VMID S2 VDD pmos_slvt l=40n nfin=384
+Nnb1 D1 NB VSS VSS nmos_lvt l=80n nfin=16
+Nnb2 D2 NB VSS VSS nmos_lvt l=80n nfin=16
+Nns1 S1 D1 VSS VSS nmos_lvt l=40n nfin=200
+Nns2 S2 D2 VSS VSS nmos_lvt l=40n nfin=200
 * The fine path gains only 6 after Rvi, because Rvi's own noise reaches IRING in
 * proportion to the square root of that gain at a fixed M*Rvi.
 Rvi S1 S2 {785*rscale}
 
 * VMID shunt current into the fine mirror, 1x
-Nnm2 G D2 VSS VSS nmos_lvt l=40n nfin=100
+Nnm2 G D2 VSS VSS nmos_lvt l=40n nfin=200
 
 * fine mirror, 6x, about 1/3 of IRING at the window centre
 Npd G G VDD VDD pmos_lvt l=40n nfin=92
