@@ -85,8 +85,8 @@ Npdd D EN VDD VDD pmos_lvt l=20n nfin=2
 * window centre divider, with a switch at each end
 Npsw T ENB VDD VDD pmos_rvt l=20n nfin=16
 Rtop T M {10.4k*rscale}
-Rbot M U {8.72k*rscale}
-Nnsw U EN VSS VSS nmos_rvt l=20n nfin=8
+Rbot M U {8.8k*rscale}
+Nnsw U EN VSS VSS nmos_lvt l=20n nfin=8
 * hold VMID low while disabled, against the leakage of the fast divider's top switch
 Nnmd M ENB VSS VSS nmos_lvt l=20n nfin=4
 
@@ -106,10 +106,12 @@ Npms M SETB VMID VDD pmos_slvt l=20n nfin=192
 * It charges the loop filter through the preset switch. Its resistors and
 * switches are 40 copies of the main divider's, so both ratios hold alike over
 * corners. It sits on M, not on VMID, so its off leakage never flows through Rmf.
+* The top switches are rvt and the bottom ones lvt, so that the off leakage of
+* the two large switches balances at M when hot.
 Npfs TF SETB VDD VDD pmos_rvt l=20n nfin=640
 Rtopf TF M {260*rscale}
-Rbotf M BF {218*rscale}
-Nnfs BF SETTLE VSS VSS nmos_rvt l=20n nfin=320
+Rbotf M BF {220*rscale}
+Nnfs BF SETTLE VSS VSS nmos_lvt l=20n nfin=320
 
 * wire load
 Cw1 ENB VSS {0.15f*wire}

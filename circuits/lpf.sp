@@ -8,9 +8,10 @@ C2 VCTRL VSS {1.2p*cscale}
 
 * preset switches on both capacitors
 * Rz C1 is 166 ns, so C1 gets its own switch. Off, their gates sit 0.2 V or
-* more below both ends, which keeps their leakage to a few nA when hot.
-Npre VCTRL PRESET VMID VSS nmos_slvt l=20n nfin=24
-Npre1 nz PRESET VMID VSS nmos_slvt l=20n nfin=128
+* more below both ends. lvt devices keep the leakage near 2 nA at 125 C, where
+* slvt ones leaked 7 to 11 nA.
+Npre VCTRL PRESET VMID VSS nmos_lvt l=20n nfin=32
+Npre1 nz PRESET VMID VSS nmos_lvt l=20n nfin=192
 
 Cw1 nz VSS {0.15f*wire}
 .ends lpf
