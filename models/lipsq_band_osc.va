@@ -1,0 +1,45 @@
+// Banded behavioural oscillator and dividers
+`include "constants.vams"
+`include "disciplines.vams"
+
+module lipsq_band_osc(vctrl, b0, b1, b2, b3, fstep, vss, divi, divq, divid, div8, cycles);
+    inout vctrl, b0, b1, b2, b3, fstep, vss, divi, divq, divid, div8, cycles;
+    electrical vctrl, b0, b1, b2, b3, fstep, vss, divi, divq, divid, div8, cycles;
+
+    parameter real f_top = 6.5e9 from (0:inf);
+    parameter real band_step = 0.0933 from [0:inf);
+    parameter real fine_per_v = 0.96 from (-inf:inf);
+    parameter real vmid = 0.325 from (0:inf);
+    parameter real vbit = 1.0 from (0:inf);
+    parameter real vhigh = 0.7 from (0:inf);
+    parameter real sharpness = 60.0 from (0:inf);
+    parameter real td = 15e-12 from [0:inf);
+    parameter real phase0 = 0.0 from [0:1);
+    parameter real rout = 100.0 from (0:inf);
+
+    real band, freq, turns, lag;
+
+    analog begin
+        // band code from the four bits, band 0 fastest
+        band = (V(b0, vss) + 2.0 * V(b1, vss) + 4.0 * V(b2, vss) + 8.0 * V(b3, vss)) / vbit;
+
+        // tuning law, with fstep as a relative step and a floor at a stopped oscillator
+        freq = f_top / (1.0 + band_step * band) * (1.0 + fine_per_v * (V(vctrl, vss) - vmid))
+               * (1.0 + V(fstep, vss));
+        if (freq < 0.0)
+            freq = 0.0;
+
+        // phase in cycles of I
+        V(cycles, vss) <+ idt(freq / 16.0, phase0);
+        turns = V(cycles, vss);
+
+        // I delayed by the detector's td, as a phase lag at the present frequency
+        lag = freq / 16.0 * td;
+
+        // outputs through a source resistance, edges from a smooth limiter
+        I(divi, vss) <+ (V(divi, vss) - 0.5 * vhigh * (1.0 + tanh(sharpness * sin(2.0 * `M_PI * turns)))) / rout;
+        I(divq, vss) <+ (V(divq, vss) - 0.5 * vhigh * (1.0 + tanh(sharpness * sin(2.0 * `M_PI * (turns - 0.25))))) / rout;
+        I(divid, vss) <+ (V(divid, vss) - 0.5 * vhigh * (1.0 + tanh(sharpness * sin(2.0 * `M_PI * (turns - lag))))) / rout;
+        I(div8, vss) <+ (V(div8, vss) - 0.5 * vhigh * (1.0 + tanh(sharpness * sin(4.0 * `M_PI * turns)))) / rout;
+    end
+endmodule

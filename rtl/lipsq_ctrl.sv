@@ -1,0 +1,451 @@
+// Lipsq control logic
+
+module lipsq_ctrl #(
+  // end-band count error, in counts of 128, that the fine range can still correct
+  parameter int unsigned EndBandLimit = 12
+) (
+  input  logic       REFCLK,
+  input  logic       RST_N,
+  input  logic       DIV8,
+  input  logic       OOR,
+  input  logic [2:0] REG_ADDR,
+  /* verilator lint_off UNUSEDSIGNAL */
+  input  logic [7:0] REG_WDATA,
+  /* verilator lint_on UNUSEDSIGNAL */
+  input  logic       REG_WE,
+  output logic [7:0] REG_RDATA,
+  output logic [3:0] BAND,
+  output logic       PRESET,
+  output logic       SETTLE,
+  output logic       BIAS_EN,
+  output logic       PD_EN,
+  output logic       FD_EN,
+  output logic       LOCK,
+  output logic       ALARM,
+  output logic       CAL_FAIL
+);
+
+  // sequence lengths in reference cycles
+  localparam int unsigned CountWidth = 14;
+  localparam int unsigned BiasCycles = 32;
+  localparam int unsigned SettleCycles = 8;
+  localparam int unsigned ShortCycles = 32;
+  localparam int unsigned LongCycles = 64;
+  localparam int unsigned LockCycles = 64;
+  localparam int unsigned LockMargin = 2;
+  localparam int unsigned CloseCycles = 750 + LockCycles;
+  localparam int unsigned HealthyCycles = 1024;
+  localparam int unsigned MonitorCycles = 1024;
+  localparam int unsigned MonitorMargin = 10;
+
+  // DIV8 gives two edges a reference cycle in lock
+  localparam int unsigned ShortTarget = 2 * ShortCycles;
+  localparam int unsigned LongTarget = 2 * LongCycles;
+  localparam int unsigned MonitorTarget = 2 * MonitorCycles;
+  localparam logic [3:0] StartBand = 4'd8;
+
+  // register map
+  localparam logic [2:0] AddrCtrl = 3'd0;
+  localparam logic [2:0] AddrBandSet = 3'd1;
+  localparam logic [2:0] AddrStatus = 3'd2;
+  localparam logic [2:0] AddrBand = 3'd3;
+  localparam logic [2:0] AddrMonLow = 3'd4;
+  localparam logic [2:0] AddrMonHigh = 3'd5;
+
+  typedef enum logic [2:0] {
+    StateOff    = 3'd0,
+    StateBias   = 3'd1,
+    StateSearch = 3'd2,
+    StateClose  = 3'd3,
+    StateLock   = 3'd4,
+    StateHold   = 3'd5,
+    StateFail   = 3'd6
+  } state_e;
+
+  logic                  clk, rst_n;
+  logic [1:0]            reset_q;
+  logic [CountWidth-1:0] div_count;
+
+  logic       enable_q, restart_q, manual_q, monitor_q, hold_q;
+  logic [3:0] band_set_q;
+  logic       lol_sticky_q, alarm_q;
+  logic [7:0] mon_high_q;
+  logic       write_ctrl, write_band_set, write_status;
+
+  state_e                state_q, state_prev_q;
+  logic [10:0]           timer_q;
+  logic [2:0]            step_q;
+  logic                  counting_q;
+  logic [3:0]            band_q, kept_band_q;
+  logic [CountWidth-1:0] start_q, kept_count_q;
+  logic [1:0]            fail_count_q;
+  logic                  oor_q;
+  logic [6:0]            oor_low_q;
+
+  logic [CountWidth-1:0] search_count, search_length, search_target;
+  logic                  search_done, search_fast;
+
+  logic                  lock_running_q, lock_window_ok_q;
+  logic [5:0]            lock_timer_q;
+  logic [CountWidth-1:0] lock_start_q, lock_count;
+  logic                  lock_judge, lock_stopped;
+
+  logic                  mon_active, mon_running_q;
+  logic [10:0]           mon_timer_q;
+  logic [CountWidth-1:0] mon_start_q, mon_count, mon_count_q;
+  logic                  mon_judge, mon_alarm, mon_stopped;
+
+  logic [7:0] read_data;
+
+  // distance of a count from its target
+  function automatic logic [CountWidth-1:0] distance(logic [CountWidth-1:0] count,
+                                                     logic [CountWidth-1:0] target);
+    return (count > target) ? count - target : target - count;
+  endfunction
+
+  // release the reset on the reference
+  assign clk = REFCLK;
+
+  always_ff @(posedge clk or negedge RST_N) begin
+    if (!RST_N) reset_q <= 2'b00;
+    else reset_q <= {reset_q[0], 1'b1};
+  end
+
+  assign rst_n = reset_q[1];
+
+  // count DIV8 through the one crossing
+  lipsq_div_count #(
+    .Width(CountWidth)
+  ) u_div_count (
+    .clk_i  (clk),
+    .rst_ni (RST_N),
+    .div8_i (DIV8),
+    .count_o(div_count)
+  );
+
+  // sample OOR
+  // The detector's own flip-flop sets OOR on the rising reference edge, so OOR
+  // is already in this domain and needs no synchroniser.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) oor_q <= 1'b0;
+    else oor_q <= OOR;
+  end
+
+  // write the control registers
+  assign write_ctrl = REG_WE && (REG_ADDR == AddrCtrl);
+  assign write_band_set = REG_WE && (REG_ADDR == AddrBandSet);
+  assign write_status = REG_WE && (REG_ADDR == AddrStatus);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      enable_q   <= 1'b1;
+      restart_q  <= 1'b0;
+      manual_q   <= 1'b0;
+      monitor_q  <= 1'b1;
+      hold_q     <= 1'b0;
+      band_set_q <= StartBand;
+    end else begin
+      restart_q <= write_ctrl && REG_WDATA[1];
+      if (write_ctrl) begin
+        enable_q  <= REG_WDATA[0];
+        manual_q  <= REG_WDATA[2];
+        monitor_q <= REG_WDATA[3];
+        hold_q    <= REG_WDATA[4];
+      end
+      if (write_band_set) band_set_q <= REG_WDATA[3:0];
+    end
+  end
+
+  // time the search counts
+  assign search_length = (step_q >= 3'd3) ? CountWidth'(LongCycles) : CountWidth'(ShortCycles);
+  assign search_target = search_length << 1;
+  assign search_count = div_count - start_q;
+  assign search_done = counting_q && (CountWidth'(timer_q) == search_length);
+  assign search_fast = search_count > search_target;
+
+  // count 32-cycle windows for lock detection
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      lock_running_q   <= 1'b0;
+      lock_window_ok_q <= 1'b0;
+      lock_timer_q     <= '0;
+      lock_start_q     <= '0;
+    end else if (!(state_q inside {StateClose, StateLock, StateHold})) begin
+      lock_running_q   <= 1'b0;
+      lock_window_ok_q <= 1'b0;
+    end else if (!lock_running_q || (state_q == StateClose && state_prev_q != StateClose)) begin
+      lock_running_q   <= 1'b1;
+      lock_window_ok_q <= 1'b0;
+      lock_timer_q     <= 6'd1;
+      lock_start_q     <= div_count;
+    end else if (lock_judge) begin
+      lock_window_ok_q <= distance(lock_count, CountWidth'(ShortTarget)) <= CountWidth'(LockMargin);
+      lock_timer_q     <= 6'd1;
+      lock_start_q     <= div_count;
+    end else begin
+      lock_timer_q <= lock_timer_q + 1'b1;
+    end
+  end
+
+  assign lock_count = div_count - lock_start_q;
+  assign lock_judge = lock_running_q && (lock_timer_q == 6'(ShortCycles))
+                      && !(state_q == StateClose && state_prev_q != StateClose);
+  assign lock_stopped = lock_judge && (lock_count < CountWidth'(ShortCycles));
+
+  // judge 1,024-cycle monitor windows
+  // A window starts when LOCK rises or HOLD is entered, and the first full
+  // window after that is the first one judged.
+  assign mon_active = monitor_q && (state_q inside {StateLock, StateHold});
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      mon_running_q <= 1'b0;
+      mon_timer_q   <= '0;
+      mon_start_q   <= '0;
+      mon_count_q   <= '0;
+    end else if (!mon_active) begin
+      mon_running_q <= 1'b0;
+    end else if (!mon_running_q || state_q != state_prev_q) begin
+      mon_running_q <= 1'b1;
+      mon_timer_q   <= 11'd1;
+      mon_start_q   <= div_count;
+    end else if (mon_judge) begin
+      mon_count_q <= mon_count;
+      mon_timer_q <= 11'd1;
+      mon_start_q <= div_count;
+    end else begin
+      mon_timer_q <= mon_timer_q + 1'b1;
+    end
+  end
+
+  assign mon_count = div_count - mon_start_q;
+  assign mon_judge = mon_active && mon_running_q && (state_q == state_prev_q)
+                     && (mon_timer_q == 11'(MonitorCycles));
+  assign mon_alarm = mon_judge && (distance(mon_count, CountWidth'(MonitorTarget))
+                                   > CountWidth'(MonitorMargin));
+  assign mon_stopped = mon_judge && (mon_count < CountWidth'(MonitorCycles));
+
+  // step the sequencer
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state_q      <= StateOff;
+      state_prev_q <= StateOff;
+      timer_q      <= '0;
+      step_q       <= '0;
+      counting_q   <= 1'b0;
+      band_q       <= StartBand;
+      kept_band_q  <= StartBand;
+      start_q      <= '0;
+      kept_count_q <= '0;
+      fail_count_q <= '0;
+      oor_low_q    <= '0;
+      lol_sticky_q <= 1'b0;
+    end else begin
+      state_prev_q <= state_q;
+      timer_q <= timer_q + 1'b1;
+      if (write_status && REG_WDATA[1]) lol_sticky_q <= 1'b0;
+
+      if (!enable_q) begin
+        state_q <= StateOff;
+      end else if (restart_q || state_q == StateOff) begin
+        state_q      <= StateBias;
+        timer_q      <= 11'd1;
+        band_q       <= manual_q ? band_set_q : StartBand;
+        fail_count_q <= '0;
+        lol_sticky_q <= 1'b0;
+      end else if (lock_stopped || mon_stopped) begin
+        // A count below half its target means a stopped oscillator or divider.
+        state_q <= StateFail;
+      end else begin
+        unique case (state_q)
+          StateBias: begin
+            if (timer_q == 11'(BiasCycles)) begin
+              state_q    <= StateSearch;
+              timer_q    <= 11'd1;
+              step_q     <= '0;
+              counting_q <= 1'b0;
+            end
+          end
+
+          StateSearch: begin
+            if (!counting_q) begin
+              if (timer_q == 11'(SettleCycles)) begin
+                if (manual_q) begin
+                  state_q   <= StateClose;
+                  timer_q   <= 11'd1;
+                  oor_low_q <= '0;
+                end else begin
+                  counting_q <= 1'b1;
+                  timer_q    <= 11'd1;
+                  start_q    <= div_count;
+                end
+              end
+            end else if (search_done) begin
+              counting_q <= 1'b0;
+              timer_q    <= 11'd1;
+              if (search_count < search_length) begin
+                state_q <= StateFail;
+              end else if (step_q < 3'd3) begin
+                // step the code by 4, 2 and 1, up when the band is too fast
+                if (search_fast) band_q <= band_q + (4'd4 >> step_q);
+                else band_q <= band_q - (4'd4 >> step_q);
+                step_q <= step_q + 1'b1;
+              end else if (step_q == 3'd3 && !(search_fast && band_q == 4'd15)) begin
+                kept_band_q  <= band_q;
+                kept_count_q <= search_count;
+                band_q       <= search_fast ? band_q + 4'd1 : band_q - 4'd1;
+                step_q       <= 3'd4;
+              end else begin
+                // keep the nearer of the last two codes
+                logic [3:0]            final_band;
+                logic [CountWidth-1:0] final_count;
+                if (step_q == 3'd4 && distance(search_count, search_target)
+                                      >= distance(kept_count_q, search_target)) begin
+                  final_band  = kept_band_q;
+                  final_count = kept_count_q;
+                end else begin
+                  final_band  = band_q;
+                  final_count = search_count;
+                end
+                band_q <= final_band;
+
+                // fail at an end band that the fine range can't pull in
+                if ((final_band == 4'd0 || final_band == 4'd15)
+                    && distance(final_count, CountWidth'(LongTarget)) > CountWidth'(EndBandLimit)) begin
+                  state_q <= StateFail;
+                end else begin
+                  state_q   <= StateClose;
+                  oor_low_q <= '0;
+                end
+              end
+            end
+          end
+
+          StateClose: begin
+            oor_low_q <= oor_q ? '0 : (oor_low_q == 7'(LockCycles) ? oor_low_q : oor_low_q + 1'b1);
+            if (hold_q) begin
+              state_q <= StateHold;
+            end else if (oor_low_q == 7'(LockCycles) && lock_window_ok_q && !oor_q) begin
+              state_q <= StateLock;
+              timer_q <= 11'd1;
+            end else if (timer_q == 11'(CloseCycles)) begin
+              // closure timed out, which counts as a failure
+              lol_sticky_q <= 1'b1;
+              fail_count_q <= fail_count_q + 1'b1;
+              timer_q      <= 11'd1;
+              oor_low_q    <= '0;
+              if (fail_count_q == 2'd1) begin
+                state_q    <= StateSearch;
+                band_q     <= manual_q ? band_set_q : StartBand;
+                step_q     <= '0;
+                counting_q <= 1'b0;
+              end else if (fail_count_q == 2'd2) begin
+                state_q <= StateFail;
+              end else begin
+                state_q <= StateClose;
+              end
+            end
+          end
+
+          StateLock: begin
+            if (timer_q == 11'(HealthyCycles)) begin
+              fail_count_q <= '0;
+              timer_q      <= timer_q;
+            end
+            if (hold_q) begin
+              state_q <= StateHold;
+            end else if (oor_q || mon_alarm) begin
+              // lose lock, and count the failure
+              lol_sticky_q <= 1'b1;
+              fail_count_q <= fail_count_q + 1'b1;
+              timer_q      <= 11'd1;
+              oor_low_q    <= '0;
+              if (fail_count_q == 2'd1) begin
+                state_q    <= StateSearch;
+                band_q     <= manual_q ? band_set_q : StartBand;
+                step_q     <= '0;
+                counting_q <= 1'b0;
+              end else if (fail_count_q == 2'd2) begin
+                state_q <= StateFail;
+              end else begin
+                state_q <= StateClose;
+              end
+            end
+          end
+
+          // Under HOLD an alarm sets only ALARM and OOR is ignored. Leaving HOLD
+          // enters closure without counting a failure, because the loop was
+          // opened on purpose.
+          StateHold: begin
+            if (!hold_q) begin
+              state_q   <= StateClose;
+              timer_q   <= 11'd1;
+              oor_low_q <= '0;
+            end
+          end
+
+          StateFail: ;
+
+          default: state_q <= StateOff;
+        endcase
+      end
+    end
+  end
+
+  // hold ALARM until cleared
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) alarm_q <= 1'b0;
+    else if (restart_q || (state_q == StateHold && state_prev_q != StateHold)) alarm_q <= 1'b0;
+    else if (mon_alarm) alarm_q <= 1'b1;
+    else if (write_status && REG_WDATA[3]) alarm_q <= 1'b0;
+  end
+
+  // drive the analog enables from flops
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      BIAS_EN  <= 1'b0;
+      SETTLE   <= 1'b0;
+      PRESET   <= 1'b1;
+      PD_EN    <= 1'b0;
+      FD_EN    <= 1'b0;
+      LOCK     <= 1'b0;
+      CAL_FAIL <= 1'b0;
+    end else begin
+      BIAS_EN  <= state_q != StateOff;
+      SETTLE   <= state_q == StateBias;
+      PRESET   <= state_q inside {StateOff, StateBias, StateSearch, StateFail};
+      PD_EN    <= state_q inside {StateClose, StateLock};
+      FD_EN    <= state_q inside {StateClose, StateLock};
+      LOCK     <= state_q == StateLock;
+      CAL_FAIL <= state_q == StateFail;
+    end
+  end
+
+  assign BAND = band_q;
+  assign ALARM = alarm_q;
+
+  // read the registers
+  always_comb begin
+    unique case (REG_ADDR)
+      AddrCtrl:    read_data = {3'b000, hold_q, monitor_q, manual_q, 1'b0, enable_q};
+      AddrBandSet: read_data = {4'b0000, band_set_q};
+      AddrStatus:  read_data = {1'b0, state_q, alarm_q, CAL_FAIL, lol_sticky_q, LOCK};
+      AddrBand:    read_data = {4'b0000, band_q};
+      AddrMonLow:  read_data = mon_count_q[7:0];
+      AddrMonHigh: read_data = mon_high_q;
+      default:     read_data = 8'h00;
+    endcase
+  end
+
+  // latch the high count byte with the low one, so a pair of reads never tears
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      REG_RDATA  <= 8'h00;
+      mon_high_q <= 8'h00;
+    end else begin
+      REG_RDATA <= read_data;
+      if (REG_ADDR == AddrMonLow) mon_high_q <= 8'(mon_count_q >> 8);
+    end
+  end
+
+endmodule
