@@ -30,6 +30,9 @@ DEFAULTS = {
     # preset switch resistance and the voltage on both capacitors at reset
     "preset_r_ohm": 1e3,
     "vctrl_start_v": None,
+    # control window, beyond which the oscillator no longer tunes
+    "window_low_v": 0.20,
+    "window_high_v": 0.45,
 }
 
 VHIGH = 0.7
@@ -60,6 +63,7 @@ class Stimulus:
 
     cycles: int
     writes: list = field(default_factory=list)
+    reads: list = field(default_factory=list)
     frequency_steps: list = field(default_factory=list)
     phase_jumps: list = field(default_factory=list)
     stopped: bool = False
@@ -130,20 +134,27 @@ def _bit_sources(stimulus, period):
     lines = [f"Vrstn rstn 0 PWL(0 0 {release:.6e} 0 {release + 20e-12:.6e} 1)"]
     levels = {name: [(0.0, 0.0)] for name in LOGIC_INPUTS[4:]}
     edge = 20e-12
-    for cycle, address, data in sorted(stimulus.writes):
-        if not (0 <= address < 8 and 0 <= data < 256):
-            raise CosimError(f"bad register write {address}, {data}")
+    accesses = [(cycle, address, data) for cycle, address, data in stimulus.writes]
+    accesses += [(cycle, address, None) for cycle, address in stimulus.reads]
+    cycles = [access[0] for access in accesses]
+    if len(set(cycles)) != len(cycles):
+        raise CosimError("two register accesses in one cycle")
+    for cycle, address, data in sorted(accesses):
+        if not (0 <= address < 8 and (data is None or 0 <= data < 256)):
+            raise CosimError(f"bad register access {address}, {data}")
         # change a quarter cycle after a rising edge, so that one edge samples the write
         start = (cycle + 0.25) * period
         stop = start + period
-        bits = {"we_d": 1}
-        bits.update({f"a{i}": (address >> i) & 1 for i in range(3)})
-        bits.update({f"w{i}": (data >> i) & 1 for i in range(8)})
+        bits = {f"a{i}": (address >> i) & 1 for i in range(3)}
+        if data is not None:
+            bits["we_d"] = 1
+            bits.update({f"w{i}": (data >> i) & 1 for i in range(8)})
         for name, value in bits.items():
             last = levels[name][-1][1]
             if value != last:
                 levels[name] += [(start, last), (start + edge, value)]
-        levels["we_d"] += [(stop, 1), (stop + edge, 0)]
+        if data is not None:
+            levels["we_d"] += [(stop, 1), (stop + edge, 0)]
     for name, points in levels.items():
         lines.append(f"V{name} {name}_a 0 PWL({_pwl(points)})")
     return lines
@@ -172,6 +183,7 @@ def deck(params, stimulus, library):
         "Lipsq behavioural loop with the control logic co-simulated",
         f".model osc lipsq_band_osc f_top={values['f_top_hz']:.6e} band_step={values['band_step']:.6g}"
         f" fine_per_v={values['fine_per_v']:.6g} vmid={values['vmid_v']:.6g} vhigh={VHIGH}"
+        f" window_low={values['window_low_v']:.6g} window_high={values['window_high_v']:.6g}"
         f" sharpness={SHARPNESS} td={td:.6e} phase0={stimulus.phase0}",
         "",
         "* reference and its copy delayed by td",
@@ -463,3 +475,193 @@ def monitor_false_alarms(params, folder):
     """Alarms over eight monitor windows in lock with the loop closed and HOLD low."""
     stimulus = Stimulus(cycles=HOLD_CYCLE + QUIET_WINDOWS * MONITOR_CYCLES)
     return quiet_alarms(run(params, stimulus, Path(folder) / "quiet"))
+
+
+def register_value(events, time):
+    """REG_RDATA just after time."""
+    return sum(level(events, f"r{bit}", time) << bit for bit in range(8))
+
+
+@dataclass
+class Case:
+    name: str
+    about: str
+    params: dict
+    stimulus: Stimulus
+    expect: dict
+    kind: str = "loop"
+    testbench: str = ""
+
+
+ICARUS_EXPECTATIONS = {"register_failures", "register_checks_min"}
+
+
+def run_icarus(testbench, folder, sources=None):
+    """Run the Icarus testbench of lipsq_ctrl; return its printed figures."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = [str(path) for path in (sources or RTL)]
+    image = folder / "testbench.vvp"
+    image.unlink(missing_ok=True)
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), *sources, str(testbench)],
+                              capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    (folder / "iverilog.log").write_text(compiled.stdout + compiled.stderr)
+    if compiled.returncode != 0 or not image.is_file():
+        raise CosimError(f"Icarus compile failed; see {folder / 'iverilog.log'}")
+    ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True,
+                         stdin=subprocess.DEVNULL, cwd=folder)
+    (folder / "vvp.log").write_text(ran.stdout + ran.stderr)
+    if ran.returncode != 0:
+        raise CosimError(f"Icarus run failed; see {folder / 'vvp.log'}")
+    return parse_figures(ran.stdout, ("reset_unknowns", "register_checks", "register_failures"))
+
+
+def parse_figures(text, names):
+    """Integer figures printed as name = value, each exactly once."""
+    figures = {}
+    for name in names:
+        found = re.findall(rf"^{name} = (\S+)$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise CosimError(f"{name} printed {len(found)} times")
+        try:
+            figures[name] = int(found[0])
+        except ValueError as error:
+            raise CosimError(f"{name} is not an integer: {found[0]!r}") from error
+    return figures
+
+
+def judge_icarus(case, figures):
+    misses = []
+    expect = case.expect
+    if figures["register_failures"] > expect["register_failures"]:
+        misses.append(f"{figures['register_failures']} register checks failed")
+    if figures["register_checks"] < expect["register_checks_min"]:
+        misses.append(f"only {figures['register_checks']} register checks ran")
+    return misses
+
+
+EXPECTATIONS = {"lock", "cal_fail", "cal_fail_within", "band", "lock_time_max_us", "relock_after",
+                "read_values", "alarm_step_cycle", "alarm_windows_max", "lock_low_between",
+                "quiet_windows", "search_repeats"}
+STIMULUS_KEYS = {"cycles", "writes", "reads", "frequency_steps", "phase_jumps", "stopped"}
+
+
+def load_case(path):
+    """One logic bench case from its TOML file."""
+    import tomllib
+
+    path = Path(path)
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CosimError(f"case {path.name} can't be read: {error}") from error
+    if data.get("kind") == "icarus":
+        expect = data.get("expect", {})
+        if set(expect) != ICARUS_EXPECTATIONS or set(data) - {"about", "kind", "testbench", "expect"}:
+            raise CosimError(f"case {path.name} is not a complete Icarus case")
+        return Case(path.stem, data["about"], {}, Stimulus(cycles=0), expect, "icarus",
+                    str(spice.ROOT / data["testbench"]))
+    known = {"about", "params", "stimulus", "expect"}
+    if set(data) - known or not {"about", "stimulus", "expect"} <= set(data):
+        raise CosimError(f"case {path.name} needs about, stimulus and expect, and nothing else")
+    stimulus = data["stimulus"]
+    if set(stimulus) - STIMULUS_KEYS or "cycles" not in stimulus:
+        raise CosimError(f"case {path.name} has a bad stimulus {sorted(stimulus)}")
+    expect = data["expect"]
+    if not expect or set(expect) - EXPECTATIONS:
+        raise CosimError(f"case {path.name} has a bad expectation {sorted(set(expect) - EXPECTATIONS)}")
+    params = data.get("params", {})
+    merged(params)
+    return Case(
+        name=path.stem,
+        about=data["about"],
+        params=params,
+        stimulus=Stimulus(
+            cycles=int(stimulus["cycles"]),
+            writes=[tuple(write) for write in stimulus.get("writes", [])],
+            reads=[tuple(read) for read in stimulus.get("reads", [])],
+            frequency_steps=[tuple(step) for step in stimulus.get("frequency_steps", [])],
+            phase_jumps=[tuple(jump) for jump in stimulus.get("phase_jumps", [])],
+            stopped=bool(stimulus.get("stopped", False)),
+        ),
+        expect=expect,
+    )
+
+
+def judge(case, result):
+    """Misses of one case against its expectations; an empty list is a pass."""
+    expect = case.expect
+    events = result.events
+    period = result.period
+    misses = []
+    lock = rises(events, "lock_d")
+    cal_fail = rises(events, "cal_fail_d")
+
+    # lock and calibration failure
+    if "lock" in expect and bool(lock) != expect["lock"]:
+        misses.append("LOCK rose" if lock else "LOCK never rose")
+    if "cal_fail" in expect and bool(cal_fail) != expect["cal_fail"]:
+        misses.append("CAL_FAIL rose" if cal_fail else "CAL_FAIL never rose")
+    if "cal_fail_within" in expect:
+        limit = result.reset_release + expect["cal_fail_within"] * period
+        if not cal_fail or cal_fail[0] > limit:
+            misses.append(f"CAL_FAIL not within {expect['cal_fail_within']} cycles of reset")
+    if "band" in expect:
+        band = sum(level(events, f"b{bit}", result.time[-1]) << bit for bit in range(4))
+        if band != expect["band"]:
+            misses.append(f"band {band}, expected {expect['band']}")
+    if "lock_time_max_us" in expect:
+        try:
+            value = lock_time(result) * 1e6
+            print(f"{case.name}: lock time {value:.3f} us", flush=True)
+            if value > expect["lock_time_max_us"]:
+                misses.append(f"lock time {value:.3f} us over {expect['lock_time_max_us']} us")
+        except CosimError as error:
+            misses.append(f"lock time: {error}")
+
+    # loss of lock and relock
+    if "relock_after" in expect:
+        when = (expect["relock_after"] + 0.5) * period
+        lost = [time for time in falls(events, "lock_d") if time > when]
+        if level(events, "lock_d", when) != 1:
+            misses.append("LOCK was low before the disturbance")
+        elif not lost:
+            misses.append("LOCK did not fall after the disturbance")
+        elif not [time for time in lock if time > lost[0]]:
+            misses.append("LOCK did not rise again")
+
+    # register reads, each two edges after its address is set
+    for cycle, value, mask in expect.get("read_values", []):
+        seen = register_value(events, (cycle + 2.5) * period)
+        if seen & mask != value & mask:
+            misses.append(f"read at cycle {cycle} gave {seen:02x}, expected {value:02x} under {mask:02x}")
+
+    # monitor
+    if "alarm_windows_max" in expect:
+        try:
+            windows = step_windows(result, expect["alarm_step_cycle"])
+            print(f"{case.name}: alarm after {windows:.2f} windows", flush=True)
+            if windows > expect["alarm_windows_max"]:
+                misses.append(f"alarm after {windows:.2f} windows")
+        except CosimError as error:
+            misses.append(f"alarm: {error}")
+    for start, stop in expect.get("lock_low_between", []):
+        begin, end = (start + 0.5) * period, (stop + 0.5) * period
+        if level(events, "lock_d", begin) or any(begin < time < end for time in lock):
+            misses.append(f"LOCK high between cycles {start} and {stop}")
+    if "quiet_windows" in expect:
+        try:
+            alarms = quiet_alarms(result, expect["quiet_windows"])
+            print(f"{case.name}: {alarms} alarms in {expect['quiet_windows']} windows", flush=True)
+            if alarms:
+                misses.append(f"{alarms} alarms in lock")
+        except CosimError as error:
+            misses.append(f"quiet windows: {error}")
+
+    # search repeated after the second failure
+    if expect.get("search_repeats"):
+        closures = [time for time in falls(events, "preset_d") if time > result.reset_release]
+        if len(closures) < 2:
+            misses.append("the band search never repeated")
+    return misses

@@ -170,7 +170,7 @@ module lipsq_ctrl #(
       lock_window_ok_q <= 1'b0;
       lock_timer_q     <= '0;
       lock_start_q     <= '0;
-    end else if (!(state_q inside {StateClose, StateLock, StateHold})) begin
+    end else if (!(state_q == StateClose || state_q == StateLock || state_q == StateHold)) begin
       lock_running_q   <= 1'b0;
       lock_window_ok_q <= 1'b0;
     end else if (!lock_running_q || (state_q == StateClose && state_prev_q != StateClose)) begin
@@ -195,7 +195,7 @@ module lipsq_ctrl #(
   // judge 1,024-cycle monitor windows
   // A window starts when LOCK rises or HOLD is entered, and the first full
   // window after that is the first one judged.
-  assign mon_active = monitor_q && (state_q inside {StateLock, StateHold});
+  assign mon_active = monitor_q && (state_q == StateLock || state_q == StateHold);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -413,9 +413,10 @@ module lipsq_ctrl #(
     end else begin
       BIAS_EN  <= state_q != StateOff;
       SETTLE   <= state_q == StateBias;
-      PRESET   <= state_q inside {StateOff, StateBias, StateSearch, StateFail};
-      PD_EN    <= state_q inside {StateClose, StateLock};
-      FD_EN    <= state_q inside {StateClose, StateLock};
+      PRESET   <= state_q == StateOff || state_q == StateBias || state_q == StateSearch
+                  || state_q == StateFail;
+      PD_EN    <= state_q == StateClose || state_q == StateLock;
+      FD_EN    <= state_q == StateClose || state_q == StateLock;
       LOCK     <= state_q == StateLock;
       CAL_FAIL <= state_q == StateFail;
     end

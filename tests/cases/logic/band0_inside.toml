@@ -1,0 +1,13 @@
+about = "Band 0 runs 8.5 % slow at VMID, inside the end-band limit of 12 counts in 128"
+
+[params]
+fref_hz = 312.5e6
+f_top_hz = 4.6083e9
+
+[stimulus]
+cycles = 1250
+
+[expect]
+lock = true
+cal_fail = false
+band = 0

@@ -1,0 +1,13 @@
+about = "Band 15 runs 8.5 % fast at VMID, inside the end-band limit of 12 counts in 128"
+
+[params]
+fref_hz = 250e6
+f_top_hz = 10.4897e9
+
+[stimulus]
+cycles = 1250
+
+[expect]
+lock = true
+cal_fail = false
+band = 15
