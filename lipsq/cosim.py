@@ -217,7 +217,7 @@ def deck(params, stimulus, library):
         "Adnf one_d i_d null pfd_reset dnf dnf_b flop",
         "Aboth [upf dnf] pfd_reset reset_gate",
         "Aoor q_d ref_d null null oor_d oor_b flop",
-        ".model flop d_dff clk_delay=10e-12 set_delay=10e-12 reset_delay=10e-12",
+        ".model flop d_dff clk_delay=5e-12 set_delay=5e-12 reset_delay=5e-12 rise_delay=5e-12 fall_delay=5e-12",
         ".model reset_gate d_and rise_delay=30e-12 fall_delay=10e-12",
         "Aupg [upf oor_d fd_en_d] upg gate",
         "Adng [dnf oor_d fd_en_d] dng gate",

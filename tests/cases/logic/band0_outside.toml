@@ -1,8 +1,8 @@
-about = "Band 0 runs 11 % slow at VMID, outside the end-band limit of 12 counts in 128"
+about = "Band 0 runs 13 % slow at VMID (count 113 of 128), outside the end-band limit of 12 counts"
 
 [params]
 fref_hz = 312.5e6
-f_top_hz = 4.5045e9
+f_top_hz = 4.4248e9
 
 [stimulus]
 cycles = 600

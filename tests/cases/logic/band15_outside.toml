@@ -1,8 +1,8 @@
-about = "Band 15 runs 11 % fast at VMID, outside the end-band limit of 12 counts in 128"
+about = "Band 15 runs 12 % fast at VMID (count 143 of 128), outside the end-band limit of 12 counts"
 
 [params]
 fref_hz = 250e6
-f_top_hz = 10.7843e9
+f_top_hz = 10.7498e9
 
 [stimulus]
 cycles = 600

@@ -1,9 +1,9 @@
-about = "Bands 44 % apart leave the target 17 to 20 % from either neighbour, beyond the 12 % fine range, so closure fails three times"
+about = "Fine range of 2 % against band steps of 6 %: the target lies 2.9 % from either neighbour, so closure fails three times"
 
 [params]
 fref_hz = 250e6
-f_top_hz = 8.653e9
-band_step = 0.8
+f_top_hz = 6.4257e9
+fine_per_v = 0.16
 
 [stimulus]
 cycles = 3300
