@@ -1,7 +1,8 @@
 // Lipsq control logic
 
 module lipsq_ctrl #(
-  // end-band count error, in counts of 128, that the fine range can still correct
+  // largest end-band count error, in counts of 128, that the fine range can still correct
+  // The default takes the least fine range of the ring bench as 11 %, less 1 % (12.8 counts).
   parameter int unsigned EndBandLimit = 12
 ) (
   input  logic       REFCLK,
@@ -84,6 +85,9 @@ module lipsq_ctrl #(
 
   logic [CountWidth-1:0] search_count, search_length, search_target;
   logic                  search_done, search_fast;
+  logic [3:0]            final_band;
+  logic [CountWidth-1:0] final_count;
+  logic                  final_out_of_reach;
 
   logic                  lock_running_q, lock_window_ok_q;
   logic [5:0]            lock_timer_q;
@@ -162,6 +166,22 @@ module lipsq_ctrl #(
   assign search_count = div_count - start_q;
   assign search_done = counting_q && (CountWidth'(timer_q) == search_length);
   assign search_fast = search_count > search_target;
+
+  // keep the nearer of the last two codes
+  always_comb begin
+    if (step_q == 3'd4 && distance(search_count, search_target)
+                          >= distance(kept_count_q, search_target)) begin
+      final_band  = kept_band_q;
+      final_count = kept_count_q;
+    end else begin
+      final_band  = band_q;
+      final_count = search_count;
+    end
+  end
+
+  // fail at an end band that the fine range can't pull in
+  assign final_out_of_reach = (final_band == 4'd0 || final_band == 4'd15)
+                              && distance(final_count, CountWidth'(LongTarget)) > CountWidth'(EndBandLimit);
 
   // count 32-cycle windows for lock detection
   always_ff @(posedge clk or negedge rst_n) begin
@@ -296,22 +316,8 @@ module lipsq_ctrl #(
                 band_q       <= search_fast ? band_q + 4'd1 : band_q - 4'd1;
                 step_q       <= 3'd4;
               end else begin
-                // keep the nearer of the last two codes
-                logic [3:0]            final_band;
-                logic [CountWidth-1:0] final_count;
-                if (step_q == 3'd4 && distance(search_count, search_target)
-                                      >= distance(kept_count_q, search_target)) begin
-                  final_band  = kept_band_q;
-                  final_count = kept_count_q;
-                end else begin
-                  final_band  = band_q;
-                  final_count = search_count;
-                end
                 band_q <= final_band;
-
-                // fail at an end band that the fine range can't pull in
-                if ((final_band == 4'd0 || final_band == 4'd15)
-                    && distance(final_count, CountWidth'(LongTarget)) > CountWidth'(EndBandLimit)) begin
+                if (final_out_of_reach) begin
                   state_q <= StateFail;
                 end else begin
                   state_q   <= StateClose;
