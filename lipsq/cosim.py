@@ -1,7 +1,7 @@
 """Behavioural loop of Lipsq with the control logic co-simulated."""
 
+import fcntl
 import math
-import os
 import re
 import subprocess
 from dataclasses import dataclass, field
@@ -108,11 +108,21 @@ def merged(params):
 def build_logic(folder=LOGIC_BUILD, sources=None):
     """Compile lipsq_ctrl for d_cosim through ngspice's vlnggen; return the library."""
     sources = [Path(path) for path in (sources or [*RTL, WRAPPER])]
-    folder = Path(folder)
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # build under a lock, because the runs of one folder may start together
+    with open(folder / "build.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        return _build_logic(folder, sources)
+
+
+def _build_logic(folder, sources):
     library = folder / f"{Path(sources[-1]).stem}.so"
     if library.is_file() and all(library.stat().st_mtime > path.stat().st_mtime for path in sources):
         return library
-    folder.mkdir(parents=True, exist_ok=True)
+    # A failed build leaves no library, because vlnggen can exit 0 after a Verilator error.
+    library.unlink(missing_ok=True)
     for stale in folder.glob("*_obj_dir"):
         subprocess.run(["rm", "-rf", str(stale)], check=True)
     command = ["ngspice", "vlnggen", "--", "--top-module", sources[-1].stem, *map(str, sources)]
@@ -414,7 +424,8 @@ QUIET_WINDOWS = 8
 
 def lock_time_us(params, folder):
     """Reset release to lock at a 250 MHz reference, band search included, in microseconds."""
-    result = run({**params, "fref_hz": 250e6}, Stimulus(cycles=LOCK_RUN_CYCLES), Path(folder) / "lock")
+    library = build_logic(Path(folder) / "verilator")
+    result = run({**params, "fref_hz": 250e6}, Stimulus(cycles=LOCK_RUN_CYCLES), Path(folder) / "lock", library)
     return lock_time(result) * 1e6
 
 
@@ -449,10 +460,11 @@ def monitor_stimulus(relative):
 
 def monitor_alarm_windows(params, folder):
     """Windows from a +1 % and a -1 % oscillator step under HOLD to the alarm, the worse."""
+    library = build_logic(Path(folder) / "verilator")
     worst = 0.0
     for name, relative in (("up", 0.01), ("down", -0.01)):
         stimulus, step_cycle = monitor_stimulus(relative)
-        result = run(params, stimulus, Path(folder) / f"monitor_{name}")
+        result = run(params, stimulus, Path(folder) / f"monitor_{name}", library)
         worst = max(worst, step_windows(result, step_cycle))
     return worst
 
@@ -473,8 +485,9 @@ def quiet_alarms(result, windows=QUIET_WINDOWS):
 
 def monitor_false_alarms(params, folder):
     """Alarms over eight monitor windows in lock with the loop closed and HOLD low."""
+    library = build_logic(Path(folder) / "verilator")
     stimulus = Stimulus(cycles=HOLD_CYCLE + QUIET_WINDOWS * MONITOR_CYCLES)
-    return quiet_alarms(run(params, stimulus, Path(folder) / "quiet"))
+    return quiet_alarms(run(params, stimulus, Path(folder) / "quiet", library))
 
 
 def register_value(events, time):

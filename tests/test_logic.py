@@ -1,5 +1,7 @@
 import math
+import os
 import shutil
+import time
 
 import numpy as np
 import pytest
@@ -249,3 +251,15 @@ def test_reset_testbench_runs_clean(tmp_path):
     figures = cosim.run_icarus(cosim.spice.ROOT / "rtl" / "tb" / "lipsq_ctrl_tb.sv", tmp_path)
     assert figures["reset_unknowns"] == 0
     assert figures["register_failures"] == 0
+
+
+@pytest.mark.skipif(shutil.which("verilator") is None, reason="needs Verilator")
+def test_broken_logic_build_fails(tmp_path):
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build" / "broken.so").write_text("stale")
+    source = tmp_path / "broken.v"
+    source.write_text("module broken(input wire [1:0] in, output wire [1:0] out);\nassign out = in +;\nendmodule\n")
+    os.utime(source, (time.time() + 10, time.time() + 10))
+    with pytest.raises(cosim.CosimError):
+        cosim.build_logic(tmp_path / "build", [source])
+    assert not (tmp_path / "build" / "broken.so").exists()
