@@ -140,6 +140,7 @@ module lipsq_ctrl #(
   assign write_band_set = REG_WE && (REG_ADDR == AddrBandSet);
   assign write_status = REG_WE && (REG_ADDR == AddrStatus);
 
+  // ENABLE and MONITOR_ENABLE come up set, so the PLL locks from reset with no register write.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       enable_q   <= 1'b1;
