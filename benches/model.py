@@ -1,0 +1,149 @@
+"""Loop model bench of Lipsq, fitted to the blocks at one corner."""
+
+import argparse
+import os
+import resource
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from lipsq import fit, model, spice  # noqa: E402
+
+CELLS = ["refbuf", "pdvi", "fd", "lpf", "ringsrc", "ring", "clkbuf", "tspc_div2", "ms_div2", "bias"]
+REFERENCES_HZ = (250e6, 312.5e6)
+DIVIDE = 16
+SUPPLY_STEP_V = 0.020
+
+
+def measure_blocks(corner, folder):
+    """Ring, detector and filter of the corner, measured and fitted."""
+    header = spice.header(corner)
+    rscale = fit.header_parameter(header, "rscale")
+    cscale = fit.header_parameter(header, "cscale")
+    r, c1, c2 = fit.filter_values(spice.netlist(CELLS), rscale, cscale)
+
+    print(f"model {corner}: ring band search, gain and pushing", flush=True)
+    ring = fit.measure_ring(corner, folder / "ring")
+    print(f"model {corner}: detector skew sweep", flush=True)
+    detector = fit.measure_detector(corner, folder / "detector")
+    return {"ring": ring, "detector": detector, "r_ohm": r, "c1_f": c1, "c2_f": c2,
+            "rscale": rscale, "cscale": cscale}
+
+
+def band_at(blocks, fref_hz):
+    """Band, its frequency at VMID and the VCTRL of lock for a reference."""
+    ring = blocks["ring"]
+    target = DIVIDE * fref_hz
+    if abs(target - fit.TARGET_HZ) < 1.0:
+        band, f_band = ring["band"], ring["f_band_hz"]
+    else:
+        band = fit.nearest_band(ring["f_top_hz"], ring["band_step"], target)
+        f_band = ring["bands_hz"].get(band, float(fit.band_law(ring["f_top_hz"], ring["band_step"], band)))
+    vlock = fit.VMID + (target / f_band - 1) / ring["fine_per_v"]
+    return band, f_band, vlock
+
+
+def build_loop(blocks, fref_hz):
+    """Loop at a reference, with the oscillator gain of the band that the reference needs."""
+    ring, detector = blocks["ring"], blocks["detector"]
+    _, f_band, vlock = band_at(blocks, fref_hz)
+    return model.Loop(
+        fref_hz=fref_hz,
+        kvco_hz_per_v=ring["fine_per_v"] * f_band,
+        ip_a=detector["ip_ua"] * 1e-6,
+        td_s=detector["td_ps"] * 1e-12,
+        kpd_a_per_rad=detector["kpd_a_per_rad"],
+        r_ohm=blocks["r_ohm"],
+        c1_f=blocks["c1_f"],
+        c2_f=blocks["c2_f"],
+        divide=DIVIDE,
+        vlock_v=vlock,
+    )
+
+
+def model_parameters(blocks, fref_hz):
+    """Parameters of the behavioural loop, from the fit of this corner."""
+    ring, detector = blocks["ring"], blocks["detector"]
+    return {
+        "fref_hz": fref_hz,
+        "f_top_hz": ring["f_top_hz"],
+        "band_step": ring["band_step"],
+        "fine_per_v": ring["fine_per_v"],
+        "vmid_v": fit.VMID,
+        "ip_a": detector["ip_ua"] * 1e-6,
+        "td_s": detector["td_ps"] * 1e-12,
+        "r_ohm": blocks["r_ohm"],
+        "c1_f": blocks["c1_f"],
+        "c2_f": blocks["c2_f"],
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+    folder = Path(args.folder or spice.ROOT / "build" / "model" / args.corner)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # measure and fit the blocks
+    blocks = measure_blocks(args.corner, folder)
+    ring, detector = blocks["ring"], blocks["detector"]
+    if ring["kvco_hz_per_v"] <= 0:
+        raise ValueError("frequency falls as VCTRL rises, so the loop would not close")
+    for band, frequency in ring["bands_hz"].items():
+        print(f"  band {band:2d} at VMID: {frequency / 1e9:.4f} GHz")
+
+    # print the fitted parameters
+    print(f"band = {ring['band']}")
+    print(f"f_band_ghz = {ring['f_band_hz'] / 1e9:.4f}")
+    print(f"f_top_ghz = {ring['f_top_hz'] / 1e9:.4f}")
+    print(f"band_step = {ring['band_step']:.5f}")
+    print(f"kvco_ghz_per_v = {ring['kvco_hz_per_v'] / 1e9:.4f}")
+    print(f"fine_pct_per_v = {100 * ring['fine_per_v']:.2f}")
+    print(f"pushing_ghz_per_v = {ring['pushing_hz_per_v'] / 1e9:.4f}")
+    print(f"ip_ua = {detector['ip_ua']:.3f}")
+    print(f"ip_up_ua = {detector['ip_up_ua']:.3f}")
+    print(f"ip_dn_ua = {detector['ip_dn_ua']:.3f}")
+    print(f"td_ps = {detector['td_ps']:.2f}")
+    print(f"kpd_ua_per_rad = {detector['kpd_a_per_rad'] * 1e6:.4f}")
+    print(f"ip_spread_pct = {detector['ip_spread_pct']:.2f}")
+    print(f"r_kohm = {blocks['r_ohm'] / 1e3:.4f}")
+    print(f"c1_pf = {blocks['c1_f'] * 1e12:.3f}")
+    print(f"c2_pf = {blocks['c2_f'] * 1e12:.4f}")
+
+    # run the model at both reference ends
+    bandwidths, margins, steps = [], [], []
+    for fref in REFERENCES_HZ:
+        loop = build_loop(blocks, fref)
+        band, _, vlock = band_at(blocks, fref)
+        pushing = ring["pushing_hz_per_v"] * loop.kvco_hz_per_v / ring["kvco_hz_per_v"]
+        bandwidths.append(model.bandwidth_hz(loop))
+        margins.append(model.phase_margin_deg(loop))
+        steps.append(model.supply_step_error_deg(loop, pushing, SUPPLY_STEP_V))
+        name = f"{fref / 1e6:g}".replace(".", "p")
+        print(f"  {fref / 1e6:g} MHz: band {band}, VCTRL at lock {vlock:.3f} V, "
+              f"Kvco {loop.kvco_hz_per_v / 1e9:.3f} GHz/V, fc {model.crossover_hz(loop) / 1e6:.3f} MHz")
+        print(f"bandwidth_{name}_mhz = {bandwidths[-1] / 1e6:.3f}")
+        print(f"phase_margin_{name}_deg = {margins[-1]:.2f}")
+        print(f"supply_step_error_{name}_deg = {steps[-1]:.2f}")
+    print(f"bandwidth_min_mhz = {min(bandwidths) / 1e6:.3f}")
+    print(f"bandwidth_max_mhz = {max(bandwidths) / 1e6:.3f}")
+    print(f"phase_margin_min_deg = {min(margins):.2f}")
+    print(f"supply_step_error_deg = {max(steps):.2f}")
+
+    # account the CPU time of the bench
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"ring_cpu_s = {ring['cpu_s']:.1f}")
+    print(f"detector_cpu_s = {detector['cpu_s']:.1f}")
+    print(f"bench_cpu_s = {ring['cpu_s'] + detector['cpu_s'] + own.ru_utime + own.ru_stime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SpiceError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,356 @@
+"""Block measurements and fits of the loop model."""
+
+import math
+import re
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from lipsq import measure, spice
+
+RING_CELLS = ["bias", "ringsrc", "ring", "clkbuf"]
+DIVIDE = 16
+TARGET_HZ = 5.0e9
+VMID = 0.325
+BANDS = 16
+KVCO_VOLTS = (0.30, 0.35)
+PUSH_VOLTS = 0.010
+SKIP_CYCLES = 3
+COUNT_CYCLES = 8
+# Band 7 of the slowest ring runs near 3.3 GHz, so the first run is sized for 3.2 GHz.
+FIRST_GUESS_HZ = 3.2e9
+GUESS_STEP = 0.10
+RUN_MARGIN = 0.8
+JOBS = 2
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+RING_DECK = """Ring frequency at band BAND, VCTRL VCTRL_V V, supply offset OFFSET_V V
+HEADER
+NETLIST
+.param supply={vdd+OFFSET_V}
+
+* supply, control through a small source resistance, band bits from the rails
+Vsupply vdd 0 {supply}
+Vcontrol control_source 0 VCTRL_V
+Rcontrol control_source vctrl 100
+BAND_SOURCES
+
+* bias, current source and ring, in operation
+Vsettle settle 0 0
+Xbias vdd 0 vdd settle vmid icoarse bias
+Xsource vdd 0 vctrl vmid icoarse vdd vring ipb inb ringsrc
+Xring vring 0 b0 b1 b2 b3 p0 p1 p2 p3 p4 p5 p6 p7 ring
+
+* load every tap with a buffer driving 10 fF
+LOADS
+
+* start running, the taps 45 degrees apart
+* A start from rest costs about 4 ns of ring before the count, so the taps are
+* set on a running pattern and the first cycles are skipped instead.
+INITIAL
+.option method=trap rshunt=1e12
+.tran 1p STOP_S 0 1p
+.control
+set wr_singlescale
+run
+wrdata taps.txt v(p0)-v(p4)
+.endc
+.end
+"""
+
+
+def ring_deck(corner, band, vctrl, stop_s, supply_offset=0.0):
+    """Deck of bias, ringsrc, ring and eight clkbuf loads, started on a running pattern."""
+    if not 0 <= band < BANDS or int(band) != band:
+        raise ValueError(f"band must be 0 to {BANDS - 1}, not {band!r}")
+    if not (0.0 < vctrl < 0.7 and stop_s > 0):
+        raise ValueError("control voltage or run length out of range")
+    bits = [(band >> index) & 1 for index in range(4)]
+    sources = "\n".join(f"Vb{index} b{index} 0 {{{bit}*supply}}" for index, bit in enumerate(bits))
+    loads = "\n".join(f"Xbuf{tap} vdd 0 p{tap} o{tap} clkbuf\nCload{tap} o{tap} 0 10f" for tap in range(8))
+    taps = " ".join(f"v(p{tap})={0.21 + 0.2 * math.cos(tap * math.pi / 4):.4f}" for tap in range(8))
+    replace = {
+        "HEADER": spice.header(corner),
+        "NETLIST": spice.netlist(RING_CELLS),
+        "BAND_SOURCES": sources,
+        "LOADS": loads,
+        "INITIAL": f".ic {taps}",
+        "STOP_S": f"{stop_s:.4e}",
+        "BAND": str(band),
+        "VCTRL_V": f"{vctrl:.4f}",
+        "OFFSET_V": f"{supply_offset:.4f}",
+    }
+    text = RING_DECK
+    for key, value in replace.items():
+        text = text.replace(key, value)
+    return text
+
+
+def tap_frequency(time, difference, skip=SKIP_CYCLES, count=COUNT_CYCLES):
+    """Frequency over count cycles of P0 - P4 rising through zero, after skip cycles."""
+    edges = measure.crossings(time, difference, 0.0, "rise")
+    if edges.size < skip + count + 1:
+        raise ValueError(f"only {edges.size} rising edges, {skip + count + 1} needed")
+    used = edges[skip:skip + count + 1]
+    return measure.frequency(used)
+
+
+def read_taps(folder):
+    path = Path(folder) / "taps.txt"
+    if not path.is_file():
+        raise spice.SpiceError(f"no tap waveform written in {folder}")
+    try:
+        data = np.loadtxt(path)
+    except ValueError as error:
+        raise spice.SpiceError(f"tap waveform in {folder} is garbled: {error}") from error
+    if data.ndim != 2 or data.shape[1] != 2 or data.shape[0] < 100:
+        raise spice.SpiceError(f"tap waveform in {folder} is garbled")
+    return data[:, 0], data[:, 1]
+
+
+def choose_band(frequency_of, target_hz, bands=BANDS):
+    """Binary search for the band nearest the target, band 0 the fastest."""
+    seen = {}
+
+    def at(band):
+        if band not in seen:
+            seen[band] = frequency_of(band)
+        return seen[band]
+
+    low, high = 0, bands - 1
+    while low < high:
+        middle = (low + high) // 2
+        if at(middle) > target_hz:
+            low = middle + 1
+        else:
+            high = middle
+    best = low
+    if low > 0 and abs(at(low - 1) - target_hz) < abs(at(low) - target_hz):
+        best = low - 1
+    return best, seen
+
+
+def fit_band_law(frequencies):
+    """f_top and step of f(band) = f_top/(1 + step·band), from {band: Hz} at VMID."""
+    bands = np.array(sorted(frequencies), dtype=float)
+    values = np.array([frequencies[int(band)] for band in bands], dtype=float)
+    if bands.size < 2 or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError("the band law needs two or more bands with positive frequencies")
+    slope, intercept = np.polyfit(bands, 1 / values, 1)
+    if intercept <= 0 or slope <= 0:
+        raise ValueError("frequency does not fall with the band code")
+    return 1 / intercept, slope / intercept
+
+
+def band_law(f_top_hz, step, band):
+    return f_top_hz / (1 + step * np.asarray(band, dtype=float))
+
+
+def nearest_band(f_top_hz, step, target_hz, bands=BANDS):
+    return int(np.argmin(np.abs(band_law(f_top_hz, step, np.arange(bands)) - target_hz)))
+
+
+def header_parameter(header_text, name):
+    """Value of a .param in a corner header."""
+    found = re.findall(rf"^\.param\b.*?\b{name}\s*=\s*({NUMBER})", header_text, re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise spice.SpiceError(f"the corner header sets {name} {len(found)} times, not once")
+    return float(found[0])
+
+
+class RingRuns:
+    """Ring runs at one corner, each sized from the frequency expected of it."""
+
+    def __init__(self, corner, folder):
+        self.corner = corner
+        self.folder = Path(folder)
+        self.cpu = 0.0
+        self.lock = threading.Lock()
+
+    def frequency(self, name, band, vctrl, expected_hz, supply_offset=0.0, retried=False):
+        stop = (SKIP_CYCLES + COUNT_CYCLES + 1.5) / (expected_hz * RUN_MARGIN)
+        folder = self.folder / name
+        print(f"  ring {self.corner}: {name}, band {band}, VCTRL {vctrl:.3f} V, "
+              f"supply {supply_offset * 1e3:+.0f} mV, {stop * 1e9:.2f} ns", flush=True)
+        _, cpu = spice.run_timed(ring_deck(self.corner, band, vctrl, stop, supply_offset), folder, "ring")
+        with self.lock:
+            self.cpu += cpu
+        time, difference = read_taps(folder)
+        try:
+            return tap_frequency(time, difference)
+        except ValueError:
+            # rerun once, sized from the edges of the short run, when the ring was slower than expected
+            edges = measure.crossings(time, difference, 0.0, "rise")
+            if edges.size < 3 or retried:
+                raise
+            return self.frequency(name, band, vctrl, measure.frequency(edges), supply_offset, retried=True)
+
+
+def measure_ring(corner, folder, target_hz=TARGET_HZ, vmid=VMID):
+    """Band for the target at VMID, band law, Kvco and pushing at that band."""
+    runs = RingRuns(corner, folder)
+    seen = {}
+
+    # search the bands, each run sized from the ones before
+    def expected(band):
+        if len(seen) >= 2:
+            return band_law(*fit_band_law(seen), band)
+        if seen:
+            known, value = next(iter(seen.items()))
+            return value * (1 + GUESS_STEP * known) / (1 + GUESS_STEP * band)
+        return FIRST_GUESS_HZ
+
+    def at_vmid(band):
+        seen[band] = runs.frequency(f"band{band:02d}", band, vmid, expected(band))
+        return seen[band]
+
+    band, _ = choose_band(at_vmid, target_hz)
+
+    # add the end bands for the band law
+    for end in (0, BANDS - 1):
+        if end not in seen:
+            at_vmid(end)
+    f_top, step = fit_band_law(seen)
+
+    # gain and pushing at the chosen band, two runs at a time
+    f_band = seen[band]
+    low, high = KVCO_VOLTS
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        jobs = {
+            "low": pool.submit(runs.frequency, "kvco_low", band, low, f_band),
+            "high": pool.submit(runs.frequency, "kvco_high", band, high, f_band),
+        }
+        gain = {key: job.result() for key, job in jobs.items()}
+        jobs = {
+            "down": pool.submit(runs.frequency, "supply_down", band, vmid, f_band, -PUSH_VOLTS),
+            "up": pool.submit(runs.frequency, "supply_up", band, vmid, f_band, PUSH_VOLTS),
+        }
+        supply = {key: job.result() for key, job in jobs.items()}
+    kvco = (gain["high"] - gain["low"]) / (high - low)
+    pushing = (supply["up"] - supply["down"]) / (2 * PUSH_VOLTS)
+    return {
+        "band": band,
+        "f_band_hz": f_band,
+        "bands_hz": dict(sorted(seen.items())),
+        "f_top_hz": f_top,
+        "band_step": step,
+        "kvco_hz_per_v": kvco,
+        "fine_per_v": kvco / f_band,
+        "pushing_hz_per_v": pushing,
+        "cpu_s": runs.cpu,
+    }
+
+
+# Skews of the short detector sweep: three within +/-td/2 at the fast corner
+# (td near 11 ps there), two on each outer branch within +/-90 degrees.
+DETECTOR_SKEWS_PS = (-160, -60, -4, 0, 4, 60, 160)
+DETECTOR_OUTER_FROM_PS = 40.0
+DETECTOR_MAX_STEP = "2p"
+
+
+def detector_deck(corner, skew_ps, max_step=DETECTOR_MAX_STEP):
+    """The pdvi skew deck at one skew, at a coarser largest step."""
+    from benches import pdvi_skew
+
+    title, _, body = pdvi_skew.DECK.read_text().partition("\n")
+    body = pdvi_skew.set_deck_values(body, skew_ps, True)
+    body, count = re.subn(r"^(\.tran\s+\S+\s+\S+\s+\S+\s+)\S+\s*$", rf"\g<1>{max_step}", body, flags=re.MULTILINE)
+    if count != 1:
+        raise spice.SpiceError(f"{pdvi_skew.DECK} has no single .tran line with a largest step")
+    return "\n".join([title, spice.header(corner), spice.netlist(["pdvi"]), body])
+
+
+def detector_from_sweep(skews_ps, currents_ua, period_s):
+    """Ip, td, slopes, Kpd and spread from mean currents (uA) at each level against skew (ps)."""
+    from benches import pdvi_skew
+
+    fits = {level: pdvi_skew.fit_characteristic(skews_ps, currents_ua[level], DETECTOR_OUTER_FROM_PS)
+            for level in pdvi_skew.LEVELS}
+    period_ps = period_s * 1e12
+    mid = fits["mid"]
+    ips = [fits[level]["slope_outer"] * period_ps for level in pdvi_skew.LEVELS]
+    return {
+        "ip_up_ua": mid["slope_up"] * period_ps,
+        "ip_dn_ua": mid["slope_dn"] * period_ps,
+        "ip_ua": mid["slope_outer"] * period_ps,
+        "ip_spread_pct": pdvi_skew.spread_percent(ips, mid["slope_outer"] * period_ps),
+        "td_ps": mid["td"],
+        "inner_slope_ua_per_ps": mid["slope_inner"],
+        "outer_slope_ua_per_ps": mid["slope_outer"],
+        # charge per second of skew over 2π: the mean current per radian at any reference
+        "kpd_a_per_rad": mid["slope_inner"] * 1e6 * period_s / (2 * math.pi),
+    }
+
+
+def measure_detector(corner, folder, jobs=JOBS):
+    """Short skew sweep of the merged detector at VCTRL 0.20, 0.325 and 0.45 V."""
+    from benches import pdvi_skew
+
+    period, _ = pdvi_skew.deck_parameters(pdvi_skew.DECK.read_text().partition("\n")[2])
+    names = [f"charge_{level}_{cycle}" for level in pdvi_skew.LEVELS for cycle in (1, 2)]
+
+    def run(skew):
+        print(f"  detector {corner}: skew {skew} ps", flush=True)
+        log, seconds = spice.run_timed(detector_deck(corner, skew), Path(folder) / f"skew_{skew:+04d}", "pdvi")
+        values = pdvi_skew.read_measures(log, names)
+        currents = {}
+        for level in pdvi_skew.LEVELS:
+            first, second = values[f"charge_{level}_1"], values[f"charge_{level}_2"]
+            if abs(first - second) > 0.01e-15 + 0.01 * max(abs(first), abs(second)):
+                raise spice.SpiceError(f"skew {skew} ps at {level}: the two cycles differ")
+            currents[level] = (first + second) / 2 / period * 1e6
+        return currents, seconds
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(run, DETECTOR_SKEWS_PS))
+    currents = {level: np.array([result[0][level] for result in results]) for level in pdvi_skew.LEVELS}
+    cpu = sum(result[1] for result in results)
+    fitted = detector_from_sweep(np.array(DETECTOR_SKEWS_PS, dtype=float), currents, period)
+    fitted["cpu_s"] = cpu
+    return fitted
+
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix (4.6k, 36p, 1.2e-12)."""
+    found = re.fullmatch(rf"({NUMBER})(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not found:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(found.group(1)) * SUFFIXES.get(found.group(2), 1.0)
+
+
+def subcircuit(netlist_text, name):
+    found = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends\b", netlist_text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not found:
+        raise spice.SpiceError(f"the netlist has no subcircuit {name}")
+    return found.group(0)
+
+
+def filter_values(netlist_text, rscale, cscale):
+    """R, C1 and C2 of the loop filter at the corner, read from the lpf subcircuit.
+
+    R is the one resistor, C2 the scaled capacitor on VCTRL and C1 the other
+    scaled capacitor.
+    """
+    body = subcircuit(netlist_text, "lpf")
+    resistors, on_control, others = [], [], []
+    for line in body.splitlines():
+        fields = line.split()
+        if len(fields) < 4 or fields[0][0].lower() not in "rc":
+            continue
+        value = re.fullmatch(r"\{\s*(\S+?)\s*\*\s*(rscale|cscale)\s*\}", fields[3])
+        if not value:
+            continue
+        number = spice_number(value.group(1))
+        if fields[0][0].lower() == "r" and value.group(2) == "rscale":
+            resistors.append(number * rscale)
+        elif fields[0][0].lower() == "c" and value.group(2) == "cscale":
+            nodes = {fields[1].upper(), fields[2].upper()}
+            (on_control if "VCTRL" in nodes else others).append(number * cscale)
+    if len(resistors) != 1 or len(on_control) != 1 or len(others) != 1:
+        raise spice.SpiceError("the lpf subcircuit does not hold exactly one R, one C on VCTRL and one other C")
+    return resistors[0], others[0], on_control[0]

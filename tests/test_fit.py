@@ -1,0 +1,187 @@
+"""Block fit tests."""
+
+import math
+
+import numpy as np
+import pytest
+
+from lipsq import fit, spice
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+PERIOD_S = 3.2e-9
+
+
+def tap_trace(frequencies_hz, cycles_each, points=60):
+    """P0 - P4 as a sine that runs cycles_each cycles at each frequency in turn, on an uneven grid."""
+    times, values, start = [], [], 0.0
+    rng = np.random.default_rng(7)
+    for frequency, cycles in zip(frequencies_hz, cycles_each):
+        grid = np.sort(rng.uniform(0, cycles / frequency, cycles * points))
+        times.append(start + grid)
+        values.append(0.4 * np.sin(2 * math.pi * frequency * grid - 0.3))
+        start += cycles / frequency
+    return np.concatenate(times), np.concatenate(values)
+
+
+def test_tap_frequency_of_a_known_sine():
+    time, difference = tap_trace([5.0e9], [14])
+    assert fit.tap_frequency(time, difference) == pytest.approx(5.0e9, rel=2e-4)
+
+
+def test_tap_frequency_skips_the_start():
+    time, difference = tap_trace([4.0e9, 5.0e9], [3, 10])
+    assert fit.tap_frequency(time, difference) == pytest.approx(5.0e9, rel=2e-3)
+    assert fit.tap_frequency(time, difference, skip=0) < 4.95e9
+
+
+def test_tap_frequency_needs_enough_cycles():
+    time, difference = tap_trace([5.0e9], [10])
+    with pytest.raises(ValueError, match="rising edges"):
+        fit.tap_frequency(time, difference)
+
+
+def test_tap_frequency_of_a_garbled_trace_fails():
+    time, difference = tap_trace([5.0e9], [14])
+    difference[40] = np.nan
+    with pytest.raises(ValueError):
+        fit.tap_frequency(time, difference)
+
+
+def test_missing_or_garbled_tap_file_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="no tap waveform"):
+        fit.read_taps(tmp_path)
+    (tmp_path / "taps.txt").write_text((CASES / "taps_garbled.txt").read_text())
+    with pytest.raises(spice.SpiceError, match="garbled"):
+        fit.read_taps(tmp_path)
+
+
+def law(f_top=6.2e9, step=0.095):
+    return {band: f_top / (1 + step * band) for band in range(16)}
+
+
+@pytest.mark.parametrize("target", [6.19e9, 5.0e9, 4.0e9, 3.0e9, 2.6e9])
+def test_band_search_finds_the_nearest_band(target):
+    table = law()
+    band, seen = fit.choose_band(table.__getitem__, target)
+    assert band == min(table, key=lambda b: abs(table[b] - target))
+    assert len(seen) <= 6
+
+
+@pytest.mark.parametrize("offset", [+0.004, -0.004])
+def test_band_search_between_two_bands_in_both_orders(offset):
+    table = law()
+    boundary = (table[4] + table[5]) / 2
+    band, _ = fit.choose_band(table.__getitem__, boundary * (1 + offset))
+    assert band == (4 if offset > 0 else 5)
+
+
+def test_band_law_fit_returns_its_parameters():
+    f_top, step = fit.fit_band_law({band: value for band, value in law().items() if band in (0, 5, 7, 15)})
+    assert f_top == pytest.approx(6.2e9, rel=1e-9)
+    assert step == pytest.approx(0.095, rel=1e-9)
+    assert fit.nearest_band(f_top, step, 5.0e9) == 3
+    assert fit.nearest_band(f_top, step, 4.0e9) == 6
+
+
+@pytest.mark.parametrize("frequencies", [
+    {3: 5.0e9},
+    {0: 3.0e9, 15: 6.0e9},
+    {0: 6.0e9, 15: -1.0},
+    {0: 6.0e9, 15: float("nan")},
+])
+def test_band_law_of_bad_bands_fails(frequencies):
+    with pytest.raises(ValueError):
+        fit.fit_band_law(frequencies)
+
+
+@pytest.mark.parametrize("text, rscale, cscale", [
+    ("* tt\n.param vdd=0.7\n.param rscale=1.2\n.param cscale=0.8\n.param wire=1.0\n", 1.2, 0.8),
+    (".param vdd=0.7 rscale=0.8 cscale=1.2 wire=2\n", 0.8, 1.2),
+])
+def test_header_parameters(text, rscale, cscale):
+    assert fit.header_parameter(text, "rscale") == rscale
+    assert fit.header_parameter(text, "cscale") == cscale
+
+
+@pytest.mark.parametrize("text", [".param vdd=0.7\n", ".param rscale=1\n.param rscale=1.2\n", "* rscale=1.2\n"])
+def test_header_without_a_single_parameter_fails(text):
+    with pytest.raises(spice.SpiceError):
+        fit.header_parameter(text, "rscale")
+
+
+def characteristic(skews_ps, up_ua, dn_ua, td_ps):
+    skews = np.asarray(skews_ps, dtype=float)
+    up_width = np.clip(skews + td_ps, 0, None)
+    dn_width = np.clip(td_ps - skews, 0, None)
+    return (up_ua * up_width - dn_ua * dn_width) / (PERIOD_S * 1e12)
+
+
+def test_detector_fit_gives_ip_over_pi():
+    skews = np.array(fit.DETECTOR_SKEWS_PS, dtype=float)
+    currents = {level: characteristic(skews, 13.0, 13.0, 15.0) for level in ("low", "mid", "high")}
+    result = fit.detector_from_sweep(skews, currents, PERIOD_S)
+    assert result["ip_ua"] == pytest.approx(13.0, rel=1e-6)
+    assert result["td_ps"] == pytest.approx(15.0, rel=1e-6)
+    assert result["kpd_a_per_rad"] == pytest.approx(13e-6 / math.pi, rel=1e-6)
+    assert result["inner_slope_ua_per_ps"] == pytest.approx(2 * result["outer_slope_ua_per_ps"], rel=1e-6)
+    assert result["ip_spread_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_detector_fit_at_the_fast_corner_td():
+    skews = np.array(fit.DETECTOR_SKEWS_PS, dtype=float)
+    currents = {level: characteristic(skews, 13.0, 13.0, 10.0) for level in ("low", "mid", "high")}
+    assert fit.detector_from_sweep(skews, currents, PERIOD_S)["td_ps"] == pytest.approx(10.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("low_ua, high_ua", [(12.0, 14.0), (14.0, 12.0)])
+def test_detector_spread_in_both_orders(low_ua, high_ua):
+    skews = np.array(fit.DETECTOR_SKEWS_PS, dtype=float)
+    currents = {"low": characteristic(skews, low_ua, low_ua, 15.0), "mid": characteristic(skews, 13.0, 13.0, 15.0),
+                "high": characteristic(skews, high_ua, high_ua, 15.0)}
+    assert fit.detector_from_sweep(skews, currents, PERIOD_S)["ip_spread_pct"] == pytest.approx(200 / 13, rel=1e-6)
+
+
+def test_swapped_detector_fails():
+    skews = np.array(fit.DETECTOR_SKEWS_PS, dtype=float)
+    currents = {level: -characteristic(skews, 13.0, 13.0, 15.0) for level in ("low", "mid", "high")}
+    with pytest.raises(ValueError, match="swapped"):
+        fit.detector_from_sweep(skews, currents, PERIOD_S)
+
+
+def test_ring_deck_sets_the_band_bits():
+    text = fit.ring_deck("tt", 5, 0.325, 3e-9, 0.01)
+    assert "Vb0 b0 0 {1*supply}" in text
+    assert "Vb1 b1 0 {0*supply}" in text
+    assert "Vb2 b2 0 {1*supply}" in text
+    assert "Vb3 b3 0 {0*supply}" in text
+    assert ".param supply={vdd+0.0100}" in text
+    assert "Vcontrol control_source 0 0.3250" in text
+    for bad in (16, -1, 2.5):
+        with pytest.raises(ValueError):
+            fit.ring_deck("tt", bad, 0.325, 3e-9)
+
+
+def test_filter_values_of_the_design_at_a_corner():
+    text = (spice.ROOT / "circuits" / "lpf.sp").read_text()
+    r, c1, c2 = fit.filter_values(text, 1.2, 0.8)
+    assert r == pytest.approx(4.6e3 * 1.2)
+    assert c1 == pytest.approx(36e-12 * 0.8)
+    assert c2 == pytest.approx(1.2e-12 * 0.8)
+
+
+def test_filter_values_of_a_garbled_filter_fail():
+    with pytest.raises(spice.SpiceError, match="exactly one"):
+        fit.filter_values((CASES / "lpf_two_resistors.sp").read_text(), 1.0, 1.0)
+    with pytest.raises(spice.SpiceError, match="no subcircuit"):
+        fit.filter_values("* empty\n", 1.0, 1.0)
+
+
+@pytest.mark.parametrize("text, value", [("4.6k", 4.6e3), ("36p", 36e-12), ("1.2e-12", 1.2e-12), ("2meg", 2e6),
+                                         ("10", 10.0), ("3mohm", 3e-3)])
+def test_spice_numbers(text, value):
+    assert fit.spice_number(text) == pytest.approx(value)
+
+
+def test_garbled_spice_number_fails():
+    with pytest.raises(ValueError):
+        fit.spice_number("four")
