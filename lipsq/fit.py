@@ -247,10 +247,13 @@ def measure_ring(corner, folder, target_hz=TARGET_HZ, vmid=VMID):
 # (td near 11 ps there), two on each outer branch within +/-90 degrees.
 DETECTOR_SKEWS_PS = (-160, -60, -4, 0, 4, 60, 160)
 DETECTOR_OUTER_FROM_PS = 40.0
-DETECTOR_MAX_STEP = "2p"
+# The inner skews need the 1 ps step: at 2 ps the two measured cycles at -4 ps
+# differed by 12 %. The outer ones agree with 1 ps within 1 % at half the cost.
+DETECTOR_INNER_STEP = "1p"
+DETECTOR_OUTER_STEP = "2p"
 
 
-def detector_deck(corner, skew_ps, max_step=DETECTOR_MAX_STEP):
+def detector_deck(corner, skew_ps, max_step):
     """The pdvi skew deck at one skew, at a coarser largest step."""
     from benches import pdvi_skew
 
@@ -270,12 +273,16 @@ def detector_from_sweep(skews_ps, currents_ua, period_s):
             for level in pdvi_skew.LEVELS}
     period_ps = period_s * 1e12
     mid = fits["mid"]
-    ips = [fits[level]["slope_outer"] * period_ps for level in pdvi_skew.LEVELS]
+    # spread of the worse branch, because either one alone moves the loop gain
+    spreads = []
+    for branch in ("up", "dn"):
+        values = [fits[level][f"slope_{branch}"] * period_ps for level in pdvi_skew.LEVELS]
+        spreads.append(pdvi_skew.spread_percent(values, mid[f"slope_{branch}"] * period_ps))
     return {
         "ip_up_ua": mid["slope_up"] * period_ps,
         "ip_dn_ua": mid["slope_dn"] * period_ps,
         "ip_ua": mid["slope_outer"] * period_ps,
-        "ip_spread_pct": pdvi_skew.spread_percent(ips, mid["slope_outer"] * period_ps),
+        "ip_spread_pct": max(spreads),
         "td_ps": mid["td"],
         "inner_slope_ua_per_ps": mid["slope_inner"],
         "outer_slope_ua_per_ps": mid["slope_outer"],
@@ -293,7 +300,8 @@ def measure_detector(corner, folder, jobs=JOBS):
 
     def run(skew):
         print(f"  detector {corner}: skew {skew} ps", flush=True)
-        log, seconds = spice.run_timed(detector_deck(corner, skew), Path(folder) / f"skew_{skew:+04d}", "pdvi")
+        step = DETECTOR_OUTER_STEP if abs(skew) >= DETECTOR_OUTER_FROM_PS else DETECTOR_INNER_STEP
+        log, seconds = spice.run_timed(detector_deck(corner, skew, step), Path(folder) / f"skew_{skew:+04d}", "pdvi")
         values = pdvi_skew.read_measures(log, names)
         currents = {}
         for level in pdvi_skew.LEVELS:

@@ -134,10 +134,12 @@ def test_detector_fit_at_the_fast_corner_td():
 
 
 @pytest.mark.parametrize("low_ua, high_ua", [(12.0, 14.0), (14.0, 12.0)])
-def test_detector_spread_in_both_orders(low_ua, high_ua):
+@pytest.mark.parametrize("branch", ["up", "dn"])
+def test_detector_spread_of_either_branch_in_both_orders(low_ua, high_ua, branch):
     skews = np.array(fit.DETECTOR_SKEWS_PS, dtype=float)
-    currents = {"low": characteristic(skews, low_ua, low_ua, 15.0), "mid": characteristic(skews, 13.0, 13.0, 15.0),
-                "high": characteristic(skews, high_ua, high_ua, 15.0)}
+    currents = {"mid": characteristic(skews, 13.0, 13.0, 15.0)}
+    for level, ip in (("low", low_ua), ("high", high_ua)):
+        currents[level] = characteristic(skews, ip if branch == "up" else 13.0, ip if branch == "dn" else 13.0, 15.0)
     assert fit.detector_from_sweep(skews, currents, PERIOD_S)["ip_spread_pct"] == pytest.approx(200 / 13, rel=1e-6)
 
 

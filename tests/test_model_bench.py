@@ -1,0 +1,56 @@
+"""Model bench assembly tests."""
+
+import math
+
+import pytest
+
+from benches import model as bench
+from lipsq import fit, model
+
+
+def blocks(fine_per_v=0.7, ip_ua=13.0):
+    f_top, step = 7.5e9, 0.1
+    bands = {band: f_top / (1 + step * band) for band in (0, 3, 5, 15)}
+    return {
+        "ring": {"band": 5, "f_band_hz": bands[5], "bands_hz": bands, "f_top_hz": f_top, "band_step": step,
+                 "kvco_hz_per_v": fine_per_v * bands[5], "fine_per_v": fine_per_v, "pushing_hz_per_v": 1e9},
+        "detector": {"ip_ua": ip_ua, "td_ps": 15.0, "kpd_a_per_rad": ip_ua * 1e-6 / math.pi, "ip_spread_pct": 3.0},
+        "r_ohm": 4.6e3, "c1_f": 36e-12, "c2_f": 1.2e-12,
+    }
+
+
+def test_reference_ends_use_their_own_bands():
+    fitted = blocks()
+    band_high, f_high, vlock_high = bench.band_at(fitted, 312.5e6)
+    band_low, f_low, vlock_low = bench.band_at(fitted, 250e6)
+    assert band_high == 5
+    assert band_low == fit.nearest_band(7.5e9, 0.1, 4.0e9)
+    assert f_low == pytest.approx(7.5e9 / (1 + 0.1 * band_low))
+    assert vlock_high == pytest.approx(fit.VMID + (5.0e9 / f_high - 1) / 0.7)
+    assert fit.VMID - 0.125 < vlock_low < fit.VMID + 0.125
+
+
+def test_loop_takes_the_gain_of_its_band():
+    fitted = blocks()
+    high, low = bench.build_loop(fitted, 312.5e6), bench.build_loop(fitted, 250e6)
+    assert high.kvco_hz_per_v == pytest.approx(fitted["ring"]["kvco_hz_per_v"])
+    assert low.kvco_hz_per_v / high.kvco_hz_per_v == pytest.approx(bench.band_at(fitted, 250e6)[1] / 5.0e9, rel=0.06)
+    assert high.kpd_a_per_rad == pytest.approx(13e-6 / math.pi)
+    assert high.ip_a == pytest.approx(13e-6)
+    assert high.td_s == pytest.approx(15e-12)
+
+
+def test_doubled_detector_current_raises_the_bandwidth():
+    nominal = model.bandwidth_hz(bench.build_loop(blocks(), 312.5e6))
+    doubled = model.bandwidth_hz(bench.build_loop(blocks(ip_ua=26.0), 312.5e6))
+    assert doubled / nominal > 1.5
+
+
+def test_parameters_of_the_behavioural_loop():
+    parameters = bench.model_parameters(blocks(), 250e6)
+    assert set(parameters) == {"fref_hz", "f_top_hz", "band_step", "fine_per_v", "vmid_v", "ip_a", "td_s",
+                               "r_ohm", "c1_f", "c2_f"}
+    assert parameters["fref_hz"] == 250e6
+    assert parameters["ip_a"] == pytest.approx(13e-6)
+    assert parameters["td_s"] == pytest.approx(15e-12)
+    assert parameters["c1_f"] == pytest.approx(36e-12)
