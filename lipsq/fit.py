@@ -46,6 +46,12 @@ Xring vring 0 b0 b1 b2 b3 p0 p1 p2 p3 p4 p5 p6 p7 ring
 * load every tap with a buffer driving 10 fF
 LOADS
 
+* probe the detector bias with one unit device each, drain at the window centre
+Vprobep probe_p 0 0.325
+Vproben probe_n 0 0.325
+Nprobep probe_p ipb vdd vdd pmos_lvt l=40n nfin=4
+Nproben probe_n inb 0 0 nmos_lvt l=40n nfin=4
+
 * start running, the taps 45 degrees apart
 * A start from rest costs about 4 ns of ring before the count, so the taps are
 * set on a running pattern and the first cycles are skipped instead.
@@ -55,7 +61,7 @@ INITIAL
 .control
 set wr_singlescale
 run
-wrdata taps.txt v(p0)-v(p4)
+wrdata taps.txt v(p0)-v(p4) i(vprobep) i(vproben)
 .endc
 .end
 """
@@ -88,16 +94,32 @@ def ring_deck(corner, band, vctrl, stop_s, supply_offset=0.0):
     return text
 
 
-def tap_frequency(time, difference, skip=SKIP_CYCLES, count=COUNT_CYCLES):
-    """Frequency over count cycles of P0 - P4 rising through zero, after skip cycles."""
+def counted_window(time, difference, skip=SKIP_CYCLES, count=COUNT_CYCLES):
+    """First and last rising edge of P0 - P4 through zero over count cycles, after skip cycles."""
     edges = measure.crossings(time, difference, 0.0, "rise")
     if edges.size < skip + count + 1:
         raise ValueError(f"only {edges.size} rising edges, {skip + count + 1} needed")
-    used = edges[skip:skip + count + 1]
-    return measure.frequency(used)
+    return edges[skip], edges[skip + count]
+
+
+def tap_frequency(time, difference, skip=SKIP_CYCLES, count=COUNT_CYCLES):
+    """Frequency over count cycles of P0 - P4 rising through zero, after skip cycles."""
+    first, last = counted_window(time, difference, skip, count)
+    return count / (last - first)
+
+
+def mean_over(time, value, start, stop):
+    """Time average of a trace from start to stop, by the trapezoid rule on its own points."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if not (time[0] <= start < stop <= time[-1]) or not np.all(np.isfinite(value)):
+        raise ValueError("the window lies outside the trace or the trace is not finite")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
 
 
 def read_taps(folder):
+    """Time, P0 - P4 and the two probe currents of a ring run."""
     path = Path(folder) / "taps.txt"
     if not path.is_file():
         raise spice.SpiceError(f"no tap waveform written in {folder}")
@@ -105,9 +127,9 @@ def read_taps(folder):
         data = np.loadtxt(path)
     except ValueError as error:
         raise spice.SpiceError(f"tap waveform in {folder} is garbled: {error}") from error
-    if data.ndim != 2 or data.shape[1] != 2 or data.shape[0] < 100:
+    if data.ndim != 2 or data.shape[1] != 4 or data.shape[0] < 100:
         raise spice.SpiceError(f"tap waveform in {folder} is garbled")
-    return data[:, 0], data[:, 1]
+    return data.T
 
 
 def choose_band(frequency_of, target_hz, bands=BANDS):
@@ -167,6 +189,7 @@ class RingRuns:
         self.corner = corner
         self.folder = Path(folder)
         self.cpu = 0.0
+        self.probes = {}
         self.lock = threading.Lock()
 
     def frequency(self, name, band, vctrl, expected_hz, supply_offset=0.0, retried=False):
@@ -177,15 +200,22 @@ class RingRuns:
         _, cpu = spice.run_timed(ring_deck(self.corner, band, vctrl, stop, supply_offset), folder, "ring")
         with self.lock:
             self.cpu += cpu
-        time, difference = read_taps(folder)
+        time, difference, probe_p, probe_n = read_taps(folder)
         try:
-            return tap_frequency(time, difference)
+            first, last = counted_window(time, difference)
         except ValueError:
             # rerun once, sized from the edges of the short run, when the ring was slower than expected
             edges = measure.crossings(time, difference, 0.0, "rise")
             if edges.size < 3 or retried:
                 raise
             return self.frequency(name, band, vctrl, measure.frequency(edges), supply_offset, retried=True)
+
+        # The NMOS probe draws its current out of its drain source, so its sign is flipped.
+        probes = (mean_over(time, probe_p, first, last), -mean_over(time, probe_n, first, last))
+        if min(probes) <= 0:
+            raise spice.SpiceError(f"{name}: a detector bias probe carries no current")
+        self.probes[name] = probes
+        return COUNT_CYCLES / (last - first)
 
 
 def measure_ring(corner, folder, target_hz=TARGET_HZ, vmid=VMID):
@@ -239,6 +269,8 @@ def measure_ring(corner, folder, target_hz=TARGET_HZ, vmid=VMID):
         "kvco_hz_per_v": kvco,
         "fine_per_v": kvco / f_band,
         "pushing_hz_per_v": pushing,
+        "unit_up_a": runs.probes[f"band{band:02d}"][0],
+        "unit_dn_a": runs.probes[f"band{band:02d}"][1],
         "cpu_s": runs.cpu,
     }
 

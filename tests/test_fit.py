@@ -187,3 +187,13 @@ def test_spice_numbers(text, value):
 def test_garbled_spice_number_fails():
     with pytest.raises(ValueError):
         fit.spice_number("four")
+
+
+def test_mean_over_the_counted_cycles():
+    time, difference = tap_trace([5.0e9], [14])
+    first, last = fit.counted_window(time, difference)
+    assert (last - first) == pytest.approx(8 / 5.0e9, rel=2e-4)
+    current = 13e-6 + 2e-6 * np.sin(2 * math.pi * 5.0e9 * time)
+    assert fit.mean_over(time, current, first, last) == pytest.approx(13e-6, rel=1e-3)
+    ramp = 1e-6 * time / time[-1]
+    assert fit.mean_over(time, ramp, first, last) == pytest.approx(1e-6 * (first + last) / 2 / time[-1], rel=1e-3)
