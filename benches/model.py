@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lipsq import fit, model, spice  # noqa: E402
+from lipsq import detector, fit, model, spice  # noqa: E402
 
 CELLS = ["refbuf", "pdvi", "fd", "lpf", "ringsrc", "ring", "clkbuf", "tspc_div2", "ms_div2", "bias"]
 REFERENCES_HZ = (250e6, 312.5e6)
@@ -25,10 +25,18 @@ def measure_blocks(corner, folder):
 
     print(f"model {corner}: ring band search, gain and pushing", flush=True)
     ring = fit.measure_ring(corner, folder / "ring")
-    print(f"model {corner}: detector skew sweep", flush=True)
-    detector = fit.measure_detector(corner, folder / "detector")
-    return {"ring": ring, "detector": detector, "r_ohm": r, "c1_f": c1, "c2_f": c2,
+    print(f"model {corner}: detector skew sweep and leakage", flush=True)
+    before = children_cpu_s()
+    figures = detector.measure(corner, folder / "detector")
+    at_replica = fit.detector_at_replica(figures, ring["unit_up_a"], ring["unit_dn_a"])
+    at_replica.update(leakage_na=figures["leakage_na"], cpu_s=children_cpu_s() - before)
+    return {"ring": ring, "detector": at_replica, "r_ohm": r, "c1_f": c1, "c2_f": c2,
             "rscale": rscale, "cscale": cscale}
+
+
+def children_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def band_at(blocks, fref_hz):
@@ -108,7 +116,10 @@ def main(argv=None):
     print(f"ip_dn_ua = {detector['ip_dn_ua']:.3f}")
     print(f"td_ps = {detector['td_ps']:.2f}")
     print(f"kpd_ua_per_rad = {detector['kpd_a_per_rad'] * 1e6:.4f}")
+    print(f"replica_up_scale = {detector['replica_up_scale']:.4f}")
+    print(f"replica_dn_scale = {detector['replica_dn_scale']:.4f}")
     print(f"ip_spread_pct = {detector['ip_spread_pct']:.2f}")
+    print(f"leakage_na = {detector['leakage_na']:.3f}")
     print(f"r_kohm = {blocks['r_ohm'] / 1e3:.4f}")
     print(f"c1_pf = {blocks['c1_f'] * 1e12:.3f}")
     print(f"c2_pf = {blocks['c2_f'] * 1e12:.4f}")
@@ -137,7 +148,7 @@ def main(argv=None):
     own = resource.getrusage(resource.RUSAGE_SELF)
     print(f"ring_cpu_s = {ring['cpu_s']:.1f}")
     print(f"detector_cpu_s = {detector['cpu_s']:.1f}")
-    print(f"bench_cpu_s = {ring['cpu_s'] + detector['cpu_s'] + own.ru_utime + own.ru_stime:.1f}")
+    print(f"bench_cpu_s = {own.ru_utime + own.ru_stime + children_cpu_s():.1f}")
     return 0
 
 

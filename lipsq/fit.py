@@ -275,81 +275,36 @@ def measure_ring(corner, folder, target_hz=TARGET_HZ, vmid=VMID):
     }
 
 
-# Skews of the short detector sweep: three within +/-td/2 at the fast corner
-# (td near 11 ps there), two on each outer branch within +/-90 degrees.
-DETECTOR_SKEWS_PS = (-160, -60, -4, 0, 4, 60, 160)
-DETECTOR_OUTER_FROM_PS = 40.0
-# The inner skews need the 1 ps step: at 2 ps the two measured cycles at -4 ps
-# differed by 12 %. The outer ones agree with 1 ps within 1 % at half the cost.
-DETECTOR_INNER_STEP = "1p"
-DETECTOR_OUTER_STEP = "2p"
+# Unit device of the detector bias, as in ringsrc and the detector bench
+UNIT_BIAS_UA = 13.0
 
 
-def detector_deck(corner, skew_ps, max_step):
-    """The pdvi skew deck at one skew, at a coarser largest step."""
-    from benches import pdvi_skew
+def detector_at_replica(figures, unit_up_a, unit_dn_a, bench_bias_ua=UNIT_BIAS_UA):
+    """Detector figures moved from the bench's own bias to the current of the ring's replica.
 
-    title, _, body = pdvi_skew.DECK.read_text().partition("\n")
-    body = pdvi_skew.set_deck_values(body, skew_ps, True)
-    body, count = re.subn(r"^(\.tran\s+\S+\s+\S+\s+\S+\s+)\S+\s*$", rf"\g<1>{max_step}", body, flags=re.MULTILINE)
-    if count != 1:
-        raise spice.SpiceError(f"{pdvi_skew.DECK} has no single .tran line with a largest step")
-    return "\n".join([title, spice.header(corner), spice.netlist(["pdvi"]), body])
-
-
-def detector_from_sweep(skews_ps, currents_ua, period_s):
-    """Ip, td, slopes, Kpd and spread from mean currents (uA) at each level against skew (ps)."""
-    from benches import pdvi_skew
-
-    fits = {level: pdvi_skew.fit_characteristic(skews_ps, currents_ua[level], DETECTOR_OUTER_FROM_PS)
-            for level in pdvi_skew.LEVELS}
-    period_ps = period_s * 1e12
-    mid = fits["mid"]
-    # spread of the worse branch, because either one alone moves the loop gain
-    spreads = []
-    for branch in ("up", "dn"):
-        values = [fits[level][f"slope_{branch}"] * period_ps for level in pdvi_skew.LEVELS]
-        spreads.append(pdvi_skew.spread_percent(values, mid[f"slope_{branch}"] * period_ps))
+    The detector bench feeds its unit diodes with a fixed current, while the
+    loop biases them from the replica of IRING. UP follows the PMOS unit and DN
+    the NMOS unit, so each branch is scaled by its own unit current.
+    """
+    required = ("ip_up_ua", "ip_dn_ua", "td_ps", "kpd_a_per_rad", "ip_spread_pct")
+    missing = [name for name in required if name not in figures]
+    if missing:
+        raise ValueError(f"detector figures lack {', '.join(missing)}")
+    if not (unit_up_a > 0 and unit_dn_a > 0 and bench_bias_ua > 0):
+        raise ValueError("unit currents must be positive")
+    up = unit_up_a * 1e6 / bench_bias_ua
+    dn = unit_dn_a * 1e6 / bench_bias_ua
+    ip_up, ip_dn = figures["ip_up_ua"] * up, figures["ip_dn_ua"] * dn
     return {
-        "ip_up_ua": mid["slope_up"] * period_ps,
-        "ip_dn_ua": mid["slope_dn"] * period_ps,
-        "ip_ua": mid["slope_outer"] * period_ps,
-        "ip_spread_pct": max(spreads),
-        "td_ps": mid["td"],
-        "inner_slope_ua_per_ps": mid["slope_inner"],
-        "outer_slope_ua_per_ps": mid["slope_outer"],
-        # charge per second of skew over 2π: the mean current per radian at any reference
-        "kpd_a_per_rad": mid["slope_inner"] * 1e6 * period_s / (2 * math.pi),
+        "ip_up_ua": ip_up,
+        "ip_dn_ua": ip_dn,
+        "ip_ua": (ip_up + ip_dn) / 2,
+        "td_ps": figures["td_ps"],
+        "kpd_a_per_rad": figures["kpd_a_per_rad"] * (up + dn) / 2,
+        "ip_spread_pct": figures["ip_spread_pct"],
+        "replica_up_scale": up,
+        "replica_dn_scale": dn,
     }
-
-
-def measure_detector(corner, folder, jobs=JOBS):
-    """Short skew sweep of the merged detector at VCTRL 0.20, 0.325 and 0.45 V."""
-    from benches import pdvi_skew
-
-    period, _ = pdvi_skew.deck_parameters(pdvi_skew.DECK.read_text().partition("\n")[2])
-    names = [f"charge_{level}_{cycle}" for level in pdvi_skew.LEVELS for cycle in (1, 2)]
-
-    def run(skew):
-        print(f"  detector {corner}: skew {skew} ps", flush=True)
-        step = DETECTOR_OUTER_STEP if abs(skew) >= DETECTOR_OUTER_FROM_PS else DETECTOR_INNER_STEP
-        log, seconds = spice.run_timed(detector_deck(corner, skew, step), Path(folder) / f"skew_{skew:+04d}", "pdvi")
-        values = pdvi_skew.read_measures(log, names)
-        currents = {}
-        for level in pdvi_skew.LEVELS:
-            first, second = values[f"charge_{level}_1"], values[f"charge_{level}_2"]
-            if abs(first - second) > 0.01e-15 + 0.01 * max(abs(first), abs(second)):
-                raise spice.SpiceError(f"skew {skew} ps at {level}: the two cycles differ")
-            currents[level] = (first + second) / 2 / period * 1e6
-        return currents, seconds
-
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = list(pool.map(run, DETECTOR_SKEWS_PS))
-    currents = {level: np.array([result[0][level] for result in results]) for level in pdvi_skew.LEVELS}
-    cpu = sum(result[1] for result in results)
-    fitted = detector_from_sweep(np.array(DETECTOR_SKEWS_PS, dtype=float), currents, period)
-    fitted["cpu_s"] = cpu
-    return fitted
 
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}

@@ -109,45 +109,30 @@ def test_header_without_a_single_parameter_fails(text):
         fit.header_parameter(text, "rscale")
 
 
-def characteristic(skews_ps, up_ua, dn_ua, td_ps):
-    skews = np.asarray(skews_ps, dtype=float)
-    up_width = np.clip(skews + td_ps, 0, None)
-    dn_width = np.clip(td_ps - skews, 0, None)
-    return (up_ua * up_width - dn_ua * dn_width) / (PERIOD_S * 1e12)
+DETECTOR = {"ip_up_ua": 13.0, "ip_dn_ua": 12.0, "td_ps": 15.0, "kpd_a_per_rad": 12.5e-6 / math.pi,
+            "ip_spread_pct": 4.0}
 
 
-def test_detector_fit_gives_ip_over_pi():
-    skews = np.array(fit.DETECTOR_SKEWS_PS, dtype=float)
-    currents = {level: characteristic(skews, 13.0, 13.0, 15.0) for level in ("low", "mid", "high")}
-    result = fit.detector_from_sweep(skews, currents, PERIOD_S)
-    assert result["ip_ua"] == pytest.approx(13.0, rel=1e-6)
-    assert result["td_ps"] == pytest.approx(15.0, rel=1e-6)
-    assert result["kpd_a_per_rad"] == pytest.approx(13e-6 / math.pi, rel=1e-6)
-    assert result["inner_slope_ua_per_ps"] == pytest.approx(2 * result["outer_slope_ua_per_ps"], rel=1e-6)
-    assert result["ip_spread_pct"] == pytest.approx(0.0, abs=1e-6)
+def test_detector_at_the_bench_bias_is_unchanged():
+    result = fit.detector_at_replica(DETECTOR, 13e-6, 13e-6)
+    assert result["ip_ua"] == pytest.approx(12.5)
+    assert result["kpd_a_per_rad"] == pytest.approx(12.5e-6 / math.pi)
+    assert result["td_ps"] == 15.0
 
 
-def test_detector_fit_at_the_fast_corner_td():
-    skews = np.array(fit.DETECTOR_SKEWS_PS, dtype=float)
-    currents = {level: characteristic(skews, 13.0, 13.0, 10.0) for level in ("low", "mid", "high")}
-    assert fit.detector_from_sweep(skews, currents, PERIOD_S)["td_ps"] == pytest.approx(10.0, rel=1e-6)
+@pytest.mark.parametrize("unit_up, unit_dn", [(26e-6, 13e-6), (13e-6, 26e-6)])
+def test_detector_follows_each_unit_of_the_replica(unit_up, unit_dn):
+    result = fit.detector_at_replica(DETECTOR, unit_up, unit_dn)
+    assert result["ip_up_ua"] == pytest.approx(13.0 * unit_up / 13e-6)
+    assert result["ip_dn_ua"] == pytest.approx(12.0 * unit_dn / 13e-6)
+    assert result["kpd_a_per_rad"] == pytest.approx(1.5 * 12.5e-6 / math.pi)
 
 
-@pytest.mark.parametrize("low_ua, high_ua", [(12.0, 14.0), (14.0, 12.0)])
-@pytest.mark.parametrize("branch", ["up", "dn"])
-def test_detector_spread_of_either_branch_in_both_orders(low_ua, high_ua, branch):
-    skews = np.array(fit.DETECTOR_SKEWS_PS, dtype=float)
-    currents = {"mid": characteristic(skews, 13.0, 13.0, 15.0)}
-    for level, ip in (("low", low_ua), ("high", high_ua)):
-        currents[level] = characteristic(skews, ip if branch == "up" else 13.0, ip if branch == "dn" else 13.0, 15.0)
-    assert fit.detector_from_sweep(skews, currents, PERIOD_S)["ip_spread_pct"] == pytest.approx(200 / 13, rel=1e-6)
-
-
-def test_swapped_detector_fails():
-    skews = np.array(fit.DETECTOR_SKEWS_PS, dtype=float)
-    currents = {level: -characteristic(skews, 13.0, 13.0, 15.0) for level in ("low", "mid", "high")}
-    with pytest.raises(ValueError, match="swapped"):
-        fit.detector_from_sweep(skews, currents, PERIOD_S)
+def test_detector_without_a_figure_or_current_fails():
+    with pytest.raises(ValueError, match="td_ps"):
+        fit.detector_at_replica({k: v for k, v in DETECTOR.items() if k != "td_ps"}, 13e-6, 13e-6)
+    with pytest.raises(ValueError):
+        fit.detector_at_replica(DETECTOR, 0.0, 13e-6)
 
 
 def test_ring_deck_sets_the_band_bits():
