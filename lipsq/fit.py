@@ -11,7 +11,6 @@ import numpy as np
 from lipsq import measure, spice
 
 RING_CELLS = ["bias", "ringsrc", "ring", "clkbuf"]
-DIVIDE = 16
 TARGET_HZ = 5.0e9
 VMID = 0.325
 BANDS = 16
@@ -21,6 +20,7 @@ SKIP_CYCLES = 3
 COUNT_CYCLES = 8
 # Band 7 of the slowest ring runs near 3.3 GHz, so the first run is sized for 3.2 GHz.
 FIRST_GUESS_HZ = 3.2e9
+# size later runs from the band step and with a fifth to spare
 GUESS_STEP = 0.10
 RUN_MARGIN = 0.8
 JOBS = 2
