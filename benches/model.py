@@ -136,6 +136,7 @@ def main(argv=None):
         name = f"{fref / 1e6:g}".replace(".", "p")
         print(f"  {fref / 1e6:g} MHz: band {band}, VCTRL at lock {vlock:.3f} V, "
               f"Kvco {loop.kvco_hz_per_v / 1e9:.3f} GHz/V, fc {model.crossover_hz(loop) / 1e6:.3f} MHz")
+        print(f"vctrl_lock_{name}_v = {vlock:.4f}")
         print(f"bandwidth_{name}_mhz = {bandwidths[-1] / 1e6:.3f}")
         print(f"phase_margin_{name}_deg = {margins[-1]:.2f}")
         print(f"supply_step_error_{name}_deg = {steps[-1]:.2f}")
