@@ -54,14 +54,14 @@ def band_at(blocks, fref_hz):
 
 def build_loop(blocks, fref_hz):
     """Loop at a reference, with the oscillator gain of the band that the reference needs."""
-    ring, detector = blocks["ring"], blocks["detector"]
+    ring, detection = blocks["ring"], blocks["detector"]
     _, f_band, vlock = band_at(blocks, fref_hz)
     return model.Loop(
         fref_hz=fref_hz,
         kvco_hz_per_v=ring["fine_per_v"] * f_band,
-        ip_a=detector["ip_ua"] * 1e-6,
-        td_s=detector["td_ps"] * 1e-12,
-        kpd_a_per_rad=detector["kpd_a_per_rad"],
+        ip_a=detection["ip_ua"] * 1e-6,
+        td_s=detection["td_ps"] * 1e-12,
+        kpd_a_per_rad=detection["kpd_a_per_rad"],
         r_ohm=blocks["r_ohm"],
         c1_f=blocks["c1_f"],
         c2_f=blocks["c2_f"],
@@ -72,15 +72,15 @@ def build_loop(blocks, fref_hz):
 
 def model_parameters(blocks, fref_hz):
     """Parameters of the behavioural loop, from the fit of this corner."""
-    ring, detector = blocks["ring"], blocks["detector"]
+    ring, detection = blocks["ring"], blocks["detector"]
     return {
         "fref_hz": fref_hz,
         "f_top_hz": ring["f_top_hz"],
         "band_step": ring["band_step"],
         "fine_per_v": ring["fine_per_v"],
         "vmid_v": fit.VMID,
-        "ip_a": detector["ip_ua"] * 1e-6,
-        "td_s": detector["td_ps"] * 1e-12,
+        "ip_a": detection["ip_ua"] * 1e-6,
+        "td_s": detection["td_ps"] * 1e-12,
         "r_ohm": blocks["r_ohm"],
         "c1_f": blocks["c1_f"],
         "c2_f": blocks["c2_f"],
@@ -97,7 +97,7 @@ def main(argv=None):
 
     # measure and fit the blocks
     blocks = measure_blocks(args.corner, folder)
-    ring, detector = blocks["ring"], blocks["detector"]
+    ring, detection = blocks["ring"], blocks["detector"]
     if ring["kvco_hz_per_v"] <= 0:
         raise ValueError("frequency falls as VCTRL rises, so the loop would not close")
     for band, frequency in ring["bands_hz"].items():
@@ -111,15 +111,15 @@ def main(argv=None):
     print(f"kvco_ghz_per_v = {ring['kvco_hz_per_v'] / 1e9:.4f}")
     print(f"fine_pct_per_v = {100 * ring['fine_per_v']:.2f}")
     print(f"pushing_ghz_per_v = {ring['pushing_hz_per_v'] / 1e9:.4f}")
-    print(f"ip_ua = {detector['ip_ua']:.3f}")
-    print(f"ip_up_ua = {detector['ip_up_ua']:.3f}")
-    print(f"ip_dn_ua = {detector['ip_dn_ua']:.3f}")
-    print(f"td_ps = {detector['td_ps']:.2f}")
-    print(f"kpd_ua_per_rad = {detector['kpd_a_per_rad'] * 1e6:.4f}")
-    print(f"replica_up_scale = {detector['replica_up_scale']:.4f}")
-    print(f"replica_dn_scale = {detector['replica_dn_scale']:.4f}")
-    print(f"ip_spread_pct = {detector['ip_spread_pct']:.2f}")
-    print(f"leakage_na = {detector['leakage_na']:.3f}")
+    print(f"ip_ua = {detection['ip_ua']:.3f}")
+    print(f"ip_up_ua = {detection['ip_up_ua']:.3f}")
+    print(f"ip_dn_ua = {detection['ip_dn_ua']:.3f}")
+    print(f"td_ps = {detection['td_ps']:.2f}")
+    print(f"kpd_ua_per_rad = {detection['kpd_a_per_rad'] * 1e6:.4f}")
+    print(f"replica_up_scale = {detection['replica_up_scale']:.4f}")
+    print(f"replica_dn_scale = {detection['replica_dn_scale']:.4f}")
+    print(f"ip_spread_pct = {detection['ip_spread_pct']:.2f}")
+    print(f"leakage_na = {detection['leakage_na']:.3f}")
     print(f"r_kohm = {blocks['r_ohm'] / 1e3:.4f}")
     print(f"c1_pf = {blocks['c1_f'] * 1e12:.3f}")
     print(f"c2_pf = {blocks['c2_f'] * 1e12:.4f}")
@@ -148,7 +148,7 @@ def main(argv=None):
     # account the CPU time of the bench
     own = resource.getrusage(resource.RUSAGE_SELF)
     print(f"ring_cpu_s = {ring['cpu_s']:.1f}")
-    print(f"detector_cpu_s = {detector['cpu_s']:.1f}")
+    print(f"detector_cpu_s = {detection['cpu_s']:.1f}")
     print(f"bench_cpu_s = {own.ru_utime + own.ru_stime + children_cpu_s():.1f}")
     return 0
 

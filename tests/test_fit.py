@@ -1,13 +1,14 @@
 """Block fit tests."""
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from lipsq import fit, spice
 
-CASES = __import__("pathlib").Path(__file__).parent / "cases"
+CASES = Path(__file__).parent / "cases"
 PERIOD_S = 3.2e-9
 
 
