@@ -54,3 +54,26 @@ def test_parameters_of_the_behavioural_loop():
     assert parameters["ip_a"] == pytest.approx(13e-6)
     assert parameters["td_s"] == pytest.approx(15e-12)
     assert parameters["c1_f"] == pytest.approx(36e-12)
+
+
+def test_bench_prints_every_figure(monkeypatch, capsys, tmp_path):
+    fitted = blocks()
+    fitted["ring"].update(cpu_s=1.0)
+    fitted["detector"].update(ip_up_ua=13.0, ip_dn_ua=13.0, replica_up_scale=1.0, replica_dn_scale=1.0,
+                              leakage_na=0.1, cpu_s=2.0)
+    monkeypatch.setattr(bench, "measure_blocks", lambda corner, folder: fitted)
+    assert bench.main(["--corner", "tt", "--folder", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    for name in ("bandwidth_min_mhz", "bandwidth_max_mhz", "phase_margin_min_deg", "supply_step_error_deg",
+                 "ip_spread_pct", "band", "kvco_ghz_per_v", "kpd_ua_per_rad", "ip_ua", "td_ps",
+                 "pushing_ghz_per_v", "bench_cpu_s"):
+        assert float(printed[name]) == float(printed[name])
+    assert float(printed["bandwidth_min_mhz"]) < float(printed["bandwidth_max_mhz"])
+
+
+def test_bench_refuses_a_falling_tuning_curve(monkeypatch, tmp_path):
+    fitted = blocks()
+    fitted["ring"]["kvco_hz_per_v"] = -3e9
+    monkeypatch.setattr(bench, "measure_blocks", lambda corner, folder: fitted)
+    with pytest.raises(ValueError, match="falls"):
+        bench.main(["--corner", "tt", "--folder", str(tmp_path)])
