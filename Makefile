@@ -5,7 +5,8 @@ CORNER ?= tt
 VA_SOURCES := $(wildcard models/*.va)
 VA_MODELS := $(patsubst models/%.va,build/va/%.osdi,$(VA_SOURCES))
 
-.PHONY: all models test check signoff loop loop-behavioural preset-study ring-sweep pdvi-skew temperature-drift clean
+.PHONY: all models test check signoff loop loop-corners ring quadrature model jitter logic logic-reset \
+	pdvi-skew current-path current-noise ringsrc-ac ring-start ring-centring clean
 
 all: models
 
@@ -23,25 +24,48 @@ signoff: models
 
 check: test signoff
 
+# closed loop on the two-run fallback, with its lock transient plot
 loop: models
 	$(PYTHON) benches/loop.py --corner $(CORNER) --folder build/loop/$(CORNER)
 	$(PYTHON) doc/plots/lock_transient.py build/loop/$(CORNER) doc/plots/lock_transient.png
 
-loop-behavioural: models
-	$(PYTHON) benches/loop.py --stage behavioural --corner $(CORNER) --folder build/loop_behavioural/$(CORNER)
+# whole transistor loop for 400 ns, outside the sign-off
+loop-corners: models
+	$(PYTHON) benches/loop.py --whole --corner $(CORNER) --folder build/loop_whole/$(CORNER)
 
-preset-study: models
-	$(PYTHON) benches/loop.py --corner tt --folder build/preset_study/corrected | tee build/preset_study.corrected.txt
-	$(PYTHON) benches/loop.py --corner tt --folder build/preset_study/offset --preset-offset-mv 1.8 | tee build/preset_study.offset.txt
+# sign-off benches, one corner
+ring:
+	$(PYTHON) benches/ring.py --corner $(CORNER) --folder build/ring/$(CORNER)
 
-ring-sweep:
-	$(PYTHON) benches/ring_sweep.py --corner $(CORNER) --folder build/ring_sweep/$(CORNER)
+quadrature:
+	$(PYTHON) benches/quadrature.py --corner $(CORNER) --folder build/quadrature/$(CORNER)
 
-temperature-drift:
-	$(PYTHON) benches/temperature_drift.py --corner $(CORNER)
+model: models
+	$(PYTHON) benches/model.py --corner $(CORNER) --folder build/model/$(CORNER)
+
+logic: models
+	$(PYTHON) benches/logic.py --folder build/logic/bench
+
+logic-reset:
+	@mkdir -p build/logic/reset
+	iverilog -g2012 -o build/logic/reset/testbench.vvp rtl/lipsq_div_count.sv rtl/lipsq_ctrl.sv rtl/tb/lipsq_ctrl_tb.sv
+	vvp -n build/logic/reset/testbench.vvp
+
+# block studies
+jitter:
+	$(PYTHON) benches/jitter.py --corner $(CORNER) --folder build/jitter/$(CORNER)
 
 pdvi-skew:
-	$(PYTHON) benches/pdvi_skew.py $(CORNER)
+	$(PYTHON) benches/pdvi_skew.py --corner $(CORNER)
+
+current-path: models
+	$(PYTHON) benches/current_path.py --corner $(CORNER) --folder build/current_path/$(CORNER)
+
+current-noise:
+	$(PYTHON) -m lipsq.spice benches/current_noise.sp $(CORNER) bias ringsrc
+
+ringsrc-ac:
+	$(PYTHON) -m lipsq.spice benches/ringsrc_ac.sp $(CORNER) bias ringsrc
 
 clean:
 	rm -rf build

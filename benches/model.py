@@ -8,10 +8,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lipsq import detector, fit, model, spice  # noqa: E402
+from lipsq import cosim, detector, fit, model, spice  # noqa: E402
 
 CELLS = ["refbuf", "pdvi", "fd", "lpf", "ringsrc", "ring", "clkbuf", "tspc_div2", "ms_div2", "bias"]
 REFERENCES_HZ = (250e6, 312.5e6)
+LOCK_REFERENCE_HZ = 250e6
 DIVIDE = 16
 SUPPLY_STEP_V = 0.020
 
@@ -144,6 +145,14 @@ def main(argv=None):
     print(f"bandwidth_max_mhz = {max(bandwidths) / 1e6:.3f}")
     print(f"phase_margin_min_deg = {min(margins):.2f}")
     print(f"supply_step_error_deg = {max(steps):.2f}")
+
+    # run the behavioural loop with the logic co-simulated
+    params = model_parameters(blocks, LOCK_REFERENCE_HZ)
+    print(f"model {args.corner}: reset to lock at {LOCK_REFERENCE_HZ / 1e6:g} MHz with the logic", flush=True)
+    print(f"lock_time_us = {cosim.lock_time_us(params, folder / 'cosim'):.3f}")
+    print(f"model {args.corner}: monitor under HOLD after a 1 % step, and in lock", flush=True)
+    print(f"monitor_alarm_windows = {cosim.monitor_alarm_windows(params, folder / 'cosim'):.2f}")
+    print(f"monitor_false_alarms = {cosim.monitor_false_alarms(params, folder / 'cosim')}")
 
     # account the CPU time of the bench
     own = resource.getrusage(resource.RUSAGE_SELF)

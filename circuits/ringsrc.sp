@@ -42,12 +42,15 @@ Nnm2 G D2 VSS VSS nmos_lvt l=40n nfin=200
 Npd G G VDD VDD pmos_lvt l=40n nfin=92
 Npf VRING G VDD VDD pmos_lvt l=40n nfin=554
 
-* replica at 1/277 of both shares for Ip = 13 uA, and the detector unit diodes
-* The NMOS unit sits near the ring supply at Ip, so it loads the replica drain directly
+* replica at 1/277 of both shares, and the detector unit diodes
+* The NMOS diode sits near the ring supply, so it loads the replica drain directly
 * and the replica sees the same drain voltage as the ring's sources.
+* Its 5 fins against the 4-fin units give Ip = IRING/346, about 10.7 uA at tt. The
+* detector's slope near lock is 1.19 Ip/pi and the fine gain came out 1.27 times the
+* plan's, so Ip is set down from 13 uA to hold fc near fref/53.
 Nprc INB ICOARSE VDD VDD pmos_lvt l=80n nfin=4
 Nprf INB G VDD VDD pmos_lvt l=40n nfin=2
-Nnb INB INB VSS VSS nmos_lvt l=40n nfin=4
+Nnb INB INB VSS VSS nmos_lvt l=40n nfin=5
 Nmb IPB INB VSS VSS nmos_lvt l=40n nfin=4
 Npb IPB IPB VDD VDD pmos_lvt l=40n nfin=4
 

@@ -146,3 +146,99 @@ Each was checked with the shortest run that could show it.
        sequencer enters closure without counting a failure or setting
        LOL_STICKY.
      - Logic bench case, listed in ``signoff/pending`` with the logic.
+
+Review of the first closed loop
+-------------------------------
+
+The first transistor loop was read as at a design review, and the shortest run
+that could show each case was simulated. The plan now carries each fix. The
+last column names the bench and row that judge it at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - At tt, band 5 and VCTRL 0.325 V the ring ran at 4.744 GHz at -40 °C
+       and 5.497 GHz at 125 °C, and a supply move from 0.700 to 0.735 V took
+       it from 4.999 to 5.224 GHz. At the fast process with fast passives and
+       125 °C, band 15 at 0.20 V could not reach down to 4.0 GHz.
+     - critical
+     - The coarse current is the difference of two threshold flavours over a
+       resistor, with a fin ratio set against the ring's own temperature
+       coefficient and cascodes that keep the supply out of it. The bank is
+       re-centred on the new current.
+     - Ring bench, rows ``temperature_drift``, ``range_low_extremes`` and
+       ``range_high_extremes``.
+   * - 14
+     - .noise of IRING at ss gave 485 pA/√Hz at 1 MHz, -71 dBc/Hz at 5 GHz,
+       about 7 ps of jitter from ringsrc and bias alone.
+     - critical
+     - The coarse gate line is filtered at about 13 kHz and drives two thirds
+       of IRING from one long device. The fine path carries the rest.
+     - Model bench, row ``ringsrc_noise``, and the jitter budget by source.
+   * - 15
+     - With the even taps started at 0.40 V and the odd ones at 0 the ring
+       stayed stopped at every corner.
+     - major
+     - Feed-forward inverters leave the ring no static solution.
+     - Ring bench, row ``ring_start`` (four starts at every corner).
+   * - 16
+     - The spur figures of the first loop (-77.0 and -114.1 dBc) came from
+       ripple below the simulator's resolution.
+     - major
+     - The loop bench prints the larger of the measured spur and the spur
+       that the run's tolerance allows (reltol times VCTRL plus vntol), so
+       ``ref_spur_dbc`` is an upper bound.
+     - Loop bench, row ``reference_spur``.
+   * - 17
+     - The 400 ns transistor loop took 30 to 110 CPU-minutes a corner, and
+       whether the fast corner finished inside the bench's limit decided the
+       verdict.
+     - major
+     - The loop bench uses the two-run fallback at every corner, with every
+       run's length set by counts of cycles. The whole loop stays as
+       ``make loop-corners``.
+     - Loop bench, rows ``lock_corners``, ``count_error`` and
+       ``correction_sign``, and the CPU time that it prints.
+   * - 18
+     - Of ±8 % of fine range, the search error (6.3 to 7.0 %) and the drift
+       left nothing, so a part searched cold lost lock when hot.
+     - critical
+     - Ip of 13 µA for about ±12 %, the last two search codes counted over
+       64 cycles, leakage into VCTRL under 14 nA.
+     - Ring bench, row ``hold_margin``. Logic bench cases. Model bench prints
+       the detector leakage.
+   * - 19
+     - A slowly filtered coarse current was 11 to 19 % short of its final
+       value when the search started, and the preset left VCTRL 17 mV off.
+     - critical
+     - SETTLE, high during the Bias step, shorts the coarse and VMID filter
+       resistors. Two preset switches pull VCTRL and the C1 node to VMID.
+     - Ring bench, row ``bias_settle``.
+   * - 20
+     - The fallback's handover error alone would put the agreement figure
+       near 73 %.
+     - major
+     - The model's run starts from the transistor run's own state at the
+       step, and both trajectories are taken less the same pre-step mean.
+     - Loop bench, row ``model_agreement``.
+   * - 21
+     - A fast, hot part whose band 15 just reaches 3.88 GHz counted 68 or 69
+       at band 15 and set CAL_FAIL under a fixed 5 % rule.
+     - major
+     - At the end bands CAL_FAIL comes only when the count lies further off
+       than the least fine range less 1 % (``EndBandLimit``).
+     - Logic bench cases ``band0_inside``, ``band0_outside``,
+       ``band15_inside`` and ``band15_outside``.
+   * - 22
+     - A 20 mV supply step in lock threw the divider 841 ps ahead, beyond the
+       detector's range.
+     - critical
+     - The coarse reference of finding 13.
+     - Model bench, row ``supply_step``, from the pushing that it measures.
