@@ -1,0 +1,773 @@
+"""Noise runs of the Lipsq oscillator path."""
+
+import concurrent.futures
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from lipsq import jitter, measure, spice
+
+CELLS = ["bias", "ringsrc", "ring", "clkbuf", "pdvi", "lpf"]
+TAPS = [f"P{index}" for index in range(8)]
+BOLTZMANN = 1.380649e-23
+
+# Ring runs at VCTRL +/- this step give d ln f / d ln IRING and Kvco.
+GAIN_STEP_V = 0.01
+GAIN_RUN_NS = 5.0
+GAIN_WINDOW_NS = 2.5
+# Kick runs: the ring settles for SETTLE_NS, then takes KICKS kicks, one every
+# KICK_SPACING + 1/KICKS cycles, so that the kicks fall at evenly spaced phases.
+SETTLE_NS = 2.0
+KICKS = 24
+KICK_SPACING = 3
+KICK_CHARGE_C = 2e-15
+KICK_WIDTH_S = 2e-12
+# Edges of the first cycles after a kick are left out while the swing recovers.
+KICK_RECOVERY_CYCLES = 1.5
+STEPS_PER_CYCLE = 200
+BIAS_POINTS = 16
+NOISE_FREQUENCIES_HZ = np.logspace(3, 9, 25)
+WHITE_HZ = 1e10
+
+
+RING_NODES = {"VRING": "vring", "VSS": "0", **{f"B{bit}": f"b{bit}" for bit in range(4)},
+              **{tap: tap.lower() for tap in TAPS}}
+
+
+class NoiseError(spice.SpiceError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# netlist reading
+
+def subckt_ports(netlist_text, cell):
+    """Port names of one subcircuit, upper case, in order."""
+    lines = _joined(netlist_text)
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            return [word.upper() for word in words[2:] if "=" not in word]
+    raise NoiseError(f"the netlist has no subcircuit {cell}")
+
+
+def subckt_devices(netlist_text, cell):
+    """OSDI devices of one subcircuit as (name, drain, gate, source, bulk, model, parameters)."""
+    inside = False
+    devices = []
+    for line in _joined(netlist_text):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) >= 2 and words[1].lower() == cell.lower()
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if inside and words[0][0] in "Nn" and len(words) >= 6:
+            parameters = {}
+            for word in words[6:]:
+                key, _, value = word.partition("=")
+                parameters[key.lower()] = value
+            devices.append(Device(words[0], *[node.upper() for node in words[1:5]], words[5], parameters))
+    if not devices:
+        raise NoiseError(f"the subcircuit {cell} holds no device")
+    return devices
+
+
+def _joined(text):
+    """Netlist lines with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    model: str
+    parameters: dict = field(hash=False, compare=False)
+
+    def card(self, name, drain, gate, source, bulk):
+        values = " ".join(f"{key}={value}" for key, value in self.parameters.items())
+        return f"{name} {drain} {gate} {source} {bulk} {self.model} {values}"
+
+
+def instance(name, cell, netlist_text, nodes):
+    """Instance line of a cell with its ports taken from the netlist by name."""
+    ports = subckt_ports(netlist_text, cell)
+    missing = [port for port in ports if port not in nodes]
+    if missing:
+        raise NoiseError(f"{cell} has ports the noise benches do not know: {', '.join(missing)}")
+    return f"{name} " + " ".join(nodes[port] for port in ports) + f" {cell}"
+
+
+# ---------------------------------------------------------------------------
+# ring transients
+
+RING_BENCH = """
+* supplies
+Vdd vdd 0 {vdd}
+
+* enable, settle and band code, each through a driver
+.subckt driver VDD VSS IN OUT
+Np OUT IN VDD VDD pmos_lvt l=20n nfin=4
+Nn OUT IN VSS VSS nmos_lvt l=20n nfin=4
+.ends driver
+Ven nen 0 0
+Vsettle nsettle 0 {vdd}
+NCODES
+Xden vdd 0 nen en driver
+Xdsettle vdd 0 nsettle settle driver
+XCODES
+
+* control voltage from the filter's operating point
+Vctrl vctrl 0 VCTRL_V
+
+* bias, current source and ring, with a meter on the ring current
+XBIAS
+XRINGSRC
+Viring vring_src vring 0
+XRING
+
+* load every tap with its buffer and 10 fF
+LOADS
+
+* charge kicks into P0
+KICKS
+
+* start from the settled bias with P0 and P4 apart
+* The operating point settles the slow bias filters and the buffer inputs at once,
+* and the held taps leave the ring no static state to sit in.
+.ic v(p0)=0 v(p4)=0.4
+
+.option method=trap
+* shunt every node with 1 Tohm, or the AC-coupled buffer inputs stall the first gmin step
+.option rshunt=1e12
+.tran STEP STOP 0 STEP
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata ring.txt SAVED
+.endc
+.end
+"""
+
+
+def ring_deck(corner, band, vctrl, stop_s, step_s, kicks=(), charge=0.0, temperature=None, extra=()):
+    """Ring, ringsrc and bias at a held VCTRL, with optional charge kicks into P0.
+
+    A kick list with zero charge keeps the breakpoints of the kicked run, so
+    that both runs take the same time steps up to the first kick.
+    """
+    netlist = spice.netlist(["bias", "ringsrc", "ring", "clkbuf"])
+    vdd = spice.corners_vdd(corner)
+    nodes = {
+        "VDD": "vdd", "VSS": "0", "EN": "en", "SETTLE": "settle", "VMID": "vmid", "ICOARSE": "icoarse",
+        "VCTRL": "vctrl", "VRING": "vring_src", "IPB": "ipb", "INB": "inb",
+    }
+    ring_nodes = RING_NODES
+    codes = [(band >> bit) & 1 for bit in range(4)]
+    body = RING_BENCH
+    replace = {
+        "NCODES": "\n".join(f"Vb{bit} nb{bit} 0 {'0' if value else '{vdd}'}" for bit, value in enumerate(codes)),
+        "XCODES": "\n".join(f"Xdb{bit} vdd 0 nb{bit} b{bit} driver" for bit in range(4)),
+        "VCTRL_V": f"{vctrl:.6f}",
+        "XBIAS": instance("Xbias", "bias", netlist, nodes),
+        "XRINGSRC": instance("Xsrc", "ringsrc", netlist, nodes),
+        "XRING": instance("Xring", "ring", netlist, ring_nodes),
+        "LOADS": "\n".join(f"Xbuf{index} vdd 0 p{index} o{index} clkbuf\nCl{index} o{index} 0 10f"
+                           for index in range(8)),
+        "KICKS": kick_source(kicks, charge),
+        "STEP": f"{step_s:.4e}",
+        "STOP": f"{stop_s:.6e}",
+        "SAVED": " ".join(["v(vring)", "i(viring)", *[f"v({tap.lower()})" for tap in TAPS],
+                           *[f"v({node})" for node in extra]]),
+    }
+    for key, value in replace.items():
+        body = body.replace(key, value)
+    del vdd
+    return "\n".join(["Lipsq ring kick run", spice.header(corner, temperature=temperature), netlist, body])
+
+
+def kick_source(times, charge):
+    """Triangular current pulses of the given charge into P0, or none."""
+    if len(times) == 0:
+        return ""
+    peak = 2 * charge / KICK_WIDTH_S
+    points = ["0 0"]
+    for start in times:
+        points.append(f"{start:.6e} 0")
+        points.append(f"{start + KICK_WIDTH_S / 2:.6e} {peak:.6e}")
+        points.append(f"{start + KICK_WIDTH_S:.6e} 0")
+    return "Ikick 0 p0 pwl(" + " ".join(points) + ")"
+
+
+def read_ring(folder):
+    """Waveforms of a ring run keyed by vector name, the taps also as P0 to P7."""
+    path = Path(folder) / "ring.txt"
+    if not path.is_file():
+        raise NoiseError(f"no ring waveform in {folder}")
+    with open(path) as handle:
+        names = handle.readline().split()
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise NoiseError(f"ring waveform in {folder} is garbled: {error}") from error
+    if not names or names[0] != "time" or data.shape[1] != len(names) or data.shape[0] < 100:
+        raise NoiseError(f"ring waveform in {folder} is garbled")
+    keep = np.concatenate([[True], np.diff(data[:, 0]) > 0])
+    wave = {name.lower(): data[keep, column] for column, name in enumerate(names)}
+    for tap in TAPS:
+        if f"v({tap.lower()})" not in wave:
+            raise NoiseError(f"ring waveform in {folder} has no {tap}")
+        wave[tap] = wave[f"v({tap.lower()})"]
+    for key in ("v(vring)", "i(viring)"):
+        if key not in wave:
+            raise NoiseError(f"ring waveform in {folder} has no {key}")
+    wave["vring"], wave["iring"] = wave["v(vring)"], wave["i(viring)"]
+    return wave
+
+
+def tap_level(wave, start):
+    """Mid level of the taps after start."""
+    late = wave["time"] >= start
+    return float(np.mean([np.mean(wave[tap][late]) for tap in TAPS]))
+
+
+def tap_edges(wave, level, start):
+    """Rising and falling edges of every tap after start, keyed by (tap, edge)."""
+    edges = {}
+    for tap in TAPS:
+        for edge in ("rise", "fall"):
+            times = measure.crossings(wave["time"], wave[tap], level, edge)
+            edges[tap, edge] = times[times >= start]
+    return edges
+
+
+def ring_frequency(wave, start):
+    """Mean frequency of P0 after start."""
+    level = tap_level(wave, start)
+    edges = measure.crossings(wave["time"], wave["P0"], level)
+    return measure.frequency(edges[edges >= start])
+
+
+def kick_times(first, period, kicks=KICKS, spacing=KICK_SPACING):
+    """Kick starts one spacing plus 1/kicks of a cycle apart, so their phases step evenly."""
+    return first + np.arange(kicks) * (spacing + 1 / kicks) * period
+
+
+def kick_shifts(reference, kicked, times, charge, start):
+    """Edge delay caused by each kick, and the kick's phase after a rising P0 edge.
+
+    Every edge of every tap between the end of a kick's recovery and the next
+    kick is compared with the same edge of the unkicked run. The delay of a
+    kick is the step of the mean difference across it. Returns phases (cycles),
+    delays (s) and the scatter of the edge differences within each window (s).
+    """
+    if charge == 0:
+        raise NoiseError("kicks of zero charge measure nothing")
+    level = tap_level(reference, start)
+    period = 1 / ring_frequency(reference, start)
+    edges_reference = tap_edges(reference, level, start)
+    edges_kicked = tap_edges(kicked, level, start)
+    times = np.asarray(times, dtype=float)
+    stop = min(reference["time"][-1], kicked["time"][-1])
+    bounds = np.concatenate([[times[0] - 2.5 * period], times + KICK_RECOVERY_CYCLES * period])
+    ends = np.concatenate([times, [stop - period / 4]])
+    means, scatter = [], []
+    for low, high in zip(bounds, ends):
+        differences = []
+        for key, ref_edges in edges_reference.items():
+            kick_edges = edges_kicked[key]
+            count = min(ref_edges.size, kick_edges.size)
+            pick = (ref_edges[:count] >= low) & (ref_edges[:count] < high)
+            differences.extend(kick_edges[:count][pick] - ref_edges[:count][pick])
+        if len(differences) < 4:
+            raise NoiseError(f"too few edges between {low * 1e9:.3f} and {high * 1e9:.3f} ns to measure a kick")
+        differences = np.array(differences)
+        if np.max(np.abs(differences)) > period / 4:
+            raise NoiseError("a kicked edge moved by over a quarter cycle; the runs lost step")
+        means.append(differences.mean())
+        scatter.append(differences.std())
+    delays = np.diff(means)
+    rises = edges_reference["P0", "rise"]
+    centres = times + KICK_WIDTH_S / 2
+    before = np.searchsorted(rises, centres) - 1
+    if np.any(before < 0):
+        raise NoiseError("a kick lies before the first rising P0 edge")
+    phases = ((centres - rises[before]) / period) % 1.0
+    return phases, delays, np.array(scatter[1:])
+
+
+# ---------------------------------------------------------------------------
+# impulse sensitivity and device noise
+
+def periodic(phases, values, points):
+    """Values at evenly spaced phases of one cycle, interpolated around the cycle."""
+    phases = np.asarray(phases, dtype=float) % 1.0
+    values = np.asarray(values, dtype=float)
+    if phases.shape[0] != values.shape[0] or phases.shape[0] < 3:
+        raise NoiseError("a periodic function needs three points or more")
+    order = np.argsort(phases)
+    grid = np.arange(points) / points
+    if values.ndim == 1:
+        return np.interp(grid, phases[order], values[order], period=1.0)
+    return np.stack([np.interp(grid, phases[order], column[order], period=1.0) for column in values.T], axis=1)
+
+
+def device_phase_psd(offset_hz, carrier_hz, isf_phases, isf_s_per_c, bias_phases, white, flicker, points=512):
+    """Phase density (rad^2/Hz) of the ring from one device's drain current noise.
+
+    The ISF h (s/C) is the edge delay per charge injected at a phase. The
+    device's white density (A^2/Hz) at each bias phase adds h^2 S over the
+    cycle; its flicker density (A^2/Hz, bias phases by offsets) adds
+    through the mean of h sqrt(S), since only the cycle's mean converts slow
+    noise into phase. L(fm) = f0^2 / (2 fm^2) times that sum.
+    """
+    offset = np.asarray(offset_hz, dtype=float)
+    isf = periodic(isf_phases, isf_s_per_c, points)
+    white = periodic(bias_phases, np.asarray(white, dtype=float), points)
+    flicker = periodic(bias_phases, np.asarray(flicker, dtype=float), points)
+    if np.any(white < 0) or np.any(flicker < 0):
+        raise NoiseError("a noise density is negative")
+    if flicker.shape != (points, offset.size):
+        raise NoiseError("flicker densities and offsets differ in number")
+    white_term = np.mean(isf ** 2 * white)
+    flicker_term = np.mean(isf[:, None] * np.sqrt(flicker), axis=0) ** 2
+    return carrier_hz ** 2 * (white_term + flicker_term) / offset ** 2
+
+
+def tap_devices(netlist_text, cell="ring", taps=TAPS):
+    """Devices whose channel ends on each tap, and a check that every tap carries the same set."""
+    devices = subckt_devices(netlist_text, cell)
+    by_tap = {}
+    for tap in taps:
+        by_tap[tap] = [device for device in devices if (device.drain == tap) != (device.source == tap)]
+    signature = {tap: sorted((device.model, tuple(sorted(device.parameters.items()))) for device in found)
+                 for tap, found in by_tap.items()}
+    first = signature[taps[0]]
+    if not first:
+        raise NoiseError(f"no device of {cell} ends on {taps[0]}")
+    unequal = [tap for tap in taps if signature[tap] != first]
+    if unequal:
+        raise NoiseError(f"taps {', '.join(unequal)} carry other devices than {taps[0]}; "
+                         "the noise run assumes equal taps")
+    return by_tap[taps[0]]
+
+
+def ring_node(node, ports):
+    """Bench node of a ring node: a port by its bench name, an internal node inside Xring."""
+    if node in ports:
+        return RING_NODES[node]
+    return f"xring.{node.lower()}"
+
+
+DEVICE_NOISE = """Lipsq ring device noise at the cycle's bias points
+HEADER
+CIRCUITS
+.option sparse
+.control
+set wr_singlescale
+set wr_vecnames
+ANALYSES
+.endc
+.end
+"""
+
+
+def device_noise_deck(corner, devices, biases, temperature=None):
+    """Drain current noise of each device at each bias point, every terminal held by a source.
+
+    biases[i][j] holds the (drain, gate, source, bulk) voltages of device i at
+    bias point j.
+    """
+    circuits, analyses, index = [], [], 0
+    for device, points in zip(devices, biases):
+        for volts in points:
+            index += 1
+            terminals = [f"{name}{index}" for name in ("d", "g", "s", "b")]
+            for name, node, value in zip(("Vd", "Vg", "Vs", "Vb"), terminals, volts):
+                ac = " ac 1" if name == "Vg" else ""
+                circuits.append(f"{name}{index} {node} 0 dc {value:.6f}{ac}")
+            circuits.append(device.card(f"N{index}", *terminals))
+            circuits.append(f"H{index} o{index} 0 Vd{index} 1")
+            analyses.append(f"noise v(o{index}) vg{index} dec 4 {NOISE_FREQUENCIES_HZ[0]:.0e} {WHITE_HZ:.0e}")
+            analyses.append(f"setplot noise{2 * index - 1}")
+            analyses.append(f"wrdata device{index}.txt onoise_spectrum")
+    text = DEVICE_NOISE.replace("HEADER", spice.header(corner, temperature=temperature))
+    return text.replace("CIRCUITS", "\n".join(circuits)).replace("ANALYSES", "\n".join(analyses)), index
+
+
+def read_spectrum(path):
+    """Frequencies and density (unit^2/Hz) of a noise spectrum written by wrdata."""
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseError(f"no noise spectrum {path.name}")
+    with open(path) as handle:
+        names = handle.readline().split()
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise NoiseError(f"noise spectrum {path.name} is garbled: {error}") from error
+    if names != ["frequency", "onoise_spectrum"] or data.shape[1] != 2 or data.shape[0] < 3:
+        raise NoiseError(f"noise spectrum {path.name} is garbled")
+    freq, density = data.T
+    if not (np.all(np.isfinite(data)) and np.all(freq > 0) and np.all(np.diff(freq) > 0) and np.all(density >= 0)):
+        raise NoiseError(f"noise spectrum {path.name} holds a bad value")
+    return freq, density ** 2
+
+
+def split_flicker(freq, density, white_hz=WHITE_HZ):
+    """White density from the top of the spectrum and the excess below it."""
+    top = np.argmin(np.abs(np.log(freq / white_hz)))
+    if abs(math.log(freq[top] / white_hz)) > 0.1:
+        raise NoiseError("the spectrum does not reach the white frequency")
+    white = density[top]
+    return white, np.clip(density - white, 0.0, None)
+
+
+def interpolate_loglog(freq, density, target):
+    """Density at target frequencies, straight lines in log-log, flat past the ends."""
+    density = np.maximum(np.asarray(density, dtype=float), 1e-60)
+    return np.exp(np.interp(np.log(target), np.log(freq), np.log(density)))
+
+
+# ---------------------------------------------------------------------------
+# noise of the current path, VMID and the detector
+
+SOURCE_NOISE = """Lipsq noise of TITLE
+HEADER
+NETLIST
+.option sparse
+* VMID's operating point and the ring's load at the operating point
+.param vmid_op=VMID_OP rload=RLOAD vload=VLOAD
+CIRCUITS
+.control
+set wr_singlescale
+set wr_vecnames
+op
+print PRINTS
+ANALYSES
+.endc
+.end
+"""
+
+
+def _current_path(suffix, netlist, vctrl_node, vmid_node, bias_vmid_node):
+    """Bias and ringsrc with the ring replaced by its small-signal load, a meter on the ring current.
+
+    The load is a transconductance, which is noiseless, so the meter sees the
+    current noise of the source alone.
+    """
+    nodes = {
+        "VDD": "vdd", "VSS": "0", "EN": "vdd", "SETTLE": "0", "VMID": bias_vmid_node,
+        "ICOARSE": f"icoarse{suffix}", "VCTRL": vctrl_node, "VRING": f"vring{suffix}",
+        "IPB": f"ipb{suffix}", "INB": f"inb{suffix}",
+    }
+    source_nodes = dict(nodes, VMID=vmid_node)
+    return [
+        instance(f"Xbias{suffix}", "bias", netlist, nodes),
+        instance(f"Xsrc{suffix}", "ringsrc", netlist, source_nodes),
+        f"Vmeter{suffix} vring{suffix} vload{suffix} 0",
+        f"Gload{suffix} vload{suffix} vrest{suffix} vload{suffix} vrest{suffix} {{1/rload}}",
+        f"Vrest{suffix} vrest{suffix} 0 {{vload}}",
+        f"Hring{suffix} iring{suffix} 0 Vmeter{suffix} 1",
+    ]
+
+
+def source_noise_deck(corner, kind, vctrl, vmid, rload, vring, iring, temperature=None):
+    """VMID noise, or the ring current and detector current noise.
+
+    kind "vmid": the bias drives VMID into ringsrc and the filter's preset
+    switch, off. kind "current": ringsrc takes VMID from a source at the
+    operating point, so VMID's own noise is left to its own share; two more
+    copies hold the detector's UP and DN windows on, each into a held VCTRL.
+    """
+    netlist = spice.netlist(CELLS)
+    vdd_line = "Vdd vdd 0 dc {vdd} ac 1"
+    lines = [vdd_line, f"Vctrl vctrl 0 dc {vctrl:.6f} ac 1"]
+    frequencies = f"dec 4 {NOISE_FREQUENCIES_HZ[0]:.0e} {NOISE_FREQUENCIES_HZ[-1]:.0e}"
+    if kind == "vmid":
+        lines += _current_path("", netlist, "vctrl", "vmid", "vmid")
+        lines.append(instance("Xlpf", "lpf", netlist, {"VCTRL": "vctrl", "VMID": "vmid", "PRESET": "0", "VSS": "0"}))
+        prints = "v(vmid) i(vmeter) v(vring)"
+        analyses = [f"noise v(vmid) vdd {frequencies}", "setplot noise1", "wrdata vmid.txt onoise_spectrum"]
+    elif kind == "current":
+        lines.append("Vmid vmid_held 0 dc {vmid_op}")
+        lines += _current_path("", netlist, "vctrl", "vmid_held", "vmid_bias")
+        states = {"up": {"REF": "vdd", "I": "0", "Q": "0"}, "dn": {"REF": "0", "I": "vdd", "Q": "0"}}
+        for state, inputs in states.items():
+            lines += _current_path(f"_{state}", netlist, "vctrl", f"vmid_{state}", f"vmid_{state}")
+            lines.append(f"Vdet_{state} vctrl_{state} 0 dc {vctrl:.6f}")
+            lines.append(f"Hdet_{state} idet_{state} 0 Vdet_{state} 1")
+            pins = {"VDD": "vdd", "VSS": "0", "EN": "vdd", "IPB": f"ipb_{state}", "INB": f"inb_{state}",
+                    "VCTRL": f"vctrl_{state}", **inputs}
+            lines.append(instance(f"Xpdvi_{state}", "pdvi", netlist, pins))
+        prints = "i(vmeter) v(vring) i(vdet_up) i(vdet_dn) v(vmid_bias)"
+        analyses = [f"noise v(iring) vctrl {frequencies}", "setplot noise1", "wrdata iring.txt onoise_spectrum",
+                    f"noise v(idet_up) vctrl {frequencies}", "setplot noise3", "wrdata up.txt onoise_spectrum",
+                    f"noise v(idet_dn) vctrl {frequencies}", "setplot noise5", "wrdata dn.txt onoise_spectrum"]
+    else:
+        raise NoiseError(f"unknown noise deck {kind!r}")
+    text = SOURCE_NOISE.replace("TITLE", "VMID" if kind == "vmid" else "the ring and detector currents")
+    replace = {
+        "HEADER": spice.header(corner, temperature=temperature), "NETLIST": netlist,
+        "VMID_OP": f"{vmid:.6f}", "RLOAD": f"{rload:.6f}", "VLOAD": f"{vring - iring * rload:.6f}",
+        "CIRCUITS": "\n".join(lines), "PRINTS": prints, "ANALYSES": "\n".join(analyses),
+    }
+    for key, value in replace.items():
+        text = text.replace(key, value)
+    return text
+
+
+def printed(log, name):
+    """A value printed by the control block, as 'name = value'."""
+    found = re.search(rf"^{re.escape(name)}\s*=\s*([-+.\deE]+)\s*$", log, re.MULTILINE | re.IGNORECASE)
+    if not found:
+        raise NoiseError(f"{name} is missing from the noise log")
+    return float(found.group(1))
+
+
+# ---------------------------------------------------------------------------
+# estimate at one corner
+
+PLAN_FILTER = {"resistance": 4.6e3, "c1": 36e-12, "c2": 1.2e-12}
+DIVIDE = 16
+DETECTOR_TD_S = 15e-12
+RING_CURRENT_POLE_HZ = 300e6
+REFERENCE_FLOOR_DBC = -150.0
+# Not simulated: the plan's allowance for each, taken whole into the total.
+ALLOWANCES_PS = {"dividers": 0.3, "buffers": 0.3}
+
+
+@dataclass
+class Estimate:
+    figures: dict
+    budget: object
+    cpu_s: float
+    notes: list
+
+
+class Runs:
+    """ngspice runs of one estimate, two at a time at most, with their CPU time."""
+
+    def __init__(self, folder, report):
+        self.folder = Path(folder)
+        self.report = report
+        self.cpu = {}
+
+    def run(self, name, text):
+        self.report(f"  run {name}")
+        log, cpu = spice.run_timed(text, self.folder / name, name)
+        self.cpu[name] = cpu
+        return log
+
+    def pair(self, jobs):
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+            futures = {name: pool.submit(self.run, name, text) for name, text in jobs.items()}
+            return {name: future.result() for name, future in futures.items()}
+
+
+def header_value(text, name):
+    """A .param or .temp value of a corner header."""
+    if name == "temp":
+        found = re.search(r"^\.temp\s+([-+.\deE]+)", text, re.MULTILINE)
+    else:
+        found = re.search(rf"^\.param\s+{name}\s*=\s*([-+.\deE]+)", text, re.MULTILINE)
+    if not found:
+        raise NoiseError(f"the corner header sets no {name}")
+    return float(found.group(1))
+
+
+def window_mean(wave, key, start, stop):
+    pick = (wave["time"] >= start) & (wave["time"] <= stop)
+    if pick.sum() < 10:
+        raise NoiseError(f"too few points of {key} between {start} and {stop}")
+    return float(np.mean(wave[key][pick]))
+
+
+def estimate(corner, folder, band, vctrl, open_loop_gain=None, filter_values=None, temperature=None,
+             detector_td_s=DETECTOR_TD_S, report=print):
+    """Jitter estimate at one corner, band and VCTRL, from simulated sensitivities and device noise.
+
+    open_loop_gain is a callable of frequency (Hz) giving the loop's L(f); by
+    default it is built from the loop equations with the measured Kvco and Ip.
+    filter_values holds resistance, c1 and c2 as placed at this corner.
+    """
+    runs = Runs(folder, report)
+    header = spice.header(corner, temperature=temperature)
+    celsius = header_value(header, "temp")
+    netlist = spice.netlist(CELLS)
+    notes = []
+
+    # ring gain at VCTRL +/- a step
+    report(f"jitter {corner}: ring at VCTRL {vctrl - GAIN_STEP_V:.3f} and {vctrl + GAIN_STEP_V:.3f} V, band {band}")
+    stop = GAIN_RUN_NS * 1e-9
+    logs = runs.pair({name: ring_deck(corner, band, vctrl + sign * GAIN_STEP_V, stop, 1e-12, temperature=temperature)
+                      for name, sign in (("gain_low", -1), ("gain_high", 1))})
+    del logs
+    points = {}
+    for name in ("gain_low", "gain_high"):
+        wave = read_ring(runs.folder / name)
+        start = stop - GAIN_WINDOW_NS * 1e-9
+        points[name] = (ring_frequency(wave, start), window_mean(wave, "iring", start, stop),
+                        window_mean(wave, "vring", start, stop))
+    (f_low, i_low, v_low), (f_high, i_high, v_high) = points["gain_low"], points["gain_high"]
+    if not (f_high > f_low and i_high > i_low):
+        raise NoiseError("frequency or ring current does not rise with VCTRL")
+    gain = math.log(f_high / f_low) / math.log(i_high / i_low)
+    kvco = (f_high - f_low) / (2 * GAIN_STEP_V)
+    rload = (v_high - v_low) / (i_high - i_low)
+    if not rload > 0:
+        raise NoiseError(f"the ring's load resistance of {rload:.1f} ohm is not positive")
+
+    # kicked and unkicked runs
+    devices = tap_devices(netlist)
+    ports = subckt_ports(netlist, "ring")
+    terminals = [[ring_node(node, ports) for node in (d.drain, d.gate, d.source, d.bulk)] for d in devices]
+    standard = {"vring", *[tap.lower() for tap in TAPS], "0"}
+    extra = sorted({node for nodes in terminals for node in nodes if node not in standard})
+    period = 2 / (f_low + f_high)
+    times = kick_times(SETTLE_NS * 1e-9, period)
+    stop = times[-1] + KICK_SPACING * period
+    step = min(1e-12, period / STEPS_PER_CYCLE)
+    report(f"jitter {corner}: {KICKS} kicks of {KICK_CHARGE_C * 1e15:.1f} fC on P0 and an unkicked run, "
+           f"{stop * 1e9:.1f} ns at {step * 1e12:.2f} ps")
+    runs.pair({
+        "unkicked": ring_deck(corner, band, vctrl, stop, step, times, 0.0, temperature, extra),
+        "kicked": ring_deck(corner, band, vctrl, stop, step, times, KICK_CHARGE_C, temperature, extra),
+    })
+    reference = read_ring(runs.folder / "unkicked")
+    kicked = read_ring(runs.folder / "kicked")
+    start = SETTLE_NS * 1e-9 / 2
+    phases, delays, scatter = kick_shifts(reference, kicked, times, KICK_CHARGE_C, start)
+    isf = delays / KICK_CHARGE_C
+    carrier = ring_frequency(reference, start)
+    iring = window_mean(reference, "iring", start, times[0])
+    vring = window_mean(reference, "vring", start, times[0])
+
+    # device bias over the last whole cycle before the first kick
+    level = tap_level(reference, start)
+    rises = measure.crossings(reference["time"], reference["P0"], level)
+    rises = rises[rises < times[0]]
+    if rises.size < 2:
+        raise NoiseError("no whole P0 cycle before the first kick")
+    bias_phases = np.arange(BIAS_POINTS) / BIAS_POINTS
+    instants = rises[-2] + bias_phases * (rises[-1] - rises[-2])
+    biases = []
+    for nodes in terminals:
+        biases.append([[0.0 if node == "0" else float(np.interp(t, reference["time"], reference[f"v({node})"]))
+                        for node in nodes] for t in instants])
+
+    # device noise at the bias points
+    report(f"jitter {corner}: drain noise of {len(devices)} devices on P0 at {BIAS_POINTS} points of the cycle")
+    text, count = device_noise_deck(corner, devices, biases, temperature)
+    runs.run("devices", text)
+    offsets = NOISE_FREQUENCIES_HZ
+    ring_psd = np.zeros(offsets.size)
+    index = 0
+    for device in devices:
+        whites, flickers = [], []
+        for _ in range(BIAS_POINTS):
+            index += 1
+            freq, density = read_spectrum(runs.folder / "devices" / f"device{index}.txt")
+            white, flicker = split_flicker(freq, density)
+            whites.append(white)
+            flickers.append(interpolate_loglog(freq, np.maximum(flicker, 1e-60), offsets))
+        ring_psd += len(TAPS) * device_phase_psd(offsets, carrier, phases, isf, bias_phases,
+                                                  np.array(whites), np.array(flickers))
+    del count
+
+    # VMID, ring current and detector noise
+    report(f"jitter {corner}: .noise of VMID, the ring current and the detector current")
+    log = runs.run("vmid", source_noise_deck(corner, "vmid", vctrl, 0.0, rload, vring, iring, temperature))
+    vmid = printed(log, "v(vmid)")
+    freq, vmid_psd = read_spectrum(runs.folder / "vmid" / "vmid.txt")
+    log = runs.run("current", source_noise_deck(corner, "current", vctrl, vmid, rload, vring, iring, temperature))
+    iring_op = printed(log, "i(vmeter)")
+    if abs(iring_op / iring - 1) > 0.05:
+        raise NoiseError(f"the noise deck's ring current {iring_op * 1e3:.3f} mA differs from the ring run's "
+                         f"{iring * 1e3:.3f} mA")
+    ip = (abs(printed(log, "i(vdet_up)")) + abs(printed(log, "i(vdet_dn)"))) / 2
+    if ip < 1e-6:
+        raise NoiseError(f"the detector's on current is {ip * 1e6:.3f} uA; its windows did not open")
+    _, iring_psd = read_spectrum(runs.folder / "current" / "iring.txt")
+    _, up_psd = read_spectrum(runs.folder / "current" / "up.txt")
+    _, dn_psd = read_spectrum(runs.folder / "current" / "dn.txt")
+
+    # sources on the budget's grid
+    grid = jitter.grid()
+    relative = interpolate_loglog(freq, iring_psd, grid) / iring_op ** 2
+    reference_hz = carrier / DIVIDE
+    duty = detector_td_s * reference_hz
+    values = dict(filter_values or {key: value * header_value(header, "rscale" if key == "resistance" else "cscale")
+                                    for key, value in PLAN_FILTER.items()})
+    sources = [
+        jitter.Source("ring", "oscillator", interpolate_loglog(offsets, ring_psd, grid),
+                      "ISF from charge kicks and .noise of the devices on the taps"),
+        jitter.Source("ringsrc", "oscillator", jitter.current_noise_phase_psd(grid, carrier, gain, relative),
+                      ".noise of the ring current from ringsrc and bias, through d ln f / d ln IRING"),
+        jitter.Source("vmid", "control", interpolate_loglog(freq, vmid_psd, grid), ".noise of VMID, through Kvco"),
+        jitter.Source("filter_resistor", "control",
+                      jitter.resistor_noise_at_control(grid, values["resistance"], values["c1"], values["c2"], celsius),
+                      "4kTR of the filter resistor, analytic"),
+        jitter.Source("pdvi", "detector", duty * interpolate_loglog(freq, up_psd + dn_psd, grid),
+                      f".noise of the UP and DN currents when on, times the on time of td = "
+                      f"{detector_td_s * 1e12:.0f} ps a reference cycle"),
+        jitter.Source("reference", "reference", jitter.phase_floor_psd(grid, REFERENCE_FLOOR_DBC),
+                      f"estimate: a {REFERENCE_FLOOR_DBC:.0f} dBc/Hz reference floor"),
+    ]
+    allowances = [jitter.Allowance(name, value, "estimate: the plan's allowance, not simulated")
+                  for name, value in ALLOWANCES_PS.items()]
+    kpd = ip / math.pi
+    if open_loop_gain is None:
+        open_loop_gain = jitter.charge_pump_open_loop(kpd, kvco, values["resistance"], values["c1"], values["c2"],
+                                                      DIVIDE, RING_CURRENT_POLE_HZ)
+        notes.append("open-loop gain from the loop equations with the measured Kvco and Ip")
+
+    budget = jitter.integrate(grid, sources, open_loop_gain, carrier, DIVIDE, kvco, kpd,
+                              lambda f: jitter.filter_impedance(f, values["resistance"], values["c1"], values["c2"]),
+                              allowances)
+
+    # figures at 1 MHz
+    one_mhz = np.array([1e6])
+    relative_1mhz = math.sqrt(interpolate_loglog(freq, iring_psd, one_mhz)[0]) / iring_op
+    ring_1mhz = float(jitter.dbc_from_phase_psd(interpolate_loglog(offsets, ring_psd, one_mhz))[0])
+    source_1mhz = jitter.current_noise_dbc(carrier, gain, relative_1mhz, 1e6)
+    figures = {
+        "f_ghz": carrier / 1e9,
+        "iring_ma": iring_op * 1e3,
+        "dlnf_dlni": gain,
+        "kvco_ghz_per_v": kvco / 1e9,
+        "ring_load_ohm": rload,
+        "vmid_v": vmid,
+        "ip_ua": ip * 1e6,
+        "iring_noise_pa_rthz": relative_1mhz * iring_op * 1e12,
+        "ringsrc_noise_dbc": source_1mhz,
+        "ring_noise_dbc": ring_1mhz,
+        "ring_ringsrc_noise_dbc": 10 * math.log10(10 ** (ring_1mhz / 10) + 10 ** (source_1mhz / 10)),
+        "isf_peak_fs_per_fc": float(np.max(np.abs(isf))),
+        "isf_scatter_pct": 100 * float(np.max(scatter)) / float(np.max(np.abs(delays))),
+        "phase_margin_deg": jitter.check_open_loop(grid, open_loop_gain(grid)),
+        "jitter_rms_ps": budget.total_ps,
+    }
+    for name, value in budget.shares_ps.items():
+        figures[f"jitter_{name}_ps"] = value
+    return Estimate(figures, budget, sum(runs.cpu.values()), notes)
