@@ -12,7 +12,6 @@ from lipsq import jitter, measure, spice
 
 CELLS = ["bias", "ringsrc", "ring", "clkbuf", "pdvi", "lpf"]
 TAPS = [f"P{index}" for index in range(8)]
-BOLTZMANN = 1.380649e-23
 
 # Ring runs at VCTRL +/- this step give d ln f / d ln IRING and Kvco.
 GAIN_STEP_V = 0.01
@@ -177,7 +176,6 @@ def ring_deck(corner, band, vctrl, stop_s, step_s, kicks=(), charge=0.0, tempera
     that both runs take the same time steps up to the first kick.
     """
     netlist = spice.netlist(["bias", "ringsrc", "ring", "clkbuf"])
-    vdd = spice.corners_vdd(corner)
     nodes = {
         "VDD": "vdd", "VSS": "0", "EN": "en", "SETTLE": "settle", "VMID": "vmid", "ICOARSE": "icoarse",
         "VCTRL": "vctrl", "VRING": "vring_src", "IPB": "ipb", "INB": "inb",
@@ -202,7 +200,6 @@ def ring_deck(corner, band, vctrl, stop_s, step_s, kicks=(), charge=0.0, tempera
     }
     for key, value in replace.items():
         body = body.replace(key, value)
-    del vdd
     return "\n".join(["Lipsq ring kick run", spice.header(corner, temperature=temperature), netlist, body])
 
 
@@ -603,6 +600,23 @@ def window_mean(wave, key, start, stop):
     return float(np.mean(wave[key][pick]))
 
 
+def ring_points(runs, corner, band, voltages, temperature=None):
+    """Frequency, mean ring current and VRING of short ring runs, two at a time."""
+    stop = GAIN_RUN_NS * 1e-9
+    start = stop - GAIN_WINDOW_NS * 1e-9
+    names = list(voltages)
+    results = []
+    for first in range(0, len(names), 2):
+        batch = names[first:first + 2]
+        runs.pair({name: ring_deck(corner, band, voltages[name], stop, 1e-12, temperature=temperature)
+                   for name in batch})
+        for name in batch:
+            wave = read_ring(runs.folder / name)
+            results.append((ring_frequency(wave, start), window_mean(wave, "iring", start, stop),
+                            window_mean(wave, "vring", start, stop)))
+    return results
+
+
 def estimate(corner, folder, band, vctrl, open_loop_gain=None, filter_values=None, temperature=None,
              detector_td_s=DETECTOR_TD_S, report=print):
     """Jitter estimate at one corner, band and VCTRL, from simulated sensitivities and device noise.
@@ -619,17 +633,9 @@ def estimate(corner, folder, band, vctrl, open_loop_gain=None, filter_values=Non
 
     # ring gain at VCTRL +/- a step
     report(f"jitter {corner}: ring at VCTRL {vctrl - GAIN_STEP_V:.3f} and {vctrl + GAIN_STEP_V:.3f} V, band {band}")
-    stop = GAIN_RUN_NS * 1e-9
-    logs = runs.pair({name: ring_deck(corner, band, vctrl + sign * GAIN_STEP_V, stop, 1e-12, temperature=temperature)
-                      for name, sign in (("gain_low", -1), ("gain_high", 1))})
-    del logs
-    points = {}
-    for name in ("gain_low", "gain_high"):
-        wave = read_ring(runs.folder / name)
-        start = stop - GAIN_WINDOW_NS * 1e-9
-        points[name] = (ring_frequency(wave, start), window_mean(wave, "iring", start, stop),
-                        window_mean(wave, "vring", start, stop))
-    (f_low, i_low, v_low), (f_high, i_high, v_high) = points["gain_low"], points["gain_high"]
+    low, high = ring_points(runs, corner, band, {"gain_low": vctrl - GAIN_STEP_V, "gain_high": vctrl + GAIN_STEP_V},
+                            temperature)
+    (f_low, i_low, v_low), (f_high, i_high, v_high) = low, high
     if not (f_high > f_low and i_high > i_low):
         raise NoiseError("frequency or ring current does not rise with VCTRL")
     gain = math.log(f_high / f_low) / math.log(i_high / i_low)
@@ -678,7 +684,7 @@ def estimate(corner, folder, band, vctrl, open_loop_gain=None, filter_values=Non
 
     # device noise at the bias points
     report(f"jitter {corner}: drain noise of {len(devices)} devices on P0 at {BIAS_POINTS} points of the cycle")
-    text, count = device_noise_deck(corner, devices, biases, temperature)
+    text, _ = device_noise_deck(corner, devices, biases, temperature)
     runs.run("devices", text)
     offsets = NOISE_FREQUENCIES_HZ
     ring_psd = np.zeros(offsets.size)
@@ -693,7 +699,6 @@ def estimate(corner, folder, band, vctrl, open_loop_gain=None, filter_values=Non
             flickers.append(interpolate_loglog(freq, np.maximum(flicker, 1e-60), offsets))
         ring_psd += len(TAPS) * device_phase_psd(offsets, carrier, phases, isf, bias_phases,
                                                   np.array(whites), np.array(flickers))
-    del count
 
     # VMID, ring current and detector noise
     report(f"jitter {corner}: .noise of VMID, the ring current and the detector current")
