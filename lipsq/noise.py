@@ -40,7 +40,6 @@ class NoiseError(spice.SpiceError):
     pass
 
 
-# ---------------------------------------------------------------------------
 # netlist reading
 
 def subckt_ports(netlist_text, cell):
@@ -116,7 +115,6 @@ def instance(name, cell, netlist_text, nodes):
     return f"{name} " + " ".join(nodes[port] for port in ports) + f" {cell}"
 
 
-# ---------------------------------------------------------------------------
 # ring transients
 
 RING_BENCH = """
@@ -313,7 +311,6 @@ def kick_shifts(reference, kicked, times, charge, start):
     return phases, delays, np.array(scatter[1:])
 
 
-# ---------------------------------------------------------------------------
 # impulse sensitivity and device noise
 
 def periodic(phases, values, points):
@@ -446,7 +443,6 @@ def interpolate_loglog(freq, density, target):
     return np.exp(np.interp(np.log(target), np.log(freq), np.log(density)))
 
 
-# ---------------------------------------------------------------------------
 # noise of the current path, VMID and the detector
 
 SOURCE_NOISE = """Lipsq noise of TITLE
@@ -542,7 +538,6 @@ def printed(log, name):
     return float(found.group(1))
 
 
-# ---------------------------------------------------------------------------
 # estimate at one corner
 
 PLAN_FILTER = {"resistance": 4.6e3, "c1": 36e-12, "c2": 1.2e-12}
@@ -550,6 +545,7 @@ DIVIDE = 16
 DETECTOR_TD_S = 15e-12
 RING_CURRENT_POLE_HZ = 300e6
 REFERENCE_FLOOR_DBC = -150.0
+ISF_SCATTER_MAX_PCT = 10.0
 # Not simulated: the plan's allowance for each, taken whole into the total.
 ALLOWANCES_PS = {"dividers": 0.3, "buffers": 0.3}
 
@@ -617,45 +613,33 @@ def ring_points(runs, corner, band, voltages, temperature=None):
     return results
 
 
-def estimate(corner, folder, band, vctrl, open_loop_gain=None, filter_values=None, temperature=None,
-             detector_td_s=DETECTOR_TD_S, report=print):
-    """Jitter estimate at one corner, band and VCTRL, from simulated sensitivities and device noise.
-
-    open_loop_gain is a callable of frequency (Hz) giving the loop's L(f); by
-    default it is built from the loop equations with the measured Kvco and Ip.
-    filter_values holds resistance, c1 and c2 as placed at this corner.
-    """
-    runs = Runs(folder, report)
-    header = spice.header(corner, temperature=temperature)
-    celsius = header_value(header, "temp")
-    netlist = spice.netlist(CELLS)
-    notes = []
-
-    # ring gain at VCTRL +/- a step
-    report(f"jitter {corner}: ring at VCTRL {vctrl - GAIN_STEP_V:.3f} and {vctrl + GAIN_STEP_V:.3f} V, band {band}")
+def ring_gain(runs, corner, band, vctrl, temperature=None):
+    """d ln f / d ln IRING, Kvco and the ring's load resistance from runs at VCTRL +/- a step."""
     low, high = ring_points(runs, corner, band, {"gain_low": vctrl - GAIN_STEP_V, "gain_high": vctrl + GAIN_STEP_V},
                             temperature)
     (f_low, i_low, v_low), (f_high, i_high, v_high) = low, high
     if not (f_high > f_low and i_high > i_low):
         raise NoiseError("frequency or ring current does not rise with VCTRL")
-    gain = math.log(f_high / f_low) / math.log(i_high / i_low)
-    kvco = (f_high - f_low) / (2 * GAIN_STEP_V)
     rload = (v_high - v_low) / (i_high - i_low)
     if not rload > 0:
         raise NoiseError(f"the ring's load resistance of {rload:.1f} ohm is not positive")
+    return {"gain": math.log(f_high / f_low) / math.log(i_high / i_low),
+            "kvco": (f_high - f_low) / (2 * GAIN_STEP_V), "rload": rload, "period": 2 / (f_low + f_high)}
 
-    # kicked and unkicked runs
+
+def ring_isf(runs, corner, band, vctrl, period, temperature=None, step=None):
+    """ISF of P0 from an unkicked and a kicked run, and the bias of the tap devices over one cycle."""
+    netlist = spice.netlist(CELLS)
     devices = tap_devices(netlist)
     ports = subckt_ports(netlist, "ring")
     terminals = [[ring_node(node, ports) for node in (d.drain, d.gate, d.source, d.bulk)] for d in devices]
     standard = {"vring", *[tap.lower() for tap in TAPS], "0"}
     extra = sorted({node for nodes in terminals for node in nodes if node not in standard})
-    period = 2 / (f_low + f_high)
     times = kick_times(SETTLE_NS * 1e-9, period)
     stop = times[-1] + KICK_SPACING * period
-    step = min(1e-12, period / STEPS_PER_CYCLE)
-    report(f"jitter {corner}: {KICKS} kicks of {KICK_CHARGE_C * 1e15:.1f} fC on P0 and an unkicked run, "
-           f"{stop * 1e9:.1f} ns at {step * 1e12:.2f} ps")
+    step = step or min(1e-12, period / STEPS_PER_CYCLE)
+    runs.report(f"jitter {corner}: {KICKS} kicks of {KICK_CHARGE_C * 1e15:.1f} fC on P0 and an unkicked run, "
+                f"{stop * 1e9:.1f} ns at {step * 1e12:.2f} ps")
     runs.pair({
         "unkicked": ring_deck(corner, band, vctrl, stop, step, times, 0.0, temperature, extra),
         "kicked": ring_deck(corner, band, vctrl, stop, step, times, KICK_CHARGE_C, temperature, extra),
@@ -664,12 +648,12 @@ def estimate(corner, folder, band, vctrl, open_loop_gain=None, filter_values=Non
     kicked = read_ring(runs.folder / "kicked")
     start = SETTLE_NS * 1e-9 / 2
     phases, delays, scatter = kick_shifts(reference, kicked, times, KICK_CHARGE_C, start)
-    isf = delays / KICK_CHARGE_C
-    carrier = ring_frequency(reference, start)
-    iring = window_mean(reference, "iring", start, times[0])
-    vring = window_mean(reference, "vring", start, times[0])
+    scatter_pct = 100 * float(np.max(scatter)) / float(np.max(np.abs(delays)))
+    if scatter_pct > ISF_SCATTER_MAX_PCT:
+        raise NoiseError(f"the taps disagree by {scatter_pct:.1f} % of the largest kick delay; "
+                         "the ring had not recovered between kicks")
 
-    # device bias over the last whole cycle before the first kick
+    # sample the tap devices over the last whole cycle before the first kick
     level = tap_level(reference, start)
     rises = measure.crossings(reference["time"], reference["P0"], level)
     rises = rises[rises < times[0]]
@@ -677,31 +661,46 @@ def estimate(corner, folder, band, vctrl, open_loop_gain=None, filter_values=Non
         raise NoiseError("no whole P0 cycle before the first kick")
     bias_phases = np.arange(BIAS_POINTS) / BIAS_POINTS
     instants = rises[-2] + bias_phases * (rises[-1] - rises[-2])
-    biases = []
-    for nodes in terminals:
-        biases.append([[0.0 if node == "0" else float(np.interp(t, reference["time"], reference[f"v({node})"]))
-                        for node in nodes] for t in instants])
+    biases = [[[0.0 if node == "0" else float(np.interp(t, reference["time"], reference[f"v({node})"]))
+                for node in nodes] for t in instants] for nodes in terminals]
+    return {
+        "phases": phases, "isf": delays / KICK_CHARGE_C, "scatter_pct": scatter_pct,
+        "carrier": ring_frequency(reference, start),
+        "iring": window_mean(reference, "iring", start, times[0]),
+        "vring": window_mean(reference, "vring", start, times[0]),
+        "devices": devices, "bias_phases": bias_phases, "biases": biases,
+    }
 
-    # device noise at the bias points
-    report(f"jitter {corner}: drain noise of {len(devices)} devices on P0 at {BIAS_POINTS} points of the cycle")
-    text, _ = device_noise_deck(corner, devices, biases, temperature)
+
+def ring_phase_noise(runs, corner, isf, temperature=None):
+    """Phase density of the free-running ring from the drain noise of every tap device, at NOISE_FREQUENCIES_HZ.
+
+    Every tap carries the same devices and the same waveform a fraction of a
+    cycle later, so the devices of P0 count once for each tap.
+    """
+    devices = isf["devices"]
+    runs.report(f"jitter {corner}: drain noise of {len(devices)} devices on P0 at {BIAS_POINTS} points of the cycle")
+    text, _ = device_noise_deck(corner, devices, isf["biases"], temperature)
     runs.run("devices", text)
     offsets = NOISE_FREQUENCIES_HZ
-    ring_psd = np.zeros(offsets.size)
+    psd = np.zeros(offsets.size)
     index = 0
-    for device in devices:
+    for _ in devices:
         whites, flickers = [], []
         for _ in range(BIAS_POINTS):
             index += 1
             freq, density = read_spectrum(runs.folder / "devices" / f"device{index}.txt")
             white, flicker = split_flicker(freq, density)
             whites.append(white)
-            flickers.append(interpolate_loglog(freq, np.maximum(flicker, 1e-60), offsets))
-        ring_psd += len(TAPS) * device_phase_psd(offsets, carrier, phases, isf, bias_phases,
-                                                  np.array(whites), np.array(flickers))
+            flickers.append(interpolate_loglog(freq, flicker, offsets))
+        psd += len(TAPS) * device_phase_psd(offsets, isf["carrier"], isf["phases"], isf["isf"], isf["bias_phases"],
+                                            np.array(whites), np.array(flickers))
+    return psd
 
-    # VMID, ring current and detector noise
-    report(f"jitter {corner}: .noise of VMID, the ring current and the detector current")
+
+def path_noise(runs, corner, vctrl, rload, vring, iring, temperature=None):
+    """VMID, ring current and detector current noise at their operating points."""
+    runs.report(f"jitter {corner}: .noise of VMID, the ring current and the detector current")
     log = runs.run("vmid", source_noise_deck(corner, "vmid", vctrl, 0.0, rload, vring, iring, temperature))
     vmid = printed(log, "v(vmid)")
     freq, vmid_psd = read_spectrum(runs.folder / "vmid" / "vmid.txt")
@@ -713,27 +712,73 @@ def estimate(corner, folder, band, vctrl, open_loop_gain=None, filter_values=Non
     ip = (abs(printed(log, "i(vdet_up)")) + abs(printed(log, "i(vdet_dn)"))) / 2
     if ip < 1e-6:
         raise NoiseError(f"the detector's on current is {ip * 1e6:.3f} uA; its windows did not open")
-    _, iring_psd = read_spectrum(runs.folder / "current" / "iring.txt")
-    _, up_psd = read_spectrum(runs.folder / "current" / "up.txt")
-    _, dn_psd = read_spectrum(runs.folder / "current" / "dn.txt")
+    spectra = {"vmid": vmid_psd}
+    for name in ("iring", "up", "dn"):
+        spectrum_freq, spectra[name] = read_spectrum(runs.folder / "current" / f"{name}.txt")
+        if not np.array_equal(spectrum_freq, freq):
+            raise NoiseError(f"the {name} spectrum has other frequencies than VMID's")
+    return {"freq": freq, "vmid": vmid, "iring": iring_op, "ip": ip, **{f"{k}_psd": v for k, v in spectra.items()}}
 
-    # sources on the budget's grid
+
+@dataclass
+class Measurements:
+    corner: str
+    folder: Path
+    gain: dict
+    isf: dict
+    ring_psd: np.ndarray
+    path: dict
+    celsius: float
+    rscale: float
+    cscale: float
+    cpu_s: float
+
+
+def measure_sources(corner, folder, band, vctrl, temperature=None, report=print):
+    """Every ngspice run of the estimate: ring gain, ISF, device noise and the current path's noise."""
+    runs = Runs(folder, report)
+    header = spice.header(corner, temperature=temperature)
+    report(f"jitter {corner}: ring at VCTRL {vctrl - GAIN_STEP_V:.3f} and {vctrl + GAIN_STEP_V:.3f} V, band {band}")
+    gain = ring_gain(runs, corner, band, vctrl, temperature)
+    isf = ring_isf(runs, corner, band, vctrl, gain["period"], temperature)
+    ring_psd = ring_phase_noise(runs, corner, isf, temperature)
+    path = path_noise(runs, corner, vctrl, gain["rload"], isf["vring"], isf["iring"], temperature)
+    return Measurements(corner, Path(folder), gain, isf, ring_psd, path, header_value(header, "temp"),
+                        header_value(header, "rscale"), header_value(header, "cscale"), sum(runs.cpu.values()))
+
+
+def budget(measured, open_loop_gain=None, filter_values=None, detector_td_s=DETECTOR_TD_S):
+    """Jitter budget from the measurements.
+
+    open_loop_gain is a callable of frequency (Hz) giving the loop's L(f); by
+    default it is built from the loop equations with the measured Kvco and Ip.
+    filter_values holds resistance, c1 and c2 as placed at the corner, by
+    default the plan's values scaled to the corner.
+    """
+    gain, isf, path = measured.gain, measured.isf, measured.path
+    notes = []
+
+    # place every source on the budget's grid
     grid = jitter.grid()
-    relative = interpolate_loglog(freq, iring_psd, grid) / iring_op ** 2
-    reference_hz = carrier / DIVIDE
-    duty = detector_td_s * reference_hz
-    values = dict(filter_values or {key: value * header_value(header, "rscale" if key == "resistance" else "cscale")
-                                    for key, value in PLAN_FILTER.items()})
+    freq, carrier, kvco = path["freq"], isf["carrier"], gain["kvco"]
+    relative = interpolate_loglog(freq, path["iring_psd"], grid) / path["iring"] ** 2
+    duty = detector_td_s * carrier / DIVIDE
+    if filter_values is None:
+        filter_values = {"resistance": PLAN_FILTER["resistance"] * measured.rscale,
+                         "c1": PLAN_FILTER["c1"] * measured.cscale, "c2": PLAN_FILTER["c2"] * measured.cscale}
+        notes.append("filter values of the plan, scaled to the corner")
+    resistance, c1, c2 = filter_values["resistance"], filter_values["c1"], filter_values["c2"]
     sources = [
-        jitter.Source("ring", "oscillator", interpolate_loglog(offsets, ring_psd, grid),
+        jitter.Source("ring", "oscillator", interpolate_loglog(NOISE_FREQUENCIES_HZ, measured.ring_psd, grid),
                       "ISF from charge kicks and .noise of the devices on the taps"),
-        jitter.Source("ringsrc", "oscillator", jitter.current_noise_phase_psd(grid, carrier, gain, relative),
+        jitter.Source("ringsrc", "oscillator", jitter.current_noise_phase_psd(grid, carrier, gain["gain"], relative),
                       ".noise of the ring current from ringsrc and bias, through d ln f / d ln IRING"),
-        jitter.Source("vmid", "control", interpolate_loglog(freq, vmid_psd, grid), ".noise of VMID, through Kvco"),
+        jitter.Source("vmid", "control", interpolate_loglog(freq, path["vmid_psd"], grid),
+                      ".noise of VMID, through Kvco"),
         jitter.Source("filter_resistor", "control",
-                      jitter.resistor_noise_at_control(grid, values["resistance"], values["c1"], values["c2"], celsius),
+                      jitter.resistor_noise_at_control(grid, resistance, c1, c2, measured.celsius),
                       "4kTR of the filter resistor, analytic"),
-        jitter.Source("pdvi", "detector", duty * interpolate_loglog(freq, up_psd + dn_psd, grid),
+        jitter.Source("pdvi", "detector", duty * interpolate_loglog(freq, path["up_psd"] + path["dn_psd"], grid),
                       f".noise of the UP and DN currents when on, times the on time of td = "
                       f"{detector_td_s * 1e12:.0f} ps a reference cycle"),
         jitter.Source("reference", "reference", jitter.phase_floor_psd(grid, REFERENCE_FLOOR_DBC),
@@ -741,38 +786,61 @@ def estimate(corner, folder, band, vctrl, open_loop_gain=None, filter_values=Non
     ]
     allowances = [jitter.Allowance(name, value, "estimate: the plan's allowance, not simulated")
                   for name, value in ALLOWANCES_PS.items()]
-    kpd = ip / math.pi
-    if open_loop_gain is None:
-        open_loop_gain = jitter.charge_pump_open_loop(kpd, kvco, values["resistance"], values["c1"], values["c2"],
-                                                      DIVIDE, RING_CURRENT_POLE_HZ)
-        notes.append("open-loop gain from the loop equations with the measured Kvco and Ip")
 
-    budget = jitter.integrate(grid, sources, open_loop_gain, carrier, DIVIDE, kvco, kpd,
-                              lambda f: jitter.filter_impedance(f, values["resistance"], values["c1"], values["c2"]),
-                              allowances)
+    # close the loop and integrate
+    kpd = path["ip"] / math.pi
+    if open_loop_gain is None:
+        open_loop_gain = jitter.charge_pump_open_loop(kpd, kvco, resistance, c1, c2, DIVIDE, RING_CURRENT_POLE_HZ)
+        notes.append("open-loop gain from the loop equations with the measured Kvco and Ip")
+    result = jitter.integrate(grid, sources, open_loop_gain, carrier, DIVIDE, kvco, kpd,
+                              lambda f: jitter.filter_impedance(f, resistance, c1, c2), allowances)
+    write_phase_noise(measured.folder / "phase_noise.txt", grid, sources, result)
 
     # figures at 1 MHz
     one_mhz = np.array([1e6])
-    relative_1mhz = math.sqrt(interpolate_loglog(freq, iring_psd, one_mhz)[0]) / iring_op
-    ring_1mhz = float(jitter.dbc_from_phase_psd(interpolate_loglog(offsets, ring_psd, one_mhz))[0])
-    source_1mhz = jitter.current_noise_dbc(carrier, gain, relative_1mhz, 1e6)
+    relative_1mhz = math.sqrt(interpolate_loglog(freq, path["iring_psd"], one_mhz)[0]) / path["iring"]
+    ring_1mhz = float(jitter.dbc_from_phase_psd(interpolate_loglog(NOISE_FREQUENCIES_HZ, measured.ring_psd,
+                                                                   one_mhz))[0])
+    source_1mhz = jitter.current_noise_dbc(carrier, gain["gain"], relative_1mhz, 1e6)
     figures = {
         "f_ghz": carrier / 1e9,
-        "iring_ma": iring_op * 1e3,
-        "dlnf_dlni": gain,
+        "iring_ma": path["iring"] * 1e3,
+        "dlnf_dlni": gain["gain"],
         "kvco_ghz_per_v": kvco / 1e9,
-        "ring_load_ohm": rload,
-        "vmid_v": vmid,
-        "ip_ua": ip * 1e6,
-        "iring_noise_pa_rthz": relative_1mhz * iring_op * 1e12,
+        "ring_load_ohm": gain["rload"],
+        "vmid_v": path["vmid"],
+        "ip_ua": path["ip"] * 1e6,
+        "iring_noise_pa_rthz": relative_1mhz * path["iring"] * 1e12,
         "ringsrc_noise_dbc": source_1mhz,
         "ring_noise_dbc": ring_1mhz,
         "ring_ringsrc_noise_dbc": 10 * math.log10(10 ** (ring_1mhz / 10) + 10 ** (source_1mhz / 10)),
-        "isf_peak_fs_per_fc": float(np.max(np.abs(isf))),
-        "isf_scatter_pct": 100 * float(np.max(scatter)) / float(np.max(np.abs(delays))),
+        "isf_peak_fs_per_fc": float(np.max(np.abs(isf["isf"]))),
+        "isf_scatter_pct": isf["scatter_pct"],
         "phase_margin_deg": jitter.check_open_loop(grid, open_loop_gain(grid)),
-        "jitter_rms_ps": budget.total_ps,
+        "jitter_rms_ps": result.total_ps,
     }
-    for name, value in budget.shares_ps.items():
+    for name, value in result.shares_ps.items():
         figures[f"jitter_{name}_ps"] = value
-    return Estimate(figures, budget, sum(runs.cpu.values()), notes)
+    return Estimate(figures, result, measured.cpu_s, notes)
+
+
+def estimate(corner, folder, band, vctrl, open_loop_gain=None, filter_values=None, temperature=None,
+             detector_td_s=DETECTOR_TD_S, report=print):
+    """Jitter estimate at one corner, band and VCTRL, from simulated sensitivities and device noise."""
+    measured = measure_sources(corner, folder, band, vctrl, temperature, report)
+    return budget(measured, open_loop_gain, filter_values, detector_td_s)
+
+
+def write_phase_noise(path, grid, sources, budget):
+    """Free-running and closed-loop phase noise of each source, for the datasheet plots."""
+    columns = [grid]
+    names = ["offset_hz"]
+    for source in sources:
+        if source.kind == "oscillator":
+            columns.append(jitter.dbc_from_phase_psd(np.maximum(source.psd, 1e-30)))
+            names.append(f"{source.name}_free_dbc")
+    for name, psd in budget.output_psd.items():
+        columns.append(jitter.dbc_from_phase_psd(np.maximum(psd, 1e-30)))
+        names.append(f"{name}_closed_dbc")
+    np.savetxt(path, np.column_stack(columns)[::10], fmt="%.6g", header=" ".join(names) +
+               "\nestimate from simulated sensitivities and device noise; dBc/Hz single sideband")

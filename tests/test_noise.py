@@ -214,3 +214,40 @@ wrdata spectrum.txt onoise_spectrum
     spice.run(deck, tmp_path, "resistor")
     _, density = noise.read_spectrum(tmp_path / "spectrum.txt")
     assert density == pytest.approx(np.full(4, 4 * 1.380649e-23 * 300.0 * 500.0), rel=1e-3)
+
+
+def synthetic(tmp_path, iring_noise=485e-12, gain=0.58):
+    freq = np.logspace(3, 9, 25)
+    flat = np.ones(freq.size)
+    return noise.Measurements(
+        corner="ss", folder=tmp_path,
+        gain={"gain": gain, "kvco": 2.7e9, "rload": 52.0, "period": 200e-12},
+        isf={"isf": np.full(24, 300.0), "scatter_pct": 1.0, "carrier": 5.0e9},
+        ring_psd=2e-9 * (1e6 / noise.NOISE_FREQUENCIES_HZ) ** 2,
+        path={"freq": freq, "vmid": 0.305, "iring": 3.57e-3, "ip": 13e-6, "vmid_psd": 1e-16 * flat,
+              "iring_psd": iring_noise ** 2 * flat, "up_psd": 1e-23 * flat, "dn_psd": 1e-23 * flat},
+        celsius=125.0, rscale=1.2, cscale=1.2, cpu_s=0.0)
+
+
+def test_budget_of_known_measurements(tmp_path):
+    print("budget: 485 pA/rtHz on 3.57 mA through 0.58, ring at -90 dBc/Hz")
+    result = noise.budget(synthetic(tmp_path))
+    figures = result.figures
+    assert figures["ringsrc_noise_dbc"] == pytest.approx(-71.1, abs=0.1)
+    assert figures["ring_noise_dbc"] == pytest.approx(-90.0, abs=0.05)
+    assert figures["ring_ringsrc_noise_dbc"] == pytest.approx(-71.05, abs=0.1)
+    shares = result.budget.shares_ps
+    assert figures["jitter_rms_ps"] == pytest.approx(math.sqrt(sum(value ** 2 for value in shares.values())))
+    assert (tmp_path / "phase_noise.txt").is_file()
+
+
+def test_budget_follows_the_current_noise(tmp_path):
+    low = noise.budget(synthetic(tmp_path, 100e-12)).figures
+    high = noise.budget(synthetic(tmp_path, 200e-12)).figures
+    assert high["ringsrc_noise_dbc"] - low["ringsrc_noise_dbc"] == pytest.approx(20 * math.log10(2))
+    assert high["jitter_ringsrc_ps"] == pytest.approx(2 * low["jitter_ringsrc_ps"], rel=1e-9)
+
+
+def test_noise_abort_fails_the_run():
+    with pytest.raises(spice.SpiceError):
+        spice.check_log("doAnalyses: ac input not found\n\nnoise simulation(s) aborted\n")
