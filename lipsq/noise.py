@@ -145,7 +145,7 @@ XRING
 * load every tap with its buffer and 10 fF
 LOADS
 
-* charge kicks into P0
+* charge kicks
 KICKS
 
 * start from the settled bias with P0 and P4 apart
@@ -167,7 +167,7 @@ wrdata ring.txt SAVED
 """
 
 
-def ring_deck(corner, band, vctrl, stop_s, step_s, kicks=(), charge=0.0, temperature=None, extra=()):
+def ring_deck(corner, band, vctrl, stop_s, step_s, kicks=(), charge=0.0, temperature=None, extra=(), node="p0"):
     """Ring, ringsrc and bias at a held VCTRL, with optional charge kicks into P0.
 
     A kick list with zero charge keeps the breakpoints of the kicked run, so
@@ -190,7 +190,7 @@ def ring_deck(corner, band, vctrl, stop_s, step_s, kicks=(), charge=0.0, tempera
         "XRING": instance("Xring", "ring", netlist, ring_nodes),
         "LOADS": "\n".join(f"Xbuf{index} vdd 0 p{index} o{index} clkbuf\nCl{index} o{index} 0 10f"
                            for index in range(8)),
-        "KICKS": kick_source(kicks, charge),
+        "KICKS": kick_source(kicks, charge, node),
         "STEP": f"{step_s:.4e}",
         "STOP": f"{stop_s:.6e}",
         "SAVED": " ".join(["v(vring)", "i(viring)", *[f"v({tap.lower()})" for tap in TAPS],
@@ -201,8 +201,8 @@ def ring_deck(corner, band, vctrl, stop_s, step_s, kicks=(), charge=0.0, tempera
     return "\n".join(["Lipsq ring kick run", spice.header(corner, temperature=temperature), netlist, body])
 
 
-def kick_source(times, charge):
-    """Triangular current pulses of the given charge into P0, or none."""
+def kick_source(times, charge, node="p0"):
+    """Triangular current pulses of the given charge into a node, or none."""
     if len(times) == 0:
         return ""
     peak = 2 * charge / KICK_WIDTH_S
@@ -211,7 +211,7 @@ def kick_source(times, charge):
         points.append(f"{start:.6e} 0")
         points.append(f"{start + KICK_WIDTH_S / 2:.6e} {peak:.6e}")
         points.append(f"{start + KICK_WIDTH_S:.6e} 0")
-    return "Ikick 0 p0 pwl(" + " ".join(points) + ")"
+    return f"Ikick 0 {node} pwl(" + " ".join(points) + ")"
 
 
 def read_ring(folder):
@@ -672,11 +672,29 @@ def ring_isf(runs, corner, band, vctrl, period, temperature=None, step=None):
     }
 
 
-def ring_phase_noise(runs, corner, isf, temperature=None):
+def far_end_isf(device, tap, supply_isf):
+    """ISF of the node at the other end of a tap device's channel.
+
+    VRING is fed by a current source of high output resistance, so charge
+    put on it changes the ring current until it drains, at every phase alike.
+    Its ISF is taken flat at -G/IRING, the delay per charge of a slow current
+    step. The ground carries none.
+    """
+    far = device.source if device.drain == tap else device.drain
+    if far == "VSS":
+        return 0.0
+    if far == "VRING":
+        return supply_isf
+    raise NoiseError(f"{device.name} runs from {tap} to {far}, a node with no measured ISF")
+
+
+def ring_phase_noise(runs, corner, isf, supply_isf, temperature=None):
     """Phase density of the free-running ring from the drain noise of every tap device, at NOISE_FREQUENCIES_HZ.
 
-    Every tap carries the same devices and the same waveform a fraction of a
-    cycle later, so the devices of P0 count once for each tap.
+    A device's channel noise leaves one node and enters the other, so it acts
+    through the difference of their ISFs. Every tap carries the same devices
+    and the same waveform a fraction of a cycle later, so the devices of P0
+    count once for each tap.
     """
     devices = isf["devices"]
     runs.report(f"jitter {corner}: drain noise of {len(devices)} devices on P0 at {BIAS_POINTS} points of the cycle")
@@ -685,7 +703,7 @@ def ring_phase_noise(runs, corner, isf, temperature=None):
     offsets = NOISE_FREQUENCIES_HZ
     psd = np.zeros(offsets.size)
     index = 0
-    for _ in devices:
+    for device in devices:
         whites, flickers = [], []
         for _ in range(BIAS_POINTS):
             index += 1
@@ -693,7 +711,8 @@ def ring_phase_noise(runs, corner, isf, temperature=None):
             white, flicker = split_flicker(freq, density)
             whites.append(white)
             flickers.append(interpolate_loglog(freq, flicker, offsets))
-        psd += len(TAPS) * device_phase_psd(offsets, isf["carrier"], isf["phases"], isf["isf"], isf["bias_phases"],
+        effective = isf["isf"] - far_end_isf(device, TAPS[0], supply_isf)
+        psd += len(TAPS) * device_phase_psd(offsets, isf["carrier"], isf["phases"], effective, isf["bias_phases"],
                                             np.array(whites), np.array(flickers))
     return psd
 
@@ -741,7 +760,7 @@ def measure_sources(corner, folder, band, vctrl, temperature=None, report=print)
     report(f"jitter {corner}: ring at VCTRL {vctrl - GAIN_STEP_V:.3f} and {vctrl + GAIN_STEP_V:.3f} V, band {band}")
     gain = ring_gain(runs, corner, band, vctrl, temperature)
     isf = ring_isf(runs, corner, band, vctrl, gain["period"], temperature)
-    ring_psd = ring_phase_noise(runs, corner, isf, temperature)
+    ring_psd = ring_phase_noise(runs, corner, isf, -gain["gain"] / isf["iring"], temperature)
     path = path_noise(runs, corner, vctrl, gain["rload"], isf["vring"], isf["iring"], temperature)
     return Measurements(corner, Path(folder), gain, isf, ring_psd, path, header_value(header, "temp"),
                         header_value(header, "rscale"), header_value(header, "cscale"), sum(runs.cpu.values()))

@@ -251,3 +251,11 @@ def test_budget_follows_the_current_noise(tmp_path):
 def test_noise_abort_fails_the_run():
     with pytest.raises(spice.SpiceError):
         spice.check_log("doAnalyses: ac input not found\n\nnoise simulation(s) aborted\n")
+
+
+def test_far_end_of_each_tap_device():
+    devices = {device.name: device for device in noise.subckt_devices(RING.replace("EXTRA", ""), "ring")}
+    assert noise.far_end_isf(devices["Npa0"], "P0", -168.0) == -168.0
+    assert noise.far_end_isf(devices["Nna0"], "P0", -168.0) == 0.0
+    with pytest.raises(noise.NoiseError):
+        noise.far_end_isf(noise.Device("Npass", "P0", "G", "P1", "VSS", "nmos_lvt", {}), "P0", -168.0)
