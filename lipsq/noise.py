@@ -827,6 +827,7 @@ def budget(measured, open_loop_gain=None, filter_values=None, detector_td_s=DETE
         "dlnf_dlni": gain["gain"],
         "kvco_ghz_per_v": kvco / 1e9,
         "ring_load_ohm": gain["rload"],
+        "vring_isf_fs_per_fc": -gain["gain"] / path["iring"],
         "vmid_v": path["vmid"],
         "ip_ua": path["ip"] * 1e6,
         "iring_noise_pa_rthz": relative_1mhz * path["iring"] * 1e12,
