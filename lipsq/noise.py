@@ -121,7 +121,7 @@ RING_BENCH = """
 * supplies
 Vdd vdd 0 {vdd}
 
-* enable, settle and band code, each through a driver
+* enable high, settle low and the band code, each through a driver
 .subckt driver VDD VSS IN OUT
 Np OUT IN VDD VDD pmos_lvt l=20n nfin=4
 Nn OUT IN VSS VSS nmos_lvt l=20n nfin=4
@@ -168,7 +168,7 @@ wrdata ring.txt SAVED
 
 
 def ring_deck(corner, band, vctrl, stop_s, step_s, kicks=(), charge=0.0, temperature=None, extra=(), node="p0"):
-    """Ring, ringsrc and bias at a held VCTRL, with optional charge kicks into P0.
+    """Ring, ringsrc and bias at a held VCTRL, with optional charge kicks into a node.
 
     A kick list with zero charge keeps the breakpoints of the kicked run, so
     that both runs take the same time steps up to the first kick.
@@ -178,7 +178,6 @@ def ring_deck(corner, band, vctrl, stop_s, step_s, kicks=(), charge=0.0, tempera
         "VDD": "vdd", "VSS": "0", "EN": "en", "SETTLE": "settle", "VMID": "vmid", "ICOARSE": "icoarse",
         "VCTRL": "vctrl", "VRING": "vring_src", "IPB": "ipb", "INB": "inb",
     }
-    ring_nodes = RING_NODES
     codes = [(band >> bit) & 1 for bit in range(4)]
     body = RING_BENCH
     replace = {
@@ -187,7 +186,7 @@ def ring_deck(corner, band, vctrl, stop_s, step_s, kicks=(), charge=0.0, tempera
         "VCTRL_V": f"{vctrl:.6f}",
         "XBIAS": instance("Xbias", "bias", netlist, nodes),
         "XRINGSRC": instance("Xsrc", "ringsrc", netlist, nodes),
-        "XRING": instance("Xring", "ring", netlist, ring_nodes),
+        "XRING": instance("Xring", "ring", netlist, RING_NODES),
         "LOADS": "\n".join(f"Xbuf{index} vdd 0 p{index} o{index} clkbuf\nCl{index} o{index} 0 10f"
                            for index in range(8)),
         "KICKS": kick_source(kicks, charge, node),
