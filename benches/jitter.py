@@ -1,6 +1,7 @@
 """Jitter estimate of Lipsq at one corner."""
 
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -8,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.loop import choose_band  # noqa: E402
-from lipsq import noise, spice  # noqa: E402
+from lipsq import fit, model, noise, spice  # noqa: E402
 
 TARGET_HZ = 5.0e9
 VMID = 0.325
@@ -59,8 +60,19 @@ def main(argv=None):
     print(f"band = {band}")
     print(f"vctrl_v = {vctrl:.4f}")
 
-    # measure and integrate
-    result = noise.estimate(args.corner, folder, band, vctrl, report=lambda line: print(line, flush=True))
+    # measure the sources
+    measured = noise.measure_sources(args.corner, folder, band, vctrl, report=lambda line: print(line, flush=True))
+
+    # close the loop model on the measured gains and integrate
+    r, c1, c2 = fit.filter_values(spice.netlist(noise.CELLS), measured.rscale, measured.cscale)
+    ip = measured.path["ip"]
+    loop = model.Loop(fref_hz=measured.isf["carrier"] / noise.DIVIDE, kvco_hz_per_v=measured.gain["kvco"], ip_a=ip,
+                      td_s=noise.DETECTOR_TD_S, kpd_a_per_rad=ip / math.pi, r_ohm=r, c1_f=c1, c2_f=c2,
+                      divide=noise.DIVIDE)
+    result = noise.budget(measured, lambda freq: model.open_loop_gain(loop, freq),
+                          {"resistance": r, "c1": c1, "c2": c2})
+    result.notes.append("open-loop gain of the loop model, impulse-sampled, with the measured Kvco and Ip "
+                        "and the filter of the netlist")
     print("Every phase-noise and jitter figure below is an estimate from simulated sensitivities and device "
           "noise of the schematic, integrated from 10 kHz to 100 MHz; ngspice has no periodic noise analysis.")
     for note in result.notes:
