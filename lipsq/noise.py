@@ -15,12 +15,12 @@ TAPS = [f"P{index}" for index in range(8)]
 
 # Ring runs at VCTRL +/- this step give d ln f / d ln IRING and Kvco.
 GAIN_STEP_V = 0.01
-GAIN_RUN_NS = 5.0
-GAIN_WINDOW_NS = 2.5
+GAIN_RUN_NS = 4.0
+GAIN_WINDOW_NS = 2.0
 # Kick runs: the ring settles for SETTLE_NS, then takes KICKS kicks, one every
 # KICK_SPACING + 1/KICKS cycles, so that the kicks fall at evenly spaced phases.
 SETTLE_NS = 2.0
-KICKS = 24
+KICKS = 20
 KICK_SPACING = 3
 KICK_CHARGE_C = 2e-15
 KICK_WIDTH_S = 2e-12
@@ -569,6 +569,7 @@ class Runs:
         self.report(f"  run {name}")
         log, cpu = spice.run_timed(text, self.folder / name, name)
         self.cpu[name] = cpu
+        self.report(f"  {name} done, {cpu:.1f} s CPU")
         return log
 
     def pair(self, jobs):
