@@ -21,11 +21,11 @@ GAIN_WINDOW_NS = 2.0
 # KICK_SPACING + 1/KICKS cycles, so that the kicks fall at evenly spaced phases.
 SETTLE_NS = 2.0
 KICKS = 20
-KICK_SPACING = 3
+KICK_SPACING = 2
 KICK_CHARGE_C = 2e-15
 KICK_WIDTH_S = 2e-12
 # Edges of the first cycles after a kick are left out while the swing recovers.
-KICK_RECOVERY_CYCLES = 1.5
+KICK_RECOVERY_CYCLES = 1.0
 STEPS_PER_CYCLE = 200
 BIAS_POINTS = 16
 NOISE_FREQUENCIES_HZ = np.logspace(3, 9, 25)
