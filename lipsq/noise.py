@@ -579,14 +579,15 @@ class Runs:
 
 
 def header_value(text, name):
-    """A .param or .temp value of a corner header."""
+    """A .param or .temp value of a corner header, where one .param line may set several."""
+    number = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
     if name == "temp":
-        found = re.search(r"^\.temp\s+([-+.\deE]+)", text, re.MULTILINE)
+        found = re.findall(rf"^\.temp\s+{number}", text, re.MULTILINE | re.IGNORECASE)
     else:
-        found = re.search(rf"^\.param\s+{name}\s*=\s*([-+.\deE]+)", text, re.MULTILINE)
-    if not found:
-        raise NoiseError(f"the corner header sets no {name}")
-    return float(found.group(1))
+        found = re.findall(rf"^\.param\b.*?\b{name}\s*=\s*{number}", text, re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise NoiseError(f"the corner header sets {name} {len(found)} times, not once")
+    return float(found[0])
 
 
 def window_mean(wave, key, start, stop):

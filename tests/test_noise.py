@@ -259,3 +259,14 @@ def test_far_end_of_each_tap_device():
     assert noise.far_end_isf(devices["Nna0"], "P0", -168.0) == 0.0
     with pytest.raises(noise.NoiseError):
         noise.far_end_isf(noise.Device("Npass", "P0", "G", "P1", "VSS", "nmos_lvt", {}), "P0", -168.0)
+
+
+def test_header_values_on_one_or_several_lines():
+    header = "* ss\n.temp 125\n.param vdd=0.665 rscale=1.2\n.param cscale = 1.2\n"
+    assert noise.header_value(header, "temp") == 125.0
+    assert noise.header_value(header, "rscale") == 1.2
+    assert noise.header_value(header, "cscale") == 1.2
+    with pytest.raises(noise.NoiseError):
+        noise.header_value(header, "wire")
+    with pytest.raises(noise.NoiseError):
+        noise.header_value(header + ".param rscale=0.8\n", "rscale")
