@@ -8,11 +8,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lipsq import cosim, detector, fit, model, spice  # noqa: E402
+from lipsq import cosim, detector, fit, model, noise, spice  # noqa: E402
 
 CELLS = ["refbuf", "pdvi", "fd", "lpf", "ringsrc", "ring", "clkbuf", "tspc_div2", "ms_div2", "bias"]
 REFERENCES_HZ = (250e6, 312.5e6)
 LOCK_REFERENCE_HZ = 250e6
+JITTER_REFERENCE_HZ = 312.5e6
 DIVIDE = 16
 SUPPLY_STEP_V = 0.020
 
@@ -145,6 +146,25 @@ def main(argv=None):
     print(f"bandwidth_max_mhz = {max(bandwidths) / 1e6:.3f}")
     print(f"phase_margin_min_deg = {min(margins):.2f}")
     print(f"supply_step_error_deg = {max(steps):.2f}")
+
+    # estimate the jitter at 5.0 GHz from the measured sources
+    loop = build_loop(blocks, JITTER_REFERENCE_HZ)
+    band, _, vlock = band_at(blocks, JITTER_REFERENCE_HZ)
+    print(f"model {args.corner}: noise sources and impulse sensitivity at band {band}, VCTRL {vlock:.3f} V",
+          flush=True)
+    result = noise.estimate(args.corner, folder / "jitter", band, vlock,
+                            open_loop_gain=lambda freq: model.open_loop_gain(loop, freq),
+                            filter_values={"resistance": blocks["r_ohm"], "c1": blocks["c1_f"], "c2": blocks["c2_f"]},
+                            report=lambda line: print(line, flush=True))
+    print("The jitter and phase-noise figures are estimates from simulated sensitivities and device noise of the "
+          "schematic, 10 kHz to 100 MHz, because ngspice has no periodic noise analysis.")
+    for note in result.notes:
+        print(f"note: {note}")
+    for name, note in result.budget.notes.items():
+        print(f"  {name}: {result.budget.shares_ps[name]:.3f} ps, {result.budget.percent(name):.1f} % "
+              f"of the variance ({note})")
+    for name, value in result.figures.items():
+        print(f"{name} = {value:.4f}")
 
     # run the behavioural loop with the logic co-simulated
     params = model_parameters(blocks, LOCK_REFERENCE_HZ)
