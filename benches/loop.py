@@ -2,6 +2,7 @@
 
 import argparse
 import concurrent.futures
+import dataclasses
 import os
 import re
 import sys
@@ -12,7 +13,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lipsq import detector, fallback, measure, model, spice  # noqa: E402
+from benches import model as model_bench  # noqa: E402
+from lipsq import fallback, measure, model, spice  # noqa: E402
 
 TARGET_HZ = fallback.DIVIDE * fallback.REFERENCE_HZ
 PERIOD_S = 1 / fallback.REFERENCE_HZ
@@ -153,11 +155,9 @@ def main(argv=None):
     vmid = settled_vmid(args.corner, folder / "bias")
     print(f"loop {args.corner}: VMID {vmid:.4f} V", flush=True)
 
-    # find the band at the window centre
-    print(f"loop {args.corner}: band search at VCTRL {vmid:.3f} V", flush=True)
-    band, seen = fallback.choose_band(lambda b: runner.ring(f"band{b:02d}", b, vmid)["f_hz"], TARGET_HZ)
-    for b in sorted(seen):
-        print(f"  band {b:2d}: {seen[b] / 1e9:.4f} GHz", flush=True)
+    # measure and fit the blocks as the model bench does
+    blocks = model_bench.measure_blocks(args.corner, folder / "blocks")
+    band = blocks["ring"]["band"]
     print(f"band = {band}")
 
     # fit the ring about the preset
@@ -218,11 +218,8 @@ def main(argv=None):
     errors = report_transistor_run(runner, wave, folder, enable_at, step_s, gain)
 
     # the model's step response from the transistor run's own state
-    print(f"loop {args.corner}: detector at the corner, then the model's step response", flush=True)
-    figures = detector.measure(args.corner, folder / "detector", fallback.REFERENCE_HZ)
-    for name in ("ip_up_ua", "ip_dn_ua", "td_ps", "kpd_a_per_rad"):
-        print(f"detector_{name} = {figures[name]:.6g}")
-    compare_step(runner, wave, args.corner, figures, gain, errors, enable_at, step_s)
+    loop = model_bench.build_loop(blocks, fallback.REFERENCE_HZ)
+    compare_step(runner, wave, loop, errors, enable_at, step_s)
 
     print(f"max_step_ps = {float(runner.steps['transistor'][0].rstrip('p')):.2f}")
     print(f"settling_cpu_s = {runner.cpu['settling'] + runner.cpu['settling_anchor']:.1f}")
@@ -276,17 +273,7 @@ def report_transistor_run(runner, wave, folder, enable_at, step_s, gain):
     return errors
 
 
-def model_loop(corner, figures, gain, vlock):
-    """The model's loop at the corner, locked at the transistor run's mean control voltage."""
-    rscale, cscale = spice.corner_parameter(corner, "rscale"), spice.corner_parameter(corner, "cscale")
-    return model.Loop(
-        fref_hz=fallback.REFERENCE_HZ, kvco_hz_per_v=gain,
-        ip_a=0.5 * (figures["ip_up_ua"] + figures["ip_dn_ua"]) * 1e-6, td_s=figures["td_ps"] * 1e-12,
-        kpd_a_per_rad=figures["kpd_a_per_rad"], r_ohm=fallback.FILTER["r"] * rscale,
-        c1_f=fallback.FILTER["c1"] * cscale, c2_f=fallback.FILTER["c2"] * cscale, vlock_v=vlock)
-
-
-def compare_step(runner, wave, corner, figures, gain, errors, enable_at, step_s):
+def compare_step(runner, wave, loop, errors, enable_at, step_s):
     """Agreement of the model with the transistor run over the cycles after the step.
 
     The model starts from the transistor run's state at the step: its phase
@@ -300,7 +287,7 @@ def compare_step(runner, wave, corner, figures, gain, errors, enable_at, step_s)
     start_time, end_time = reference[HANDOVER_CYCLES], reference[LOCKED_CYCLES]
     step_time = reference[LOCKED_CYCLES + 1]
     vlock = fallback.mean_over(wave["time"], wave["vctrl"], start_time, end_time)
-    loop = model_loop(corner, figures, gain, vlock)
+    loop = dataclasses.replace(loop, vlock_v=vlock)
     ck0 = edges(wave, "ck0", runner.vdd / 2)
     ck0 = ck0[(ck0 >= start_time) & (ck0 < end_time)]
     offset = measure.frequency(ck0) - fallback.DIVIDE * fallback.REFERENCE_HZ

@@ -15,7 +15,6 @@ DIVIDE = 16
 VMID = 0.325
 EDGE_S = 30e-12
 WINDOW = (0.20, 0.45)
-FILTER = {"r": 4.6e3, "c1": 36e-12, "c2": 1.2e-12}
 
 # Ring alone, started from a running state. The taps start as a snapshot of a
 # running ring (P0, P1 and P7 high, P3 to P5 low, P2 and P6 at mid-swing),
@@ -112,28 +111,6 @@ def mean_over(time, value, start, stop):
     """Mean of a trace from start to stop."""
     _, samples = measure.window(time, value, start, stop)
     return float(np.mean(samples))
-
-
-def choose_band(frequency_of, target, bands=16):
-    """Binary search for the band nearest target, band 0 the fastest."""
-    seen = {}
-
-    def at(band):
-        if band not in seen:
-            seen[band] = frequency_of(band)
-        return seen[band]
-
-    low, high = 0, bands - 1
-    while low < high:
-        middle = (low + high) // 2
-        if at(middle) > target:
-            low = middle + 1
-        else:
-            high = middle
-    best = low
-    if low > 0 and abs(at(low - 1) - target) < abs(at(low) - target):
-        best = low - 1
-    return best, seen
 
 
 def fit_ring(points):

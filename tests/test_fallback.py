@@ -4,23 +4,6 @@ import pytest
 from lipsq import fallback
 
 
-def bank(band):
-    return 6.5e9 / (1 + 0.09 * band)
-
-
-@pytest.mark.parametrize("target", [6.5e9, 5.0e9, 4.4e9, 3.1e9])
-def test_band_search_finds_the_nearest_band(target):
-    best, seen = fallback.choose_band(bank, target)
-    nearest = min(range(16), key=lambda band: abs(bank(band) - target))
-    assert best == nearest
-    assert len(seen) <= 6
-
-
-def test_band_search_reaches_both_ends():
-    assert fallback.choose_band(bank, 9e9)[0] == 0
-    assert fallback.choose_band(bank, 1e9)[0] == 15
-
-
 def test_reference_edges_and_step():
     text = fallback.reference_pwl(1e-9, 3, 0.7, period=3.2e-9, step_cycle=2, step_s=100e-12)
     values = [float(item) for item in text.split()]
