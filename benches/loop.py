@@ -22,17 +22,17 @@ START_ERROR_DEG = 10.0
 STEP_DEG = 10.0
 FIT_OFFSETS_V = (-0.03, 0.0, 0.03)
 ANCHOR_CYCLES = 2
-SETTLING_CYCLES = 64
+SETTLING_CYCLES = 48
 LOCKED_CYCLES = 10
 STEP_CYCLES = 20
 DRIFT_CYCLES = 10
 # cycles after the handover that the comparison leaves out
 HANDOVER_CYCLES = 2
 WHOLE_CYCLES = 125
-# Largest time step of each kind of run, and the finer ones that it falls back
-# to when the step collapses. The whole deck collapses at 2 ps with fast or cold
-# devices, and the settling deck at 10 ps.
-MAX_STEPS = {"transistor": ["2p", "1p"], "settling": ["5p", "2p"]}
+# Largest time step of each kind of run, and the finer one that it falls back
+# to when the step collapses. Both decks collapse at 4 ps and more, and the
+# whole deck at 2 ps with fast or cold devices.
+MAX_STEPS = {"transistor": ["2p", "1p"], "settling": ["2p", "1p"]}
 
 BIAS_DECK = """Lipsq bias operating point
 HEADER
