@@ -239,13 +239,15 @@ def report_transistor_run(runner, wave, folder, enable_at, step_s, gain):
         raise spice.SpiceError(f"the transistor run gave only {reference.size} reference edges")
 
     # count CK0 edges over the ten cycles in lock
-    # The window is shifted by half an oscillator period, so that an edge in
-    # lock never sits on its boundary.
-    half = PERIOD_S / fallback.DIVIDE / 2
-    offset = float(np.mean(errors[:LOCKED_CYCLES]))
-    start = reference[0] + offset + half
-    stop = reference[LOCKED_CYCLES] + offset + half
-    count = fallback.count_edges(edges(wave, "ck0", runner.vdd / 2), start, stop)
+    # The window opens half an oscillator period before the first CK0 edge
+    # after the first reference edge, so that no edge in lock sits on its
+    # boundary, whatever the delay of the divider.
+    ck0 = edges(wave, "ck0", runner.vdd / 2)
+    later = ck0[ck0 >= reference[0]]
+    if later.size == 0:
+        raise spice.SpiceError("CK0 gave no edge after the first reference edge")
+    start = later[0] - PERIOD_S / fallback.DIVIDE / 2
+    count = fallback.count_edges(ck0, start, start + LOCKED_CYCLES * PERIOD_S)
     print(f"ck0_edges = {count}")
     print(f"count_error = {abs(count - fallback.DIVIDE * LOCKED_CYCLES)}")
 
