@@ -44,3 +44,41 @@ def tuning_sign(frequencies, voltages):
     if np.all(steps < 0):
         return -1
     return 0
+
+
+def _frequencies(frequencies):
+    values = np.asarray(frequencies, dtype=float)
+    if values.ndim != 1 or values.size < 2:
+        raise ValueError("need two or more frequencies in a flat list")
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError("frequencies hold a missing or non-positive value")
+    return values
+
+
+def band_steps_pct(frequencies):
+    """Steps between adjacent bands at one control voltage, in percent of the slower band."""
+    values = np.sort(_frequencies(frequencies))
+    return 100 * (values[1:] / values[:-1] - 1)
+
+
+def nearest_band(frequencies, target):
+    """Code of the band whose frequency lies nearest the target."""
+    values = _frequencies(frequencies)
+    if not np.isfinite(target) or target <= 0:
+        raise ValueError("the target must be a positive frequency")
+    return int(np.argmin(np.abs(values - target)))
+
+
+def drift_pct(frequencies):
+    """Span of the frequencies in percent of their mean."""
+    values = _frequencies(frequencies)
+    return 100 * (values.max() - values.min()) / values.mean()
+
+
+def largest_move_pct(reference, frequencies):
+    """Largest move of the frequencies away from the reference, in percent of it."""
+    values = np.asarray(frequencies, dtype=float)
+    if values.ndim != 1 or values.size < 1:
+        raise ValueError("need one or more frequencies in a flat list")
+    values = _frequencies(np.append(values, reference))[:-1]
+    return float(100 * np.max(np.abs(values / reference - 1)))

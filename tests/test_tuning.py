@@ -50,3 +50,45 @@ def test_garbled_tables_fail():
         tuning.fine_range_pct([[5e9, float("nan")], [4e9, 4.2e9]])
     with pytest.raises(ValueError):
         tuning.tuning_sign(bank([5e9, 4e9]), [0.45, 0.325, 0.2])
+
+
+def test_band_steps_of_a_known_bank():
+    steps = tuning.band_steps_pct([5.5e9, 5.0e9, 4.6e9])
+    assert steps == pytest.approx([100 * (5.0 / 4.6 - 1), 10.0])
+    assert tuning.band_steps_pct([4.6e9, 5.0e9, 5.5e9]) == pytest.approx(steps)
+    assert tuning.band_steps_pct([4.6e9, 5.5e9, 5.0e9]).max() == pytest.approx(10.0)
+
+
+def test_nearest_band_picks_the_closer_code():
+    bank = [5.6e9, 5.1e9, 4.7e9]
+    assert tuning.nearest_band(bank, 5.0e9) == 1
+    assert tuning.nearest_band(bank[::-1], 5.0e9) == 1
+    assert tuning.nearest_band(bank, 5.4e9) == 0
+    assert tuning.nearest_band(bank, 4.0e9) == 2
+
+
+def test_drift_of_known_frequencies():
+    assert tuning.drift_pct([4.9e9, 5.0e9, 5.1e9]) == pytest.approx(4.0)
+    assert tuning.drift_pct([5.1e9, 4.9e9]) == pytest.approx(4.0)
+
+
+def test_largest_move_is_found_in_either_direction():
+    assert tuning.largest_move_pct(5.0e9, [5.05e9, 4.9e9]) == pytest.approx(2.0)
+    assert tuning.largest_move_pct(5.0e9, [4.9e9, 5.05e9]) == pytest.approx(2.0)
+    assert tuning.largest_move_pct(5.0e9, [5.15e9, 4.95e9]) == pytest.approx(3.0)
+    assert tuning.largest_move_pct(5.0e9, [4.95e9, 5.15e9]) == pytest.approx(3.0)
+
+
+def test_garbled_frequency_lists_fail():
+    with pytest.raises(ValueError):
+        tuning.band_steps_pct([5e9])
+    with pytest.raises(ValueError):
+        tuning.nearest_band([5e9, float("nan")], 5e9)
+    with pytest.raises(ValueError):
+        tuning.nearest_band([5e9, 4e9], -5e9)
+    with pytest.raises(ValueError):
+        tuning.drift_pct([5e9, 0.0])
+    with pytest.raises(ValueError):
+        tuning.largest_move_pct(0.0, [5e9])
+    with pytest.raises(ValueError):
+        tuning.largest_move_pct(5e9, [])

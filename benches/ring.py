@@ -1,0 +1,135 @@
+"""Tuning range, drift, hold ledger, starts and bias settling of the oscillator."""
+
+import argparse
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from lipsq import ring, spice, tuning  # noqa: E402
+
+# Runs at one corner, every one a transistor transient of bias, ringsrc, lpf,
+# ring and eight clkbuf loads, at most two at once:
+#   16 bands at VCTRL 0.20, 0.325 and 0.45 V at the corner (48 runs);
+#   band 15 at 0.20 V, band 0 at 0.45 V and the 5.0 GHz band at VMID at -40
+#   and 125 C crossed with 0.665 and 0.735 V (12 runs, less those that equal
+#   the corner);
+#   the 5.0 GHz band at VMID at -40 and 125 C at the corner's supply (up to 2);
+#   four starts of the 5.0 GHz band, the one from BIAS_EN rising 128 ns long
+#   for the Bias step.
+VOLTAGES = [ring.WINDOW[0], ring.VMID, ring.WINDOW[1]]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+    folder = Path(args.folder or spice.ROOT / "build" / "ring" / args.corner)
+    runner = ring.Runner(args.corner, folder)
+    try:
+        return measure_corner(runner)
+    finally:
+        runner.close()
+
+
+def measure_corner(runner):
+    # choose the band for 5.0 GHz at VMID
+    vmid_jobs = [runner.frequency(band, ring.VMID) for band in range(ring.BANDS)]
+    vmid_column = np.array([job.result()[0] for job in vmid_jobs])
+    band = tuning.nearest_band(vmid_column, ring.TARGET_HZ)
+    f_corner, icoarse_settled = vmid_jobs[band].result()
+
+    # queue the long Bias step first, then the window ends, the other starts and the corner ends
+    starts = {"enable": runner.start(band, "enable")}
+    jobs = {(code, volts): runner.frequency(code, volts) for code in range(ring.BANDS) for volts in VOLTAGES}
+    starts.update({kind: runner.start(band, kind) for kind in ring.STARTS if kind != "enable"})
+    ends = [(temperature, vdd) for temperature in ring.TEMPERATURE_ENDS for vdd in ring.SUPPLY_ENDS]
+    hold_end = [runner.frequency(band, ring.VMID, *end, expected=f_corner) for end in ends]
+    warm = {temperature: runner.frequency(band, ring.VMID, temperature, expected=f_corner)
+            for temperature in {*ring.TEMPERATURE_ENDS, runner.temperature}}
+
+    # range over every band and the window
+    table = np.array([[jobs[code, volts].result()[0] for volts in VOLTAGES] for code in range(ring.BANDS)])
+    low_end = [runner.frequency(ring.BANDS - 1, ring.WINDOW[0], *end, expected=table[-1, 0]) for end in ends]
+    high_end = [runner.frequency(0, ring.WINDOW[1], *end, expected=table[0, -1]) for end in ends]
+    fine = tuning.fine_range_pct(table)
+    overlap = tuning.overlaps_pct(table)
+    print("band  f(0.20 V)  f(0.325 V)  f(0.45 V)  fine +/-%  GHz")
+    for code in range(ring.BANDS):
+        row = "  ".join(f"{value / 1e9:9.4f}" for value in table[code])
+        print(f"{code:4d}  {row}  {fine[code]:8.2f}")
+    print("adjacent overlaps %: " + " ".join(f"{value:.2f}" for value in overlap))
+    print(f"f_low_ghz = {table.min() / 1e9:.4f}")
+    print(f"f_high_ghz = {table.max() / 1e9:.4f}")
+    print(f"overlap_min_pct = {overlap.min():.3f}")
+    print(f"fine_min_pct = {fine.min():.3f}")
+    print(f"df_dvctrl_sign = {tuning.tuning_sign(table, VOLTAGES)}")
+    print(f"band_5ghz = {band}")
+    print(f"f_band_5ghz_ghz = {f_corner / 1e9:.4f}")
+
+    # range at the temperature and supply ends
+    low_values = [job.result()[0] for job in low_end]
+    high_values = [job.result()[0] for job in high_end]
+    for end, low, high in zip(ends, low_values, high_values):
+        print(f"  {runner.label(*end)}: band 15 at 0.20 V {low / 1e9:.4f} GHz, band 0 at 0.45 V {high / 1e9:.4f} GHz")
+    f_low_extreme, f_high_extreme = ring.range_extremes(low_values, high_values)
+    print(f"f_low_extremes_ghz = {f_low_extreme / 1e9:.4f}")
+    print(f"f_high_extremes_ghz = {f_high_extreme / 1e9:.4f}")
+
+    # drift over temperature at the corner's supply
+    warm_values = {temperature: job.result()[0] for temperature, job in sorted(warm.items())}
+    for temperature, value in warm_values.items():
+        print(f"  band {band} at VMID, {runner.label(temperature)}: {value / 1e9:.4f} GHz")
+    print(f"temperature_drift_pct = {tuning.drift_pct(list(warm_values.values())):.3f}")
+
+    # hold ledger
+    hold_values = [job.result()[0] for job in hold_end]
+    for end, value in zip(ends, hold_values):
+        print(f"  band {band} at VMID, {runner.label(*end)}: {value / 1e9:.4f} GHz")
+    step_max = tuning.band_steps_pct(vmid_column).max()
+    search_error = ring.search_error_pct(vmid_column)
+    hold_drift = tuning.largest_move_pct(f_corner, hold_values)
+    print(f"band_step_max_pct = {step_max:.3f}")
+    print(f"search_error_pct = {search_error:.3f}")
+    print(f"hold_drift_pct = {hold_drift:.3f}")
+    print(f"hold_spare_pct = {ring.SPARE_PCT:.3f}")
+    print(f"hold_margin_pct = {ring.hold_margin_pct(fine.min(), search_error, hold_drift):.3f}")
+
+    # starts
+    failures = 0
+    for kind, job in starts.items():
+        cycles, wave = job.result()
+        passed = cycles >= ring.START_MIN_CYCLES
+        failures += not passed
+        print(f"  start {kind.replace('_', ' ')}: {cycles} full-swing cycles after "
+              f"{ring.START_STAGE_DELAYS} stage delays, {'runs' if passed else 'FAILED'}")
+    print(f"start_failures = {failures}")
+
+    # coarse current at the end of the Bias step
+    wave = starts["enable"].result()[1]
+    end = ring.enable_time() + ring.BIAS_STEP_S
+    icoarse_end = ring.mean_between(wave["time"], wave["icoarse"], end - 1e-9, end)
+    print(f"icoarse_settled_ua = {icoarse_settled * 1e6:.4f}")
+    print(f"icoarse_bias_end_ua = {icoarse_end * 1e6:.4f}")
+    print(f"bias_settle_pct = {ring.settle_pct(icoarse_end, icoarse_settled):.3f}")
+    preset_error = ring.mean_between(wave["time"], wave["vctrl"] - wave["vmid"], end - 1e-9, end)
+    print(f"preset_error_mv = {preset_error * 1e3:.3f}")
+
+    print(f"ngspice_runs = {runner.decks}")
+    # CPU of every ngspice process, reruns included
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SpiceError, ValueError) as error:
+        print(f"ring bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

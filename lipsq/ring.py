@@ -1,0 +1,417 @@
+"""Oscillator runs and ledger of the ring bench."""
+
+import concurrent.futures
+import re
+import threading
+from pathlib import Path
+
+import numpy as np
+
+from lipsq import measure, spice, tuning
+
+CELLS = ["ringsrc", "ring", "clkbuf", "bias", "lpf"]
+BANDS = 16
+VMID = 0.325
+WINDOW = (0.20, 0.45)
+TARGET_HZ = 5.0e9
+TEMPERATURE_ENDS = (-40, 125)
+SUPPLY_ENDS = (0.665, 0.735)
+SEARCH_COUNT = 128
+SPARE_PCT = 1.0
+BIAS_STEP_S = 128e-9
+
+# A band's period from its bank code, for the run length and time step only.
+# The fit follows the ring at typical (7.5 GHz at band 0, 9.7 % more capacitance
+# a code); the measured frequency never depends on it.
+NOMINAL_BAND0_HZ = 7.5e9
+NOMINAL_CODE_STEP = 0.097
+STEPS_PER_CYCLE = 50
+SETTLE_CYCLES = 4
+MEASURE_CYCLES = 4
+# Expected periods of a frequency run, enough for a ring a third slower than expected.
+# A run that still comes short is rerun once at twice the length.
+RUN_PERIODS = 12
+
+# Starts must reach full swing within this many stage delays of a ring at 5.0 GHz.
+START_STAGE_DELAYS = 200
+START_CHECK_CYCLES = 8
+START_MIN_CYCLES = 4
+RAMP_S = 1e-9
+EDGE_S = 20e-12
+# Time step of the start runs, 50 steps a cycle at 5.0 GHz
+# The Bias step run is the longest of the bench. At 6 and 8 ps the time step
+# collapsed or the Newton iterations rose, so it costs no less at a coarser step.
+START_STEP_S = 4e-12
+# Finer steps that a run falls back to when the time step collapses
+FALLBACK_DIVIDERS = [1, 2, 4]
+
+STARTS = ("low", "common_mode", "ramp", "enable")
+
+BENCH = """
+* logic drivers
+.subckt driver VDD VSS IN OUT
+Np OUT IN VDD VDD pmos_lvt l=20n nfin=2
+Nn OUT IN VSS VSS nmos_lvt l=20n nfin=2
+.ends driver
+
+* supply
+Vdd vdd 0 SUPPLY
+
+* band code, enables and filter preset, each from a driver
+Xdb0 vdd 0 NB0 b0 driver
+Xdb1 vdd 0 NB1 b1 driver
+Xdb2 vdd 0 NB2 b2 driver
+Xdb3 vdd 0 NB3 b3 driver
+Vnbias nbias 0 NBIAS
+Vnsettle nsettle 0 NSETTLE
+Xdbias vdd 0 nbias bias_en driver
+Xdsettle vdd 0 nsettle settle driver
+Xdpreset vdd 0 NPRESET preset driver
+
+* bias, current source, filter and ring
+Xbias vdd 0 bias_en settle vmid icoarse_bias bias
+Vicoarse icoarse icoarse_bias 0
+Xsrc vdd 0 vctrl vmid icoarse bias_en vring ipb inb ringsrc
+Xlpf vctrl vmid preset 0 lpf
+Xring vring 0 b0 b1 b2 b3 p0 p1 p2 p3 p4 p5 p6 p7 ring
+CONTROL
+
+* load every tap with one buffer and 10 fF
+Xbuf0 vdd 0 p0 o0 clkbuf
+Xbuf1 vdd 0 p1 o1 clkbuf
+Xbuf2 vdd 0 p2 o2 clkbuf
+Xbuf3 vdd 0 p3 o3 clkbuf
+Xbuf4 vdd 0 p4 o4 clkbuf
+Xbuf5 vdd 0 p5 o5 clkbuf
+Xbuf6 vdd 0 p6 o6 clkbuf
+Xbuf7 vdd 0 p7 o7 clkbuf
+Cl0 o0 0 10f
+Cl1 o1 0 10f
+Cl2 o2 0 10f
+Cl3 o3 0 10f
+Cl4 o4 0 10f
+Cl5 o5 0 10f
+Cl6 o6 0 10f
+Cl7 o7 0 10f
+
+* detector bias loads of pdvi and fd, drains at the window centre
+Vpdrain pdrain 0 0.325
+Vndrain ndrain 0 0.325
+Npu1 pdrain ipb vdd vdd pmos_lvt l=40n nfin=4
+Npu2 pdrain ipb vdd vdd pmos_lvt l=40n nfin=4
+Nnu1 ndrain inb 0 0 nmos_lvt l=40n nfin=4
+Nnu2 ndrain inb 0 0 nmos_lvt l=40n nfin=4
+
+* wire load on the nets between blocks
+Cwvctrl vctrl 0 {0.15f*wire}
+Cwvmid vmid 0 {0.15f*wire}
+Cwicoarse icoarse 0 {0.15f*wire}
+Cwipb ipb 0 {0.15f*wire}
+Cwinb inb 0 {0.15f*wire}
+
+INITIAL
+.option method=trap rshunt=1e12
+.tran STEP STOP 0 STEP UIC
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata wave.txt v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(vring) v(vctrl) v(vmid) i(vicoarse)
+.endc
+.end
+"""
+
+COLUMNS = [f"p{tap}" for tap in range(8)] + ["vring", "vctrl", "vmid", "icoarse"]
+
+
+class RingError(spice.SpiceError):
+    pass
+
+
+# Corner header
+
+def header(corner, temperature=None, vdd=None):
+    """Corner header, with another temperature or supply where given."""
+    text = spice.header(corner, temperature=temperature)
+    if vdd is None:
+        return text
+    text, count = re.subn(r"^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={vdd}", text, flags=re.MULTILINE)
+    if count != 1:
+        raise RingError("the corner header has no single vdd parameter")
+    return text
+
+
+def nominal_period(band, cscale=1.0):
+    return (1 + NOMINAL_CODE_STEP * band) * cscale / NOMINAL_BAND0_HZ
+
+
+# Decks
+
+def _driver_input(high):
+    """Driver input node for a static level; the driver inverts."""
+    return "0" if high else "vdd"
+
+
+def deck(corner, band, kind, vctrl=VMID, temperature=None, vdd=None, period=None, step_divider=1,
+         length=1):
+    """One ring run: kind is 'frequency' or one of STARTS.
+
+    period is the expected period of a frequency run, which sets its time
+    step and length; length stretches the run.
+    """
+    if not 0 <= band < BANDS:
+        raise RingError(f"band {band} lies outside 0 to {BANDS - 1}")
+    if kind != "frequency" and kind not in STARTS:
+        raise RingError(f"unknown run kind {kind!r}")
+    replace = {f"NB{index}": _driver_input((band >> index) & 1) for index in range(4)}
+    replace.update({"SUPPLY": "{vdd}", "NBIAS": "0", "NSETTLE": "{vdd}", "NPRESET": "vdd", "UIC": ""})
+    if period is None:
+        period = nominal_period(band)
+
+    # frequency run from a running state
+    # P0 and P4 start apart and the latches set the other taps, so the first
+    # cycle comes at once and every bias node starts settled.
+    if kind == "frequency":
+        if not WINDOW[0] - 1e-9 <= vctrl <= WINDOW[1] + 1e-9:
+            raise RingError(f"VCTRL {vctrl} V lies outside the control window")
+        step = period / STEPS_PER_CYCLE
+        stop = RUN_PERIODS * period * length
+        control = f"Vctl vctl_source 0 {vctrl}\nRctl vctl_source vctrl 10k"
+        initial = ".ic v(p0)=0 v(p4)=0.4 " + f"v(vctrl)={vctrl} v(xlpf.nz)={vctrl}"
+    else:
+        step = START_STEP_S
+        deadline = start_deadline()
+        control = ""
+        replace["NPRESET"] = "0"
+        if kind == "low":
+            initial = ".ic " + " ".join(f"v(p{tap})=0" for tap in range(8))
+            stop = deadline + START_CHECK_CYCLES / TARGET_HZ
+        elif kind == "common_mode":
+            initial = ".ic " + " ".join(f"v(p{tap})={0.40 if tap % 2 == 0 else 0}" for tap in range(8))
+            stop = deadline + START_CHECK_CYCLES / TARGET_HZ
+        elif kind == "ramp":
+            replace["SUPPLY"] = f"pwl(0 0 {RAMP_S:.4e} {{vdd}})"
+            replace["UIC"] = "uic"
+            initial = ""
+            stop = RAMP_S + deadline + START_CHECK_CYCLES / TARGET_HZ
+        else:
+            # BIAS_EN rises at the first edge and SETTLE stays high to the end of the Bias step
+            start = enable_time()
+            replace["NBIAS"] = f"pwl(0 {{vdd}} {start:.4e} {{vdd}} {start + EDGE_S:.4e} 0)"
+            end = start + BIAS_STEP_S
+            replace["NSETTLE"] = (f"pwl(0 {{vdd}} {start:.4e} {{vdd}} {start + EDGE_S:.4e} 0 "
+                                  f"{end:.4e} 0 {end + EDGE_S:.4e} {{vdd}})")
+            initial = ""
+            stop = end + 0.1e-9
+    step /= step_divider
+    replace.update({
+        "CONTROL": control,
+        "INITIAL": initial,
+        "STEP": f"{step:.4e}",
+        "STOP": f"{stop:.4e}",
+    })
+    body = BENCH
+    for key, value in replace.items():
+        body = body.replace(key, value)
+    title = f"Lipsq ring, band {band}, {kind}" + (f" at VCTRL {vctrl} V" if kind == "frequency" else "")
+    return "\n".join([title, header(corner, temperature, vdd), spice.netlist(CELLS), body])
+
+
+def start_deadline():
+    return START_STAGE_DELAYS / (8 * TARGET_HZ)
+
+
+def enable_time():
+    return 0.1e-9
+
+
+def read_wave(folder):
+    path = Path(folder) / "wave.txt"
+    if not path.is_file():
+        raise RingError(f"no waveform written in {folder}")
+    try:
+        data = np.loadtxt(path, skiprows=1)
+    except ValueError as error:
+        raise RingError(f"waveform in {folder} is garbled: {error}") from None
+    if data.ndim != 2 or data.shape[1] != 1 + len(COLUMNS) or data.shape[0] < 50:
+        raise RingError(f"waveform in {folder} is garbled")
+    wave = {"time": data[:, 0]}
+    for index, name in enumerate(COLUMNS):
+        wave[name] = data[:, index + 1]
+    return wave
+
+
+# Measurements
+
+def tap_frequency(time, tap, settle_cycles=SETTLE_CYCLES, cycles=MEASURE_CYCLES):
+    """Frequency of a tap over its last cycles, after at least settle_cycles earlier cycles."""
+    time = np.asarray(time, dtype=float)
+    tap = np.asarray(tap, dtype=float)
+    later = tap[time >= time[0] + (time[-1] - time[0]) / 2]
+    if later.size < 2:
+        raise RingError("the run is too short to measure the tap")
+    level = (later.min() + later.max()) / 2
+    edges = measure.crossings(time, tap, level)
+    if edges.size < settle_cycles + cycles + 1:
+        raise RingError(f"the tap gave {edges.size} rising edges, {settle_cycles + cycles + 1} are needed")
+    return measure.frequency(edges[-(cycles + 1):])
+
+
+def full_swing_cycles(time, tap, supply, start, stop, low=0.2, high=0.8):
+    """Cycles of a tap between start and stop that span low to high of its supply.
+
+    The supply is the ring supply VRING, whose mean over the window sets the
+    levels, so a ring that stops with VRING up and its taps at mid-level
+    counts no cycle.
+    """
+    time, tap = measure._trace(time, tap)
+    _, supply = measure._trace(time, supply)
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise RingError("the check window holds no samples")
+    rail = float(np.mean(supply[inside]))
+    if rail <= 0:
+        return 0
+    edges = measure.crossings(time[inside], tap[inside], rail / 2)
+    count = 0
+    for first, second in zip(edges[:-1], edges[1:]):
+        cycle = tap[(time >= first) & (time <= second)]
+        if cycle.size and cycle.min() <= low * rail and cycle.max() >= high * rail:
+            count += 1
+    return count
+
+
+def settle_pct(value, settled):
+    """Distance of a value from its settled value, in percent of the settled value."""
+    if not (np.isfinite(value) and np.isfinite(settled)) or settled == 0:
+        raise ValueError("settling needs a finite value and a finite, non-zero settled value")
+    return float(100 * abs(value - settled) / abs(settled))
+
+
+def mean_between(time, value, start, stop):
+    grid, samples = measure.window(time, value, start, stop)
+    return float(np.mean(samples))
+
+
+# Ledger of the fine range
+
+def search_error_pct(vmid_frequencies, count=SEARCH_COUNT):
+    """Worst error that the band search leaves: half the largest band step plus one count."""
+    if count <= 0:
+        raise ValueError("the search count must be positive")
+    return float(tuning.band_steps_pct(vmid_frequencies).max() / 2 + 100 / count)
+
+
+def hold_margin_pct(fine_min, search_error, drift, spare=SPARE_PCT):
+    """Fine range left once the search error, the drift and the spare are taken."""
+    terms = [fine_min, search_error, drift, spare]
+    if not all(np.isfinite(term) for term in terms):
+        raise ValueError("a term of the hold ledger is missing")
+    if fine_min <= 0 or search_error < 0 or drift < 0 or spare < 0:
+        raise ValueError("a term of the hold ledger has the wrong sign")
+    return float(fine_min - search_error - drift - spare)
+
+
+def range_extremes(band15_low, band0_high):
+    """Highest frequency of band 15 at the window's low end and lowest of band 0 at its high end."""
+    low = tuning._frequencies(np.append(band15_low, 1.0))[:-1]
+    high = tuning._frequencies(np.append(band0_high, 1.0))[:-1]
+    return float(low.max()), float(high.min())
+
+
+# Runs
+
+class Runner:
+    """ngspice runs of one corner, at most two at once."""
+
+    def __init__(self, corner, folder, jobs=2):
+        self.corner = corner
+        self.folder = Path(folder)
+        data = spice.corners()[corner]
+        self.temperature = float(data["temp"])
+        self.vdd = spice.corners_vdd(corner)
+        self.cscale = float(data.get("params", {}).get("cscale", 1.0))
+        self.pool = concurrent.futures.ThreadPoolExecutor(max_workers=jobs)
+        self.lock = threading.Lock()
+        self.decks = 0
+        self.cache = {}
+
+    def close(self):
+        self.pool.shutdown(wait=True, cancel_futures=True)
+
+    def condition(self, temperature=None, vdd=None):
+        """Override of temperature and supply, or None where it is the corner's own."""
+        if temperature is not None and float(temperature) == self.temperature:
+            temperature = None
+        if vdd is not None and abs(float(vdd) - self.vdd) < 1e-9:
+            vdd = None
+        return temperature, vdd
+
+    def label(self, temperature=None, vdd=None):
+        temperature = self.temperature if temperature is None else temperature
+        vdd = self.vdd if vdd is None else vdd
+        return f"{temperature:g} C, {vdd:g} V"
+
+    def _run(self, name, band, kind, vctrl=VMID, temperature=None, vdd=None, period=None, length=1):
+        """Run one deck; on a collapsing time step, rerun it at a finer step."""
+        folder = self.folder / name
+        for divider in FALLBACK_DIVIDERS:
+            text = deck(self.corner, band, kind, vctrl, temperature, vdd, period, divider, length)
+            with self.lock:
+                self.decks += 1
+            try:
+                spice.run_timed(text, folder, "deck")
+                return read_wave(folder)
+            except spice.SpiceError as error:
+                if "timestep too small" not in str(error).lower() or divider == FALLBACK_DIVIDERS[-1]:
+                    raise RingError(f"{name}: {error}") from None
+                (folder / "deck.log").rename(folder / f"collapsed_{divider}.log")
+                print(f"  {name}: time step collapsed, rerun at a finer step", flush=True)
+        raise RingError(f"{name}: no time step was left to try")
+
+    def _frequency(self, name, band, vctrl, temperature, vdd, period):
+        print(f"ring {self.corner}: band {band} at VCTRL {vctrl} V, {self.label(temperature, vdd)}", flush=True)
+        for length in (1, 2):
+            wave = self._run(name, band, "frequency", vctrl, temperature, vdd, period, length)
+            try:
+                frequency = tap_frequency(wave["time"], wave["p0"])
+                break
+            except RingError as error:
+                if length == 2 or "rising edges" not in str(error):
+                    raise RingError(f"{name}: {error}") from None
+                print(f"  {name}: {error}, rerun at twice the length", flush=True)
+        start = wave["time"][-1] - MEASURE_CYCLES / frequency
+        vctrl_seen = mean_between(wave["time"], wave["vctrl"], start, wave["time"][-1])
+        if abs(vctrl_seen - vctrl) > 1e-3:
+            raise RingError(f"{name}: VCTRL sat at {vctrl_seen:.4f} V, not {vctrl} V")
+        icoarse = mean_between(wave["time"], wave["icoarse"], start, wave["time"][-1])
+        return frequency, icoarse
+
+    def frequency(self, band, vctrl, temperature=None, vdd=None, expected=None):
+        """Future of (frequency, coarse current) of one band at one VCTRL, run once per condition.
+
+        expected is the frequency the run is sized for; by default the bank's
+        nominal frequency scaled by the corner's capacitors.
+        """
+        temperature, vdd = self.condition(temperature, vdd)
+        key = (band, round(vctrl, 4), temperature, vdd)
+        period = nominal_period(band, self.cscale) if expected is None else 1 / expected
+        name = f"b{band:02d}_{vctrl * 1000:.0f}mv"
+        if temperature is not None or vdd is not None:
+            name += "_" + self.label(temperature, vdd).replace(" C, ", "c_").replace(" V", "v")
+        with self.lock:
+            if key not in self.cache:
+                self.cache[key] = self.pool.submit(self._frequency, name, band, vctrl, temperature, vdd, period)
+            return self.cache[key]
+
+    def _start(self, band, kind):
+        print(f"ring {self.corner}: start {kind.replace('_', ' ')} at band {band}", flush=True)
+        wave = self._run(f"start_{kind}", band, kind)
+        begin = start_deadline() + (RAMP_S if kind == "ramp" else 0.0) + (enable_time() if kind == "enable" else 0.0)
+        cycles = full_swing_cycles(wave["time"], wave["p0"], wave["vring"], begin,
+                                   begin + START_CHECK_CYCLES / TARGET_HZ)
+        return cycles, wave
+
+    def start(self, band, kind):
+        """Future of (full-swing cycles after the deadline, waveform) of one start."""
+        return self.pool.submit(self._start, band, kind)

@@ -1,0 +1,149 @@
+import math
+
+import numpy as np
+import pytest
+
+from lipsq import ring, spice
+
+
+def sine(frequency, stop=3e-9, low=0.0, high=0.42, points=20000):
+    time = np.linspace(0, stop, points)
+    return time, low + (high - low) * (0.5 + 0.5 * np.sin(2 * math.pi * frequency * time))
+
+
+def test_header_takes_another_supply(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.temp 125\n.param vdd=0.665\n.param cscale=1.2\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    text = ring.header("ss", temperature=-40, vdd=0.735)
+    assert ".param vdd=0.735\n" in text and "0.665" not in text
+    assert ".temp -40\n" in text
+    assert ring.header("ss") == header.read_text()
+    header.write_text("* ss\n.temp 125\n")
+    with pytest.raises(spice.SpiceError):
+        ring.header("ss", vdd=0.735)
+
+
+def test_frequency_deck_sets_the_band_and_control_voltage():
+    text = ring.deck("tt", 5, "frequency", vctrl=0.2)
+    assert "Xdb0 vdd 0 0 b0 driver" in text and "Xdb1 vdd 0 vdd b1 driver" in text
+    assert "Xdb2 vdd 0 0 b2 driver" in text and "Xdb3 vdd 0 vdd b3 driver" in text
+    assert "Vctl vctl_source 0 0.2\n" in text
+    assert ".ic v(p0)=0 v(p4)=0.4" in text
+    assert "uic" not in text
+
+
+def test_start_decks():
+    common = ring.deck("tt", 5, "common_mode")
+    assert ".ic v(p0)=0.4 v(p1)=0 v(p2)=0.4 v(p3)=0" in common
+    ramp = ring.deck("tt", 5, "ramp")
+    assert "Vdd vdd 0 pwl(0 0 1.0000e-09 {vdd})" in ramp and " uic\n" in ramp
+    enable = ring.deck("tt", 5, "enable")
+    assert "Vnbias nbias 0 pwl(0 {vdd} 1.0000e-10 {vdd} 1.2000e-10 0)" in enable
+    assert "1.2810e-07 0 1.2812e-07 {vdd})" in enable and ".tran 4.0000e-12 1.2820e-07 " in enable
+
+
+@pytest.mark.parametrize("arguments", [
+    (16, "frequency"), (-1, "frequency"), (5, "sideways"),
+])
+def test_bad_decks_fail(arguments):
+    with pytest.raises(ring.RingError):
+        ring.deck("tt", *arguments)
+    with pytest.raises(ring.RingError):
+        ring.deck("tt", 5, "frequency", vctrl=0.5)
+
+
+def test_tap_frequency_of_a_known_tone():
+    time, tap = sine(5.0e9)
+    assert ring.tap_frequency(time, tap) == pytest.approx(5.0e9, rel=1e-4)
+    time, tap = sine(2.5e9, stop=6e-9)
+    assert ring.tap_frequency(time, tap) == pytest.approx(2.5e9, rel=1e-4)
+
+
+def test_tap_frequency_needs_settled_cycles():
+    time, tap = sine(2.0e9, stop=3e-9)
+    with pytest.raises(ring.RingError):
+        ring.tap_frequency(time, tap)
+
+
+def test_full_swing_counts_only_full_cycles():
+    time, tap = sine(5.0e9, stop=4e-9)
+    supply = np.full_like(time, 0.42)
+    assert ring.full_swing_cycles(time, tap, supply, 2.05e-9, 3.95e-9) == 8
+    _, small = sine(5.0e9, stop=4e-9, low=0.15, high=0.27)
+    assert ring.full_swing_cycles(time, small, supply, 2e-9, 4e-9) == 0
+    stopped = np.full_like(time, 0.313)
+    assert ring.full_swing_cycles(time, stopped, supply, 2e-9, 4e-9) == 0
+    assert ring.full_swing_cycles(time, tap, np.zeros_like(time), 2e-9, 4e-9) == 0
+
+
+def test_full_swing_needs_a_window():
+    time, tap = sine(5.0e9)
+    with pytest.raises(ring.RingError):
+        ring.full_swing_cycles(time, tap, np.full_like(time, 0.42), 5e-9, 6e-9)
+
+
+def test_settling_of_known_currents():
+    assert ring.settle_pct(20.1e-6, 20.0e-6) == pytest.approx(0.5)
+    assert ring.settle_pct(19.9e-6, 20.0e-6) == pytest.approx(0.5)
+    assert ring.settle_pct(10.0e-6, 20.0e-6) == pytest.approx(50.0)
+    for value, settled in [(20e-6, 0.0), (float("nan"), 20e-6)]:
+        with pytest.raises(ValueError):
+            ring.settle_pct(value, settled)
+
+
+def test_search_error_takes_the_largest_step():
+    bank = [5.5e9, 5.0e9, 4.6e9]
+    assert ring.search_error_pct(bank) == pytest.approx(5.0 + 100 / 128)
+    assert ring.search_error_pct(bank[::-1]) == pytest.approx(5.0 + 100 / 128)
+    assert ring.search_error_pct(bank, count=64) == pytest.approx(5.0 + 100 / 64)
+    with pytest.raises(ValueError):
+        ring.search_error_pct(bank, count=0)
+
+
+def test_hold_margin_ledger():
+    assert ring.hold_margin_pct(12.0, 5.78, 2.0) == pytest.approx(3.22)
+    assert ring.hold_margin_pct(8.0, 5.78, 2.0) == pytest.approx(-0.78)
+    assert ring.hold_margin_pct(12.0, 5.78, 2.0, spare=0.0) == pytest.approx(4.22)
+    for terms in [(12.0, 5.78, -2.0), (12.0, -5.78, 2.0), (-12.0, 5.78, 2.0), (12.0, float("nan"), 2.0)]:
+        with pytest.raises(ValueError):
+            ring.hold_margin_pct(*terms)
+
+
+def test_range_extremes_pick_the_worst_of_each():
+    low, high = ring.range_extremes([3.8e9, 3.95e9, 3.7e9], [5.3e9, 5.1e9, 5.6e9])
+    assert (low, high) == (3.95e9, 5.1e9)
+    low, high = ring.range_extremes([3.7e9, 3.95e9, 3.8e9][::-1], [5.6e9, 5.1e9, 5.3e9])
+    assert (low, high) == (3.95e9, 5.1e9)
+    with pytest.raises(ValueError):
+        ring.range_extremes([], [5.1e9])
+    with pytest.raises(ValueError):
+        ring.range_extremes([3.9e9], [float("nan")])
+
+
+def test_missing_or_garbled_waveform_fails(tmp_path):
+    with pytest.raises(ring.RingError):
+        ring.read_wave(tmp_path)
+    (tmp_path / "wave.txt").write_text("time a b\n" + "0 1 2\n" * 200)
+    with pytest.raises(ring.RingError):
+        ring.read_wave(tmp_path)
+    (tmp_path / "wave.txt").write_text("names\n" + "0 1 x\n" * 200)
+    with pytest.raises(ring.RingError):
+        ring.read_wave(tmp_path)
+
+
+def test_waveform_columns(tmp_path):
+    columns = [np.arange(100) * 1e-12] + [np.full(100, float(index)) for index in range(len(ring.COLUMNS))]
+    np.savetxt(tmp_path / "wave.txt", np.column_stack(columns), header="names", comments="")
+    wave = ring.read_wave(tmp_path)
+    assert wave["p0"][0] == 0 and wave["p4"][0] == 4 and wave["vring"][0] == 8 and wave["vmid"][0] == 10 and wave["icoarse"][0] == 11
+
+
+def test_runner_treats_the_corner_as_no_override(tmp_path):
+    runner = ring.Runner("ss", tmp_path)
+    try:
+        assert runner.condition(125, 0.665) == (None, None)
+        assert runner.condition(-40, 0.665) == (-40, None)
+        assert runner.condition(125, 0.735) == (None, 0.735)
+    finally:
+        runner.close()
