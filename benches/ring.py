@@ -19,8 +19,8 @@ from lipsq import ring, spice, tuning  # noqa: E402
 #   and 125 C crossed with 0.665 and 0.735 V (12 runs, less those that equal
 #   the corner);
 #   the 5.0 GHz band at VMID at -40 and 125 C at the corner's supply (up to 2);
-#   four starts of the 5.0 GHz band, the one from BIAS_EN rising 128 ns long
-#   for the Bias step.
+#   four starts of band 15, the one from BIAS_EN rising 128 ns long for the
+#   Bias step.
 VOLTAGES = [ring.WINDOW[0], ring.VMID, ring.WINDOW[1]]
 
 
@@ -45,9 +45,10 @@ def measure_corner(runner):
     f_corner, icoarse_settled = vmid_jobs[band].result()
 
     # queue the long Bias step first, then the window ends, the other starts and the corner ends
-    starts = {"enable": runner.start(band, "enable")}
+    f_start = vmid_column[ring.START_BAND]
+    starts = {"enable": runner.start(ring.START_BAND, "enable", f_start)}
     jobs = {(code, volts): runner.frequency(code, volts) for code in range(ring.BANDS) for volts in VOLTAGES}
-    starts.update({kind: runner.start(band, kind) for kind in ring.STARTS if kind != "enable"})
+    starts.update({kind: runner.start(ring.START_BAND, kind, f_start) for kind in ring.STARTS if kind != "enable"})
     ends = [(temperature, vdd) for temperature in ring.TEMPERATURE_ENDS for vdd in ring.SUPPLY_ENDS]
     hold_end = [runner.frequency(band, ring.VMID, *end, expected=f_corner) for end in ends]
     warm = {temperature: runner.frequency(band, ring.VMID, temperature, expected=f_corner)
@@ -106,8 +107,9 @@ def measure_corner(runner):
         cycles, wave = job.result()
         passed = cycles >= ring.START_MIN_CYCLES
         failures += not passed
-        print(f"  start {kind.replace('_', ' ')}: {cycles} full-swing cycles after "
-              f"{ring.START_STAGE_DELAYS} stage delays, {'runs' if passed else 'FAILED'}")
+        print(f"  start {kind.replace('_', ' ')} at band {ring.START_BAND}: {cycles} full-swing cycles of "
+              f"{ring.START_CHECK_CYCLES} after {ring.START_STAGE_DELAYS} stage delays, "
+              f"{'runs' if passed else 'failed'}")
     print(f"start_failures = {failures}")
 
     # coarse current at the end of the Bias step
@@ -120,6 +122,9 @@ def measure_corner(runner):
     preset_error = ring.mean_between(wave["time"], wave["vctrl"] - wave["vmid"], end - 1e-9, end)
     print(f"preset_error_mv = {preset_error * 1e3:.3f}")
 
+    start_cpu = sum(cpu for name, cpu in runner.cpu.items() if name.startswith("start_"))
+    print(f"  ngspice CPU: {start_cpu:.0f} s in the starts, "
+          f"{sum(runner.cpu.values()) - start_cpu:.0f} s in the frequency runs")
     print(f"ngspice_runs = {runner.decks}")
     # CPU of every ngspice process, reruns included
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

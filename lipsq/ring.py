@@ -38,10 +38,10 @@ START_CHECK_CYCLES = 8
 START_MIN_CYCLES = 4
 RAMP_S = 1e-9
 EDGE_S = 20e-12
-# Time step of the start runs, 50 steps a cycle at 5.0 GHz
-# The Bias step run is the longest of the bench. At 6 and 8 ps the time step
-# collapsed or the Newton iterations rose, so it costs no less at a coarser step.
-START_STEP_S = 4e-12
+# Starts run at the slowest band, where a ring leaves a balanced state most slowly.
+# It also halves the cost of the Bias step run, the longest of the bench. At
+# 25 steps a cycle that run collapsed its time step or took more Newton iterations.
+START_BAND = 15
 # Finer steps that a run falls back to when the time step collapses
 FALLBACK_DIVIDERS = [1, 2, 4]
 
@@ -179,21 +179,22 @@ def deck(corner, band, kind, vctrl=VMID, temperature=None, vdd=None, period=None
         control = f"Vctl vctl_source 0 {vctrl}\nRctl vctl_source vctrl 10k"
         initial = ".ic v(p0)=0 v(p4)=0.4 " + f"v(vctrl)={vctrl} v(xlpf.nz)={vctrl}"
     else:
-        step = START_STEP_S
+        step = period / STEPS_PER_CYCLE
         deadline = start_deadline()
+        check = START_CHECK_CYCLES * period
         control = ""
         replace["NPRESET"] = "0"
         if kind == "low":
             initial = ".ic " + " ".join(f"v(p{tap})=0" for tap in range(8))
-            stop = deadline + START_CHECK_CYCLES / TARGET_HZ
+            stop = deadline + check
         elif kind == "common_mode":
             initial = ".ic " + " ".join(f"v(p{tap})={0.40 if tap % 2 == 0 else 0}" for tap in range(8))
-            stop = deadline + START_CHECK_CYCLES / TARGET_HZ
+            stop = deadline + check
         elif kind == "ramp":
             replace["SUPPLY"] = f"pwl(0 0 {RAMP_S:.4e} {{vdd}})"
             replace["UIC"] = "uic"
             initial = ""
-            stop = RAMP_S + deadline + START_CHECK_CYCLES / TARGET_HZ
+            stop = RAMP_S + deadline + check
         else:
             # BIAS_EN rises at the first edge and SETTLE stays high to the end of the Bias step
             start = enable_time()
@@ -334,6 +335,7 @@ class Runner:
         self.pool = concurrent.futures.ThreadPoolExecutor(max_workers=jobs)
         self.lock = threading.Lock()
         self.decks = 0
+        self.cpu = {}
         self.cache = {}
 
     def close(self):
@@ -360,7 +362,9 @@ class Runner:
             with self.lock:
                 self.decks += 1
             try:
-                spice.run_timed(text, folder, "deck")
+                _, cpu = spice.run_timed(text, folder, "deck")
+                with self.lock:
+                    self.cpu[name] = cpu
                 return read_wave(folder)
             except spice.SpiceError as error:
                 if "timestep too small" not in str(error).lower() or divider == FALLBACK_DIVIDERS[-1]:
@@ -404,14 +408,18 @@ class Runner:
                 self.cache[key] = self.pool.submit(self._frequency, name, band, vctrl, temperature, vdd, period)
             return self.cache[key]
 
-    def _start(self, band, kind):
+    def _start(self, band, kind, period):
         print(f"ring {self.corner}: start {kind.replace('_', ' ')} at band {band}", flush=True)
-        wave = self._run(f"start_{kind}", band, kind)
+        wave = self._run(f"start_{kind}", band, kind, period=period)
         begin = start_deadline() + (RAMP_S if kind == "ramp" else 0.0) + (enable_time() if kind == "enable" else 0.0)
         cycles = full_swing_cycles(wave["time"], wave["p0"], wave["vring"], begin,
-                                   begin + START_CHECK_CYCLES / TARGET_HZ)
+                                   begin + START_CHECK_CYCLES * period)
         return cycles, wave
 
-    def start(self, band, kind):
-        """Future of (full-swing cycles after the deadline, waveform) of one start."""
-        return self.pool.submit(self._start, band, kind)
+    def start(self, band, kind, expected):
+        """Future of (full-swing cycles after the deadline, waveform) of one start.
+
+        expected is the band's frequency at the corner, which sets the time
+        step and the length of the check after the deadline.
+        """
+        return self.pool.submit(self._start, band, kind, 1 / expected)

@@ -38,9 +38,11 @@ def test_start_decks():
     assert ".ic v(p0)=0.4 v(p1)=0 v(p2)=0.4 v(p3)=0" in common
     ramp = ring.deck("tt", 5, "ramp")
     assert "Vdd vdd 0 pwl(0 0 1.0000e-09 {vdd})" in ramp and " uic\n" in ramp
-    enable = ring.deck("tt", 5, "enable")
+    enable = ring.deck("tt", 15, "enable", period=300e-12)
     assert "Vnbias nbias 0 pwl(0 {vdd} 1.0000e-10 {vdd} 1.2000e-10 0)" in enable
-    assert "1.2810e-07 0 1.2812e-07 {vdd})" in enable and ".tran 4.0000e-12 1.2820e-07 " in enable
+    assert "1.2810e-07 0 1.2812e-07 {vdd})" in enable and ".tran 6.0000e-12 1.2820e-07 " in enable
+    low = ring.deck("tt", 15, "low", period=300e-12)
+    assert ".tran 6.0000e-12 7.4000e-09 " in low
 
 
 @pytest.mark.parametrize("arguments", [
