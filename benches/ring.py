@@ -40,13 +40,14 @@ def main(argv=None):
 def measure_corner(runner):
     # choose the band for 5.0 GHz at VMID
     vmid_jobs = [runner.frequency(band, ring.VMID) for band in range(ring.BANDS)]
-    vmid_column = np.array([job.result()[0] for job in vmid_jobs])
+    vmid_column = np.array([job.result() for job in vmid_jobs])
     band = tuning.nearest_band(vmid_column, ring.TARGET_HZ)
-    f_corner, icoarse_settled = vmid_jobs[band].result()
+    f_corner = vmid_column[band]
 
     # queue the long Bias step first, then the window ends, the other starts and the corner ends
     f_start = vmid_column[ring.START_BAND]
     starts = {"enable": runner.start(ring.START_BAND, "enable", f_start)}
+    settled = runner.settled(ring.START_BAND, f_start)
     jobs = {(code, volts): runner.frequency(code, volts) for code in range(ring.BANDS) for volts in VOLTAGES}
     starts.update({kind: runner.start(ring.START_BAND, kind, f_start) for kind in ring.STARTS if kind != "enable"})
     ends = [(temperature, vdd) for temperature in ring.TEMPERATURE_ENDS for vdd in ring.SUPPLY_ENDS]
@@ -55,7 +56,7 @@ def measure_corner(runner):
             for temperature in {*ring.TEMPERATURE_ENDS, runner.temperature}}
 
     # range over every band and the window
-    table = np.array([[jobs[code, volts].result()[0] for volts in VOLTAGES] for code in range(ring.BANDS)])
+    table = np.array([[jobs[code, volts].result() for volts in VOLTAGES] for code in range(ring.BANDS)])
     low_end = [runner.frequency(ring.BANDS - 1, ring.WINDOW[0], *end, expected=table[-1, 0]) for end in ends]
     high_end = [runner.frequency(0, ring.WINDOW[1], *end, expected=table[0, -1]) for end in ends]
     fine = tuning.fine_range_pct(table)
@@ -74,8 +75,8 @@ def measure_corner(runner):
     print(f"f_band_5ghz_ghz = {f_corner / 1e9:.4f}")
 
     # range at the temperature and supply ends
-    low_values = [job.result()[0] for job in low_end]
-    high_values = [job.result()[0] for job in high_end]
+    low_values = [job.result() for job in low_end]
+    high_values = [job.result() for job in high_end]
     for end, low, high in zip(ends, low_values, high_values):
         print(f"  {runner.label(*end)}: band 15 at 0.20 V {low / 1e9:.4f} GHz, band 0 at 0.45 V {high / 1e9:.4f} GHz")
     f_low_extreme, f_high_extreme = ring.range_extremes(low_values, high_values)
@@ -83,13 +84,13 @@ def measure_corner(runner):
     print(f"f_high_extremes_ghz = {f_high_extreme / 1e9:.4f}")
 
     # drift over temperature at the corner's supply
-    warm_values = {temperature: job.result()[0] for temperature, job in sorted(warm.items())}
+    warm_values = {temperature: job.result() for temperature, job in sorted(warm.items())}
     for temperature, value in warm_values.items():
         print(f"  band {band} at VMID, {runner.label(temperature)}: {value / 1e9:.4f} GHz")
     print(f"temperature_drift_pct = {tuning.drift_pct(list(warm_values.values())):.3f}")
 
     # hold ledger
-    hold_values = [job.result()[0] for job in hold_end]
+    hold_values = [job.result() for job in hold_end]
     for end, value in zip(ends, hold_values):
         print(f"  band {band} at VMID, {runner.label(*end)}: {value / 1e9:.4f} GHz")
     step_max = tuning.band_steps_pct(vmid_column).max()
@@ -112,15 +113,19 @@ def measure_corner(runner):
               f"{'runs' if passed else 'failed'}")
     print(f"start_failures = {failures}")
 
-    # coarse current at the end of the Bias step
+    # ring current at the end of the Bias step
+    # The coarse current reaches the ring only through the tails of ringsrc, so
+    # the ring current with VCTRL preset to VMID stands for it. It is averaged
+    # over whole cycles of the ring, here and in the settled run.
     wave = starts["enable"].result()[1]
     end = ring.enable_time() + ring.BIAS_STEP_S
-    icoarse_end = ring.mean_between(wave["time"], wave["icoarse"], end - 1e-9, end)
-    print(f"icoarse_settled_ua = {icoarse_settled * 1e6:.4f}")
-    print(f"icoarse_bias_end_ua = {icoarse_end * 1e6:.4f}")
-    print(f"bias_settle_pct = {ring.settle_pct(icoarse_end, icoarse_settled):.3f}")
-    preset_error = ring.mean_between(wave["time"], wave["vctrl"] - wave["vmid"], end - 1e-9, end)
+    iring_end = ring.cycle_mean(wave["time"], wave["iring"], wave["p0"], end - ring.SETTLE_WINDOW_S, end)
+    iring_settled = settled.result()
+    preset_error = ring.mean_between(wave["time"], wave["vctrl"] - wave["vmid"], end - ring.SETTLE_WINDOW_S, end)
+    print(f"iring_settled_ma = {iring_settled * 1e3:.4f}")
+    print(f"iring_bias_end_ma = {iring_end * 1e3:.4f}")
     print(f"preset_error_mv = {preset_error * 1e3:.3f}")
+    print(f"bias_settle_pct = {ring.settle_pct(iring_end, iring_settled):.3f}")
 
     start_cpu = sum(cpu for name, cpu in runner.cpu.items() if name.startswith("start_"))
     print(f"  ngspice CPU: {start_cpu:.0f} s in the starts, "

@@ -19,6 +19,7 @@ SUPPLY_ENDS = (0.665, 0.735)
 SEARCH_COUNT = 128
 SPARE_PCT = 1.0
 BIAS_STEP_S = 128e-9
+SETTLE_WINDOW_S = 1e-9
 
 # A band's period from its bank code, for the run length and time step only.
 # The fit follows the ring at typical (7.5 GHz at band 0, 9.7 % more capacitance
@@ -46,6 +47,7 @@ START_BAND = 15
 FALLBACK_DIVIDERS = [1, 2, 4]
 
 STARTS = ("low", "common_mode", "ramp", "enable")
+KINDS = ("frequency", "settled") + STARTS
 
 BENCH = """
 * logic drivers
@@ -69,9 +71,9 @@ Xdsettle vdd 0 nsettle settle driver
 Xdpreset vdd 0 NPRESET preset driver
 
 * bias, current source, filter and ring
-Xbias vdd 0 bias_en settle vmid icoarse_bias bias
-Vicoarse icoarse icoarse_bias 0
-Xsrc vdd 0 vctrl vmid icoarse bias_en vring ipb inb ringsrc
+Xbias vdd 0 bias_en settle vmid icoarse bias
+Xsrc vdd 0 vctrl vmid icoarse bias_en vring_source ipb inb ringsrc
+Viring vring_source vring 0
 Xlpf vctrl vmid preset 0 lpf
 Xring vring 0 b0 b1 b2 b3 p0 p1 p2 p3 p4 p5 p6 p7 ring
 CONTROL
@@ -116,12 +118,12 @@ INITIAL
 set wr_singlescale
 set wr_vecnames
 run
-wrdata wave.txt v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(vring) v(vctrl) v(vmid) i(vicoarse)
+wrdata wave.txt v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(vring) v(vctrl) v(vmid) i(viring)
 .endc
 .end
 """
 
-COLUMNS = [f"p{tap}" for tap in range(8)] + ["vring", "vctrl", "vmid", "icoarse"]
+COLUMNS = [f"p{tap}" for tap in range(8)] + ["vring", "vctrl", "vmid", "iring"]
 
 
 class RingError(spice.SpiceError):
@@ -154,14 +156,15 @@ def _driver_input(high):
 
 def deck(corner, band, kind, vctrl=VMID, temperature=None, vdd=None, period=None, step_divider=1,
          length=1):
-    """One ring run: kind is 'frequency' or one of STARTS.
+    """One ring run of a kind in KINDS.
 
-    period is the expected period of a frequency run, which sets its time
-    step and length; length stretches the run.
+    frequency runs at a fixed VCTRL, settled runs with everything enabled and
+    VCTRL preset to VMID, and the starts as named. period is the expected
+    period, which sets the time step and the length; length stretches the run.
     """
     if not 0 <= band < BANDS:
         raise RingError(f"band {band} lies outside 0 to {BANDS - 1}")
-    if kind != "frequency" and kind not in STARTS:
+    if kind not in KINDS:
         raise RingError(f"unknown run kind {kind!r}")
     replace = {f"NB{index}": _driver_input((band >> index) & 1) for index in range(4)}
     replace.update({"SUPPLY": "{vdd}", "NBIAS": "0", "NSETTLE": "{vdd}", "NPRESET": "vdd", "UIC": ""})
@@ -178,6 +181,12 @@ def deck(corner, band, kind, vctrl=VMID, temperature=None, vdd=None, period=None
         stop = RUN_PERIODS * period * length
         control = f"Vctl vctl_source 0 {vctrl}\nRctl vctl_source vctrl 10k"
         initial = ".ic v(p0)=0 v(p4)=0.4 " + f"v(vctrl)={vctrl} v(xlpf.nz)={vctrl}"
+    elif kind == "settled":
+        step = period / STEPS_PER_CYCLE
+        stop = RUN_PERIODS * period * length
+        control = ""
+        replace["NPRESET"] = "0"
+        initial = ".ic v(p0)=0 v(p4)=0.4"
     else:
         step = period / STEPS_PER_CYCLE
         deadline = start_deadline()
@@ -294,6 +303,24 @@ def mean_between(time, value, start, stop):
     return float(np.mean(samples))
 
 
+def cycle_mean(time, value, tap, start, stop):
+    """Mean of a value over the whole tap cycles between start and stop.
+
+    A tap with fewer than two rising edges there has no ripple to cancel, so
+    the mean is then taken over the whole window.
+    """
+    time, value = measure._trace(time, value)
+    _, tap = measure._trace(time, tap)
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise RingError("the averaging window holds no samples")
+    level = (tap[inside].min() + tap[inside].max()) / 2
+    edges = measure.crossings(time[inside], tap[inside], level)
+    if edges.size >= 2:
+        start, stop = edges[0], edges[-1]
+    return mean_between(time, value, start, stop)
+
+
 # Ledger of the fine range
 
 def search_error_pct(vmid_frequencies, count=SEARCH_COUNT):
@@ -388,11 +415,10 @@ class Runner:
         vctrl_seen = mean_between(wave["time"], wave["vctrl"], start, wave["time"][-1])
         if abs(vctrl_seen - vctrl) > 1e-3:
             raise RingError(f"{name}: VCTRL sat at {vctrl_seen:.4f} V, not {vctrl} V")
-        icoarse = mean_between(wave["time"], wave["icoarse"], start, wave["time"][-1])
-        return frequency, icoarse
+        return frequency
 
     def frequency(self, band, vctrl, temperature=None, vdd=None, expected=None):
-        """Future of (frequency, coarse current) of one band at one VCTRL, run once per condition.
+        """Future of the frequency of one band at one VCTRL, run once per condition.
 
         expected is the frequency the run is sized for; by default the bank's
         nominal frequency scaled by the corner's capacitors.
@@ -407,6 +433,17 @@ class Runner:
             if key not in self.cache:
                 self.cache[key] = self.pool.submit(self._frequency, name, band, vctrl, temperature, vdd, period)
             return self.cache[key]
+
+    def _settled(self, band, period):
+        print(f"ring {self.corner}: band {band} settled, VCTRL preset to VMID", flush=True)
+        wave = self._run("settled", band, "settled", period=period)
+        frequency = tap_frequency(wave["time"], wave["p0"])
+        return cycle_mean(wave["time"], wave["iring"], wave["p0"],
+                          wave["time"][-1] - MEASURE_CYCLES / frequency, wave["time"][-1])
+
+    def settled(self, band, expected):
+        """Future of the ring current with everything enabled and settled, VCTRL preset to VMID."""
+        return self.pool.submit(self._settled, band, 1 / expected)
 
     def _start(self, band, kind, period):
         print(f"ring {self.corner}: start {kind.replace('_', ' ')} at band {band}", flush=True)

@@ -45,6 +45,13 @@ def test_start_decks():
     assert ".tran 6.0000e-12 7.4000e-09 " in low
 
 
+def test_settled_deck_presets_the_control_voltage():
+    text = ring.deck("tt", 15, "settled", period=300e-12)
+    assert "Xdpreset vdd 0 0 preset driver" in text and "Xdsettle vdd 0 nsettle settle driver" in text
+    assert "Vnsettle nsettle 0 {vdd}" in text and "Vctl" not in text
+    assert ".tran 6.0000e-12 3.6000e-09 " in text
+
+
 @pytest.mark.parametrize("arguments", [
     (16, "frequency"), (-1, "frequency"), (5, "sideways"),
 ])
@@ -83,6 +90,17 @@ def test_full_swing_needs_a_window():
     time, tap = sine(5.0e9)
     with pytest.raises(ring.RingError):
         ring.full_swing_cycles(time, tap, np.full_like(time, 0.42), 5e-9, 6e-9)
+
+
+def test_cycle_mean_takes_whole_cycles():
+    time, tap = sine(5.0e9)
+    current = 3.7e-3 + 0.4e-3 * np.sin(2 * math.pi * 5.0e9 * time + 1.0)
+    assert ring.cycle_mean(time, current, tap, 1.93e-9, 2.83e-9) == pytest.approx(3.7e-3, rel=1e-4)
+    assert ring.mean_between(time, current, 1.93e-9, 2.83e-9) != pytest.approx(3.7e-3, rel=1e-3)
+    stopped = np.full_like(time, 0.31)
+    assert ring.cycle_mean(time, np.full_like(time, 2e-3), stopped, 1e-9, 2e-9) == pytest.approx(2e-3)
+    with pytest.raises(ring.RingError):
+        ring.cycle_mean(time, current, tap, 4e-9, 5e-9)
 
 
 def test_settling_of_known_currents():
@@ -138,7 +156,7 @@ def test_waveform_columns(tmp_path):
     columns = [np.arange(100) * 1e-12] + [np.full(100, float(index)) for index in range(len(ring.COLUMNS))]
     np.savetxt(tmp_path / "wave.txt", np.column_stack(columns), header="names", comments="")
     wave = ring.read_wave(tmp_path)
-    assert wave["p0"][0] == 0 and wave["p4"][0] == 4 and wave["vring"][0] == 8 and wave["vmid"][0] == 10 and wave["icoarse"][0] == 11
+    assert wave["p0"][0] == 0 and wave["p4"][0] == 4 and wave["vring"][0] == 8 and wave["vmid"][0] == 10 and wave["iring"][0] == 11
 
 
 def test_runner_treats_the_corner_as_no_override(tmp_path):
