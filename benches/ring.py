@@ -114,9 +114,11 @@ def measure_corner(runner):
     print(f"start_failures = {failures}")
 
     # ring current at the end of the Bias step
-    # The coarse current reaches the ring only through the tails of ringsrc, so
-    # the ring current with VCTRL preset to VMID stands for it. It is averaged
-    # over whole cycles of the ring, here and in the settled run.
+    # With VCTRL preset to VMID the ring current is the coarse current scaled by
+    # the ringsrc mirror, so it stands for the coarse current, whichever way the
+    # bias block passes that current on. A preset that has not settled moves it
+    # too, and preset_error_mv tells the two apart. Both runs average the ring
+    # current over whole ring cycles.
     wave = starts["enable"].result()[1]
     end = ring.enable_time() + ring.BIAS_STEP_S
     iring_end = ring.cycle_mean(wave["time"], wave["iring"], wave["p0"], end - ring.SETTLE_WINDOW_S, end)

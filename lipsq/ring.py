@@ -51,9 +51,11 @@ KINDS = ("frequency", "settled") + STARTS
 
 BENCH = """
 * logic drivers
+* The band lines carry up to 1024 switch fins and SETTLE several hundred. With
+* 2-fin drivers the band lines bounced and the time step collapsed on them.
 .subckt driver VDD VSS IN OUT
-Np OUT IN VDD VDD pmos_lvt l=20n nfin=2
-Nn OUT IN VSS VSS nmos_lvt l=20n nfin=2
+Np OUT IN VDD VDD pmos_lvt l=20n nfin=16
+Nn OUT IN VSS VSS nmos_lvt l=20n nfin=16
 .ends driver
 
 * supply
@@ -110,6 +112,13 @@ Cwvmid vmid 0 {0.15f*wire}
 Cwicoarse icoarse 0 {0.15f*wire}
 Cwipb ipb 0 {0.15f*wire}
 Cwinb inb 0 {0.15f*wire}
+Cwb0 b0 0 {0.15f*wire}
+Cwb1 b1 0 {0.15f*wire}
+Cwb2 b2 0 {0.15f*wire}
+Cwb3 b3 0 {0.15f*wire}
+Cwbias bias_en 0 {0.15f*wire}
+Cwsettle settle 0 {0.15f*wire}
+Cwpreset preset 0 {0.15f*wire}
 
 INITIAL
 .option method=trap rshunt=1e12
