@@ -48,7 +48,8 @@ def measure_corner(runner):
     f_start = vmid_column[ring.START_BAND]
     starts = {"enable": runner.start(ring.START_BAND, "enable", f_start)}
     settled = runner.settled(ring.START_BAND, f_start)
-    jobs = {(code, volts): runner.frequency(code, volts) for code in range(ring.BANDS) for volts in VOLTAGES}
+    jobs = {(code, volts): runner.frequency(code, volts, expected=vmid_column[code])
+            for code in range(ring.BANDS) for volts in VOLTAGES}
     starts.update({kind: runner.start(ring.START_BAND, kind, f_start) for kind in ring.STARTS if kind != "enable"})
     ends = [(temperature, vdd) for temperature in ring.TEMPERATURE_ENDS for vdd in ring.SUPPLY_ENDS]
     hold_end = [runner.frequency(band, ring.VMID, *end, expected=f_corner) for end in ends]

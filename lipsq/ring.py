@@ -32,6 +32,9 @@ MEASURE_CYCLES = 4
 # Expected periods of a frequency run, enough for a ring a third slower than expected.
 # A run that still comes short is rerun once at twice the length.
 RUN_PERIODS = 12
+# A ring this much faster than expected is rerun at its own period, because
+# fewer steps a cycle bias the frequency low (0.5 % at 25 steps).
+FAST_LIMIT = 1.2
 
 # Starts must reach full swing within this many stage delays of a ring at 5.0 GHz.
 START_STAGE_DELAYS = 200
@@ -411,15 +414,22 @@ class Runner:
 
     def _frequency(self, name, band, vctrl, temperature, vdd, period):
         print(f"ring {self.corner}: band {band} at VCTRL {vctrl} V, {self.label(temperature, vdd)}", flush=True)
-        for length in (1, 2):
+        length = 1
+        for attempt in range(2):
             wave = self._run(name, band, "frequency", vctrl, temperature, vdd, period, length)
             try:
                 frequency = tap_frequency(wave["time"], wave["p0"])
-                break
             except RingError as error:
-                if length == 2 or "rising edges" not in str(error):
+                if attempt or "rising edges" not in str(error):
                     raise RingError(f"{name}: {error}") from None
                 print(f"  {name}: {error}, rerun at twice the length", flush=True)
+                length = 2
+                continue
+            if attempt or frequency * period < FAST_LIMIT:
+                break
+            # rerun a ring far faster than expected, at its own period
+            print(f"  {name}: {frequency / 1e9:.3f} GHz, rerun at {STEPS_PER_CYCLE} steps of its cycle", flush=True)
+            period = 1 / frequency
         start = wave["time"][-1] - MEASURE_CYCLES / frequency
         vctrl_seen = mean_between(wave["time"], wave["vctrl"], start, wave["time"][-1])
         if abs(vctrl_seen - vctrl) > 1e-3:

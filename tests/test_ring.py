@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -165,5 +166,56 @@ def test_runner_treats_the_corner_as_no_override(tmp_path):
         assert runner.condition(125, 0.665) == (None, None)
         assert runner.condition(-40, 0.665) == (-40, None)
         assert runner.condition(125, 0.735) == (None, 0.735)
+    finally:
+        runner.close()
+
+
+def fake_ngspice(monkeypatch, frequency, vctrl=0.325):
+    """Stand-in for ngspice that writes a ring running at frequency for each deck."""
+    decks = []
+
+    def run_timed(text, folder, name, osdi=()):
+        step, stop = (float(value) for value in text.split("\n.tran ")[1].split()[:2])
+        decks.append((step, stop))
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        time = np.arange(0, stop, step)
+        tap = 0.21 + 0.21 * np.sin(2 * math.pi * frequency * time)
+        others = [np.full_like(time, value) for value in (0.21,) * 7 + (0.42, vctrl, vctrl, 3.7e-3)]
+        np.savetxt(Path(folder) / "wave.txt", np.column_stack([time, tap] + others), header="names", comments="")
+        return "", 1.0
+
+    monkeypatch.setattr(spice, "run_timed", run_timed)
+    return decks
+
+
+def test_runner_measures_and_reruns_a_fast_ring(tmp_path, monkeypatch):
+    decks = fake_ngspice(monkeypatch, 6.0e9)
+    runner = ring.Runner("tt", tmp_path)
+    try:
+        assert runner.frequency(5, 0.325, expected=4.0e9).result() == pytest.approx(6.0e9, rel=1e-3)
+        assert len(decks) == 2
+        assert decks[1][0] == pytest.approx(1 / 6.0e9 / ring.STEPS_PER_CYCLE, rel=1e-3)
+        assert runner.frequency(5, 0.325, 25).result() == pytest.approx(6.0e9, rel=1e-3)
+        assert len(decks) == 2
+    finally:
+        runner.close()
+
+
+def test_runner_reruns_a_short_run_at_twice_the_length(tmp_path, monkeypatch):
+    decks = fake_ngspice(monkeypatch, 3.0e9)
+    runner = ring.Runner("tt", tmp_path)
+    try:
+        assert runner.frequency(5, 0.325, expected=4.5e9).result() == pytest.approx(3.0e9, rel=1e-3)
+        assert [stop for _, stop in decks] == pytest.approx([12 / 4.5e9, 24 / 4.5e9], rel=1e-3)
+    finally:
+        runner.close()
+
+
+def test_runner_fails_on_a_control_voltage_off_target(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, 5.0e9, vctrl=0.31)
+    runner = ring.Runner("tt", tmp_path)
+    try:
+        with pytest.raises(ring.RingError):
+            runner.frequency(5, 0.325, expected=5.0e9).result()
     finally:
         runner.close()
