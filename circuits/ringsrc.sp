@@ -1,53 +1,59 @@
 * Ring current source
 .subckt ringsrc VDD VSS VCTRL VMID ICOARSE EN VRING IPB INB
+*.PININFO VDD:B VSS:B VCTRL:I VMID:I ICOARSE:I EN:I VRING:O IPB:O INB:O
 
 * enable inverter
 Npen ENB EN VDD VDD pmos_lvt l=20n nfin=2
 Nnen ENB EN VSS VSS nmos_lvt l=20n nfin=2
 
-* coarse reference diode
-* 0.2 pF filters its noise above about 100 MHz and still settles in a few ns after EN.
-Npcd ICOARSE ICOARSE VDD VDD pmos_lvt l=40n nfin=24
-Ccd ICOARSE VDD {0.2p*cscale}
+* coarse share of IRING straight from the filtered gate line, 2/3 at the window centre
+* It copies the bias block's diode at the same density and length, so no mirror
+* stage adds noise after the filter.
+Npmc VRING ICOARSE VDD VDD pmos_lvt l=80n nfin=1108
 
-* tails at 5x the reference and the follower bias at 0.75x
-* Long channels keep these ratios within a few percent over corners, because the
-* standing current of the VMID follower is their difference.
-Npt1 S1 ICOARSE VDD VDD pmos_lvt l=40n nfin=120
-Npt2 S2 ICOARSE VDD VDD pmos_lvt l=40n nfin=120
-Npnb NB ICOARSE VDD VDD pmos_lvt l=40n nfin=24
-Nnnb NB NB VSS VSS nmos_lvt l=40n nfin=16
+* tails at 11.5x the bias diode and the follower bias at 2.8x
+* 80 nm channels keep these ratios within a few percent over corners and supply,
+* because the standing current of the VMID follower is their difference.
+Npt1 S1 ICOARSE VDD VDD pmos_lvt l=80n nfin=115
+Npt2 S2 ICOARSE VDD VDD pmos_lvt l=80n nfin=115
+Npnb NB ICOARSE VDD VDD pmos_lvt l=80n nfin=28
+Nnnb NB NB VSS VSS nmos_lvt l=80n nfin=16
 
 * flipped followers copy VCTRL and VMID onto the ends of Rvi
 * 384 slvt fins keep the inputs in weak inversion, so S1 stays 0.1 V below VDD at
-* VCTRL = 0.45 V. The slvt shunts keep the follower drains low enough for VCTRL = 0.20 V.
-Npi1 D1 VCTRL S1 VDD pmos_slvt l=20n nfin=384
-Npi2 D2 VMID S2 VDD pmos_slvt l=20n nfin=384
-Nnb1 D1 NB VSS VSS nmos_lvt l=40n nfin=12
-Nnb2 D2 NB VSS VSS nmos_lvt l=40n nfin=12
-Nns1 S1 D1 VSS VSS nmos_slvt l=20n nfin=72
-Nns2 S2 D2 VSS VSS nmos_slvt l=20n nfin=72
-Rvi S1 S2 {9.1k*rscale}
+* VCTRL = 0.45 V. With Rvi at 785 ohm the followers need about 13 mS, so the
+* inputs run at 60 uA on 40 nm and their drains see 80 nm sinks. The shunts are
+* long lvt devices, because S2 falls by 0.13 V from -40 to 125 C and short slvt
+* shunts then moved the fine mirror's ratio.
+Npi1 D1 VCTRL S1 VDD pmos_slvt l=40n nfin=384
+Npi2 D2 VMID S2 VDD pmos_slvt l=40n nfin=384
+Nnb1 D1 NB VSS VSS nmos_lvt l=80n nfin=16
+Nnb2 D2 NB VSS VSS nmos_lvt l=80n nfin=16
+Nns1 S1 D1 VSS VSS nmos_lvt l=40n nfin=200
+Nns2 S2 D2 VSS VSS nmos_lvt l=40n nfin=200
+* The fine path gains only 6 after Rvi, because Rvi's own noise reaches IRING in
+* proportion to the square root of that gain at a fixed M*Rvi.
+Rvi S1 S2 {785*rscale}
 
-* VMID shunt current into the ring mirror, 1.33x
-Nnm2 G D2 VSS VSS nmos_slvt l=20n nfin=96
+* VMID shunt current into the fine mirror, 1x
+Nnm2 G D2 VSS VSS nmos_lvt l=40n nfin=200
 
-* ring mirror, 34x
-* 3060 long-channel fins hold the output resistance near 790 ohm at typical and 420 ohm
-* at the slow corner, with 0.22 V of headroom, against the ring's own 40 to 50 ohm.
-Npd G G VDD VDD pmos_lvt l=40n nfin=90
-Npm VRING G VDD VDD pmos_lvt l=40n nfin=3060
+* fine mirror, 6x, about 1/3 of IRING at the window centre
+Npd G G VDD VDD pmos_lvt l=40n nfin=92
+Npf VRING G VDD VDD pmos_lvt l=40n nfin=554
 
-* replica at 1/180 of the ring current, and the detector unit diodes
+* replica at 1/277 of both shares for Ip = 13 uA, and the detector unit diodes
 * The NMOS unit sits near the ring supply at Ip, so it loads the replica drain directly
-* and the replica sees the same drain voltage as the ring mirror.
-Npr INB G VDD VDD pmos_lvt l=40n nfin=17
+* and the replica sees the same drain voltage as the ring's sources.
+Nprc INB ICOARSE VDD VDD pmos_lvt l=80n nfin=4
+Nprf INB G VDD VDD pmos_lvt l=40n nfin=2
 Nnb INB INB VSS VSS nmos_lvt l=40n nfin=4
 Nmb IPB INB VSS VSS nmos_lvt l=40n nfin=4
 Npb IPB IPB VDD VDD pmos_lvt l=40n nfin=4
 
-* disable, ring current and detector bias off
-Npoc ICOARSE EN VDD VDD pmos_lvt l=20n nfin=2
+* disable, fine share and detector bias off
+* The bias block lifts the coarse gate line itself, because a pull-up here would
+* leak through the coarse filter resistor when hot.
 Npog G EN VDD VDD pmos_lvt l=20n nfin=4
 Npop IPB EN VDD VDD pmos_lvt l=20n nfin=2
 Nnon INB ENB VSS VSS nmos_lvt l=20n nfin=2
