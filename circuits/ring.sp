@@ -1,53 +1,79 @@
 * Four-stage ring oscillator
 .subckt ring VRING VSS B0 B1 B2 B3 P0 P1 P2 P3 P4 P5 P6 P7
+*.PININFO VRING:B VSS:B B0:I B1:I B2:I B3:I P0:O P1:O P2:O P3:O P4:O P5:O P6:O P7:O
 
 * stage 0, with the crossed feedback from stage 3
-* 192 slvt fins hold VRING near 0.42 V at 3.7 mA, which leaves the source 0.22 V
-* of headroom at the slow corner
-Npa0 P0 P3 VRING VRING pmos_slvt l=20n nfin=192
-Nna0 P0 P3 VSS VSS nmos_slvt l=20n nfin=192
-Npb0 P4 P7 VRING VRING pmos_slvt l=20n nfin=192
-Nnb0 P4 P7 VSS VSS nmos_slvt l=20n nfin=192
+* Main, feed-forward and latch fins together hold VRING near 0.40 V at 3.8 mA,
+* below the first ring's 0.42 V, so the current source keeps its headroom.
+Npa0 P0 P3 VRING VRING pmos_slvt l=20n nfin=96
+Nna0 P0 P3 VSS VSS nmos_slvt l=20n nfin=96
+Npb0 P4 P7 VRING VRING pmos_slvt l=20n nfin=96
+Nnb0 P4 P7 VSS VSS nmos_slvt l=20n nfin=96
+* stage 0 feed-forward from two stages back
+* The main inverters alone form one loop of eight inversions, whose static state
+* (even taps high, odd low) survives latches of a third of the main pair. Feed-forward
+* and latch together outweigh the main pair by 1/8, so that state has no stable point.
+* The feed-forward current leads the main one by 45 degrees, which speeds the ring
+* where a stronger latch would slow it.
+Npfa0 P0 P2 VRING VRING pmos_slvt l=20n nfin=72
+Nnfa0 P0 P2 VSS VSS nmos_slvt l=20n nfin=72
+Npfb0 P4 P6 VRING VRING pmos_slvt l=20n nfin=72
+Nnfb0 P4 P6 VSS VSS nmos_slvt l=20n nfin=72
 * stage 0 latch
-* A third of the main pair keeps the taps apart from any start and leaves the
-* stage delay to the main pair.
-Npla0 P0 P4 VRING VRING pmos_slvt l=20n nfin=64
-Nnla0 P0 P4 VSS VSS nmos_slvt l=20n nfin=64
-Nplb0 P4 P0 VRING VRING pmos_slvt l=20n nfin=64
-Nnlb0 P4 P0 VSS VSS nmos_slvt l=20n nfin=64
+* A latch of 3/8 of the main pair keeps the taps of a stage apart and damps the
+* common-mode oscillation that the feed-forward would feed.
+Npla0 P0 P4 VRING VRING pmos_slvt l=20n nfin=36
+Nnla0 P0 P4 VSS VSS nmos_slvt l=20n nfin=36
+Nplb0 P4 P0 VRING VRING pmos_slvt l=20n nfin=36
+Nnlb0 P4 P0 VSS VSS nmos_slvt l=20n nfin=36
 
 * stage 1
-Npa1 P1 P4 VRING VRING pmos_slvt l=20n nfin=192
-Nna1 P1 P4 VSS VSS nmos_slvt l=20n nfin=192
-Npb1 P5 P0 VRING VRING pmos_slvt l=20n nfin=192
-Nnb1 P5 P0 VSS VSS nmos_slvt l=20n nfin=192
+Npa1 P1 P4 VRING VRING pmos_slvt l=20n nfin=96
+Nna1 P1 P4 VSS VSS nmos_slvt l=20n nfin=96
+Npb1 P5 P0 VRING VRING pmos_slvt l=20n nfin=96
+Nnb1 P5 P0 VSS VSS nmos_slvt l=20n nfin=96
+* stage 1 feed-forward from two stages back
+Npfa1 P1 P3 VRING VRING pmos_slvt l=20n nfin=72
+Nnfa1 P1 P3 VSS VSS nmos_slvt l=20n nfin=72
+Npfb1 P5 P7 VRING VRING pmos_slvt l=20n nfin=72
+Nnfb1 P5 P7 VSS VSS nmos_slvt l=20n nfin=72
 * stage 1 latch
-Npla1 P1 P5 VRING VRING pmos_slvt l=20n nfin=64
-Nnla1 P1 P5 VSS VSS nmos_slvt l=20n nfin=64
-Nplb1 P5 P1 VRING VRING pmos_slvt l=20n nfin=64
-Nnlb1 P5 P1 VSS VSS nmos_slvt l=20n nfin=64
+Npla1 P1 P5 VRING VRING pmos_slvt l=20n nfin=36
+Nnla1 P1 P5 VSS VSS nmos_slvt l=20n nfin=36
+Nplb1 P5 P1 VRING VRING pmos_slvt l=20n nfin=36
+Nnlb1 P5 P1 VSS VSS nmos_slvt l=20n nfin=36
 
 * stage 2
-Npa2 P2 P5 VRING VRING pmos_slvt l=20n nfin=192
-Nna2 P2 P5 VSS VSS nmos_slvt l=20n nfin=192
-Npb2 P6 P1 VRING VRING pmos_slvt l=20n nfin=192
-Nnb2 P6 P1 VSS VSS nmos_slvt l=20n nfin=192
+Npa2 P2 P5 VRING VRING pmos_slvt l=20n nfin=96
+Nna2 P2 P5 VSS VSS nmos_slvt l=20n nfin=96
+Npb2 P6 P1 VRING VRING pmos_slvt l=20n nfin=96
+Nnb2 P6 P1 VSS VSS nmos_slvt l=20n nfin=96
+* stage 2 feed-forward from two stages back
+Npfa2 P2 P4 VRING VRING pmos_slvt l=20n nfin=72
+Nnfa2 P2 P4 VSS VSS nmos_slvt l=20n nfin=72
+Npfb2 P6 P0 VRING VRING pmos_slvt l=20n nfin=72
+Nnfb2 P6 P0 VSS VSS nmos_slvt l=20n nfin=72
 * stage 2 latch
-Npla2 P2 P6 VRING VRING pmos_slvt l=20n nfin=64
-Nnla2 P2 P6 VSS VSS nmos_slvt l=20n nfin=64
-Nplb2 P6 P2 VRING VRING pmos_slvt l=20n nfin=64
-Nnlb2 P6 P2 VSS VSS nmos_slvt l=20n nfin=64
+Npla2 P2 P6 VRING VRING pmos_slvt l=20n nfin=36
+Nnla2 P2 P6 VSS VSS nmos_slvt l=20n nfin=36
+Nplb2 P6 P2 VRING VRING pmos_slvt l=20n nfin=36
+Nnlb2 P6 P2 VSS VSS nmos_slvt l=20n nfin=36
 
 * stage 3
-Npa3 P3 P6 VRING VRING pmos_slvt l=20n nfin=192
-Nna3 P3 P6 VSS VSS nmos_slvt l=20n nfin=192
-Npb3 P7 P2 VRING VRING pmos_slvt l=20n nfin=192
-Nnb3 P7 P2 VSS VSS nmos_slvt l=20n nfin=192
+Npa3 P3 P6 VRING VRING pmos_slvt l=20n nfin=96
+Nna3 P3 P6 VSS VSS nmos_slvt l=20n nfin=96
+Npb3 P7 P2 VRING VRING pmos_slvt l=20n nfin=96
+Nnb3 P7 P2 VSS VSS nmos_slvt l=20n nfin=96
+* stage 3 feed-forward from two stages back
+Npfa3 P3 P5 VRING VRING pmos_slvt l=20n nfin=72
+Nnfa3 P3 P5 VSS VSS nmos_slvt l=20n nfin=72
+Npfb3 P7 P1 VRING VRING pmos_slvt l=20n nfin=72
+Nnfb3 P7 P1 VSS VSS nmos_slvt l=20n nfin=72
 * stage 3 latch
-Npla3 P3 P7 VRING VRING pmos_slvt l=20n nfin=64
-Nnla3 P3 P7 VSS VSS nmos_slvt l=20n nfin=64
-Nplb3 P7 P3 VRING VRING pmos_slvt l=20n nfin=64
-Nnlb3 P7 P3 VSS VSS nmos_slvt l=20n nfin=64
+Npla3 P3 P7 VRING VRING pmos_slvt l=20n nfin=36
+Nnla3 P3 P7 VSS VSS nmos_slvt l=20n nfin=36
+Nplb3 P7 P3 VRING VRING pmos_slvt l=20n nfin=36
+Nnlb3 P7 P3 VSS VSS nmos_slvt l=20n nfin=36
 
 * fixed load, equal on every tap
 * With the bank it spans 2.5:1 at the window centre and puts 5.0 GHz in band 5 at typical.
