@@ -18,7 +18,7 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--bands", type=int, nargs="+", default=BANDS)
-    parser.add_argument("--starts", nargs="+", default=list(start.STARTS), choices=list(start.STARTS))
+    parser.add_argument("--starts", nargs="+", default=start.KINDS, choices=start.KINDS)
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
     folder = Path(args.folder or spice.ROOT / "build" / "ring_start" / args.corner)

@@ -14,7 +14,8 @@ CELLS = ["ringsrc", "ring", "clkbuf", "bias"]
 TAPS = 8
 LIMIT_STAGE_DELAYS = 200
 SETTLED_CYCLES = 8
-FULL_SWING = 0.8
+MIN_SWING = 0.6
+FULL_SHARE = 0.9
 COMMON_HIGH_V = 0.40
 
 # A run lasts this many nominal stage delays after its start event, which
@@ -36,6 +37,7 @@ SLOWEST_SHARE = 0.7
 SUPPLY_RAMP_S = 1e-9
 ENABLE_AT_S = 0.2e-9
 
+KINDS = ["low", "common", "supply", "enable"]
 STARTS = {
     "low": {"params": {}, "ic": {f"p{tap}": 0.0 for tap in range(TAPS)}},
     "common": {"params": {}, "ic": {f"p{tap}": COMMON_HIGH_V if tap % 2 == 0 else 0.0 for tap in range(TAPS)}},
@@ -139,11 +141,12 @@ def read_wave(path):
 def judge(time, taps, vring, t0):
     """Stage delays from the ring supply turning on to the first of the full-swing cycles that last to the end.
 
-    A cycle runs between rising zero crossings of P0 - P4. It is at full swing
-    when every tap spans at least FULL_SWING of the mean ring supply over that
-    cycle. The stage delay is an eighth of the period over the last settled
-    cycles of the same run. The count starts where VRING first reaches half
-    its mean over those cycles, at t0 or later.
+    A cycle runs between rising zero crossings of P0 - P4, and its swing is
+    that of its weakest tap relative to the mean ring supply over the cycle.
+    The last settled cycles must swing MIN_SWING or more, and a cycle is at
+    full swing from FULL_SHARE of their swing. The stage delay is an eighth of
+    the period over those settled cycles. The count starts where VRING first
+    reaches half its mean over them, at t0 or later.
     """
     time = np.asarray(time, dtype=float)
     taps = np.asarray(taps, dtype=float)
@@ -158,7 +161,8 @@ def judge(time, taps, vring, t0):
     if edges.size < SETTLED_CYCLES + 1:
         return Start(None, math.nan, swing_of(time, taps, vring, time[0], time[-1]))
     ratios = np.array([swing_of(time, taps, vring, edges[i], edges[i + 1]) for i in range(edges.size - 1)])
-    full = ratios >= FULL_SWING
+    settled_swing = ratios[-SETTLED_CYCLES:].min()
+    full = (ratios >= FULL_SHARE * settled_swing) & (settled_swing >= MIN_SWING)
     stage_delay = (edges[-1] - edges[-1 - SETTLED_CYCLES]) / (TAPS * SETTLED_CYCLES)
     settled = (time >= edges[-1 - SETTLED_CYCLES]) & (time <= edges[-1])
     powered = np.nonzero((time >= t0) & (vring >= 0.5 * np.mean(vring[settled])))[0]

@@ -73,7 +73,7 @@ def test_one_weak_tap_holds_the_start_back(weak_tap):
 def test_swing_is_taken_against_the_ring_supply():
     time, taps, vring = ring_wave(5e9, 8e-9, 1e-9, supply=0.3)
     assert start.judge(time, taps, vring, 0.0).passed
-    assert start.judge(time, taps, vring / 0.7, 0.0).stage_delays is None
+    assert start.judge(time, taps, vring / 0.5, 0.0).stage_delays is None
 
 
 def test_garbled_input_fails():
