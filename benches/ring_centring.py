@@ -35,52 +35,62 @@ def extremes(pool, folder, processes):
     return {key: job.result() for key, job in jobs.items()}
 
 
-def bank(pool, folder, process):
-    """Every band at the window ends and centre, at the corner's own temperature and supply."""
+def bank(pool, folder, process, bands):
+    """Bands at the window ends and centre, at the corner's own temperature and supply."""
     jobs = {}
-    for band in range(BANDS):
+    for band in bands:
         for column, control in enumerate(CONTROLS):
             name = f"bank_{process}_b{band:02d}_v{column}"
             jobs[band, column] = pool.submit(start.frequency, process, band, control, folder / name)
     print(f"ring centring: {process} bank, {len(jobs)} runs", flush=True)
-    return np.array([[jobs[band, column].result() for column in range(len(CONTROLS))] for band in range(BANDS)])
+    return np.array([[jobs[band, column].result() for column in range(len(CONTROLS))] for band in bands])
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--processes", nargs="+", default=PROCESSES, choices=PROCESSES)
-    parser.add_argument("--bank", action="store_true", help="also sweep every band at each corner")
+    parser.add_argument("--bank", action="store_true", help="also sweep the bands at each corner")
+    parser.add_argument("--bank-bands", type=int, nargs="+", default=list(range(BANDS)),
+                        help="bands of the sweep; overlaps are taken between those adjacent in code")
+    parser.add_argument("--bank-only", action="store_true", help="skip the temperature and supply ends")
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
     folder = Path(args.folder or spice.ROOT / "build" / "ring_centring")
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         # range ends over temperature and supply
-        ends = extremes(pool, folder, args.processes)
-        print("process  temp  vdd    band15@0.20V  band0@0.45V  (GHz)")
-        for process in args.processes:
+        ends = {} if args.bank_only else extremes(pool, folder, args.processes)
+        if ends:
+            print("process  temp  vdd    band15@0.20V  band0@0.45V  (GHz)")
+        for process in args.processes if ends else []:
             for temperature in TEMPERATURES:
                 for vdd in SUPPLIES:
                     low = ends[process, temperature, vdd, LOW_BAND] / 1e9
                     high = ends[process, temperature, vdd, HIGH_BAND] / 1e9
                     print(f"{process:7s} {temperature:5d} {vdd:.3f}  {low:11.4f}  {high:11.4f}")
-        lows = [value for key, value in ends.items() if key[3] == LOW_BAND]
-        highs = [value for key, value in ends.items() if key[3] == HIGH_BAND]
-        print(f"f_low_extremes_ghz = {max(lows) / 1e9:.4f}")
-        print(f"f_high_extremes_ghz = {min(highs) / 1e9:.4f}")
+        if ends:
+            lows = [value for key, value in ends.items() if key[3] == LOW_BAND]
+            highs = [value for key, value in ends.items() if key[3] == HIGH_BAND]
+            print(f"f_low_extremes_ghz = {max(lows) / 1e9:.4f}")
+            print(f"f_high_extremes_ghz = {min(highs) / 1e9:.4f}")
 
         # every band at each corner
         if args.bank:
             overlaps, fines, ratios = [], [], []
+            bands = sorted(set(args.bank_bands) | {0, BANDS - 1})
+            pairs = [(row, bands.index(band + 1)) for row, band in enumerate(bands) if band + 1 in bands]
             for process in args.processes:
-                table = bank(pool, folder, process)
+                table = bank(pool, folder, process, bands)
                 np.savetxt(folder / f"bank_{process}.txt", table,
-                           header="rows: bands 0..15; columns: VCTRL 0.20 0.325 0.45 V; Hz")
-                overlap = tuning.overlaps_pct(table)
+                           header=f"rows: bands {' '.join(map(str, bands))}; columns: VCTRL 0.20 0.325 0.45 V; Hz")
+                overlap = np.array([tuning.overlaps_pct(table[[low, high]])[0] for low, high in pairs])
                 fine = tuning.fine_range_pct(table)
                 ratio = table[0, 1] / table[-1, 1]
-                print(f"{process}: overlaps % " + " ".join(f"{value:.1f}" for value in overlap))
+                for row, band in enumerate(bands):
+                    print(f"{process} band {band:2d}: " + "  ".join(f"{value / 1e9:.4f}" for value in table[row]))
+                print(f"{process}: overlaps % " + " ".join(
+                    f"{bands[low]}-{bands[high]} {value:.1f}" for (low, high), value in zip(pairs, overlap)))
                 print(f"{process}: fine +/-% " + " ".join(f"{value:.1f}" for value in fine))
                 print(f"{process}: bank {ratio:.3f}:1 at mid control, band 0 {table[0, 1] / 1e9:.3f} GHz, "
                       f"band 15 {table[-1, 1] / 1e9:.3f} GHz")

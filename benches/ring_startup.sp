@@ -5,6 +5,7 @@ Ring start-up from a stated state
 .param ramp=1n
 .param enable_from=1
 .param enable_at=100p
+.param settling=1
 .param bit0='band-2*floor(band/2)'
 .param bit1='floor(band/2)-2*floor(band/4)'
 .param bit2='floor(band/4)-2*floor(band/8)'
@@ -14,19 +15,20 @@ Ring start-up from a stated state
 Vdd vdd 0 pwl(0 {vdd*supply_from} {ramp} {vdd})
 
 * band bits and enables from drivers on the same supply
-* BIAS_EN and SETTLE rise together, as in the Bias step of the sequencer.
+* SETTLE rises with BIAS_EN, as in the Bias step of the sequencer, or stays low as in lock.
 Eb0 nb0 0 vol='v(vdd)*(1-bit0)'
 Eb1 nb1 0 vol='v(vdd)*(1-bit1)'
 Eb2 nb2 0 vol='v(vdd)*(1-bit2)'
 Eb3 nb3 0 vol='v(vdd)*(1-bit3)'
 Ven nen_time 0 pwl(0 {1-enable_from} {enable_at} {1-enable_from} {enable_at+20p} 0)
 Een nen 0 vol='v(vdd)*v(nen_time)'
+Eset nset 0 vol='v(vdd)*(1-settling*(1-v(nen_time)))'
 Xdb0 vdd 0 nb0 b0 drive_inv
 Xdb1 vdd 0 nb1 b1 drive_inv
 Xdb2 vdd 0 nb2 b2 drive_inv
 Xdb3 vdd 0 nb3 b3 drive_inv
 Xden vdd 0 nen bias_en drive_inv
-Xdset vdd 0 nen settle drive_inv
+Xdset vdd 0 nset settle drive_inv
 .subckt drive_inv VDD VSS IN OUT
 Np OUT IN VDD VDD pmos_lvt l=20n nfin=4
 Nn OUT IN VSS VSS nmos_lvt l=20n nfin=4

@@ -76,88 +76,91 @@ Nplb3 P7 P3 VRING VRING pmos_slvt l=20n nfin=36
 Nnlb3 P7 P3 VSS VSS nmos_slvt l=20n nfin=36
 
 * fixed load, equal on every tap
-* With the bank it spans 2.5:1 at the window centre and puts 5.0 GHz in band 5 at typical.
-CfixP0 P0 VSS {84f*cscale}
-CfixP1 P1 VSS {84f*cscale}
-CfixP2 P2 VSS {84f*cscale}
-CfixP3 P3 VSS {84f*cscale}
-CfixP4 P4 VSS {84f*cscale}
-CfixP5 P5 VSS {84f*cscale}
-CfixP6 P6 VSS {84f*cscale}
-CfixP7 P7 VSS {84f*cscale}
+* 112 fF against bank steps of 17.8 fF keeps band 15 at 0.20 V below 3.88 GHz on a fast
+* part with fast passives at 125 C, and band 0 at 0.45 V above 5.15 GHz on a slow part
+* with slow passives, both supply ends. The spread of R times C over corners, which
+* the coarse current follows, sets most of that span.
+CfixP0 P0 VSS {112f*cscale}
+CfixP1 P1 VSS {112f*cscale}
+CfixP2 P2 VSS {112f*cscale}
+CfixP3 P3 VSS {112f*cscale}
+CfixP4 P4 VSS {112f*cscale}
+CfixP5 P5 VSS {112f*cscale}
+CfixP6 P6 VSS {112f*cscale}
+CfixP7 P7 VSS {112f*cscale}
 
 * band bank bit 0
-* 16 switch fins per 13 fF keep the switch RC near 4 ps
-Cb0P0 P0 bp0P0 {13f*cscale}
-Nsw0P0 bp0P0 B0 VSS VSS nmos_lvt l=20n nfin=16
-Cb0P1 P1 bp0P1 {13f*cscale}
-Nsw0P1 bp0P1 B0 VSS VSS nmos_lvt l=20n nfin=16
-Cb0P2 P2 bp0P2 {13f*cscale}
-Nsw0P2 bp0P2 B0 VSS VSS nmos_lvt l=20n nfin=16
-Cb0P3 P3 bp0P3 {13f*cscale}
-Nsw0P3 bp0P3 B0 VSS VSS nmos_lvt l=20n nfin=16
-Cb0P4 P4 bp0P4 {13f*cscale}
-Nsw0P4 bp0P4 B0 VSS VSS nmos_lvt l=20n nfin=16
-Cb0P5 P5 bp0P5 {13f*cscale}
-Nsw0P5 bp0P5 B0 VSS VSS nmos_lvt l=20n nfin=16
-Cb0P6 P6 bp0P6 {13f*cscale}
-Nsw0P6 bp0P6 B0 VSS VSS nmos_lvt l=20n nfin=16
-Cb0P7 P7 bp0P7 {13f*cscale}
-Nsw0P7 bp0P7 B0 VSS VSS nmos_lvt l=20n nfin=16
+* 22 switch fins per 17.8 fF keep the switch RC near 4 ps
+Cb0P0 P0 bp0P0 {17.8f*cscale}
+Nsw0P0 bp0P0 B0 VSS VSS nmos_lvt l=20n nfin=22
+Cb0P1 P1 bp0P1 {17.8f*cscale}
+Nsw0P1 bp0P1 B0 VSS VSS nmos_lvt l=20n nfin=22
+Cb0P2 P2 bp0P2 {17.8f*cscale}
+Nsw0P2 bp0P2 B0 VSS VSS nmos_lvt l=20n nfin=22
+Cb0P3 P3 bp0P3 {17.8f*cscale}
+Nsw0P3 bp0P3 B0 VSS VSS nmos_lvt l=20n nfin=22
+Cb0P4 P4 bp0P4 {17.8f*cscale}
+Nsw0P4 bp0P4 B0 VSS VSS nmos_lvt l=20n nfin=22
+Cb0P5 P5 bp0P5 {17.8f*cscale}
+Nsw0P5 bp0P5 B0 VSS VSS nmos_lvt l=20n nfin=22
+Cb0P6 P6 bp0P6 {17.8f*cscale}
+Nsw0P6 bp0P6 B0 VSS VSS nmos_lvt l=20n nfin=22
+Cb0P7 P7 bp0P7 {17.8f*cscale}
+Nsw0P7 bp0P7 B0 VSS VSS nmos_lvt l=20n nfin=22
 
 * band bank bit 1
-Cb1P0 P0 bp1P0 {26f*cscale}
-Nsw1P0 bp1P0 B1 VSS VSS nmos_lvt l=20n nfin=32
-Cb1P1 P1 bp1P1 {26f*cscale}
-Nsw1P1 bp1P1 B1 VSS VSS nmos_lvt l=20n nfin=32
-Cb1P2 P2 bp1P2 {26f*cscale}
-Nsw1P2 bp1P2 B1 VSS VSS nmos_lvt l=20n nfin=32
-Cb1P3 P3 bp1P3 {26f*cscale}
-Nsw1P3 bp1P3 B1 VSS VSS nmos_lvt l=20n nfin=32
-Cb1P4 P4 bp1P4 {26f*cscale}
-Nsw1P4 bp1P4 B1 VSS VSS nmos_lvt l=20n nfin=32
-Cb1P5 P5 bp1P5 {26f*cscale}
-Nsw1P5 bp1P5 B1 VSS VSS nmos_lvt l=20n nfin=32
-Cb1P6 P6 bp1P6 {26f*cscale}
-Nsw1P6 bp1P6 B1 VSS VSS nmos_lvt l=20n nfin=32
-Cb1P7 P7 bp1P7 {26f*cscale}
-Nsw1P7 bp1P7 B1 VSS VSS nmos_lvt l=20n nfin=32
+Cb1P0 P0 bp1P0 {35.6f*cscale}
+Nsw1P0 bp1P0 B1 VSS VSS nmos_lvt l=20n nfin=44
+Cb1P1 P1 bp1P1 {35.6f*cscale}
+Nsw1P1 bp1P1 B1 VSS VSS nmos_lvt l=20n nfin=44
+Cb1P2 P2 bp1P2 {35.6f*cscale}
+Nsw1P2 bp1P2 B1 VSS VSS nmos_lvt l=20n nfin=44
+Cb1P3 P3 bp1P3 {35.6f*cscale}
+Nsw1P3 bp1P3 B1 VSS VSS nmos_lvt l=20n nfin=44
+Cb1P4 P4 bp1P4 {35.6f*cscale}
+Nsw1P4 bp1P4 B1 VSS VSS nmos_lvt l=20n nfin=44
+Cb1P5 P5 bp1P5 {35.6f*cscale}
+Nsw1P5 bp1P5 B1 VSS VSS nmos_lvt l=20n nfin=44
+Cb1P6 P6 bp1P6 {35.6f*cscale}
+Nsw1P6 bp1P6 B1 VSS VSS nmos_lvt l=20n nfin=44
+Cb1P7 P7 bp1P7 {35.6f*cscale}
+Nsw1P7 bp1P7 B1 VSS VSS nmos_lvt l=20n nfin=44
 
 * band bank bit 2
-Cb2P0 P0 bp2P0 {52f*cscale}
-Nsw2P0 bp2P0 B2 VSS VSS nmos_lvt l=20n nfin=64
-Cb2P1 P1 bp2P1 {52f*cscale}
-Nsw2P1 bp2P1 B2 VSS VSS nmos_lvt l=20n nfin=64
-Cb2P2 P2 bp2P2 {52f*cscale}
-Nsw2P2 bp2P2 B2 VSS VSS nmos_lvt l=20n nfin=64
-Cb2P3 P3 bp2P3 {52f*cscale}
-Nsw2P3 bp2P3 B2 VSS VSS nmos_lvt l=20n nfin=64
-Cb2P4 P4 bp2P4 {52f*cscale}
-Nsw2P4 bp2P4 B2 VSS VSS nmos_lvt l=20n nfin=64
-Cb2P5 P5 bp2P5 {52f*cscale}
-Nsw2P5 bp2P5 B2 VSS VSS nmos_lvt l=20n nfin=64
-Cb2P6 P6 bp2P6 {52f*cscale}
-Nsw2P6 bp2P6 B2 VSS VSS nmos_lvt l=20n nfin=64
-Cb2P7 P7 bp2P7 {52f*cscale}
-Nsw2P7 bp2P7 B2 VSS VSS nmos_lvt l=20n nfin=64
+Cb2P0 P0 bp2P0 {71.2f*cscale}
+Nsw2P0 bp2P0 B2 VSS VSS nmos_lvt l=20n nfin=88
+Cb2P1 P1 bp2P1 {71.2f*cscale}
+Nsw2P1 bp2P1 B2 VSS VSS nmos_lvt l=20n nfin=88
+Cb2P2 P2 bp2P2 {71.2f*cscale}
+Nsw2P2 bp2P2 B2 VSS VSS nmos_lvt l=20n nfin=88
+Cb2P3 P3 bp2P3 {71.2f*cscale}
+Nsw2P3 bp2P3 B2 VSS VSS nmos_lvt l=20n nfin=88
+Cb2P4 P4 bp2P4 {71.2f*cscale}
+Nsw2P4 bp2P4 B2 VSS VSS nmos_lvt l=20n nfin=88
+Cb2P5 P5 bp2P5 {71.2f*cscale}
+Nsw2P5 bp2P5 B2 VSS VSS nmos_lvt l=20n nfin=88
+Cb2P6 P6 bp2P6 {71.2f*cscale}
+Nsw2P6 bp2P6 B2 VSS VSS nmos_lvt l=20n nfin=88
+Cb2P7 P7 bp2P7 {71.2f*cscale}
+Nsw2P7 bp2P7 B2 VSS VSS nmos_lvt l=20n nfin=88
 
 * band bank bit 3
-Cb3P0 P0 bp3P0 {104f*cscale}
-Nsw3P0 bp3P0 B3 VSS VSS nmos_lvt l=20n nfin=128
-Cb3P1 P1 bp3P1 {104f*cscale}
-Nsw3P1 bp3P1 B3 VSS VSS nmos_lvt l=20n nfin=128
-Cb3P2 P2 bp3P2 {104f*cscale}
-Nsw3P2 bp3P2 B3 VSS VSS nmos_lvt l=20n nfin=128
-Cb3P3 P3 bp3P3 {104f*cscale}
-Nsw3P3 bp3P3 B3 VSS VSS nmos_lvt l=20n nfin=128
-Cb3P4 P4 bp3P4 {104f*cscale}
-Nsw3P4 bp3P4 B3 VSS VSS nmos_lvt l=20n nfin=128
-Cb3P5 P5 bp3P5 {104f*cscale}
-Nsw3P5 bp3P5 B3 VSS VSS nmos_lvt l=20n nfin=128
-Cb3P6 P6 bp3P6 {104f*cscale}
-Nsw3P6 bp3P6 B3 VSS VSS nmos_lvt l=20n nfin=128
-Cb3P7 P7 bp3P7 {104f*cscale}
-Nsw3P7 bp3P7 B3 VSS VSS nmos_lvt l=20n nfin=128
+Cb3P0 P0 bp3P0 {142.4f*cscale}
+Nsw3P0 bp3P0 B3 VSS VSS nmos_lvt l=20n nfin=176
+Cb3P1 P1 bp3P1 {142.4f*cscale}
+Nsw3P1 bp3P1 B3 VSS VSS nmos_lvt l=20n nfin=176
+Cb3P2 P2 bp3P2 {142.4f*cscale}
+Nsw3P2 bp3P2 B3 VSS VSS nmos_lvt l=20n nfin=176
+Cb3P3 P3 bp3P3 {142.4f*cscale}
+Nsw3P3 bp3P3 B3 VSS VSS nmos_lvt l=20n nfin=176
+Cb3P4 P4 bp3P4 {142.4f*cscale}
+Nsw3P4 bp3P4 B3 VSS VSS nmos_lvt l=20n nfin=176
+Cb3P5 P5 bp3P5 {142.4f*cscale}
+Nsw3P5 bp3P5 B3 VSS VSS nmos_lvt l=20n nfin=176
+Cb3P6 P6 bp3P6 {142.4f*cscale}
+Nsw3P6 bp3P6 B3 VSS VSS nmos_lvt l=20n nfin=176
+Cb3P7 P7 bp3P7 {142.4f*cscale}
+Nsw3P7 bp3P7 B3 VSS VSS nmos_lvt l=20n nfin=176
 
 * wire load
 CwP0 P0 VSS {0.15f*wire}

@@ -24,15 +24,17 @@ RUN_STAGE_DELAYS = 400
 
 # Nominal band 0 and band 15 at the window centre, typical corner. The
 # switched capacitance grows linearly with the code, so the period does too.
-NOMINAL_BAND0_HZ = 6.0e9
-NOMINAL_BAND15_HZ = 3.8e9
+NOMINAL_BAND0_HZ = 8.8e9
+NOMINAL_BAND15_HZ = 3.4e9
 
 # A running state, from the taps of a settled run at VRING 0.40 V. The ring
-# leaves it within a cycle, so the frequency is counted after SKIP_CYCLES.
+# leaves it within a cycle, so the frequency is counted after SKIP_CYCLES. A
+# run sized for SLOWEST_SHARE of the nominal band is rerun once at twice the
+# length when it holds too few cycles.
 RUNNING_V = [0.03, 0.006, 0.042, 0.228, 0.363, 0.379, 0.32, 0.152]
 SKIP_CYCLES = 3
 COUNT_CYCLES = 10
-SLOWEST_SHARE = 0.7
+SLOWEST_SHARE = 0.8
 
 SUPPLY_RAMP_S = 1e-9
 ENABLE_AT_S = 0.2e-9
@@ -43,9 +45,15 @@ STARTS = {
     "common": {"params": {}, "ic": {f"p{tap}": COMMON_HIGH_V if tap % 2 == 0 else 0.0 for tap in range(TAPS)}},
     "supply": {"params": {"supply_from": 0, "ramp": SUPPLY_RAMP_S}, "ic": {}},
     "enable": {"params": {"enable_from": 0, "enable_at": ENABLE_AT_S}, "ic": {}},
-    "running": {"params": {}, "ic": {f"p{tap}": volts for tap, volts in enumerate(RUNNING_V)}},
+    "running": {"params": {"settling": 0}, "ic": {f"p{tap}": volts for tap, volts in enumerate(RUNNING_V)}},
 }
 
+# Operating-point options, tried in turn. Some corners of the bias block's
+# start-up legs defeat the first Newton pass, and gmin stepping from the
+# start then converges.
+OP_OPTIONS = ["", ".option noopiter", ".option noopiter itl1=500 itl6=200"]
+
+ANALYSIS_MARK = ".tran 1p"
 ANALYSIS = """
 .tran 1p {stop:.4e} 0 2p
 .control
@@ -106,7 +114,7 @@ def with_supply(header, vdd):
     return text
 
 
-def deck(kind, corner, band, control=0.325, temperature=None, vdd=None):
+def deck(kind, corner, band, control=0.325, temperature=None, vdd=None, length=1.0):
     """Deck of one start: low, common, supply, enable, or running for a frequency count."""
     if kind not in STARTS:
         raise ValueError(f"unknown start {kind!r}")
@@ -114,7 +122,7 @@ def deck(kind, corner, band, control=0.325, temperature=None, vdd=None):
     title, _, body = DECK.read_text().partition("\n")
     body = set_params(body, {"band": band, "control": control, **start["params"]})
     if kind == "running":
-        stop = (SKIP_CYCLES + COUNT_CYCLES + 1) / (SLOWEST_SHARE * nominal_hz(band))
+        stop = length * (SKIP_CYCLES + COUNT_CYCLES + 1) / (SLOWEST_SHARE * nominal_hz(band))
     else:
         stop = start_time(kind) + RUN_STAGE_DELAYS / (TAPS * nominal_hz(band))
     header = spice.header(corner, temperature=temperature)
@@ -204,10 +212,22 @@ def failures(results):
     return sum(not result.passed for result in results), max(counts)
 
 
+def simulate(text, folder, name):
+    """Run a deck, retrying with the next operating-point options when the operating point fails."""
+    for options in OP_OPTIONS:
+        try:
+            return spice.run(text.replace(ANALYSIS_MARK, options + "\n" + ANALYSIS_MARK), folder, name)
+        except spice.SpiceError as error:
+            failure = error
+            if "operating point" not in str(error) and "initial timepoint" not in str(error):
+                raise
+    raise failure
+
+
 def run(kind, corner, band, folder, control=0.325, temperature=None):
     """Simulate one start and judge it."""
     folder = Path(folder)
-    spice.run(deck(kind, corner, band, control, temperature), folder, "start")
+    simulate(deck(kind, corner, band, control, temperature), folder, "start")
     time, taps, vring = read_wave(folder / "wave.txt")
     return judge(time, taps, vring, start_time(kind))
 
@@ -230,6 +250,10 @@ def counted_frequency(time, taps):
 def frequency(corner, band, control, folder, temperature=None, vdd=None):
     """Ring frequency at one band and VCTRL, counted from a running state."""
     folder = Path(folder)
-    spice.run(deck("running", corner, band, control, temperature, vdd), folder, "running")
-    time, taps, _ = read_wave(folder / "wave.txt")
+    for length in (1.0, 2.0):
+        simulate(deck("running", corner, band, control, temperature, vdd, length), folder, "running")
+        time, taps, _ = read_wave(folder / "wave.txt")
+        edges = crossings_after(time, taps[0] - taps[4], time[0])
+        if edges.size >= SKIP_CYCLES + COUNT_CYCLES + 1:
+            break
     return counted_frequency(time, taps)

@@ -166,3 +166,27 @@ def test_count_starts_when_the_ring_supply_comes_up():
     assert result.supply_delays == pytest.approx(36.0, abs=0.1)
     assert result.stage_delays == pytest.approx(88.0 - 44.0, abs=0.1)
     assert start.judge(time, taps, vring, 0.0).stage_delays == pytest.approx(44.0, abs=0.1)
+
+
+def test_failed_operating_point_is_retried_with_other_options(monkeypatch):
+    decks = []
+
+    def fake_run(text, folder, name):
+        decks.append(text)
+        if len(decks) < 2:
+            raise start.spice.SpiceError("ngspice reported: Error: The operating point could not be simulated")
+        return "log"
+
+    monkeypatch.setattr(start.spice, "run", fake_run)
+    assert start.simulate("title\n.tran 1p 1n\n", "folder", "deck") == "log"
+    assert ".option noopiter\n.tran 1p" in decks[1]
+
+    def broken_run(text, folder, name):
+        decks.append(text)
+        raise start.spice.SpiceError("ngspice reported: Error: unknown subckt: xring ring")
+
+    decks.clear()
+    monkeypatch.setattr(start.spice, "run", broken_run)
+    with pytest.raises(start.spice.SpiceError):
+        start.simulate("title\n.tran 1p 1n\n", "folder", "deck")
+    assert len(decks) == 1
