@@ -19,8 +19,8 @@ from lipsq import ring, spice, tuning  # noqa: E402
 #   and 125 C crossed with 0.665 and 0.735 V (12 runs, less those that equal
 #   the corner);
 #   the 5.0 GHz band at VMID at -40 and 125 C at the corner's supply (up to 2);
-#   four starts of band 15, the one from BIAS_EN rising 128 ns long for the
-#   Bias step.
+#   four starts of band 15, the supply ramp 41 ns long and the one from
+#   BIAS_EN rising 128 ns long for the Bias step.
 VOLTAGES = [ring.WINDOW[0], ring.VMID, ring.WINDOW[1]]
 
 

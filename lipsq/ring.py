@@ -41,6 +41,10 @@ START_STAGE_DELAYS = 200
 START_CHECK_CYCLES = 8
 START_MIN_CYCLES = 4
 RAMP_S = 1e-9
+# The bias block's current comes up some 20 ns after the supply at typical, so
+# the ramp runs this long after it, and the stage delays of a start that brings
+# the ring current up are counted from the moment it reaches half its final value.
+RAMP_RUN_S = 40e-9
 EDGE_S = 20e-12
 # Starts run at the slowest band, where a ring leaves a balanced state most slowly.
 # It also halves the cost of the Bias step run, the longest of the bench. At
@@ -212,10 +216,12 @@ def deck(corner, band, kind, vctrl=VMID, temperature=None, vdd=None, period=None
             initial = ".ic " + " ".join(f"v(p{tap})={0.40 if tap % 2 == 0 else 0}" for tap in range(8))
             stop = deadline + check
         elif kind == "ramp":
+            # the supply rises in the Bias step, so SETTLE is high with BIAS_EN
             replace["SUPPLY"] = f"pwl(0 0 {RAMP_S:.4e} {{vdd}})"
+            replace["NSETTLE"] = "0"
             replace["UIC"] = "uic"
             initial = ""
-            stop = RAMP_S + deadline + check
+            stop = RAMP_S + RAMP_RUN_S
         else:
             # BIAS_EN rises at the first edge and SETTLE stays high to the end of the Bias step
             start = enable_time()
@@ -301,6 +307,16 @@ def full_swing_cycles(time, tap, supply, start, stop, low=0.2, high=0.8):
         if cycle.size and cycle.min() <= low * rail and cycle.max() >= high * rail:
             count += 1
     return count
+
+
+def supply_time(time, current, stop):
+    """First time the ring current reaches half its mean over the nanosecond before stop."""
+    time, current = measure._trace(time, current)
+    final = mean_between(time, current, stop - SETTLE_WINDOW_S, stop)
+    if final <= 0:
+        return float(stop)
+    reached = np.nonzero(current >= final / 2)[0]
+    return float(time[reached[0]])
 
 
 def settle_pct(value, settled):
@@ -467,7 +483,11 @@ class Runner:
     def _start(self, band, kind, period):
         print(f"ring {self.corner}: start {kind.replace('_', ' ')} at band {band}", flush=True)
         wave = self._run(f"start_{kind}", band, kind, period=period)
-        begin = start_deadline() + (RAMP_S if kind == "ramp" else 0.0) + (enable_time() if kind == "enable" else 0.0)
+        supplied = 0.0
+        if kind in ("ramp", "enable"):
+            stop = wave["time"][-1] if kind == "ramp" else enable_time() + BIAS_STEP_S
+            supplied = supply_time(wave["time"], wave["iring"], stop)
+        begin = supplied + start_deadline()
         cycles = full_swing_cycles(wave["time"], wave["p0"], wave["vring"], begin,
                                    begin + START_CHECK_CYCLES * period)
         return cycles, wave

@@ -39,6 +39,7 @@ def test_start_decks():
     assert ".ic v(p0)=0.4 v(p1)=0 v(p2)=0.4 v(p3)=0" in common
     ramp = ring.deck("tt", 5, "ramp")
     assert "Vdd vdd 0 pwl(0 0 1.0000e-09 {vdd})" in ramp and " uic\n" in ramp
+    assert "Vnsettle nsettle 0 0\n" in ramp and "4.1000e-08" in ramp
     enable = ring.deck("tt", 15, "enable", period=300e-12)
     assert "Vnbias nbias 0 pwl(0 {vdd} 1.0000e-10 {vdd} 1.2000e-10 0)" in enable
     assert "1.2810e-07 0 1.2812e-07 {vdd})" in enable and ".tran 6.0000e-12 1.2820e-07 " in enable
@@ -102,6 +103,14 @@ def test_cycle_mean_takes_whole_cycles():
     assert ring.cycle_mean(time, np.full_like(time, 2e-3), stopped, 1e-9, 2e-9) == pytest.approx(2e-3)
     with pytest.raises(ring.RingError):
         ring.cycle_mean(time, current, tap, 4e-9, 5e-9)
+
+
+def test_supply_time_finds_the_rise_of_the_ring_current():
+    time = np.linspace(0, 40e-9, 4001)
+    current = 3.6e-3 / (1 + np.exp(-(time - 20e-9) / 1e-9))
+    assert ring.supply_time(time, current, 40e-9) == pytest.approx(20e-9, abs=0.02e-9)
+    assert ring.supply_time(time, np.full_like(time, 3.6e-3), 40e-9) == 0.0
+    assert ring.supply_time(time, np.zeros_like(time), 40e-9) == pytest.approx(40e-9)
 
 
 def test_settling_of_known_currents():
