@@ -25,6 +25,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--settled-seeds", type=int, nargs="*", default=[],
+                        help="also run these seeds for 8 ns and compare their settled spacings")
     args = parser.parse_args(argv)
     folder = Path(args.folder or spice.ROOT / "build" / "quadrature" / args.corner)
     runner = quadrature.Runner(args.corner, folder)
@@ -99,6 +101,20 @@ def main(argv=None):
     print(f"f_seeds_min_ghz = {min(frequencies) / 1e9:.4f}")
     print(f"f_seeds_max_ghz = {max(frequencies) / 1e9:.4f}")
     print(f"bench_cpu_s = {sum(runner.cpu.values()) + time.process_time():.1f}")
+
+    # compare the corrected short runs with long ones, outside the sign-off
+    if args.settled_seeds:
+        print(f"quadrature {args.corner}: seeds {args.settled_seeds} for "
+              f"{quadrature.SETTLED_S * 1e9:.0f} ns, uncorrected", flush=True)
+        settled = quadrature.settled_errors(runner, band, vctrl, state, args.settled_seeds)
+        short = {found["seed"]: found for found in results["all"]}
+        differences = []
+        for seed, errors in settled.items():
+            differences.append(quadrature.worst(errors - short[seed]["errors"]))
+            print(f"  seed {seed}: settled " + " ".join(f"{value:+.3f}" for value in errors) +
+                  "   short " + " ".join(f"{value:+.3f}" for value in short[seed]["errors"]) +
+                  "   short uncorrected " + " ".join(f"{value:+.3f}" for value in short[seed]["raw_errors"]))
+        print(f"settled_difference_max_deg = {max(differences):.4f}")
     return 0
 
 

@@ -21,6 +21,7 @@ TUNE_S = 1.2e-9
 TUNE_SKIP_S = 0.6e-9
 START_S = 2.4e-9
 RUN_S = 1.0e-9
+SETTLED_S = 8.0e-9
 SKIP_S = 0.3e-9
 PROBE_V = 0.005
 NEWTON_STEPS = 4
@@ -174,7 +175,8 @@ def deck(header, netlist_text, copies, band, vdd, stop, start=0.0, probes=(), st
 
     copies maps a copy name to (VCTRL, offsets, initial node voltages). The
     run keeps samples from start on at a step of 1 ps at most, writes the
-    probes to wave.txt and, with state, every node to state.raw.
+    probes to wave0.txt and on, a hundred a file, and with state every node
+    to state.raw.
     """
     cells = subcircuits(netlist_text)
     lines = ["Quadrature of the ring and tap buffers", header, netlist_text]
@@ -298,13 +300,17 @@ print i(vn0) i(vn1) i(vn2) i(vp0) i(vp1) i(vp2)
 
 
 def threshold_deck(header, gate=0.35, shift=SIGMA_ONE_FIN_V):
-    """One NMOS and one PMOS: plain, gate raised by shift, and gate raised with delvtrand = -shift."""
-    replace = {"HEADER": header, "GATE_SHIFTED": f"{gate + shift:.4f}", "GATE": f"{gate:.4f}",
-               "SHIFT": f"{shift:.4f}"}
+    """One NMOS and one PMOS: plain, gate raised by shift, and gate raised with delvtrand = -shift.
+
+    In this kit a positive delvtrand lowers the threshold magnitude of both
+    kinds, so the raised gate is matched by a negative one. The sign does not
+    matter to a draw that is symmetric about zero.
+    """
+    replace = {"GATE_SHIFTED": f"{gate + shift:.4f}", "GATE": f"{gate:.4f}", "SHIFT": f"{shift:.4f}"}
     text = THRESHOLD_DECK
     for key, value in replace.items():
         text = text.replace(key, value)
-    return text
+    return text.replace("HEADER", header)
 
 
 def threshold_errors(log):
@@ -332,7 +338,11 @@ def threshold_errors(log):
 
 def cycle_mean(time, value, start, stop):
     """Mean of a trace from start to stop, the ends interpolated."""
-    time, value = measure._trace(time, value)
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise ValueError("time and value must be 1-D arrays of equal length")
+    if not (np.all(np.isfinite(value)) and np.all(np.diff(time) > 0)):
+        raise ValueError("trace holds a non-finite value or time that does not rise")
     if not (time[0] <= start < stop <= time[-1]):
         raise ValueError("averaging window lies outside the trace")
     inside = (time > start) & (time < stop)
@@ -581,3 +591,19 @@ def output_probes(copy, taps=OUTPUT_TAPS, ring=False):
         if ring:
             probes.append(f"v(x{copy}.p{tap})")
     return probes
+
+
+def settled_errors(runner, band, vctrl, state, seeds, scope="all"):
+    """Spacing errors of long runs from the same start, uncorrected, over their last nanosecond.
+
+    The coupling drive has then decayed by several time constants, so these
+    check the first-order correction of the short runs.
+    """
+    copies = {f"s{seed:02d}": (vctrl, draw(seed, runner.cells, scope), state) for seed in seeds}
+    probes = [probe for copy in copies for probe in output_probes(copy)]
+    waves, _ = runner.simulate("settled", copies, band, SETTLED_S, SETTLED_S - 1.3e-9, probes)
+    found = {}
+    for seed, copy in zip(seeds, copies):
+        spacings = runner.measure_copy(waves, copy, SETTLED_S - 1.0e-9, SETTLED_S)["spacings"]
+        found[seed] = spacings - 90
+    return found
