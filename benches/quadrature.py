@@ -94,8 +94,8 @@ def main(argv=None):
     print(f"error_max_ring_deg = {per_seed['ring'].max():.4f}")
     print(f"error_max_buffers_deg = {per_seed['buffers'].max():.4f}")
     for scope in scopes:
-        spread = np.std([found["errors"] for found in results[scope]], ddof=1)
-        print(f"spacing_sigma_{scope}_deg = {spread:.4f}")
+        spread = np.std([found["errors"] for found in results[scope]], axis=0, ddof=1)
+        print(f"spacing_sigma_{scope}_deg = {spread.max():.4f}")
     print(f"coupling_correction_max_deg = {max(found['correction'] for scope in scopes for found in results[scope]):.4f}")
     frequencies = [found["frequency"] for scope in scopes for found in results[scope]]
     print(f"f_seeds_min_ghz = {min(frequencies) / 1e9:.4f}")
