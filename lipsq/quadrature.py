@@ -27,8 +27,8 @@ PROBE_V = 0.005
 NEWTON_STEPS = 4
 NEWTON_TOLERANCE_V = 50e-6
 # The bias and ringsrc take no offsets, because their mismatch moves only the
-# frequency (about 5 % sigma at a fixed band and VCTRL), which the band search
-# and the loop take out. Every seed then runs at the set frequency.
+# frequency at a fixed band and VCTRL, which the band search and the loop take
+# out. Every seed then runs at the set frequency.
 SCOPES = {"all": ("ring", "clkbuf"), "ring": ("ring",), "buffers": ("clkbuf",), "none": ()}
 
 # Instances of one copy, in the order of the mismatch draw
