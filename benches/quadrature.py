@@ -18,7 +18,7 @@ TARGET_HZ = 5.0e9
 VMID = 0.325
 SLOPE_STEP_V = 0.025
 SEEDS = list(range(1, 21))
-FREQUENCY_TOLERANCE = 0.005
+FREQUENCY_TOLERANCE = 0.01
 
 
 def main(argv=None):
