@@ -19,13 +19,14 @@ FULL_SHARE = 0.9
 COMMON_HIGH_V = 0.40
 
 # A run lasts this many nominal stage delays after its start event, which
-# leaves the limit and the settled cycles room for a corner 30 % slower.
-RUN_STAGE_DELAYS = 400
+# leaves the limit, the supply turn-on and the settled cycles room for a
+# corner a third slower than typical.
+RUN_STAGE_DELAYS = 480
 
 # Nominal band 0 and band 15 at the window centre, typical corner. The
 # switched capacitance grows linearly with the code, so the period does too.
-NOMINAL_BAND0_HZ = 8.8e9
-NOMINAL_BAND15_HZ = 3.4e9
+NOMINAL_BAND0_HZ = 6.9e9
+NOMINAL_BAND15_HZ = 2.5e9
 
 # A running state, from the taps of a settled run at VRING 0.40 V. The ring
 # leaves it within a cycle, so the frequency is counted after SKIP_CYCLES. A
