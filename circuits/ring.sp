@@ -78,8 +78,8 @@ Nnlb3 P7 P3 VSS VSS nmos_slvt l=20n nfin=36
 * fixed load, equal on every tap
 * 112 fF against bank steps of 17.8 fF keeps band 15 at 0.20 V below 3.88 GHz on a fast
 * part with fast passives at 125 C, and band 0 at 0.45 V above 5.15 GHz on a slow part
-* with slow passives, both supply ends. The spread of R times C over corners, which
-* the coarse current follows, sets most of that span.
+* with slow passives, both supply ends. The coarse current is set by a resistor, so the
+* frequency follows 1/(R*C) over the passive spread, and that spread sets most of the span.
 CfixP0 P0 VSS {112f*cscale}
 CfixP1 P1 VSS {112f*cscale}
 CfixP2 P2 VSS {112f*cscale}

@@ -40,6 +40,11 @@ SLOWEST_SHARE = 0.8
 SUPPLY_RAMP_S = 1e-9
 ENABLE_AT_S = 0.2e-9
 
+# The supply and enable starts also wait for the current path, which brings
+# VRING up over tens of nanoseconds while it charges its filter at the Bias
+# step, so they run this much longer. It is half the Bias step at 250 MHz.
+CURRENT_ON_S = 64e-9
+
 KINDS = ["low", "common", "supply", "enable"]
 STARTS = {
     "low": {"params": {}, "ic": {f"p{tap}": 0.0 for tap in range(TAPS)}},
@@ -126,6 +131,8 @@ def deck(kind, corner, band, control=0.325, temperature=None, vdd=None, length=1
         stop = length * (SKIP_CYCLES + COUNT_CYCLES + 1) / (SLOWEST_SHARE * nominal_hz(band))
     else:
         stop = start_time(kind) + RUN_STAGE_DELAYS / (TAPS * nominal_hz(band))
+        if kind in ("supply", "enable"):
+            stop += CURRENT_ON_S
     header = spice.header(corner, temperature=temperature)
     if vdd is not None:
         header = with_supply(header, vdd)
