@@ -19,13 +19,14 @@ FULL_SHARE = 0.9
 COMMON_HIGH_V = 0.40
 
 # A run lasts this many nominal stage delays after its start event, which
-# leaves the limit and the settled cycles room for a corner 30 % slower.
-RUN_STAGE_DELAYS = 400
+# leaves the limit, the supply turn-on and the settled cycles room for a
+# corner a third slower than typical.
+RUN_STAGE_DELAYS = 480
 
 # Nominal band 0 and band 15 at the window centre, typical corner. The
 # switched capacitance grows linearly with the code, so the period does too.
-NOMINAL_BAND0_HZ = 8.8e9
-NOMINAL_BAND15_HZ = 3.4e9
+NOMINAL_BAND0_HZ = 6.9e9
+NOMINAL_BAND15_HZ = 2.5e9
 
 # A running state, from the taps of a settled run at VRING 0.40 V. The ring
 # leaves it within a cycle, so the frequency is counted after SKIP_CYCLES. A
@@ -38,6 +39,11 @@ SLOWEST_SHARE = 0.8
 
 SUPPLY_RAMP_S = 1e-9
 ENABLE_AT_S = 0.2e-9
+
+# The supply and enable starts also wait for the current path, which brings
+# VRING up over tens of nanoseconds while it charges its filter at the Bias
+# step, so they run this much longer. It is half the Bias step at 250 MHz.
+CURRENT_ON_S = 64e-9
 
 KINDS = ["low", "common", "supply", "enable"]
 STARTS = {
@@ -125,6 +131,8 @@ def deck(kind, corner, band, control=0.325, temperature=None, vdd=None, length=1
         stop = length * (SKIP_CYCLES + COUNT_CYCLES + 1) / (SLOWEST_SHARE * nominal_hz(band))
     else:
         stop = start_time(kind) + RUN_STAGE_DELAYS / (TAPS * nominal_hz(band))
+        if kind in ("supply", "enable"):
+            stop += CURRENT_ON_S
     header = spice.header(corner, temperature=temperature)
     if vdd is not None:
         header = with_supply(header, vdd)
