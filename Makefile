@@ -6,7 +6,7 @@ VA_SOURCES := $(wildcard models/*.va)
 VA_MODELS := $(patsubst models/%.va,build/va/%.osdi,$(VA_SOURCES))
 
 .PHONY: all models test check signoff loop loop-corners ring quadrature model jitter logic logic-reset \
-	pdvi-skew current-path current-noise ringsrc-ac ring-start ring-centring clean
+	pdvi-skew current-path current-noise ringsrc-ac ring-start ring-centring quadrature-settled clean
 
 all: models
 
@@ -66,6 +66,15 @@ current-noise:
 
 ringsrc-ac:
 	$(PYTHON) -m lipsq.spice benches/ringsrc_ac.sp $(CORNER) bias ringsrc
+
+quadrature-settled:
+	$(PYTHON) benches/quadrature.py --corner $(CORNER) --folder build/quadrature_settled/$(CORNER) --settled-seeds 6 13 20
+
+ring-start:
+	$(PYTHON) benches/ring_start.py --corner $(CORNER) --folder build/ring_start/$(CORNER)
+
+ring-centring:
+	$(PYTHON) benches/ring_centring.py --bank --folder build/ring_centring
 
 clean:
 	rm -rf build
