@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.loop import choose_band  # noqa: E402
+from lipsq.fit import choose_band  # noqa: E402
 from lipsq import fit, model, noise, spice  # noqa: E402
 
 TARGET_HZ = 5.0e9

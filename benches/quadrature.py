@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.loop import choose_band  # noqa: E402
+from lipsq.fit import choose_band  # noqa: E402
 from lipsq import quadrature, spice  # noqa: E402
 
 TARGET_HZ = 5.0e9

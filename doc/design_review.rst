@@ -242,3 +242,104 @@ last column names the bench and row that judge it at every corner.
      - critical
      - The coarse reference of finding 13.
      - Model bench, row ``supply_step``, from the pushing that it measures.
+
+Review of the repaired design
+-----------------------------
+
+The repaired blocks, the logic and the two-run loop bench were read against
+the specification and the plan by a reviewer who had only those and a
+summary of the changes, and who worked each case by arithmetic. Two more
+cases came from building the logic and the model. Each row names its
+failing case as found, what was done, and what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 23
+     - The rule that sets CAL_FAIL on a count below half its target also
+       judges the first count, at band 8. With a bank of 2.7:1 and a part
+       whose band 0 runs 6 % slow, band 8 counts 31.8 against 32, so a good
+       part fails. The bank now spans 2.64 to 2.86:1 at mid control.
+     - major
+     - Open. Apply the half-target floor only to the final code and the lock
+       counts, with a low floor (8) for the first decisions.
+     - Listed in ``signoff/pending`` as ``logic_first_count``. A logic bench
+       case with a 2.7:1 bank is to come with the fix.
+   * - 24
+     - With Ip at 13.4 µA the measured fine gain (1.27 times the plan's) and
+       detector slope near lock (1.19 Ip/π) put the bandwidth at 11.06 MHz at
+       a 312.5 MHz reference.
+     - critical
+     - Ip lowered to about 10.7 µA by the replica's diode (fc stays near
+       fref/53); tt now gives 7.24 to 8.79 MHz.
+     - Model bench, rows ``bandwidth_low`` and ``bandwidth_high``.
+   * - 25
+     - The loop-gain factor does not track over process. Fine range times
+       IRING is 0.55 mA at tt, 0.33 at ss and 0.80 at ff, so the bandwidth
+       would span about 3:1 over the corners against the 1.67:1 that the
+       rows allow. The model measures less (5.37 to 8.79 MHz), but ss misses
+       6 MHz at a 250 MHz reference.
+     - critical
+     - Open. Restore the fine path's headroom at ss (gm·Rvi 13.6 and
+       d ln f/d ln IRING 0.57 there), or take Ip from a replica of the fine
+       path's gain instead of IRING.
+     - Model bench, row ``bandwidth_low``, listed in ``signoff/pending``.
+   * - 26
+     - The hold ledger at ss is thin: least fine range 10.0 %, search error
+       6.6 %, drift 2.0 % and 1 % leave 0.21 %, and the coarse current is
+       still 0.96 % short of settled when the search starts, which biases the
+       search by about 0.4 % and is not in the ledger.
+     - critical
+     - The ledger row is met at 0.21 %. The Bias-step settling at ss is open
+       (``bias_settle``). Counting the coarse residual in the ledger is not
+       done.
+     - Ring bench, rows ``hold_margin`` and ``bias_settle``.
+   * - 27
+     - ringsrc and bias give -85 dBc/Hz at 1 MHz against -90, and with the
+       lower bandwidth at ss their jitter share grows toward 3 ps.
+     - major
+     - Open. The fine path's thermal noise dominates; -90 needs about three
+       times the follower current.
+     - Model bench, rows ``ringsrc_noise`` and ``jitter`` (the estimate at
+       ss with the ss bandwidth).
+   * - 28
+     - If an alarm under HOLD counts as loss of lock, the +1 % self-test
+       restarts closure with the loop open, and a HOLD written during the
+       search could let LOCK rise on an open loop.
+     - major
+     - None needed. The logic holds LOCK low under HOLD, lets an alarm set
+       only ALARM, and enters closure on release without counting a failure
+       (finding 12).
+     - Logic bench cases ``hold_rule``, ``monitor_up`` and ``monitor_down``.
+   * - 29
+     - A settling run of 48 cycles (0.93 of R·C1) leaves a drift near the
+       2 ps row at ss, so the run has not shown that the loop settled.
+     - major
+     - The settling run is 80 cycles (1.5 times R·C1).
+     - Loop bench, rows ``lock_typical`` and ``lock_corners``.
+   * - 30
+     - Ten reference cycles hold 160 CK0 edges for any divider modulus, so
+       the count shows the loop's frequency but not the division.
+     - minor
+     - Open. Count divider-clock edges between I edges as well.
+     - Listed in ``signoff/pending`` as ``count_division``.
+   * - 31
+     - Lock time at ss with the lower Ip: a 7 % search error needs 3.0 pC at
+       about a quarter of Ip, 313 to 376 cycles against the 300 planned.
+     - risk
+     - None yet; the case is run.
+     - Model bench, row ``lock_time``, at ss.
+   * - 32
+     - At the ff Kvco, 0.3 % over two monitor windows allows 9.1 nA of
+       leakage, not 14, and the preset switches were left out of the tally.
+     - risk
+     - Measured: pdvi and fd 3.8 nA and the preset switches 2.7 nA at ff and
+       125 °C, 6.5 nA in all.
+     - Model bench prints the detector leakage. The preset switches' figure
+       comes from ``make current-path`` and is in no row.

@@ -58,22 +58,33 @@ Slow window edges
    drive made the ratio worse (2.5 to 3.0), because the dump let go before
    VCTRL took the current, so the slow 2-fin dump inverter stays.
 
-Near-lock slope above twice the outer slope (open)
+Near-lock slope above twice the outer slope
    The slope within ±td/2 is 2.30 times the outer slope at tt (2.35 at ss,
    2.26 at ff) where the plan expects 2. The 15 ps windows are too short for
    the switched current to settle. A model built from Ip and td alone would
    be 13 % low near lock, so the model must take the measured inner slope.
 
-UP source out of headroom (open)
+UP source out of headroom
    The unit PMOS loses 18 % of its current from VCTRL 0.20 to 0.45 V at ss,
    where only 0.215 V is left across it. The mean of UP and DN stays within
    5.4 %, but the UP current alone spreads 20.7 % at ss and 10.3 % at tt
    against 10 %. It needs a non-unit output device or a local mirror.
 
+UP source at 13 uA
+   A DC run at 13 uA still spread 8.2 % at tt and 15.8 % at ss over VCTRL
+   0.20 to 0.45 V, with the unit source near triode at 0.45 V. The UP source
+   is now a 48-fin local mirror from INB with a 16-fin slvt cascode, and DN
+   the mirrored form. Both stay within 4.6 % at every corner.
+
+Cascode folded into the switch gate
+   The first cascoded UP source shared the switch gate, which reached its
+   bias only slowly, so the window shrank (td 8 ps, 5 ps offset). The cascode
+   is now a device of its own.
+
 Frequency detector leakage
    lvt drain switches leaked 23 nA net into VCTRL at ss with the detector
-   idle, over the 20 nA budget. rvt switches leak 4.95 nA, with about 2 % less
-   current.
+   idle, over the 20 nA budget. rvt switches leaked 4.95 nA, and 9.0 nA at ff
+   and 125 °C against the later 14 nA budget. 40 nm rvt switches leak 3.1 nA.
 
 Frequency detector start state
    The detector read -100° as +260° at ss, because the PFD state depends on
@@ -140,3 +151,150 @@ ff loop over the bench's time limit
    two-run fallback of the plan (a behavioural settling run and ten reference
    cycles on transistors) is the fix, and it is not built yet.
 
+Current path
+------------
+
+Coarse current followed temperature and supply
+   The first coarse current, (VDD - VSG)/R, rose with temperature and supply,
+   and the ring drifted 14.8 % from -40 to 125 °C at a fixed band. The
+   coarse reference is now the difference of an lvt and an slvt gate voltage
+   over a resistor, with cascodes that keep the supply out of it. Short slvt
+   shunts in the followers still moved IRING 31 % over temperature, until
+   long lvt shunts and 80 nm tails replaced them.
+
+Coarse filter that did nothing
+   The filter resistor was written as 1M, which SPICE reads as 1 mOhm. It is
+   now written 1meg.
+
+Leakage through the coarse filter
+   A pull-up on ICOARSE leaked through the 1 MOhm filter resistor when hot
+   (-14 mV, -20 % of the current), and gate leakage of about 2 nA offset the
+   line by 1 to 3 mV. The resistor is now 150 kOhm with 80 pF, and the
+   disable lifts the diode node inside bias instead.
+
+Boost legs during the Bias step
+   slvt switches of the boost legs leaked 3 uA into the diode node at 125 °C.
+   Balanced legs with lvt and rvt switches leave about 0.1 uA, which still
+   keeps the coarse current 0.96 % short of settled at the end of the Bias
+   step at ss (open). Releasing the legs before the filter switch opened
+   kicked the node by 0.2 V, so the release now trails it by two gates.
+
+Preset of C1
+   A preset switch on VCTRL alone cannot bring C1 to VMID within the 128 ns
+   Bias step, because Rz·C1 is 166 ns. A second switch on C1's node does.
+   slvt preset switches leaked 7 to 11 nA at 125 °C, so both are lvt.
+
+VMID lifted by its own switch
+   Off leakage of the fast divider's PMOS switch lifted VMID by 8 to 16 mV at
+   ss. The switches are now rvt at the top and lvt at the bottom, matched in
+   ratio on both dividers.
+
+Supply step through output conductance
+   A 20 mV supply step moved IRING by 1.3 % until the slow compensation caught
+   up. A third of the VMID capacitor now returns to VDD, which cancels it.
+
+Fine path gain at ss
+   With Rvi of 785 Ohm the follower gm·Rvi was 3.2 at ss. The followers run
+   at twice the current with 40 nm inputs and 80 nm sinks, which gives 13.6
+   at ss and 31.8 at tt. The loop-gain factor still falls about 26 % at ss,
+   so the bandwidth there is 5.37 MHz at a 250 MHz reference (open).
+
+Detector current against the plan's 13 uA
+   With Ip at 13.4 uA the model put the closed-loop bandwidth at 11.06 MHz at
+   a 312.5 MHz reference, because the fine gain came out 1.27 times the
+   plan's and the detector slope near lock is 1.19 Ip/pi. The replica's INB
+   diode is now 5 fins against the 4-fin units, for Ip of about 10.7 uA and
+   8.79 MHz.
+
+Ring
+----
+
+Stable stopped state
+   The eight main inverters form one loop of eight inversions, which has a
+   static solution that latches of a third of the main pair do not remove.
+   Each tap now also gets an inverter from the stage two back, and
+   feed-forward plus latch outweigh the main pair by an eighth, so the
+   common-mode state has no stable point. The ring is 14.7 % faster.
+
+Slow start after a supply ramp
+   The feed-forward adds output conductance but no gain, so the ring needs
+   VRING near 0.30 to 0.35 V to leave its midpoint, and the new current path
+   holds VRING at 0.2 to 0.28 V for 10 to 20 ns after a supply ramp. At ff
+   four of six ramp and BIAS_EN starts took longer than 200 stage delays
+   (open).
+
+Band centring on the new current path
+   The coarse current now follows 1/R, so the frequency follows 1/(R·C) over
+   the passive spread. The fixed load went from 84 to 112 fF and the bank
+   step from 13 to 17.8 fF, which keeps band 15 at 0.20 V at most 3.43 GHz
+   and band 0 at 0.45 V at least 5.32 GHz at every process, temperature and
+   supply end. The temperature shaping was set on the earlier ring, and the
+   drift at the 5.0 GHz band is 3.74 % at tt and 4.94 % at ff (open).
+
+Loop bench
+----------
+
+Fitted ring with two operating points
+   The first fitted ring drew a current quadratic in VRING, which has a
+   second root at a negative VRING. The operating point of the settling deck
+   landed there (-0.26 V), and the run went on with the oscillator clamped at
+   its floor. The fit is now a power law of VRING for both current and
+   frequency, which is monotonic.
+
+Time step at the reference input
+   A 50 Ohm source on 20 fF (1 ps) at the reference input made Newton fail at
+   reference edges whenever the largest step was 4 ps or more, with trap or
+   Gear integration, and also with the reference buffer alone. The bench now
+   feeds the reference through 500 Ohm and 40 fF of routing. The whole deck
+   still collapses at 4 ps, at the detector enable and at band-bit lines, and
+   the settling deck at 5 ps, so both run at 2 ps and fall back to 1 ps. The
+   1 GOhm shunts that the whole deck needs for its operating point at ff
+   also made the settling deck collapse, so that deck runs without them.
+   trap damping (xmu 0.4), a larger chgtol, trtol or itl4, and KLU moved the
+   collapse but did not remove it.
+
+Count window on a divider edge
+   The first count of CK0 edges opened half an oscillator period after the
+   divider edge and counted 161, because the divider's delay puts CK0 edges
+   anywhere against it. The window now opens half a period before the first
+   CK0 edge after the first reference edge.
+
+Quadrature bench
+----------------
+
+Coupling settling in short runs
+   The tap buffers' 20 fF and 100 kOhm input coupling settles over about
+   1.2 ns at tt, so short runs read up to 0.7° of start-up error. Each seed
+   now starts from the mismatch-free copy's full node state, after Newton
+   steps that settle the coupling charge, and is corrected to first order by
+   the drift of that copy. 8 ns runs of three seeds agree within 0.034°.
+
+Buffer share over its budget
+   The buffers' spacing sigma is 0.44 to 0.53° against the 0.4° budget of
+   the plan, about 0.17 ps a buffer. The row is met, because the ring's share
+   is small.
+
+Jitter estimate
+---------------
+
+Input source of .noise
+   A .noise input source with no AC value aborts the analysis, and ngspice
+   still exits 0. Every input source now carries ac 1, and the log is read
+   for the abort.
+
+Noisy ring load
+   A resistor standing in for the ring adds its own 4kT/R (21 pA/√Hz at
+   38 Ohm) to the IRING noise. The load is now a noiseless VCCS.
+
+Control logic
+-------------
+
+Frequency detector of the behavioural loop never pulled in
+   XSPICE d_dff has output rise and fall delays of 1 ns by default, so the
+   detector's reset took 1.04 ns and the end-band cases never locked. Every
+   delay is now set to 5 ps, and a test checks each one in the deck.
+
+Stopped oscillator read as a clock
+   A run started from initial conditions drops idt's initial value, so I and
+   DIV8 sat on the digital threshold and chattered. The start phase is now
+   added outside idt.
