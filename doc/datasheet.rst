@@ -3,9 +3,11 @@ Lipsq datasheet
 
 Lipsq multiplies a 250 to 312.5 MHz reference by 16 and delivers four clock
 phases at 90° between 4.0 and 5.0 GHz. It runs from one 0.7 V supply on the
-ASAP7 predictive FinFET models. Every figure below names the run that made
-it and says whether it comes from the schematic (transistors with estimated
-wire loads) or the model. No layout is drawn on this kit.
+ASAP7 predictive FinFET models. The analog blocks are hand-written SPICE in
+circuits/, and the control logic is SystemVerilog in rtl/. Every figure below
+names the run that made it and says whether it comes from the schematic
+(transistors with estimated wire loads) or the model. No layout is drawn on
+this kit.
 
 Operating conditions
 --------------------
@@ -34,10 +36,14 @@ Operating conditions
      - -40 °C
      - 0.8
 
+Every local net carries 0.15 fF of estimated wire load, the nets between
+blocks included.
+
 Ports
 -----
 
-The top level is the subcircuit ``lipsq_pll`` in circuits/lipsq_pll.sp.
+The analog top level is the subcircuit ``lipsq_pll`` in circuits/lipsq_pll.sp.
+Its control inputs come from lipsq_ctrl.
 
 .. list-table::
    :header-rows: 1
@@ -56,13 +62,16 @@ The top level is the subcircuit ``lipsq_pll`` in circuits/lipsq_pll.sp.
      - oscillator band; band 0 is the fastest and band 15 the slowest
    * - PRESET
      - input
-     - holds VCTRL at VMID while high
+     - holds VCTRL and the C1 node at VMID while high
    * - PD_EN, FD_EN
      - input
      - enable the merged phase detector and the frequency detector
    * - BIAS_EN
      - input
      - enables the bias, the ring current source and the oscillator
+   * - SETTLE
+     - input
+     - shorts the coarse and VMID filter resistors, high during the Bias step only
    * - CK0, CK90, CK180, CK270
      - output
      - quadrature clocks, each for a 10 fF load
@@ -73,11 +82,279 @@ The top level is the subcircuit ``lipsq_pll`` in circuits/lipsq_pll.sp.
      - output
      - high while the phase error lies outside ±90°
 
+lipsq_ctrl runs in the reference clock domain. DIV8 is counted by a Gray-coded
+counter in its own domain and read through a two-flop synchronizer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - REFCLK, RST_N
+     - input
+     - reference clock and asynchronous reset, active low
+   * - DIV8, OOR
+     - input
+     - from the analog top level
+   * - REG_ADDR[2:0], REG_WDATA[7:0], REG_WE
+     - input
+     - register port, synchronous to REFCLK
+   * - REG_RDATA[7:0]
+     - output
+     - read data, registered one REFCLK edge after REG_ADDR
+   * - BAND[3:0], PRESET, SETTLE, BIAS_EN, PD_EN, FD_EN
+     - output
+     - to the analog top level, from flip-flops
+   * - LOCK, ALARM, CAL_FAIL
+     - output
+     - status
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Fields
+     - Reset
+   * - 0
+     - CTRL
+     - [0] ENABLE, [1] RESTART (clears itself), [2] MANUAL_BAND,
+       [3] MONITOR_ENABLE, [4] HOLD
+     - 0x09
+   * - 1
+     - BAND_SET
+     - [3:0] manual band
+     - 0x08
+   * - 2
+     - STATUS
+     - [0] LOCK, [1] LOL_STICKY (write 1 to clear), [2] CAL_FAIL,
+       [3] ALARM (write 1 to clear), [6:4] STATE
+     - 0x00
+   * - 3
+     - BAND
+     - [3:0] band chosen by the search
+     - 0x08
+   * - 4, 5
+     - MON_COUNT
+     - last monitor count, low and high byte (the high byte is latched when
+       address 4 is read)
+     - 0x00
+
+ENABLE and MONITOR_ENABLE come up set, so the PLL locks from reset with no
+register write. STATE reads 0 off, 1 bias, 2 search, 3 closure, 4 lock,
+5 hold and 6 fail.
+
+Start-up
+--------
+
+After RST_N rises the sequencer runs these steps at the reference rate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Reference cycles
+     - Outputs
+   * - Bias
+     - 32
+     - BIAS_EN, SETTLE and PRESET high, PD_EN and FD_EN low
+   * - Band search
+     - 3 × (8 + 32) + 2 × (8 + 64)
+     - SETTLE low, PRESET high; four binary decisions from band 8 and a fifth
+       count, the last two codes counted over 64 cycles and the nearer kept
+   * - Closure
+     - up to 814
+     - PRESET low, PD_EN and FD_EN high
+   * - Lock
+     - 64
+     - LOCK rises with OOR low and the last 32-cycle count within 64 ± 2
+
+Loss of lock (an OOR sample high, or a monitor alarm outside HOLD) clears
+LOCK, sets LOL_STICKY and restarts closure. A second failure repeats the band
+search, and a third sets CAL_FAIL. CAL_FAIL is set at once when a count is
+below half its target, and when the search ends at band 0 or 15 more than 12
+counts of 128 from its target. HOLD lowers PD_EN and FD_EN and leaves VCTRL
+on the filter capacitors. Under HOLD, LOCK stays low and an alarm sets only
+ALARM, and releasing HOLD enters closure without counting a failure. The
+monitor counts DIV8 over 1,024 reference cycles and alarms at more than 10
+counts from 2,048.
+
+The model bench co-simulates this logic with the behavioural loop and prints
+the lock time from reset at a 250 MHz reference, band search included (table
+below).
+
+Sign-off figures
+----------------
+
+The table comes from ``signoff run signoff/lipsq.toml`` on a clean clone and
+is written by doc/results_table.py into doc/results.csv. The margin is the
+least distance to the limit over the judged corners, negative where the row
+is missed. Rows that are missed stand in signoff/pending with their reasons.
+The jitter and ringsrc noise rows are estimates from simulated sensitivities
+and device noise.
+
+.. csv-table::
+   :file: results.csv
+   :header-rows: 1
+
+Stretch rows are printed by the same run and gate nothing: jitter at every
+corner against 4 ps and against a 2 ps goal, power against a 5 mW goal,
+quadrature error as mean plus three sigma against 4°, and duty-cycle error
+against 2 %. Their figures are in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stretch row
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Jitter at 5.0 GHz (estimate)
+     - 4 ps, goal 2 ps
+     - 1.69 ps
+     - 1.84 ps
+     - 1.53 ps
+   * - Power in lock
+     - goal 5 mW
+     - 3.51 mW
+     - 3.05 mW
+     - 4.59 mW
+   * - Quadrature error, mean plus 3 sigma
+     - 4°
+     - 1.87°
+     - 1.85°
+     - 1.81°
+   * - Duty-cycle error, worst
+     - 2 %
+     - 0.36 %
+     - 0.70 %
+     - 0.48 %
+
+Loop bench runs
+---------------
+
+The loop bench measures and fits the blocks as the model bench does, then
+makes two runs at a 312.5 MHz reference. The settling run replaces the ring,
+its buffers and the dividers by a Verilog-A load on VRING whose current and
+frequency are power laws of VRING, fitted to three transistor runs of the ring
+at the chosen band. ringsrc, bias, the detectors, the filter and refbuf stay
+transistors. It starts from the preset with the divider 10° late and runs 80
+reference cycles. The transistor run of every block starts from the settling
+run's VCTRL, C1 voltage and phase, runs ten cycles in lock, then the
+reference steps 10° earlier and it runs 20 cycles more. The figures below are
+from the same sign-off run as the table above (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Band, and VCTRL at the preset
+     - 3, 0.3053 V
+     - 0, 0.3503 V
+     - 9, 0.3326 V
+   * - Oscillator gain at the band (GHz/V)
+     - 6.07
+     - 4.29
+     - 6.58
+   * - Settling run: drift over the last ten cycles
+     - 0.54 ps
+     - 0.82 ps
+     - 0.88 ps
+   * - Transistor ring against the fit at handover
+     - 4.27 MHz
+     - 1.34 MHz
+     - 4.94 MHz
+   * - Divider lag after the step, first and last cycle
+     - 74.7, -15.6 ps
+     - 84.4, 10.9 ps
+     - 71.6, -21.0 ps
+   * - VCTRL ripple at fref, and the run's resolution
+     - 32 and 307 uV
+     - 16 and 352 uV
+     - 70 and 334 uV
+   * - Largest time step
+     - 2 ps
+     - 2 ps
+     - 2 ps (settling run 1 ps)
+   * - CPU time: settling run, transistor run, whole bench
+     - 867, 944, 1872 s
+     - 880, 964, 1906 s
+     - 1713, 1016, 2806 s
+
+The spur in the table above is the larger of the measured ripple and the
+run's resolution (reltol times VCTRL plus vntol) through the oscillator gain,
+so it is an upper bound, and the true spur lies below it.
+
+Model
+-----
+
+The model bench fits the ring (band law, gain and supply pushing at the band
+for 5.0 GHz), the detector (Ip and td, the slope within ±td/2, scaled to the
+replica's current) and the filter as placed at the corner. Its loop is
+impulse-sampled. The figures are from the same sign-off run (model fitted to
+the schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Band, and Kvco at VCTRL 0.30 to 0.35 V
+     - 3, 5.91 GHz/V
+     - 0, 4.41 GHz/V
+     - 9, 6.65 GHz/V
+   * - Supply pushing at the band
+     - -0.29 GHz/V
+     - 1.45 GHz/V
+     - -1.40 GHz/V
+   * - Ip at the replica's current, td
+     - 10.8 uA, 14.3 ps
+     - 9.5 uA, 19.0 ps
+     - 12.8 uA, 9.8 ps
+   * - Detector gain near lock
+     - 4.06 uA/rad
+     - 3.42 uA/rad
+     - 4.30 uA/rad
+   * - Bandwidth at 250 and 312.5 MHz
+     - 7.57, 9.73 MHz
+     - 5.81, 7.32 MHz
+     - 7.58, 9.17 MHz
+   * - Lock time from reset at 250 MHz, band search included
+     - 1.68 us
+     - 1.72 us
+     - 1.83 us
+
+The jitter estimate at ss, 5.0 GHz, from 10 kHz to 100 MHz, is 1.84 ps in
+all: ringsrc and bias 1.42 ps, the filter resistor 0.82 ps, the ring's own
+devices 0.68 ps, pdvi 0.14 ps, VMID 0.06 ps and a -150 dBc/Hz reference
+floor 0.07 ps, with 0.3 ps each allowed for the dividers and the output
+buffers, which are not simulated. It comes from .noise of the sources at
+their bias points and from the ring's response to charge kicks, because
+ngspice has no periodic noise analysis.
+
+CPU time
+--------
+
+The clean-clone run of .ci/run took 80 minutes of wall time and 298
+CPU-minutes on 8 cores, the planted faults included. The benches took, in
+CPU-minutes at tt, ss and ff: loop 31, 32 and 47, model 13.4, 13.5 and 13.2,
+ring 12.4, 8.7 and 14.6, quadrature 9.2, 9.1 and 9.5, and logic 6.9.
+
 Blocks
 ------
 
-Each block is one subcircuit in circuits/. Power is at tt and 5.0 GHz from
-the block benches named in the last column, on the schematic.
+Device counts are FinFET instances of each subcircuit. The figures come from
+the block studies named in the last column, on the schematic at tt.
 
 .. list-table::
    :header-rows: 1
@@ -86,22 +363,25 @@ the block benches named in the last column, on the schematic.
      - Function
      - FinFETs
      - Power
-     - Bench
+     - Study
    * - ring
-     - four pseudo-differential slvt stages with latches, 16 bands
-     - 64
-     - 2.59 mW
-     - benches/ring_tune.sp
+     - four pseudo-differential slvt stages with latches and feed-forward
+       inverters, 112 fF fixed load and a 17.8 fF bank step per tap
+     - 80
+     - about 1.5 mW (IRING times VRING)
+     - ``make ring-centring``
    * - ringsrc
-     - replica-biased ring current, Rvi 9.1 kOhm, M = 180
+     - coarse share from the filtered gate line, fine share through
+       followers and Rvi of 785 Ohm, replica for Ip = IRING/346
      - 24
-     - 0.29 mW
-     - benches/ring_tune.sp
+     - 0.55 mW beyond the ring's own current
+     - ``make current-path``
    * - bias
-     - VMID divider with a 10 ns filter, coarse current reference
-     - 4
-     - 0.024 mW
-     - benches/ring_tune.sp
+     - threshold-difference coarse reference with start-up, 13 kHz coarse
+       filter and filtered VMID, both shorted by SETTLE
+     - 47
+     - 0.071 mW
+     - ``make current-path``
    * - clkbuf (8)
      - AC-coupled self-biased tap buffer for 10 fF
      - 4 each
@@ -118,14 +398,14 @@ the block benches named in the last column, on the schematic.
      - 1.4 uW
      - benches/ms_div2_quad.sp
    * - pdvi
-     - merged phase detector and V-I converter
-     - 52
-     - 29 uW
-     - benches/pdvi_skew.sp
+     - merged phase detector and V-I converter with cascoded local mirrors
+     - 62
+     - 57 uW
+     - ``make pdvi-skew``
    * - fd
      - tri-state frequency detector with OOR
      - 88
-     - 1.8 uW idle, 5.9 uW active
+     - 1.8 uW in lock
      - benches/fd_check.sp
    * - refbuf
      - two-inverter reference buffer
@@ -133,64 +413,16 @@ the block benches named in the last column, on the schematic.
      - 0.35 uW
      - benches/refbuf_ref.sp
    * - lpf
-     - 4.6 kOhm, 36 pF and 1.2 pF, preset switch
-     - 1
+     - 4.6 kOhm, 36 pF and 1.2 pF, preset switches on VCTRL and on C1
+     - 2
      - none
      - loop bench
 
-Measured figures
-----------------
+Detector
+--------
 
-The closed loop runs in the loop bench of ``signoff run signoff/lipsq.toml`` on
-the schematic at a 312.5 MHz reference. The bench searches the band at VCTRL
-0.325 V, measures the oscillator at VCTRL 0.30 and 0.35 V with the detectors
-off, corrects the preset once, and starts the loop 10° behind.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Limit
-     - tt
-     - ss
-     - ff
-   * - Drift of the divider against the reference, last ten cycles
-     - 2 ps
-     - 0.38 ps
-     - 0.03 ps
-     - not recorded
-   * - Phase error at the start and the end of the run
-     -
-     - 89.1 and -1.9 ps
-     - 88.9 and -1.3 ps
-     - not recorded
-   * - Reference spur
-     - -35 dBc
-     - -77.0 dBc
-     - -114.1 dBc
-     - not recorded
-   * - Supply power in lock
-     - 20 mW
-     - 3.24 mW
-     - 2.77 mW
-     - not recorded
-   * - Band and Kvco at 5.0 GHz
-     -
-     - 5, 3.52 GHz/V
-     - 1, 2.61 GHz/V
-     - 12, 3.93 GHz/V
-   * - CPU time of the 400 ns run
-     -
-     - 2744 s (6.9 s/ns)
-     - 2667 s (6.7 s/ns)
-     - not recorded
-
-Power is judged at tt only. The ss and ff values are printed by the same bench.
-The ff corner runs at a 1 ps maximum time step, because the deck's time step
-collapses at 2 ps there.
-
-The merged detector was measured by ``make pdvi-skew`` (benches/pdvi_skew.py)
-at each corner, with VCTRL held by a source at 0.20, 0.325 and 0.45 V.
+``make pdvi-skew`` sweeps the REF-to-I skew of pdvi with its unit diodes fed
+at 13 uA (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -199,56 +431,33 @@ at each corner, with VCTRL held by a source at 0.20, 0.325 and 0.45 V.
      - tt
      - ss
      - ff
-   * - Slope within ±td/2 (uA/ps)
-     - 0.01406
-     - 0.01388
-     - 0.01400
-   * - Slope beyond ±td (uA/ps)
-     - 0.00611
-     - 0.00592
-     - 0.00620
-   * - td
-     - 15.1 ps
-     - 20.3 ps
-     - 11.2 ps
-   * - Ip at VCTRL 0.20, 0.325 and 0.45 V
-     - 19.2, 19.5, 19.1 uA
-     - 18.6, 18.9, 17.9 uA
-     - 19.5, 19.8, 19.7 uA
-   * - UP current spread over the window (limit 10 %)
-     - 10.3 %
-     - 20.7 %
-     - 6.1 %
+   * - UP current at VCTRL 0.20, 0.325 and 0.45 V (uA)
+     - 13.25, 13.23, 13.10
+     - 13.77, 13.68, 13.14
+     - 13.01, 12.99, 12.96
+   * - DN current at the same VCTRL (uA)
+     - 12.66, 12.84, 12.89
+     - 12.62, 13.06, 13.11
+     - 12.63, 12.82, 12.79
+   * - td (ps)
+     - 14.3
+     - 19.0
+     - 9.8
+   * - Slope within ±td/2 over the slope beyond ±td
+     - 2.35
+     - 2.25
+     - 2.12
+   * - Leakage into VCTRL at 125 °C, pdvi and fd (nA)
+     - 3.20
+     - 2.67
+     - 3.78
 
-The oscillator drifts from 4.744 GHz at -40 °C to 5.497 GHz at 125 °C at band 5
-and VCTRL 0.325 V (bench ``temperature``, typical process and supply), 14.8 %
-against the 1.7 % that the band search leaves. This row is open.
+First closed loop
+-----------------
 
-Preset study
-------------
-
-``make preset-study`` runs the tt loop twice, once from the corrected preset
-and once with the preset 1.8 mV above it, which starts the oscillator 0.13 %
-fast. Both are schematic runs of 400 ns from a 10° lag.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Start
-     - Oscillator at the preset
-     - Drift, last ten cycles
-     - Phase error at the end
-     - CPU time of the 400 ns run
-   * - corrected preset (0.30826 V)
-     - 5.00049 GHz
-     - 0.38 ps
-     - -1.87 ps
-     - 2849 s
-   * - 1.8 mV above it (0.31006 V)
-     - 5.00692 GHz
-     - 0.74 ps
-     - -3.65 ps
-     - 2774 s
-
-Both runs shared the machine with other simulations, so their CPU times are
-about 5 % above those of a run alone.
+Before the repairs of the first loop's review, the whole transistor loop ran
+for 400 ns from a 10° lag at a 312.5 MHz reference (schematic, with Ip of
+20 uA and the first current path). It gave 0.38 ps of drift at tt and 0.03 ps
+at ss, and the ff run did not finish within the bench's limit. Those blocks
+are replaced, and ``make loop-corners`` has not yet been run on the repaired
+ones.

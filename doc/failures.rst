@@ -219,9 +219,12 @@ Stable stopped state
 Slow start after a supply ramp
    The feed-forward adds output conductance but no gain, so the ring needs
    VRING near 0.30 to 0.35 V to leave its midpoint, and the new current path
-   holds VRING at 0.2 to 0.28 V for 10 to 20 ns after a supply ramp. At ff
-   four of six ramp and BIAS_EN starts took longer than 200 stage delays
-   (open).
+   holds VRING at 0.2 to 0.28 V for 10 to 20 ns after a supply ramp. Counted
+   from VRING reaching half its settled level, ``make ring-start`` still finds
+   four of six ramp and BIAS_EN starts at ff over 200 stage delays. The ring
+   bench counts from IRING reaching half its value and passes all four starts
+   at every corner. Main 96, feed-forward 60 and latch 48 fins would start
+   faster and have not been run over the starts.
 
 Band centring on the new current path
    The coarse current now follows 1/R, so the frequency follows 1/(R·C) over
