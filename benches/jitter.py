@@ -73,15 +73,8 @@ def main(argv=None):
                           {"resistance": r, "c1": c1, "c2": c2})
     result.notes.append("open-loop gain of the loop model, impulse-sampled, with the measured Kvco and Ip "
                         "and the filter of the netlist")
-    print("Every phase-noise and jitter figure below is an estimate from simulated sensitivities and device "
-          "noise of the schematic, integrated from 10 kHz to 100 MHz; ngspice has no periodic noise analysis.")
-    for note in result.notes:
-        print(f"note: {note}")
-    for name, note in result.budget.notes.items():
-        print(f"  {name}: {result.budget.shares_ps[name]:.3f} ps, {result.budget.percent(name):.1f} % "
-              f"of the variance ({note})")
-    for name, value in result.figures.items():
-        print(f"{name} = {value:.4f}")
+    for line in noise.report_lines(result):
+        print(line)
     search_cpu = sum(runs.cpu.values())
     print(f"estimate_cpu_s = {result.cpu_s:.1f}")
     print(f"bench_cpu_s = {result.cpu_s + search_cpu:.1f}")

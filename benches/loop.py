@@ -14,7 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import model as model_bench  # noqa: E402
-from lipsq import fallback, measure, model, spice  # noqa: E402
+from lipsq import fallback, fit, measure, model, spice  # noqa: E402
 
 TARGET_HZ = fallback.DIVIDE * fallback.REFERENCE_HZ
 PERIOD_S = 1 / fallback.REFERENCE_HZ
@@ -288,7 +288,7 @@ def compare_step(runner, wave, loop, errors, enable_at, step_s):
     reference = reference[reference > enable_at]
     start_time, end_time = reference[HANDOVER_CYCLES], reference[LOCKED_CYCLES]
     step_time = reference[LOCKED_CYCLES + 1]
-    vlock = fallback.mean_over(wave["time"], wave["vctrl"], start_time, end_time)
+    vlock = fit.mean_over(wave["time"], wave["vctrl"], start_time, end_time)
     loop = dataclasses.replace(loop, vlock_v=vlock)
     ck0 = edges(wave, "ck0", runner.vdd / 2)
     ck0 = ck0[(ck0 >= start_time) & (ck0 < end_time)]

@@ -156,15 +156,8 @@ def main(argv=None):
                             open_loop_gain=lambda freq: model.open_loop_gain(loop, freq),
                             filter_values={"resistance": blocks["r_ohm"], "c1": blocks["c1_f"], "c2": blocks["c2_f"]},
                             report=lambda line: print(line, flush=True))
-    print("The jitter and phase-noise figures are estimates from simulated sensitivities and device noise of the "
-          "schematic, 10 kHz to 100 MHz, because ngspice has no periodic noise analysis.")
-    for note in result.notes:
-        print(f"note: {note}")
-    for name, note in result.budget.notes.items():
-        print(f"  {name}: {result.budget.shares_ps[name]:.3f} ps, {result.budget.percent(name):.1f} % "
-              f"of the variance ({note})")
-    for name, value in result.figures.items():
-        print(f"{name} = {value:.4f}")
+    for line in noise.report_lines(result):
+        print(line)
 
     # run the behavioural loop with the logic co-simulated
     params = model_parameters(blocks, LOCK_REFERENCE_HZ)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lipsq import measure, spice
+from lipsq import fit, measure, spice
 
 CELLS = ["refbuf", "pdvi", "fd", "lpf", "ringsrc", "ring", "clkbuf", "tspc_div2", "ms_div2", "bias"]
 RING_CELLS = ["ringsrc", "ring", "clkbuf", "bias"]
@@ -101,16 +101,10 @@ def ring_point(corner, folder, band, vctrl):
     start, stop = edges[0], edges[-1]
     return {
         "f_hz": measure.frequency(edges),
-        "iring_a": mean_over(time, iring, start, stop),
-        "vring_v": mean_over(time, vring, start, stop),
+        "iring_a": fit.mean_over(time, iring, start, stop),
+        "vring_v": fit.mean_over(time, vring, start, stop),
         "cpu_s": cpu,
     }
-
-
-def mean_over(time, value, start, stop):
-    """Mean of a trace from start to stop."""
-    _, samples = measure.window(time, value, start, stop)
-    return float(np.mean(samples))
 
 
 def fit_ring(points):

@@ -852,6 +852,17 @@ def estimate(corner, folder, band, vctrl, open_loop_gain=None, filter_values=Non
     return budget(measured, open_loop_gain, filter_values, detector_td_s)
 
 
+def report_lines(result):
+    """The estimate as a bench prints it: its caveat, notes, each source's share and the figures."""
+    lines = ["The jitter and phase-noise figures are estimates from simulated sensitivities and device noise of "
+             "the schematic, 10 kHz to 100 MHz, because ngspice has no periodic noise analysis."]
+    lines += [f"note: {note}" for note in result.notes]
+    lines += [f"  {name}: {result.budget.shares_ps[name]:.3f} ps, {result.budget.percent(name):.1f} % "
+              f"of the variance ({note})" for name, note in result.budget.notes.items()]
+    lines += [f"{name} = {value:.4f}" for name, value in result.figures.items()]
+    return lines
+
+
 def write_phase_noise(path, grid, sources, budget):
     """Free-running and closed-loop phase noise of each source, for the datasheet plots."""
     columns = [grid]
