@@ -5,6 +5,7 @@ import concurrent.futures
 import dataclasses
 import os
 import re
+import resource
 import sys
 import threading
 from pathlib import Path
@@ -29,10 +30,15 @@ DRIFT_CYCLES = 10
 # cycles after the handover that the comparison leaves out
 HANDOVER_CYCLES = 2
 WHOLE_CYCLES = 125
-# Largest time step of each kind of run, and the finer one that it falls back
-# to when the step collapses. Both decks collapse at 4 ps and more, and the
-# whole deck at 2 ps with fast or cold devices.
-MAX_STEPS = {"transistor": ["2p", "1p"], "settling": ["2p", "1p"]}
+# Largest time step and integration method of each kind of run, and what it
+# falls back to when the step collapses. Both decks collapse at 4 ps and more,
+# and now and then at 2 ps with fast or cold devices. The collapse depends on
+# the exact sequence of steps, so the settling deck first tries the other
+# method at the same step before it halves the step.
+INTEGRATION = {
+    "transistor": [("2p", "trap"), ("1p", "trap")],
+    "settling": [("2p", "gear"), ("2p", "trap"), ("1p", "gear")],
+}
 
 BIAS_DECK = """Lipsq bias operating point
 HEADER
@@ -70,7 +76,8 @@ class Runner:
         self.folder = Path(folder)
         self.vdd = spice.corners_vdd(corner)
         self.cpu = {}
-        self.steps = {kind: list(steps) for kind, steps in MAX_STEPS.items()}
+        self.settings = {kind: list(settings) for kind, settings in INTEGRATION.items()}
+        self.options = {kind: "" for kind in INTEGRATION}
         self.lock = threading.Lock()
 
     def add_cpu(self, name, seconds):
@@ -86,10 +93,12 @@ class Runner:
     def loop(self, name, kind, **deck):
         """Run one loop deck; on a collapsing time step, rerun it and every later one at a finer step."""
         osdi = [spice.VERILOG_A / "lipsq_ring.osdi"] if kind == "settling" else []
-        steps = self.steps[kind]
+        settings = self.settings[kind]
         while True:
-            step = steps[0]
-            text = fallback.loop_deck(self.corner, kind, max_step=step, **deck)
+            setting = settings[0]
+            step, method = setting
+            text = fallback.loop_deck(self.corner, kind, max_step=step, method=method,
+                                      options=self.options[kind], **deck)
             try:
                 _, cpu = spice.run_timed(text, self.folder / name, "deck", osdi)
                 break
@@ -97,13 +106,21 @@ class Runner:
                 if "timestep too small" not in str(error).lower():
                     raise
                 with self.lock:
-                    if steps[0] == step:
-                        if len(steps) == 1:
+                    if settings[0] == setting:
+                        if len(settings) == 1:
                             raise
-                        steps.pop(0)
-                print(f"  {name}: time step collapsed at {step}s, rerun at {steps[0]}s", flush=True)
+                        settings.pop(0)
+                print(f"  {name}: time step collapsed at {step}s with {method}, "
+                      f"rerun at {settings[0][0]}s with {settings[0][1]}", flush=True)
         self.add_cpu(name, cpu)
-        return fallback.read_wave(self.folder / name)
+        columns = fallback.TRANSISTOR_COLUMNS if kind == "transistor" else fallback.WAVE_COLUMNS
+        return fallback.read_wave(self.folder / name, columns)
+
+
+def children_cpu_s():
+    """CPU time of every simulator run of the bench, the block measurements too."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def edges(wave, name, level):
@@ -148,10 +165,16 @@ def main(argv=None):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--whole", action="store_true",
                         help="run the whole transistor loop for 400 ns from the preset instead of the two runs")
+    parser.add_argument("--spur-reltol", type=float,
+                        help="run the cycles in lock at this relative tolerance, and stop before the step")
     args = parser.parse_args(argv)
     folder = Path(args.folder or spice.ROOT / "build" / "loop" / args.corner)
     folder.mkdir(parents=True, exist_ok=True)
     runner = Runner(args.corner, folder)
+    if args.spur_reltol is not None:
+        if not 0 < args.spur_reltol <= 1e-3:
+            raise ValueError(f"a relative tolerance of {args.spur_reltol} is not tighter than the default 1e-3")
+        runner.options["transistor"] = f"reltol={args.spur_reltol:g}"
     vmid = settled_vmid(args.corner, folder / "bias")
     print(f"loop {args.corner}: VMID {vmid:.4f} V", flush=True)
 
@@ -209,6 +232,9 @@ def main(argv=None):
     after = wave["reference_first_edge"] + PERIOD_S
     step_s = STEP_DEG / 360 * PERIOD_S
     cycles = LOCKED_CYCLES + STEP_CYCLES
+    if args.spur_reltol is not None:
+        return locked_ripple(runner, wave, settled_error, settled_vctrl, settled_vc1, band, vmid, gain,
+                             args.spur_reltol)
     first, reference = anchored_reference(runner, wave, after, -settled_error, cycles + 1,
                                           step_cycle=LOCKED_CYCLES + 1, step_s=step_s)
     enable_at = first - 0.3e-9
@@ -221,10 +247,68 @@ def main(argv=None):
     loop = model_bench.build_loop(blocks, fallback.REFERENCE_HZ)
     compare_step(runner, wave, loop, errors, enable_at, step_s)
 
-    print(f"max_step_ps = {float(runner.steps['transistor'][0].rstrip('p')):.2f}")
+    print(f"max_step_ps = {float(runner.settings['transistor'][0][0].rstrip('p')):.2f}")
+    print(f"settling_max_step_ps = {float(runner.settings['settling'][0][0].rstrip('p')):.2f}")
     print(f"settling_cpu_s = {runner.cpu['settling'] + runner.cpu['settling_anchor']:.1f}")
     print(f"transistor_cpu_s = {runner.cpu['transistor'] + runner.cpu['anchor']:.1f}")
-    print(f"bench_cpu_s = {sum(runner.cpu.values()):.1f}")
+    print(f"bench_cpu_s = {children_cpu_s():.1f}")
+    return 0
+
+
+def locked_ripple(runner, anchor, settled_error, vctrl, vc1, band, vmid, gain, reltol):
+    """Ripple and spur of the cycles in lock at a tighter tolerance."""
+    after = anchor["reference_first_edge"] + PERIOD_S
+    first, reference = anchored_reference(runner, anchor, after, -settled_error, LOCKED_CYCLES + 1)
+    enable_at = first - 0.3e-9
+    stop = first + (LOCKED_CYCLES + 0.5) * PERIOD_S
+    wave = runner.loop("transistor", "transistor", band=band, vctrl=vctrl, vc1=vc1, stop_s=stop,
+                       reference=reference, enable_at=enable_at, vmid=vmid)
+    reference = edges(wave, "ref", runner.vdd / 2)
+    reference = reference[reference > enable_at]
+    if reference.size < LOCKED_CYCLES:
+        raise spice.SpiceError(f"the transistor run gave only {reference.size} reference edges")
+    ripple = measure.tone_amplitude(wave["time"], wave["vctrl"], fallback.REFERENCE_HZ, reference[0],
+                                    LOCKED_CYCLES - 1)
+    floor = fallback.resolution_floor(float(np.mean(wave["vctrl"])), reltol=reltol)
+    print(f"reltol = {reltol:g}")
+    print(f"vctrl_ripple_uv = {ripple * 1e6:.3f}")
+    print(f"vctrl_resolution_uv = {floor * 1e6:.3f}")
+    print(f"ripple_spur_dbc = {measure.spur_dbc(gain, ripple, fallback.REFERENCE_HZ):.2f}")
+    print(f"ref_spur_dbc = {measure.spur_dbc(gain, max(ripple, floor), fallback.REFERENCE_HZ):.2f}")
+    print(f"transistor_cpu_s = {runner.cpu['transistor'] + runner.cpu['anchor']:.1f}")
+    print(f"bench_cpu_s = {children_cpu_s():.1f}")
+    return 0
+
+
+def whole_loop(runner, band, preset, vmid):
+    """The whole transistor loop from the preset with the start error, for the whole count of cycles."""
+    print(f"loop {runner.corner}: whole transistor loop, {WHOLE_CYCLES} cycles from the preset", flush=True)
+    wave = anchor_run(runner, "whole_anchor", "transistor", band, preset, preset, vmid=vmid)
+    after = wave["reference_first_edge"] + PERIOD_S
+    error = START_ERROR_DEG / 360 * PERIOD_S
+    first, reference = anchored_reference(runner, wave, after, error, WHOLE_CYCLES + 1)
+    enable_at = first - 0.3e-9
+    stop = first + (WHOLE_CYCLES + 0.5) * PERIOD_S
+    wave = runner.loop("whole", "transistor", band=band, vctrl=preset, vc1=preset, stop_s=stop,
+                       reference=reference, enable_at=enable_at, vmid=vmid)
+    times, errors = phase_track(runner, wave, enable_at)
+    np.savetxt(runner.folder / "whole_phase_error.txt", np.column_stack([times, errors]),
+               header="time_s phase_error_s")
+    if errors.size < WHOLE_CYCLES - 2:
+        raise spice.SpiceError(f"the whole loop gave only {errors.size} reference cycles")
+    print(f"whole_start_error_ps = {errors[0] * 1e12:.2f}")
+    print(f"whole_end_error_ps = {errors[-1] * 1e12:.3f}")
+    print(f"lock_drift_ps = {measure.drift(errors, DRIFT_CYCLES) * 1e12:.4f}")
+    print(f"whole_end_vctrl_v = {float(wave['vctrl'][-1]):.5f}")
+    reference = edges(wave, "ref", runner.vdd / 2)
+    reference = reference[reference > enable_at]
+    start = reference[-LOCKED_CYCLES]
+    power = measure.mean_power(wave["time"], wave["supply"], runner.vdd, start,
+                               start + (LOCKED_CYCLES - 1) * PERIOD_S)
+    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"max_step_ps = {float(runner.settings['transistor'][0][0].rstrip('p')):.2f}")
+    print(f"whole_cpu_s = {runner.cpu['whole'] + runner.cpu['whole_anchor']:.1f}")
+    print(f"bench_cpu_s = {children_cpu_s():.1f}")
     return 0
 
 
@@ -250,6 +334,13 @@ def report_transistor_run(runner, wave, folder, enable_at, step_s, gain):
     count = fallback.count_edges(ck0, start, start + LOCKED_CYCLES * PERIOD_S)
     print(f"ck0_edges = {count}")
     print(f"count_error = {abs(count - fallback.DIVIDE * LOCKED_CYCLES)}")
+
+    # divider clock edges in each divider period over the same cycles
+    divider = edges(wave, "divi", runner.vdd / 2)
+    divider = divider[(divider >= reference[0]) & (divider <= reference[LOCKED_CYCLES])]
+    counts = fallback.division_counts(edges(wave, "divck", runner.vdd / 2), divider)
+    print(f"division_periods = {counts.size}")
+    print(f"division_error = {int(np.max(np.abs(counts - fallback.DIVIDE)))}")
 
     # correction of the reference step
     before = errors[:LOCKED_CYCLES + 1]

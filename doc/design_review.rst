@@ -267,10 +267,12 @@ failing case as found, what was done, and what covers it now.
        whose band 0 runs 6 % slow, band 8 counts 31.8 against 32, so a good
        part fails. The bank now spans 2.64 to 2.86:1 at mid control.
      - major
-     - Open. Apply the half-target floor only to the final code and the lock
-       counts, with a low floor (8) for the first decisions.
-     - Listed in ``signoff/pending`` as ``logic_first_count``. A logic bench
-       case with a 2.7:1 bank is to come with the fix.
+     - The half-target floor now applies only to the last two search counts
+       and the lock counts; the first three decisions fail only below 8
+       counts, which still catches a stopped oscillator at once.
+     - Logic bench case ``wide_bank_first_count`` (a 2.7:1 bank whose band 0
+       runs 6 % slow), which set CAL_FAIL at band 8 before the change, and
+       ``stopped_oscillator``.
    * - 24
      - With Ip at 13.4 µA the measured fine gain (1.27 times the plan's) and
        detector slope near lock (1.19 Ip/π) put the bandwidth at 11.06 MHz at

@@ -256,6 +256,20 @@ Time step at the reference input
    trap damping (xmu 0.4), a larger chgtol, trtol or itl4, and KLU moved the
    collapse but did not remove it.
 
+Time step collapse outside this design
+   The collapse is not in a node of Lipsq. A lone TSPC stage clocked by a
+   5 GHz pulse collapses at a 10 ps largest step (0.33 ns into the run, at its
+   input stack node), and two 2-fin inverters driven by a sine collapse at
+   10 ps as well. Newton then fails at every step size down to 1e-23 s,
+   even with 100 iterations a step, while the same circuits pass at 3 ps. The
+   node that ngspice names (refclk, vlogic) is often a source node, so it
+   says nothing about the cause. Larger tolerances, Gear, KLU, a larger
+   stack capacitance and swapped stack devices all failed the same way.
+   In the ff settling run the collapse also depends on the exact sequence of
+   steps: Gear at 2 ps stopped at 6.3 ns, while trap at 2 ps and Gear at
+   2.5 ps passed the first 20 ns. The settling run therefore tries trap at
+   2 ps before it falls back to 1 ps.
+
 Count window on a divider edge
    The first count of CK0 edges opened half an oscillator period after the
    divider edge and counted 161, because the divider's delay puts CK0 edges

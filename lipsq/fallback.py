@@ -215,6 +215,8 @@ wrdata wave.txt v(xpll.ref) v(xpll.divi) v(xpll.vctrl) v(ck0) i(vdd) v(xpll.xlpf
 .end
 """
 WAVE_COLUMNS = ["ref", "divi", "vctrl", "ck0", "supply", "vc1"]
+# the transistor deck also keeps the divider's clock
+TRANSISTOR_COLUMNS = WAVE_COLUMNS + ["divck"]
 
 
 def reference_pwl(first_edge, cycles, vdd, period=1 / REFERENCE_HZ, step_cycle=None, step_s=0.0):
@@ -277,7 +279,7 @@ def initial_state(vctrl, vc1, vdd, kind, vmid=VMID):
 
 
 def loop_deck(corner, kind, band, vctrl, vc1, stop_s, reference, enable_at=None, fit=None, vmid=VMID,
-              max_step="2p"):
+              max_step="2p", method=None, options=""):
     """The closed loop on transistors, or with the fitted ring (kind 'settling')."""
     if kind not in ("transistor", "settling"):
         raise ValueError(f"unknown loop kind {kind!r}")
@@ -294,8 +296,8 @@ def loop_deck(corner, kind, band, vctrl, vc1, stop_s, reference, enable_at=None,
         "INITIAL": initial_state(vctrl, vc1, vdd, kind, vmid),
         "STOP": f"{stop_s:.6e}",
         "MAX_STEP": max_step,
-        "METHOD": "trap" if kind == "transistor" else "gear",
-        "OPTIONS": "rshunt=1e9" if kind == "transistor" else "",
+        "METHOD": method or ("trap" if kind == "transistor" else "gear"),
+        "OPTIONS": " ".join(part for part in ("rshunt=1e9" if kind == "transistor" else "", options) if part),
     }
     for index in range(4):
         replace[f"NB{index}"] = "0" if (band >> index) & 1 else "{vdd}"
@@ -303,6 +305,7 @@ def loop_deck(corner, kind, band, vctrl, vc1, stop_s, reference, enable_at=None,
     for key, value in replace.items():
         body = body.replace(key, value)
     if kind == "transistor":
+        body = body.replace("v(xpll.xlpf.nz)\n", "v(xpll.xlpf.nz) v(xpll.divck)\n")
         return "\n".join(["Lipsq closed loop on transistors", spice.header(corner), spice.netlist(CELLS),
                           spice.levels(LEVELS), body])
     cells = [cell for cell in CELLS if cell not in ("ring", "clkbuf", "tspc_div2", "ms_div2")]
@@ -310,15 +313,18 @@ def loop_deck(corner, kind, band, vctrl, vc1, stop_s, reference, enable_at=None,
                       settling_top(fit, vdd), body])
 
 
-def read_wave(folder):
+def read_wave(folder, columns=WAVE_COLUMNS):
     path = Path(folder) / "wave.txt"
     if not path.is_file():
         raise spice.SpiceError(f"no waveform written in {folder}")
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != 1 + len(WAVE_COLUMNS) or data.shape[0] < 100:
+    try:
+        data = np.loadtxt(path, skiprows=1)
+    except ValueError as error:
+        raise spice.SpiceError(f"waveform in {folder} is garbled: {error}") from error
+    if data.ndim != 2 or data.shape[1] != 1 + len(columns) or data.shape[0] < 100:
         raise spice.SpiceError(f"waveform in {folder} is garbled")
     wave = {"time": data[:, 0]}
-    wave.update({name: data[:, index + 1] for index, name in enumerate(WAVE_COLUMNS)})
+    wave.update({name: data[:, index + 1] for index, name in enumerate(columns)})
     wave["supply"] = -wave["supply"]
     return wave
 
@@ -329,6 +335,19 @@ def count_edges(edges, start, stop):
     if stop <= start:
         raise ValueError("the count window must have a positive length")
     return int(np.count_nonzero((edges >= start) & (edges < stop)))
+
+
+def division_counts(clock_edges, output_edges):
+    """Clock edges in each output period [output k, output k+1)."""
+    clock = np.asarray(clock_edges, dtype=float)
+    output = np.asarray(output_edges, dtype=float)
+    if output.size < 2:
+        raise ValueError("the division count needs two output edges")
+    if np.any(np.diff(output) <= 0) or np.any(np.diff(clock) <= 0):
+        raise ValueError("edges must rise in time")
+    if clock.size == 0 or clock[0] >= output[0] or clock[-1] < output[-1]:
+        raise ValueError("the clock edges must span the output edges")
+    return np.array([count_edges(clock, start, stop) for start, stop in zip(output[:-1], output[1:])])
 
 
 def correction_sign(errors_before, errors_after, vctrl_before, vctrl_after):

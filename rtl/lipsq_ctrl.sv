@@ -32,6 +32,7 @@ module lipsq_ctrl #(
   localparam int unsigned SettleCycles = 8;
   localparam int unsigned ShortCycles = 32;
   localparam int unsigned LongCycles = 64;
+  localparam int unsigned StoppedFloor = 8;
   localparam int unsigned LockCycles = 64;
   localparam int unsigned LockMargin = 2;
   localparam int unsigned CloseCycles = 750 + LockCycles;
@@ -304,7 +305,10 @@ module lipsq_ctrl #(
             end else if (search_done) begin
               counting_q <= 1'b0;
               timer_q    <= 11'd1;
-              if (search_count < search_length) begin
+              // Only the last two counts must reach half their target. The
+              // first decisions may see a band far from the target, so there a
+              // low floor tells a stopped oscillator from a slow band.
+              if (search_count < ((step_q >= 3'd3) ? search_length : CountWidth'(StoppedFloor))) begin
                 state_q <= StateFail;
               end else if (step_q < 3'd3) begin
                 // step the code by 4, 2 and 1, up when the band is too fast

@@ -119,3 +119,52 @@ def test_garbled_waveform_fails(tmp_path):
     (tmp_path / "wave.txt").write_text("time a b\n" + "0 1 2\n" * 200)
     with pytest.raises(fallback.spice.SpiceError):
         fallback.read_wave(tmp_path)
+
+
+def test_resolution_floor_follows_the_tolerance():
+    assert fallback.resolution_floor(0.3, reltol=1e-4) == pytest.approx(31e-6)
+
+
+def test_loop_deck_takes_method_and_options():
+    reference = fallback.reference_pwl(1e-9, 3, 0.7)
+    text = fallback.loop_deck("tt", "transistor", 3, 0.3, 0.3, 10e-9, reference, max_step="2p",
+                              method="gear", options="reltol=0.0001")
+    assert ".option method=gear rshunt=1e9 reltol=0.0001" in text
+    assert ".tran 1p 1.000000e-08 0 2p" in text
+    plain = fallback.loop_deck("tt", "transistor", 3, 0.3, 0.3, 10e-9, reference)
+    assert ".option method=trap rshunt=1e9\n" in plain
+
+
+def test_division_counts_per_output_period():
+    clock = np.arange(0, 100) * 0.2e-9 + 0.05e-9
+    output = clock[::16][:5] + 0.07e-9
+    assert list(fallback.division_counts(clock, output)) == [16, 16, 16, 16]
+    skipped = np.delete(clock, 5)
+    assert list(fallback.division_counts(skipped, output)) == [15, 16, 16, 16]
+    assert list(fallback.division_counts(clock, clock[::8][:5] + 0.07e-9)) == [8, 8, 8, 8]
+
+
+def test_division_counts_reject_bad_edges():
+    clock = np.arange(0, 100) * 0.2e-9
+    with pytest.raises(ValueError):
+        fallback.division_counts(clock, [1e-9])
+    with pytest.raises(ValueError):
+        fallback.division_counts(clock, [2e-9, 1e-9])
+    with pytest.raises(ValueError):
+        fallback.division_counts(clock, [1e-9, 30e-9])
+    with pytest.raises(ValueError):
+        fallback.division_counts([], [1e-9, 2e-9])
+
+
+def test_transistor_deck_writes_the_divider_clock():
+    reference = fallback.reference_pwl(1e-9, 3, 0.7)
+    text = fallback.loop_deck("tt", "transistor", 3, 0.3, 0.3, 10e-9, reference)
+    assert "v(xpll.xlpf.nz) v(xpll.divck)\n" in text
+
+
+def test_wave_with_the_wrong_columns_fails(tmp_path):
+    rows = np.column_stack([np.arange(200) * 1e-12] + [np.zeros(200)] * len(fallback.WAVE_COLUMNS))
+    np.savetxt(tmp_path / "wave.txt", rows, header="time columns")
+    assert set(fallback.read_wave(tmp_path)) >= {"time", "ref", "vc1"}
+    with pytest.raises(fallback.spice.SpiceError):
+        fallback.read_wave(tmp_path, fallback.TRANSISTOR_COLUMNS)
