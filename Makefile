@@ -5,7 +5,7 @@ CORNER ?= tt
 VA_SOURCES := $(wildcard models/*.va)
 VA_MODELS := $(patsubst models/%.va,build/va/%.osdi,$(VA_SOURCES))
 
-.PHONY: all models test check signoff loop loop-corners spur-tolerance ring quadrature model jitter logic logic-reset \
+.PHONY: all models test check signoff loop loop-corners spur-tolerance model-modulation ring quadrature model jitter logic logic-reset \
 	pdvi-skew current-path current-noise ringsrc-ac ring-start ring-centring quadrature-settled clean
 
 all: models
@@ -32,6 +32,10 @@ loop: models
 # whole transistor loop for 400 ns, outside the sign-off
 loop-corners: models
 	$(PYTHON) benches/loop.py --whole --corner $(CORNER) --folder build/loop_whole/$(CORNER)
+
+# model against a small reference phase modulation of the behavioural loop
+model-modulation: models
+	$(PYTHON) benches/model_modulation.py --folder build/model_modulation
 
 # ripple of the cycles in lock at a tenth of the default tolerance, outside the sign-off
 spur-tolerance: models

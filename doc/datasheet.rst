@@ -343,6 +343,16 @@ buffers, which are not simulated. It comes from .noise of the sources at
 their bias points and from the ring's response to charge kicks, because
 ngspice has no periodic noise analysis.
 
+The model's sampling is checked against the behavioural loop in ngspice (the
+Verilog-A band oscillator, the merged detector as gate logic, the filter and
+lipsq_ctrl co-simulated). Once the loop has locked, the reference phase is
+swept by a 5 ps sine at six tones from 0.3 to 1.25 times the model's
+bandwidth, and the divider's phase is fitted at each tone. The bench
+``modulation`` (``make model-modulation``) prints both -3 dB points, and the
+own row ``model_modulation`` allows them to differ by 10 %. With the plan's
+loop values the behavioural loop gives 5.90 MHz at 250 MHz and 8.07 MHz at
+312.5 MHz, and the model 6.12 and 7.90 MHz (+3.7 % and -2.0 %).
+
 CPU time
 --------
 

@@ -1,0 +1,57 @@
+"""Model against a small reference phase modulation of the behavioural loop."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from lipsq import model, modulation, spice  # noqa: E402
+
+REFERENCES_HZ = (250e6, 312.5e6)
+RELATIVE = (0.3, 0.8, 0.9, 1.0, 1.1, 1.25)
+# largest bandwidth difference that the check accepts, half the agreement row's 20 %
+LIMIT_PCT = 10.0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR")
+                        or str(spice.ROOT / "build" / "model_modulation"))
+    args = parser.parse_args(argv)
+    folder = Path(args.folder)
+    worst = 0.0
+    for fref in REFERENCES_HZ:
+        name = f"{fref / 1e6:g}".replace(".", "p")
+        print(f"modulation: {fref / 1e6:g} MHz reference, {len(RELATIVE)} tones of "
+              f"{modulation.AMPLITUDE_S * 1e12:.0f} ps", flush=True)
+        points, loop = modulation.sweep({"fref_hz": fref}, RELATIVE, folder / name)
+        print("  tone (MHz)  measured (dB, deg)  model (dB, deg)")
+        for point in points:
+            print(f"  {point.freq_hz / 1e6:9.3f}  {point.measured_db:+7.3f} {math.degrees(math.atan2(point.measured.imag, point.measured.real)):+7.1f}"
+                  f"  {point.modelled_db:+7.3f} {math.degrees(math.atan2(point.modelled.imag, point.modelled.real)):+7.1f}")
+        measured = modulation.bandwidth_from_points(points)
+        modelled = model.bandwidth_hz(loop)
+        error = 100 * (modelled - measured) / measured
+        worst = max(worst, abs(error))
+        print(f"vlock_{name}_v = {loop.vlock_v:.4f}")
+        print(f"bandwidth_measured_{name}_mhz = {measured / 1e6:.3f}")
+        print(f"bandwidth_model_{name}_mhz = {modelled / 1e6:.3f}")
+        print(f"bandwidth_error_{name}_pct = {error:+.2f}")
+        print(f"cpu_{name}_s = {sum(point.cpu_s for point in points):.1f}")
+    print(f"bandwidth_error_max_pct = {worst:.2f}")
+    if worst > LIMIT_PCT:
+        print(f"model modulation check failed: the model's bandwidth is {worst:.1f} % off the behavioural loop's",
+              file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SpiceError, ValueError) as error:
+        print(f"model modulation check failed: {error}", file=sys.stderr)
+        sys.exit(1)
