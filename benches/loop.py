@@ -33,11 +33,11 @@ WHOLE_CYCLES = 125
 # Largest time step and integration method of each kind of run, and what it
 # falls back to when the step collapses. Both decks collapse at 4 ps and more,
 # and now and then at 2 ps with fast or cold devices. The collapse depends on
-# the exact sequence of steps, so the settling deck first tries the other
-# method at the same step before it halves the step.
+# the exact sequence of steps, so the settling deck tries 1.5 ps before 1 ps.
+# It keeps Gear throughout, because trap at 2 ps moved the ff drift by 0.16 ps.
 INTEGRATION = {
     "transistor": [("2p", "trap"), ("1p", "trap")],
-    "settling": [("2p", "gear"), ("2p", "trap"), ("1p", "gear")],
+    "settling": [("2p", "gear"), ("1.5p", "gear"), ("1p", "gear")],
 }
 
 BIAS_DECK = """Lipsq bias operating point

@@ -267,8 +267,10 @@ Time step collapse outside this design
    stack capacitance and swapped stack devices all failed the same way.
    In the ff settling run the collapse also depends on the exact sequence of
    steps: Gear at 2 ps stopped at 6.3 ns, while trap at 2 ps and Gear at
-   2.5 ps passed the first 20 ns. The settling run therefore tries trap at
-   2 ps before it falls back to 1 ps.
+   1.5 ps ran the whole 264 ns (641 s and 869 s of CPU against 1713 s at
+   1 ps). Gear at 1.5 ps gave the same drift as at 1 ps (0.889 against
+   0.883 ps) and trap at 2 ps did not (1.041 ps), so the settling run now
+   falls back from 2 ps to 1.5 ps with Gear, and to 1 ps only after that.
 
 Count window on a divider edge
    The first count of CK0 edges opened half an oscillator period after the
