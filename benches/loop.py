@@ -369,11 +369,13 @@ def report_transistor_run(runner, wave, folder, enable_at, step_s, gain):
 def compare_step(runner, wave, loop, errors, enable_at, step_s):
     """Agreement of the model with the transistor run over the cycles after the step.
 
-    The model starts from the transistor run's state at the step: its phase
-    error less the mean before the step (the first cycles after the handover
-    left out), VCTRL, the C1 voltage and the ring's offset from the fitted
-    gain over the cycles in lock. Both trajectories are compared less that
-    same mean, so a static offset of the transistor detector does not count.
+    The model takes the transistor run's state at the step: its phase error
+    less the mean before the step (the first cycles after the handover left
+    out), VCTRL and the C1 voltage. The ring's offset from the fitted gain is
+    the one value that makes the model, started at the first compared edge,
+    follow the transistor run's errors up to the step; no cycle after the step
+    enters it. Both trajectories are compared less the same pre-step mean, so a
+    static offset of the transistor detector does not count.
     """
     reference = edges(wave, "ref", runner.vdd / 2)
     reference = reference[reference > enable_at]
@@ -383,22 +385,26 @@ def compare_step(runner, wave, loop, errors, enable_at, step_s):
     loop = dataclasses.replace(loop, vlock_v=vlock)
     ck0 = edges(wave, "ck0", runner.vdd / 2)
     ck0 = ck0[(ck0 >= start_time) & (ck0 < end_time)]
-    offset = measure.frequency(ck0) - fallback.DIVIDE * fallback.REFERENCE_HZ
+    mean_offset = measure.frequency(ck0) - fallback.DIVIDE * fallback.REFERENCE_HZ
     pre_step = float(np.mean(errors[HANDOVER_CYCLES:LOCKED_CYCLES + 1]))
-    start = {
-        "phase_error_s": float(errors[LOCKED_CYCLES]) - pre_step,
-        "vctrl_v": float(np.interp(step_time, wave["time"], wave["vctrl"])),
-        "vc1_v": float(np.interp(step_time, wave["time"], wave["vc1"])),
-        "freq_offset_hz": float(offset),
-    }
+
+    def state(index, time):
+        return {"phase_error_s": float(errors[index]) - pre_step,
+                "vctrl_v": float(np.interp(time, wave["time"], wave["vctrl"])),
+                "vc1_v": float(np.interp(time, wave["time"], wave["vc1"]))}
+
+    offset, miss = fallback.fitted_offset_hz(loop, state(HANDOVER_CYCLES, start_time),
+                                             errors[HANDOVER_CYCLES:LOCKED_CYCLES + 1] - pre_step)
+    start = {**state(LOCKED_CYCLES, step_time), "freq_offset_hz": offset}
     transistor = errors[LOCKED_CYCLES + 1:] - pre_step
     modelled = model.phase_step_trajectory(loop, step_s, start, transistor.size)
     np.savetxt(runner.folder / "step_response.txt", np.column_stack([transistor, modelled]),
                header="transistor_s model_s, one row a reference cycle after the step")
-    print(f"ring_offset_mhz = {offset / 1e6:.3f}")
+    print(f"ring_offset_mhz = {mean_offset / 1e6:.3f}")
+    print(f"fitted_offset_mhz = {offset / 1e6:.3f}")
+    print(f"pre_step_miss_ps = {miss * 1e12:.3f}")
     print(f"model_bandwidth_mhz = {model.bandwidth_hz(loop) / 1e6:.3f}")
     print(f"agreement_error_pct = {fallback.agreement_error_pct(transistor, modelled):.2f}")
-
 
 if __name__ == "__main__":
     try:

@@ -247,8 +247,12 @@ at the chosen band. ringsrc, bias, the detectors, the filter and refbuf stay
 transistors. It starts from the preset with the divider 10° late and runs 80
 reference cycles. The transistor run of every block starts from the settling
 run's VCTRL, C1 voltage and phase, runs ten cycles in lock, then the
-reference steps 10° earlier and it runs 20 cycles more. The figures below are
-from the same sign-off run as the table above (schematic).
+reference steps 10° earlier and it runs 20 cycles more. The model's step
+response starts from the transistor run's phase error, VCTRL and C1 voltage
+at the step. Its ring offset is the one value that lets the model, started at
+the third reference edge, follow the transistor run's errors up to the step,
+so no cycle after the step enters it. The figures below are from the same
+sign-off run as the table above (schematic).
 
 .. list-table::
    :header-rows: 1

@@ -272,6 +272,18 @@ Time step collapse outside this design
    0.883 ps) and trap at 2 ps did not (1.041 ps), so the settling run now
    falls back from 2 ps to 1.5 ps with Gear, and to 1 ps only after that.
 
+Model agreement from a mean offset
+   The model's step response took the ring's offset as the mean CK0
+   frequency over the cycles in lock, less 5 GHz (4.27, 1.34 and 4.94 MHz at
+   tt, ss and ff). The loop was still pulling the ring in after the handover,
+   so that mean overstated the offset at the step, and the model ran ahead
+   of the transistors by up to 15 ps after 20 cycles (agreement 14.4, 1.3 and
+   25.0 %). The offset is now fitted so that the model, started at the third
+   edge, follows the pre-step errors (0.64, 0.10 and 0.49 ps RMS miss); it
+   comes out at 2.82, 1.67 and 2.39 MHz, and the same runs then agree to
+   6.4, 2.3 and 11.2 %, recomputed from the transistor runs of the
+   clean-clone sign-off.
+
 Count window on a divider edge
    The first count of CK0 edges opened half an oscillator period after the
    divider edge and counted 161, because the divider's delay puts CK0 edges
