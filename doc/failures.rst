@@ -178,6 +178,11 @@ Boost legs during the Bias step
    keeps the coarse current 0.96 % short of settled at the end of the Bias
    step at ss (open). Releasing the legs before the filter switch opened
    kicked the node by 0.2 V, so the release now trails it by two gates.
+   Two later tries at the switch between the legs and the diode node, run
+   with ``benches/current_path.py --skip-ring`` at ss, tt and ff, made ss
+   worse, so the error is not that switch's off leakage alone: rvt switches
+   of 192 fins gave 2.20, 0.47 and 0.24 %, and lvt switches of 384 fins
+   5.13, 0.30 and 0.24 % (0.98, 0.40 and 0.24 % as built). Both were undone.
 
 Preset of C1
    A preset switch on VCTRL alone cannot bring C1 to VMID within the 128 ns
