@@ -329,8 +329,10 @@ failing case as found, what was done, and what covers it now.
      - Ten reference cycles hold 160 CK0 edges for any divider modulus, so
        the count shows the loop's frequency but not the division.
      - minor
-     - Open. Count divider-clock edges between I edges as well.
-     - Listed in ``signoff/pending`` as ``count_division``.
+     - The transistor run also counts divider-clock edges in each of the ten
+       I periods in lock; 16 in every period at tt
+       (``signoff sim signoff/lipsq.toml loop --corner tt``).
+     - Loop bench, own row ``division_error``.
    * - 31
      - Lock time at ss with the lower Ip: a 7 % search error needs 3.0 pC at
        about a quarter of Ip, 313 to 376 cycles against the 300 planned.
