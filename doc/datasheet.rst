@@ -296,7 +296,11 @@ sign-off run as the table above (schematic).
 
 The spur in the table above is the larger of the measured ripple and the
 run's resolution (reltol times VCTRL plus vntol) through the oscillator gain,
-so it is an upper bound, and the true spur lies below it.
+so it is an upper bound, and the true spur lies below it. ``make
+spur-tolerance CORNER=tt`` repeats the ten cycles in lock at a tenth of the
+tolerance (reltol 1e-4). It measured 32.09 µV of ripple at the reference,
+against 32.11 µV at the default tolerance in the loop bench, so the ripple
+has converged, and the spur at tt is -70.1 dBc (schematic, transistor run).
 
 Model
 -----
