@@ -254,6 +254,14 @@ the third reference edge, follow the transistor run's errors up to the step,
 so no cycle after the step enters it. The figures below are from the same
 sign-off run as the table above (schematic).
 
+The whole loop on transistors, with no fitted ring, runs outside the
+sign-off as ``make loop-corners CORNER=tt``: every block from the preset with
+the divider 10° late, 125 reference cycles (400 ns) at 312.5 MHz and a 2 ps
+step. At tt it went from 89.0 ps to -4.87 ps of phase error, with 0.43 ps of
+drift over the last ten cycles and 3.50 mW, in 2,582 s of CPU time
+(schematic, run on the circuits of the clean-clone sign-off, before the
+detector replica of the bandwidth repair).
+
 .. list-table::
    :header-rows: 1
 
