@@ -26,7 +26,8 @@ def measure_blocks(corner, folder):
     r, c1, c2 = fit.filter_values(spice.netlist(CELLS), rscale, cscale)
 
     print(f"model {corner}: ring band search, gain and pushing", flush=True)
-    ring = fit.measure_ring(corner, folder / "ring")
+    others = [DIVIDE * fref for fref in REFERENCES_HZ if abs(DIVIDE * fref - fit.TARGET_HZ) >= 1.0]
+    ring = fit.measure_ring(corner, folder / "ring", other_targets_hz=others)
     print(f"model {corner}: detector skew sweep and leakage", flush=True)
     before = children_cpu_s()
     figures = detector.measure(corner, folder / "detector")
@@ -45,8 +46,12 @@ def band_at(blocks, fref_hz):
     """Band, its frequency at VMID and the VCTRL of lock for a reference."""
     ring = blocks["ring"]
     target = DIVIDE * fref_hz
+    chosen = ring.get("chosen", {})
     if abs(target - fit.TARGET_HZ) < 1.0:
         band, f_band = ring["band"], ring["f_band_hz"]
+    elif target in chosen:
+        band = chosen[target]
+        f_band = ring["bands_hz"][band]
     else:
         band = fit.nearest_band(ring["f_top_hz"], ring["band_step"], target)
         f_band = ring["bands_hz"].get(band, float(fit.band_law(ring["f_top_hz"], ring["band_step"], band)))
@@ -161,16 +166,20 @@ def main(argv=None):
 
     # run the behavioural loop with the logic co-simulated
     params = model_parameters(blocks, LOCK_REFERENCE_HZ)
-    print(f"model {args.corner}: reset to lock at {LOCK_REFERENCE_HZ / 1e6:g} MHz with the logic", flush=True)
-    print(f"lock_time_us = {cosim.lock_time_us(params, folder / 'cosim'):.3f}")
-    print(f"model {args.corner}: monitor under HOLD after a 1 % step, and in lock", flush=True)
-    print(f"monitor_alarm_windows = {cosim.monitor_alarm_windows(params, folder / 'cosim'):.2f}")
-    print(f"monitor_false_alarms = {cosim.monitor_false_alarms(params, folder / 'cosim')}")
+    before = children_cpu_s()
+    logic = cosim.loop_figures(params, folder / "cosim",
+                               report=lambda line: print(f"model {args.corner}: {line}", flush=True))
+    print(f"lock_time_us = {logic['lock_time_us']:.3f}")
+    print(f"monitor_alarm_windows = {logic['monitor_alarm_windows']:.2f}")
+    print(f"monitor_false_alarms = {logic['monitor_false_alarms']}")
+    logic_cpu = children_cpu_s() - before
 
     # account the CPU time of the bench
     own = resource.getrusage(resource.RUSAGE_SELF)
     print(f"ring_cpu_s = {ring['cpu_s']:.1f}")
     print(f"detector_cpu_s = {detection['cpu_s']:.1f}")
+    print(f"jitter_cpu_s = {result.cpu_s:.1f}")
+    print(f"logic_cpu_s = {logic_cpu:.1f}")
     print(f"bench_cpu_s = {own.ru_utime + own.ru_stime + children_cpu_s():.1f}")
     return 0
 

@@ -418,22 +418,14 @@ def ctrl_write(hold=False, monitor=True, manual=False, restart=False, enable=Tru
 
 # cycle of the HOLD write in the monitor runs, after lock at either reference end
 HOLD_CYCLE = 1000
-LOCK_RUN_CYCLES = 1250
 QUIET_WINDOWS = 8
 
 
-def lock_time_us(params, folder):
-    """Reset release to lock at a 250 MHz reference, band search included, in microseconds."""
-    library = build_logic(Path(folder) / "verilator")
-    result = run({**params, "fref_hz": 250e6}, Stimulus(cycles=LOCK_RUN_CYCLES), Path(folder) / "lock", library)
-    return lock_time(result) * 1e6
-
-
-def step_windows(result, step_cycle):
+def step_windows(result, step_cycle, hold_cycle=HOLD_CYCLE):
     """Monitor windows from a frequency step under HOLD to the alarm."""
     period = result.period
     step_time = (step_cycle + 0.5) * period
-    hold_time = (HOLD_CYCLE + 0.25) * period
+    hold_time = (hold_cycle + 0.25) * period
     if level(result.events, "lock_d", hold_time) != 1:
         raise CosimError("LOCK was not high when HOLD was written")
     alarms = [time for time in rises(result.events, "alarm_d") if time > hold_time]
@@ -446,27 +438,16 @@ def step_windows(result, step_cycle):
     return (alarms[0] - step_time) / (MONITOR_CYCLES * period)
 
 
-def monitor_stimulus(relative):
+def monitor_stimulus(relative, hold_cycle=HOLD_CYCLE):
     # Step 0.55 of a window after HOLD, so that the first window misses the
     # alarm and the second one must catch it, the slow case of the two.
-    step_cycle = HOLD_CYCLE + int(0.55 * MONITOR_CYCLES)
+    step_cycle = hold_cycle + int(0.55 * MONITOR_CYCLES)
     stimulus = Stimulus(
-        cycles=HOLD_CYCLE + 3 * MONITOR_CYCLES + 64,
-        writes=[(HOLD_CYCLE, 0, ctrl_write(hold=True))],
+        cycles=hold_cycle + 3 * MONITOR_CYCLES + 64,
+        writes=[(hold_cycle, 0, ctrl_write(hold=True))],
         frequency_steps=[(step_cycle, relative)],
     )
     return stimulus, step_cycle
-
-
-def monitor_alarm_windows(params, folder):
-    """Windows from a +1 % and a -1 % oscillator step under HOLD to the alarm, the worse."""
-    library = build_logic(Path(folder) / "verilator")
-    worst = 0.0
-    for name, relative in (("up", 0.01), ("down", -0.01)):
-        stimulus, step_cycle = monitor_stimulus(relative)
-        result = run(params, stimulus, Path(folder) / f"monitor_{name}", library)
-        worst = max(worst, step_windows(result, step_cycle))
-    return worst
 
 
 def quiet_alarms(result, windows=QUIET_WINDOWS):
@@ -483,11 +464,36 @@ def quiet_alarms(result, windows=QUIET_WINDOWS):
     return len(merged_times(events, 4 * period))
 
 
-def monitor_false_alarms(params, folder):
-    """Alarms over eight monitor windows in lock with the loop closed and HOLD low."""
+def until(result, cycle):
+    """The run up to a reference cycle, for figures that the stimulus after it would disturb."""
+    keep = result.time <= cycle * result.period
+    if keep.sum() < 10:
+        raise CosimError(f"the run holds no waveform before cycle {cycle}")
+    return Result(result.events, result.time[keep], result.turns[keep], result.vctrl[keep], result.params,
+                  result.stimulus, result.cpu_s)
+
+
+def loop_figures(params, folder, report=lambda line: None):
+    """Lock time, monitor windows to the alarm and false alarms, from two runs of the loop at 250 MHz.
+
+    The first run locks from reset, spends eight monitor windows in lock with
+    HOLD low, and then takes the +1 % step under HOLD. The second takes the
+    -1 % step after the usual lock. Both runs are alike up to their HOLD write,
+    so the lock time and the quiet windows are read from the first.
+    """
     library = build_logic(Path(folder) / "verilator")
-    stimulus = Stimulus(cycles=HOLD_CYCLE + QUIET_WINDOWS * MONITOR_CYCLES)
-    return quiet_alarms(run(params, stimulus, Path(folder) / "quiet", library))
+    params = {**params, "fref_hz": 250e6}
+    quiet_end = HOLD_CYCLE + QUIET_WINDOWS * MONITOR_CYCLES
+    up, up_step = monitor_stimulus(0.01, quiet_end)
+    down, down_step = monitor_stimulus(-0.01)
+    report("reset to lock at 250 MHz with the logic, eight monitor windows in lock, a +1 % step under HOLD")
+    first = run(params, up, Path(folder) / "quiet_up", library)
+    settled = until(first, quiet_end)
+    report("reset to lock at 250 MHz, a -1 % step under HOLD")
+    second = run(params, down, Path(folder) / "monitor_down", library)
+    windows = max(step_windows(first, up_step, quiet_end), step_windows(second, down_step))
+    return {"lock_time_us": lock_time(settled) * 1e6, "monitor_alarm_windows": windows,
+            "monitor_false_alarms": quiet_alarms(settled), "cpu_s": first.cpu_s + second.cpu_s}
 
 
 def register_value(events, time):

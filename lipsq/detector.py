@@ -19,7 +19,8 @@ OUTER_SKEWS_PS = (40, 200)
 END_SKEWS_PS = (40, 200)
 # The charge of a window does not depend on the cycle, so the sweeps run at a
 # 1 ns cycle to cut their cost, and their charges are still divided by the
-# reference period. A lock run at the reference period checks this.
+# reference period. The last lock cycle of the VMID sweep runs at the reference
+# period and checks this. A 0.5 ns cycle moves td by 1 %, so it is not used.
 SWEEP_CYCLE_PS = 1000.0
 OUTER_FROM_PS = 40.0
 WARM_CYCLES = 1
@@ -137,25 +138,38 @@ def clock_pwl(name, node, edges, vdd="{vdd}", edge_ps=20):
     return f"{name} {node} 0 pwl({text})"
 
 
-def cycle_windows(period_ps, count, start_ps):
-    """Integration windows in ps, one a reference cycle, each centred on its REF edge."""
-    return [(start_ps + k * period_ps - period_ps / 2, start_ps + k * period_ps + period_ps / 2)
-            for k in range(count)]
+def cycle_windows(starts_ps, lengths_ps):
+    """Integration windows in ps, one a cycle, from half the cycle before each REF edge to half its own after."""
+    halves = [lengths_ps[0] / 2] + [length / 2 for length in lengths_ps[:-1]]
+    return [(start - half, start + length / 2) for start, half, length in zip(starts_ps, halves, lengths_ps)]
 
 
-def skew_deck(corner, levels, skews_ps, cycle_ps, cells_text):
-    """Deck with one pdvi at each named VCTRL level, I moved by one skew a cycle."""
-    if max(abs(skew) for skew in skews_ps) + 50 > cycle_ps / 4:
-        raise ValueError(f"skews beyond {cycle_ps / 4 - 50:g} ps need a longer cycle than {cycle_ps:g} ps")
-    start_ps = cycle_ps / 2 + 100
+def shortest_cycle(skew_ps):
+    """Shortest cycle in ps around a skew: I must lead or lag REF by at most a quarter cycle less 50 ps."""
+    return 4 * (abs(skew_ps) + 50)
+
+
+def skew_deck(corner, levels, skews_ps, cycle_ps, cells_text, lengths_ps=None):
+    """Deck with one pdvi at each named VCTRL level, I moved by one skew a cycle.
+
+    Every cycle lasts cycle_ps unless lengths_ps gives each measured cycle its
+    own, and the warm cycle lasts cycle_ps.
+    """
+    lengths = [cycle_ps] * len(skews_ps) if lengths_ps is None else list(lengths_ps)
+    if len(lengths) != len(skews_ps):
+        raise ValueError("every skew needs one cycle length")
+    lengths = [cycle_ps] * WARM_CYCLES + lengths
     skews = [0] * WARM_CYCLES + list(skews_ps)
-    count = len(skews)
+    for index, (skew, length) in enumerate(zip(skews, lengths)):
+        before = lengths[index - 1] if index and skew < 0 else length
+        if shortest_cycle(skew) > min(length, before):
+            raise ValueError(f"a skew of {skew:g} ps needs a longer cycle than {min(length, before):g} ps")
 
-    # I and Q edges of every cycle
-    i_edges = [(start_ps + k * cycle_ps + skew, start_ps + k * cycle_ps + skew + cycle_ps / 2)
-               for k, skew in enumerate(skews)]
-    q_edges = [(fall + cycle_ps / 4, rise + cycle_ps / 4) for fall, rise in i_edges]
-    stop_ps = start_ps + count * cycle_ps
+    # REF, I and Q edges of every cycle
+    starts = list(np.cumsum([lengths[0] / 2 + 100] + lengths[:-1]))
+    ref_edges = [(start, start + length / 2) for start, length in zip(starts, lengths)]
+    i_edges = [(start + skew, start + skew + length / 2) for start, skew, length in zip(starts, skews, lengths)]
+    q_edges = [(fall + length / 4, rise + length / 4) for (fall, rise), length in zip(i_edges, lengths)]
 
     lines = [
         "PDVI skew sweep",
@@ -175,7 +189,7 @@ def skew_deck(corner, levels, skews_ps, cycle_ps, cells_text):
         "Cinb inb 0 20f",
         "",
         "* clock sources, inverted by the drivers",
-        f"Vrefsource refsource 0 pulse({{vdd}} 0 {start_ps - 20:g}p 20p 20p {cycle_ps / 2 - 20:g}p {cycle_ps:g}p)",
+        clock_pwl("Vrefsource", "refsource", ref_edges),
         clock_pwl("Visource", "isource", i_edges),
         clock_pwl("Vqsource", "qsource", q_edges),
         "",
@@ -200,8 +214,8 @@ def skew_deck(corner, levels, skews_ps, cycle_ps, cells_text):
         ]
 
     # charge of every cycle and the supply current of the last
-    lines += ["", f".tran {MAX_STEP} {stop_ps + cycle_ps / 2:g}p 0 {MAX_STEP}"]
-    windows = cycle_windows(cycle_ps, count, start_ps)
+    windows = cycle_windows(starts, lengths)
+    lines += ["", f".tran {MAX_STEP} {windows[-1][1] + 20:g}p 0 {MAX_STEP}"]
     for level in levels:
         for k, (begin, end) in enumerate(windows[WARM_CYCLES:], WARM_CYCLES):
             lines.append(f".meas tran charge_{level}_{k} integ i(V{level}) from={begin:g}p to={end:g}p")
@@ -212,9 +226,9 @@ def skew_deck(corner, levels, skews_ps, cycle_ps, cells_text):
     return "\n".join(lines) + "\n"
 
 
-def run_skews(corner, folder, levels, skews, cycle_ps, period_ps, cells_text):
+def run_skews(corner, folder, levels, skews, cycle_ps, period_ps, cells_text, lengths_ps=None):
     """Mean currents in uA at the reference period a level and skew, and the supply power in uW."""
-    deck = skew_deck(corner, levels, skews, cycle_ps, cells_text)
+    deck = skew_deck(corner, levels, skews, cycle_ps, cells_text, lengths_ps)
     log, cpu = spice.run_timed(deck, folder, "pdvi_skew")
     cycles = range(WARM_CYCLES, WARM_CYCLES + len(skews))
     names = [f"charge_{level}_{k}" for level in levels for k in cycles]
@@ -229,15 +243,6 @@ def run_skews(corner, folder, levels, skews, cycle_ps, period_ps, cells_text):
     return currents, power, cpu
 
 
-def check_cycle(sweep_ua, lock_ua, period_ps):
-    """Refuse a sweep whose lock charge differs from that of a full reference cycle."""
-    sweep_fc = sweep_ua * period_ps * 1e-3
-    lock_fc = lock_ua * period_ps * 1e-3
-    if abs(sweep_fc - lock_fc) > SETTLE_FC + SETTLE_RELATIVE * max(abs(sweep_fc), abs(lock_fc)):
-        raise spice.SpiceError(f"lock charge is {sweep_fc:.4f} fC in the sweep and {lock_fc:.4f} fC "
-                               "at the reference period, so the short cycle does not settle")
-
-
 def settled_currents(skews, charges_fc, period_ps, label):
     """Mean currents in uA a skew from charges a cycle, the repeated lock cycle last."""
     if len(skews) != len(charges_fc) or skews[-1] != 0 or skews[:-1].count(0) != 1:
@@ -246,7 +251,7 @@ def settled_currents(skews, charges_fc, period_ps, label):
     last = charges_fc[-1]
     if abs(first - last) > SETTLE_FC + SETTLE_RELATIVE * max(abs(first), abs(last)):
         raise spice.SpiceError(f"{label}: lock cycles differ, {first:.4f} and {last:.4f} fC, "
-                               "so one cycle leaks into the next")
+                               "so one cycle leaks into the next or the sweep cycle is too short")
     return {skew: charge / period_ps * 1e3 for skew, charge in zip(skews[:-1], charges_fc[:-1])}
 
 
@@ -379,35 +384,32 @@ def characterize(currents, period_ps):
     return fits, figures
 
 
-def sweep(corner, folder, reference_hz=312.5e6, jobs=2):
-    """Figures, fits, mean currents and leakage of pdvi and fd at one corner."""
+def sweep(corner, folder, reference_hz=312.5e6, jobs=2, hot=True):
+    """Figures, fits, mean currents and leakage of pdvi and fd at one corner, and at 125 C if hot."""
     folder = Path(folder)
     cells_text = spice.netlist(["pdvi", "fd", "lpf"])
     period_ps = 1e12 / reference_hz
 
-    # run the skew decks, the lock deck and both leakage decks, two at a time
+    # run the skew decks and the leakage decks, two at a time
+    # The VMID sweep ends on a lock cycle at the reference period, so its
+    # settling check also compares the sweep cycle with a reference cycle.
+    cycle_ps = min(SWEEP_CYCLE_PS, period_ps)
     mid_skews = sweep_skews(INNER_SKEWS_PS, OUTER_SKEWS_PS)
     end_skews = sweep_skews((), END_SKEWS_PS)
-    cycle_ps = min(SWEEP_CYCLE_PS, period_ps)
-    hot_apart = corner_temperature(spice.header(corner)) != LEAKAGE_TEMPERATURE
+    mid_lengths = [cycle_ps] * (len(mid_skews) - 1) + [period_ps]
+    hot_apart = hot and corner_temperature(spice.header(corner)) != LEAKAGE_TEMPERATURE
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         mid = pool.submit(run_skews, corner, folder / "skew_mid", ["mid"], mid_skews, cycle_ps, period_ps,
-                          cells_text)
+                          cells_text, mid_lengths)
         ends = pool.submit(run_skews, corner, folder / "skew_ends", ["low", "high"], end_skews, cycle_ps,
                            period_ps, cells_text)
-        lock = pool.submit(run_skews, corner, folder / "lock", ["mid"], sweep_skews((), ()), period_ps, period_ps,
-                           cells_text)
         at_corner = pool.submit(run_leakage, corner, folder / "leakage", None, cells_text)
         if hot_apart:
             at_hot = pool.submit(run_leakage, corner, folder / "leakage_hot", LEAKAGE_TEMPERATURE, cells_text)
-        currents, _, cpu_mid = mid.result()
+        currents, power, cpu_mid = mid.result()
         end_currents, _, cpu_ends = ends.result()
-        lock_currents, power, cpu_lock = lock.result()
         leakage, cpu_leakage = at_corner.result()
-        leakage_hot, cpu_hot = at_hot.result() if hot_apart else (leakage, 0.0)
-
-    # check the short sweep cycle against a cycle of the reference
-    check_cycle(currents["mid"][0], lock_currents["mid"][0], period_ps)
+        leakage_hot, cpu_hot = at_hot.result() if hot_apart else (leakage if hot else None, 0.0)
     currents.update(end_currents)
 
     # gather the figures
@@ -421,22 +423,28 @@ def sweep(corner, folder, reference_hz=312.5e6, jobs=2):
         "inner_to_outer": mid["slope_inner"] / mid["slope_outer"],
         "kpd_a_per_rad": gain_per_radian(mid["slope_inner"], reference_hz),
         "power_uw": power["mid"],
-        "cpu_s": cpu_mid + cpu_ends + cpu_lock + cpu_leakage + cpu_hot,
+        "cpu_s": cpu_mid + cpu_ends + cpu_leakage + cpu_hot,
     })
+    with_preset = (*BLOCKS, "preset")
     for state in LEAKAGE_STATES:
         figures[f"leakage_{state}_na"] = abs(worst_leakage({state: leakage[state]})[0])
-        figures[f"leakage_{state}_{LEAKAGE_TEMPERATURE}c_na"] = abs(worst_leakage({state: leakage_hot[state]})[0])
     figures["leakage_na"] = abs(worst_leakage(leakage)[0])
-    figures[f"leakage_{LEAKAGE_TEMPERATURE}c_na"] = abs(worst_leakage(leakage_hot)[0])
-    with_preset = (*BLOCKS, "preset")
     figures["leakage_with_preset_na"] = abs(worst_leakage(leakage, with_preset)[0])
-    figures[f"leakage_with_preset_{LEAKAGE_TEMPERATURE}c_na"] = abs(worst_leakage(leakage_hot, with_preset)[0])
+    if leakage_hot is not None:
+        for state in LEAKAGE_STATES:
+            figures[f"leakage_{state}_{LEAKAGE_TEMPERATURE}c_na"] = abs(worst_leakage({state: leakage_hot[state]})[0])
+        figures[f"leakage_{LEAKAGE_TEMPERATURE}c_na"] = abs(worst_leakage(leakage_hot)[0])
+        figures[f"leakage_with_preset_{LEAKAGE_TEMPERATURE}c_na"] = abs(worst_leakage(leakage_hot, with_preset)[0])
     for name, value in figures.items():
         if not math.isfinite(value):
             raise ValueError(f"{name} is not finite")
     return {"figures": figures, "fits": fits, "currents": currents, "leakage": leakage, "leakage_hot": leakage_hot}
 
 
-def measure(corner, folder, reference_hz=312.5e6):
-    """Detector figures at one corner, each a float, from transistor runs of pdvi and fd."""
-    return sweep(corner, folder, reference_hz)["figures"]
+def measure(corner, folder, reference_hz=312.5e6, hot=False):
+    """Detector figures at one corner, each a float, from transistor runs of pdvi and fd.
+
+    The leakage at 125 C is left out unless hot is set, because the loop model
+    takes only the leakage at the corner.
+    """
+    return sweep(corner, folder, reference_hz, hot=hot)["figures"]

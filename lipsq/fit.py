@@ -17,12 +17,18 @@ BANDS = 16
 KVCO_VOLTS = (0.30, 0.35)
 PUSH_VOLTS = 0.010
 SKIP_CYCLES = 3
-COUNT_CYCLES = 8
-# Band 7 of the slowest ring runs near 3.3 GHz, so the first run is sized for 3.2 GHz.
-FIRST_GUESS_HZ = 3.2e9
-# size later runs from the band step and with a fifth to spare
-GUESS_STEP = 0.10
-RUN_MARGIN = 0.8
+COUNT_CYCLES = 4
+# Band 0 of the slowest ring runs near 4.9 GHz, so the first run is sized for 4.4 GHz.
+FIRST_GUESS_HZ = 4.4e9
+# Band 15 is sized from band 0 for a bank of 2.95:1, wider than any corner's.
+GUESS_STEP = 0.13
+# size every run from the frequency expected of it, with 8 % to spare
+RUN_MARGIN = 0.92
+# A neighbour of the chosen band is simulated unless the band law puts it
+# farther from the target than the chosen band by this fraction of the target.
+TRUST_MARGIN = 0.01
+# 100 steps a cycle at 5.0 GHz, which moves frequency by 0.02 % and Kvco by 0.06 % from 1 ps
+RING_STEP = "2p"
 JOBS = 2
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -57,7 +63,7 @@ Nproben probe_n inb 0 0 nmos_lvt l=40n nfin=4
 * set on a running pattern and the first cycles are skipped instead.
 INITIAL
 .option method=trap rshunt=1e12
-.tran 1p STOP_S 0 1p
+.tran RING_STEP STOP_S 0 RING_STEP
 .control
 set wr_singlescale
 run
@@ -83,6 +89,7 @@ def ring_deck(corner, band, vctrl, stop_s, supply_offset=0.0):
         "BAND_SOURCES": sources,
         "LOADS": loads,
         "INITIAL": f".ic {taps}",
+        "RING_STEP": RING_STEP,
         "STOP_S": f"{stop_s:.4e}",
         "BAND": str(band),
         "VCTRL_V": f"{vctrl:.4f}",
@@ -218,30 +225,60 @@ class RingRuns:
         return COUNT_CYCLES / (last - first)
 
 
-def measure_ring(corner, folder, target_hz=TARGET_HZ, vmid=VMID):
-    """Band for the target at VMID, band law, Kvco and pushing at that band."""
+def next_bands(seen, targets_hz, bands=BANDS, trust=TRUST_MARGIN):
+    """Bands still to simulate, and the band chosen for each target once none are left.
+
+    The end bands come first, then the band law steers the search. A target's
+    band is the nearest one by frequency, and it is always simulated. Its
+    neighbour across the target is simulated too, unless the law puts that
+    neighbour farther from the target than the band by trust of the target.
+    """
+    for end in (0, bands - 1):
+        if end not in seen:
+            return [end], {}
+    f_top, step = fit_band_law(seen)
+    law = {band: float(band_law(f_top, step, band)) for band in range(bands)}
+    frequency = {**law, **seen}
+    needed, chosen = set(), {}
+    for target in targets_hz:
+        band = min(range(bands), key=lambda code: abs(frequency[code] - target))
+        if band not in seen:
+            needed.add(band)
+            continue
+        chosen[target] = band
+        across = band + 1 if seen[band] > target else band - 1
+        if 0 <= across < bands and across not in seen:
+            if abs(law[across] - target) - abs(seen[band] - target) < trust * target:
+                needed.add(across)
+    if needed:
+        return sorted(needed), {}
+    return [], chosen
+
+
+def measure_ring(corner, folder, target_hz=TARGET_HZ, vmid=VMID, other_targets_hz=()):
+    """Band for the target at VMID, bands of the other targets, band law, Kvco and pushing at the target's band."""
     runs = RingRuns(corner, folder)
     seen = {}
+    targets = [target_hz, *other_targets_hz]
 
-    # search the bands, each run sized from the ones before
+    # size each run from the law of the bands before it
     def expected(band):
         if len(seen) >= 2:
-            return band_law(*fit_band_law(seen), band)
+            return float(band_law(*fit_band_law(seen), band))
         if seen:
             known, value = next(iter(seen.items()))
             return value * (1 + GUESS_STEP * known) / (1 + GUESS_STEP * band)
         return FIRST_GUESS_HZ
 
-    def at_vmid(band):
-        seen[band] = runs.frequency(f"band{band:02d}", band, vmid, expected(band))
-        return seen[band]
-
-    band, _ = choose_band(at_vmid, target_hz)
-
-    # add the end bands for the band law
-    for end in (0, BANDS - 1):
-        if end not in seen:
-            at_vmid(end)
+    # search the bands, two runs at a time
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        while True:
+            todo, chosen = next_bands(seen, targets)
+            if not todo:
+                break
+            jobs = {band: pool.submit(runs.frequency, f"band{band:02d}", band, vmid, expected(band)) for band in todo}
+            seen.update({band: job.result() for band, job in jobs.items()})
+    band = chosen[target_hz]
     f_top, step = fit_band_law(seen)
 
     # gain and pushing at the chosen band, two runs at a time
@@ -264,6 +301,7 @@ def measure_ring(corner, folder, target_hz=TARGET_HZ, vmid=VMID):
         "band": band,
         "f_band_hz": f_band,
         "bands_hz": dict(sorted(seen.items())),
+        "chosen": chosen,
         "f_top_hz": f_top,
         "band_step": step,
         "kvco_hz_per_v": kvco,

@@ -13,18 +13,22 @@ from lipsq import jitter, measure, spice
 CELLS = ["bias", "ringsrc", "ring", "clkbuf", "pdvi", "lpf"]
 TAPS = [f"P{index}" for index in range(8)]
 
-# Ring runs at VCTRL +/- this step give d ln f / d ln IRING and Kvco.
+# Ring runs at VCTRL +/- this step give d ln f / d ln IRING and Kvco. The ring
+# settles within three cycles of its start, so the window begins at 1.2 ns.
 GAIN_STEP_V = 0.01
-GAIN_RUN_NS = 4.0
-GAIN_WINDOW_NS = 2.0
+GAIN_RUN_NS = 2.7
+GAIN_WINDOW_NS = 1.5
+# 100 steps a cycle at 5.0 GHz, enough for a frequency
+GAIN_TIME_STEP_S = 2e-12
 # Kick runs: the ring settles for SETTLE_NS, then takes KICKS kicks, one every
 # KICK_SPACING + 1/KICKS cycles, so that the kicks fall at evenly spaced phases.
-SETTLE_NS = 2.0
+SETTLE_NS = 1.2
 KICKS = 20
-KICK_SPACING = 2
+KICK_SPACING = 1.5
 KICK_CHARGE_C = 2e-15
 KICK_WIDTH_S = 2e-12
-# Edges of the first cycles after a kick are left out while the swing recovers.
+# Edges of the first cycle after a kick are left out while the swing recovers,
+# which leaves a little over half a cycle of edges between kicks.
 KICK_RECOVERY_CYCLES = 1.0
 STEPS_PER_CYCLE = 200
 BIAS_POINTS = 16
@@ -605,7 +609,7 @@ def ring_points(runs, corner, band, voltages, temperature=None):
     results = []
     for first in range(0, len(names), 2):
         batch = names[first:first + 2]
-        runs.pair({name: ring_deck(corner, band, voltages[name], stop, 1e-12, temperature=temperature)
+        runs.pair({name: ring_deck(corner, band, voltages[name], stop, GAIN_TIME_STEP_S, temperature=temperature)
                    for name in batch})
         for name in batch:
             wave = read_ring(runs.folder / name)
@@ -637,7 +641,7 @@ def ring_isf(runs, corner, band, vctrl, period, temperature=None, step=None):
     standard = {"vring", *[tap.lower() for tap in TAPS], "0"}
     extra = sorted({node for nodes in terminals for node in nodes if node not in standard})
     times = kick_times(SETTLE_NS * 1e-9, period)
-    stop = times[-1] + KICK_SPACING * period
+    stop = times[-1] + (KICK_RECOVERY_CYCLES + 1) * period
     step = step or min(1e-12, period / STEPS_PER_CYCLE)
     runs.report(f"jitter {corner}: {KICKS} kicks of {KICK_CHARGE_C * 1e15:.1f} fC on P0 and an unkicked run, "
                 f"{stop * 1e9:.1f} ns at {step * 1e12:.2f} ps")

@@ -185,3 +185,23 @@ def test_leakage_deck_holds_both_detectors_at_each_level():
     assert ".temp 125" in deck
     assert deck.count(" pdvi\n") == 3 and deck.count(" fd\n") == 3 and deck.count(" lpf\n") == 3
     assert deck.count(".meas tran leak_") == 3 * 3 * 3
+
+
+def test_cycle_windows_join_and_centre_on_their_edges():
+    windows = detector.cycle_windows([350, 850, 1850], [500, 1000, 3200])
+    assert windows == [(100, 600), (600, 1350), (1350, 3450)]
+
+
+def test_skew_deck_with_cycles_of_their_own():
+    skews = [0, -200, 0, 200, 0]
+    deck = detector.skew_deck("tt", ["mid"], skews, 500.0, "* cells", [1000.0, 1000.0, 500.0, 1000.0, PERIOD_PS])
+    assert deck.count(".meas tran charge_mid_") == len(skews)
+    assert "Vrefsource refsource 0 pwl(0p {vdd} 330p {vdd} 350p 0 580p 0 600p {vdd} " in deck
+    assert ".meas tran charge_mid_1 integ i(Vmid) from=600p to=1350p" in deck
+    # a leading I edge falls in the cycle before, which must be long too
+    with pytest.raises(ValueError, match="longer cycle"):
+        detector.skew_deck("tt", ["mid"], skews, 500.0, "* cells", [500.0, 1000.0, 500.0, 1000.0, PERIOD_PS])
+    with pytest.raises(ValueError, match="longer cycle"):
+        detector.skew_deck("tt", ["mid"], skews, 500.0, "* cells", [1000.0, 1000.0, 500.0, 500.0, PERIOD_PS])
+    with pytest.raises(ValueError, match="length"):
+        detector.skew_deck("tt", ["mid"], skews, 500.0, "* cells", [1000.0])

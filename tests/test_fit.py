@@ -36,7 +36,7 @@ def test_tap_frequency_skips_the_start():
 
 
 def test_tap_frequency_needs_enough_cycles():
-    time, difference = tap_trace([5.0e9], [10])
+    time, difference = tap_trace([5.0e9], [fit.SKIP_CYCLES + fit.COUNT_CYCLES - 1])
     with pytest.raises(ValueError, match="rising edges"):
         fit.tap_frequency(time, difference)
 
@@ -178,8 +178,60 @@ def test_garbled_spice_number_fails():
 def test_mean_over_the_counted_cycles():
     time, difference = tap_trace([5.0e9], [14])
     first, last = fit.counted_window(time, difference)
-    assert (last - first) == pytest.approx(8 / 5.0e9, rel=2e-4)
+    assert (last - first) == pytest.approx(fit.COUNT_CYCLES / 5.0e9, rel=2e-4)
     current = 13e-6 + 2e-6 * np.sin(2 * math.pi * 5.0e9 * time)
     assert fit.mean_over(time, current, first, last) == pytest.approx(13e-6, rel=1e-3)
     ramp = 1e-6 * time / time[-1]
     assert fit.mean_over(time, ramp, first, last) == pytest.approx(1e-6 * (first + last) / 2 / time[-1], rel=1e-3)
+
+
+def search(table, targets, trust=fit.TRUST_MARGIN):
+    """Run next_bands against a table of band frequencies until it chooses."""
+    seen = {}
+    while True:
+        todo, chosen = fit.next_bands(seen, targets, trust=trust)
+        if not todo:
+            return chosen, seen
+        seen.update({band: table[band] for band in todo})
+
+
+@pytest.mark.parametrize("target", [6.19e9, 5.0e9, 4.0e9, 3.0e9, 2.6e9])
+def test_steered_search_finds_the_nearest_band_and_runs_it(target):
+    table = law()
+    chosen, seen = search(table, [target])
+    nearest = min(table, key=lambda b: abs(table[b] - target))
+    assert chosen == {target: nearest}
+    assert nearest in seen and 0 in seen and 15 in seen
+    assert len(seen) <= 5
+
+
+@pytest.mark.parametrize("offset", [+0.002, -0.002])
+def test_steered_search_between_two_bands_in_both_orders(offset):
+    table = law()
+    boundary = (table[4] + table[5]) / 2
+    chosen, seen = search(table, [boundary * (1 + offset)])
+    assert chosen[boundary * (1 + offset)] == (4 if offset > 0 else 5)
+    assert 4 in seen and 5 in seen
+
+
+def test_steered_search_does_not_trust_a_law_that_is_off():
+    # bands 1 to 14 run 3 % slower than the law of the end bands, so band 4 is nearest to 5.0 GHz, not band 3
+    table = law()
+    table.update({band: value * 0.97 for band, value in table.items() if 0 < band < 15})
+    target = 5.0e9
+    chosen, seen = search(table, [target])
+    measured = {band: table[band] for band in seen}
+    assert chosen[target] == min(measured, key=lambda b: abs(measured[b] - target))
+    assert chosen[target] == min(table, key=lambda b: abs(table[b] - target))
+
+
+def test_steered_search_serves_two_targets():
+    table = law()
+    chosen, seen = search(table, [5.0e9, 4.0e9])
+    assert chosen == {5.0e9: 3, 4.0e9: 6}
+    assert {0, 3, 6, 15} <= set(seen)
+
+
+def test_steered_search_with_a_bad_law_fails():
+    with pytest.raises(ValueError):
+        search({band: 5.0e9 for band in range(16)}, [5.0e9])

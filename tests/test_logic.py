@@ -160,6 +160,39 @@ def test_quiet_alarms_counts_each_event_once():
         cosim.quiet_alarms(result, windows=3)
 
 
+def test_lock_time_before_hold_ignores_what_follows():
+    events = {"lock_d": [(0.0, 0), (150 * PERIOD, 1)], "cal_fail_d": [(0.0, 0)]}
+
+    def turns(time):
+        # locked from cycle 100 until a 0.2-cycle phase error grows after cycle 300
+        error = np.where(time < 99.5 * PERIOD, 40e-12, 0.0) + np.where(time > 300 * PERIOD, 0.2 * PERIOD, 0.0)
+        return (time - error) / PERIOD
+
+    result = result_of(events, turns)
+    with pytest.raises(cosim.CosimError):
+        cosim.lock_time(result)
+    early = cosim.until(result, 300)
+    assert early.time[-1] <= 300 * PERIOD
+    assert cosim.lock_time(early) == pytest.approx((150 - cosim.RESET_CYCLES) * PERIOD)
+    with pytest.raises(cosim.CosimError):
+        cosim.until(result, 1)
+
+
+def test_step_windows_after_a_later_hold():
+    hold = cosim.HOLD_CYCLE + 8 * cosim.MONITOR_CYCLES
+    stimulus, step = cosim.monitor_stimulus(0.01, hold)
+    assert stimulus.writes == [(hold, 0, cosim.ctrl_write(hold=True))]
+    assert step == hold + 563 and stimulus.cycles == hold + 3 * cosim.MONITOR_CYCLES + 64
+    events = {"lock_d": [(0.0, 0), (500 * PERIOD, 1), ((hold + 3) * PERIOD, 0)],
+              "alarm_d": [(0.0, 0), ((step + 1.5 * cosim.MONITOR_CYCLES) * PERIOD, 1)], "cal_fail_d": [(0.0, 0)]}
+    result = result_of(events, steady(0.0), cycles=stimulus.cycles)
+    assert cosim.step_windows(result, step, hold) == pytest.approx(1.5 - 0.5 / cosim.MONITOR_CYCLES)
+    # judged against the usual HOLD cycle, LOCK is low at the write, so the run is refused
+    events["lock_d"] = [(0.0, 0), (1200 * PERIOD, 1), ((hold + 3) * PERIOD, 0)]
+    with pytest.raises(cosim.CosimError):
+        cosim.step_windows(result_of(events, steady(0.0), cycles=stimulus.cycles), step)
+
+
 def test_register_value_reads_the_bits():
     events = {f"r{bit}": [(0.0, 0)] for bit in range(8)}
     for bit in (0, 1, 6):

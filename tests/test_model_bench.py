@@ -65,17 +65,17 @@ def test_bench_prints_every_figure(monkeypatch, capsys, tmp_path):
                               leakage_na=0.1, cpu_s=2.0)
     monkeypatch.setattr(bench, "measure_blocks", lambda corner, folder: fitted)
     budget = SimpleNamespace(notes={"ring": "kicks"}, shares_ps={"ring": 1.5}, percent=lambda name: 100.0)
-    estimate = SimpleNamespace(notes=[], budget=budget, figures={"jitter_rms_ps": 1.5, "ringsrc_noise_dbc": -91.0})
+    estimate = SimpleNamespace(notes=[], budget=budget, figures={"jitter_rms_ps": 1.5, "ringsrc_noise_dbc": -91.0},
+                               cpu_s=3.0)
     monkeypatch.setattr(noise, "estimate", lambda *args, **kwargs: estimate)
-    monkeypatch.setattr(cosim, "lock_time_us", lambda params, folder: 1.8)
-    monkeypatch.setattr(cosim, "monitor_alarm_windows", lambda params, folder: 1.45)
-    monkeypatch.setattr(cosim, "monitor_false_alarms", lambda params, folder: 0)
+    logic = {"lock_time_us": 1.8, "monitor_alarm_windows": 1.45, "monitor_false_alarms": 0, "cpu_s": 4.0}
+    monkeypatch.setattr(cosim, "loop_figures", lambda params, folder, report: logic)
     assert bench.main(["--corner", "tt", "--folder", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     for name in ("bandwidth_min_mhz", "bandwidth_max_mhz", "phase_margin_min_deg", "supply_step_error_deg",
                  "ip_spread_pct", "band", "kvco_ghz_per_v", "kpd_ua_per_rad", "ip_ua", "td_ps",
                  "pushing_ghz_per_v", "bench_cpu_s", "jitter_rms_ps", "ringsrc_noise_dbc", "lock_time_us",
-                 "monitor_alarm_windows", "monitor_false_alarms"):
+                 "monitor_alarm_windows", "monitor_false_alarms", "jitter_cpu_s", "logic_cpu_s"):
         assert float(printed[name]) == float(printed[name])
     assert float(printed["lock_time_us"]) == pytest.approx(1.8)
     assert float(printed["bandwidth_min_mhz"]) < float(printed["bandwidth_max_mhz"])
