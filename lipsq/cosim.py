@@ -421,14 +421,15 @@ HOLD_CYCLE = 1000
 QUIET_WINDOWS = 8
 
 
-def step_windows(result, step_cycle, hold_cycle=HOLD_CYCLE):
-    """Monitor windows from a frequency step under HOLD to the alarm."""
+def step_windows(result, step_cycle, hold_cycle=HOLD_CYCLE, since_cycle=None):
+    """Monitor windows from a frequency step under HOLD to the alarm, counting alarms from since_cycle on."""
     period = result.period
     step_time = (step_cycle + 0.5) * period
     hold_time = (hold_cycle + 0.25) * period
+    since_time = hold_time if since_cycle is None else (since_cycle + 0.25) * period
     if level(result.events, "lock_d", hold_time) != 1:
         raise CosimError("LOCK was not high when HOLD was written")
-    alarms = [time for time in rises(result.events, "alarm_d") if time > hold_time]
+    alarms = [time for time in rises(result.events, "alarm_d") if time > since_time]
     if any(time < step_time for time in alarms):
         raise CosimError("ALARM rose under HOLD before the step")
     if not alarms:
@@ -448,6 +449,26 @@ def monitor_stimulus(relative, hold_cycle=HOLD_CYCLE):
         frequency_steps=[(step_cycle, relative)],
     )
     return stimulus, step_cycle
+
+
+def both_steps_stimulus(hold_cycle):
+    """HOLD, a +1 % step, the step undone and its ALARM cleared, then a -1 % step.
+
+    Windows start at HOLD. Each step comes 0.55 of a window into its own
+    window, as in monitor_stimulus, and the +1 % step is undone 0.2 of a
+    window into the window after its alarm, which moves that window's count by
+    4, too little to alarm.
+    """
+    up_step = hold_cycle + int(0.55 * MONITOR_CYCLES)
+    undo = hold_cycle + 2 * MONITOR_CYCLES + int(0.2 * MONITOR_CYCLES)
+    clear = undo + 16
+    down_step = hold_cycle + 3 * MONITOR_CYCLES + int(0.55 * MONITOR_CYCLES)
+    stimulus = Stimulus(
+        cycles=hold_cycle + 6 * MONITOR_CYCLES + 64,
+        writes=[(hold_cycle, 0, ctrl_write(hold=True)), (clear, 2, 1 << 3)],
+        frequency_steps=[(up_step, 0.01), (undo, 0.0), (down_step, -0.01)],
+    )
+    return stimulus, up_step, clear, down_step
 
 
 def quiet_alarms(result, windows=QUIET_WINDOWS):
@@ -474,26 +495,22 @@ def until(result, cycle):
 
 
 def loop_figures(params, folder, report=lambda line: None):
-    """Lock time, monitor windows to the alarm and false alarms, from two runs of the loop at 250 MHz.
+    """Lock time, monitor windows to the alarm and false alarms, from one run of the loop at 250 MHz.
 
-    The first run locks from reset, spends eight monitor windows in lock with
-    HOLD low, and then takes the +1 % step under HOLD. The second takes the
-    -1 % step after the usual lock. Both runs are alike up to their HOLD write,
-    so the lock time and the quiet windows are read from the first.
+    The run locks from reset and spends eight monitor windows in lock with
+    HOLD low. It then takes a +1 % and a -1 % step under HOLD, each from the
+    frequency of lock and each in windows of its own.
     """
     library = build_logic(Path(folder) / "verilator")
     params = {**params, "fref_hz": 250e6}
-    quiet_end = HOLD_CYCLE + QUIET_WINDOWS * MONITOR_CYCLES
-    up, up_step = monitor_stimulus(0.01, quiet_end)
-    down, down_step = monitor_stimulus(-0.01)
-    report("reset to lock at 250 MHz with the logic, eight monitor windows in lock, a +1 % step under HOLD")
-    first = run(params, up, Path(folder) / "quiet_up", library)
-    settled = until(first, quiet_end)
-    report("reset to lock at 250 MHz, a -1 % step under HOLD")
-    second = run(params, down, Path(folder) / "monitor_down", library)
-    windows = max(step_windows(first, up_step, quiet_end), step_windows(second, down_step))
+    hold = HOLD_CYCLE + QUIET_WINDOWS * MONITOR_CYCLES
+    stimulus, up_step, clear, down_step = both_steps_stimulus(hold)
+    report("reset to lock at 250 MHz with the logic, eight monitor windows in lock, a +1 % and a -1 % step under HOLD")
+    result = run(params, stimulus, Path(folder) / "monitor", library)
+    settled = until(result, hold)
+    windows = max(step_windows(result, up_step, hold), step_windows(result, down_step, hold, clear))
     return {"lock_time_us": lock_time(settled) * 1e6, "monitor_alarm_windows": windows,
-            "monitor_false_alarms": quiet_alarms(settled), "cpu_s": first.cpu_s + second.cpu_s}
+            "monitor_false_alarms": quiet_alarms(settled), "cpu_s": result.cpu_s}
 
 
 def register_value(events, time):

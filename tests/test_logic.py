@@ -193,6 +193,27 @@ def test_step_windows_after_a_later_hold():
         cosim.step_windows(result_of(events, steady(0.0), cycles=stimulus.cycles), step)
 
 
+def test_both_steps_share_one_run_in_windows_of_their_own():
+    hold = cosim.HOLD_CYCLE + 8 * cosim.MONITOR_CYCLES
+    stimulus, up, clear, down = cosim.both_steps_stimulus(hold)
+    window = cosim.MONITOR_CYCLES
+    assert (up - hold) % window == (down - hold) % window == int(0.55 * window)
+    assert stimulus.frequency_steps == [(up, 0.01), (hold + 2 * window + int(0.2 * window), 0.0), (down, -0.01)]
+    assert stimulus.writes == [(hold, 0, cosim.ctrl_write(hold=True)), (clear, 2, 8)]
+    assert hold + 2 * window < clear < hold + 3 * window and stimulus.cycles > down + 2 * window
+
+    # the up alarm counts for the first step only, and the down alarm after the clear
+    events = {"lock_d": [(0.0, 0), (500 * PERIOD, 1), ((hold + 3) * PERIOD, 0)],
+              "alarm_d": [(0.0, 0), ((up + 1.5 * window) * PERIOD, 1), ((clear + 2) * PERIOD, 0),
+                          ((down + 1.25 * window) * PERIOD, 1)],
+              "cal_fail_d": [(0.0, 0)]}
+    result = result_of(events, steady(0.0), cycles=stimulus.cycles)
+    assert cosim.step_windows(result, up, hold) == pytest.approx(1.5 - 0.5 / window)
+    assert cosim.step_windows(result, down, hold, clear) == pytest.approx(1.25 - 0.5 / window)
+    with pytest.raises(cosim.CosimError, match="before the step"):
+        cosim.step_windows(result, down, hold)
+
+
 def test_register_value_reads_the_bits():
     events = {f"r{bit}": [(0.0, 0)] for bit in range(8)}
     for bit in (0, 1, 6):
