@@ -32,6 +32,18 @@ def test_reference_ends_use_their_own_bands():
     assert fit.VMID - 0.125 < vlock_low < fit.VMID + 0.125
 
 
+def test_low_reference_takes_its_chosen_band_and_its_own_run():
+    fitted = blocks()
+    # band 7 ran 1 % faster than the law, and the search chose it for 4.0 GHz
+    measured = 1.01 * 7.5e9 / (1 + 0.1 * 7)
+    fitted["ring"]["bands_hz"][7] = measured
+    fitted["ring"]["chosen"] = {5.0e9: 5, 4.0e9: 7}
+    band, f_band, vlock = bench.band_at(fitted, 250e6)
+    assert (band, f_band) == (7, measured)
+    assert vlock == pytest.approx(fit.VMID + (4.0e9 / measured - 1) / 0.7)
+    assert bench.band_at(fitted, 312.5e6)[:2] == (5, fitted["ring"]["f_band_hz"])
+
+
 def test_loop_takes_the_gain_of_its_band():
     fitted = blocks()
     high, low = bench.build_loop(fitted, 312.5e6), bench.build_loop(fitted, 250e6)
