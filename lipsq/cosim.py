@@ -418,25 +418,18 @@ def ctrl_write(hold=False, monitor=True, manual=False, restart=False, enable=Tru
 
 # cycle of the HOLD write in the monitor runs, after lock at either reference end
 HOLD_CYCLE = 1000
-LOCK_RUN_CYCLES = 1250
 QUIET_WINDOWS = 8
 
 
-def lock_time_us(params, folder):
-    """Reset release to lock at a 250 MHz reference, band search included, in microseconds."""
-    library = build_logic(Path(folder) / "verilator")
-    result = run({**params, "fref_hz": 250e6}, Stimulus(cycles=LOCK_RUN_CYCLES), Path(folder) / "lock", library)
-    return lock_time(result) * 1e6
-
-
-def step_windows(result, step_cycle):
-    """Monitor windows from a frequency step under HOLD to the alarm."""
+def step_windows(result, step_cycle, hold_cycle=HOLD_CYCLE, since_cycle=None):
+    """Monitor windows from a frequency step under HOLD to the alarm, counting alarms from since_cycle on."""
     period = result.period
     step_time = (step_cycle + 0.5) * period
-    hold_time = (HOLD_CYCLE + 0.25) * period
+    hold_time = (hold_cycle + 0.25) * period
+    since_time = hold_time if since_cycle is None else (since_cycle + 0.25) * period
     if level(result.events, "lock_d", hold_time) != 1:
         raise CosimError("LOCK was not high when HOLD was written")
-    alarms = [time for time in rises(result.events, "alarm_d") if time > hold_time]
+    alarms = [time for time in rises(result.events, "alarm_d") if time > since_time]
     if any(time < step_time for time in alarms):
         raise CosimError("ALARM rose under HOLD before the step")
     if not alarms:
@@ -446,27 +439,36 @@ def step_windows(result, step_cycle):
     return (alarms[0] - step_time) / (MONITOR_CYCLES * period)
 
 
-def monitor_stimulus(relative):
+def monitor_stimulus(relative, hold_cycle=HOLD_CYCLE):
     # Step 0.55 of a window after HOLD, so that the first window misses the
     # alarm and the second one must catch it, the slow case of the two.
-    step_cycle = HOLD_CYCLE + int(0.55 * MONITOR_CYCLES)
+    step_cycle = hold_cycle + int(0.55 * MONITOR_CYCLES)
     stimulus = Stimulus(
-        cycles=HOLD_CYCLE + 3 * MONITOR_CYCLES + 64,
-        writes=[(HOLD_CYCLE, 0, ctrl_write(hold=True))],
+        cycles=hold_cycle + 3 * MONITOR_CYCLES + 64,
+        writes=[(hold_cycle, 0, ctrl_write(hold=True))],
         frequency_steps=[(step_cycle, relative)],
     )
     return stimulus, step_cycle
 
 
-def monitor_alarm_windows(params, folder):
-    """Windows from a +1 % and a -1 % oscillator step under HOLD to the alarm, the worse."""
-    library = build_logic(Path(folder) / "verilator")
-    worst = 0.0
-    for name, relative in (("up", 0.01), ("down", -0.01)):
-        stimulus, step_cycle = monitor_stimulus(relative)
-        result = run(params, stimulus, Path(folder) / f"monitor_{name}", library)
-        worst = max(worst, step_windows(result, step_cycle))
-    return worst
+def both_steps_stimulus(hold_cycle):
+    """HOLD, a +1 % step, the step undone and its ALARM cleared, then a -1 % step.
+
+    Windows start at HOLD. Each step comes 0.55 of a window into its own
+    window, as in monitor_stimulus, and the +1 % step is undone 0.2 of a
+    window into the window after its alarm, which moves that window's count by
+    4, too little to alarm.
+    """
+    up_step = hold_cycle + int(0.55 * MONITOR_CYCLES)
+    undo = hold_cycle + 2 * MONITOR_CYCLES + int(0.2 * MONITOR_CYCLES)
+    clear = undo + 16
+    down_step = hold_cycle + 3 * MONITOR_CYCLES + int(0.55 * MONITOR_CYCLES)
+    stimulus = Stimulus(
+        cycles=hold_cycle + 6 * MONITOR_CYCLES + 64,
+        writes=[(hold_cycle, 0, ctrl_write(hold=True)), (clear, 2, 1 << 3)],
+        frequency_steps=[(up_step, 0.01), (undo, 0.0), (down_step, -0.01)],
+    )
+    return stimulus, up_step, clear, down_step
 
 
 def quiet_alarms(result, windows=QUIET_WINDOWS):
@@ -483,11 +485,32 @@ def quiet_alarms(result, windows=QUIET_WINDOWS):
     return len(merged_times(events, 4 * period))
 
 
-def monitor_false_alarms(params, folder):
-    """Alarms over eight monitor windows in lock with the loop closed and HOLD low."""
+def until(result, cycle):
+    """The run up to a reference cycle, for figures that the stimulus after it would disturb."""
+    keep = result.time <= cycle * result.period
+    if keep.sum() < 10:
+        raise CosimError(f"the run holds no waveform before cycle {cycle}")
+    return Result(result.events, result.time[keep], result.turns[keep], result.vctrl[keep], result.params,
+                  result.stimulus, result.cpu_s)
+
+
+def loop_figures(params, folder, report=lambda line: None):
+    """Lock time, monitor windows to the alarm and false alarms, from one run of the loop at 250 MHz.
+
+    The run locks from reset and spends eight monitor windows in lock with
+    HOLD low. It then takes a +1 % and a -1 % step under HOLD, each from the
+    frequency of lock and each in windows of its own.
+    """
     library = build_logic(Path(folder) / "verilator")
-    stimulus = Stimulus(cycles=HOLD_CYCLE + QUIET_WINDOWS * MONITOR_CYCLES)
-    return quiet_alarms(run(params, stimulus, Path(folder) / "quiet", library))
+    params = {**params, "fref_hz": 250e6}
+    hold = HOLD_CYCLE + QUIET_WINDOWS * MONITOR_CYCLES
+    stimulus, up_step, clear, down_step = both_steps_stimulus(hold)
+    report("reset to lock at 250 MHz with the logic, eight monitor windows in lock, a +1 % and a -1 % step under HOLD")
+    result = run(params, stimulus, Path(folder) / "monitor", library)
+    settled = until(result, hold)
+    windows = max(step_windows(result, up_step, hold), step_windows(result, down_step, hold, clear))
+    return {"lock_time_us": lock_time(settled) * 1e6, "monitor_alarm_windows": windows,
+            "monitor_false_alarms": quiet_alarms(settled), "cpu_s": result.cpu_s}
 
 
 def register_value(events, time):

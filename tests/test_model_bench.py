@@ -32,6 +32,18 @@ def test_reference_ends_use_their_own_bands():
     assert fit.VMID - 0.125 < vlock_low < fit.VMID + 0.125
 
 
+def test_low_reference_takes_its_chosen_band_and_its_own_run():
+    fitted = blocks()
+    # band 7 ran 1 % faster than the law, and the search chose it for 4.0 GHz
+    measured = 1.01 * 7.5e9 / (1 + 0.1 * 7)
+    fitted["ring"]["bands_hz"][7] = measured
+    fitted["ring"]["chosen"] = {5.0e9: 5, 4.0e9: 7}
+    band, f_band, vlock = bench.band_at(fitted, 250e6)
+    assert (band, f_band) == (7, measured)
+    assert vlock == pytest.approx(fit.VMID + (4.0e9 / measured - 1) / 0.7)
+    assert bench.band_at(fitted, 312.5e6)[:2] == (5, fitted["ring"]["f_band_hz"])
+
+
 def test_loop_takes_the_gain_of_its_band():
     fitted = blocks()
     high, low = bench.build_loop(fitted, 312.5e6), bench.build_loop(fitted, 250e6)
@@ -65,17 +77,17 @@ def test_bench_prints_every_figure(monkeypatch, capsys, tmp_path):
                               leakage_na=0.1, cpu_s=2.0)
     monkeypatch.setattr(bench, "measure_blocks", lambda corner, folder: fitted)
     budget = SimpleNamespace(notes={"ring": "kicks"}, shares_ps={"ring": 1.5}, percent=lambda name: 100.0)
-    estimate = SimpleNamespace(notes=[], budget=budget, figures={"jitter_rms_ps": 1.5, "ringsrc_noise_dbc": -91.0})
+    estimate = SimpleNamespace(notes=[], budget=budget, figures={"jitter_rms_ps": 1.5, "ringsrc_noise_dbc": -91.0},
+                               cpu_s=3.0)
     monkeypatch.setattr(noise, "estimate", lambda *args, **kwargs: estimate)
-    monkeypatch.setattr(cosim, "lock_time_us", lambda params, folder: 1.8)
-    monkeypatch.setattr(cosim, "monitor_alarm_windows", lambda params, folder: 1.45)
-    monkeypatch.setattr(cosim, "monitor_false_alarms", lambda params, folder: 0)
+    logic = {"lock_time_us": 1.8, "monitor_alarm_windows": 1.45, "monitor_false_alarms": 0, "cpu_s": 4.0}
+    monkeypatch.setattr(cosim, "loop_figures", lambda params, folder, report: logic)
     assert bench.main(["--corner", "tt", "--folder", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     for name in ("bandwidth_min_mhz", "bandwidth_max_mhz", "phase_margin_min_deg", "supply_step_error_deg",
                  "ip_spread_pct", "band", "kvco_ghz_per_v", "kpd_ua_per_rad", "ip_ua", "td_ps",
                  "pushing_ghz_per_v", "bench_cpu_s", "jitter_rms_ps", "ringsrc_noise_dbc", "lock_time_us",
-                 "monitor_alarm_windows", "monitor_false_alarms"):
+                 "monitor_alarm_windows", "monitor_false_alarms", "jitter_cpu_s", "logic_cpu_s"):
         assert float(printed[name]) == float(printed[name])
     assert float(printed["lock_time_us"]) == pytest.approx(1.8)
     assert float(printed["bandwidth_min_mhz"]) < float(printed["bandwidth_max_mhz"])
