@@ -23,6 +23,9 @@ START_S = 2.4e-9
 RUN_S = 0.9e-9
 SETTLED_S = 8.0e-9
 SKIP_S = 0.25e-9
+# Maximum time step. At 2 ps the seeds give the spacings of a 1 ps run within
+# 0.03 deg at tt and ff, once their edges are found on a cubic through the samples.
+STEP_S = 2e-12
 PROBE_V = 0.005
 NEWTON_STEPS = 4
 NEWTON_TOLERANCE_V = 50e-6
@@ -174,9 +177,9 @@ def deck(header, netlist_text, copies, band, vdd, stop, start=0.0, probes=(), st
     """Transient deck of independent copies at one band.
 
     copies maps a copy name to (VCTRL, offsets, initial node voltages). The
-    run keeps samples from start on at a step of 1 ps at most, writes the
+    run keeps samples from start on at a step of STEP_S at most, writes the
     probes to wave0.txt and on, a hundred a file, and with state every node
-    to state.raw.
+    to state.raw. Without state only the probes are kept.
     """
     cells = subcircuits(netlist_text)
     lines = ["Quadrature of the ring and tap buffers", header, netlist_text]
@@ -202,9 +205,12 @@ def deck(header, netlist_text, copies, band, vdd, stop, start=0.0, probes=(), st
     # run and write
     # Every node is shunted by 1 Tohm, because the AC-coupled buffer inputs
     # otherwise stall the first gmin step.
+    if probes and not state:
+        for first in range(0, len(probes), 100):
+            lines.append(".save " + " ".join(probes[first:first + 100]))
     lines += [
-        ".option method=trap rshunt=1e12",
-        f".tran 1p {stop:.6e} {start:.6e} 1p",
+        ".option method=trap rshunt=1e12 klu",
+        f".tran {STEP_S:.3e} {stop:.6e} {start:.6e} {STEP_S:.3e}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -351,6 +357,50 @@ def cycle_mean(time, value, start, stop):
     return float(np.sum((samples[1:] + samples[:-1]) * np.diff(grid)) / 2 / (stop - start))
 
 
+def crossings(time, value, level, edge="rise"):
+    """Times where the trace crosses level, on a cubic through the two samples each side.
+
+    A straight line between samples 2 ps apart moved the spacings of a 5 GHz
+    run at ff by up to 0.07 deg from those of a 1 ps run, the cubic by 0.03 deg.
+    A crossing next to either end of the trace keeps the straight line.
+    """
+    linear = measure.crossings(time, value, level, edge)
+    time, value = measure._trace(time, value)
+    above = value >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    inner = (index >= 1) & (index + 2 < time.size)
+    found = linear.copy()
+    if not np.any(inner):
+        return found
+    left = index[inner]
+    nodes = np.stack([time[left + shift] for shift in (-1, 0, 1, 2)])
+    values = np.stack([value[left + shift] for shift in (-1, 0, 1, 2)]) - level
+
+    # refine the straight-line estimate by Newton steps on the Lagrange cubic
+    estimate = linear[inner]
+    for _ in range(6):
+        total = np.zeros_like(estimate)
+        slope = np.zeros_like(estimate)
+        for j in range(4):
+            term = np.ones_like(estimate)
+            derivative = np.zeros_like(estimate)
+            for k in range(4):
+                if k != j:
+                    span = nodes[j] - nodes[k]
+                    derivative = derivative * (estimate - nodes[k]) / span + term / span
+                    term = term * (estimate - nodes[k]) / span
+            total += values[j] * term
+            slope += values[j] * derivative
+        usable = slope != 0
+        estimate = np.where(usable, estimate - np.where(usable, total, 0) / np.where(usable, slope, 1), estimate)
+    refined = np.clip(estimate, time[left], time[left + 1])
+    found[inner] = np.where(np.isfinite(refined), refined, linear[inner])
+    return found
+
+
 def _edges(edges):
     edges = np.asarray(edges, dtype=float)
     if edges.ndim != 1 or edges.size < 2:
@@ -472,7 +522,7 @@ class Runner:
         for copy in copies:
             trace = waves[f"v(x{copy}.p0)"]
             level = cycle_mean(waves["time"], trace, waves["time"][0], waves["time"][-1])
-            edges = measure.crossings(waves["time"], trace, level)
+            edges = crossings(waves["time"], trace, level)
             found.append(measure.frequency(edges[edges >= TUNE_SKIP_S]))
         return found
 
@@ -482,8 +532,8 @@ class Runner:
         rises, falls = [], []
         for tap in OUTPUT_TAPS:
             trace = waves[f"v(x{copy}.o{tap})"]
-            rises.append(measure.crossings(time, trace, self.vdd / 2, "rise"))
-            falls.append(measure.crossings(time, trace, self.vdd / 2, "fall"))
+            rises.append(crossings(time, trace, self.vdd / 2, "rise"))
+            falls.append(crossings(time, trace, self.vdd / 2, "fall"))
         spacings = spacings_deg(rises, start, stop)
         duties = np.array([duty_pct(rise, fall, start, stop) for rise, fall in zip(rises, falls)])
         whole = rises[0][(rises[0] >= start) & (rises[0] <= stop)]
@@ -509,8 +559,8 @@ class Runner:
         for tap in OUTPUT_TAPS:
             tap_trace = waves[f"v(x{copy}.p{tap})"]
             level = cycle_mean(time, tap_trace, max(start, time[0]), min(stop, time[-1]))
-            inputs = measure.crossings(time, tap_trace, level, "rise")
-            outputs = measure.crossings(time, waves[f"v(x{copy}.o{tap})"], self.vdd / 2, "rise")
+            inputs = crossings(time, tap_trace, level, "rise")
+            outputs = crossings(time, waves[f"v(x{copy}.o{tap})"], self.vdd / 2, "rise")
             pairs = [edge - inputs[inputs < edge][-1] for edge in outputs
                      if start <= edge <= stop and np.any(inputs < edge)]
             if not pairs:
@@ -530,7 +580,7 @@ class Runner:
         copies = {"n": (vctrl, self.zero, running_start())}
         waves, folder = self.simulate("start", copies, band, START_S, TUNE_SKIP_S - 0.2e-9, ["v(xn.p0)"], state=True)
         time, trace = waves["time"], waves["v(xn.p0)"]
-        edges = measure.crossings(time, trace, cycle_mean(time, trace, time[0], time[-1]))
+        edges = crossings(time, trace, cycle_mean(time, trace, time[0], time[-1]))
         frequency = measure.frequency(edges[edges >= TUNE_SKIP_S])
         state = read_state(folder / "state.raw", "n")
         steps = []

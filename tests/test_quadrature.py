@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lipsq import quadrature, spice
+from lipsq import measure, quadrature, spice
 
 CASES = Path(__file__).parent / "cases"
 PERIOD = 200e-12
@@ -256,3 +256,49 @@ def test_running_start_puts_each_tap_45_degrees_on():
     assert taps["p4"] == pytest.approx(0.0)
     assert taps["p2"] == pytest.approx(0.2)
     assert taps["p1"] == pytest.approx(taps["p7"])
+
+
+def sampled_sine(step, phase=0.3, frequency=5e9, amplitude=0.35, cycles=3):
+    time = np.arange(0, cycles / frequency, step)
+    return time, amplitude * (1 + np.sin(2 * np.pi * frequency * time - phase))
+
+
+def test_cubic_crossings_of_a_coarse_sine_beat_the_straight_line():
+    time, value = sampled_sine(6e-12)
+    rises = quadrature.crossings(time, value, 0.35, "rise")
+    falls = quadrature.crossings(time, value, 0.35, "fall")
+    exact_rises = (0.3 + 2 * np.pi * np.arange(3)) / (2 * np.pi * 5e9)
+    exact_falls = exact_rises + 100e-12
+    assert rises == pytest.approx(exact_rises[:rises.size], abs=0.02e-12)
+    assert falls == pytest.approx(exact_falls[:falls.size], abs=0.02e-12)
+    linear = measure.crossings(time, value, 0.35, "rise")
+    assert np.max(np.abs(linear - exact_rises[:linear.size])) > 10 * np.max(np.abs(rises - exact_rises[:rises.size]))
+
+
+def test_cubic_crossings_keep_the_straight_line_at_the_trace_ends():
+    time = np.array([0.0, 1.0, 2.0])
+    value = np.array([0.0, 1.0, 3.0])
+    assert quadrature.crossings(time, value, 0.5) == pytest.approx([0.5])
+    assert quadrature.crossings(time, value[::-1], 0.5, "fall") == pytest.approx([1.5])
+
+
+def test_cubic_crossings_fail_on_garbled_traces():
+    time, value = sampled_sine(2e-12)
+    with pytest.raises(ValueError):
+        quadrature.crossings(time, value, 0.35, "both")
+    broken = value.copy()
+    broken[40] = np.nan
+    with pytest.raises(ValueError):
+        quadrature.crossings(time, broken, 0.35)
+    with pytest.raises(ValueError):
+        quadrature.crossings(time[::-1], value, 0.35)
+
+
+def test_deck_runs_at_the_step_and_keeps_only_the_probes():
+    netlist = spice.netlist(quadrature.CELLS)
+    copies = {"n": (0.325, quadrature.draw(0, quadrature.subcircuits(netlist), "none"), {"p0": 0.1})}
+    text = quadrature.deck("* header", netlist, copies, 3, 0.7, 0.9e-9, 0.2e-9, ["v(xn.o0)"])
+    assert ".tran 2.000e-12 9.000000e-10 2.000000e-10 2.000e-12" in text
+    assert ".save v(xn.o0)" in text and "klu" in text
+    text = quadrature.deck("* header", netlist, copies, 3, 0.7, 0.9e-9, 0.2e-9, ["v(xn.o0)"], state=True)
+    assert ".save" not in text and "write state.raw" in text
