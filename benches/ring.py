@@ -20,7 +20,8 @@ from lipsq import ring, spice, tuning  # noqa: E402
 #   the corner);
 #   the 5.0 GHz band at VMID at -40 and 125 C at the corner's supply (up to 2);
 #   four starts of band 15, the supply ramp 41 ns long and the one from
-#   BIAS_EN rising 128 ns long for the Bias step.
+#   BIAS_EN rising 128 ns long for the Bias step. The common-mode start ends
+#   in the settled state whose ring current the Bias step is judged against.
 VOLTAGES = [ring.WINDOW[0], ring.VMID, ring.WINDOW[1]]
 
 
@@ -47,7 +48,6 @@ def measure_corner(runner):
     # queue the long Bias step first, then the window ends, the other starts and the corner ends
     f_start = vmid_column[ring.START_BAND]
     starts = {"enable": runner.start(ring.START_BAND, "enable", f_start)}
-    settled = runner.settled(ring.START_BAND, f_start)
     jobs = {(code, volts): runner.frequency(code, volts, expected=vmid_column[code])
             for code in range(ring.BANDS) for volts in VOLTAGES}
     starts.update({kind: runner.start(ring.START_BAND, kind, f_start) for kind in ring.STARTS if kind != "enable"})
@@ -123,7 +123,13 @@ def measure_corner(runner):
     wave = starts["enable"].result()[1]
     end = ring.enable_time() + ring.BIAS_STEP_S
     iring_end = ring.cycle_mean(wave["time"], wave["iring"], wave["p0"], end - ring.SETTLE_WINDOW_S, end)
-    iring_settled = settled.result()
+    # take the settled current from the end of the common-mode start, which runs
+    # the same circuit, or from a run of its own where that start failed
+    cycles, common_mode = starts["common_mode"].result()
+    if cycles >= ring.START_MIN_CYCLES:
+        iring_settled = ring.running_current(common_mode)
+    else:
+        iring_settled = runner.settled(ring.START_BAND, f_start).result()
     preset_error = ring.mean_between(wave["time"], wave["vctrl"] - wave["vmid"], end - ring.SETTLE_WINDOW_S, end)
     print(f"iring_settled_ma = {iring_settled * 1e3:.4f}")
     print(f"iring_bias_end_ma = {iring_end * 1e3:.4f}")

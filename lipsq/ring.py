@@ -27,11 +27,16 @@ SETTLE_WINDOW_S = 1e-9
 NOMINAL_BAND0_HZ = 7.5e9
 NOMINAL_CODE_STEP = 0.097
 STEPS_PER_CYCLE = 50
+# Frequency runs take fewer steps. 40 steps a cycle lowered bands 0, 3 and 15
+# alike by 0.055 % from 50 at tt, so ranges, overlaps and drifts keep their values.
+FREQUENCY_STEPS_PER_CYCLE = 40
 SETTLE_CYCLES = 4
 MEASURE_CYCLES = 4
-# Expected periods of a frequency run, enough for a ring a third slower than expected.
-# A run that still comes short is rerun once at twice the length.
+# Expected periods of a frequency run, enough for a ring a third slower than
+# expected, and fewer where a measured frequency sizes the run. A run that still
+# comes short is rerun once at twice the length.
 RUN_PERIODS = 12
+MEASURED_RUN_PERIODS = 10
 # A ring this much faster than expected is rerun at its own period, because
 # fewer steps a cycle bias the frequency low (0.5 % at 25 steps).
 FAST_LIMIT = 1.2
@@ -46,6 +51,11 @@ RAMP_S = 1e-9
 # the ring current up are counted from the moment it reaches half its final value.
 RAMP_RUN_S = 40e-9
 EDGE_S = 20e-12
+# The time step collapsed at the enable edge at tt and ff. Breakpoints this far
+# apart through the edge and for EDGE_HOLD_S after it keep the step short there
+# only, so the rest of the Bias step runs at the full step.
+EDGE_POINT_S = 2e-12
+EDGE_HOLD_S = 50e-12
 # Starts run at the slowest band, where a ring leaves a balanced state most slowly.
 # It also halves the cost of the Bias step run, the longest of the bench. At
 # 25 steps a cycle that run collapsed its time step or took more Newton iterations.
@@ -128,7 +138,7 @@ Cwsettle settle 0 {0.15f*wire}
 Cwpreset preset 0 {0.15f*wire}
 
 INITIAL
-.option method=trap rshunt=1e12
+.option method=trap rshunt=1e12 klu OPTIONS
 .tran STEP STOP 0 STEP UIC
 .control
 set wr_singlescale
@@ -171,19 +181,22 @@ def _driver_input(high):
 
 
 def deck(corner, band, kind, vctrl=VMID, temperature=None, vdd=None, period=None, step_divider=1,
-         length=1):
+         length=1, periods=RUN_PERIODS, source_stepping=False):
     """One ring run of a kind in KINDS.
 
     frequency runs at a fixed VCTRL, settled runs with everything enabled and
     VCTRL preset to VMID, and the starts as named. period is the expected
-    period, which sets the time step and the length; length stretches the run.
+    period, which sets the time step, and a frequency or settled run lasts
+    periods of it; length stretches the run. source_stepping finds the
+    operating point by source stepping instead of gmin stepping.
     """
     if not 0 <= band < BANDS:
         raise RingError(f"band {band} lies outside 0 to {BANDS - 1}")
     if kind not in KINDS:
         raise RingError(f"unknown run kind {kind!r}")
     replace = {f"NB{index}": _driver_input((band >> index) & 1) for index in range(4)}
-    replace.update({"SUPPLY": "{vdd}", "NBIAS": "0", "NSETTLE": "{vdd}", "NPRESET": "vdd", "UIC": ""})
+    replace.update({"SUPPLY": "{vdd}", "NBIAS": "0", "NSETTLE": "{vdd}", "NPRESET": "vdd", "UIC": "",
+                    "OPTIONS": "gminsteps=0" if source_stepping else ""})
     if period is None:
         period = nominal_period(band)
 
@@ -193,13 +206,13 @@ def deck(corner, band, kind, vctrl=VMID, temperature=None, vdd=None, period=None
     if kind == "frequency":
         if not WINDOW[0] - 1e-9 <= vctrl <= WINDOW[1] + 1e-9:
             raise RingError(f"VCTRL {vctrl} V lies outside the control window")
-        step = period / STEPS_PER_CYCLE
-        stop = RUN_PERIODS * period * length
+        step = period / FREQUENCY_STEPS_PER_CYCLE
+        stop = periods * period * length
         control = f"Vctl vctl_source 0 {vctrl}\nRctl vctl_source vctrl 10k"
         initial = ".ic v(p0)=0 v(p4)=0.4 " + f"v(vctrl)={vctrl} v(xlpf.nz)={vctrl}"
     elif kind == "settled":
         step = period / STEPS_PER_CYCLE
-        stop = RUN_PERIODS * period * length
+        stop = periods * period * length
         control = ""
         replace["NPRESET"] = "0"
         initial = ".ic v(p0)=0 v(p4)=0.4"
@@ -225,7 +238,7 @@ def deck(corner, band, kind, vctrl=VMID, temperature=None, vdd=None, period=None
         else:
             # BIAS_EN rises at the first edge and SETTLE stays high to the end of the Bias step
             start = enable_time()
-            replace["NBIAS"] = f"pwl(0 {{vdd}} {start:.4e} {{vdd}} {start + EDGE_S:.4e} 0)"
+            replace["NBIAS"] = enable_source(start)
             end = start + BIAS_STEP_S
             replace["NSETTLE"] = (f"pwl(0 {{vdd}} {start:.4e} {{vdd}} {start + EDGE_S:.4e} 0 "
                                   f"{end:.4e} 0 {end + EDGE_S:.4e} {{vdd}})")
@@ -243,6 +256,17 @@ def deck(corner, band, kind, vctrl=VMID, temperature=None, vdd=None, period=None
         body = body.replace(key, value)
     title = f"Lipsq ring, band {band}, {kind}" + (f" at VCTRL {vctrl} V" if kind == "frequency" else "")
     return "\n".join([title, header(corner, temperature, vdd), spice.netlist(CELLS), body])
+
+
+def enable_source(start):
+    """PWL of the BIAS_EN driver input, falling at start, with breakpoints through the edge and after it."""
+    points = [(0.0, "{vdd}"), (start, "{vdd}")]
+    count = max(1, int(round(EDGE_S / EDGE_POINT_S)))
+    for index in range(1, count + 1):
+        points.append((start + EDGE_S * index / count, f"{{vdd*{1 - index / count:.4f}}}"))
+    for index in range(1, int(round(EDGE_HOLD_S / EDGE_POINT_S)) + 1):
+        points.append((start + EDGE_S + index * EDGE_POINT_S, "0"))
+    return "pwl(" + " ".join(f"{time:.4e} {value}" for time, value in points) + ")"
 
 
 def start_deadline():
@@ -349,6 +373,13 @@ def cycle_mean(time, value, tap, start, stop):
     return mean_between(time, value, start, stop)
 
 
+def running_current(wave):
+    """Ring current over the last MEASURE_CYCLES cycles of a running ring."""
+    frequency = tap_frequency(wave["time"], wave["p0"])
+    return cycle_mean(wave["time"], wave["iring"], wave["p0"],
+                      wave["time"][-1] - MEASURE_CYCLES / frequency, wave["time"][-1])
+
+
 # Ledger of the fine range
 
 def search_error_pct(vmid_frequencies, count=SEARCH_COUNT):
@@ -409,30 +440,46 @@ class Runner:
         vdd = self.vdd if vdd is None else vdd
         return f"{temperature:g} C, {vdd:g} V"
 
-    def _run(self, name, band, kind, vctrl=VMID, temperature=None, vdd=None, period=None, length=1):
-        """Run one deck; on a collapsing time step, rerun it at a finer step."""
+    def _run(self, name, band, kind, vctrl=VMID, temperature=None, vdd=None, period=None, length=1,
+             periods=RUN_PERIODS):
+        """Run one deck; on a collapsing time step, rerun it at a finer step.
+
+        A frequency run finds its operating point by source stepping, which
+        takes a quarter of the iterations of gmin stepping to the same point,
+        and falls back to gmin stepping where that fails.
+        """
         folder = self.folder / name
-        for divider in FALLBACK_DIVIDERS:
-            text = deck(self.corner, band, kind, vctrl, temperature, vdd, period, divider, length)
+        stepping = kind == "frequency"
+        divider_index = 0
+        while True:
+            divider = FALLBACK_DIVIDERS[divider_index]
+            text = deck(self.corner, band, kind, vctrl, temperature, vdd, period, divider, length, periods,
+                        stepping)
             with self.lock:
                 self.decks += 1
             try:
                 _, cpu = spice.run_timed(text, folder, "deck")
                 with self.lock:
-                    self.cpu[name] = cpu
+                    self.cpu[name] = self.cpu.get(name, 0.0) + cpu
                 return read_wave(folder)
             except spice.SpiceError as error:
-                if "timestep too small" not in str(error).lower() or divider == FALLBACK_DIVIDERS[-1]:
+                message = str(error).lower()
+                if stepping and "operating point" in message:
+                    stepping = False
+                    (folder / "deck.log").rename(folder / "source_stepping.log")
+                    print(f"  {name}: source stepping failed, rerun with gmin stepping", flush=True)
+                    continue
+                if "timestep too small" not in message or divider == FALLBACK_DIVIDERS[-1]:
                     raise RingError(f"{name}: {error}") from None
                 (folder / "deck.log").rename(folder / f"collapsed_{divider}.log")
                 print(f"  {name}: time step collapsed, rerun at a finer step", flush=True)
-        raise RingError(f"{name}: no time step was left to try")
+                divider_index += 1
 
-    def _frequency(self, name, band, vctrl, temperature, vdd, period):
+    def _frequency(self, name, band, vctrl, temperature, vdd, period, periods=RUN_PERIODS):
         print(f"ring {self.corner}: band {band} at VCTRL {vctrl} V, {self.label(temperature, vdd)}", flush=True)
         length = 1
         for attempt in range(2):
-            wave = self._run(name, band, "frequency", vctrl, temperature, vdd, period, length)
+            wave = self._run(name, band, "frequency", vctrl, temperature, vdd, period, length, periods)
             try:
                 frequency = tap_frequency(wave["time"], wave["p0"])
             except RingError as error:
@@ -444,7 +491,7 @@ class Runner:
             if attempt or frequency * period < FAST_LIMIT:
                 break
             # rerun a ring far faster than expected, at its own period
-            print(f"  {name}: {frequency / 1e9:.3f} GHz, rerun at {STEPS_PER_CYCLE} steps of its cycle", flush=True)
+            print(f"  {name}: {frequency / 1e9:.3f} GHz, rerun at {FREQUENCY_STEPS_PER_CYCLE} steps of its cycle", flush=True)
             period = 1 / frequency
         start = wave["time"][-1] - MEASURE_CYCLES / frequency
         vctrl_seen = mean_between(wave["time"], wave["vctrl"], start, wave["time"][-1])
@@ -455,26 +502,26 @@ class Runner:
     def frequency(self, band, vctrl, temperature=None, vdd=None, expected=None):
         """Future of the frequency of one band at one VCTRL, run once per condition.
 
-        expected is the frequency the run is sized for; by default the bank's
-        nominal frequency scaled by the corner's capacitors.
+        expected is a measured frequency the run is sized for; by default the
+        bank's nominal frequency scaled by the corner's capacitors, which can
+        lie a quarter off, sizes a longer run.
         """
         temperature, vdd = self.condition(temperature, vdd)
         key = (band, round(vctrl, 4), temperature, vdd)
         period = nominal_period(band, self.cscale) if expected is None else 1 / expected
+        periods = RUN_PERIODS if expected is None else MEASURED_RUN_PERIODS
         name = f"b{band:02d}_{vctrl * 1000:.0f}mv"
         if temperature is not None or vdd is not None:
             name += "_" + self.label(temperature, vdd).replace(" C, ", "c_").replace(" V", "v")
         with self.lock:
             if key not in self.cache:
-                self.cache[key] = self.pool.submit(self._frequency, name, band, vctrl, temperature, vdd, period)
+                self.cache[key] = self.pool.submit(self._frequency, name, band, vctrl, temperature, vdd, period,
+                                                   periods)
             return self.cache[key]
 
     def _settled(self, band, period):
         print(f"ring {self.corner}: band {band} settled, VCTRL preset to VMID", flush=True)
-        wave = self._run("settled", band, "settled", period=period)
-        frequency = tap_frequency(wave["time"], wave["p0"])
-        return cycle_mean(wave["time"], wave["iring"], wave["p0"],
-                          wave["time"][-1] - MEASURE_CYCLES / frequency, wave["time"][-1])
+        return running_current(self._run("settled", band, "settled", period=period))
 
     def settled(self, band, expected):
         """Future of the ring current with everything enabled and settled, VCTRL preset to VMID."""

@@ -41,7 +41,8 @@ def test_start_decks():
     assert "Vdd vdd 0 pwl(0 0 1.0000e-09 {vdd})" in ramp and " uic\n" in ramp
     assert "Vnsettle nsettle 0 0\n" in ramp and "4.1000e-08" in ramp
     enable = ring.deck("tt", 15, "enable", period=300e-12)
-    assert "Vnbias nbias 0 pwl(0 {vdd} 1.0000e-10 {vdd} 1.2000e-10 0)" in enable
+    assert "Vnbias nbias 0 pwl(0.0000e+00 {vdd} 1.0000e-10 {vdd} 1.0200e-10 {vdd*0.9000} " in enable
+    assert "1.2000e-10 {vdd*0.0000} 1.2200e-10 0 " in enable and "1.7000e-10 0)\n" in enable
     assert "1.2810e-07 0 1.2812e-07 {vdd})" in enable and ".tran 6.0000e-12 1.2820e-07 " in enable
     low = ring.deck("tt", 15, "low", period=300e-12)
     assert ".tran 6.0000e-12 7.4000e-09 " in low
@@ -203,7 +204,7 @@ def test_runner_measures_and_reruns_a_fast_ring(tmp_path, monkeypatch):
     try:
         assert runner.frequency(5, 0.325, expected=4.0e9).result() == pytest.approx(6.0e9, rel=1e-3)
         assert len(decks) == 2
-        assert decks[1][0] == pytest.approx(1 / 6.0e9 / ring.STEPS_PER_CYCLE, rel=1e-3)
+        assert decks[1][0] == pytest.approx(1 / 6.0e9 / ring.FREQUENCY_STEPS_PER_CYCLE, rel=1e-3)
         assert runner.frequency(5, 0.325, 25).result() == pytest.approx(6.0e9, rel=1e-3)
         assert len(decks) == 2
     finally:
@@ -215,7 +216,7 @@ def test_runner_reruns_a_short_run_at_twice_the_length(tmp_path, monkeypatch):
     runner = ring.Runner("tt", tmp_path)
     try:
         assert runner.frequency(5, 0.325, expected=4.5e9).result() == pytest.approx(3.0e9, rel=1e-3)
-        assert [stop for _, stop in decks] == pytest.approx([12 / 4.5e9, 24 / 4.5e9], rel=1e-3)
+        assert [stop for _, stop in decks] == pytest.approx([10 / 4.5e9, 20 / 4.5e9], rel=1e-3)
     finally:
         runner.close()
 
@@ -228,3 +229,49 @@ def test_runner_fails_on_a_control_voltage_off_target(tmp_path, monkeypatch):
             runner.frequency(5, 0.325, expected=5.0e9).result()
     finally:
         runner.close()
+
+
+def test_enable_source_holds_breakpoints_through_the_edge_only():
+    points = ring.enable_source(0.1e-9)[4:-1].split()
+    times = np.array([float(value) for value in points[::2]])
+    assert times[1] == pytest.approx(0.1e-9) and times[-1] == pytest.approx(0.17e-9)
+    assert np.diff(times[1:]) == pytest.approx(np.full(times.size - 2, 2e-12))
+    assert points[1] == points[3] == "{vdd}" and points[-1] == "0"
+
+
+def test_frequency_deck_finds_its_operating_point_by_source_stepping():
+    assert "klu gminsteps=0\n" in ring.deck("tt", 3, "frequency", source_stepping=True)
+    assert "gminsteps" not in ring.deck("tt", 3, "frequency")
+    assert ".tran 6.2500e-12 2.5000e-10 " in ring.deck("tt", 3, "frequency", period=250e-12, periods=1)
+
+
+def test_runner_falls_back_to_gmin_stepping(tmp_path, monkeypatch):
+    decks = fake_ngspice(monkeypatch, 5.0e9)
+    fake = spice.run_timed
+    options = []
+
+    def run_timed(text, folder, name, osdi=()):
+        options.append("gminsteps=0" in text)
+        if options[-1]:
+            (Path(folder) / "deck.log").parent.mkdir(parents=True, exist_ok=True)
+            (Path(folder) / "deck.log").write_text("no operating point")
+            raise spice.SpiceError("ngspice reported: The operating point could not be simulated successfully.")
+        return fake(text, folder, name, osdi)
+
+    monkeypatch.setattr(spice, "run_timed", run_timed)
+    runner = ring.Runner("tt", tmp_path)
+    try:
+        assert runner.frequency(5, 0.325, expected=5.0e9).result() == pytest.approx(5.0e9, rel=1e-3)
+        assert options == [True, False] and len(decks) == 1
+    finally:
+        runner.close()
+
+
+def test_running_current_of_the_last_cycles():
+    time = np.arange(0, 4e-9, 1e-12)
+    wave = {"time": time, "p0": 0.2 + 0.2 * np.sin(2 * math.pi * 2.5e9 * time),
+            "iring": np.where(time < 2e-9, 1e-3, 3.6e-3) + 1e-4 * np.sin(2 * math.pi * 2.5e9 * time)}
+    assert ring.running_current(wave) == pytest.approx(3.6e-3, rel=1e-4)
+    wave["p0"] = np.zeros_like(time)
+    with pytest.raises(ring.RingError):
+        ring.running_current(wave)
