@@ -26,10 +26,9 @@ SETTLE_WINDOW_S = 1e-9
 # a code); the measured frequency never depends on it.
 NOMINAL_BAND0_HZ = 7.5e9
 NOMINAL_CODE_STEP = 0.097
-STEPS_PER_CYCLE = 50
-# Frequency runs take fewer steps. 40 steps a cycle lowered bands 0, 3 and 15
-# alike by 0.055 % from 50 at tt, so ranges, overlaps and drifts keep their values.
-FREQUENCY_STEPS_PER_CYCLE = 40
+# 40 steps a cycle lowered bands 0, 3 and 15 alike by 0.055 % from 50 at tt, so
+# ranges, overlaps and drifts keep their values.
+STEPS_PER_CYCLE = 40
 SETTLE_CYCLES = 4
 MEASURE_CYCLES = 4
 # Expected periods of a frequency run, enough for a ring a third slower than
@@ -138,7 +137,7 @@ Cwsettle settle 0 {0.15f*wire}
 Cwpreset preset 0 {0.15f*wire}
 
 INITIAL
-.option method=trap rshunt=1e12 klu OPTIONS
+.option method=trap rshunt=1e12 OPTIONS
 .tran STEP STOP 0 STEP UIC
 .control
 set wr_singlescale
@@ -206,7 +205,7 @@ def deck(corner, band, kind, vctrl=VMID, temperature=None, vdd=None, period=None
     if kind == "frequency":
         if not WINDOW[0] - 1e-9 <= vctrl <= WINDOW[1] + 1e-9:
             raise RingError(f"VCTRL {vctrl} V lies outside the control window")
-        step = period / FREQUENCY_STEPS_PER_CYCLE
+        step = period / STEPS_PER_CYCLE
         stop = periods * period * length
         control = f"Vctl vctl_source 0 {vctrl}\nRctl vctl_source vctrl 10k"
         initial = ".ic v(p0)=0 v(p4)=0.4 " + f"v(vctrl)={vctrl} v(xlpf.nz)={vctrl}"
@@ -423,6 +422,7 @@ class Runner:
         self.decks = 0
         self.cpu = {}
         self.cache = {}
+        self.gmin_temperatures = set()
 
     def close(self):
         self.pool.shutdown(wait=True, cancel_futures=True)
@@ -446,10 +446,13 @@ class Runner:
 
         A frequency run finds its operating point by source stepping, which
         takes a quarter of the iterations of gmin stepping to the same point,
-        and falls back to gmin stepping where that fails.
+        and falls back to gmin stepping where that fails. Source stepping
+        failed at -40 C, so a temperature where it failed once keeps to gmin
+        stepping.
         """
         folder = self.folder / name
-        stepping = kind == "frequency"
+        with self.lock:
+            stepping = kind == "frequency" and temperature not in self.gmin_temperatures
         divider_index = 0
         while True:
             divider = FALLBACK_DIVIDERS[divider_index]
@@ -466,6 +469,8 @@ class Runner:
                 message = str(error).lower()
                 if stepping and "operating point" in message:
                     stepping = False
+                    with self.lock:
+                        self.gmin_temperatures.add(temperature)
                     (folder / "deck.log").rename(folder / "source_stepping.log")
                     print(f"  {name}: source stepping failed, rerun with gmin stepping", flush=True)
                     continue
@@ -491,7 +496,7 @@ class Runner:
             if attempt or frequency * period < FAST_LIMIT:
                 break
             # rerun a ring far faster than expected, at its own period
-            print(f"  {name}: {frequency / 1e9:.3f} GHz, rerun at {FREQUENCY_STEPS_PER_CYCLE} steps of its cycle", flush=True)
+            print(f"  {name}: {frequency / 1e9:.3f} GHz, rerun at {STEPS_PER_CYCLE} steps of its cycle", flush=True)
             period = 1 / frequency
         start = wave["time"][-1] - MEASURE_CYCLES / frequency
         vctrl_seen = mean_between(wave["time"], wave["vctrl"], start, wave["time"][-1])

@@ -43,16 +43,16 @@ def test_start_decks():
     enable = ring.deck("tt", 15, "enable", period=300e-12)
     assert "Vnbias nbias 0 pwl(0.0000e+00 {vdd} 1.0000e-10 {vdd} 1.0200e-10 {vdd*0.9000} " in enable
     assert "1.2000e-10 {vdd*0.0000} 1.2200e-10 0 " in enable and "1.7000e-10 0)\n" in enable
-    assert "1.2810e-07 0 1.2812e-07 {vdd})" in enable and ".tran 6.0000e-12 1.2820e-07 " in enable
+    assert "1.2810e-07 0 1.2812e-07 {vdd})" in enable and ".tran 7.5000e-12 1.2820e-07 " in enable
     low = ring.deck("tt", 15, "low", period=300e-12)
-    assert ".tran 6.0000e-12 7.4000e-09 " in low
+    assert ".tran 7.5000e-12 7.4000e-09 " in low
 
 
 def test_settled_deck_presets_the_control_voltage():
     text = ring.deck("tt", 15, "settled", period=300e-12)
     assert "Xdpreset vdd 0 0 preset driver" in text and "Xdsettle vdd 0 nsettle settle driver" in text
     assert "Vnsettle nsettle 0 {vdd}" in text and "Vctl" not in text
-    assert ".tran 6.0000e-12 3.6000e-09 " in text
+    assert ".tran 7.5000e-12 3.6000e-09 " in text
 
 
 @pytest.mark.parametrize("arguments", [
@@ -204,7 +204,7 @@ def test_runner_measures_and_reruns_a_fast_ring(tmp_path, monkeypatch):
     try:
         assert runner.frequency(5, 0.325, expected=4.0e9).result() == pytest.approx(6.0e9, rel=1e-3)
         assert len(decks) == 2
-        assert decks[1][0] == pytest.approx(1 / 6.0e9 / ring.FREQUENCY_STEPS_PER_CYCLE, rel=1e-3)
+        assert decks[1][0] == pytest.approx(1 / 6.0e9 / ring.STEPS_PER_CYCLE, rel=1e-3)
         assert runner.frequency(5, 0.325, 25).result() == pytest.approx(6.0e9, rel=1e-3)
         assert len(decks) == 2
     finally:
@@ -240,7 +240,7 @@ def test_enable_source_holds_breakpoints_through_the_edge_only():
 
 
 def test_frequency_deck_finds_its_operating_point_by_source_stepping():
-    assert "klu gminsteps=0\n" in ring.deck("tt", 3, "frequency", source_stepping=True)
+    assert "rshunt=1e12 gminsteps=0\n" in ring.deck("tt", 3, "frequency", source_stepping=True)
     assert "gminsteps" not in ring.deck("tt", 3, "frequency")
     assert ".tran 6.2500e-12 2.5000e-10 " in ring.deck("tt", 3, "frequency", period=250e-12, periods=1)
 
@@ -263,6 +263,8 @@ def test_runner_falls_back_to_gmin_stepping(tmp_path, monkeypatch):
     try:
         assert runner.frequency(5, 0.325, expected=5.0e9).result() == pytest.approx(5.0e9, rel=1e-3)
         assert options == [True, False] and len(decks) == 1
+        assert runner.frequency(6, 0.325, expected=5.0e9).result() == pytest.approx(5.0e9, rel=1e-3)
+        assert options == [True, False, False] and len(decks) == 2
     finally:
         runner.close()
 
