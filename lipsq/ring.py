@@ -26,9 +26,11 @@ SETTLE_WINDOW_S = 1e-9
 # a code); the measured frequency never depends on it.
 NOMINAL_BAND0_HZ = 7.5e9
 NOMINAL_CODE_STEP = 0.097
-# 40 steps a cycle lowered bands 0, 3 and 15 alike by 0.055 % from 50 at tt, so
+# Steps a cycle of the starts, and fewer for the frequency runs. 40 steps lowered
+# bands 0, 3 and 15 alike by 0.055 % from 50 at tt and 35 steps by 0.10 %, so
 # ranges, overlaps and drifts keep their values.
 STEPS_PER_CYCLE = 40
+FREQUENCY_STEPS_PER_CYCLE = 35
 SETTLE_CYCLES = 4
 MEASURE_CYCLES = 4
 # Expected periods of a frequency run, enough for a ring a third slower than
@@ -137,6 +139,7 @@ Cwsettle settle 0 {0.15f*wire}
 Cwpreset preset 0 {0.15f*wire}
 
 INITIAL
+.save v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(vring) v(vctrl) v(vmid) i(viring)
 .option method=trap rshunt=1e12 OPTIONS
 .tran STEP STOP 0 STEP UIC
 .control
@@ -205,7 +208,7 @@ def deck(corner, band, kind, vctrl=VMID, temperature=None, vdd=None, period=None
     if kind == "frequency":
         if not WINDOW[0] - 1e-9 <= vctrl <= WINDOW[1] + 1e-9:
             raise RingError(f"VCTRL {vctrl} V lies outside the control window")
-        step = period / STEPS_PER_CYCLE
+        step = period / FREQUENCY_STEPS_PER_CYCLE
         stop = periods * period * length
         control = f"Vctl vctl_source 0 {vctrl}\nRctl vctl_source vctrl 10k"
         initial = ".ic v(p0)=0 v(p4)=0.4 " + f"v(vctrl)={vctrl} v(xlpf.nz)={vctrl}"
@@ -496,7 +499,7 @@ class Runner:
             if attempt or frequency * period < FAST_LIMIT:
                 break
             # rerun a ring far faster than expected, at its own period
-            print(f"  {name}: {frequency / 1e9:.3f} GHz, rerun at {STEPS_PER_CYCLE} steps of its cycle", flush=True)
+            print(f"  {name}: {frequency / 1e9:.3f} GHz, rerun at {FREQUENCY_STEPS_PER_CYCLE} steps of its cycle", flush=True)
             period = 1 / frequency
         start = wave["time"][-1] - MEASURE_CYCLES / frequency
         vctrl_seen = mean_between(wave["time"], wave["vctrl"], start, wave["time"][-1])

@@ -204,7 +204,7 @@ def test_runner_measures_and_reruns_a_fast_ring(tmp_path, monkeypatch):
     try:
         assert runner.frequency(5, 0.325, expected=4.0e9).result() == pytest.approx(6.0e9, rel=1e-3)
         assert len(decks) == 2
-        assert decks[1][0] == pytest.approx(1 / 6.0e9 / ring.STEPS_PER_CYCLE, rel=1e-3)
+        assert decks[1][0] == pytest.approx(1 / 6.0e9 / ring.FREQUENCY_STEPS_PER_CYCLE, rel=1e-3)
         assert runner.frequency(5, 0.325, 25).result() == pytest.approx(6.0e9, rel=1e-3)
         assert len(decks) == 2
     finally:
@@ -242,7 +242,7 @@ def test_enable_source_holds_breakpoints_through_the_edge_only():
 def test_frequency_deck_finds_its_operating_point_by_source_stepping():
     assert "rshunt=1e12 gminsteps=0\n" in ring.deck("tt", 3, "frequency", source_stepping=True)
     assert "gminsteps" not in ring.deck("tt", 3, "frequency")
-    assert ".tran 6.2500e-12 2.5000e-10 " in ring.deck("tt", 3, "frequency", period=250e-12, periods=1)
+    assert ".tran 1.0000e-11 3.5000e-10 " in ring.deck("tt", 3, "frequency", period=350e-12, periods=1)
 
 
 def test_runner_falls_back_to_gmin_stepping(tmp_path, monkeypatch):
