@@ -499,7 +499,8 @@ class Runner:
             if attempt or frequency * period < FAST_LIMIT:
                 break
             # rerun a ring far faster than expected, at its own period
-            print(f"  {name}: {frequency / 1e9:.3f} GHz, rerun at {FREQUENCY_STEPS_PER_CYCLE} steps of its cycle", flush=True)
+            print(f"  {name}: {frequency / 1e9:.3f} GHz, rerun at {FREQUENCY_STEPS_PER_CYCLE} steps of its cycle",
+                  flush=True)
             period = 1 / frequency
         start = wave["time"][-1] - MEASURE_CYCLES / frequency
         vctrl_seen = mean_between(wave["time"], wave["vctrl"], start, wave["time"][-1])
