@@ -295,6 +295,19 @@ Count window on a divider edge
    anywhere against it. The window now opens half a period before the first
    CK0 edge after the first reference edge.
 
+Bias step run at the enable edge
+   The ring bench's 128 ns Bias step run collapsed its time step about 13 ps
+   into the BIAS_EN edge at tt and ff, and was rerun at half the step, which
+   doubled its cost. A slower edge, a smaller first step, stronger band
+   drivers and resistive band lines all collapsed at the same place. The run
+   now has output points every 2 ps through the edge and for 50 ps after it,
+   which keeps the step short only there.
+
+Ramp start at the slow corner
+   The supply-ramp start at ss gives 4 full-swing cycles of 8, exactly the
+   bench's minimum, and at 35 steps a cycle it gave 3 and failed. The starts
+   keep 40 steps a cycle. The ramp start's margin at ss is thin and is open.
+
 Quadrature bench
 ----------------
 
@@ -304,6 +317,13 @@ Coupling settling in short runs
    now starts from the mismatch-free copy's full node state, after Newton
    steps that settle the coupling charge, and is corrected to first order by
    the drift of that copy. 8 ns runs of three seeds agree within 0.034°.
+
+Straight-line edges at a 2 ps step
+   At a 2 ps step, edge times taken on a straight line between samples moved
+   the ff spacing errors by up to 0.071° against the 1 ps run, and thinning
+   the 1 ps waveform alone moved them 0.059°, so the error lay in the
+   interpolation. Edges are now found on a local cubic through two samples
+   each side, and the 2 ps runs then agree with the 1 ps ones within 0.030°.
 
 Buffer share over its budget
    The buffers' spacing sigma is 0.44 to 0.53° against the 0.4° budget of
