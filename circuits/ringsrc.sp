@@ -42,15 +42,19 @@ Nnm2 G D2 VSS VSS nmos_lvt l=40n nfin=200
 Npd G G VDD VDD pmos_lvt l=40n nfin=92
 Npf VRING G VDD VDD pmos_lvt l=40n nfin=554
 
-* replica at 1/277 of both shares, and the detector unit diodes
-* The NMOS diode sits near the ring supply, so it loads the replica drain directly
-* and the replica sees the same drain voltage as the ring's sources.
-* Its 5 fins against the 4-fin units give Ip = IRING/346, about 10.7 uA at tt. The
-* detector's slope near lock is 1.19 Ip/pi and the fine gain came out 1.27 times the
-* plan's, so Ip is set down from 13 uA to hold fc near fref/53.
-Nprc INB ICOARSE VDD VDD pmos_lvt l=80n nfin=4
-Nprf INB G VDD VDD pmos_lvt l=40n nfin=2
-Nnb INB INB VSS VSS nmos_lvt l=40n nfin=5
+* replica at 5/277 of both shares, and the detector unit diodes
+* The oscillator's fine gain in %/V falls by about a sixth from 25 to 125 C and
+* rises by a tenth at -40 C, so Ip must rise with temperature for a steady
+* bandwidth. Most of the replica current therefore flows in slvt fins, whose
+* share against the lvt units of the detector rises as the threshold step shrinks
+* against kT/q. The 4 lvt and 9 slvt fins give Ip = IRING/348 at tt, about
+* 10.5 uA, and the ratio rises 17 % at 125 C and falls 14 % at -40 C with no
+* process dependence.
+* The NMOS diode sits near the ring supply, so it loads the replica drain directly.
+Nprc INB ICOARSE VDD VDD pmos_lvt l=80n nfin=20
+Nprf INB G VDD VDD pmos_lvt l=40n nfin=10
+Nnb INB INB VSS VSS nmos_lvt l=40n nfin=4
+Nnbs INB INB VSS VSS nmos_slvt l=40n nfin=9
 Nmb IPB INB VSS VSS nmos_lvt l=40n nfin=4
 Npb IPB IPB VDD VDD pmos_lvt l=40n nfin=4
 

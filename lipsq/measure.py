@@ -120,3 +120,39 @@ def mean_power(time, current, volts, start, stop):
     if power <= 0:
         raise ValueError("supply delivers no power in the window")
     return power
+
+
+def loop_gain_factors(low, high, step_v, resistance_ohm):
+    """Factors of the loop gain from two ring runs of one band, step_v apart in VCTRL.
+
+    Each run is a dict of the ring frequency f_hz, the ring current iring_a and
+    the detector unit current ip_a. The figures are taken at the mean of the
+    two runs, and loop_gain_hz is Kvco·Ip·R, which sets the crossover together
+    with the detector's slope near lock.
+    """
+    keys = ("f_hz", "iring_a", "ip_a")
+    for run in (low, high):
+        missing = [key for key in keys if key not in run]
+        if missing:
+            raise ValueError(f"a ring run lacks {', '.join(missing)}")
+        if not all(math.isfinite(run[key]) and run[key] > 0 for key in keys):
+            raise ValueError("ring figures must be positive and finite")
+    if not (step_v > 0 and resistance_ohm > 0):
+        raise ValueError("the VCTRL step and the resistance must be positive")
+    if not (high["f_hz"] > low["f_hz"] and high["iring_a"] > low["iring_a"]):
+        raise ValueError("frequency and ring current must rise with VCTRL")
+    frequency = (low["f_hz"] + high["f_hz"]) / 2
+    iring = (low["iring_a"] + high["iring_a"]) / 2
+    ip = (low["ip_a"] + high["ip_a"]) / 2
+    kvco = (high["f_hz"] - low["f_hz"]) / step_v
+    return {
+        "f_hz": frequency,
+        "iring_a": iring,
+        "ip_a": ip,
+        "kvco_hz_per_v": kvco,
+        "fine_per_v": kvco / frequency,
+        "dlnf_dlni": math.log(high["f_hz"] / low["f_hz"]) / math.log(high["iring_a"] / low["iring_a"]),
+        "fine_siemens": (high["iring_a"] - low["iring_a"]) / step_v,
+        "ip_per_iring": ip / iring,
+        "loop_gain_hz": kvco * ip * resistance_ohm,
+    }
