@@ -43,18 +43,20 @@ Npd G G VDD VDD pmos_lvt l=40n nfin=92
 Npf VRING G VDD VDD pmos_lvt l=40n nfin=554
 
 * replica at 5/277 of both shares, and the detector unit diodes
-* The oscillator's fine gain in %/V falls by about a sixth from 25 to 125 C and
-* rises by a tenth at -40 C, so Ip must rise with temperature for a steady
-* bandwidth. Most of the replica current therefore flows in slvt fins, whose
-* share against the lvt units of the detector rises as the threshold step shrinks
-* against kT/q. The 4 lvt and 9 slvt fins give Ip = IRING/348 at tt, about
-* 10.5 uA, and the ratio rises 17 % at 125 C and falls 14 % at -40 C with no
-* process dependence.
+* The oscillator's fine gain in %/V falls by a sixth from 25 to 125 C and rises
+* by a tenth at -40 C, so Ip must rise with temperature to hold the bandwidth.
+* A quarter of the diode's fins are slvt. Their share of the diode current grows
+* when cold, as the lvt to slvt threshold step grows against kT/q, so the lvt
+* units of the detector take a larger part of the replica current when hot. The
+* 13 lvt and 5 slvt fins give Ip = IRING/337 at tt, about 10.8 uA, 10 % more of
+* IRING at 125 C and 7 % less at -40 C, alike at every process. A stronger tilt
+* that lifted the ss corner further put the slow process at -40 C under 6 MHz
+* and the fast process at 125 C over 10 MHz.
 * The NMOS diode sits near the ring supply, so it loads the replica drain directly.
 Nprc INB ICOARSE VDD VDD pmos_lvt l=80n nfin=20
 Nprf INB G VDD VDD pmos_lvt l=40n nfin=10
-Nnb INB INB VSS VSS nmos_lvt l=40n nfin=4
-Nnbs INB INB VSS VSS nmos_slvt l=40n nfin=9
+Nnb INB INB VSS VSS nmos_lvt l=40n nfin=13
+Nnbs INB INB VSS VSS nmos_slvt l=40n nfin=5
 Nmb IPB INB VSS VSS nmos_lvt l=40n nfin=4
 Npb IPB IPB VDD VDD pmos_lvt l=40n nfin=4
 
