@@ -42,15 +42,21 @@ Nnm2 G D2 VSS VSS nmos_lvt l=40n nfin=200
 Npd G G VDD VDD pmos_lvt l=40n nfin=92
 Npf VRING G VDD VDD pmos_lvt l=40n nfin=554
 
-* replica at 1/277 of both shares, and the detector unit diodes
-* The NMOS diode sits near the ring supply, so it loads the replica drain directly
-* and the replica sees the same drain voltage as the ring's sources.
-* Its 5 fins against the 4-fin units give Ip = IRING/346, about 10.7 uA at tt. The
-* detector's slope near lock is 1.19 Ip/pi and the fine gain came out 1.27 times the
-* plan's, so Ip is set down from 13 uA to hold fc near fref/53.
-Nprc INB ICOARSE VDD VDD pmos_lvt l=80n nfin=4
-Nprf INB G VDD VDD pmos_lvt l=40n nfin=2
-Nnb INB INB VSS VSS nmos_lvt l=40n nfin=5
+* replica at 5/277 of both shares, and the detector unit diodes
+* The oscillator's fine gain in %/V falls by a sixth from 25 to 125 C and rises
+* by a tenth at -40 C, so Ip must rise with temperature to hold the bandwidth.
+* A quarter of the diode's fins are slvt. Their share of the diode current grows
+* when cold, as the lvt to slvt threshold step grows against kT/q, so the lvt
+* units of the detector take a larger part of the replica current when hot. The
+* 13 lvt and 5 slvt fins give Ip = IRING/337 at tt, about 10.8 uA, 10 % more of
+* IRING at 125 C and 7 % less at -40 C, alike at every process. A stronger tilt
+* that lifted the ss corner further put the slow process at -40 C under 6 MHz
+* and the fast process at 125 C over 10 MHz.
+* The NMOS diode sits near the ring supply, so it loads the replica drain directly.
+Nprc INB ICOARSE VDD VDD pmos_lvt l=80n nfin=20
+Nprf INB G VDD VDD pmos_lvt l=40n nfin=10
+Nnb INB INB VSS VSS nmos_lvt l=40n nfin=13
+Nnbs INB INB VSS VSS nmos_slvt l=40n nfin=5
 Nmb IPB INB VSS VSS nmos_lvt l=40n nfin=4
 Npb IPB IPB VDD VDD pmos_lvt l=40n nfin=4
 
