@@ -399,7 +399,8 @@ the block studies named in the last column, on the schematic at tt.
      - ``make ring-centring``
    * - ringsrc
      - coarse share from the filtered gate line, fine share through
-       followers and Rvi of 785 Ohm, replica for Ip = IRING/346
+       followers and Rvi of 785 Ohm, replica for Ip = IRING/337 at 25 °C,
+       10 % more of IRING at 125 °C and 7 % less at -40 °C
      - 24
      - 0.55 mW beyond the ring's own current
      - ``make current-path``

@@ -288,10 +288,16 @@ failing case as found, what was done, and what covers it now.
        rows allow. The model measures less (5.37 to 8.79 MHz), but ss misses
        6 MHz at a 250 MHz reference.
      - critical
-     - Open. Restore the fine path's headroom at ss (gm·Rvi 13.6 and
-       d ln f/d ln IRING 0.57 there), or take Ip from a replica of the fine
-       path's gain instead of IRING.
-     - Model bench, row ``bandwidth_low``, listed in ``signoff/pending``.
+     - Most of the loss is temperature (ss is the hot corner). The
+       replica's diode mixes lvt and slvt fins, so Ip/IRING rises 10 % at
+       125 °C and falls 7 % at -40 °C, and Kvco·Ip·R at tt holds within 3 %
+       from -40 to 125 °C. The model gives 7.57 to 9.73, 6.20 to 7.83 and
+       7.12 to 8.58 MHz at tt, ss and ff. The process part (ss and ff about
+       10 % below tt at equal temperature) is not tracked, so the margins
+       are about 2 % at each end.
+     - Model bench, rows ``bandwidth_low`` and ``bandwidth_high``;
+       ``tests/test_ringsrc_replica.py`` checks the tilt at tt;
+       ``make loop-gain`` prints the factors over temperature.
    * - 26
      - The hold ledger at ss is thin: least fine range 10.0 %, search error
        6.6 %, drift 2.0 % and 1 % leave 0.21 %, and the coarse current is

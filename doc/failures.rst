@@ -172,6 +172,19 @@ Leakage through the coarse filter
    line by 1 to 3 mV. The resistor is now 150 kOhm with 80 pF, and the
    disable lifts the diode node inside bias instead.
 
+Bandwidth short at the slow corner
+   The model put the bandwidth at 5.81 MHz at ss and a 250 MHz reference,
+   against 6 MHz. Its factors, measured at the 312.5 MHz band of each corner
+   with ``make loop-gain``, reproduce the shortfall (0.755 of tt at ss): the
+   ring's d ln f/d ln IRING (0.900 of tt), the fine path's gain times Rvi
+   (0.882), the detector slope (0.957) and the band frequency (0.957). Most
+   of it is temperature, because at tt the fine gain falls from 128.6 %/V at
+   -40 °C to 96.9 %/V at 125 °C, while Ip was a fixed share of IRING. The
+   replica's diode is now 13 lvt and 5 slvt fins fed at 5/277 of IRING, so
+   Ip/IRING rises 10 % at 125 °C and falls 7 % at -40 °C. A stronger tilt (4
+   lvt and 9 slvt fins) widened the corner margins but gave 5.63 MHz slow and
+   cold and 10.00 MHz fast and hot.
+
 Boost legs during the Bias step
    slvt switches of the boost legs leaked 3 uA into the diode node at 125 °C.
    Balanced legs with lvt and rvt switches leave about 0.1 uA, which still
