@@ -29,6 +29,8 @@ STEP_CYCLES = 20
 DRIFT_CYCLES = 10
 # cycles after the handover that the comparison leaves out
 HANDOVER_CYCLES = 2
+# time after the anchor run's first reference edge before its ring is counted
+ANCHOR_SETTLE_S = 1e-9
 WHOLE_CYCLES = 125
 # Largest time step and integration method of each kind of run, and what it
 # falls back to when the step collapses. Both decks collapse at 4 ps and more,
@@ -229,6 +231,7 @@ def main(argv=None):
     print(f"loop {args.corner}: transistor run, {LOCKED_CYCLES} cycles in lock and {STEP_CYCLES} after a "
           f"{STEP_DEG:.0f} degree step", flush=True)
     wave = anchor_run(runner, "anchor", "transistor", band, settled_vctrl, settled_vc1, vmid=vmid)
+    anchor = wave
     after = wave["reference_first_edge"] + PERIOD_S
     step_s = STEP_DEG / 360 * PERIOD_S
     cycles = LOCKED_CYCLES + STEP_CYCLES
@@ -245,7 +248,7 @@ def main(argv=None):
 
     # the model's step response from the transistor run's own state
     loop = model_bench.build_loop(blocks, fallback.REFERENCE_HZ)
-    compare_step(runner, wave, loop, errors, enable_at, step_s)
+    compare_step(runner, wave, anchor, loop, errors, enable_at, step_s)
 
     print(f"max_step_ps = {float(runner.settings['transistor'][0][0].rstrip('p')):.2f}")
     print(f"settling_max_step_ps = {float(runner.settings['settling'][0][0].rstrip('p')):.2f}")
@@ -366,16 +369,18 @@ def report_transistor_run(runner, wave, folder, enable_at, step_s, gain):
     return errors
 
 
-def compare_step(runner, wave, loop, errors, enable_at, step_s):
+def compare_step(runner, wave, anchor, loop, errors, enable_at, step_s):
     """Agreement of the model with the transistor run over the cycles after the step.
 
     The model takes the transistor run's state at the step: its phase error
     less the mean before the step (the first cycles after the handover left
-    out), VCTRL and the C1 voltage. The ring's offset from the fitted gain is
-    the one value that makes the model, started at the first compared edge,
-    follow the transistor run's errors up to the step; no cycle after the step
-    enters it. Both trajectories are compared less the same pre-step mean, so a
-    static offset of the transistor detector does not count.
+    out), VCTRL and the C1 voltage. The ring's offset from the fitted gain
+    comes from the anchor run, where the detectors are held off, so it is
+    measured open-loop at the handover VCTRL and owes nothing to the model.
+    Both trajectories are compared less the same pre-step mean, so a static
+    offset of the transistor detector does not count. The offset that would
+    let the model follow the pre-step errors is printed beside it, as a
+    check, and is not used.
     """
     reference = edges(wave, "ref", runner.vdd / 2)
     reference = reference[reference > enable_at]
@@ -386,6 +391,8 @@ def compare_step(runner, wave, loop, errors, enable_at, step_s):
     ck0 = edges(wave, "ck0", runner.vdd / 2)
     ck0 = ck0[(ck0 >= start_time) & (ck0 < end_time)]
     mean_offset = measure.frequency(ck0) - fallback.DIVIDE * fallback.REFERENCE_HZ
+    offset, anchor_hz, anchor_v = fallback.open_loop_offset_hz(
+        anchor, runner.vdd, loop, anchor["reference_first_edge"] + ANCHOR_SETTLE_S)
     pre_step = float(np.mean(errors[HANDOVER_CYCLES:LOCKED_CYCLES + 1]))
 
     def state(index, time):
@@ -393,15 +400,18 @@ def compare_step(runner, wave, loop, errors, enable_at, step_s):
                 "vctrl_v": float(np.interp(time, wave["time"], wave["vctrl"])),
                 "vc1_v": float(np.interp(time, wave["time"], wave["vc1"]))}
 
-    offset, miss = fallback.fitted_offset_hz(loop, state(HANDOVER_CYCLES, start_time),
+    fitted, miss = fallback.fitted_offset_hz(loop, state(HANDOVER_CYCLES, start_time),
                                              errors[HANDOVER_CYCLES:LOCKED_CYCLES + 1] - pre_step)
     start = {**state(LOCKED_CYCLES, step_time), "freq_offset_hz": offset}
     transistor = errors[LOCKED_CYCLES + 1:] - pre_step
     modelled = model.phase_step_trajectory(loop, step_s, start, transistor.size)
     np.savetxt(runner.folder / "step_response.txt", np.column_stack([transistor, modelled]),
                header="transistor_s model_s, one row a reference cycle after the step")
-    print(f"ring_offset_mhz = {mean_offset / 1e6:.3f}")
-    print(f"fitted_offset_mhz = {offset / 1e6:.3f}")
+    print(f"anchor_ghz = {anchor_hz / 1e9:.5f}")
+    print(f"anchor_vctrl_v = {anchor_v:.5f}")
+    print(f"ring_offset_mhz = {offset / 1e6:.3f}")
+    print(f"mean_offset_mhz = {mean_offset / 1e6:.3f}")
+    print(f"fitted_offset_mhz = {fitted / 1e6:.3f}")
     print(f"pre_step_miss_ps = {miss * 1e12:.3f}")
     print(f"model_bandwidth_mhz = {model.bandwidth_hz(loop) / 1e6:.3f}")
     print(f"agreement_error_pct = {fallback.agreement_error_pct(transistor, modelled):.2f}")

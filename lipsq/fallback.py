@@ -372,6 +372,22 @@ def resolution_floor(vctrl, reltol=1e-3, vntol=1e-6):
     return reltol * abs(vctrl) + vntol
 
 
+def open_loop_offset_hz(anchor, vdd, loop, after_s, divide=DIVIDE):
+    """Ring offset from f_lock + Kvco·(VCTRL - vlock), from a run with the detectors held off.
+
+    Returns the offset, the ring's frequency from CK0 edges after after_s,
+    and the mean VCTRL over those edges.
+    """
+    ck0 = measure.crossings(anchor["time"], anchor["ck0"], vdd / 2)
+    ck0 = ck0[ck0 > after_s]
+    if ck0.size < 16:
+        raise spice.SpiceError(f"the open-loop run gave only {ck0.size} CK0 edges after {after_s * 1e9:.1f} ns")
+    frequency = measure.frequency(ck0)
+    vctrl = fit.mean_over(anchor["time"], anchor["vctrl"], ck0[0], ck0[-1])
+    offset = frequency - divide * loop.fref_hz - loop.kvco_hz_per_v * (vctrl - loop.vlock_v)
+    return float(offset), float(frequency), float(vctrl)
+
+
 def fitted_offset_hz(loop, start, errors, bound_hz=50e6):
     """Ring offset that lets the model, started from the handover state, follow the pre-step errors.
 

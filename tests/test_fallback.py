@@ -197,3 +197,27 @@ def test_fitted_offset_rejects_bad_errors():
     # a divider that runs away by half a period a cycle needs far more than 50 MHz
     with pytest.raises(ValueError):
         fallback.fitted_offset_hz(loop, start, np.arange(9) * 1.6e-9)
+
+
+def square_wave(freq, stop, vctrl):
+    time = np.linspace(0, stop, int(stop / 2e-12) + 1)
+    return {"time": time, "ck0": 0.7 * (np.sin(2 * np.pi * freq * time) > 0), "vctrl": np.full_like(time, vctrl)}
+
+
+def test_open_loop_offset_from_a_known_ring():
+    import dataclasses
+    loop = dataclasses.replace(plan_loop(), vlock_v=0.30)
+    anchor = square_wave(5.004e9, 12e-9, 0.30)
+    offset, frequency, vctrl = fallback.open_loop_offset_hz(anchor, 0.7, loop, 2e-9)
+    assert frequency == pytest.approx(5.004e9, rel=2e-5)
+    assert offset == pytest.approx(4e6, abs=0.1e6)
+    assert vctrl == pytest.approx(0.30)
+    # a ring that sits 1 mV above the lock voltage owes 6 MHz of that to Kvco
+    higher = square_wave(5.004e9, 12e-9, 0.301)
+    assert fallback.open_loop_offset_hz(higher, 0.7, loop, 2e-9)[0] == pytest.approx(-2e6, abs=0.1e6)
+
+
+def test_open_loop_offset_needs_edges():
+    loop = plan_loop()
+    with pytest.raises(fallback.spice.SpiceError):
+        fallback.open_loop_offset_hz(square_wave(5e9, 12e-9, 0.3), 0.7, loop, 11e-9)
