@@ -178,7 +178,7 @@ LOCK, sets LOL_STICKY and restarts closure. A second failure repeats the band
 search, and a third sets CAL_FAIL. CAL_FAIL is set at once when one of the
 first three search counts is below 8, when one of the last two or a lock
 count is below half its target, and when the search ends at band 0 or 15
-more than 12 counts of 128 from its target. HOLD lowers PD_EN and FD_EN and leaves VCTRL
+more than 11 counts of 128 from its target. HOLD lowers PD_EN and FD_EN and leaves VCTRL
 on the filter capacitors. Under HOLD, LOCK stays low and an alarm sets only
 ALARM, and releasing HOLD enters closure without counting a failure. The
 monitor counts DIV8 over 1,024 reference cycles and alarms at more than 10

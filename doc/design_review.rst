@@ -351,5 +351,116 @@ failing case as found, what was done, and what covers it now.
      - risk
      - Measured: pdvi and fd 3.8 nA and the preset switches 2.7 nA at ff and
        125 °C, 6.5 nA in all.
-     - Model bench prints the detector leakage. The preset switches' figure
-       comes from ``make current-path`` and is in no row.
+     - Model bench prints the detector leakage at the corner's temperature,
+       ``make pdvi-skew`` at 125 °C. The preset switches' figure comes from
+       ``make current-path`` and is in no row.
+
+Review of the bandwidth repair
+------------------------------
+
+The temperature law of the detector current, the band search's first
+decisions, the loop bench's ring offset, the model's check against the
+behavioural loop and the shortened benches were read by a reviewer who had
+the specification, the plan and a summary of the changes with their
+figures, and who worked each case by arithmetic without running anything.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 33
+     - The model's own check against the behavioural loop reads 3.7 % high
+       at 250 MHz and 2.0 % low at 312.5 MHz. Applied to the corners, ss at
+       250 MHz is 6.20 × 5.90/6.12 = 5.98 MHz and tt at 312.5 MHz 9.94 MHz,
+       so the rows' 6 to 10 MHz hold by less than the model's error. The
+       spread over corners (1.57) leaves about 6 % for process, temperature
+       and every error once the reference ratio (1.25) is taken out.
+     - critical
+     - Open. The sign of the error changes between the references, though
+       fc/fref is the same at both, so a parameter differs between the two
+       loops; it is not found yet. The untracked process part of k (detector
+       slope 1.06 to 1.18, d ln f/d ln IRING 0.58 to 0.69) is the fix that
+       would widen the margins.
+     - Bench ``modulation``, row ``model_modulation``; listed in
+       ``signoff/pending`` as ``bandwidth_margin``.
+   * - 34
+     - Ip mismatch: a 4-fin detector unit has 7.5 mV of threshold sigma,
+       about 3 % of Kpd at 1σ, more than the 3.3 % margin at ss; a 1σ part
+       at ss and 250 MHz gives about 6.0 MHz, a 2σ part about 5.8 MHz.
+     - major
+     - Open. A seeded mismatch run of the detector units and the replica
+       belongs in the bandwidth ledger; larger units in strong inversion
+       would shrink it.
+     - Listed in ``signoff/pending`` as ``bandwidth_margin``.
+   * - 35
+     - The bandwidth is taken at the lock point only. A part searched at one
+       temperature end and held at the other locks near VCTRL 0.215 or
+       0.435 V at ss, where the 4.6 % spread of Ip would give about 5.9 MHz.
+     - major
+     - Open. Bandwidth and margin at the ledger's extreme lock points are
+       not computed yet.
+     - Listed in ``signoff/pending`` as ``bandwidth_margin``.
+   * - 36
+     - The check against the behavioural loop runs once, at the plan's
+       values and nominal passives, not at each corner's fit, and its 10 %
+       row is three times the bandwidth margin.
+     - major
+     - Open. Running the tone sweep at each corner's fitted values, with the
+       same parameters in both loops, is the fix.
+     - Listed in ``signoff/pending`` as ``bandwidth_margin``.
+   * - 37
+     - A ring offset fitted to the pre-step errors trades off against any
+       error of Kvco or Kpd, and turned the ff agreement from 25.0 % to
+       11.2 % with the model unchanged.
+     - major
+     - Done. The offset now comes from the anchor run, where the detectors
+       are held off, at the handover VCTRL, so it is measured open-loop and
+       owes nothing to the model. On the clean-clone sign-off's runs it gives
+       3.48, 0.34 and 4.46 MHz and agreement of 6.9, 11.5 and 19.6 % at tt,
+       ss and ff. The fitted offset is printed beside it as a check only.
+     - Loop bench, row ``model_agreement``.
+   * - 38
+     - The temperature law was checked at the corners and at four crossings
+       only. tt peaks inside the range (9.73 MHz at 25 °C, 9.14 on the chord
+       between its ends), ff rises from 8.58 to 9.60 MHz from -40 to
+       125 °C, and the fast, hot, low-supply crossing was not run.
+     - major
+     - Open. The crossings of the specification's ranges are the next work
+       on the corners.
+     - Listed in ``signoff/pending`` as ``corner_crossings``.
+   * - 39
+     - The end-band rule allowed 12 counts of 128 (9.4 %), but the least
+       fine range less 1 % is now 8.79 %, 11.25 counts.
+     - minor
+     - ``EndBandLimit`` is now 11.
+     - Logic bench cases ``band0_inside``, ``band0_outside``,
+       ``band15_inside`` and ``band15_outside``.
+   * - 40
+     - Four cycles at a 2 ps step could stack 0.24 % of error in the hold
+       ledger, against a 0.21 % margin at ss.
+     - risk
+     - The step and count changes moved every band alike (about -0.10 %),
+       and the ledger's hold margin by at most 0.04 points at tt, ss and ff
+       against runs of the earlier code.
+     - Ring bench, row ``hold_margin``.
+   * - 41
+     - One long co-simulated run now holds both monitor steps; an alarm under
+       HOLD that counted as loss of lock would rerun the search in the middle
+       of it, and no quiet window follows the release of HOLD.
+     - minor
+     - None needed for the rule: an alarm under HOLD sets only ALARM. Quiet
+       windows after HOLD is released are not run.
+     - Logic bench cases ``hold_rule``, ``monitor_up``, ``monitor_down`` and
+       ``monitor_quiet``.
+   * - 42
+     - The divider count was shown at tt only, and the jitter was not given
+       after the change.
+     - minor
+     - Both are printed at every corner by the sign-off run.
+     - Loop bench, row ``division_error``; model bench, rows ``jitter`` and
+       ``jitter_every_corner``.

@@ -294,13 +294,13 @@ Model agreement from a mean offset
    The model's step response took the ring's offset as the mean CK0
    frequency over the cycles in lock, less 5 GHz (4.27, 1.34 and 4.94 MHz at
    tt, ss and ff). The loop was still pulling the ring in after the handover,
-   so that mean overstated the offset at the step, and the model ran ahead
-   of the transistors by up to 15 ps after 20 cycles (agreement 14.4, 1.3 and
-   25.0 %). The offset is now fitted so that the model, started at the third
-   edge, follows the pre-step errors (0.64, 0.10 and 0.49 ps RMS miss); it
-   comes out at 2.82, 1.67 and 2.39 MHz, and the same runs then agree to
-   6.4, 2.3 and 11.2 %, recomputed from the transistor runs of the
-   clean-clone sign-off.
+   so that mean mixed the loop's own transient into the offset (agreement
+   14.4, 1.3 and 25.0 %). An offset fitted so that the model follows the
+   pre-step errors gave 6.4, 2.3 and 11.2 %, but such a fit also absorbs any
+   error of the model's gains, so it is printed as a check only. The offset
+   now comes from the anchor run with the detectors held off, at the
+   handover VCTRL: 3.48, 0.34 and 4.46 MHz, and 6.9, 11.5 and 19.6 % on the
+   transistor runs of the clean-clone sign-off.
 
 Count window on a divider edge
    The first count of CK0 edges opened half an oscillator period after the

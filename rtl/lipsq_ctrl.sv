@@ -2,8 +2,9 @@
 
 module lipsq_ctrl #(
   // largest end-band count error, in counts of 128, that the fine range can still correct
-  // The default takes the least fine range of the ring bench as 11 %, less 1 % (12.8 counts).
-  parameter int unsigned EndBandLimit = 12
+  // The default takes the least fine range of the ring bench, 9.8 % at ss, less 1 %
+  // (11.2 counts), rounded down.
+  parameter int unsigned EndBandLimit = 11
 ) (
   input  logic       REFCLK,
   input  logic       RST_N,

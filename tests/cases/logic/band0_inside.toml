@@ -1,4 +1,4 @@
-about = "Band 0 runs 8.5 % slow at VMID (count 118 of 128), inside the end-band limit of 12 counts"
+about = "Band 0 runs 8.5 % slow at VMID (count 118 of 128), inside the end-band limit of 11 counts"
 
 [params]
 fref_hz = 312.5e6

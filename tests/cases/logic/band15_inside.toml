@@ -1,4 +1,4 @@
-about = "Band 15 runs 8.5 % fast at VMID (count 139 of 128), inside the end-band limit of 12 counts"
+about = "Band 15 runs 8.5 % fast at VMID (count 139 of 128), inside the end-band limit of 11 counts"
 
 [params]
 fref_hz = 250e6
