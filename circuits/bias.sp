@@ -26,17 +26,24 @@ Nnbs2 BST BSB VSS VSS nmos_lvt l=20n nfin=8
 
 * threshold-step reference, I = (VGS lvt - VGS slvt)/Rref
 * The lvt to slvt step is about 62 mV at every process and flat in temperature.
-* Eleven slvt fins against eight lvt fins tilt it so that IRING rises 6 to 9 %
-* from -40 to 125 C, against the ring, which slows by 3 to 6 % at a fixed current.
+* Thirteen slvt fins against eight lvt fins add a PTAT part, so that IRING rises
+* about 4 % from -40 to 125 C at a fixed VCTRL, against the ring's own slowing.
 * The cascode holds the slvt drain still, because its DIBL moved the current with VDD.
 Nnr1 A A VSS VSS nmos_lvt l=40n nfin=8
-Nnr2 BK A S VSS nmos_slvt l=40n nfin=11
+Nnr2 BK A S VSS nmos_slvt l=40n nfin=13
 Nnr2k B A BK VSS nmos_slvt l=20n nfin=16
-Rref S VSS {3.15k*rscale}
-* Rsup pulls the reference down as the supply rises, about as much as the
-* mirrors' output conductance pushes IRING up at a fixed VCTRL.
-Rsup TS S {150k*rscale}
+Rref S VSS {3.72k*rscale}
+* Rsup and the diode pair pull the reference down as the supply rises, about as
+* much as the mirrors' output conductance pushes IRING up at a fixed VCTRL.
+Rsup TS S {250k*rscale}
 Npsup TS ENB VDD VDD pmos_lvt l=20n nfin=16
+* Two sram diodes sit just below their threshold across VDD - VS, so their
+* current grows with temperature, with VDD and with a low threshold. Subtracted
+* at S, it flattens the reference most at fast process and high supply, where
+* the threshold step alone left IRING rising 2 to 3 % faster than at slow
+* process, while the ring slows least there.
+Npj0 J0 J0 TS VDD pmos_sram l=20n nfin=1
+Npj1 S S J0 VDD pmos_sram l=20n nfin=2
 * 80 nm mirror, long for its output resistance at 0.33 V of drain swing
 Npr1 A B VDD VDD pmos_lvt l=80n nfin=8
 Npr2 B B VDD VDD pmos_lvt l=80n nfin=8
@@ -131,6 +138,7 @@ Cw13 TF VSS {0.15f*wire}
 Cw14 BF VSS {0.15f*wire}
 Cw15 U VSS {0.15f*wire}
 Cw16 TS VSS {0.15f*wire}
+Cw28 J0 VSS {0.15f*wire}
 Cw17 E VSS {0.15f*wire}
 Cw18 EC VSS {0.15f*wire}
 Cw23 EK VSS {0.15f*wire}
