@@ -26,24 +26,30 @@ Nnbs2 BST BSB VSS VSS nmos_lvt l=20n nfin=8
 
 * threshold-step reference, I = (VGS lvt - VGS slvt)/Rref
 * The lvt to slvt step is about 62 mV at every process and flat in temperature.
-* Thirteen slvt fins against eight lvt fins add a PTAT part, so that IRING rises
-* about 4 % from -40 to 125 C at a fixed VCTRL, against the ring's own slowing.
+* Fourteen slvt fins against eight lvt fins add a PTAT part, so that IRING rises
+* 4 to 5 % from -40 to 125 C at a fixed VCTRL, about what the ring loses in
+* frequency at a fixed current.
 * The cascode holds the slvt drain still, because its DIBL moved the current with VDD.
 Nnr1 A A VSS VSS nmos_lvt l=40n nfin=8
-Nnr2 BK A S VSS nmos_slvt l=40n nfin=13
+Nnr2 BK A S VSS nmos_slvt l=40n nfin=14
 Nnr2k B A BK VSS nmos_slvt l=20n nfin=16
-Rref S VSS {3.72k*rscale}
+Rref S VSS {3.62k*rscale}
 * Rsup and the diode pair pull the reference down as the supply rises, about as
 * much as the mirrors' output conductance pushes IRING up at a fixed VCTRL.
 Rsup TS S {250k*rscale}
 Npsup TS ENB VDD VDD pmos_lvt l=20n nfin=16
-* Two sram diodes sit just below their threshold across VDD - VS, so their
-* current grows with temperature, with VDD and with a low threshold. Subtracted
-* at S, it flattens the reference most at fast process and high supply, where
-* the threshold step alone left IRING rising 2 to 3 % faster than at slow
-* process, while the ring slows least there.
+* The threshold step alone tilted IRING 2 to 4 % more at fast process and high
+* supply than at slow process and low supply, while the ring slows most at slow
+* process. The two sram diodes across VDD - VS sit below their threshold, so the
+* current they add into Rref, which lowers the reference, grows with temperature,
+* supply and a low threshold: 0.1 to 1.4 uA from -40 to 125 C at tt, 0.03 to
+* 0.8 uA at ss and 0.25 to 2.4 uA at ff, against about 15 uA in the reference.
 Npj0 J0 J0 TS VDD pmos_sram l=20n nfin=1
 Npj1 S S J0 VDD pmos_sram l=20n nfin=2
+* hold J0 low while disabled
+* With no current in the pair, J0 floated and the operating point with EN low
+* failed at ff. The switch moves IRING by under 0.01 % when EN is high.
+Nnj0 J0 ENB VSS VSS nmos_sram l=20n nfin=1
 * 80 nm mirror, long for its output resistance at 0.33 V of drain swing
 Npr1 A B VDD VDD pmos_lvt l=80n nfin=8
 Npr2 B B VDD VDD pmos_lvt l=80n nfin=8
@@ -70,7 +76,10 @@ Npd D D VDD VDD pmos_lvt l=80n nfin=10
 * eighty more diode legs during the Bias step, for slew and settling into the filter
 * The extra diode and its cascoded sink balance each other, so the switch to D
 * carries current only while D moves and never shifts the settled gate voltage.
-Nnc2 EC A VSS VSS nmos_lvt l=40n nfin=1200
+* The sink has 0.5 % more than eighty times the fins of Nnc, because the series
+* switch Nnc2d leaves its drain 14 mV lower. At exactly 80 times, IRING ended
+* the Bias step 0.6 % short at tt.
+Nnc2 EC A VSS VSS nmos_lvt l=40n nfin=1206
 Nnc2k EK A EC VSS nmos_slvt l=20n nfin=1920
 Nnc2d E BST EK VSS nmos_lvt l=20n nfin=160
 Npd2 E D VDD VDD pmos_lvt l=80n nfin=800
