@@ -6,7 +6,7 @@ VA_SOURCES := $(wildcard models/*.va)
 VA_MODELS := $(patsubst models/%.va,build/va/%.osdi,$(VA_SOURCES))
 
 .PHONY: all models test check signoff loop loop-corners spur-tolerance model-modulation ring quadrature model jitter logic logic-reset \
-	pdvi-skew loop-gain current-path current-noise ringsrc-ac ring-start ring-centring quadrature-settled clean
+	pdvi-skew bias-tilt loop-gain current-path current-noise ringsrc-ac ring-start ring-centring quadrature-settled clean
 
 all: models
 
@@ -65,6 +65,9 @@ jitter:
 
 pdvi-skew:
 	$(PYTHON) benches/pdvi_skew.py --corner $(CORNER)
+
+bias-tilt: models
+	$(PYTHON) benches/bias_tilt.py --corner $(CORNER) --folder build/bias_tilt/$(CORNER)
 
 loop-gain: models
 	$(PYTHON) benches/loop_gain.py --corner $(CORNER) --folder build/loop_gain/$(CORNER) --temperatures -40 125

@@ -401,15 +401,16 @@ the block studies named in the last column, on the schematic at tt.
      - coarse share from the filtered gate line, fine share through
        followers and Rvi of 785 Ohm, replica for Ip = IRING/337 at 25 °C,
        10 % more of IRING at 125 °C and 7 % less at -40 °C
-     - 24
-     - 0.55 mW beyond the ring's own current
-     - ``make current-path``
+     - 25
+     - 0.59 mW beyond the ring's own current
+     - ``make current-path``, ``make loop-gain``
    * - bias
-     - threshold-difference coarse reference with start-up, 13 kHz coarse
-       filter and filtered VMID, both shorted by SETTLE
-     - 47
+     - threshold-difference coarse reference with start-up and an sram
+       diode pair that sets its temperature slope, 13 kHz coarse filter and
+       filtered VMID, both shorted by SETTLE
+     - 50
      - 0.071 mW
-     - ``make current-path``
+     - ``make current-path``, ``make bias-tilt``
    * - clkbuf (8)
      - AC-coupled self-biased tap buffer for 10 fF
      - 4 each

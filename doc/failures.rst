@@ -191,7 +191,12 @@ Boost legs during the Bias step
    keeps the coarse current 0.96 % short of settled at the end of the Bias
    step at ss (open). Releasing the legs before the filter switch opened
    kicked the node by 0.2 V, so the release now trails it by two gates.
-   Two later tries at the switch between the legs and the diode node, run
+   With 6 % more IRING after the drift repair, the Bias step ended 0.6 %
+   short at tt with the sink at exactly 80 times Nnc. The boost sink is now
+   1206 fins, and the step ends 0.21, 0.29 and 0.12 % from settled at tt, ss
+   and ff, so the ss row is met. J0 floated while disabled and the EN-low
+   operating point failed at ff, so an sram switch now holds it low.
+   Two earlier tries at the switch between the legs and the diode node, run
    with ``benches/current_path.py --skip-ring`` at ss, tt and ff, made ss
    worse, so the error is not that switch's off leakage alone: rvt switches
    of 192 fins gave 2.20, 0.47 and 0.24 %, and lvt switches of 384 fins
@@ -250,7 +255,23 @@ Band centring on the new current path
    step from 13 to 17.8 fF, which keeps band 15 at 0.20 V at most 3.43 GHz
    and band 0 at 0.45 V at least 5.32 GHz at every process, temperature and
    supply end. The temperature shaping was set on the earlier ring, and the
-   drift at the 5.0 GHz band is 3.74 % at tt and 4.94 % at ff (open).
+   drift at the 5.0 GHz band was then 3.74 % at tt and 4.94 % at ff.
+
+Drift over temperature after the re-centring
+   The threshold-step reference tilted IRING 2 to 4 % more at fast process
+   and high supply than at slow process and low supply (7.7, 5.8 and 8.8 %
+   from -40 to 125 °C at tt, ss and ff, ``make bias-tilt``), while the ring
+   at a fixed current slows most at ss. About 130 variants of fin ratio,
+   gate length, flavour and Rsup kept ss about 2 points below tt. Two sram
+   diodes from TS into Rref now add a current that grows hot, at high supply
+   and at low threshold (0.1 to 1.4 µA at tt against about 15 µA), with 14
+   slvt fins and 3.62 kOhm in the reference. IRING is about 6 % higher, the
+   5.0 GHz band moved from 3 to 4 at tt and from 9 to 10 at ff, and the
+   drift is 1.09, 0.62 and 0.68 % (ring bench, schematic). A try with 13
+   fins and 3.72 kOhm at the old level drifted less but failed the ss Bias
+   step (1.27 %) and the ss ramp start. The sram pair's current is
+   exponential in its threshold, and the kit has no mismatch model, so only
+   its corner spread is covered.
 
 Loop bench
 ----------
