@@ -402,14 +402,14 @@ the block studies named in the last column, on the schematic at tt.
        followers and Rvi of 785 Ohm, replica for Ip = IRING/337 at 25 °C,
        10 % more of IRING at 125 °C and 7 % less at -40 °C
      - 25
-     - 0.59 mW beyond the ring's own current
+     - 0.63 mW beyond the ring's own current
      - ``make current-path``, ``make loop-gain``
    * - bias
      - threshold-difference coarse reference with start-up and an sram
        diode pair that sets its temperature slope, 13 kHz coarse filter and
        filtered VMID, both shorted by SETTLE
      - 50
-     - 0.071 mW
+     - 0.073 mW
      - ``make current-path``, ``make bias-tilt``
    * - clkbuf (8)
      - AC-coupled self-biased tap buffer for 10 fF
