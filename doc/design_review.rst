@@ -291,10 +291,11 @@ failing case as found, what was done, and what covers it now.
      - Most of the loss is temperature (ss is the hot corner). The
        replica's diode mixes lvt and slvt fins, so Ip/IRING rises 10 % at
        125 °C and falls 7 % at -40 °C, and Kvco·Ip·R at tt holds within 3 %
-       from -40 to 125 °C. The model gives 7.57 to 9.73, 6.20 to 7.83 and
-       7.12 to 8.58 MHz at tt, ss and ff. The process part (ss and ff about
-       10 % below tt at equal temperature) is not tracked, so the margins
-       are about 2 % at each end.
+       from -40 to 125 °C. With the drift repair of bias as well, the model
+       bench gives 7.34 to 9.22, 6.22 to 7.83 and 7.15 to 8.55 MHz at tt, ss
+       and ff. The process part (ss and ff about
+       10 % below tt at equal temperature) is not tracked, so the margin at
+       ss is 3.7 %.
      - Model bench, rows ``bandwidth_low`` and ``bandwidth_high``;
        ``tests/test_ringsrc_replica.py`` checks the tilt at tt;
        ``make loop-gain`` prints the factors over temperature.
