@@ -217,24 +217,24 @@ against 2 %. Their figures are in the table below.
      - ff
    * - Jitter at 5.0 GHz (estimate)
      - 4 ps, goal 2 ps
-     - 1.69 ps
-     - 1.84 ps
      - 1.53 ps
+     - 1.78 ps
+     - 1.46 ps
    * - Power in lock
      - goal 5 mW
-     - 3.51 mW
-     - 3.05 mW
-     - 4.59 mW
+     - 3.95 mW
+     - 3.10 mW
+     - 4.97 mW
    * - Quadrature error, mean plus 3 sigma
      - 4°
-     - 1.87°
      - 1.85°
-     - 1.81°
+     - 2.03°
+     - 1.75°
    * - Duty-cycle error, worst
      - 2 %
-     - 0.36 %
-     - 0.70 %
-     - 0.48 %
+     - 0.44 %
+     - 0.84 %
+     - 0.53 %
 
 Loop bench runs
 ---------------
@@ -249,18 +249,17 @@ reference cycles. The transistor run of every block starts from the settling
 run's VCTRL, C1 voltage and phase, runs ten cycles in lock, then the
 reference steps 10° earlier and it runs 20 cycles more. The model's step
 response starts from the transistor run's phase error, VCTRL and C1 voltage
-at the step. Its ring offset is the one value that lets the model, started at
-the third reference edge, follow the transistor run's errors up to the step,
-so no cycle after the step enters it. The figures below are from the same
-sign-off run as the table above (schematic).
+at the step. Its ring offset from the fitted gain is measured open-loop in the
+anchor run that places the reference, with the detectors held off, at the
+handover VCTRL, so it owes nothing to the model. The figures below are from
+the same sign-off run as the table above (schematic).
 
 The whole loop on transistors, with no fitted ring, runs outside the
 sign-off as ``make loop-corners CORNER=tt``: every block from the preset with
 the divider 10° late, 125 reference cycles (400 ns) at 312.5 MHz and a 2 ps
 step. At tt it went from 89.0 ps to -4.87 ps of phase error, with 0.43 ps of
 drift over the last ten cycles and 3.50 mW, in 2,582 s of CPU time
-(schematic, run on the circuits of the clean-clone sign-off, before the
-detector replica of the bandwidth repair).
+(schematic, run on the circuits before the bandwidth and drift repairs).
 
 .. list-table::
    :header-rows: 1
@@ -270,45 +269,46 @@ detector replica of the bandwidth repair).
      - ss
      - ff
    * - Band, and VCTRL at the preset
-     - 3, 0.3053 V
-     - 0, 0.3503 V
-     - 9, 0.3326 V
+     - 4, 0.3431 V
+     - 0, 0.3204 V
+     - 10, 0.3357 V
    * - Oscillator gain at the band (GHz/V)
-     - 6.07
-     - 4.29
-     - 6.58
+     - 5.06
+     - 4.22
+     - 5.95
    * - Settling run: drift over the last ten cycles
-     - 0.54 ps
-     - 0.82 ps
-     - 0.88 ps
-   * - Transistor ring against the fit at handover
-     - 4.27 MHz
-     - 1.34 MHz
-     - 4.94 MHz
+     - 0.77 ps
+     - 0.68 ps
+     - 1.18 ps
+   * - Transistor ring against the fit at handover (anchor run)
+     - 2.55 MHz
+     - 1.21 MHz
+     - 4.26 MHz
    * - Divider lag after the step, first and last cycle
-     - 74.7, -15.6 ps
-     - 84.4, 10.9 ps
-     - 71.6, -21.0 ps
+     - 76.9, -12.0 ps
+     - 81.1, -1.3 ps
+     - 72.3, -19.9 ps
    * - VCTRL ripple at fref, and the run's resolution
-     - 32 and 307 uV
-     - 16 and 352 uV
-     - 70 and 334 uV
+     - 41 and 345 uV
+     - 7 and 322 uV
+     - 69 and 337 uV
    * - Largest time step
      - 2 ps
      - 2 ps
-     - 2 ps (settling run 1 ps)
-   * - CPU time: settling run, transistor run, whole bench
-     - 867, 944, 1872 s
-     - 880, 964, 1906 s
-     - 1713, 1016, 2806 s
+     - 2 ps (settling run 1.5 ps)
+   * - CPU time: settling run, transistor run, whole bench with the block fits
+     - 873, 1160, 2247 s
+     - 857, 1198, 2260 s
+     - 1182, 1264, 2699 s
 
 The spur in the table above is the larger of the measured ripple and the
 run's resolution (reltol times VCTRL plus vntol) through the oscillator gain,
 so it is an upper bound, and the true spur lies below it. ``make
 spur-tolerance CORNER=tt`` repeats the ten cycles in lock at a tenth of the
-tolerance (reltol 1e-4). It measured 32.09 µV of ripple at the reference,
-against 32.11 µV at the default tolerance in the loop bench, so the ripple
-has converged, and the spur at tt is -70.1 dBc (schematic, transistor run).
+tolerance (reltol 1e-4). On the circuits before the bandwidth and drift
+repairs it measured 32.09 µV of ripple at the reference, against 32.11 µV at
+the default tolerance in the loop bench, so the ripple had converged, and the
+spur at tt was -70.1 dBc (schematic, transistor run).
 
 Model
 -----
@@ -327,33 +327,33 @@ the schematic).
      - ss
      - ff
    * - Band, and Kvco at VCTRL 0.30 to 0.35 V
-     - 3, 5.91 GHz/V
-     - 0, 4.41 GHz/V
-     - 9, 6.65 GHz/V
+     - 4, 5.20 GHz/V
+     - 0, 4.19 GHz/V
+     - 10, 6.03 GHz/V
    * - Supply pushing at the band
-     - -0.29 GHz/V
-     - 1.45 GHz/V
-     - -1.40 GHz/V
+     - -0.46 GHz/V
+     - 1.04 GHz/V
+     - -1.30 GHz/V
    * - Ip at the replica's current, td
-     - 10.8 uA, 14.3 ps
-     - 9.5 uA, 19.0 ps
-     - 12.8 uA, 9.8 ps
+     - 11.7 uA, 14.3 ps
+     - 10.7 uA, 19.0 ps
+     - 13.1 uA, 9.8 ps
    * - Detector gain near lock
-     - 4.06 uA/rad
-     - 3.42 uA/rad
-     - 4.30 uA/rad
+     - 4.40 uA/rad
+     - 3.84 uA/rad
+     - 4.41 uA/rad
    * - Bandwidth at 250 and 312.5 MHz
-     - 7.57, 9.73 MHz
-     - 5.81, 7.32 MHz
-     - 7.58, 9.17 MHz
+     - 7.34, 9.22 MHz
+     - 6.22, 7.83 MHz
+     - 7.15, 8.55 MHz
    * - Lock time from reset at 250 MHz, band search included
-     - 1.68 us
-     - 1.72 us
-     - 1.83 us
+     - 1.95 us
+     - 1.94 us
+     - 1.86 us
 
-The jitter estimate at ss, 5.0 GHz, from 10 kHz to 100 MHz, is 1.84 ps in
-all: ringsrc and bias 1.42 ps, the filter resistor 0.82 ps, the ring's own
-devices 0.68 ps, pdvi 0.14 ps, VMID 0.06 ps and a -150 dBc/Hz reference
+The jitter estimate at ss, 5.0 GHz, from 10 kHz to 100 MHz, is 1.78 ps in
+all: ringsrc and bias 1.37 ps, the filter resistor 0.80 ps, the ring's own
+devices 0.66 ps, pdvi 0.13 ps, VMID 0.06 ps and a -150 dBc/Hz reference
 floor 0.07 ps, with 0.3 ps each allowed for the dividers and the output
 buffers, which are not simulated. It comes from .noise of the sources at
 their bias points and from the ring's response to charge kicks, because
@@ -372,10 +372,13 @@ loop values the behavioural loop gives 5.90 MHz at 250 MHz and 8.07 MHz at
 CPU time
 --------
 
-The clean-clone run of .ci/run took 80 minutes of wall time and 298
-CPU-minutes on 8 cores, the planted faults included. The benches took, in
-CPU-minutes at tt, ss and ff: loop 31, 32 and 47, model 13.4, 13.5 and 13.2,
-ring 12.4, 8.7 and 14.6, quadrature 9.2, 9.1 and 9.5, and logic 6.9.
+The clean-clone run of .ci/run took 64 minutes of wall time and 228
+CPU-minutes (user and system time of every process) on 8 cores, the planted
+faults included. The benches took, in CPU-minutes at tt, ss and ff: loop
+37.5, 37.7 and 45.0, model 7.9, 7.6 and 8.0, ring 7.0, 5.7 and 9.4,
+quadrature 4.7, 4.4 and 5.2, logic 6.6 and modulation 2. The CPU time of one
+run grows by up to 1.8 times when every core is busy, so the same benches on
+a quiet machine take less.
 
 Blocks
 ------

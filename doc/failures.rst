@@ -359,6 +359,14 @@ Straight-line edges at a 2 ps step
    interpolation. Edges are now found on a local cubic through two samples
    each side, and the 2 ps runs then agree with the 1 ps ones within 0.030°.
 
+Band search window at a slow band
+   The quadrature bench's frequency runs count rising edges of P0 from 0.6 to
+   1.2 ns. Band 7 at ss runs at 2.73 GHz, so the window held one or two
+   edges, and under the planted tap-load fault the band was slow enough to
+   hold one, and the bench stopped ("frequency needs at least two edges")
+   instead of measuring the fault. A window that holds fewer than three
+   edges is now doubled, at most three times.
+
 Buffer share over its budget
    The buffers' spacing sigma is 0.44 to 0.53° against the 0.4° budget of
    the plan, about 0.17 ps a buffer. The row is met, because the ring's share

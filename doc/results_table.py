@@ -16,6 +16,7 @@ RUNS = {
     "quadrature": "quadrature bench, 20 mismatch seeds, schematic",
     "model": "model bench, model fitted to the schematic",
     "logic": "logic bench, RTL around the behavioural loop",
+    "modulation": "modulation bench, model against the behavioural loop",
     "flow": "flow bench",
 }
 LOOP_RUNS = {

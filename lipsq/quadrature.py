@@ -19,6 +19,9 @@ OUTPUT_NAMES = ["CK0", "CK90", "CK180", "CK270"]
 # Run lengths: tuning runs from a running start, and measurement runs from the settled state
 TUNE_S = 1.2e-9
 TUNE_SKIP_S = 0.6e-9
+# rising edges a frequency run must hold, and how often its window may double
+TUNE_EDGES = 3
+TUNE_LONGER = 3
 START_S = 2.4e-9
 RUN_S = 0.9e-9
 SETTLED_S = 8.0e-9
@@ -514,17 +517,26 @@ class Runner:
         return threshold_errors(log)
 
     def frequencies(self, name, band, voltages):
-        """Ring frequency at each VCTRL, from a running start, on tap P0 over the last cycles."""
+        """Ring frequency at each VCTRL, from a running start, on tap P0 over the last cycles.
+
+        A slow band may show fewer than TUNE_EDGES rising edges in the window,
+        so the window is doubled, at most TUNE_LONGER times, until it holds them.
+        """
         copies = {f"f{index}": (volts, self.zero, running_start()) for index, volts in enumerate(voltages)}
         probes = [f"v(x{copy}.p0)" for copy in copies]
-        waves, _ = self.simulate(name, copies, band, TUNE_S, TUNE_SKIP_S - 0.2e-9, probes)
-        found = []
-        for copy in copies:
-            trace = waves[f"v(x{copy}.p0)"]
-            level = cycle_mean(waves["time"], trace, waves["time"][0], waves["time"][-1])
-            edges = crossings(waves["time"], trace, level)
-            found.append(measure.frequency(edges[edges >= TUNE_SKIP_S]))
-        return found
+        window = TUNE_S - TUNE_SKIP_S
+        for _ in range(TUNE_LONGER + 1):
+            waves, _ = self.simulate(name, copies, band, TUNE_SKIP_S + window, TUNE_SKIP_S - 0.2e-9, probes)
+            found = []
+            for copy in copies:
+                trace = waves[f"v(x{copy}.p0)"]
+                level = cycle_mean(waves["time"], trace, waves["time"][0], waves["time"][-1])
+                edges = crossings(waves["time"], trace, level)
+                found.append(edges[edges >= TUNE_SKIP_S])
+            if all(edges.size >= TUNE_EDGES for edges in found):
+                return [measure.frequency(edges) for edges in found]
+            window *= 2
+        raise spice.SpiceError(f"{name}: fewer than {TUNE_EDGES} edges in {window / 2 * 1e9:.1f} ns")
 
     def measure_copy(self, waves, copy, start, stop):
         """Spacings, duties, drives and period of one copy's outputs over whole periods in the window."""

@@ -302,3 +302,33 @@ def test_deck_runs_at_the_step_and_keeps_only_the_probes():
     assert ".save v(xn.o0)" in text and "klu" in text
     text = quadrature.deck("* header", netlist, copies, 3, 0.7, 0.9e-9, 0.2e-9, ["v(xn.o0)"], state=True)
     assert ".save" not in text and "write state.raw" in text
+
+
+class SlowRing(quadrature.Runner):
+    """A runner whose 'simulation' is a sine on P0, for the window logic alone."""
+
+    def __init__(self, frequency):
+        self.zero = None
+        self.frequency = frequency
+        self.stops = []
+
+    def simulate(self, name, copies, band, stop, start=0.0, probes=(), state=False):
+        self.stops.append(stop)
+        time = np.arange(start, stop, 1e-12)
+        return {"time": time, "v(xf0.p0)": 0.35 + 0.3 * np.sin(2 * np.pi * self.frequency * time)}, None
+
+
+def test_frequency_window_doubles_for_a_slow_band():
+    fast = SlowRing(5e9)
+    assert fast.frequencies("band", 0, [0.325])[0] == pytest.approx(5e9, rel=1e-3)
+    assert len(fast.stops) == 1
+    slow = SlowRing(2.5e9)
+    assert slow.frequencies("band", 7, [0.325])[0] == pytest.approx(2.5e9, rel=1e-3)
+    assert len(slow.stops) == 2 and slow.stops[1] > slow.stops[0]
+
+
+def test_frequency_window_gives_up_on_a_stopped_ring():
+    stopped = SlowRing(1e6)
+    with pytest.raises(quadrature.spice.SpiceError):
+        stopped.frequencies("band", 15, [0.325])
+    assert len(stopped.stops) == quadrature.TUNE_LONGER + 1
