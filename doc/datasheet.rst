@@ -252,7 +252,8 @@ response starts from the transistor run's phase error, VCTRL and C1 voltage
 at the step. Its ring offset from the fitted gain is measured open-loop in the
 anchor run that places the reference, with the detectors held off, at the
 handover VCTRL, so it owes nothing to the model. The figures below are from
-the same sign-off run as the table above (schematic).
+the same sign-off run as the table above (schematic); the second clean-clone
+run gave the same figures.
 
 The whole loop on transistors, with no fitted ring, runs outside the
 sign-off as ``make loop-corners CORNER=tt``: every block from the preset with
@@ -296,10 +297,11 @@ drift over the last ten cycles and 3.50 mW, in 2,582 s of CPU time
      - 2 ps
      - 2 ps
      - 2 ps (settling run 1.5 ps)
-   * - CPU time: settling run, transistor run, whole bench with the block fits
-     - 873, 1160, 2247 s
-     - 857, 1198, 2260 s
-     - 1182, 1264, 2699 s
+   * - CPU time: settling run, transistor run and whole bench with the block
+       fits in the first of two clean-clone runs, whole bench in the second
+     - 873, 1160, 2247 s; 1786 s
+     - 857, 1198, 2260 s; 1866 s
+     - 1182, 1264, 2699 s; 2243 s
 
 The spur in the table above is the larger of the measured ripple and the
 run's resolution (reltol times VCTRL plus vntol) through the oscillator gain,
@@ -372,13 +374,13 @@ loop values the behavioural loop gives 5.90 MHz at 250 MHz and 8.07 MHz at
 CPU time
 --------
 
-The clean-clone run of .ci/run took 64 minutes of wall time and 228
+The clean-clone run of .ci/run took 56 minutes of wall time and 214
 CPU-minutes (user and system time of every process) on 8 cores, the planted
 faults included. The benches took, in CPU-minutes at tt, ss and ff: loop
-37.5, 37.7 and 45.0, model 7.9, 7.6 and 8.0, ring 7.0, 5.7 and 9.4,
-quadrature 4.7, 4.4 and 5.2, logic 6.6 and modulation 2. The CPU time of one
-run grows by up to 1.8 times when every core is busy, so the same benches on
-a quiet machine take less.
+29.8, 31.1 and 37.4, model 8.0, 8.0 and 8.1, ring 7.5, 6.4 and 9.6,
+quadrature 5.3, 5.1 and 4.3, logic 5.7 and modulation 2.5. The CPU time of
+one run grows by up to 1.8 times when every core is busy, so the same
+benches on a quiet machine take less.
 
 Blocks
 ------

@@ -84,7 +84,7 @@ ringsrc and bias (about -85.5 dBc/Hz against -90), the bandwidth's margin
 against the model's own error, the detector's mismatch and the spread of Ip
 over the control window, the OpenROAD flow of the logic, the doubled wire
 loads, the corner crossings, fractional-N and the datasheet plots. The last
-clean-clone run took 64 minutes and 228 CPU-minutes on 8 cores, over the aim
+clean-clone run took 56 minutes and 214 CPU-minutes on 8 cores, over the aim
 of 200.
 
 ![Lock at tt](doc/plots/lock_transient.png)
