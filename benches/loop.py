@@ -378,9 +378,7 @@ def compare_step(runner, wave, anchor, loop, errors, enable_at, step_s):
     comes from the anchor run, where the detectors are held off, so it is
     measured open-loop at the handover VCTRL and owes nothing to the model.
     Both trajectories are compared less the same pre-step mean, so a static
-    offset of the transistor detector does not count. The offset that would
-    let the model follow the pre-step errors is printed beside it, as a
-    check, and is not used.
+    offset of the transistor detector does not count.
     """
     reference = edges(wave, "ref", runner.vdd / 2)
     reference = reference[reference > enable_at]
@@ -394,15 +392,12 @@ def compare_step(runner, wave, anchor, loop, errors, enable_at, step_s):
     offset, anchor_hz, anchor_v = fallback.open_loop_offset_hz(
         anchor, runner.vdd, loop, anchor["reference_first_edge"] + ANCHOR_SETTLE_S)
     pre_step = float(np.mean(errors[HANDOVER_CYCLES:LOCKED_CYCLES + 1]))
-
-    def state(index, time):
-        return {"phase_error_s": float(errors[index]) - pre_step,
-                "vctrl_v": float(np.interp(time, wave["time"], wave["vctrl"])),
-                "vc1_v": float(np.interp(time, wave["time"], wave["vc1"]))}
-
-    fitted, miss = fallback.fitted_offset_hz(loop, state(HANDOVER_CYCLES, start_time),
-                                             errors[HANDOVER_CYCLES:LOCKED_CYCLES + 1] - pre_step)
-    start = {**state(LOCKED_CYCLES, step_time), "freq_offset_hz": offset}
+    start = {
+        "phase_error_s": float(errors[LOCKED_CYCLES]) - pre_step,
+        "vctrl_v": float(np.interp(step_time, wave["time"], wave["vctrl"])),
+        "vc1_v": float(np.interp(step_time, wave["time"], wave["vc1"])),
+        "freq_offset_hz": offset,
+    }
     transistor = errors[LOCKED_CYCLES + 1:] - pre_step
     modelled = model.phase_step_trajectory(loop, step_s, start, transistor.size)
     np.savetxt(runner.folder / "step_response.txt", np.column_stack([transistor, modelled]),
@@ -411,8 +406,6 @@ def compare_step(runner, wave, anchor, loop, errors, enable_at, step_s):
     print(f"anchor_vctrl_v = {anchor_v:.5f}")
     print(f"ring_offset_mhz = {offset / 1e6:.3f}")
     print(f"mean_offset_mhz = {mean_offset / 1e6:.3f}")
-    print(f"fitted_offset_mhz = {fitted / 1e6:.3f}")
-    print(f"pre_step_miss_ps = {miss * 1e12:.3f}")
     print(f"model_bandwidth_mhz = {model.bandwidth_hz(loop) / 1e6:.3f}")
     print(f"agreement_error_pct = {fallback.agreement_error_pct(transistor, modelled):.2f}")
 

@@ -423,7 +423,7 @@ figures, and who worked each case by arithmetic without running anything.
        are held off, at the handover VCTRL, so it is measured open-loop and
        owes nothing to the model. On the clean-clone sign-off's runs it gives
        3.48, 0.34 and 4.46 MHz and agreement of 6.9, 11.5 and 19.6 % at tt,
-       ss and ff. The fitted offset is printed beside it as a check only.
+       ss and ff. The fitted offset is no longer computed.
      - Loop bench, row ``model_agreement``.
    * - 38
      - The temperature law was checked at the corners and at four crossings

@@ -318,7 +318,7 @@ Model agreement from a mean offset
    so that mean mixed the loop's own transient into the offset (agreement
    14.4, 1.3 and 25.0 %). An offset fitted so that the model follows the
    pre-step errors gave 6.4, 2.3 and 11.2 %, but such a fit also absorbs any
-   error of the model's gains, so it is printed as a check only. The offset
+   error of the model's gains, so it was dropped. The offset
    now comes from the anchor run with the detectors held off, at the
    handover VCTRL: 3.48, 0.34 and 4.46 MHz, and 6.9, 11.5 and 19.6 % on the
    transistor runs of the clean-clone sign-off.

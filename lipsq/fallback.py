@@ -4,9 +4,8 @@ import re
 from pathlib import Path
 
 import numpy as np
-from scipy import optimize
 
-from lipsq import fit, measure, model, spice
+from lipsq import fit, measure, spice
 
 CELLS = ["refbuf", "pdvi", "fd", "lpf", "ringsrc", "ring", "clkbuf", "tspc_div2", "ms_div2", "bias"]
 RING_CELLS = ["ringsrc", "ring", "clkbuf", "bias"]
@@ -386,30 +385,6 @@ def open_loop_offset_hz(anchor, vdd, loop, after_s, divide=DIVIDE):
     vctrl = fit.mean_over(anchor["time"], anchor["vctrl"], ck0[0], ck0[-1])
     offset = frequency - divide * loop.fref_hz - loop.kvco_hz_per_v * (vctrl - loop.vlock_v)
     return float(offset), float(frequency), float(vctrl)
-
-
-def fitted_offset_hz(loop, start, errors, bound_hz=50e6):
-    """Ring offset that lets the model, started from the handover state, follow the pre-step errors.
-
-    start holds phase_error_s, vctrl_v and vc1_v at the first compared edge,
-    and errors the phase errors from that edge to the last one before the
-    step. Returns the offset and the RMS miss over those edges, in seconds.
-    """
-    errors = np.asarray(errors, dtype=float)
-    if errors.size < 4 or not np.all(np.isfinite(errors)):
-        raise ValueError("the offset fit needs four or more finite phase errors")
-
-    def trajectory(offset):
-        return model.phase_step_trajectory(loop, 0.0, {**start, "freq_offset_hz": offset}, errors.size)
-
-    def miss(offset):
-        return float(np.sum((trajectory(offset) - errors) ** 2))
-
-    found = optimize.minimize_scalar(miss, bounds=(-bound_hz, bound_hz), method="bounded",
-                                     options={"xatol": 1e3})
-    if not found.success or abs(found.x) > 0.99 * bound_hz:
-        raise ValueError(f"no ring offset within {bound_hz / 1e6:.0f} MHz follows the pre-step errors")
-    return float(found.x), float(np.sqrt(found.fun / errors.size))
 
 
 def agreement_error_pct(transistor, model):

@@ -176,29 +176,6 @@ def plan_loop():
                       r_ohm=4.6e3, c1_f=36e-12, c2_f=1.2e-12, vlock_v=0.32)
 
 
-@pytest.mark.parametrize("offset", [3e6, -2e6])
-def test_fitted_offset_recovers_a_known_offset(offset):
-    from lipsq import model
-    loop = plan_loop()
-    start = {"phase_error_s": 20e-12, "vctrl_v": 0.321, "vc1_v": 0.3205}
-    errors = model.phase_step_trajectory(loop, 0.0, {**start, "freq_offset_hz": offset}, 9)
-    found, miss = fallback.fitted_offset_hz(loop, start, errors)
-    assert found == pytest.approx(offset, abs=0.01e6)
-    assert miss < 0.01e-12
-
-
-def test_fitted_offset_rejects_bad_errors():
-    loop = plan_loop()
-    start = {"phase_error_s": 0.0, "vctrl_v": 0.32, "vc1_v": 0.32}
-    with pytest.raises(ValueError):
-        fallback.fitted_offset_hz(loop, start, [0.0, 1e-12, 2e-12])
-    with pytest.raises(ValueError):
-        fallback.fitted_offset_hz(loop, start, [0.0, 1e-12, float("nan"), 2e-12])
-    # a divider that runs away by half a period a cycle needs far more than 50 MHz
-    with pytest.raises(ValueError):
-        fallback.fitted_offset_hz(loop, start, np.arange(9) * 1.6e-9)
-
-
 def square_wave(freq, stop, vctrl):
     time = np.linspace(0, stop, int(stop / 2e-12) + 1)
     return {"time": time, "ck0": 0.7 * (np.sin(2 * np.pi * freq * time) > 0), "vctrl": np.full_like(time, vctrl)}
