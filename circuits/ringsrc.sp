@@ -48,7 +48,7 @@ Npf VRING G VDD VDD pmos_lvt l=40n nfin=554
 * A quarter of the diode's fins are slvt. Their share of the diode current grows
 * when cold, as the lvt to slvt threshold step grows against kT/q, so the lvt
 * units of the detector take a larger part of the replica current when hot. The
-* 13 lvt and 5 slvt fins give Ip = IRING/337 at tt, about 10.8 uA, 10 % more of
+* 13 lvt and 5 slvt fins give Ip = IRING/337 at tt, about 11.7 uA, 10 % more of
 * IRING at 125 C and 7 % less at -40 C, alike at every process. A stronger tilt
 * that lifted the ss corner further put the slow process at -40 C under 6 MHz
 * and the fast process at 125 C over 10 MHz.
