@@ -1,8 +1,10 @@
 """Behavioural loop of Lipsq with the control logic co-simulated."""
 
 import fcntl
+import hashlib
 import math
 import re
+import shutil
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -13,7 +15,6 @@ from lipsq import spice
 
 RTL = [spice.ROOT / "rtl" / "lipsq_div_count.sv", spice.ROOT / "rtl" / "lipsq_ctrl.sv"]
 WRAPPER = spice.ROOT / "rtl" / "cosim" / "lipsq_ctrl_cosim.v"
-LOGIC_BUILD = spice.ROOT / "build" / "logic" / "cosim"
 OSCILLATOR = spice.VERILOG_A / "lipsq_band_osc.osdi"
 
 DEFAULTS = {
@@ -105,7 +106,7 @@ def merged(params):
     return values
 
 
-def build_logic(folder=LOGIC_BUILD, sources=None):
+def build_logic(folder, sources=None):
     """Compile lipsq_ctrl for d_cosim through ngspice's vlnggen; return the library."""
     sources = [Path(path) for path in (sources or [*RTL, WRAPPER])]
     folder = Path(folder).resolve()
@@ -115,6 +116,29 @@ def build_logic(folder=LOGIC_BUILD, sources=None):
     with open(folder / "build.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         return _build_logic(folder, sources)
+
+
+def shared_logic(sources=None):
+    """The logic's library, built once for every bench that runs the same sources.
+
+    Its folder is named by a digest of the sources and the simulator, so a
+    bench that runs changed logic builds its own.
+    """
+    sources = [Path(path) for path in (sources or [*RTL, WRAPPER])]
+    return build_logic(logic_folder(sources), sources)
+
+
+def logic_folder(sources):
+    """Shared build folder named by the content of the sources and the simulator."""
+    digest = hashlib.sha256()
+    for path in sources:
+        digest.update(path.name.encode())
+        digest.update(spice.file_digest(path).encode())
+    simulator = shutil.which("ngspice")
+    if simulator is None:
+        raise CosimError("ngspice is not on the PATH")
+    digest.update(spice.file_digest(Path(simulator).resolve()).encode())
+    return spice.CACHE.parent / "verilator" / digest.hexdigest()[:24]
 
 
 def _build_logic(folder, sources):
@@ -339,7 +363,7 @@ def read_wave(folder):
 
 def run(params, stimulus, folder, library=None):
     """Run one count-limited transient of the loop and read its events and phase."""
-    library = library or build_logic()
+    library = library or shared_logic()
     folder = Path(folder)
     for stale in ("events.vcd", "wave.txt"):
         (folder / stale).unlink(missing_ok=True)
@@ -501,7 +525,7 @@ def loop_figures(params, folder, report=lambda line: None):
     HOLD low. It then takes a +1 % and a -1 % step under HOLD, each from the
     frequency of lock and each in windows of its own.
     """
-    library = build_logic(Path(folder) / "verilator")
+    library = shared_logic()
     params = {**params, "fref_hz": 250e6}
     hold = HOLD_CYCLE + QUIET_WINDOWS * MONITOR_CYCLES
     stimulus, up_step, clear, down_step = both_steps_stimulus(hold)

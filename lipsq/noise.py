@@ -30,7 +30,9 @@ KICK_WIDTH_S = 2e-12
 # Edges of the first cycle after a kick are left out while the swing recovers,
 # which leaves a little over half a cycle of edges between kicks.
 KICK_RECOVERY_CYCLES = 1.0
-STEPS_PER_CYCLE = 200
+# 100 steps a cycle at 5.0 GHz: at tt the ISF moved 0.3 % (peak, RMS and mean)
+# from 1 ps to 2 ps, and the kick runs cost a third less
+STEPS_PER_CYCLE = 100
 BIAS_POINTS = 16
 NOISE_FREQUENCIES_HZ = np.logspace(3, 9, 25)
 WHITE_HZ = 1e10
@@ -642,7 +644,7 @@ def ring_isf(runs, corner, band, vctrl, period, temperature=None, step=None):
     extra = sorted({node for nodes in terminals for node in nodes if node not in standard})
     times = kick_times(SETTLE_NS * 1e-9, period)
     stop = times[-1] + (KICK_RECOVERY_CYCLES + 1) * period
-    step = step or min(1e-12, period / STEPS_PER_CYCLE)
+    step = step or min(2e-12, period / STEPS_PER_CYCLE)
     runs.report(f"jitter {corner}: {KICKS} kicks of {KICK_CHARGE_C * 1e15:.1f} fC on P0 and an unkicked run, "
                 f"{stop * 1e9:.1f} ns at {step * 1e12:.2f} ps")
     runs.pair({

@@ -1,7 +1,11 @@
 """ngspice runs for Lipsq benches."""
 
+import fcntl
+import hashlib
+import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -9,9 +13,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "lipsq.limits.toml"
+CROSSINGS = ROOT / "lipsq" / "crossings.toml"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 OSDI = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
 VERILOG_A = ROOT / "build" / "va"
+# Outputs of decks that two benches run alike, kept by the content of the deck
+CACHE = ROOT / "build" / "cache" / "ngspice"
 MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
 # Lines of an ngspice log that void a run. ngspice exits 0 after most of them.
@@ -28,9 +35,22 @@ class SpiceError(RuntimeError):
 
 
 def corners():
+    """Sign-off corners from the locked limits, then the crossings run outside CI."""
+    found = {}
+    for path in (LIMITS, CROSSINGS):
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+        for corner in data["corner"]:
+            if corner["name"] in found:
+                raise SpiceError(f"corner {corner['name']} is defined twice")
+            found[corner["name"]] = corner
+    return found
+
+
+def signoff_corners():
+    """The three corners that the sign-off runs."""
     with open(LIMITS, "rb") as handle:
-        data = tomllib.load(handle)
-    return {corner["name"]: corner for corner in data["corner"]}
+        return [corner["name"] for corner in tomllib.load(handle)["corner"]]
 
 
 def corners_vdd(corner_name):
@@ -96,8 +116,19 @@ def check_log(text):
         raise SpiceError("ngspice reported: " + " | ".join(bad[:5]))
 
 
-def run_timed(deck_text, folder, name="deck", osdi=()):
-    """Run one deck in batch mode; return its log and the CPU seconds of ngspice."""
+def run_timed(deck_text, folder, name="deck", osdi=(), cache=False):
+    """Run one deck in batch mode; return its log and the CPU seconds of ngspice.
+
+    With cache, a deck equal to one run before (see deck_key) is not run
+    again: its outputs are copied into the folder and the CPU time is 0. A
+    deck that is being run by another bench at the same time is waited for.
+    """
+    if cache:
+        return _cached_run(deck_text, Path(folder), name, osdi)
+    return _run(deck_text, Path(folder), name, osdi)
+
+
+def _run(deck_text, folder, name, osdi):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder, osdi)
@@ -120,6 +151,84 @@ def run_timed(deck_text, folder, name="deck", osdi=()):
     if process.returncode != 0:
         raise SpiceError(f"ngspice exited with {process.returncode}; see {log}")
     return text, usage.ru_utime + usage.ru_stime
+
+
+def file_digest(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"the deck reads {path}, which is missing")
+    return hashlib.sha256(path.read_bytes()).hexdigest()
+
+
+def deck_key(deck_text, name, osdi=()):
+    """Digest of all that a run's outputs depend on.
+
+    That is the deck less its comment lines, the output name, the content of
+    every compiled model and of every file that the deck includes, and the
+    simulator itself. A deck that names any other file (a cosimulation
+    library, a waveform source) is not cached, because its content is not in
+    the key.
+    """
+    digest = hashlib.sha256()
+    lines = [line for line in deck_text.splitlines() if not line.lstrip().startswith("*")]
+    for line in lines:
+        lower = line.strip().lower()
+        if re.search(r"simulation\s*=|\bfile\s*=|^(load|source|codemodel|osdi)\s", lower):
+            raise SpiceError(f"a cached deck may read no outside file: {line.strip()}")
+        if lower.startswith((".include", ".lib", ".inc")):
+            parts = line.split()
+            if len(parts) < 2:
+                raise SpiceError(f"an include line names no file: {line.strip()}")
+            digest.update(file_digest(parts[1].strip("'\"")).encode())
+    digest.update("\n".join(lines).encode())
+    digest.update(name.encode())
+    for library in [OSDI, *[Path(path) for path in osdi]]:
+        digest.update(file_digest(library).encode())
+    simulator = shutil.which("ngspice")
+    if simulator is None:
+        raise SpiceError("ngspice is not on the PATH")
+    digest.update(file_digest(Path(simulator).resolve()).encode())
+    return digest.hexdigest()
+
+
+def _cached_run(deck_text, folder, name, osdi):
+    key = deck_key(deck_text, name, osdi)
+    CACHE.mkdir(parents=True, exist_ok=True)
+    entry = CACHE / key
+    with open(CACHE / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        try:
+            meta = json.loads((entry / "meta.json").read_text())
+            files = [str(item) for item in meta["files"]]
+            if any(not (entry / item).is_file() for item in files):
+                raise ValueError("a file of the entry is missing")
+        except (OSError, ValueError, KeyError, TypeError):
+            shutil.rmtree(entry, ignore_errors=True)
+            text, cpu = _run(deck_text, folder, name, osdi)
+            _store(entry, folder, name, cpu)
+            return text, cpu
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder, osdi)
+    (folder / f"{name}.sp").write_text(deck_text)
+    for item in files:
+        shutil.copyfile(entry / item, folder / item)
+    log = folder / f"{name}.log"
+    text = (log.read_text() if log.is_file() else "") + (folder / f"{name}.out").read_text()
+    check_log(text)
+    return text, 0.0
+
+
+def _store(entry, folder, name, cpu):
+    """Keep the outputs of a run that passed, written whole or not at all."""
+    ignored = {".spiceinit", f"{name}.sp"}
+    files = sorted(path.name for path in folder.iterdir() if path.is_file() and path.name not in ignored)
+    partial = entry.with_name(entry.name + f".part{os.getpid()}")
+    shutil.rmtree(partial, ignore_errors=True)
+    partial.mkdir(parents=True)
+    for item in files:
+        shutil.copyfile(folder / item, partial / item)
+    (partial / "meta.json").write_text(json.dumps({"files": files, "cpu_s": cpu}))
+    os.replace(partial, entry)
 
 
 def run(deck_text, folder, name="deck", osdi=()):

@@ -6,7 +6,7 @@ import time
 import numpy as np
 import pytest
 
-from lipsq import cosim
+from lipsq import cosim, spice
 
 VCD = """$date today $end
 $timescale 1 ps $end
@@ -317,3 +317,17 @@ def test_broken_logic_build_fails(tmp_path):
     with pytest.raises(cosim.CosimError):
         cosim.build_logic(tmp_path / "build", [source])
     assert not (tmp_path / "build" / "broken.so").exists()
+
+
+def test_shared_build_folder_follows_the_sources(tmp_path):
+    first = tmp_path / "a.sv"
+    second = tmp_path / "b.v"
+    first.write_text("module a; endmodule\n")
+    second.write_text("module b; endmodule\n")
+    folder = cosim.logic_folder([first, second])
+    assert cosim.logic_folder([first, second]) == folder
+    first.write_text("module a; wire x; endmodule\n")
+    assert cosim.logic_folder([first, second]) != folder
+    second.unlink()
+    with pytest.raises(spice.SpiceError):
+        cosim.logic_folder([first, second])

@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from lipsq import spice
@@ -44,3 +46,90 @@ def test_signoff_header_takes_another_temperature(tmp_path, monkeypatch):
     header.write_text("* tt\n.param vdd=0.7\n")
     with pytest.raises(spice.SpiceError):
         spice.header("tt", temperature=-40)
+
+
+DIVIDER_DECK = """Divider for the run cache
+V1 a 0 0.7
+R1 a b 1k
+R2 b 0 {r2}
+.control
+op
+print v(b)
+.endc
+.end
+"""
+
+
+def divider_volts(text):
+    found = re.search(r"^v\(b\)\s*=\s*(\S+)", text, re.MULTILINE)
+    assert found, text
+    return float(found.group(1))
+
+
+@pytest.mark.ngspice
+def test_cached_run_gives_the_same_outputs_without_running(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "CACHE", tmp_path / "cache")
+    deck = DIVIDER_DECK.replace("{r2}", "3k")
+    text, _ = spice.run_timed(deck, tmp_path / "first", cache=True)
+    assert divider_volts(text) == pytest.approx(0.525, rel=1e-6)
+    # a comment changes nothing that ngspice computes, so it finds the entry
+    again, cpu = spice.run_timed("* another bench\n" + deck, tmp_path / "second", cache=True)
+    assert cpu == 0.0
+    assert divider_volts(again) == pytest.approx(0.525, rel=1e-6)
+    assert (tmp_path / "second" / "deck.log").is_file()
+
+
+@pytest.mark.ngspice
+def test_changed_deck_is_run_again(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "CACHE", tmp_path / "cache")
+    spice.run_timed(DIVIDER_DECK.replace("{r2}", "3k"), tmp_path / "first", cache=True)
+    text, _ = spice.run_timed(DIVIDER_DECK.replace("{r2}", "1k"), tmp_path / "second", cache=True)
+    assert divider_volts(text) == pytest.approx(0.35, rel=1e-6)
+    assert len([path for path in (tmp_path / "cache").iterdir() if path.is_dir()]) == 2
+
+
+@pytest.mark.ngspice
+def test_garbled_entry_is_run_again(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "CACHE", tmp_path / "cache")
+    deck = DIVIDER_DECK.replace("{r2}", "3k")
+    spice.run_timed(deck, tmp_path / "first", cache=True)
+    key = spice.deck_key(deck, "deck")
+    (tmp_path / "cache" / key / "deck.log").unlink()
+    text, _ = spice.run_timed(deck, tmp_path / "second", cache=True)
+    assert divider_volts(text) == pytest.approx(0.525, rel=1e-6)
+    assert (tmp_path / "cache" / key / "deck.log").is_file()
+    (tmp_path / "cache" / key / "meta.json").write_text("{not json")
+    text, _ = spice.run_timed(deck, tmp_path / "third", cache=True)
+    assert divider_volts(text) == pytest.approx(0.525, rel=1e-6)
+
+
+def test_key_follows_included_file(tmp_path):
+    model = tmp_path / "model.inc"
+    model.write_text(".param r2=3k\n")
+    deck = f"Divider\n.include {model}\nV1 a 0 1\nR1 a 0 {{r2}}\n.end\n"
+    first = spice.deck_key(deck, "deck")
+    model.write_text(".param r2=1k\n")
+    assert spice.deck_key(deck, "deck") != first
+    model.unlink()
+    with pytest.raises(spice.SpiceError):
+        spice.deck_key(deck, "deck")
+
+
+@pytest.mark.parametrize("line", [
+    '.model ctrl d_cosim simulation="lib.so"',
+    "Vpwl a 0 pwl file=wave.txt",
+    ".include",
+])
+def test_deck_with_an_outside_file_is_not_cached(line):
+    with pytest.raises(spice.SpiceError):
+        spice.deck_key(f"Title\n{line}\n.end\n", "deck")
+
+
+def test_crossing_corner_header():
+    text = spice.header("ss_cold")
+    assert "7nm_SS.pm" in text
+    assert ".temp -40" in text
+    assert ".param vdd=0.665" in text
+    assert ".param cscale=1.2" in text
+    assert "ss_cold" not in spice.signoff_corners()
+    assert spice.signoff_corners() == ["tt", "ss", "ff"]

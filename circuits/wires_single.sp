@@ -1,0 +1,1 @@
+* Wire loads as the corners give them (wire = 1.0 at every corner)
