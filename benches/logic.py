@@ -43,7 +43,7 @@ def main(argv=None):
     try:
         # build the logic for the co-simulation
         print("logic: building lipsq_ctrl for d_cosim with Verilator", flush=True)
-        library = cosim.build_logic(folder / "verilator")
+        library = cosim.shared_logic()
 
         # count unknown outputs after reset
         print(f"logic: running {RESET_TESTBENCH.name} in Icarus", flush=True)
