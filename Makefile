@@ -6,7 +6,7 @@ VA_SOURCES := $(wildcard models/*.va)
 VA_MODELS := $(patsubst models/%.va,build/va/%.osdi,$(VA_SOURCES))
 
 .PHONY: all models test check signoff loop loop-corners spur-tolerance model-modulation ring quadrature model jitter logic logic-reset \
-	pdvi-skew bias-tilt loop-gain current-path current-noise ringsrc-ac ring-start ring-centring quadrature-settled quadrature-budget clean
+	pdvi-skew bias-tilt loop-gain current-path current-noise ringsrc-ac ring-start ring-centring quadrature-settled clean
 
 all: models
 
@@ -83,10 +83,6 @@ ringsrc-ac:
 
 quadrature-settled:
 	$(PYTHON) benches/quadrature.py --corner $(CORNER) --folder build/quadrature_settled/$(CORNER) --settled-seeds 6 13 20
-
-# the same seeds with mismatch on the ring alone and on the buffers alone, against the plan's sigmas
-quadrature-budget:
-	$(PYTHON) benches/quadrature.py --corner $(CORNER) --folder build/quadrature_budget/$(CORNER) --budget
 
 ring-start:
 	$(PYTHON) benches/ring_start.py --corner $(CORNER) --folder build/ring_start/$(CORNER)

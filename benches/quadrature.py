@@ -25,8 +25,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--budget", action="store_true",
-                        help="also run the seeds with mismatch on the ring alone and on the buffers alone")
     parser.add_argument("--settled-seeds", type=int, nargs="*", default=[],
                         help="also run these seeds for 8 ns and compare their settled spacings")
     args = parser.parse_args(argv)
@@ -73,9 +71,9 @@ def main(argv=None):
     print(f"error_systematic_deg = {quadrature.worst(nominal['errors']):.4f}")
     print(f"duty_error_systematic_pct = {quadrature.worst(nominal['duty_errors']):.4f}")
 
-    # run every seed with mismatch on ring and buffers, and for the budget on each alone
-    scopes = ["all", "ring", "buffers"] if args.budget else ["all"]
-    print(f"quadrature {args.corner}: seeds {SEEDS[0]} to {SEEDS[-1]}, mismatch on {', '.join(scopes)}", flush=True)
+    # run every seed with mismatch on ring and buffers, the ring alone and the buffers alone
+    print(f"quadrature {args.corner}: seeds {SEEDS[0]} to {SEEDS[-1]}, three mismatch scopes", flush=True)
+    scopes = ["all", "ring", "buffers"]
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {scope: pool.submit(runner.seeds, f"seeds_{scope}", band, vctrl, state, SEEDS, scope, calibration)
                 for scope in scopes}
@@ -93,9 +91,8 @@ def main(argv=None):
     print(f"error_max_deg = {per_seed['all'].max():.4f}")
     print(f"error_3sigma_deg = {quadrature.three_sigma(per_seed['all']):.4f}")
     print(f"duty_error_max_pct = {max(quadrature.worst(found['duty_errors']) for found in results['all']):.4f}")
-    if args.budget:
-        print(f"error_max_ring_deg = {per_seed['ring'].max():.4f}")
-        print(f"error_max_buffers_deg = {per_seed['buffers'].max():.4f}")
+    print(f"error_max_ring_deg = {per_seed['ring'].max():.4f}")
+    print(f"error_max_buffers_deg = {per_seed['buffers'].max():.4f}")
     for scope in scopes:
         spread = np.std([found["errors"] for found in results[scope]], axis=0, ddof=1)
         print(f"spacing_sigma_{scope}_deg = {spread.max():.4f}")
