@@ -160,27 +160,93 @@ def file_digest(path):
     return hashlib.sha256(path.read_bytes()).hexdigest()
 
 
+def used_lines(deck_text):
+    """The deck's lines less comments and less the subcircuits that nothing instantiates.
+
+    signoff hands every bench the netlist of all its cells, so a ring deck
+    also holds the detector. Leaving out what the deck never instantiates
+    lets a run whose own circuit is unchanged be found again. A deck that
+    nests subcircuits or instantiates an unknown one is kept whole.
+    """
+    lines = []
+    for line in deck_text.splitlines():
+        if line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    blocks, top, current = {}, [], None
+    for line in lines:
+        words = line.split()
+        directive = words[0].lower() if words else ""
+        if directive == ".subckt":
+            if current is not None or len(words) < 2:
+                return lines
+            current = words[1].lower()
+            blocks[current] = [line]
+        elif directive == ".ends":
+            if current is None:
+                return lines
+            blocks[current].append(line)
+            current = None
+        elif current is not None:
+            blocks[current].append(line)
+        else:
+            top.append(line)
+    if current is not None:
+        return lines
+
+    def instantiated(block):
+        names = set()
+        for line in block:
+            words = line.split()
+            if words and words[0][0] in "xX":
+                targets = [word for word in words[1:] if "=" not in word]
+                if not targets:
+                    raise SpiceError(f"an instance names no subcircuit: {line.strip()}")
+                names.add(targets[-1].lower())
+        return names
+
+    wanted, queue = set(), list(instantiated(top))
+    while queue:
+        name = queue.pop()
+        if name in wanted:
+            continue
+        if name not in blocks:
+            return lines
+        wanted.add(name)
+        queue.extend(instantiated(blocks[name][1:-1]))
+    kept = list(top)
+    for name, block in blocks.items():
+        if name in wanted:
+            kept.extend(block)
+    return kept
+
+
 def deck_key(deck_text, name, osdi=()):
     """Digest of all that a run's outputs depend on.
 
-    That is the deck less its comment lines, the output name, the content of
-    every compiled model and of every file that the deck includes, and the
-    simulator itself. A deck that names any other file (a cosimulation
+    That is the deck as used_lines gives it, the output name, the content of
+    every compiled model and of every file that the deck includes (not its
+    path), and the simulator itself. A deck that names any other file (a cosimulation
     library, a waveform source) is not cached, because its content is not in
     the key.
     """
     digest = hashlib.sha256()
-    lines = [line for line in deck_text.splitlines() if not line.lstrip().startswith("*")]
-    for line in lines:
+    keyed = []
+    for line in used_lines(deck_text):
         lower = line.strip().lower()
         if re.search(r"simulation\s*=|\bfile\s*=|^(load|source|codemodel|osdi)\s", lower):
             raise SpiceError(f"a cached deck may read no outside file: {line.strip()}")
         if lower.startswith((".include", ".lib", ".inc")):
+            # an included file counts by its content, wherever the project lies
             parts = line.split()
             if len(parts) < 2:
                 raise SpiceError(f"an include line names no file: {line.strip()}")
-            digest.update(file_digest(parts[1].strip("'\"")).encode())
-    digest.update("\n".join(lines).encode())
+            line = " ".join([parts[0], file_digest(parts[1].strip("'\"")), *parts[2:]])
+        keyed.append(line)
+    digest.update("\n".join(keyed).encode())
     digest.update(name.encode())
     for library in [OSDI, *[Path(path) for path in osdi]]:
         digest.update(file_digest(library).encode())

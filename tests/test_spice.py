@@ -133,3 +133,51 @@ def test_crossing_corner_header():
     assert ".param cscale=1.2" in text
     assert "ss_cold" not in spice.signoff_corners()
     assert spice.signoff_corners() == ["tt", "ss", "ff"]
+
+
+TWO_CELLS = """Two cells
+.subckt used a b
+R1 a b {r}
+.ends used
+.subckt spare a b
+R1 a b 1k
+.ends spare
+X1 n1 0 used r=2k
+V1 n1 0 1
+.end
+"""
+
+
+def test_key_leaves_out_a_cell_that_nothing_instantiates():
+    first = spice.deck_key(TWO_CELLS, "deck")
+    assert spice.deck_key(TWO_CELLS.replace("R1 a b 1k", "R1 a b 5k"), "deck") == first
+    assert spice.deck_key(TWO_CELLS.replace("R1 a b {r}", "R1 a b {2*r}"), "deck") != first
+    assert spice.deck_key(TWO_CELLS.replace("r=2k", "r=3k"), "deck") != first
+    # a continuation line belongs to its instance
+    continued = TWO_CELLS.replace("X1 n1 0 used r=2k", "X1 n1 0\n+ used r=2k")
+    changed = continued.replace("R1 a b 1k", "R1 a b 5k")
+    assert spice.deck_key(changed, "deck") == spice.deck_key(continued, "deck")
+
+
+def test_key_keeps_a_cell_reached_through_another():
+    deck = TWO_CELLS.replace("R1 a b {r}", "X2 a b spare")
+    first = spice.deck_key(deck, "deck")
+    assert spice.deck_key(deck.replace("R1 a b 1k", "R1 a b 5k"), "deck") != first
+
+
+@pytest.mark.parametrize("change", [
+    ("X1 n1 0 used r=2k", "X1 n1 0 absent"),
+    (".ends used", ""),
+])
+def test_key_of_an_odd_deck_keeps_every_cell(change):
+    deck = TWO_CELLS.replace(*change)
+    assert spice.deck_key(deck.replace("R1 a b 1k", "R1 a b 5k"), "deck") != spice.deck_key(deck, "deck")
+
+
+def test_key_of_an_include_follows_its_content_not_its_place(tmp_path):
+    for name in ("one", "two"):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "wires.sp").write_text(".param wire=1.0\n")
+    deck = "Divider\n.include {}\nV1 a 0 1\nR1 a 0 1k\n.end\n"
+    assert spice.deck_key(deck.format(tmp_path / "one" / "wires.sp"), "deck") == \
+        spice.deck_key(deck.format(tmp_path / "two" / "wires.sp"), "deck")
