@@ -1,5 +1,6 @@
 """Results table of a sign-off run, for the README and the datasheet."""
 
+import argparse
 import csv
 import sys
 import tomllib
@@ -67,6 +68,8 @@ def limit_of(row):
 
 
 HEADER = ["| Row | Limit | tt | ss | ff | Margin | Run |", "|---|---|---|---|---|---|---|"]
+DOUBLED_HEADER = ["| Row | Limit | tt | ss | ff | Margin | Margin, wires doubled | Run |",
+                  "|---|---|---|---|---|---|---|---|"]
 
 
 def margin_of(row, figures):
@@ -82,8 +85,21 @@ def margin_of(row, figures):
     return f"{min(margins):.4g}{unit}"
 
 
-def table(spec_rows, values):
-    """Markdown lines, one a row, with a dash where a row is not judged."""
+def doubled_margin_of(row, doubled):
+    """Margin at doubled wire loads over every judged corner, naming the corners it lacks."""
+    corners = [corner for corner in CORNERS if corner in row.get("corners", CORNERS)]
+    lacking = [corner for corner in corners if (row["name"], corner) not in doubled]
+    if lacking:
+        return "no figure at " + ", ".join(lacking)
+    return margin_of(row, [float(doubled[row["name"], corner]) for corner in corners])
+
+
+def table(spec_rows, values, doubled=None):
+    """Markdown lines, one a row, with a dash where a row is not judged.
+
+    Given the values of the run with doubled wire loads, each line gains the
+    margin of that run after its own.
+    """
     lines = []
     for row in spec_rows:
         if row.get("stretch"):
@@ -98,8 +114,11 @@ def table(spec_rows, values):
                 figures.append(float(values[row["name"], corner]))
             else:
                 cells.append("no figure")
+        margins = margin_of(row, figures)
+        if doubled is not None:
+            margins += f" | {doubled_margin_of(row, doubled)}"
         lines.append(f"| {row['name']} | {limit_of(row)} | " + " | ".join(cells)
-                     + f" | {margin_of(row, figures)} | {run_of(row['figure'])} |")
+                     + f" | {margins} | {run_of(row['figure'])} |")
     return lines
 
 
@@ -111,24 +130,32 @@ def replace_block(text, lines):
     return head + BEGIN + "\n" + "\n".join(lines) + "\n" + END + tail
 
 
-def write_csv(lines, path):
+def write_csv(lines, path, doubled=False):
     """The same rows as CSV, for the datasheet's csv-table."""
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["Row", "Limit", "tt", "ss", "ff", "Margin", "Run"])
+        margins = ["Margin", "Margin, wires doubled"] if doubled else ["Margin"]
+        writer.writerow(["Row", "Limit", "tt", "ss", "ff", *margins, "Run"])
         for line in lines:
             writer.writerow([cell.strip() for cell in line.strip("|").split("|")])
 
 
-def main(values_path, target, csv_path=ROOT / "doc" / "results.csv"):
+def main(values_path, target, csv_path=ROOT / "doc" / "results.csv", doubled_path=None):
     spec_rows = rows([ROOT / "signoff" / "lipsq.limits.toml", ROOT / "signoff" / "lipsq.toml"])
-    lines = table(spec_rows, read_values(values_path))
+    doubled = read_values(doubled_path) if doubled_path else None
+    lines = table(spec_rows, read_values(values_path), doubled)
     target = Path(target)
-    target.write_text(replace_block(target.read_text(), HEADER + lines))
-    write_csv(lines, csv_path)
+    header = HEADER if doubled is None else DOUBLED_HEADER
+    target.write_text(replace_block(target.read_text(), header + lines))
+    write_csv(lines, csv_path, doubled is not None)
     print(f"wrote {len(lines)} rows into {target} and {csv_path}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(*sys.argv[1:3]))
+    parser = argparse.ArgumentParser(description="Results table of a sign-off run")
+    parser.add_argument("values", help="values.csv of the sign-off run")
+    parser.add_argument("target", help="file with the results markers, such as README.md")
+    parser.add_argument("--doubled", help="values.csv of the run with doubled wire loads")
+    options = parser.parse_args()
+    sys.exit(main(options.values, options.target, doubled_path=options.doubled))

@@ -57,3 +57,30 @@ def test_margin_takes_the_worse_corner_in_either_order():
     low = {"min": 6.0, "unit": "MHz"}
     assert results.margin_of(low, [5.81, 7.5]) == "-0.19 MHz"
     assert results.margin_of(low, [7.5, 5.81]) == "-0.19 MHz"
+
+
+def test_doubled_column_takes_the_worse_corner_and_names_a_lacking_one():
+    values = {("power", "tt"): "3.27", ("range_low", "tt"): "2.10", ("range_low", "ss"): "1.53",
+              ("range_low", "ff"): "3.20"}
+    doubled = {("power", "tt"): "3.31", ("range_low", "tt"): "2.20", ("range_low", "ss"): "1.60",
+               ("range_low", "ff"): "4.10"}
+    lines = results.table(ROWS, values, doubled)
+    assert lines[0].startswith("| power | at most 20.0 mW | 3.27 | - | - | 16.73 mW | 16.69 mW | ")
+    assert "| 0.8 GHz | -0.1 GHz | ring bench" in lines[1]
+
+    # the worse corner first at wire 2
+    doubled[("range_low", "tt")], doubled[("range_low", "ff")] = "4.10", "2.20"
+    assert "| 0.8 GHz | -0.1 GHz | ring bench" in results.table(ROWS, values, doubled)[1]
+
+    # a corner missing at wire 2 is named, never taken as met
+    del doubled[("range_low", "ss")]
+    assert "| 0.8 GHz | no figure at ss | ring bench" in results.table(ROWS, values, doubled)[1]
+    assert "no figure at tt" in results.table(ROWS, values, {})[0]
+
+
+def test_csv_of_the_doubled_column(tmp_path):
+    lines = results.table(ROWS, {("power", "tt"): "3.27"}, {("power", "tt"): "3.31"})
+    results.write_csv(lines, tmp_path / "results.csv", doubled=True)
+    text = (tmp_path / "results.csv").read_text().splitlines()
+    assert text[0] == "Row,Limit,tt,ss,ff,Margin,\"Margin, wires doubled\",Run"
+    assert text[1].startswith("power,at most 20.0 mW,3.27,-,-,16.73 mW,16.69 mW,")

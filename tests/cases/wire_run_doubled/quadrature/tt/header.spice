@@ -1,0 +1,8 @@
+* tt
+.option seed=1
+.temp 25
+.param vdd=0.7
+.param rscale=1.0
+.param cscale=1.0
+.param wire=1.0
+.include "../../wires_doubled.sp"

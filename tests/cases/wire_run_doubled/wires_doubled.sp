@@ -1,0 +1,2 @@
+* Wire loads doubled
+.param wire=2.0
