@@ -291,11 +291,15 @@ def main(argv=None):
         return 1
 
     # say what was left out
+    omitted = [name for name, row in rows.items() if row["figure"].split(".", 1)[0] not in benches]
     extra_single, extra_doubled = left_out(rows, single, doubled, benches, corners)
     for path, extra in ((options.single, extra_single), (options.doubled, extra_doubled)):
-        if extra:
-            print(f"wire table: not compared from {path}: " + ", ".join(f"{name} at {corner}" for name, corner in extra))
-    omitted = [name for name, row in rows.items() if row["figure"].split(".", 1)[0] not in benches]
+        others = [(name, corner) for name, corner in extra if name in omitted]
+        unjudged = [f"{name} at {corner}" for name, corner in extra if name not in omitted]
+        if others:
+            print(f"wire table: {len(others)} figures of other benches in {path} not compared")
+        if unjudged:
+            print(f"wire table: not compared from {path}: " + ", ".join(unjudged))
 
     # write the table
     command = "python3 doc/wire_table.py " + " ".join(argv if argv is not None else sys.argv[1:])
