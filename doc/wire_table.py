@@ -304,6 +304,7 @@ def main(argv=None):
     # write the table
     command = "python3 doc/wire_table.py " + " ".join(argv if argv is not None else sys.argv[1:])
     Path(options.output).write_text(rst(entries, command, shown(options.single), shown(options.doubled), omitted))
+    print("\n".join(simple_table(HEADINGS, [entry["cells"] for entry in entries])))
     for entry in entries:
         if entry["after"] < 0 <= entry["before"]:
             print(f"wire table: {entry['row']} at {entry['corner']} is missed at wire 2")

@@ -112,7 +112,7 @@ def test_wire_scale_follows_the_includes(tmp_path):
         wires.wire_of(header)
 
 
-def test_generator_writes_the_table(tmp_path):
+def test_generator_writes_the_table(tmp_path, capsys):
     output = tmp_path / "wires.rst"
     single = CASES / "wire_run_single" / "values.csv"
     doubled = CASES / "wire_run_doubled" / "values.csv"
@@ -127,6 +127,7 @@ def test_generator_writes_the_table(tmp_path):
     duty = next(line for line in text if line.startswith("duty_cycle (stretch)") and " ss " in line)
     assert "1.162 %" in duty and "+0.0263 %" in duty
     assert "Rows of other benches are left out: range_low," in output.read_text()
+    assert row in capsys.readouterr().out
 
 
 def test_generator_refuses_swapped_or_repeated_runs(tmp_path, capsys):
