@@ -6,7 +6,7 @@ VA_SOURCES := $(wildcard models/*.va)
 VA_MODELS := $(patsubst models/%.va,build/va/%.osdi,$(VA_SOURCES))
 
 .PHONY: all models test check signoff loop loop-corners spur-tolerance model-modulation ring quadrature model jitter logic logic-reset \
-	pdvi-skew bias-tilt loop-gain current-path current-noise ringsrc-ac ring-start ring-centring quadrature-settled clean
+	pdvi-skew bias-tilt loop-gain current-path current-noise ringsrc-ac ring-start ring-centring quadrature-settled wire-doubling clean
 
 all: models
 
@@ -92,3 +92,12 @@ ring-centring:
 
 clean:
 	rm -rf build
+
+# every sign-off bench again with doubled wire loads, and how each margin moves
+WIRE1 ?= build/signoff/lipsq/spec/values.csv
+
+wire-doubling: models
+	signoff sim signoff/lipsq.toml ring quadrature model loop logic modulation --corner tt,ss,ff -D wires=doubled --out build/wires/doubled; \
+	status=$$?; \
+	$(PYTHON) doc/wire_table.py $(WIRE1) build/wires/doubled/spec/values.csv doc/wire_doubling.rst || exit 1; \
+	exit $$status
