@@ -6,7 +6,7 @@ VA_SOURCES := $(wildcard models/*.va)
 VA_MODELS := $(patsubst models/%.va,build/va/%.osdi,$(VA_SOURCES))
 
 .PHONY: all models test check signoff loop loop-corners spur-tolerance model-modulation ring quadrature model jitter logic logic-reset \
-	pdvi-skew bias-tilt loop-gain current-path current-noise ringsrc-ac ring-start ring-centring quadrature-settled wire-doubling clean
+	pdvi-skew bias-tilt loop-gain current-path current-noise ringsrc-ac ring-start ring-centring quadrature-settled wire-doubling check-wires clean
 
 all: models
 
@@ -22,7 +22,11 @@ test: models
 signoff: models
 	signoff run signoff/lipsq.toml
 
-check: test signoff
+check: test check-wires signoff
+
+# wire load on every local net of the block netlists
+check-wires:
+	$(PYTHON) -m lipsq.wires circuits/*.sp
 
 # closed loop on the two-run fallback, with its lock transient plot
 loop: models

@@ -1,5 +1,6 @@
 * Tap buffer
 .subckt clkbuf VDD VSS IN OUT
+*.PININFO VDD:B VSS:B IN:I OUT:O
 
 * couple the tap in AC
 * The tap only reaches the ring supply, so the first inverter is biased at its own threshold

@@ -1,5 +1,6 @@
 * Quadrature divide-by-2
 .subckt ms_div2 VDD VSS CK I IB Q QB
+*.PININFO VDD:B VSS:B CK:I I:O IB:O Q:O QB:O
 
 * make the clock pair
 * An always-on pass gate delays the true clock about as much as the inverter delays the complement,

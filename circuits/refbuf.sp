@@ -1,5 +1,6 @@
 * Reference buffer
 .subckt refbuf VDD VSS IN OUT
+*.PININFO VDD:B VSS:B IN:I OUT:O
 * first inverter small, to load the source lightly
 Np1 mid IN VDD VDD pmos_lvt l=20n nfin=2
 Nn1 mid IN VSS VSS nmos_lvt l=20n nfin=2

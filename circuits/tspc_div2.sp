@@ -1,5 +1,6 @@
 * TSPC divide-by-2
 .subckt tspc_div2 VDD VSS CK Q QB
+*.PININFO VDD:B VSS:B CK:I Q:O QB:O
 
 * sample while CK is low
 * 2 fins throughout; the cell divides to 8 GHz at ss
