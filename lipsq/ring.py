@@ -51,6 +51,10 @@ RAMP_S = 1e-9
 # the ramp runs this long after it, and the stage delays of a start that brings
 # the ring current up are counted from the moment it reaches half its final value.
 RAMP_RUN_S = 40e-9
+# At slow and cold corners the current comes up so late that the check window
+# passes the end of the ramp run, and a cut window counts too few cycles, so
+# such a run is repeated at twice the length, up to this many times as long.
+RAMP_LENGTH_MAX = 4
 EDGE_S = 20e-12
 # The time step collapsed at the enable edge at tt and ff. Breakpoints this far
 # apart through the edge and for EDGE_HOLD_S after it keep the step short there
@@ -236,7 +240,7 @@ def deck(corner, band, kind, vctrl=VMID, temperature=None, vdd=None, period=None
             replace["NSETTLE"] = "0"
             replace["UIC"] = "uic"
             initial = ""
-            stop = RAMP_S + RAMP_RUN_S
+            stop = RAMP_S + RAMP_RUN_S * length
         else:
             # BIAS_EN rises at the first edge and SETTLE stays high to the end of the Bias step
             start = enable_time()
@@ -538,14 +542,27 @@ class Runner:
 
     def _start(self, band, kind, period):
         print(f"ring {self.corner}: start {kind.replace('_', ' ')} at band {band}", flush=True)
-        wave = self._run(f"start_{kind}", band, kind, period=period)
-        supplied = 0.0
-        if kind in ("ramp", "enable"):
-            stop = wave["time"][-1] if kind == "ramp" else enable_time() + BIAS_STEP_S
-            supplied = supply_time(wave["time"], wave["iring"], stop)
-        begin = supplied + start_deadline()
-        cycles = full_swing_cycles(wave["time"], wave["p0"], wave["vring"], begin,
-                                   begin + START_CHECK_CYCLES * period)
+        length = 1
+        while True:
+            wave = self._run(f"start_{kind}", band, kind, period=period, length=length)
+            supplied = 0.0
+            if kind in ("ramp", "enable"):
+                stop = wave["time"][-1] if kind == "ramp" else enable_time() + BIAS_STEP_S
+                supplied = supply_time(wave["time"], wave["iring"], stop)
+            begin = supplied + start_deadline()
+            end = begin + START_CHECK_CYCLES * period
+            if kind not in ("ramp", "enable") or end <= wave["time"][-1]:
+                break
+            if kind == "enable" or length >= RAMP_LENGTH_MAX:
+                print(f"  start_{kind}: ring current up at {supplied * 1e9:.1f} ns, check window cut at the end "
+                      f"of the run ({wave['time'][-1] * 1e9:.1f} ns)", flush=True)
+                break
+
+            # lengthen a ramp run whose check window is cut
+            length *= 2
+            print(f"  start_{kind}: ring current up at {supplied * 1e9:.1f} ns and the check window cut, "
+                  f"rerun {length} times as long", flush=True)
+        cycles = full_swing_cycles(wave["time"], wave["p0"], wave["vring"], begin, end)
         return cycles, wave
 
     def start(self, band, kind, expected):
