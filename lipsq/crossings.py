@@ -71,8 +71,9 @@ def runs(folder=FOLDER):
 def parse_log(text):
     """Figures and the failure message of one bench's log.
 
-    A figure line whose value is not one finite number, or a figure printed
-    twice with different values, raises ValueError.
+    A figure line whose value is not one finite number raises ValueError. A
+    figure printed twice with different values is kept as None, because some
+    benches print an unjudged figure of the same name in two places.
     """
     figures, failure = {}, None
     for number, line in enumerate(text.splitlines(), 1):
@@ -90,9 +91,7 @@ def parse_log(text):
             raise ValueError(f"line {number} is garbled: {line!r}") from None
         if not math.isfinite(value):
             raise ValueError(f"line {number} is not a finite figure: {line!r}")
-        if name in figures and figures[name] != value:
-            raise ValueError(f"{name} is printed twice, {figures[name]:g} and {value:g}")
-        figures[name] = value
+        figures[name] = None if name in figures and figures[name] != value else value
 
     # take a traceback's last line where the bench printed no failure line
     lines = [line for line in text.splitlines() if line.strip()]
@@ -178,9 +177,12 @@ def table(folder=FOLDER, rows=None, corners=None):
             limits = limits_of(bench, figure, corner, rows, corners) or [None]
             for limit in limits:
                 shown = limit_text(limit) if limit else "none"
-                if figure not in figures:
+                if figures.get(figure) is None:
                     complete = False
-                    reason = problem or (f"bench failed: {failure}" if failure else "figure missing")
+                    if problem or figure not in figures:
+                        reason = problem or (f"bench failed: {failure}" if failure else "figure missing")
+                    else:
+                        reason = "printed twice with different values"
                     lines.append([bench, figure, corner, "no figure", shown, reason])
                     continue
                 judged = verdict(figures[figure], limit) if limit else "reported"

@@ -49,8 +49,8 @@ def test_garbled_lines_fail():
         crossings.parse_log(case("garbled"))
     with pytest.raises(ValueError):
         crossings.parse_log("f_low_ghz = nan\n")
-    with pytest.raises(ValueError):
-        crossings.parse_log("f_low_ghz = 3.9\nf_low_ghz = 4.1\n")
+    assert crossings.parse_log("f_low_ghz = 3.9\nf_low_ghz = 4.1\n") == ({"f_low_ghz": None}, None)
+    assert crossings.parse_log("f_low_ghz = 3.9\nf_low_ghz = 3.9\n") == ({"f_low_ghz": 3.9}, None)
 
 
 def test_limits_judge_both_sides():
@@ -127,3 +127,13 @@ def test_complete_folder_writes_the_rst_table(tmp_path, capsys):
                          "     - Judged"]
     assert "   * - ring" in text
     assert "figures = " in capsys.readouterr().out
+
+
+def test_figure_printed_twice_differently_is_no_figure(tmp_path):
+    fill(tmp_path)
+    path = tmp_path / "ff_hot" / "ring" / "command.log"
+    path.write_text(path.read_text() + "f_low_ghz = 3.2\nkvco_ghz_per_v = 4.1\nkvco_ghz_per_v = 4.2\n")
+    lines, _, complete = crossings.table(tmp_path)
+    assert not complete
+    assert line_of(lines, "ring", "f_low_ghz", "ff_hot")[3::2] == ["no figure", "printed twice with different values"]
+    assert line_of(lines, "ring", "f_high_ghz", "ff_hot")[-1] == "missed"
