@@ -186,7 +186,7 @@ def table(folder=FOLDER, rows=None, corners=None):
                     lines.append([bench, figure, corner, "no figure", shown, reason])
                     continue
                 judged = verdict(figures[figure], limit) if limit else "reported"
-                lines.append([bench, figure, corner, f"{figures[figure]:.6g}", shown, judged])
+                lines.append([bench, figure, corner, f"{figures[figure] or 0.0:.6g}", shown, judged])
     return lines, cpu, complete
 
 
