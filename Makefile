@@ -6,7 +6,7 @@ VA_SOURCES := $(wildcard models/*.va)
 VA_MODELS := $(patsubst models/%.va,build/va/%.osdi,$(VA_SOURCES))
 
 .PHONY: all models test check signoff loop loop-corners spur-tolerance model-modulation ring quadrature model jitter logic logic-reset \
-	pdvi-skew bias-tilt loop-gain current-path current-noise ringsrc-ac ring-start ring-centring quadrature-settled wire-doubling check-wires clean
+	pdvi-skew bias-tilt loop-gain current-path current-noise ringsrc-ac ring-start ring-centring quadrature-settled wire-doubling check-wires crossings crossings-detector crossings-ring crossings-quadrature crossings-model crossings-table clean
 
 all: models
 
@@ -105,3 +105,31 @@ wire-doubling: models
 	status=$$?; \
 	$(PYTHON) doc/wire_table.py $(WIRE1) build/wires/doubled/spec/values.csv doc/wire_doubling.rst || exit 1; \
 	exit $$status
+
+# block benches at the crossing corners, outside the sign-off, then their table
+CROSSINGS := ss_cold ff_hot_low ff_hot ss_fast_passives ff_slow_passives
+MODEL_CROSSINGS := ss_fast_passives ff_slow_passives
+crossing_run = mkdir -p build/crossings/$(3)/$(2) && $(PYTHON) benches/$(1).py --corner $(3) \
+	--folder build/crossings/$(3)/$(2) 2>&1 | tee build/crossings/$(3)/$(2)/command.log;
+
+crossings: models
+	$(MAKE) crossings-detector
+	$(MAKE) crossings-ring
+	$(MAKE) crossings-quadrature
+	$(MAKE) crossings-model
+	$(PYTHON) benches/crossings.py
+
+crossings-detector:
+	$(foreach corner,$(CROSSINGS),$(call crossing_run,pdvi_skew,detector,$(corner)))
+
+crossings-ring:
+	$(foreach corner,$(CROSSINGS),$(call crossing_run,ring,ring,$(corner)))
+
+crossings-quadrature:
+	$(foreach corner,$(CROSSINGS),$(call crossing_run,quadrature,quadrature,$(corner)))
+
+crossings-model: models
+	$(foreach corner,$(MODEL_CROSSINGS),$(call crossing_run,model,model,$(corner)))
+
+crossings-table:
+	$(PYTHON) benches/crossings.py
