@@ -24,7 +24,7 @@ def describe(stage, result):
             f"{min(item['high'] for item in found.values()):.3f} V, {result['power_w'] * 1e6:.2f} uW")
     if "iq_deg" in result:
         text += f", Q {result['iq_deg']:.2f} deg after I"
-    return text + f", step {result['step_s'] * 1e12:.2f} ps"
+    return text + (f", steps divided by {result['step_divider']}" if result["step_divider"] > 1 else "")
 
 
 def main(argv=None):

@@ -33,16 +33,17 @@ STAGES = (
 )
 
 SETTLE_CYCLES = 4
-COUNT_CYCLES = 24
+COUNT_CYCLES = 16
 SWING_FRACTION = 0.1
 # A driver that does not pass the source period is a fault of the bench, not of the stage.
 PERIOD_TOLERANCE = 0.01
 # Largest time step, 100 steps an input cycle up to 5 ps. At 10 ps the step
-# collapsed on the first source edge. A run whose step collapses is rerun at
-# half and at a fifth of its step.
+# collapsed on the first source edge at tt, and at 5 ps at ff. A run whose
+# step collapses is rerun at half and at a quarter of its step. Breakpoints
+# that kept the step short through each edge instead doubled the CPU time at tt.
 STEPS_PER_CYCLE = 100
 MAX_STEP_S = 5e-12
-FALLBACK_DIVIDERS = (1, 2, 5)
+FALLBACK_DIVIDERS = (1, 2, 4)
 
 TAP_HIGH_V = 0.5
 TAP_EDGE_S = 30e-12
@@ -139,10 +140,10 @@ Cwnextbar next_bar 0 {0.15f*wire}
 .ic v(xdut.state)=0 v(xnext.state)=0
 """,
     "stage3": """
-* load DIV8 with the quadrature stage and one flip-flop input of the logic
+* load DIV8 with the quadrature stage and, over a 1 fF route, one flip-flop input of the logic
 Xnext load 0 q next_i next_ib next_q next_qb ms_div2
 Xlogic load 0 q logic_bar inverter
-Cwlogic q 0 1f
+Cwlogic q 0 {1f*wire}
 Cwnexti next_i 0 {0.15f*wire}
 Cwnextib next_ib 0 {0.15f*wire}
 Cwnextq next_q 0 {0.15f*wire}
@@ -177,14 +178,14 @@ def stage(name):
 
 
 def run_cycles():
-    return SETTLE_CYCLES + COUNT_CYCLES + 2
+    return SETTLE_CYCLES + COUNT_CYCLES + 1
 
 
-def largest_step(ghz):
-    return min(MAX_STEP_S, 1e-9 / ghz / STEPS_PER_CYCLE)
+def largest_step(ghz, divider=1):
+    return min(MAX_STEP_S, 1e-9 / ghz / STEPS_PER_CYCLE) / divider
 
 
-def deck(corner, stage_name, ghz, step, tap_bias=None):
+def deck(corner, stage_name, ghz, tap_bias=None, divider=1):
     """Deck of one stage at one input frequency.
 
     The first stage needs tap_bias, the operating point of the tap buffer's
@@ -198,20 +199,21 @@ def deck(corner, stage_name, ghz, step, tap_bias=None):
     values = {
         "TAP_HIGH": f"{TAP_HIGH_V}", "TAP_EDGE": f"{TAP_EDGE_S:.4e}", "TAP_OHM": f"{TAP_OHM}",
         "SOURCE_EDGE": f"{SOURCE_EDGE_S:.4e}", "SOURCE_OHM": f"{SOURCE_OHM}",
-        "WIDTH": f"{period / 2 - SOURCE_EDGE_S:.6e}", "PERIOD": f"{period:.6e}",
+        "WIDTH": f"{period / 2 - SOURCE_EDGE_S:.9e}", "PERIOD": f"{period:.9e}",
     }
     if found.name == "stage1":
         if tap_bias is None:
             raise ValueError("the first stage needs the tap buffer's bias")
         driver = TAP_DRIVER + (f".ic v(in)={tap_bias['in']:.6f} v(xfeed.gate)={tap_bias['gate']:.6f} "
                                f"v(xfeed.inverted)={tap_bias['gate']:.6f}\n")
-        values["WIDTH"] = f"{period / 2 - TAP_EDGE_S:.6e}"
+        values["WIDTH"] = f"{period / 2 - TAP_EDGE_S:.9e}"
     else:
         driver = INVERTER_DRIVER
     for key, value in values.items():
         driver = driver.replace(key, value)
     dut = TSPC_DUT if found.cell == "tspc_div2" else MS_DUT
-    control = CONTROL.replace("STEP", f"{step:.3e}").replace("STOP", f"{run_cycles() * period:.6e}")
+    stop = run_cycles() * period
+    control = CONTROL.replace("STEP", f"{largest_step(ghz, divider):.3e}").replace("STOP", f"{stop:.6e}")
     control = control.replace("VECTORS", " ".join(f"v({node})" for node in ("ck",) + OUTPUTS[found.cell]))
     title = f"Divider {found.name} ({found.cell}) at {ghz:g} GHz"
     return "\n".join([title, spice.header(corner), spice.netlist(CELLS), COMMON, driver, dut,
@@ -265,6 +267,8 @@ def read_wave(path, outputs):
         raise spice.SpiceError(f"waveform {path} is garbled: {error}") from error
     if data.shape[1] != 3 + len(outputs) or data.shape[0] < 100:
         raise spice.SpiceError(f"waveform {path} is garbled: {data.shape[0]} rows of {data.shape[1]} columns")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise spice.SpiceError(f"waveform {path} is garbled: its time does not rise or a value is not finite")
     wave = {"time": data[:, 0], "ck": data[:, 1], "supply": -data[:, -1]}
     wave.update({name: data[:, index + 2] for index, name in enumerate(outputs)})
     return wave
@@ -380,9 +384,8 @@ def run_point(corner, folder, stage_name, ghz, tap_bias=None):
     cpu = 0.0
     error = None
     for divider in FALLBACK_DIVIDERS:
-        step = largest_step(ghz) / divider
         try:
-            _, used = spice.run_timed(deck(corner, stage_name, ghz, step, tap_bias), folder, "divider")
+            _, used = spice.run_timed(deck(corner, stage_name, ghz, tap_bias, divider), folder, "divider")
             cpu += used
             break
         except spice.SpiceError as caught:
@@ -395,7 +398,7 @@ def run_point(corner, folder, stage_name, ghz, tap_bias=None):
         result = judge(wave, outputs, ghz, vdd)
     except ValueError as caught:
         result = {"divided": False, "reasons": [str(caught)], "outputs": {}}
-    result.update({"stage": stage_name, "ghz": ghz, "ran": True, "cpu_s": cpu, "step_s": step})
+    result.update({"stage": stage_name, "ghz": ghz, "ran": True, "cpu_s": cpu, "step_divider": divider})
     if result["divided"]:
         result["power_w"] = mean_power(wave, result["start"], result["stop"], vdd)
         if found.cell == "ms_div2":

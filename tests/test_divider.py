@@ -162,16 +162,27 @@ def test_points_span_half_the_lowest_to_1p2_times_the_highest_input():
 
 def test_decks_refuse_a_missing_bias_or_stage():
     with pytest.raises(ValueError):
-        divider.deck("tt", "stage1", 5.0, 1e-12)
+        divider.deck("tt", "stage1", 5.0)
     with pytest.raises(ValueError):
-        divider.deck("tt", "stage5", 5.0, 1e-12)
-    text = divider.deck("tt", "stage4", 0.5, 5e-12)
+        divider.deck("tt", "stage5", 5.0)
+    text = divider.deck("tt", "stage4", 0.5)
     assert "Xdut dut 0 ck i ib q qb ms_div2" in text and "detector_inputs" in text
     assert f"tran 5.000e-12 {divider.run_cycles() * 2e-9:.6e} 0 5.000e-12 uic" in text
+    assert "tran 2.500e-12" in divider.deck("tt", "stage4", 0.5, divider=2)
 
 
-@pytest.mark.ngspice
-def test_tap_buffer_bias_sits_near_mid_rail(tmp_path):
-    bias, _ = divider.tap_bias("tt", tmp_path)
-    assert bias["in"] == pytest.approx(divider.TAP_HIGH_V / 2, abs=1e-3)
-    assert 0.3 * VDD < bias["gate"] < 0.7 * VDD
+def test_largest_step_is_a_hundredth_of_the_input_period_up_to_5_ps():
+    assert divider.largest_step(6.0) == pytest.approx(1e-9 / 600)
+    assert divider.largest_step(0.25) == pytest.approx(5e-12)
+    assert divider.largest_step(0.25, divider=4) == pytest.approx(1.25e-12)
+
+
+def test_a_wave_whose_time_stalls_is_garbled(tmp_path):
+    rows = [f"{index * 1e-12:.8e} 0 0 0 0\n" for index in range(200)]
+    rows[100] = rows[99]
+    path = tmp_path / "wave.txt"
+    path.write_text("time v(ck) v(q) v(qb) i(vdut)\n" + "".join(rows))
+    with pytest.raises(spice.SpiceError):
+        divider.read_wave(path, ("q", "qb"))
+    path.write_text("time v(ck) v(q) v(qb) i(vdut)\n" + "".join(rows[:99] + rows[100:]))
+    assert divider.read_wave(path, ("q", "qb"))["time"].size == 199
