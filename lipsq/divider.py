@@ -154,6 +154,11 @@ Cwlogicbar logic_bar 0 {0.15f*wire}
     "stage4": """
 * load I and Q with the detector inputs
 Xnext load 0 i q detector_inputs
+
+* share DIV8 with one flip-flop input of the logic over a 1 fF route
+Xlogic load 0 ck logic_bar inverter
+Cwlogic ck 0 {1f*wire}
+Cwlogicbar logic_bar 0 {0.15f*wire}
 .ic v(xdut.master)={vdd} v(xdut.slave)=0
 """,
 }
