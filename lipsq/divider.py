@@ -272,8 +272,12 @@ def read_wave(path, outputs):
         raise spice.SpiceError(f"waveform {path} is garbled: {error}") from error
     if data.shape[1] != 3 + len(outputs) or data.shape[0] < 100:
         raise spice.SpiceError(f"waveform {path} is garbled: {data.shape[0]} rows of {data.shape[1]} columns")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise spice.SpiceError(f"waveform {path} is garbled: its time does not rise or a value is not finite")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+        raise spice.SpiceError(f"waveform {path} is garbled: its time runs back or a value is not finite")
+
+    # keep the first of equal times
+    # ngspice ends a run with steps a few femtoseconds apart, which print alike.
+    data = data[np.concatenate([[True], np.diff(data[:, 0]) > 0])]
     wave = {"time": data[:, 0], "ck": data[:, 1], "supply": -data[:, -1]}
     wave.update({name: data[:, index + 2] for index, name in enumerate(outputs)})
     return wave

@@ -177,12 +177,21 @@ def test_largest_step_is_a_hundredth_of_the_input_period_up_to_5_ps():
     assert divider.largest_step(0.25, divider=4) == pytest.approx(1.25e-12)
 
 
-def test_a_wave_whose_time_stalls_is_garbled(tmp_path):
-    rows = [f"{index * 1e-12:.8e} 0 0 0 0\n" for index in range(200)]
-    rows[100] = rows[99]
+def test_a_wave_whose_time_runs_back_is_garbled_and_equal_times_are_kept_once(tmp_path):
+    rows = [f"{index * 1e-12:.8e} {index} 0 0 0\n" for index in range(200)]
     path = tmp_path / "wave.txt"
-    path.write_text("time v(ck) v(q) v(qb) i(vdut)\n" + "".join(rows))
+    path.write_text("time v(ck) v(q) v(qb) i(vdut)\n" + "".join(rows[:100] + [rows[98]] + rows[100:]))
     with pytest.raises(spice.SpiceError):
         divider.read_wave(path, ("q", "qb"))
-    path.write_text("time v(ck) v(q) v(qb) i(vdut)\n" + "".join(rows[:99] + rows[100:]))
-    assert divider.read_wave(path, ("q", "qb"))["time"].size == 199
+    repeated = rows[99].replace(" 99 ", " 7 ")
+    path.write_text("time v(ck) v(q) v(qb) i(vdut)\n" + "".join(rows[:100] + [repeated] + rows[100:]))
+    found = divider.read_wave(path, ("q", "qb"))
+    assert found["time"].size == 200
+    assert found["ck"][99] == 99
+
+
+@pytest.mark.ngspice
+def test_tap_buffer_bias_sits_near_mid_rail(tmp_path):
+    bias, _ = divider.tap_bias("tt", tmp_path)
+    assert bias["in"] == pytest.approx(divider.TAP_HIGH_V / 2, abs=1e-3)
+    assert 0.3 * VDD < bias["gate"] < 0.7 * VDD
