@@ -17,7 +17,7 @@ def describe(stage, result):
     if not result["ran"]:
         return f"run failed: {result['reasons'][0]}"
     if not result["divided"]:
-        return "FAILED: " + "; ".join(result["reasons"])
+        return "does not divide: " + "; ".join(result["reasons"])
     found = result["outputs"]
     text = (f"divides, {found[divider.OUTPUTS[stage.cell][0]]['rises']} output cycles in {divider.COUNT_CYCLES} "
             f"input cycles, lows under {max(item['low'] for item in found.values()):.3f} V, highs over "
@@ -32,6 +32,8 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--stages", nargs="*", default=[stage.name for stage in divider.STAGES])
+    parser.add_argument("--margin", action="store_true",
+                        help="also run each stage's margin points beyond its required range")
     args = parser.parse_args(argv)
     if args.corner not in spice.corners():
         raise ValueError(f"corner must be one of {sorted(spice.corners())}")
@@ -52,7 +54,8 @@ def main(argv=None):
         print(f"  {stage.name} {ghz:g} GHz: {describe(stage, result)}", flush=True)
         return result
 
-    points = [(stage, ghz) for stage in stages for ghz in stage.points_ghz]
+    points = [(stage, ghz) for stage in stages
+              for ghz in sorted(stage.points_ghz + (stage.margin_ghz if args.margin else ()))]
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {(stage.name, ghz): pool.submit(run, stage, ghz) for stage, ghz in points}
         results = {key: job.result() for key, job in jobs.items()}
@@ -61,7 +64,7 @@ def main(argv=None):
     failing = 0
     unfinished = 0
     for stage in stages:
-        found = [results[(stage.name, ghz)] for ghz in stage.points_ghz]
+        found = [results[key] for key in results if key[0] == stage.name]
         divided = [result["ghz"] for result in found if result["divided"]]
         missed = [result["ghz"] for result in found if not result["divided"] and stage.required(result["ghz"])]
         unfinished += sum(not result["ran"] for result in found)
@@ -70,7 +73,7 @@ def main(argv=None):
             print(f"{stage.name}_fmin_ghz = {min(divided):g}")
             print(f"{stage.name}_fmax_ghz = {max(divided):g}")
         print(f"{stage.name}_failing = {len(missed)}")
-        spacings = [result["iq_deg"] for result in found if "iq_deg" in result]
+        spacings = [result["iq_deg"] for result in found if "iq_deg" in result and stage.required(result["ghz"])]
         if spacings:
             print(f"{stage.name}_iq_spacing_min_deg = {min(spacings):.3f}")
             print(f"{stage.name}_iq_spacing_max_deg = {max(spacings):.3f}")

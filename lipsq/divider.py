@@ -17,6 +17,7 @@ class Stage:
     cell: str
     nominal_ghz: tuple
     points_ghz: tuple
+    margin_ghz: tuple
 
     def required(self, ghz):
         """True where the stage must divide: half its lowest to 1.2 times its highest input."""
@@ -24,12 +25,19 @@ class Stage:
         return 0.5 * low - 1e-9 <= ghz <= 1.2 * high + 1e-9
 
 
-# Input frequencies of each stage, from half its lowest to 1.2 times its highest nominal input
+# Input frequencies of each stage
+# The points run from half its lowest to 1.2 times its highest nominal input.
+# The margin points, a quarter of its lowest and 1.6 and 2 times its highest,
+# run on request only.
 STAGES = (
-    Stage("stage1", "tspc_div2", (4.0, 5.0), (2.0, 2.5, 3.0, 3.5, 4.0, 4.5, 5.0, 5.5, 6.0)),
-    Stage("stage2", "tspc_div2", (2.0, 2.5), (1.0, 1.25, 1.5, 1.75, 2.0, 2.25, 2.5, 2.75, 3.0)),
-    Stage("stage3", "tspc_div2", (1.0, 1.25), (0.5, 0.625, 0.75, 0.875, 1.0, 1.125, 1.25, 1.375, 1.5)),
-    Stage("stage4", "ms_div2", (0.5, 0.625), (0.25, 0.3125, 0.375, 0.4375, 0.5, 0.5625, 0.625, 0.6875, 0.75)),
+    Stage("stage1", "tspc_div2", (4.0, 5.0), (2.0, 2.5, 3.0, 3.5, 4.0, 4.5, 5.0, 5.5, 6.0),
+          (1.0, 8.0, 10.0)),
+    Stage("stage2", "tspc_div2", (2.0, 2.5), (1.0, 1.25, 1.5, 1.75, 2.0, 2.25, 2.5, 2.75, 3.0),
+          (0.5, 4.0, 5.0)),
+    Stage("stage3", "tspc_div2", (1.0, 1.25), (0.5, 0.625, 0.75, 0.875, 1.0, 1.125, 1.25, 1.375, 1.5),
+          (0.25, 2.0, 2.5)),
+    Stage("stage4", "ms_div2", (0.5, 0.625), (0.25, 0.3125, 0.375, 0.4375, 0.5, 0.5625, 0.625, 0.6875, 0.75),
+          (0.125, 1.0, 1.25)),
 )
 
 SETTLE_CYCLES = 4

@@ -158,6 +158,8 @@ def test_points_span_half_the_lowest_to_1p2_times_the_highest_input():
         assert stage.points_ghz == pytest.approx([ghz / 2 ** index for ghz in first.points_ghz])
         assert all(stage.required(ghz) for ghz in stage.points_ghz)
         assert not stage.required(0.45 * low) and not stage.required(1.25 * high)
+        assert stage.margin_ghz == pytest.approx([ghz / 2 ** index for ghz in first.margin_ghz])
+        assert not any(stage.required(ghz) for ghz in stage.margin_ghz)
 
 
 def test_decks_refuse_a_missing_bias_or_stage():
