@@ -40,7 +40,7 @@ def main(argv=None):
     folder = Path(args.folder or spice.ROOT / "build" / "divider" / args.corner)
     stages = [divider.stage(name) for name in args.stages]
 
-    # settle the tap buffer's coupling once
+    # find the tap buffer bias once
     print(f"divider {args.corner}: tap buffer bias", flush=True)
     bias, _ = divider.tap_bias(args.corner, folder / "tap_bias")
     print(f"tap_bias_gate_v = {bias['gate']:.4f}")
