@@ -6,7 +6,7 @@ VA_SOURCES := $(wildcard models/*.va)
 VA_MODELS := $(patsubst models/%.va,build/va/%.osdi,$(VA_SOURCES))
 
 .PHONY: all models test check signoff loop loop-corners spur-tolerance model-modulation ring quadrature model jitter logic logic-reset \
-	pdvi-skew bias-tilt loop-gain current-path current-noise ringsrc-ac ring-start ring-centring quadrature-settled wire-doubling check-wires crossings crossings-detector crossings-ring crossings-quadrature crossings-model crossings-table clean
+	pdvi-skew bias-tilt loop-gain current-path current-noise ringsrc-ac ring-start ring-centring quadrature-settled wire-doubling check-wires crossings crossings-detector crossings-ring crossings-quadrature crossings-model crossings-table dividers clean
 
 all: models
 
@@ -133,3 +133,11 @@ crossings-model: models
 
 crossings-table:
 	$(PYTHON) benches/crossings.py
+
+# every divider stage over its input range, at the sign-off corners and the crossings
+DIVIDER_CORNERS := tt ss ff ss_cold ff_hot_low ff_hot ss_fast_passives ff_slow_passives
+
+dividers:
+	@status=0; for corner in $(DIVIDER_CORNERS); do \
+		$(PYTHON) benches/divider.py --corner $$corner --folder build/divider/$$corner || status=1; \
+	done; exit $$status
