@@ -236,6 +236,59 @@ against 2 %. Their figures are in the table below.
      - 0.84 %
      - 0.53 %
 
+Crossings
+---------
+
+The sign-off runs tt, ss and ff. The specification's ranges also allow the
+crossings below, and each block's shortest bench was run there once on the
+schematic (``make crossings`` and ``make dividers``; the model bench only
+where the passives are crossed against the transistors). The model figures
+come from the model fitted at that crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Temperature
+     - Supply
+     - Passives
+   * - ss_cold
+     - ss
+     - -40 °C
+     - 0.665 V
+     - 1.2
+   * - ff_hot_low
+     - ff
+     - 125 °C
+     - 0.665 V
+     - 0.8
+   * - ff_hot
+     - ff
+     - 125 °C
+     - 0.735 V
+     - 0.8
+   * - ss_fast_passives
+     - ss
+     - 125 °C
+     - 0.665 V
+     - 0.8
+   * - ff_slow_passives
+     - ff
+     - -40 °C
+     - 0.735 V
+     - 1.2
+
+CROSSING_TABLE
+
+Every divider stage divides by two from half its lowest to 1.2 times its
+highest input at all eight corners (first stage 2.0 to 6.0 GHz, then halving
+to 0.25 to 0.75 GHz at the master-slave stage), each point over 16 counted
+input cycles with rail-to-rail swing, driven by a real tap buffer or
+inverters and loaded by its next stage. The I/Q spacing of the last stage
+lies between 89.65° and 90.21°. At ss, ss_cold and ff_hot every stage also
+divides from a quarter of its lowest to twice its highest input.
+
 Loop bench runs
 ---------------
 

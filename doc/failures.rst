@@ -396,3 +396,42 @@ Stopped oscillator read as a clock
    A run started from initial conditions drops idt's initial value, so I and
    DIV8 sat on the digital threshold and chattered. The start phase is now
    added outside idt.
+
+Crossings
+---------
+
+The block benches were run once at the five crossing corners (``make
+crossings``, schematic). These are the failures met there.
+
+Ramp start cut short at the slow, cold crossing
+   At ss_cold the bias current came up only 32.9 ns into the 41 ns supply-ramp
+   run, so the counting window ran past the end of the run and held 2
+   full-swing cycles of 8. The circuit was fine. A ramp run whose window is
+   cut short is now rerun at twice its length, up to four times, and then
+   counts 5 of 8. The sign-off decks are unchanged; at ss the window ends
+   1.5 ns before the run does.
+
+Coarse current follows the resistor at slow process with fast passives
+   At ss_fast_passives (slow transistors at 125 °C and 0.665 V, passives at
+   0.8) the ring drifts 4.16 % over temperature, the hold margin is -5.86 %,
+   the Bias step ends 8.48 % short and the model's bandwidth is 5.41 MHz.
+   The coarse current is the threshold step over Rref, so it rises 25 % with
+   fast passives, and the ring then sits at 0.44 to 0.45 V on a 0.665 V
+   supply. ringsrc has about 0.22 V left and its tails leave saturation when
+   hot, so IRING loses its temperature tilt (0.7 % against 4.6 % at ss) and
+   the pushing rises to 3.86 GHz/V. Not mended; it needs a coarse reference
+   that does not scale with the absolute resistor value, which changes the
+   plan.
+
+Supply step at fast process with slow passives
+   At ff_slow_passives the model's peak phase error for a 20 mV supply step
+   is 49° against 45°, with a pushing of -2.40 GHz/V (ff: -1.30) and Ip of
+   8.3 µA. Not mended.
+
+Divider bench step at -40 °C
+   With a largest step of 5 ps, divider runs at -40 °C (ff, ff_slow_passives)
+   collapsed at the bench's source node 50 ps to 3 ns into the run, with a
+   300 or 500 Ohm source, Gear or trap, and with 2 fF more on the node. Every
+   such point passes when rerun at 2.5 ps, which the bench now does.
+   Breakpoints through each source edge also avoided it, but doubled the CPU
+   time at tt.
