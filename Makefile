@@ -19,8 +19,13 @@ build/va/%.osdi: models/%.va
 test: models
 	$(PYTHON) -m pytest -q tests
 
+# Half the cores for the sign-off's parallel benches, each of which runs up to
+# two simulations at once: on 8 cores the CPU time of a run rose about 1.5 times
+# when every core was busy.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n > 4 ? n / 2 : n )))
+
 signoff: models
-	signoff run signoff/lipsq.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/lipsq.toml
 
 check: test check-wires signoff
 
@@ -101,7 +106,7 @@ clean:
 WIRE1 ?= build/signoff/lipsq/spec/values.csv
 
 wire-doubling: models
-	signoff sim signoff/lipsq.toml ring quadrature model loop logic modulation --corner tt,ss,ff -D wires=doubled --out build/wires/doubled; \
+	signoff sim signoff/lipsq.toml loop ring quadrature model logic modulation --corner tt,ss,ff -D wires=doubled -j $(SIGNOFF_JOBS) --out build/wires/doubled; \
 	status=$$?; \
 	$(PYTHON) doc/wire_table.py $(WIRE1) build/wires/doubled/spec/values.csv doc/wire_doubling.rst || exit 1; \
 	exit $$status
