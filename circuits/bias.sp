@@ -76,15 +76,21 @@ Npd D D VDD VDD pmos_lvt l=80n nfin=10
 * eighty more diode legs during the Bias step, for slew and settling into the filter
 * The extra diode and its cascoded sink balance each other, so the switch to D
 * carries current only while D moves and never shifts the settled gate voltage.
-* The sink has 0.5 % more than eighty times the fins of Nnc, because the series
-* switch Nnc2d leaves its drain 14 mV lower. At exactly 80 times, IRING ended
-* the Bias step 0.6 % short at tt.
-Nnc2 EC A VSS VSS nmos_lvt l=40n nfin=1206
+* The sink is exactly eighty copies of Nnc and Nncd. Its series switch is wide
+* enough to drop only a few tens of mV, because at 160 fins it dropped 0.1 V,
+* pushed the cascode out of saturation and left IRING 2 to 3 % short at ss and
+* ff_hot_low.
+Nnc2 EC A VSS VSS nmos_lvt l=40n nfin=1200
 Nnc2k EK A EC VSS nmos_slvt l=20n nfin=1920
-Nnc2d E BST EK VSS nmos_lvt l=20n nfin=160
+Nnc2d E BST EK VSS nmos_lvt l=20n nfin=640
 Npd2 E D VDD VDD pmos_lvt l=80n nfin=800
+* An n-channel switch alone joins E to D. While the boost is off, Npd2 holds E
+* at VDD and the switch's gate sits 0.27 to 0.36 V below its source D, so it
+* leaks nothing into D. A p-channel switch beside it sees no gate drive when
+* off and leaked enough into D at 125 C to drop IRING 3.7 % at ff_hot. The
+* n-channel switch still pulls D down from VDD at the start of the step, because
+* the sink takes E down first and E is then its source.
 Nnes E BST D VSS nmos_lvt l=20n nfin=192
-Npes E BSB D VDD pmos_lvt l=20n nfin=192
 
 * coarse filter, pole near 13 kHz, shorted during the Bias step and while disabled
 * Its noise at 1 MHz falls as 1/(C sqrt(R)), but the gate leakage of the coarse
