@@ -50,6 +50,11 @@ Npj1 S S J0 VDD pmos_sram l=20n nfin=2
 * With no current in the pair, J0 floated and the operating point with EN low
 * failed at ff. The switch moves IRING by under 0.01 % when EN is high.
 Nnj0 J0 ENB VSS VSS nmos_sram l=20n nfin=1
+* Off-state current into Rref, which lowers the reference hot. It takes over
+* the tilt that the off current of a p-channel boost switch used to give by
+* leaking into D, 3.5 % of IRING at 125 C, but it scales both the coarse diode
+* and the boost sink alike, so the Bias step ends where the loop settles.
+Nplk S VDD VDD VDD pmos_lvt l=20n nfin=104
 * 80 nm mirror, long for its output resistance at 0.33 V of drain swing
 Npr1 A B VDD VDD pmos_lvt l=80n nfin=8
 Npr2 B B VDD VDD pmos_lvt l=80n nfin=8
