@@ -465,3 +465,27 @@ figures, and who worked each case by arithmetic without running anything.
      - Both are printed at every corner by the sign-off run.
      - Loop bench, row ``division_error``; model bench, rows ``jitter`` and
        ``jitter_every_corner``.
+
+Layout stand-in and crossings
+-----------------------------
+
+No analog block of Lipsq is drawn on this kit, so there is no extracted
+netlist. What stands in for layout is the wire estimate: each of the 191
+local nets of the block netlists carries 0.15 fF times the parameter
+``wire``, which ``make check-wires`` checks in CI (the planted fault
+``ring_tap_wire`` removes one tap's load and must fail it), and every row is
+run again with every wire load doubled (``make wire-doubling``). The
+crossings of process, temperature, supply and passives that the
+specification's ranges allow were run once with each block's shortest bench
+(``make crossings`` and ``make dividers``). The cases below came from those
+runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it

@@ -435,3 +435,19 @@ Divider bench step at -40 °C
    such point passes when rerun at 2.5 ps, which the bench now does.
    Breakpoints through each source edge also avoided it, but doubled the CPU
    time at tt.
+
+Coarse current moved after the Bias step when hot
+   While the boost was off, Npd2 held E at VDD, and the lvt p-channel boost
+   switch, with no gate drive, leaked about 2 µA from E into D at 125 °C.
+   That lowered the settled IRING by 3.5 to 3.9 % while the Bias step, with D
+   driven by 81 legs, barely felt it: the Bias step ended 3.73 % from settled
+   at ff_hot and 1.04 % at ff_hot_low. The 160-fin series switch of the boost
+   sink also dropped 0.12 V, which took its cascode out of saturation and,
+   at ss and ff_hot_low, left the step 2 to 3 % short; at ss the two errors
+   cancelled. The boost switch is now n-channel only, strongly off whenever E
+   is above D, and the sink switch has 640 fins with the sink at exactly 80
+   copies. The leak had also given the coarse current part of its rise with
+   temperature, so without it the ring drifted 3.27 % at tt. An off-state
+   p-channel device of 104 fins now feeds Rref instead, which brings IRING at
+   125 °C back within 0.5 % of its old value. The Bias step now ends 0.01 to
+   0.15 % from settled at tt, ss, ff, ff_hot and ff_hot_low.
