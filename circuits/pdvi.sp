@@ -24,14 +24,24 @@ Npib2 i_buffered i_bar VDD VDD pmos_lvt l=20n nfin=4
 Nnib2 i_buffered i_bar VSS VSS nmos_lvt l=20n nfin=4
 
 * delay td for Id and REFd
-Npid1 i_chain i_buffered VDD VDD pmos_lvt l=20n nfin=2
-Nnid1 i_chain i_buffered VSS VSS nmos_lvt l=20n nfin=2
-Npid2 i_delayed i_chain VDD VDD pmos_lvt l=20n nfin=2
-Nnid2 i_delayed i_chain VSS VSS nmos_lvt l=20n nfin=2
-Nprd1 ref_chain ref_buffered VDD VDD pmos_lvt l=20n nfin=2
-Nnrd1 ref_chain ref_buffered VSS VSS nmos_lvt l=20n nfin=2
-Nprd2 ref_delayed ref_chain VDD VDD pmos_lvt l=20n nfin=2
-Nnrd2 ref_delayed ref_chain VSS VSS nmos_lvt l=20n nfin=2
+* Each stage drives several times the 0.15 fF wire estimate in gate load, so a doubled wire
+* load moves td by about 2 ps at tt rather than 4. The 4-fin first stage drives the 8-fin
+* second stage, and the 8-fin stage drives the window NOR and a 4-fin gate load.
+Npid1 i_chain i_buffered VDD VDD pmos_lvt l=20n nfin=4
+Nnid1 i_chain i_buffered VSS VSS nmos_lvt l=20n nfin=4
+Npid2 i_delayed i_chain VDD VDD pmos_lvt l=20n nfin=8
+Nnid2 i_delayed i_chain VSS VSS nmos_lvt l=20n nfin=8
+Nprd1 ref_chain ref_buffered VDD VDD pmos_lvt l=20n nfin=4
+Nnrd1 ref_chain ref_buffered VSS VSS nmos_lvt l=20n nfin=4
+Nprd2 ref_delayed ref_chain VDD VDD pmos_lvt l=20n nfin=8
+Nnrd2 ref_delayed ref_chain VSS VSS nmos_lvt l=20n nfin=8
+
+* td trim
+* Gate loads with their drains and sources on the rails set td near 15 ps at tt.
+Npidl VDD i_delayed VDD VDD pmos_lvt l=20n nfin=4
+Nnidl VSS i_delayed VSS VSS nmos_lvt l=20n nfin=4
+Nprdl VDD ref_delayed VDD VDD pmos_lvt l=20n nfin=4
+Nnrdl VSS ref_delayed VSS VSS nmos_lvt l=20n nfin=4
 
 * UP allowed while Id and qoff are low
 * 3-fin series PMOS keep the NOR rise close to the fall
