@@ -37,7 +37,9 @@ Nprd2 ref_delayed ref_chain VDD VDD pmos_lvt l=20n nfin=8
 Nnrd2 ref_delayed ref_chain VSS VSS nmos_lvt l=20n nfin=8
 
 * td trim
-* Gate loads with their drains and sources on the rails set td near 15 ps at tt.
+* Gate loads with their drains and sources on the rails trim td to 13.4 ps at tt, and 15.7 ps
+* with the wire loads doubled. A longer td lowers the detector gain at ss, a shorter one
+* raises it at tt and ff, and the bandwidth rows hold between the two.
 Npidl VDD i_delayed VDD VDD pmos_lvt l=20n nfin=4
 Nnidl VSS i_delayed VSS VSS nmos_lvt l=20n nfin=4
 Nprdl VDD ref_delayed VDD VDD pmos_lvt l=20n nfin=4
