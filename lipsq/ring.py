@@ -187,14 +187,15 @@ def _driver_input(high):
 
 
 def deck(corner, band, kind, vctrl=VMID, temperature=None, vdd=None, period=None, step_divider=1,
-         length=1, periods=RUN_PERIODS, source_stepping=False):
+         length=1, periods=RUN_PERIODS, source_stepping=False, shunts=False):
     """One ring run of a kind in KINDS.
 
     frequency runs at a fixed VCTRL, settled runs with everything enabled and
     VCTRL preset to VMID, and the starts as named. period is the expected
     period, which sets the time step, and a frequency or settled run lasts
     periods of it; length stretches the run. source_stepping finds the
-    operating point by source stepping instead of gmin stepping.
+    operating point by source stepping instead of gmin stepping, and shunts
+    puts 1 GOhm instead of 1 TOhm from every node to ground.
     """
     if not 0 <= band < BANDS:
         raise RingError(f"band {band} lies outside 0 to {BANDS - 1}")
@@ -257,7 +258,7 @@ def deck(corner, band, kind, vctrl=VMID, temperature=None, vdd=None, period=None
         "STEP": f"{step:.4e}",
         "STOP": f"{stop:.4e}",
     })
-    body = BENCH
+    body = BENCH if not shunts else BENCH.replace("rshunt=1e12", "rshunt=1e9")
     for key, value in replace.items():
         body = body.replace(key, value)
     title = f"Lipsq ring, band {band}, {kind}" + (f" at VCTRL {vctrl} V" if kind == "frequency" else "")
@@ -460,11 +461,12 @@ class Runner:
         folder = self.folder / name
         with self.lock:
             stepping = kind == "frequency" and temperature not in self.gmin_temperatures
+        shunts = False
         divider_index = 0
         while True:
             divider = FALLBACK_DIVIDERS[divider_index]
             text = deck(self.corner, band, kind, vctrl, temperature, vdd, period, divider, length, periods,
-                        stepping)
+                        stepping, shunts)
             with self.lock:
                 self.decks += 1
             try:
@@ -480,6 +482,13 @@ class Runner:
                         self.gmin_temperatures.add(temperature)
                     (folder / "deck.log").rename(folder / "source_stepping.log")
                     print(f"  {name}: source stepping failed, rerun with gmin stepping", flush=True)
+                    continue
+                # gmin stepping met a NaN in the device model at ff_slow_passives, -40 C,
+                # and 1 GOhm shunts found the point
+                if not shunts and "operating point" in message:
+                    shunts = True
+                    (folder / "deck.log").rename(folder / "gmin_stepping.log")
+                    print(f"  {name}: gmin stepping failed, rerun with 1 GOhm shunts", flush=True)
                     continue
                 if "timestep too small" not in message or divider == FALLBACK_DIVIDERS[-1]:
                     raise RingError(f"{name}: {error}") from None

@@ -277,3 +277,10 @@ def test_running_current_of_the_last_cycles():
     wave["p0"] = np.zeros_like(time)
     with pytest.raises(ring.RingError):
         ring.running_current(wave)
+
+
+def test_shunted_deck_has_only_the_larger_shunts():
+    text = ring.deck("tt", 4, "frequency", shunts=True)
+    assert "rshunt=1e9" in text
+    assert "rshunt=1e12" not in text
+    assert "rshunt=1e12" in ring.deck("tt", 4, "frequency")
