@@ -489,6 +489,13 @@ def corrected_spacings(spacings, duties, drives, period, delay_per_drive, duty_p
     return spacings + np.roll(phase, -1) - phase, duties - duty_per_drive * drives
 
 
+def shunted(text):
+    """The same deck with 1 GOhm instead of 1 TOhm from every node to ground."""
+    if text.count("rshunt=1e12") != 1:
+        raise spice.SpiceError("the deck has no single rshunt option to raise")
+    return text.replace("rshunt=1e12", "rshunt=1e9")
+
+
 class Runner:
     """Deck runs of one corner, with the ngspice CPU time of each."""
 
@@ -505,7 +512,16 @@ class Runner:
     def simulate(self, name, copies, band, stop, start=0.0, probes=(), state=False):
         text = deck(self.header, self.netlist, copies, band, self.vdd, stop, start, list(probes), state)
         folder = self.folder / name
-        _, cpu = spice.run_timed(text, folder, "deck")
+        try:
+            _, cpu = spice.run_timed(text, folder, "deck")
+        except spice.SpiceError as error:
+            # gmin stepping met a NaN in the device model at ss_cold, and 1 GOhm shunts
+            # found the point
+            if "operating point" not in str(error).lower():
+                raise
+            (folder / "deck.log").rename(folder / "gmin_stepping.log")
+            print(f"  {name}: operating point failed, rerun with 1 GOhm shunts", flush=True)
+            _, cpu = spice.run_timed(shunted(text), folder, "deck")
         self.cpu[name] = cpu
         waves = read_waves(folder, -(-len(probes) // 100)) if probes else {}
         return waves, folder
