@@ -236,6 +236,17 @@ against 2 %. Their figures are in the table below.
      - 0.84 %
      - 0.53 %
 
+Wire loads doubled
+------------------
+
+No block is drawn on this kit, so layout is stood in for by the wire
+estimate, 0.15 fF on every local net, and every row is run again with all of
+those loads doubled (``make wire-doubling``, which sets ``wire`` to 2 through
+``-D wires=doubled``). WIRE_RUNS The margin is in the row's unit, with its
+share of the limit in parentheses where that makes sense.
+
+.. include:: wire_doubling.rst
+
 Crossings
 ---------
 
@@ -279,7 +290,142 @@ come from the model fitted at that crossing.
      - 0.735 V
      - 1.2
 
-CROSSING_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - ss_cold
+     - ff_hot_low
+     - ff_hot
+     - ss_fast_passives
+     - ff_slow_passives
+   * - Lowest frequency, all bands (at most 4.0 GHz)
+     - 1.48
+     - 3.56
+     - 3.47
+     - 2.73
+     - 1.73
+   * - Highest frequency, all bands (at least 5.0 GHz)
+     - 5.51
+     - 11.17
+     - 11.22
+     - 8.45
+     - 6.79
+   * - Least band overlap (at least 3 %)
+     - 14.4
+     - 9.7
+     - 13.0
+     - 5.2
+     - 22.7
+   * - Least fine range (plan 12 %)
+     - 12.4
+     - 9.2 (missed)
+     - 10.7 (missed)
+     - 7.3 (missed)
+     - 15.7
+   * - Drift -40 to 125 °C (at most 1.7 %)
+     - 0.58
+     - 1.33
+     - 0.25
+     - 3.71 (missed)
+     - 0.48
+   * - Hold margin (at least 0 %)
+     - 3.28
+     - 0.68
+     - 2.29
+     - -5.51 (missed)
+     - 2.91
+   * - Bias step from settled (at most 0.5 %)
+     - 0.01
+     - 0.01
+     - 0.14
+     - 0.79 (missed)
+     - 0.11
+   * - Start failures (none)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Quadrature error, worst of 20 seeds (at most 4°)
+     - QSC
+     - 1.48
+     - 1.37
+     - 1.43
+     - 1.62
+   * - Duty-cycle error, worst (stretch, 2 %)
+     - DSC
+     - 0.67
+     - 0.61
+     - 0.79
+     - 0.40
+   * - Detector current spread (at most 10 %)
+     - 1.5
+     - 3.2
+     - 2.9
+     - 4.7
+     - 1.4
+   * - Detector td (plan 15 ps, above 0)
+     - 16.8
+     - 11.9
+     - 9.7
+     - 17.6
+     - 9.1
+   * - Leakage into VCTRL at 125 °C, preset off (plan 14 nA)
+     - 3.8
+     - 6.2
+     - 6.4
+     - 3.8
+     - 6.4
+   * - Detector power (plan 0.1 mW)
+     - 53 µW
+     - 58 µW
+     - 66 µW
+     - 55 µW
+     - 62 µW
+   * - Bandwidth, least and greatest (6 to 10 MHz), model
+     - not run
+     - not run
+     - not run
+     - 5.66 (missed), 6.65
+     - 7.54, 9.18
+   * - Phase margin (at least 55°), model
+     - not run
+     - not run
+     - not run
+     - 63.5
+     - 66.3
+   * - Supply step (at most 45°), model
+     - not run
+     - not run
+     - not run
+     - 76.8 (missed)
+     - 49.1 (missed)
+   * - ringsrc noise at 1 MHz (at most -90 dBc/Hz), estimate
+     - not run
+     - not run
+     - not run
+     - -88.9 (missed)
+     - -83.9 (missed)
+   * - Jitter (at most 4 ps), estimate
+     - not run
+     - not run
+     - not run
+     - 1.29
+     - 1.88
+   * - Lock time (at most 3 µs), model
+     - not run
+     - not run
+     - not run
+     - 1.80
+     - 1.98
+
+The ring, quadrature and detector figures are from the schematic, the model
+figures from the model fitted at that crossing, all from the runs of ``make
+crossings`` after the boost and td repairs. The misses at ss_fast_passives and
+the supply step at ff_slow_passives are not mended and stand in
+signoff/pending (see doc/failures.rst for their causes). At -40 °C some
+operating points needed the benches' rerun with 1 GOhm shunts.
 
 Every divider stage divides by two from half its lowest to 1.2 times its
 highest input at all eight corners (first stage 2.0 to 6.0 GHz, then halving

@@ -489,3 +489,63 @@ runs.
      - Severity
      - Fix or reason for none
      - Test or run that covers it
+   * - 43
+     - With every wire load doubled, the detector's delay td rose from 19.0
+       to 24.9 ps at ss, because two 2-fin inverters per path drove mostly
+       wire estimate. Kpd fell from 3.84 to 3.68 µA/rad and bandwidth_low at
+       ss to 5.93 MHz against 6.
+     - major
+     - Each td chain is now a 4-fin stage driving an 8-fin stage, which
+       drives the window gate and a 4-fin gate load, so gate load sets td
+       (13.4 ps at tt, 15.7 ps with wires doubled). bandwidth_low at ss is
+       6.59 MHz at wire 1 and 6.37 at wire 2; bandwidth_high at tt is 9.51.
+     - ``make wire-doubling``; model bench, rows ``bandwidth_low`` and
+       ``bandwidth_high``.
+   * - 44
+     - At ff_hot the Bias step ended 3.73 % from the settled coarse current
+       (1.04 % at ff_hot_low), because the p-channel boost switch, with no
+       gate drive while off, leaked about 2 µA into the coarse diode node at
+       125 °C. The same leak had given IRING part of its rise with
+       temperature.
+     - major
+     - n-channel boost switch only, a 640-fin sink switch with the sink at
+       exactly 80 copies, and an off-state p-channel device into Rref for the
+       tilt. bias_settle is 0.01 to 0.15 % at tt, ss, ff, ss_cold, ff_hot,
+       ff_hot_low and ff_slow_passives, and the drift row is met at every
+       corner.
+     - Ring bench, row ``bias_settle``; ``make crossings``.
+   * - 45
+     - After that change the operating point of two runs at -40 °C
+       (ff_slow_passives ring band 0 at 0.665 V, ss_cold quadrature band
+       search) met a NaN in the device model under gmin stepping; any small
+       change of the deck, 1 GOhm shunts or KLU found it.
+     - minor
+     - The ring and quadrature benches now rerun such a run with 1 GOhm
+       shunts. The sign-off corners do not need it.
+     - ``make crossings``; tests of the shunted decks.
+   * - 46
+     - At ss_fast_passives (slow transistors, 125 °C, 0.665 V, passives at
+       0.8) the coarse current, set by the threshold step over Rref, is 25 %
+       higher, the ring sits at 0.44 to 0.45 V and ringsrc has about 0.22 V
+       left. The drift is 3.71 %, the hold margin -5.51 %, the Bias step
+       ends 0.79 % short, and the model's bandwidth and supply step miss
+       (bandwidth 5.66 MHz against 6, supply step 76.8° against 45°).
+     - critical
+     - Open. It needs a coarse reference that does not scale with the
+       absolute resistor value, or more headroom for ringsrc, which changes
+       the plan and gets its own review.
+     - Listed in ``signoff/pending`` as ``crossing_ss_fast_passives``.
+   * - 47
+     - At ff_slow_passives the model's peak phase error for a 20 mV supply
+       step is 49.1° against 45°, with a pushing of -2.40 GHz/V (ff: -1.30).
+     - major
+     - Open.
+     - Listed in ``signoff/pending`` as ``crossing_ff_slow_passives``.
+   * - 48
+     - The least fine range is under the plan's 12 % at ss (9.0 %), at the
+       fast, hot crossings (9.2 and 10.7 %) and at ss_fast_passives (7.3 %).
+     - minor
+     - None beyond the hold ledger, which subtracts the search error and the
+       drift from the least fine range and stays positive at every corner and
+       crossing but ss_fast_passives.
+     - Ring bench, row ``hold_margin``; ``make crossings``.

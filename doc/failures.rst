@@ -413,15 +413,16 @@ Ramp start cut short at the slow, cold crossing
 
 Coarse current follows the resistor at slow process with fast passives
    At ss_fast_passives (slow transistors at 125 °C and 0.665 V, passives at
-   0.8) the ring drifts 4.16 % over temperature, the hold margin is -5.86 %,
-   the Bias step ends 8.48 % short and the model's bandwidth is 5.41 MHz.
-   The coarse current is the threshold step over Rref, so it rises 25 % with
-   fast passives, and the ring then sits at 0.44 to 0.45 V on a 0.665 V
-   supply. ringsrc has about 0.22 V left and its tails leave saturation when
-   hot, so IRING loses its temperature tilt (0.7 % against 4.6 % at ss) and
-   the pushing rises to 3.86 GHz/V. Not mended; it needs a coarse reference
-   that does not scale with the absolute resistor value, which changes the
-   plan.
+   0.8) the ring drifts 3.71 % over temperature, the hold margin is -5.51 %,
+   the Bias step ends 0.79 % short, and the model gives a bandwidth of
+   5.66 MHz and a 76.8° supply step (figures after the boost repair below;
+   before it 4.16 %, -5.86 %, 8.48 % and 5.41 MHz). The coarse current is the
+   threshold step over Rref, so it rises 25 % with fast passives, and the
+   ring then sits at 0.44 to 0.45 V on a 0.665 V supply. ringsrc has about
+   0.22 V left and its tails leave saturation when hot, so IRING loses its
+   temperature tilt and the pushing rises to 3.5 GHz/V. Not mended; it needs
+   a coarse reference that does not scale with the absolute resistor value,
+   which changes the plan.
 
 Supply step at fast process with slow passives
    At ff_slow_passives the model's peak phase error for a 20 mV supply step
@@ -451,3 +452,12 @@ Coarse current moved after the Bias step when hot
    p-channel device of 104 fins now feeds Rref instead, which brings IRING at
    125 °C back within 0.5 % of its old value. The Bias step now ends 0.01 to
    0.15 % from settled at tt, ss, ff, ff_hot and ff_hot_low.
+
+Operating point at -40 °C after the boost repair
+   With the repaired bias block, the operating point of the ring's band-0
+   run at ff_slow_passives (-40 °C, 0.665 V) and of every quadrature run at
+   ss_cold met a NaN in the device model under gmin stepping. Any small change
+   of the deck found the point, as did 1 GOhm shunts or KLU, and the old bias
+   block had found it. Both benches now rerun such a run with 1 GOhm shunts,
+   which move the ring current by nanoamperes. The sign-off corners did not
+   need the rerun.
