@@ -348,13 +348,13 @@ come from the model fitted at that crossing.
      - 0
      - 0
    * - Quadrature error, worst of 20 seeds (at most 4°)
-     - QSC
+     - 1.70
      - 1.48
      - 1.37
      - 1.43
      - 1.62
    * - Duty-cycle error, worst (stretch, 2 %)
-     - DSC
+     - 0.41
      - 0.67
      - 0.61
      - 0.79
