@@ -191,8 +191,10 @@ below).
 Sign-off figures
 ----------------
 
-The table comes from ``signoff run signoff/lipsq.toml`` on a clean clone and
-is written by doc/results_table.py into doc/results.csv. The margin is the
+The table comes from ``signoff sim signoff/lipsq.toml`` of every bench at tt,
+ss and ff (the decks and seeds of ``signoff run``) on the circuits of this
+release, and is written by doc/results_table.py into doc/results.csv, with the
+margin of the rerun with doubled wire loads beside it. The margin is the
 least distance to the limit over the judged corners, negative where the row
 is missed. Rows that are missed stand in signoff/pending with their reasons.
 The jitter and ringsrc noise rows are estimates from simulated sensitivities
@@ -217,9 +219,9 @@ against 2 %. Their figures are in the table below.
      - ff
    * - Jitter at 5.0 GHz (estimate)
      - 4 ps, goal 2 ps
-     - 1.53 ps
-     - 1.78 ps
-     - 1.46 ps
+     - 1.51 ps
+     - 1.74 ps
+     - 1.41 ps
    * - Power in lock
      - goal 5 mW
      - 3.95 mW
@@ -242,7 +244,9 @@ Wire loads doubled
 No block is drawn on this kit, so layout is stood in for by the wire
 estimate, 0.15 fF on every local net, and every row is run again with all of
 those loads doubled (``make wire-doubling``, which sets ``wire`` to 2 through
-``-D wires=doubled``). WIRE_RUNS The margin is in the row's unit, with its
+``-D wires=doubled``). Both runs are ``signoff sim`` of every bench at tt, ss
+and ff on the same circuits (schematic, and the model fitted to it). Every
+row met at wire 1 is met at wire 2; ringsrc_noise misses at both. The margin is in the row's unit, with its
 share of the limit in parentheses where that makes sense.
 
 .. include:: wire_doubling.rst
@@ -451,8 +455,7 @@ response starts from the transistor run's phase error, VCTRL and C1 voltage
 at the step. Its ring offset from the fitted gain is measured open-loop in the
 anchor run that places the reference, with the detectors held off, at the
 handover VCTRL, so it owes nothing to the model. The figures below are from
-the same sign-off run as the table above (schematic); the second clean-clone
-run gave the same figures.
+the same run as the table above (schematic).
 
 The whole loop on transistors, with no fitted ring, runs outside the
 sign-off as ``make loop-corners CORNER=tt``: every block from the preset with
@@ -469,38 +472,38 @@ drift over the last ten cycles and 3.50 mW, in 2,582 s of CPU time
      - ss
      - ff
    * - Band, and VCTRL at the preset
-     - 4, 0.3431 V
-     - 0, 0.3204 V
+     - 4, 0.3432 V
+     - 0, 0.3179 V
      - 10, 0.3357 V
    * - Oscillator gain at the band (GHz/V)
      - 5.06
-     - 4.22
+     - 4.21
      - 5.95
    * - Settling run: drift over the last ten cycles
-     - 0.77 ps
-     - 0.68 ps
-     - 1.18 ps
+     - 0.63 ps
+     - 0.62 ps
+     - 1.35 ps
    * - Transistor ring against the fit at handover (anchor run)
-     - 2.55 MHz
-     - 1.21 MHz
-     - 4.26 MHz
+     - 2.52 MHz
+     - 1.73 MHz
+     - 4.27 MHz
    * - Divider lag after the step, first and last cycle
-     - 76.9, -12.0 ps
-     - 81.1, -1.3 ps
-     - 72.3, -19.9 ps
+     - 77.0, -11.6 ps
+     - 79.6, -4.5 ps
+     - 72.2, -19.9 ps
    * - VCTRL ripple at fref, and the run's resolution
      - 41 and 345 uV
-     - 7 and 322 uV
-     - 69 and 337 uV
+     - 4 and 320 uV
+     - 68 and 337 uV
    * - Largest time step
      - 2 ps
      - 2 ps
      - 2 ps (settling run 1.5 ps)
    * - CPU time: settling run, transistor run and whole bench with the block
-       fits in the first of two clean-clone runs, whole bench in the second
-     - 873, 1160, 2247 s; 1786 s
-     - 857, 1198, 2260 s; 1866 s
-     - 1182, 1264, 2699 s; 2243 s
+       fits, in the run of the table above with the doubled-wire run beside it
+     - 768, 1033, 1851 s
+     - 762, 1054, 1858 s
+     - 1038, 1171, 2278 s
 
 The spur in the table above is the larger of the measured ripple and the
 run's resolution (reltol times VCTRL plus vntol) through the oscillator gain,
@@ -529,32 +532,32 @@ the schematic).
      - ff
    * - Band, and Kvco at VCTRL 0.30 to 0.35 V
      - 4, 5.20 GHz/V
-     - 0, 4.19 GHz/V
+     - 0, 4.17 GHz/V
      - 10, 6.03 GHz/V
    * - Supply pushing at the band
-     - -0.46 GHz/V
-     - 1.04 GHz/V
+     - -0.47 GHz/V
+     - 0.86 GHz/V
      - -1.30 GHz/V
    * - Ip at the replica's current, td
-     - 11.7 uA, 14.3 ps
-     - 10.7 uA, 19.0 ps
-     - 13.1 uA, 9.8 ps
+     - 11.7 uA, 13.4 ps
+     - 10.7 uA, 17.6 ps
+     - 13.1 uA, 9.1 ps
    * - Detector gain near lock
-     - 4.40 uA/rad
-     - 3.84 uA/rad
-     - 4.41 uA/rad
+     - 4.53 uA/rad
+     - 4.06 uA/rad
+     - 4.83 uA/rad
    * - Bandwidth at 250 and 312.5 MHz
-     - 7.34, 9.22 MHz
-     - 6.22, 7.83 MHz
-     - 7.15, 8.55 MHz
+     - 7.56, 9.51 MHz
+     - 6.59, 8.30 MHz
+     - 7.79, 9.35 MHz
    * - Lock time from reset at 250 MHz, band search included
-     - 1.95 us
-     - 1.94 us
+     - 1.96 us
+     - 1.81 us
      - 1.86 us
 
-The jitter estimate at ss, 5.0 GHz, from 10 kHz to 100 MHz, is 1.78 ps in
-all: ringsrc and bias 1.37 ps, the filter resistor 0.80 ps, the ring's own
-devices 0.66 ps, pdvi 0.13 ps, VMID 0.06 ps and a -150 dBc/Hz reference
+The jitter estimate at ss, 5.0 GHz, from 10 kHz to 100 MHz, is 1.74 ps in
+all: ringsrc and bias 1.34 ps, the filter resistor 0.78 ps, the ring's own
+devices 0.65 ps, pdvi 0.13 ps, VMID 0.05 ps and a -150 dBc/Hz reference
 floor 0.07 ps, with 0.3 ps each allowed for the dividers and the output
 buffers, which are not simulated. It comes from .noise of the sources at
 their bias points and from the ring's response to charge kicks, because
@@ -573,13 +576,15 @@ loop values the behavioural loop gives 5.90 MHz at 250 MHz and 8.07 MHz at
 CPU time
 --------
 
-The clean-clone run of .ci/run took 56 minutes of wall time and 214
-CPU-minutes (user and system time of every process) on 8 cores, the planted
-faults included. The benches took, in CPU-minutes at tt, ss and ff: loop
-29.8, 31.1 and 37.4, model 8.0, 8.0 and 8.1, ring 7.5, 6.4 and 9.6,
-quadrature 5.3, 5.1 and 4.3, logic 5.7 and modulation 2.5. The CPU time of
-one run grows by up to 1.8 times when every core is busy, so the same
-benches on a quiet machine take less.
+The sign-off runs its benches on half the cores (``SIGNOFF_JOBS``), because
+each bench runs up to two simulations at once and the CPU time of a run rose
+about 1.5 times when every core was busy. A deck that two benches run alike
+(the ring and detector runs that the loop bench repeats from the model bench)
+runs once, and its outputs are kept in build/cache by the content of the deck,
+its includes, the compiled models and the simulator. The co-simulated logic is
+built once for every bench that runs the same sources.
+
+CI_CPU_TEXT
 
 Blocks
 ------
@@ -609,9 +614,10 @@ the block studies named in the last column, on the schematic at tt.
      - 0.63 mW beyond the ring's own current
      - ``make current-path``, ``make loop-gain``
    * - bias
-     - threshold-difference coarse reference with start-up and an sram
-       diode pair that sets its temperature slope, 13 kHz coarse filter and
-       filtered VMID, both shorted by SETTLE
+     - threshold-difference coarse reference with start-up, an sram
+       diode pair and an off-state p-channel device that set its temperature
+       slope, 13 kHz coarse filter and filtered VMID, both shorted by SETTLE,
+       and an n-channel boost switch for the Bias step
      - 50
      - 0.073 mW
      - ``make current-path``, ``make bias-tilt``
@@ -631,9 +637,10 @@ the block studies named in the last column, on the schematic at tt.
      - 1.4 uW
      - benches/ms_div2_quad.sp
    * - pdvi
-     - merged phase detector and V-I converter with cascoded local mirrors
-     - 62
-     - 57 uW
+     - merged phase detector and V-I converter with cascoded local mirrors,
+       td set by gate-loaded delay stages
+     - 66
+     - 58 uW
      - ``make pdvi-skew``
    * - fd
      - tri-state frequency detector with OOR
@@ -655,7 +662,8 @@ Detector
 --------
 
 ``make pdvi-skew`` sweeps the REF-to-I skew of pdvi with its unit diodes fed
-at 13 uA (schematic).
+at 13 uA (schematic). The td rows are the model bench's, from the runs of the
+sign-off table and of the doubled wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -673,13 +681,17 @@ at 13 uA (schematic).
      - 12.62, 13.06, 13.11
      - 12.63, 12.82, 12.79
    * - td (ps)
-     - 14.3
-     - 19.0
-     - 9.8
+     - 13.4
+     - 17.6
+     - 9.1
+   * - td with wire loads doubled (ps)
+     - 15.7
+     - 21.2
+     - 11.0
    * - Slope within ±td/2 over the slope beyond ±td
-     - 2.35
-     - 2.25
-     - 2.12
+     - 2.42
+     - 2.38
+     - 2.32
    * - Leakage into VCTRL at 125 °C, pdvi and fd (nA)
      - 3.20
      - 2.67
