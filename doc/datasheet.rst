@@ -584,7 +584,11 @@ runs once, and its outputs are kept in build/cache by the content of the deck,
 its includes, the compiled models and the simulator. The co-simulated logic is
 built once for every bench that runs the same sources.
 
-CI_CPU_TEXT
+In the run of the sign-off table, with the doubled-wire run beside it on the
+same 8 cores, the benches took, in CPU-minutes at tt, ss and ff: loop 30.9,
+31.0 and 38.0 (its model blocks shared with the model bench), model 5.8, 5.4
+and 5.6, ring 5.5, 4.5 and 7.6, quadrature 3.7, 3.4 and 4.3, logic 5.5 and
+modulation 2.3.
 
 Blocks
 ------
