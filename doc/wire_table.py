@@ -8,6 +8,10 @@ import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from results_table import limit_of  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "lipsq.toml"
 LIMITS = ROOT / "signoff" / "lipsq.limits.toml"
@@ -123,15 +127,6 @@ def check_wires(values, rows, folder, expected):
         if abs(wire - expected) > 1e-9:
             raise TableError(f"{header} ran at wire {wire:g}, not {expected:g}")
     return folders
-
-
-def limit_of(row):
-    unit = f" {row['unit']}" if row.get("unit") else ""
-    if "min" in row and "max" in row:
-        return f"{row['min']} to {row['max']}{unit}"
-    if "min" in row:
-        return f"at least {row['min']}{unit}"
-    return f"at most {row['max']}{unit}"
 
 
 def margin(row, value):
