@@ -500,10 +500,10 @@ drift over the last ten cycles and 3.50 mW, in 2,582 s of CPU time
      - 2 ps
      - 2 ps (settling run 1.5 ps)
    * - CPU time: settling run, transistor run and whole bench with the block
-       fits, in the run of the table above with the doubled-wire run beside it
-     - 768, 1033, 1851 s
-     - 762, 1054, 1858 s
-     - 1038, 1171, 2278 s
+       fits, in the clean-clone run of .ci/run
+     - 818, 1081, 1965 s
+     - 826, 1083, 1973 s
+     - 1180, 1165, 2439 s
 
 The spur in the table above is the larger of the measured ripple and the
 run's resolution (reltol times VCTRL plus vntol) through the oscillator gain,
@@ -584,11 +584,18 @@ runs once, and its outputs are kept in build/cache by the content of the deck,
 its includes, the compiled models and the simulator. The co-simulated logic is
 built once for every bench that runs the same sources.
 
-In the run of the sign-off table, with the doubled-wire run beside it on the
-same 8 cores, the benches took, in CPU-minutes at tt, ss and ff: loop 30.9,
-31.0 and 38.0 (its model blocks shared with the model bench), model 5.8, 5.4
-and 5.6, ring 5.5, 4.5 and 7.6, quadrature 3.7, 3.4 and 4.3, logic 5.5 and
-modulation 2.3.
+The clean-clone run of .ci/run on the release's circuits took 61 minutes of
+wall time and 203 CPU-minutes (user and system time of every process) on 8
+cores, the four planted faults included, and ended in SIGNOFF OPEN. Its
+benches took, in CPU-minutes at tt, ss and ff: loop 32.7, 32.9 and 40.7,
+model 6.3, 6.6 and 6.7, ring 5.8, 4.8 and 8.0, quadrature 4.8, 4.5 and 4.8,
+logic 5.7 and modulation 2.4. The planted detector fault reran the model
+bench in 5.2, 4.7 and 4.4 CPU-minutes, its unchanged ring runs taken from the
+cache. The loop benches set the wall time: the sign-off started them 8
+minutes in, after the first ring and model runs, and the one at ff ran 40
+minutes of the 49 that the benches took. The same transistor run of the loop cost between 590 and
+1081 s of CPU time in different runs on this machine, so these figures move
+by that much from run to run.
 
 Blocks
 ------

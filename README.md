@@ -89,7 +89,9 @@ over the control window, two crossings of the specification's ranges (slow
 process with fast passives, where ringsrc runs out of headroom, and the supply
 step at fast process with slow passives), the OpenROAD flow of the logic,
 fractional-N and the datasheet plots. Every row met at wire 1 is also met with
-the wire loads doubled.
+the wire loads doubled. The clean-clone run of .ci/run ended in SIGNOFF OPEN
+with all four planted faults caught, in 61 minutes and 203 CPU-minutes on 8
+cores, just over the aims of 60 minutes and about 200 CPU-minutes.
 
 ![Lock at tt](doc/plots/lock_transient.png)
 
