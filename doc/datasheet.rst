@@ -194,7 +194,8 @@ Sign-off figures
 The table comes from ``signoff sim signoff/lipsq.toml`` of every bench at tt,
 ss and ff (the decks and seeds of ``signoff run``) on the circuits of this
 release, and is written by doc/results_table.py into doc/results.csv, with the
-margin of the rerun with doubled wire loads beside it. The margin is the
+margin of the rerun with doubled wire loads beside it. The clean-clone
+``signoff run`` gave the same value for every row and corner that it judges. The margin is the
 least distance to the limit over the judged corners, negative where the row
 is missed. Rows that are missed stand in signoff/pending with their reasons.
 The jitter and ringsrc noise rows are estimates from simulated sensitivities
