@@ -34,10 +34,11 @@ REFCLK ->[refbuf]| pdvi  |------------->| lpf |------>| ringsrc |------>| ring (
 Every figure below comes from `signoff sim signoff/lipsq.toml` of every bench
 at tt, ss and ff on the commit that added this table, with the decks and seeds
 of `signoff run`; the clean-clone `signoff run` gave the same value for every
-row and corner that it judges. Schematic means transistors with estimated wire loads (no
-block is drawn on this kit). The doubled-wire margin is the same least margin
-from the rerun with every wire load doubled (`make wire-doubling`). Model
-means the loop model fitted to the schematic's block benches at that corner.
+row and corner that it judges. Schematic means transistors with estimated
+wire loads (no block is drawn on this kit). The doubled-wire margin is the
+same least margin from the rerun with every wire load doubled (`make
+wire-doubling`). Model means the loop model fitted to the schematic's block
+benches at that corner.
 Jitter and phase noise are estimates from simulated sensitivities and device
 noise, because ngspice has no periodic noise analysis. A dash means that the
 row is judged at fewer corners.
