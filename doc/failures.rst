@@ -453,6 +453,14 @@ Coarse current moved after the Bias step when hot
    125 °C back within 0.5 % of its old value. The Bias step now ends 0.01 to
    0.15 % from settled at tt, ss, ff, ff_hot and ff_hot_low.
 
+   Three tries were made, judged by the Bias-step run of bias, ringsrc and lpf
+   (the old design gave 3.42 % at ff_hot there). With the 640-fin sink switch
+   and the p-channel boost switch in sram devices, ff_hot still ended 0.31 %
+   short. With the p-channel switch removed, every corner ended within 0.16 %,
+   but the drift rose to 3.27 % at tt and the hold margin at ss fell to
+   -0.38 %. Adding the off-state device into Rref kept the Bias step within
+   0.15 % and brought the drift back to 1.06, 0.43 and 0.30 % at tt, ss and ff.
+
 Operating point at -40 °C after the boost repair
    With the repaired bias block, the operating point of the ring's band-0
    run at ff_slow_passives (-40 °C, 0.665 V) and of every quadrature run at
