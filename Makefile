@@ -20,8 +20,7 @@ test: models
 	$(PYTHON) -m pytest -q tests
 
 # Half the cores for the sign-off's parallel benches, each of which runs up to
-# two simulations at once: on 8 cores the CPU time of a run rose about 1.5 times
-# when every core was busy.
+# two simulations at once
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n > 4 ? n / 2 : n )))
 
 signoff: models

@@ -578,8 +578,9 @@ CPU time
 --------
 
 The sign-off runs its benches on half the cores (``SIGNOFF_JOBS``), because
-each bench runs up to two simulations at once and the CPU time of a run rose
-about 1.5 times when every core was busy. A deck that two benches run alike
+each bench runs up to two simulations at once. With every core busy a loop
+transistor run took 918 to 939 s of CPU time, and 590 s in a run on four
+jobs, but the clean-clone run on four jobs took 1081 s for it. A deck that two benches run alike
 (the ring and detector runs that the loop bench repeats from the model bench)
 runs once, and its outputs are kept in build/cache by the content of the deck,
 its includes, the compiled models and the simulator. The co-simulated logic is
