@@ -429,8 +429,8 @@ The ring, quadrature and detector figures are from the schematic, the model
 figures from the model fitted at that crossing, all from the runs of ``make
 crossings`` after the boost and td repairs. The misses at ss_fast_passives and
 the supply step at ff_slow_passives are not mended and stand in
-signoff/pending; their causes are in Design failures, section Crossings. At -40 °C some
-operating points needed the benches' rerun with 1 GOhm shunts.
+signoff/pending; their causes are in Design failures, section Crossings. At
+-40 °C some operating points needed the benches' rerun with 1 GOhm shunts.
 
 Every divider stage divides by two from half its lowest to 1.2 times its
 highest input at all eight corners (first stage 2.0 to 6.0 GHz, then halving
