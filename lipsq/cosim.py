@@ -4,7 +4,6 @@ import fcntl
 import hashlib
 import math
 import re
-import shutil
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -134,10 +133,7 @@ def logic_folder(sources):
     for path in sources:
         digest.update(path.name.encode())
         digest.update(spice.file_digest(path).encode())
-    simulator = shutil.which("ngspice")
-    if simulator is None:
-        raise CosimError("ngspice is not on the PATH")
-    digest.update(spice.file_digest(Path(simulator).resolve()).encode())
+    digest.update(spice.simulator_digest().encode())
     return spice.CACHE.parent / "verilator" / digest.hexdigest()[:24]
 
 

@@ -489,13 +489,6 @@ def corrected_spacings(spacings, duties, drives, period, delay_per_drive, duty_p
     return spacings + np.roll(phase, -1) - phase, duties - duty_per_drive * drives
 
 
-def shunted(text):
-    """The same deck with 1 GOhm instead of 1 TOhm from every node to ground."""
-    if text.count("rshunt=1e12") != 1:
-        raise spice.SpiceError("the deck has no single rshunt option to raise")
-    return text.replace("rshunt=1e12", "rshunt=1e9")
-
-
 class Runner:
     """Deck runs of one corner, with the ngspice CPU time of each."""
 
@@ -521,7 +514,7 @@ class Runner:
                 raise
             (folder / "deck.log").rename(folder / "gmin_stepping.log")
             print(f"  {name}: operating point failed, rerun with 1 GOhm shunts", flush=True)
-            _, cpu = spice.run_timed(shunted(text), folder, "deck")
+            _, cpu = spice.run_timed(spice.shunted(text), folder, "deck")
         self.cpu[name] = cpu
         waves = read_waves(folder, -(-len(probes) // 100)) if probes else {}
         return waves, folder

@@ -258,11 +258,12 @@ def deck(corner, band, kind, vctrl=VMID, temperature=None, vdd=None, period=None
         "STEP": f"{step:.4e}",
         "STOP": f"{stop:.4e}",
     })
-    body = BENCH if not shunts else BENCH.replace("rshunt=1e12", "rshunt=1e9")
+    body = BENCH
     for key, value in replace.items():
         body = body.replace(key, value)
     title = f"Lipsq ring, band {band}, {kind}" + (f" at VCTRL {vctrl} V" if kind == "frequency" else "")
-    return "\n".join([title, header(corner, temperature, vdd), spice.netlist(CELLS), body])
+    text = "\n".join([title, header(corner, temperature, vdd), spice.netlist(CELLS), body])
+    return spice.shunted(text) if shunts else text
 
 
 def enable_source(start):

@@ -129,7 +129,6 @@ def run_timed(deck_text, folder, name="deck", osdi=(), cache=False):
 
 
 def _run(deck_text, folder, name, osdi):
-    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder, osdi)
     deck = folder / f"{name}.sp"
@@ -158,6 +157,21 @@ def file_digest(path):
     if not path.is_file():
         raise SpiceError(f"the deck reads {path}, which is missing")
     return hashlib.sha256(path.read_bytes()).hexdigest()
+
+
+def simulator_digest():
+    """Digest of the ngspice binary on the PATH, for keys of kept outputs."""
+    simulator = shutil.which("ngspice")
+    if simulator is None:
+        raise SpiceError("ngspice is not on the PATH")
+    return file_digest(Path(simulator).resolve())
+
+
+def shunted(text):
+    """The same deck with 1 GOhm instead of 1 TOhm from every node to ground."""
+    if text.count("rshunt=1e12") != 1:
+        raise SpiceError("the deck has no single rshunt option to raise")
+    return text.replace("rshunt=1e12", "rshunt=1e9")
 
 
 def used_lines(deck_text):
@@ -229,9 +243,9 @@ def deck_key(deck_text, name, osdi=()):
 
     That is the deck as used_lines gives it, the output name, the content of
     every compiled model and of every file that the deck includes (not its
-    path), and the simulator itself. A deck that names any other file (a cosimulation
-    library, a waveform source) is not cached, because its content is not in
-    the key.
+    path), and the simulator itself. A deck that names any other file (a
+    cosimulation library, a waveform source) is not cached, because its
+    content is not in the key.
     """
     digest = hashlib.sha256()
     keyed = []
@@ -250,10 +264,7 @@ def deck_key(deck_text, name, osdi=()):
     digest.update(name.encode())
     for library in [OSDI, *[Path(path) for path in osdi]]:
         digest.update(file_digest(library).encode())
-    simulator = shutil.which("ngspice")
-    if simulator is None:
-        raise SpiceError("ngspice is not on the PATH")
-    digest.update(file_digest(Path(simulator).resolve()).encode())
+    digest.update(simulator_digest().encode())
     return digest.hexdigest()
 
 

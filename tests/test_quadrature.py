@@ -332,10 +332,3 @@ def test_frequency_window_gives_up_on_a_stopped_ring():
     with pytest.raises(quadrature.spice.SpiceError):
         stopped.frequencies("band", 15, [0.325])
     assert len(stopped.stops) == quadrature.TUNE_LONGER + 1
-
-
-def test_shunted_deck_raises_the_shunts_once():
-    text = "Deck\n.option method=trap rshunt=1e12 klu\n.end\n"
-    assert "rshunt=1e9 " in quadrature.shunted(text)
-    with pytest.raises(spice.SpiceError):
-        quadrature.shunted("Deck\n.end\n")

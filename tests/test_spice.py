@@ -181,3 +181,10 @@ def test_key_of_an_include_follows_its_content_not_its_place(tmp_path):
     deck = "Divider\n.include {}\nV1 a 0 1\nR1 a 0 1k\n.end\n"
     assert spice.deck_key(deck.format(tmp_path / "one" / "wires.sp"), "deck") == \
         spice.deck_key(deck.format(tmp_path / "two" / "wires.sp"), "deck")
+
+
+def test_shunted_deck_raises_the_shunts_once():
+    text = "Deck\n.option method=trap rshunt=1e12 klu\n.end\n"
+    assert "rshunt=1e9 " in spice.shunted(text)
+    with pytest.raises(spice.SpiceError):
+        spice.shunted("Deck\n.end\n")
