@@ -92,6 +92,17 @@ Frequency detector start state
    period before a REF edge. In the loop the detector can still take the long
    way round after FD_EN rises.
 
+Detector delay set by the wire estimate
+   td came from two 2-fin inverters per path whose loads were mostly the
+   0.15 fF wire estimate. With every wire load doubled, td rose from 19.0 to
+   24.9 ps at ss, the detector gain fell from 3.84 to 3.68 µA/rad and the
+   model's bandwidth at 250 MHz fell to 5.93 MHz against 6. Each chain is now
+   a 4-fin stage driving an 8-fin stage, which drives the window gate and a
+   4-fin gate load, so gate load sets td: 13.4 ps at tt and 15.7 ps with the
+   wires doubled. The bandwidth at ss is 6.59 MHz, and 6.37 MHz doubled. A
+   chain without the gate load put tt near 10 MHz, and one with an 8-fin load
+   left ss at about 6.18 MHz doubled.
+
 Behavioural loop
 ----------------
 
