@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 requirements and the plan. Each row below is a fault that they showed with a
 failing case, the fix now in the plan, and the test or run that covers it.
-Where that test belongs to a part that is not built yet, the row says so and
-the part stands in ``signoff/pending``.
+Where a fix is still open, the row says so and the part stands in
+``signoff/pending``.
 
 Review of the plan
 ------------------
@@ -27,17 +27,18 @@ Review of the plan
        M·Rvi 78 kOhm·k), 6.5 to 9.0 MHz over both reference ends and the
        passive spread. The loop-gain factor k is measured and held within ±8 %.
      - Model bench (bandwidth at both reference ends, known-answer test of the
-       bandwidth routine, small phase modulation of the behavioural loop).
-       Not built yet.
+       bandwidth routine in tests/test_model.py, and the bench
+       ``modulation``, row ``model_modulation``, which checks the sampling
+       model against a small reference phase modulation of the behavioural
+       loop).
    * - 2
      - Ip·R = 0.125 V gives only ±5.6 % of fine range at gm·Rvi = 4, and the
        top band pair overlaps by 0.6 % with capacitors at +20 %.
      - major
      - Ip·R = 0.092 V, gm·Rvi of 10 or more, VMID at the window centre.
-     - At typical: benches/ring_tune.sp for every band at VCTRL 0.20, 0.325
-       and 0.45 V, with the fine range and each adjacent overlap in
-       doc/oscillator.rst. ``make ring-sweep`` repeats the sweep on the whole
-       deck and was not run. At every corner: the ring bench, not built yet.
+     - Ring bench at every corner: the fine range of every band
+       (``fine_min_pct``) and each adjacent overlap (row ``band_overlap``),
+       with the search error in row ``hold_margin``.
    * - 3
      - From 20° the ten-cycle drift after 300 ns is 1.5 to 3.0 ps, a 0.1 %
        preset error adds 3 ps, and the run takes 15 to 35 minutes.
@@ -45,24 +46,29 @@ Review of the plan
      - A 20 ns run with the detectors off measures the ring, the preset is
        corrected once, the loop starts 10° off and runs 400 ns, and the bench
        prints its CPU time.
-     - Loop bench (``lock_drift_ps``, ``loop_cpu_s``) and ``make preset-study``,
-       which runs tt with the corrected preset and 1.8 mV off it.
+     - Loop bench: the anchor run with the detectors held off places the
+       reference, the settling run prints ``lock_drift_ps`` (rows
+       ``lock_typical`` and ``lock_corners``) and the bench prints its CPU
+       time. ``make loop-corners`` runs the whole 400 ns transistor loop.
+       The study with the preset 1.8 mV off was run once on the first loop
+       and its target was removed with that loop.
    * - 4
      - In closed loop the monitor count moves by 2 at most, so a 1 % step never
        alarms, and a window opened at reset alarms while LOCK is high.
      - critical
      - HOLD self-test, windows start at LOCK rising or at HOLD, VCTRL leakage
        under 20 nA.
-     - Model bench and logic bench. Not built yet.
+     - Model bench, rows ``monitor_alarm`` and ``monitor_quiet``; logic bench
+       cases ``monitor_up``, ``monitor_down``, ``monitor_quiet`` and
+       ``hold_rule``.
    * - 5
      - Four decisions from band 8 never reach band 0, and a stopped divider
        reads as lock.
      - major
      - A fifth count, LOCK needs the last count within 64 ± 2, CAL_FAIL on a
        count below 32 or an end band more than 5 % off.
-     - Logic bench cases (target in band 0, in band 15, oscillator stopped).
-       Not built yet. The loop bench's own band search in Python reaches every
-       band.
+     - Logic bench cases ``band0_only``, ``band15_only`` and
+       ``stopped_oscillator``.
    * - 6
      - The detector gain is Ip/π only within ±td; one slope fitted to ±100 ps
        gives 0.61·Ip/π and a model bandwidth of 4.75 MHz.
@@ -77,23 +83,25 @@ Review of the plan
      - major
      - Buffer delay sigma 0.15 ps or less, budgets as sigmas, expected worst
        case 3.0°.
-     - Quadrature bench with mismatch on the ring alone and on the buffers
-       alone. Not built yet.
+     - Quadrature bench, which prints the worst case with mismatch on the
+       ring alone and on the buffers alone over the same seeds.
    * - 8
      - ringsrc flicker (about -85 dBc/Hz at 1 MHz) and VMID noise were left out
        of the jitter budget.
      - major
      - Ring and ringsrc share 2.0 ps, VMID is filtered and budgeted at 0.5 ps,
        2.2 ps RSS in total.
-     - .noise of ringsrc and VMID in the jitter budget. Not built yet.
+     - Model bench: .noise of ringsrc, bias and VMID in the jitter estimate,
+       each share printed, and row ``ringsrc_noise``.
    * - 9
      - The range rows assumed frequency falls as VCTRL rises, so the loop could
        be closed with positive feedback.
      - major
      - The plan states that frequency rises with VCTRL and that a lagging
        divider opens UP.
-     - Loop bench prints ``df_dvctrl_sign`` and ``vctrl_rise_mv`` from the
-       lagging start.
+     - Ring and loop benches print ``df_dvctrl_sign``; the loop bench's row
+       ``correction_sign`` needs VCTRL to rise while a lagging divider is
+       pulled in.
 
 Second review of the plan
 -------------------------
@@ -122,8 +130,8 @@ Each was checked with the shortest run that could show it.
        temperature and must be compensated (and the fine range sized for the
        remaining drift plus the search error), which moves Ip·R, the filter
        and the noise budget.
-     - Own row ``temperature_drift`` (at most 1.7 %) on the bench
-       ``temperature``. Listed in ``signoff/pending`` with its figure.
+     - Own row ``temperature_drift`` (at most 1.7 %) on the ring bench, with
+       the hold ledger in row ``hold_margin`` (findings 13 and 18).
    * - 11
      - Bandwidth and margin rest on the detector gain at lock, Ip/π, which
        holds only if both td windows open fully. A slope of 0.6 of 2·Ip/T at
@@ -134,18 +142,17 @@ Each was checked with the shortest run that could show it.
      - The pdvi bench fits the slope within ±td/2 from points 3 ps apart and
        prints its ratio to the outer slope (2.0 when the windows open fully).
        The model must take Kpd from that slope, not from Ip/π.
-     - ``make pdvi-skew``. The model's use of the measured slope is listed in
-       ``signoff/pending`` with the model.
+     - Model bench: ``kpd_ua_per_rad`` from the slope within ±td/2 sets the
+       bandwidth and margin rows. ``make pdvi-skew`` prints both slopes.
    * - 12
      - HOLD conflicts with loss-of-lock recovery. An alarm under HOLD restarts
        closure, which HOLD keeps open, so LOCK can rise on an open loop, and
        clearing HOLD leaves an arbitrary phase.
      - major
-     - Not built yet. The rule for the logic: under HOLD, LOCK is held low
-       and an alarm sets only ALARM, with no recovery. When HOLD clears, the
-       sequencer enters closure without counting a failure or setting
-       LOL_STICKY.
-     - Logic bench case, listed in ``signoff/pending`` with the logic.
+     - Under HOLD, LOCK is held low and an alarm sets only ALARM, with no
+       recovery. When HOLD clears, the sequencer enters closure without
+       counting a failure or setting LOL_STICKY.
+     - Logic bench case ``hold_rule``.
 
 Review of the first closed loop
 -------------------------------

@@ -5,10 +5,54 @@ The oscillator is a four-stage pseudo-differential ring (``ring``) whose only
 supply is a current, IRING, from a replica-biased source (``ringsrc``). The
 window centre VMID and the coarse current reference come from ``bias``. The
 frequency rises with VCTRL, and a 4-bit capacitor bank sets the band, with
-band 0 the fastest and band 15 the slowest.
+band 0 the fastest and band 15 the slowest. The netlists in ``circuits/``
+carry the reason for each size beside the device, and the datasheet gives
+the measured figures at every corner.
+
+Present design
+--------------
+
+``ring``
+    Each stage has a main inverter pair of 96 ``slvt`` fins, a feed-forward
+    pair of 72 fins from two stages back and a latch of 36 fins. Feed-forward
+    and latch together outweigh the main pair, so the common-mode pattern
+    with the even taps high has no stable point and the ring starts from any
+    state. Every tap carries a fixed 112 fF and a binary bank in steps of
+    17.8 fF. VRING sits near 0.40 V at 3.8 mA at tt.
+
+``ringsrc``
+    About two thirds of IRING at the window centre come straight from the
+    filtered coarse gate line (a 1108-fin copy of the bias diode). The rest
+    is the fine path: two flipped followers copy VCTRL and VMID onto the ends
+    of Rvi (785 Ohm times rscale), and the VMID side's shunt current is
+    mirrored 6 times into VRING. A replica leg at 5/277 of both shares feeds
+    the detector unit diodes IPB and INB, for Ip of about IRING/337.
+
+``bias``
+    The coarse reference is the lvt to slvt threshold step across Rref, with
+    a PTAT part from the fin ratio and two sram diodes that lower it as the
+    supply and temperature rise. Its gate line is filtered at about 13 kHz,
+    and VMID, a divider of VDD, at about 20 kHz. During the sequencer's Bias
+    step (SETTLE high) both filters are shorted, a boost of eighty diode legs
+    slews the coarse gate line, and a divider at 1/40 of the resistance
+    charges the loop filter through the preset switch.
+
+The ring bench judges range, overlap, fine range, drift, the hold ledger,
+start-up and the Bias step at every corner. The mismatch of the coarse
+reference and the supply pushing of the present bias are open findings of
+the design review (findings 49 and 52 of the review of the corners).
+
+The first oscillator
+--------------------
+
+The sections below describe the first oscillator, as it was designed before
+the review of the first closed loop. The repairs of findings 13 to 22
+replaced its coarse reference, its current source and its band bank, so its
+values (Rvi 9.1 kOhm, a 34x mirror, Ip = IRING/180) no longer hold. The
+sections are kept for the history of the design.
 
 Ring
-----
+~~~~
 
 Each stage drives its two complementary taps with a main inverter pair of
 192 ``slvt`` fins and holds them apart with a cross-coupled pair of 64 fins.
@@ -24,7 +68,7 @@ bit adds its capacitor, so the frequency falls as the code rises. The
 source 0.28 V of headroom at typical and 0.22 V at the slow corner.
 
 Current source
---------------
+~~~~~~~~~~~~~~
 
 IRING is a 34x copy, through a long-channel PMOS mirror, of the current that
 the VMID side of a degenerated follower pair sinks from the mirror diode.
@@ -51,7 +95,7 @@ EN low pulls the mirror gate and ICOARSE to VDD, IPB to VDD and INB to VSS,
 which stops the ring current, the tails and the detector bias.
 
 Bias
-----
+~~~~
 
 VMID comes from a 10.4 kOhm and 9.3 kOhm divider of VDD with 2 pF on its
 output, a 10 ns filter with 5 kOhm of source resistance. VMID is 0.465 of VDD,
@@ -61,7 +105,7 @@ through an NMOS enable switch. ICOARSE then carries (VDD - VSG)/Rc, about
 20 uA at typical. EN low opens the divider at VDD and the resistor at VSS.
 
 Ports
------
+~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +125,7 @@ Ports
      - ICOARSE sinks the coarse reference from the ringsrc diode.
 
 Benches
--------
+~~~~~~~
 
 The decks in ``benches/`` load every tap with one ``clkbuf`` and 10 fF, drive
 B3..B0 and EN through inverters from the supply, and feed VCTRL from a source
@@ -114,7 +158,7 @@ matrix.
        and the follower copy gain with its gm·Rvi.
 
 Results at the typical corner
------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The figures below are schematic results (estimated wire loads) from
 ``ring_tune.sp`` at tt, one run for each band and control voltage. Overlap is
@@ -296,7 +340,7 @@ IPB unit and 20.62 uA on the INB unit, and the power is as follows:
      - 0.41
 
 Corners
--------
+~~~~~~~
 
 The same deck ran every band at the three control voltages at ss and ff.
 
@@ -387,7 +431,7 @@ corner (0.65 at the fast corner). The loop-gain factor k therefore moves by
 more than 8 % over corners.
 
 Start-up
---------
+~~~~~~~~
 
 Every ``ring_tune.sp`` run starts with EN rising and every ring node at 0.
 ``ring_startup.sp`` ran bands 0 and 15 with 1 ns ramps, band 0 with a 10 ns
@@ -395,8 +439,8 @@ ramp and band 7 with a 100 ps ramp at tt, bands 0 (1 ns) and 15 (10 ns) at
 ss, and bands 0 (1 ns) and 15 (10 ns) at ff. Each run oscillated in the wanted
 mode, with taps 2 and 4 within 1.5 degrees of 90 and 180 degrees.
 
-Not run yet
------------
+Not run on the first oscillator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The corner crossings, the wire-doubling rerun, mismatch, and any noise
-analysis of the ring, ringsrc or VMID have not been run on these blocks.
+analysis of the ring, ringsrc or VMID were not run on these blocks.

@@ -137,4 +137,4 @@ benches at the crossings of lipsq/crossings.toml.
 - doc/datasheet.rst: ports, registers, start-up, operating conditions and every row with its figure and margin.
 - doc/design_review.rst: the faults found in the plan and in the design, and what covers them.
 - doc/failures.rst: design failures met on the way, with cause and fix.
-- doc/oscillator.rst: the first oscillator's design notes.
+- doc/oscillator.rst: the oscillator core as built, and the first oscillator's design notes.
