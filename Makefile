@@ -5,16 +5,29 @@ CORNER ?= tt
 VA_SOURCES := $(wildcard models/*.va)
 VA_MODELS := $(patsubst models/%.va,build/va/%.osdi,$(VA_SOURCES))
 
-.PHONY: all models test check signoff loop loop-corners spur-tolerance model-modulation ring quadrature model jitter logic logic-reset \
+.PHONY: all models logic-library test check signoff loop loop-corners spur-tolerance model-modulation ring quadrature model jitter logic logic-reset \
 	pdvi-skew bias-tilt loop-gain current-path current-noise ringsrc-ac ring-start ring-centring quadrature-settled wire-doubling check-wires crossings crossings-detector crossings-ring crossings-quadrature crossings-model crossings-table dividers clean
 
 all: models
 
-models: $(VA_MODELS)
+models: $(VA_MODELS) logic-library
 
 build/va/%.osdi: models/%.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
+
+# control logic for d_cosim
+LOGIC_SOURCES := rtl/lipsq_div_count.sv rtl/lipsq_ctrl.sv rtl/cosim/lipsq_ctrl_cosim.v
+LOGIC_LIBRARY := build/logic/lipsq_ctrl_cosim.so
+
+logic-library: $(LOGIC_LIBRARY)
+
+# Remove the old library first and require a new one, because vlnggen exits 0 after a Verilator error.
+$(LOGIC_LIBRARY): $(LOGIC_SOURCES)
+	@mkdir -p $(dir $@)
+	rm -rf $@ $(basename $@)_obj_dir
+	(cd $(dir $@) && ngspice vlnggen -- --top-module $(basename $(notdir $@)) $(abspath $^) >vlnggen.log 2>&1) \
+		&& test -f $@ || { echo "logic-library: the Verilator build failed, see $(dir $@)vlnggen.log" >&2; exit 1; }
 
 test: models
 	$(PYTHON) -m pytest -q tests

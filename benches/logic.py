@@ -41,9 +41,9 @@ def main(argv=None):
     folder = Path(args.folder or spice.ROOT / "build" / "logic" / "bench").resolve()
 
     try:
-        # build the logic for the co-simulation
-        print("logic: building lipsq_ctrl for d_cosim with Verilator", flush=True)
-        library = cosim.shared_logic()
+        # check the logic library that make built
+        print("logic: checking the d_cosim library of lipsq_ctrl", flush=True)
+        library = cosim.logic_library()
 
         # count unknown outputs after reset
         print(f"logic: running {RESET_TESTBENCH.name} in Icarus", flush=True)

@@ -1,7 +1,5 @@
 """Behavioural loop of Lipsq with the control logic co-simulated."""
 
-import fcntl
-import hashlib
 import math
 import re
 import subprocess
@@ -14,6 +12,7 @@ from lipsq import spice
 
 RTL = [spice.ROOT / "rtl" / "lipsq_div_count.sv", spice.ROOT / "rtl" / "lipsq_ctrl.sv"]
 WRAPPER = spice.ROOT / "rtl" / "cosim" / "lipsq_ctrl_cosim.v"
+LIBRARY = spice.ROOT / "build" / "logic" / "lipsq_ctrl_cosim.so"
 OSCILLATOR = spice.VERILOG_A / "lipsq_band_osc.osdi"
 
 DEFAULTS = {
@@ -105,52 +104,20 @@ def merged(params):
     return values
 
 
-def build_logic(folder, sources=None):
-    """Compile lipsq_ctrl for d_cosim through ngspice's vlnggen; return the library."""
+def logic_library(library=None, sources=None):
+    """The logic's d_cosim library that make logic-library built, checked against its sources."""
+    library = Path(library or LIBRARY)
     sources = [Path(path) for path in (sources or [*RTL, WRAPPER])]
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
+    if not library.is_file():
+        raise CosimError(f"missing logic library {library}; build it with make logic-library")
 
-    # build under a lock, because the runs of one folder may start together
-    with open(folder / "build.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        return _build_logic(folder, sources)
-
-
-def shared_logic(sources=None):
-    """The logic's library, built once for every bench that runs the same sources.
-
-    Its folder is named by a digest of the sources and the simulator, so a
-    bench that runs changed logic builds its own.
-    """
-    sources = [Path(path) for path in (sources or [*RTL, WRAPPER])]
-    return build_logic(logic_folder(sources), sources)
-
-
-def logic_folder(sources):
-    """Shared build folder named by the content of the sources and the simulator."""
-    digest = hashlib.sha256()
+    # refuse a library that predates a source, as make would rebuild it
+    built = library.stat().st_mtime
     for path in sources:
-        digest.update(path.name.encode())
-        digest.update(spice.file_digest(path).encode())
-    digest.update(spice.simulator_digest().encode())
-    return spice.CACHE.parent / "verilator" / digest.hexdigest()[:24]
-
-
-def _build_logic(folder, sources):
-    library = folder / f"{Path(sources[-1]).stem}.so"
-    if library.is_file() and all(library.stat().st_mtime > path.stat().st_mtime for path in sources):
-        return library
-    # A failed build leaves no library, because vlnggen can exit 0 after a Verilator error.
-    library.unlink(missing_ok=True)
-    for stale in folder.glob("*_obj_dir"):
-        subprocess.run(["rm", "-rf", str(stale)], check=True)
-    command = ["ngspice", "vlnggen", "--", "--top-module", sources[-1].stem, *map(str, sources)]
-    with open(folder / "vlnggen.log", "w") as log:
-        status = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                stdin=subprocess.DEVNULL).returncode
-    if status != 0 or not library.is_file():
-        raise CosimError(f"Verilator build of the logic failed; see {folder / 'vlnggen.log'}")
+        if not path.is_file():
+            raise CosimError(f"missing logic source {path}")
+        if path.stat().st_mtime > built:
+            raise CosimError(f"logic library {library} is older than {path.name}; rebuild it with make logic-library")
     return library
 
 
@@ -359,7 +326,7 @@ def read_wave(folder):
 
 def run(params, stimulus, folder, library=None):
     """Run one count-limited transient of the loop and read its events and phase."""
-    library = library or shared_logic()
+    library = library or logic_library()
     folder = Path(folder)
     for stale in ("events.vcd", "wave.txt"):
         (folder / stale).unlink(missing_ok=True)
@@ -521,7 +488,7 @@ def loop_figures(params, folder, report=lambda line: None):
     HOLD low. It then takes a +1 % and a -1 % step under HOLD, each from the
     frequency of lock and each in windows of its own.
     """
-    library = shared_logic()
+    library = logic_library()
     params = {**params, "fref_hz": 250e6}
     hold = HOLD_CYCLE + QUIET_WINDOWS * MONITOR_CYCLES
     stimulus, up_step, clear, down_step = both_steps_stimulus(hold)

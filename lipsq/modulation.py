@@ -110,7 +110,7 @@ def run_tone(params, freq_hz, folder, library):
 def sweep(params, relative, folder, workers=2):
     """Measured and modelled transfer at frequencies relative to the model's bandwidth."""
     folder = Path(folder)
-    library = cosim.shared_logic()
+    library = cosim.logic_library()
     guess = model.bandwidth_hz(locked_loop(params, cosim.merged(params)["vmid_v"]))
     freqs = [guess * factor for factor in relative]
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:

@@ -1,6 +1,8 @@
+import importlib
 import math
 import os
-import shutil
+import re
+import subprocess
 import time
 
 import numpy as np
@@ -300,34 +302,77 @@ def test_judge_lists_each_miss():
     assert len(cosim.judge(case, result_of(events, steady(0.0)))) == 3
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
 def test_reset_testbench_runs_clean(tmp_path):
     figures = cosim.run_icarus(cosim.spice.ROOT / "rtl" / "tb" / "lipsq_ctrl_tb.sv", tmp_path)
     assert figures["reset_unknowns"] == 0
     assert figures["register_failures"] == 0
 
 
-@pytest.mark.skipif(shutil.which("verilator") is None, reason="needs Verilator")
 def test_broken_logic_build_fails(tmp_path):
-    (tmp_path / "build").mkdir()
-    (tmp_path / "build" / "broken.so").write_text("stale")
+    print("building a broken module with make logic-library")
+    library = tmp_path / "build" / "broken.so"
+    library.parent.mkdir()
+    library.write_text("stale")
     source = tmp_path / "broken.v"
     source.write_text("module broken(input wire [1:0] in, output wire [1:0] out);\nassign out = in +;\nendmodule\n")
-    os.utime(source, (time.time() + 10, time.time() + 10))
-    with pytest.raises(cosim.CosimError):
-        cosim.build_logic(tmp_path / "build", [source])
-    assert not (tmp_path / "build" / "broken.so").exists()
+    os.utime(library, (time.time() - 10, time.time() - 10))
+    command = ["make", "-s", "logic-library", f"LOGIC_LIBRARY={library}", f"LOGIC_SOURCES={source}"]
+    done = subprocess.run(command, cwd=spice.ROOT, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "Verilator build failed" in done.stderr
+    assert not library.exists()
 
 
-def test_shared_build_folder_follows_the_sources(tmp_path):
-    first = tmp_path / "a.sv"
-    second = tmp_path / "b.v"
-    first.write_text("module a; endmodule\n")
-    second.write_text("module b; endmodule\n")
-    folder = cosim.logic_folder([first, second])
-    assert cosim.logic_folder([first, second]) == folder
-    first.write_text("module a; wire x; endmodule\n")
-    assert cosim.logic_folder([first, second]) != folder
-    second.unlink()
-    with pytest.raises(spice.SpiceError):
-        cosim.logic_folder([first, second])
+def test_make_builds_the_sources_that_the_benches_check():
+    done = subprocess.run(["make", "-s", "-p", "-n", "logic-library"], cwd=spice.ROOT, capture_output=True, text=True)
+    found = re.search(r"^LOGIC_SOURCES := (.+)$", done.stdout, re.MULTILINE)
+    assert found, done.stderr
+    assert [spice.ROOT / name for name in found.group(1).split()] == [*cosim.RTL, cosim.WRAPPER]
+    assert re.search(rf"^LOGIC_LIBRARY := {cosim.LIBRARY.relative_to(spice.ROOT)}$", done.stdout, re.MULTILINE)
+
+
+def logic_files(tmp_path):
+    sources = [tmp_path / "a.sv", tmp_path / "b.v"]
+    for path in sources:
+        path.write_text("module a; endmodule\n")
+    library = tmp_path / "logic.so"
+    library.write_text("library")
+    now = time.time()
+    for path in sources:
+        os.utime(path, (now - 20, now - 20))
+    os.utime(library, (now - 10, now - 10))
+    return library, sources
+
+
+def test_logic_library_newer_than_its_sources_is_used(tmp_path):
+    library, sources = logic_files(tmp_path)
+    assert cosim.logic_library(library, sources) == library
+
+
+def test_missing_logic_library_fails(tmp_path):
+    library, sources = logic_files(tmp_path)
+    library.unlink()
+    with pytest.raises(cosim.CosimError, match="make logic-library"):
+        cosim.logic_library(library, sources)
+
+
+@pytest.mark.parametrize("index", [0, 1])
+def test_logic_library_older_than_a_source_fails(tmp_path, index):
+    library, sources = logic_files(tmp_path)
+    os.utime(sources[index], None)
+    with pytest.raises(cosim.CosimError, match=sources[index].name):
+        cosim.logic_library(library, sources)
+
+
+def test_logic_library_with_a_missing_source_fails(tmp_path):
+    library, sources = logic_files(tmp_path)
+    sources[1].unlink()
+    with pytest.raises(cosim.CosimError, match="b.v"):
+        cosim.logic_library(library, sources)
+
+
+def test_logic_bench_fails_without_the_library(tmp_path, monkeypatch, capsys):
+    bench = importlib.import_module("benches.logic")
+    monkeypatch.setattr(cosim, "LIBRARY", tmp_path / "absent.so")
+    assert bench.main(["--folder", str(tmp_path / "bench")]) == 1
+    assert "logic bench failed: missing logic library" in capsys.readouterr().out
