@@ -580,11 +580,11 @@ CPU time
 The sign-off runs its benches on half the cores (``SIGNOFF_JOBS``), because
 each bench runs up to two simulations at once. With every core busy a loop
 transistor run took 918 to 939 s of CPU time, and 590 s in a run on four
-jobs, but the clean-clone run on four jobs took 1081 s for it. A deck that two benches run alike
-(the ring and detector runs that the loop bench repeats from the model bench)
-runs once, and its outputs are kept in build/cache by the content of the deck,
-its includes, the compiled models and the simulator. The co-simulated logic is
-built once for every bench that runs the same sources.
+jobs, but the clean-clone run on four jobs took 1081 s for it. Every bench
+runs each of its decks itself, in its own folder. The co-simulated logic is
+built by ``make logic-library`` before the sign-off, as the Verilog-A models
+are, and the logic, model and modulation benches refuse a library that is
+missing or older than its sources.
 
 The clean-clone run of .ci/run on the release's circuits took 61 minutes of
 wall time and 203 CPU-minutes (user and system time of every process) on 8
@@ -592,8 +592,10 @@ cores, the four planted faults included, and ended in SIGNOFF OPEN. Its
 benches took, in CPU-minutes at tt, ss and ff: loop 32.7, 32.9 and 40.7,
 model 6.3, 6.6 and 6.7, ring 5.8, 4.8 and 8.0, quadrature 4.8, 4.5 and 4.8,
 logic 5.7 and modulation 2.4. The planted detector fault reran the model
-bench in 5.2, 4.7 and 4.4 CPU-minutes, its unchanged ring runs taken from the
-cache. The loop benches set the wall time: the sign-off started them 8
+bench in 5.2, 4.7 and 4.4 CPU-minutes. That run still kept a cache of
+ngspice outputs, from which the fault's unchanged ring runs and the loop
+benches' repeated ring and detector runs were taken at no CPU time, so a run
+without it costs more than these figures. The loop benches set the wall time: the sign-off started them 8
 minutes in, after the first ring and model runs, and the one at ff ran 40
 minutes of the 49 that the benches took. The same transistor run of the loop cost between 590 and
 1081 s of CPU time in different runs on this machine, so these figures move

@@ -229,7 +229,7 @@ def skew_deck(corner, levels, skews_ps, cycle_ps, cells_text, lengths_ps=None):
 def run_skews(corner, folder, levels, skews, cycle_ps, period_ps, cells_text, lengths_ps=None):
     """Mean currents in uA at the reference period a level and skew, and the supply power in uW."""
     deck = skew_deck(corner, levels, skews, cycle_ps, cells_text, lengths_ps)
-    log, cpu = spice.run_timed(deck, folder, "pdvi_skew", cache=True)
+    log, cpu = spice.run_timed(deck, folder, "pdvi_skew")
     cycles = range(WARM_CYCLES, WARM_CYCLES + len(skews))
     names = [f"charge_{level}_{k}" for level in levels for k in cycles]
     values = read_measures(log, names + [f"power_{level}_uw" for level in levels])
@@ -324,7 +324,7 @@ def leakage_deck(corner, temperature, cells_text):
 
 def run_leakage(corner, folder, temperature, cells_text):
     """Current into VCTRL in nA from pdvi, fd and the filter's preset switch, a state and level."""
-    log, cpu = spice.run_timed(leakage_deck(corner, temperature, cells_text), folder, "leakage", cache=True)
+    log, cpu = spice.run_timed(leakage_deck(corner, temperature, cells_text), folder, "leakage")
     blocks = (*BLOCKS, "preset")
     names = [f"leak_{block}_{level}_{state}" for state in LEAKAGE_STATES for level in LEVELS for block in blocks]
     values = read_measures(log, names)

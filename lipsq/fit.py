@@ -204,8 +204,7 @@ class RingRuns:
         folder = self.folder / name
         print(f"  ring {self.corner}: {name}, band {band}, VCTRL {vctrl:.3f} V, "
               f"supply {supply_offset * 1e3:+.0f} mV, {stop * 1e9:.2f} ns", flush=True)
-        _, cpu = spice.run_timed(ring_deck(self.corner, band, vctrl, stop, supply_offset), folder, "ring",
-                                   cache=True)
+        _, cpu = spice.run_timed(ring_deck(self.corner, band, vctrl, stop, supply_offset), folder, "ring")
         with self.lock:
             self.cpu += cpu
         time, difference, probe_p, probe_n = read_taps(folder)
