@@ -10,8 +10,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "lipsq.limits.toml"
 CROSSINGS = ROOT / "lipsq" / "crossings.toml"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-OSDI = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
 VERILOG_A = ROOT / "build" / "va"
 MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
@@ -26,6 +24,19 @@ FATAL = re.compile(
 
 class SpiceError(RuntimeError):
     pass
+
+
+def kit_root():
+    """The folder of the installed PDKs, from PDK_ROOT."""
+    value = os.environ.get("PDK_ROOT")
+    if not value:
+        raise SpiceError("PDK_ROOT is not set; it must name the folder that holds asap7")
+    return Path(value)
+
+
+def osdi_library():
+    """The compiled BSIM-CMG model of ASAP7."""
+    return kit_root() / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
 
 
 def corners():
@@ -70,7 +81,7 @@ def header(corner_name, seed=1, temperature=None):
     corner = dict(corners()[corner_name])
     if temperature is not None:
         corner["temp"] = temperature
-    model = PDK_ROOT / "asap7" / "models" / "ngspice" / MODEL_FILES[corner["process"]]
+    model = kit_root() / "asap7" / "models" / "ngspice" / MODEL_FILES[corner["process"]]
     lines = [
         f"* {corner_name}",
         f".include {model}",
@@ -96,7 +107,7 @@ def levels(names):
 
 
 def write_spiceinit(folder, osdi=()):
-    libraries = [OSDI, *[Path(path) for path in osdi]]
+    libraries = [osdi_library(), *[Path(path) for path in osdi]]
     for library in libraries:
         if not library.is_file():
             raise SpiceError(f"missing compiled model {library}")

@@ -1,3 +1,7 @@
+import os
+import subprocess
+import sys
+
 import pytest
 
 from lipsq import spice
@@ -29,9 +33,37 @@ def test_header_of_each_corner():
 
 
 def test_missing_model_library_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(spice, "OSDI", tmp_path / "absent.osdi")
-    with pytest.raises(spice.SpiceError):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(spice.SpiceError, match="bsimcmg.osdi"):
         spice.write_spiceinit(tmp_path)
+
+
+@pytest.mark.parametrize("value", [None, ""])
+def test_missing_kit_root_names_pdk_root(tmp_path, monkeypatch, value):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    if value is None:
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+    else:
+        monkeypatch.setenv("PDK_ROOT", value)
+    for use in (lambda: spice.header("tt"), lambda: spice.write_spiceinit(tmp_path),
+                lambda: spice.run_timed("Empty\n.end\n", tmp_path / "run")):
+        with pytest.raises(spice.SpiceError, match="PDK_ROOT"):
+            use()
+    assert not (tmp_path / "run" / "deck.log").exists()
+
+
+def test_modules_import_without_pdk_root():
+    environment = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    modules = sorted(f"lipsq.{path.stem}" for path in (spice.ROOT / "lipsq").glob("*.py") if path.stem != "__init__")
+    command = [sys.executable, "-c", f"import {', '.join(modules)}"]
+    subprocess.run(command, cwd=spice.ROOT, env=environment, check=True)
+
+
+def test_kit_root_follows_pdk_root(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert spice.osdi_library() == tmp_path / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    assert f".include {tmp_path / 'asap7' / 'models' / 'ngspice' / '7nm_FF.pm'}" in spice.header("ff")
 
 
 def test_signoff_header_takes_another_temperature(tmp_path, monkeypatch):
