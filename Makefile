@@ -5,10 +5,21 @@ CORNER ?= tt
 VA_SOURCES := $(wildcard models/*.va)
 VA_MODELS := $(patsubst models/%.va,build/va/%.osdi,$(VA_SOURCES))
 
-.PHONY: all models logic-library test check signoff loop loop-corners spur-tolerance model-modulation ring quadrature model jitter logic logic-reset \
+.PHONY: all setup check-tools models logic-library test check signoff loop loop-corners spur-tolerance model-modulation ring quadrature model jitter logic logic-reset \
 	pdvi-skew bias-tilt loop-gain current-path current-noise ringsrc-ac ring-start ring-centring quadrature-settled wire-doubling check-wires crossings crossings-detector crossings-ring crossings-quadrature crossings-model crossings-table dividers clean
 
 all: models
+
+# install the Python packages and check the tools
+TOOLS := ngspice openvaf signoff verilator iverilog vvp g++ make
+
+setup: check-tools
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+check-tools:
+	@missing=""; for tool in $(TOOLS); do command -v $$tool >/dev/null || missing="$$missing $$tool"; done; \
+	if [ -n "$$missing" ]; then echo "setup: missing$$missing" >&2; exit 1; fi
+	@test -d "$$PDK_ROOT/asap7" || { echo "setup: PDK_ROOT must name the folder that holds asap7" >&2; exit 1; }
 
 models: $(VA_MODELS) logic-library
 
@@ -39,14 +50,14 @@ SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n > 4 ? n / 2 : n )))
 signoff: models
 	signoff run -j $(SIGNOFF_JOBS) signoff/lipsq.toml
 
-check: test check-wires signoff
+check: setup test check-wires signoff
 
 # wire load on every local net of the block netlists
 check-wires:
 	$(PYTHON) -m lipsq.wires circuits/*.sp
 
 # closed loop on the two-run fallback, with its lock transient plot
-loop: models
+loop: setup models
 	$(PYTHON) benches/loop.py --corner $(CORNER) --folder build/loop/$(CORNER)
 	$(PYTHON) doc/plots/lock_transient.py build/loop/$(CORNER) doc/plots/lock_transient.png
 

@@ -106,7 +106,7 @@ beside it.
 
 ## Running it
 
-Build the Verilog-A models and run the closed loop at the typical corner, which
+Build the Verilog-A models and the logic library, and run the closed loop at the typical corner, which
 also draws the lock plot into doc/plots/lock_transient.png:
 
     make loop
@@ -118,8 +118,12 @@ Run the tests, which is what CI runs:
 `make check` runs the pytest suite, the wire-load check of the block netlists
 (`make check-wires`) and then `signoff run signoff/lipsq.toml` on half the
 cores.
-signoff is the project's sign-off command and must be installed on the machine,
-with ngspice, OpenVAF, Verilator and Icarus. Only a run whose last line reads
+Both commands first run `make setup`, which installs the pinned Python
+packages of requirements.txt. It stops when ngspice, OpenVAF, signoff,
+Verilator, Icarus (iverilog and vvp), g++ or make is missing, and names each
+one, or when PDK_ROOT does not hold asap7. These tools must be installed on the
+machine, and CI (.ci/run) installs make, g++ and patch from Debian first.
+signoff is the project's sign-off command. Only a run whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in signoff/pending, which CI prints.
 
