@@ -106,8 +106,9 @@ beside it.
 
 ## Running it
 
-Build the Verilog-A models and the logic library, and run the closed loop at the typical corner, which
-also draws the lock plot into doc/plots/lock_transient.png:
+Build the Verilog-A models and the logic library, and run the closed loop at
+the typical corner, which also draws the lock plot into
+doc/plots/lock_transient.png:
 
     make loop
 
