@@ -12,8 +12,6 @@ from lipsq import model, modulation, spice  # noqa: E402
 
 REFERENCES_HZ = (250e6, 312.5e6)
 RELATIVE = (0.3, 0.8, 0.9, 1.0, 1.1, 1.25)
-# largest bandwidth difference that the check accepts, half the agreement row's 20 %
-LIMIT_PCT = 10.0
 
 
 def main(argv=None):
@@ -27,12 +25,18 @@ def main(argv=None):
         name = f"{fref / 1e6:g}".replace(".", "p")
         print(f"modulation: {fref / 1e6:g} MHz reference, {len(RELATIVE)} tones of "
               f"{modulation.AMPLITUDE_S * 1e12:.0f} ps", flush=True)
-        points, loop = modulation.sweep({"fref_hz": fref}, RELATIVE, folder / name)
+        try:
+            points, loop = modulation.sweep({"fref_hz": fref}, RELATIVE, folder / name)
+            measured = modulation.bandwidth_from_points(points)
+        except (spice.SpiceError, ValueError) as error:
+            print(f"model modulation bench failed: {error}")
+            return 1
+
+        # print both transfers and the bandwidths
         print("  tone (MHz)  measured (dB, deg)  model (dB, deg)")
         for point in points:
             print(f"  {point.freq_hz / 1e6:9.3f}  {point.measured_db:+7.3f} {math.degrees(math.atan2(point.measured.imag, point.measured.real)):+7.1f}"
                   f"  {point.modelled_db:+7.3f} {math.degrees(math.atan2(point.modelled.imag, point.modelled.real)):+7.1f}")
-        measured = modulation.bandwidth_from_points(points)
         modelled = model.bandwidth_hz(loop)
         error = 100 * (modelled - measured) / measured
         worst = max(worst, abs(error))
@@ -41,17 +45,11 @@ def main(argv=None):
         print(f"bandwidth_model_{name}_mhz = {modelled / 1e6:.3f}")
         print(f"bandwidth_error_{name}_pct = {error:+.2f}")
         print(f"cpu_{name}_s = {sum(point.cpu_s for point in points):.1f}")
+
+    # print the worst error for its row to judge
     print(f"bandwidth_error_max_pct = {worst:.2f}")
-    if worst > LIMIT_PCT:
-        print(f"model modulation check failed: the model's bandwidth is {worst:.1f} % off the behavioural loop's",
-              file=sys.stderr)
-        return 1
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SpiceError, ValueError) as error:
-        print(f"model modulation check failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(main())

@@ -1,9 +1,11 @@
+import importlib
 import math
+import types
 
 import numpy as np
 import pytest
 
-from lipsq import cosim, modulation
+from lipsq import cosim, model, modulation
 
 
 def test_sine_fit_known_amplitude_and_phase():
@@ -75,3 +77,50 @@ def test_model_of_the_behavioural_loop():
     assert loop.kvco_hz_per_v == pytest.approx(5e9 * 0.96)
     assert loop.kpd_a_per_rad == pytest.approx(13e-6 / math.pi)
     assert math.isinf(loop.pole_hz)
+
+
+def fake_sweep(monkeypatch, errors_pct):
+    """Sweeps whose model bandwidth lies errors_pct off a measured 6 MHz, one a reference."""
+    bench = importlib.import_module("benches.model_modulation")
+    errors = iter(errors_pct)
+
+    def sweep(params, relative, folder):
+        loop = types.SimpleNamespace(vlock_v=0.325, error_pct=next(errors))
+        return [modulation.Point(6e6, 0.7, 0.7, 1.5)], loop
+
+    monkeypatch.setattr(modulation, "sweep", sweep)
+    monkeypatch.setattr(modulation, "bandwidth_from_points", lambda points: 6e6)
+    monkeypatch.setattr(model, "bandwidth_hz", lambda loop: 6e6 * (1 + loop.error_pct / 100))
+    return bench
+
+
+@pytest.mark.parametrize("errors_pct", [(25.0, -5.0), (-5.0, 25.0), (-25.0, 5.0)])
+def test_modulation_bench_prints_its_worst_and_passes_above_the_limit(tmp_path, monkeypatch, capsys, errors_pct):
+    bench = fake_sweep(monkeypatch, errors_pct)
+    assert bench.main(["--folder", str(tmp_path)]) == 0
+    output = capsys.readouterr().out
+    assert "bandwidth_error_max_pct = 25.00\n" in output
+    assert f"bandwidth_error_250_pct = {errors_pct[0]:+.2f}\n" in output
+    assert f"bandwidth_error_312p5_pct = {errors_pct[1]:+.2f}\n" in output
+    assert "bandwidth_model_250_mhz = " in output
+
+
+@pytest.mark.parametrize("failure", [cosim.CosimError("LOCK never rose"), ValueError("the points do not straddle -3 dB")])
+def test_modulation_bench_fails_when_a_run_fails(tmp_path, monkeypatch, capsys, failure):
+    bench = fake_sweep(monkeypatch, (1.0, 1.0))
+
+    def broken(points):
+        raise failure
+
+    monkeypatch.setattr(modulation, "bandwidth_from_points", broken)
+    assert bench.main(["--folder", str(tmp_path)]) == 1
+    output = capsys.readouterr().out
+    assert f"model modulation bench failed: {failure}" in output
+    assert "bandwidth_error_max_pct" not in output
+
+
+def test_modulation_bench_fails_without_the_logic_library(tmp_path, monkeypatch, capsys):
+    bench = importlib.import_module("benches.model_modulation")
+    monkeypatch.setattr(cosim, "LIBRARY", tmp_path / "absent.so")
+    assert bench.main(["--folder", str(tmp_path)]) == 1
+    assert "model modulation bench failed: missing logic library" in capsys.readouterr().out
