@@ -40,6 +40,7 @@ module lipsq_ctrl #(
   localparam int unsigned HealthyCycles = 1024;
   localparam int unsigned MonitorCycles = 1024;
   localparam int unsigned MonitorMargin = 10;
+  localparam int unsigned WatchCycles = 8;
 
   // DIV8 gives two edges a reference cycle in lock
   localparam int unsigned ShortTarget = 2 * ShortCycles;
@@ -82,7 +83,11 @@ module lipsq_ctrl #(
   logic [3:0]            band_q, kept_band_q;
   logic [CountWidth-1:0] start_q, kept_count_q;
   logic [1:0]            fail_count_q;
+  logic [1:0]            oor_sync_q;
   logic                  oor_q;
+  logic                  ref_toggle_q, ref_lost;
+  logic [1:0]            ref_gap_q;
+  logic                  gap_set, ref_gap, lose_lock, lock_q;
   logic [6:0]            oor_low_q;
 
   logic [CountWidth-1:0] search_count, search_length, search_target;
@@ -100,6 +105,8 @@ module lipsq_ctrl #(
   logic [10:0]           mon_timer_q;
   logic [CountWidth-1:0] mon_start_q, mon_count, mon_count_q;
   logic                  mon_judge, mon_alarm, mon_stopped;
+  logic                  window_toggle_q, window_echo;
+  logic [1:0]            echo_sync_q;
 
   logic [7:0] read_data;
 
@@ -119,23 +126,50 @@ module lipsq_ctrl #(
 
   assign rst_n = reset_q[1];
 
-  // count DIV8 through the one crossing
+  // toggle on every reference edge for the watchdog
+  // The toggle takes the pin reset, so it runs before the reset synchroniser releases.
+  always_ff @(posedge clk or negedge RST_N) begin
+    if (!RST_N) ref_toggle_q <= 1'b0;
+    else ref_toggle_q <= ~ref_toggle_q;
+  end
+
+  // count DIV8 and watch the reference in the DIV8 domain
   lipsq_div_count #(
-    .Width(CountWidth)
+    .Width      (CountWidth),
+    .WatchCycles(WatchCycles)
   ) u_div_count (
-    .clk_i  (clk),
-    .rst_ni (RST_N),
-    .div8_i (DIV8),
-    .count_o(div_count)
+    .clk_i          (clk),
+    .rst_ni         (RST_N),
+    .div8_i         (DIV8),
+    .ref_toggle_i   (ref_toggle_q),
+    .window_toggle_i(window_toggle_q),
+    .count_o        (div_count),
+    .ref_lost_o     (ref_lost),
+    .window_echo_o  (window_echo)
   );
 
-  // sample OOR
-  // The detector's own flip-flop sets OOR on the rising reference edge, so OOR
-  // is already in this domain and needs no synchroniser.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) oor_q <= 1'b0;
-    else oor_q <= OOR;
+  // hold a reference gap until two edges after the reference returns
+  // The watchdog sets this pair without a reference edge, as a reset
+  // synchroniser would, so LOCK falls while the reference is stopped. The pin
+  // reset sets it too, and it clears on the edge that releases rst_n.
+  assign gap_set = ref_lost || !RST_N;
+
+  always_ff @(posedge clk or posedge gap_set) begin
+    if (gap_set) ref_gap_q <= 2'b11;
+    else ref_gap_q <= {ref_gap_q[0], 1'b0};
   end
+
+  assign ref_gap = ref_gap_q[1];
+
+  // synchronise OOR
+  // fd's flop sets OOR from the buffered reference, tens of picoseconds after
+  // the edge that samples it here.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) oor_sync_q <= 2'b00;
+    else oor_sync_q <= {oor_sync_q[0], OOR};
+  end
+
+  assign oor_q = oor_sync_q[1];
 
   // write the control registers
   assign write_ctrl = REG_WE && (REG_ADDR == AddrCtrl);
@@ -193,7 +227,7 @@ module lipsq_ctrl #(
       lock_window_ok_q <= 1'b0;
       lock_timer_q     <= '0;
       lock_start_q     <= '0;
-    end else if (!(state_q == StateClose || state_q == StateLock || state_q == StateHold)) begin
+    end else if (ref_gap || !(state_q == StateClose || state_q == StateLock || state_q == StateHold)) begin
       lock_running_q   <= 1'b0;
       lock_window_ok_q <= 1'b0;
     end else if (!lock_running_q || (state_q == StateClose && state_prev_q != StateClose)) begin
@@ -211,42 +245,57 @@ module lipsq_ctrl #(
   end
 
   assign lock_count = div_count - lock_start_q;
-  assign lock_judge = lock_running_q && (lock_timer_q == 6'(ShortCycles))
+  assign lock_judge = lock_running_q && !ref_gap && (lock_timer_q == 6'(ShortCycles))
                       && !(state_q == StateClose && state_prev_q != StateClose);
   assign lock_stopped = lock_judge && (lock_count < CountWidth'(ShortCycles));
 
   // judge 1,024-cycle monitor windows
   // A window starts when LOCK rises or HOLD is entered, and the first full
-  // window after that is the first one judged.
+  // window after that is the first one judged. A reference gap restarts the
+  // window, because its count would span the gap.
   assign mon_active = monitor_q && (state_q == StateLock || state_q == StateHold);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      mon_running_q <= 1'b0;
-      mon_timer_q   <= '0;
-      mon_start_q   <= '0;
-      mon_count_q   <= '0;
-    end else if (!mon_active) begin
+      mon_running_q   <= 1'b0;
+      mon_timer_q     <= '0;
+      mon_start_q     <= '0;
+      mon_count_q     <= '0;
+      window_toggle_q <= 1'b0;
+    end else if (!mon_active || ref_gap) begin
       mon_running_q <= 1'b0;
     end else if (!mon_running_q || state_q != state_prev_q) begin
-      mon_running_q <= 1'b1;
-      mon_timer_q   <= 11'd1;
-      mon_start_q   <= div_count;
+      mon_running_q   <= 1'b1;
+      mon_timer_q     <= 11'd1;
+      mon_start_q     <= div_count;
+      window_toggle_q <= ~window_toggle_q;
     end else if (mon_judge) begin
-      mon_count_q <= mon_count;
-      mon_timer_q <= 11'd1;
-      mon_start_q <= div_count;
+      mon_count_q     <= mon_count;
+      mon_timer_q     <= 11'd1;
+      mon_start_q     <= div_count;
+      window_toggle_q <= ~window_toggle_q;
     end else begin
       mon_timer_q <= mon_timer_q + 1'b1;
     end
   end
 
+  // bring the DIV8 domain's echo of the window toggle back
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) echo_sync_q <= 2'b00;
+    else echo_sync_q <= {echo_sync_q[0], window_echo};
+  end
+
   assign mon_count = div_count - mon_start_q;
-  assign mon_judge = mon_active && mon_running_q && (state_q == state_prev_q)
+  assign mon_judge = mon_active && mon_running_q && !ref_gap && (state_q == state_prev_q)
                      && (mon_timer_q == 11'(MonitorCycles));
   assign mon_alarm = mon_judge && (distance(mon_count, CountWidth'(MonitorTarget))
                                    > CountWidth'(MonitorMargin));
-  assign mon_stopped = mon_judge && (mon_count < CountWidth'(MonitorCycles));
+  // A DIV8 domain that did not echo the window's toggle has stopped. The count
+  // can't tell, because it is taken modulo the counter's length.
+  assign mon_stopped = mon_judge && (echo_sync_q[1] != window_toggle_q);
+
+  // lose lock on OOR, a monitor alarm or a reference gap
+  assign lose_lock = state_q == StateLock && !hold_q && (oor_q || mon_alarm || ref_gap);
 
   // step the sequencer
   always_ff @(posedge clk or negedge rst_n) begin
@@ -276,6 +325,13 @@ module lipsq_ctrl #(
         band_q       <= manual_q ? band_set_q : StartBand;
         fail_count_q <= '0;
         lol_sticky_q <= 1'b0;
+      end else if (ref_gap && (state_q == StateBias || state_q == StateSearch)) begin
+        // restart the search, because its counts span the gap
+        state_q    <= StateBias;
+        timer_q    <= 11'd1;
+        band_q     <= manual_q ? band_set_q : StartBand;
+        step_q     <= '0;
+        counting_q <= 1'b0;
       end else if (lock_stopped || mon_stopped) begin
         // A count below half its target means a stopped oscillator or divider.
         state_q <= StateFail;
@@ -291,10 +347,15 @@ module lipsq_ctrl #(
           end
 
           StateSearch: begin
-            if (!counting_q) begin
+            if (manual_q && (counting_q || band_q != band_set_q)) begin
+              // take BAND_SET, also when MANUAL_BAND is written during the search
+              band_q     <= band_set_q;
+              counting_q <= 1'b0;
+              timer_q    <= 11'd1;
+            end else if (!counting_q) begin
               if (timer_q == 11'(SettleCycles)) begin
                 if (manual_q) begin
-                  state_q   <= StateClose;
+                  state_q   <= state_e'(hold_q ? StateHold : StateClose);
                   timer_q   <= 11'd1;
                   oor_low_q <= '0;
                 end else begin
@@ -326,7 +387,7 @@ module lipsq_ctrl #(
                 if (final_out_of_reach) begin
                   state_q <= StateFail;
                 end else begin
-                  state_q   <= StateClose;
+                  state_q   <= state_e'(hold_q ? StateHold : StateClose);
                   oor_low_q <= '0;
                 end
               end
@@ -337,6 +398,10 @@ module lipsq_ctrl #(
             oor_low_q <= oor_q ? '0 : (oor_low_q == 7'(LockCycles) ? oor_low_q : oor_low_q + 1'b1);
             if (hold_q) begin
               state_q <= StateHold;
+            end else if (ref_gap) begin
+              // give closure its whole time again after a reference gap
+              timer_q   <= 11'd1;
+              oor_low_q <= '0;
             end else if (oor_low_q == 7'(LockCycles) && lock_window_ok_q && !oor_q) begin
               state_q <= StateLock;
               timer_q <= 11'd1;
@@ -366,7 +431,7 @@ module lipsq_ctrl #(
             end
             if (hold_q) begin
               state_q <= StateHold;
-            end else if (oor_q || mon_alarm) begin
+            end else if (lose_lock) begin
               // lose lock, and count the failure
               lol_sticky_q <= 1'b1;
               fail_count_q <= fail_count_q + 1'b1;
@@ -420,7 +485,7 @@ module lipsq_ctrl #(
       PRESET   <= 1'b1;
       PD_EN    <= 1'b0;
       FD_EN    <= 1'b0;
-      LOCK     <= 1'b0;
+      lock_q   <= 1'b0;
       CAL_FAIL <= 1'b0;
     end else begin
       BIAS_EN  <= state_q != StateOff;
@@ -429,10 +494,13 @@ module lipsq_ctrl #(
                   || state_q == StateFail;
       PD_EN    <= state_q == StateClose || state_q == StateLock;
       FD_EN    <= state_q == StateClose || state_q == StateLock;
-      LOCK     <= state_q == StateLock;
+      lock_q   <= state_q == StateLock;
       CAL_FAIL <= state_q == StateFail;
     end
   end
+
+  // drop LOCK at once in a reference gap
+  assign LOCK = lock_q && !ref_gap;
 
   assign BAND = band_q;
   assign ALARM = alarm_q;

@@ -1,17 +1,29 @@
-// DIV8 cycle counter
+// DIV8 domain: cycle counter and reference watchdog
 
 module lipsq_div_count #(
-  parameter int unsigned Width = 14
+  parameter int unsigned Width = 14,
+  // DIV8 cycles without a reference toggle before the reference counts as stopped
+  parameter int unsigned WatchCycles = 8
 ) (
   input  logic             clk_i,
   input  logic             rst_ni,
   input  logic             div8_i,
-  output logic [Width-1:0] count_o
+  input  logic             ref_toggle_i,
+  input  logic             window_toggle_i,
+  output logic [Width-1:0] count_o,
+  output logic             ref_lost_o,
+  output logic             window_echo_o
 );
 
-  logic [1:0]       div_reset_q;
-  logic [Width-1:0] binary_q, binary_next, gray_q;
-  logic [Width-1:0] sync_first_q, sync_second_q;
+  localparam int unsigned QuietWidth = $clog2(WatchCycles + 1);
+
+  logic [1:0]            div_reset_q;
+  logic [Width-1:0]      binary_q, binary_next, gray_q;
+  logic [Width-1:0]      sync_first_q, sync_second_q;
+  logic [2:0]            ref_sync_q;
+  logic [QuietWidth-1:0] quiet_q;
+  logic                  ref_lost_q;
+  logic [1:0]            window_sync_q;
 
   // release the reset on DIV8
   // A stopped divider keeps the counter in reset, which reads as a count of zero.
@@ -56,5 +68,31 @@ module lipsq_div_count #(
       count_o[i] = count_o[i+1] ^ sync_second_q[i];
     end
   end
+
+  // watch the reference toggle
+  // Two flops synchronise the toggle and a third finds its edges. In lock the
+  // toggle moves every two DIV8 cycles, and up to four before the search ends.
+  always_ff @(posedge div8_i or negedge div_reset_q[1]) begin
+    if (!div_reset_q[1]) begin
+      ref_sync_q <= '0;
+      quiet_q    <= '0;
+      ref_lost_q <= 1'b0;
+    end else begin
+      ref_sync_q <= {ref_sync_q[1:0], ref_toggle_i};
+      if (ref_sync_q[2] != ref_sync_q[1]) quiet_q <= '0;
+      else if (quiet_q != QuietWidth'(WatchCycles)) quiet_q <= quiet_q + 1'b1;
+      ref_lost_q <= (ref_sync_q[2] == ref_sync_q[1]) && (quiet_q == QuietWidth'(WatchCycles));
+    end
+  end
+
+  assign ref_lost_o = ref_lost_q;
+
+  // echo the monitor's window toggle, which only a running DIV8 can do
+  always_ff @(posedge div8_i or negedge div_reset_q[1]) begin
+    if (!div_reset_q[1]) window_sync_q <= '0;
+    else window_sync_q <= {window_sync_q[0], window_toggle_i};
+  end
+
+  assign window_echo_o = window_sync_q[1];
 
 endmodule
