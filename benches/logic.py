@@ -22,8 +22,7 @@ def run_case(case, folder, library):
     print(f"logic: running {case.name} ({case.about})", flush=True)
     try:
         if case.kind == "icarus":
-            figures = cosim.run_icarus(case.testbench, folder / case.name)
-            return cosim.judge_icarus(case, figures)
+            return cosim.run_icarus_case(case, folder / case.name)
         result = cosim.run(case.params, case.stimulus, folder / case.name, library)
         print(f"{case.name}: {result.cpu_s:.1f} s of ngspice CPU", flush=True)
         return cosim.judge(case, result)

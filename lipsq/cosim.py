@@ -37,6 +37,7 @@ DEFAULTS = {
 
 VHIGH = 0.7
 SHARPNESS = 60.0
+MAX_STEP_S = 100e-12
 LOCK_ERROR_S = 10e-12
 RESET_CYCLES = 2
 REGISTER_STATUS = 2
@@ -68,6 +69,13 @@ class Stimulus:
     phase_jumps: list = field(default_factory=list)
     stopped: bool = False
     phase0: float = 0.37
+    # (cycle, cycles, "high" or "low"): the reference freezes in that level
+    # within the cycle and resumes on its own grid after the given cycles
+    reference_stops: list = field(default_factory=list)
+    # (cycle, cycles): RST_N low from a quarter into the cycle for the given cycles
+    resets: list = field(default_factory=list)
+    sharpness: float = SHARPNESS
+    max_step_s: float = MAX_STEP_S
 
 
 @dataclass
@@ -158,10 +166,53 @@ def _pwl(points):
     return " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
 
 
+STOP_PHASE = {"high": 0.25, "low": 0.75}
+
+
+def stop_interval(stop, period):
+    """Start and end in seconds of a reference stop given as (cycle, cycles, level)."""
+    cycle, cycles, level = stop
+    if level not in STOP_PHASE or cycles < 1 or cycle < 0:
+        raise CosimError(f"bad reference stop {stop!r}")
+    start = (cycle + STOP_PHASE[level]) * period
+    return start, start + cycles * period
+
+
+def reference_phase(stimulus, period):
+    """PWL points of the reference phase in cycles, from its jumps and stops.
+
+    A stop ramps the phase at the reference frequency, so the reference's
+    argument stands still and the source needs no time steps until it resumes.
+    """
+    moves = [((cycle + 0.5) * period, 50e-12, jump) for cycle, jump in stimulus.phase_jumps]
+    for stop in stimulus.reference_stops:
+        start, end = stop_interval(stop, period)
+        moves.append((start, end - start, float(stop[1])))
+    points = [(0.0, 0.0)]
+    for start, length, change in sorted(moves):
+        if start <= points[-1][0]:
+            raise CosimError("reference phase moves overlap")
+        points += [(start, points[-1][1]), (start + length, points[-1][1] + change)]
+    return points
+
+
+def _reset_points(stimulus, period):
+    """PWL points of RST_N: low until the release, then low again for each reset pulse."""
+    release = RESET_CYCLES * period
+    edge = 20e-12
+    points = [(0.0, 0.0), (release, 0.0), (release + edge, 1.0)]
+    for cycle, cycles in sorted(stimulus.resets):
+        start = (cycle + 0.25) * period
+        if start <= points[-1][0] or cycles < 1:
+            raise CosimError(f"bad reset pulse {(cycle, cycles)!r}")
+        stop = start + cycles * period
+        points += [(start, 1.0), (start + edge, 0.0), (stop, 0.0), (stop + edge, 1.0)]
+    return points
+
+
 def _bit_sources(stimulus, period):
     """PWL lines for the reset and the register port."""
-    release = RESET_CYCLES * period
-    lines = [f"Vrstn rstn 0 PWL(0 0 {release:.6e} 0 {release + 20e-12:.6e} 1)"]
+    lines = [f"Vrstn rstn 0 PWL({_pwl(_reset_points(stimulus, period))})"]
     levels = {name: [(0.0, 0.0)] for name in LOGIC_INPUTS[4:]}
     edge = 20e-12
     accesses = [(cycle, address, data) for cycle, address, data in stimulus.writes]
@@ -197,24 +248,22 @@ def deck(params, stimulus, library):
     vhalf = VHIGH / 2
     td = values["td_s"]
 
-    # reference phase in cycles, stepped by the phase jumps
-    phase = [(0.0, 0.0)]
-    for cycle, jump in sorted(stimulus.phase_jumps):
-        time = (cycle + 0.5) * period
-        phase += [(time, phase[-1][1]), (time + 50e-12, phase[-1][1] + jump)]
+    # reference phase in cycles, moved by the phase jumps and stops
+    phase = reference_phase(stimulus, period)
     step = [(0.0, -1.0 if stimulus.stopped else 0.0)]
     for cycle, relative in sorted(stimulus.frequency_steps):
         time = (cycle + 0.5) * period
         step += [(time, step[-1][1]), (time + 1e-9, relative)]
 
     fref = values["fref_hz"]
-    shape = f"{vhalf}*(1+tanh({SHARPNESS}*sin(2*pi*({fref:.9e}*(time-{{delay}})-v(refphase)))))"
+    sharpness = stimulus.sharpness
+    shape = f"{vhalf}*(1+tanh({sharpness:.6g}*sin(2*pi*({fref:.9e}*(time-{{delay}})-v(refphase)))))"
     lines = [
         "Lipsq behavioural loop with the control logic co-simulated",
         f".model osc lipsq_band_osc f_top={values['f_top_hz']:.6e} band_step={values['band_step']:.6g}"
         f" fine_per_v={values['fine_per_v']:.6g} vmid={values['vmid_v']:.6g} vhigh={VHIGH}"
         f" window_low={values['window_low_v']:.6g} window_high={values['window_high_v']:.6g}"
-        f" sharpness={SHARPNESS} td={td:.6e} phase0={stimulus.phase0}",
+        f" sharpness={sharpness:.6g} td={td:.6e} phase0={stimulus.phase0}",
         "",
         "* reference and its copy delayed by td",
         f"Vphase refphase 0 PWL({_pwl(phase)})",
@@ -273,7 +322,7 @@ def deck(params, stimulus, library):
         "",
         f".ic v(vctrl)={values['vctrl_start_v']:.6g} v(nz)={values['vctrl_start_v']:.6g}",
         ".option method=gear",
-        f".tran 1n {stop:.6e} 0 100p uic",
+        f".tran 1n {stop:.6e} 0 {stimulus.max_step_s:.6e} uic",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -385,6 +434,9 @@ def reference_edges(result):
         jumps[cycles > cycle + 1] += jump
     edges = (cycles + jumps) * period
     keep = (edges >= result.time[0]) & (edges <= result.time[-1])
+    for stop in result.stimulus.reference_stops:
+        start, end = stop_interval(stop, period)
+        keep &= (edges < start) | (edges > end)
     return edges[keep], np.interp(edges[keep], result.time, result.turns)
 
 
@@ -547,13 +599,18 @@ class Case:
     expect: dict
     kind: str = "loop"
     testbench: str = ""
+    scenario: str = ""
+    settings: dict = field(default_factory=dict)
 
 
 ICARUS_EXPECTATIONS = {"register_failures", "register_checks_min"}
+SCENARIO_EXPECTATIONS = {"failures", "checks_min"}
+RESET_FIGURES = ("reset_unknowns", "register_checks", "register_failures")
+SCENARIO_FIGURES = ("checks", "failures")
 
 
-def run_icarus(testbench, folder, sources=None):
-    """Run the Icarus testbench of lipsq_ctrl; return its printed figures."""
+def run_icarus(testbench, folder, sources=None, figures=RESET_FIGURES, plusargs=()):
+    """Run an Icarus testbench of lipsq_ctrl; return its printed figures."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     sources = [str(path) for path in (sources or RTL)]
@@ -564,12 +621,25 @@ def run_icarus(testbench, folder, sources=None):
     (folder / "iverilog.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0 or not image.is_file():
         raise CosimError(f"Icarus compile failed; see {folder / 'iverilog.log'}")
-    ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True,
+    ran = subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True,
                          stdin=subprocess.DEVNULL, cwd=folder)
     (folder / "vvp.log").write_text(ran.stdout + ran.stderr)
     if ran.returncode != 0:
         raise CosimError(f"Icarus run failed; see {folder / 'vvp.log'}")
-    return parse_figures(ran.stdout, ("reset_unknowns", "register_checks", "register_failures"))
+    return parse_figures(ran.stdout, figures)
+
+
+def plusargs(case):
+    """Plusargs that select a scenario of the Icarus testbench and its settings."""
+    return [f"+scenario={case.scenario}", *(f"+{key}={value}" for key, value in sorted(case.settings.items()))]
+
+
+def run_icarus_case(case, folder):
+    """Run one Icarus case and return its misses."""
+    if not case.scenario:
+        return judge_icarus(case, run_icarus(case.testbench, folder))
+    figures = run_icarus(case.testbench, folder, figures=SCENARIO_FIGURES, plusargs=plusargs(case))
+    return judge_scenario(case, figures)
 
 
 def parse_figures(text, names):
@@ -584,6 +654,15 @@ def parse_figures(text, names):
         except ValueError as error:
             raise CosimError(f"{name} is not an integer: {found[0]!r}") from error
     return figures
+
+
+def judge_scenario(case, figures):
+    misses = []
+    if figures["failures"] > case.expect["failures"]:
+        misses.append(f"{figures['failures']} checks of {case.scenario} failed")
+    if figures["checks"] < case.expect["checks_min"]:
+        misses.append(f"only {figures['checks']} checks of {case.scenario} ran")
+    return misses
 
 
 def judge_icarus(case, figures):
@@ -613,11 +692,7 @@ def load_case(path):
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise CosimError(f"case {path.name} can't be read: {error}") from error
     if data.get("kind") == "icarus":
-        expect = data.get("expect", {})
-        if set(expect) != ICARUS_EXPECTATIONS or set(data) - {"about", "kind", "testbench", "expect"}:
-            raise CosimError(f"case {path.name} is not a complete Icarus case")
-        return Case(path.stem, data["about"], {}, Stimulus(cycles=0), expect, "icarus",
-                    str(spice.ROOT / data["testbench"]))
+        return _icarus_case(path, data)
     known = {"about", "params", "stimulus", "expect"}
     if set(data) - known or not {"about", "stimulus", "expect"} <= set(data):
         raise CosimError(f"case {path.name} needs about, stimulus and expect, and nothing else")
@@ -643,6 +718,25 @@ def load_case(path):
         ),
         expect=expect,
     )
+
+
+def _icarus_case(path, data):
+    expect = data.get("expect", {})
+    scenario = data.get("scenario", "")
+    settings = data.get("settings", {})
+    wanted = SCENARIO_EXPECTATIONS if scenario else ICARUS_EXPECTATIONS
+    known = {"about", "kind", "testbench", "expect", "scenario", "settings"}
+    if (set(expect) != wanted or set(data) - known or not {"about", "testbench"} <= set(data)
+            or not isinstance(scenario, str) or (settings and not scenario)):
+        raise CosimError(f"case {path.name} is not a complete Icarus case")
+    for key, value in settings.items():
+        if not re.fullmatch(r"[a-z_]+", key) or isinstance(value, bool) or not isinstance(value, int):
+            raise CosimError(f"case {path.name} has a bad setting {key} = {value!r}")
+    testbench = spice.ROOT / data["testbench"]
+    if not testbench.is_file():
+        raise CosimError(f"case {path.name} names a missing testbench {data['testbench']}")
+    return Case(path.stem, data["about"], {}, Stimulus(cycles=0), expect, "icarus", str(testbench),
+                scenario, settings)
 
 
 def judge(case, result):

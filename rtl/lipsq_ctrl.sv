@@ -87,7 +87,7 @@ module lipsq_ctrl #(
   logic                  oor_q;
   logic                  ref_toggle_q, ref_lost;
   logic [1:0]            ref_gap_q;
-  logic                  gap_set, ref_gap, lose_lock, lock_q;
+  logic                  gap_set, ref_gap, lock_q;
   logic [6:0]            oor_low_q;
 
   logic [CountWidth-1:0] search_count, search_length, search_target;
@@ -294,8 +294,6 @@ module lipsq_ctrl #(
   // can't tell, because it is taken modulo the counter's length.
   assign mon_stopped = mon_judge && (echo_sync_q[1] != window_toggle_q);
 
-  // lose lock on OOR, a monitor alarm or a reference gap
-  assign lose_lock = state_q == StateLock && !hold_q && (oor_q || mon_alarm || ref_gap);
 
   // step the sequencer
   always_ff @(posedge clk or negedge rst_n) begin
@@ -325,13 +323,15 @@ module lipsq_ctrl #(
         band_q       <= manual_q ? band_set_q : StartBand;
         fail_count_q <= '0;
         lol_sticky_q <= 1'b0;
-      end else if (ref_gap && (state_q == StateBias || state_q == StateSearch)) begin
-        // restart the search, because its counts span the gap
-        state_q    <= StateBias;
-        timer_q    <= 11'd1;
-        band_q     <= manual_q ? band_set_q : StartBand;
-        step_q     <= '0;
-        counting_q <= 1'b0;
+      end else if (ref_gap && !(state_q == StateHold || state_q == StateFail)) begin
+        // Start again from Bias after a reference gap, as RESTART does, because
+        // every count in flight spans the gap and VCTRL has run to a rail. The
+        // gap is the reference's fault, so it counts no failure.
+        state_q      <= StateBias;
+        timer_q      <= 11'd1;
+        band_q       <= manual_q ? band_set_q : StartBand;
+        fail_count_q <= '0;
+        if (state_q == StateLock) lol_sticky_q <= 1'b1;
       end else if (lock_stopped || mon_stopped) begin
         // A count below half its target means a stopped oscillator or divider.
         state_q <= StateFail;
@@ -398,10 +398,6 @@ module lipsq_ctrl #(
             oor_low_q <= oor_q ? '0 : (oor_low_q == 7'(LockCycles) ? oor_low_q : oor_low_q + 1'b1);
             if (hold_q) begin
               state_q <= StateHold;
-            end else if (ref_gap) begin
-              // give closure its whole time again after a reference gap
-              timer_q   <= 11'd1;
-              oor_low_q <= '0;
             end else if (oor_low_q == 7'(LockCycles) && lock_window_ok_q && !oor_q) begin
               state_q <= StateLock;
               timer_q <= 11'd1;
@@ -431,7 +427,7 @@ module lipsq_ctrl #(
             end
             if (hold_q) begin
               state_q <= StateHold;
-            end else if (lose_lock) begin
+            end else if (oor_q || mon_alarm) begin
               // lose lock, and count the failure
               lol_sticky_q <= 1'b1;
               fail_count_q <= fail_count_q + 1'b1;

@@ -5,7 +5,7 @@
 module lipsq_ctrl_tb;
 
   localparam int ReferencePs = 4000;
-  localparam int Div8Ps = 2000;
+  localparam int Div8Ps = 1874;
   localparam int WatchCycles = 200;
 
   logic       refclk = 1'b0;
@@ -44,9 +44,13 @@ module lipsq_ctrl_tb;
     .CAL_FAIL (cal_fail)
   );
 
-  // run both clocks, DIV8 at twice the reference as in lock
+  // run both clocks, DIV8 unlocked to the reference on a period that is no fraction of it
   always #(ReferencePs / 2) refclk = ~refclk;
-  always #(Div8Ps / 2) div8 = ~div8;
+
+  initial begin
+    #137;
+    forever #(Div8Ps / 2) div8 = ~div8;
+  end
 
   // collect every output bit that is ever unknown or floating
   assign outputs = {reg_rdata, band, preset, settle, bias_en, pd_en, fd_en, lock, alarm, cal_fail};

@@ -1,0 +1,456 @@
+// Abnormal sequences of lipsq_ctrl
+
+`timescale 1ps / 1fs
+
+module lipsq_ctrl_cases_tb;
+
+  localparam realtime ReferencePs = 4000.0;
+  localparam int MonitorCycles = 1024;
+  localparam int HealthyCycles = 1024;
+  localparam int LockLimit = 700;
+  localparam int DivWatchLimit = 16;
+
+  localparam logic [2:0] StateOff = 3'd0;
+  localparam logic [2:0] StateBias = 3'd1;
+  localparam logic [2:0] StateSearch = 3'd2;
+  localparam logic [2:0] StateClose = 3'd3;
+  localparam logic [2:0] StateLock = 3'd4;
+  localparam logic [2:0] StateHold = 3'd5;
+
+  logic       refclk = 1'b0;
+  logic       div8 = 1'b0;
+  logic       oor = 1'b0;
+  logic       rst_n = 1'b1;
+  logic [2:0] reg_addr = 3'd0;
+  logic [7:0] reg_wdata = 8'h00;
+  logic       reg_we = 1'b0;
+  logic [7:0] reg_rdata;
+  logic [3:0] band;
+  logic       preset, settle, bias_en, pd_en, fd_en, lock, alarm, cal_fail;
+  logic [19:0] outputs;
+
+  logic        reference_runs = 1'b1;
+  logic        divider_runs = 1'b1;
+  real         divider_scale = 1.0;
+  logic        watching = 1'b0;
+  int          unknowns = 0;
+  int          failures = 0;
+  int          checks = 0;
+  longint      div8_edges = 0;
+  string       scenario;
+
+  lipsq_ctrl u_dut (
+    .REFCLK   (refclk),
+    .RST_N    (rst_n),
+    .DIV8     (div8),
+    .OOR      (oor),
+    .REG_ADDR (reg_addr),
+    .REG_WDATA(reg_wdata),
+    .REG_WE   (reg_we),
+    .REG_RDATA(reg_rdata),
+    .BAND     (band),
+    .PRESET   (preset),
+    .SETTLE   (settle),
+    .BIAS_EN  (bias_en),
+    .PD_EN    (pd_en),
+    .FD_EN    (fd_en),
+    .LOCK     (lock),
+    .ALARM    (alarm),
+    .CAL_FAIL (cal_fail)
+  );
+
+  // run the reference, which holds its level while stopped
+  always begin
+    #(ReferencePs / 2.0);
+    if (reference_runs) refclk = ~refclk;
+  end
+
+  // run DIV8 at twice the reference times divider_scale, off the reference's edges
+  initial begin
+    #310;
+    forever begin
+      #(ReferencePs / 4.0 / divider_scale);
+      if (divider_runs) begin
+        div8 = ~div8;
+        if (div8) div8_edges++;
+      end
+    end
+  end
+
+  // count every unknown or floating output while watching
+  assign outputs = {reg_rdata, band, preset, settle, bias_en, pd_en, fd_en, lock, alarm, cal_fail};
+
+  always @(negedge refclk) begin
+    if (watching && ^outputs === 1'bx) unknowns++;
+  end
+
+  task automatic check(input string name, input logic passed);
+    checks++;
+    if (passed !== 1'b1) begin
+      failures++;
+      $display("check %s FAIL at %0t ps", name, $time);
+    end else begin
+      $display("check %s ok", name);
+    end
+  endtask
+
+  task automatic cycles(input int count);
+    repeat (count) @(posedge refclk);
+  endtask
+
+  task automatic write_register(input logic [2:0] address, input logic [7:0] data);
+    @(negedge refclk);
+    reg_addr = address;
+    reg_wdata = data;
+    reg_we = 1'b1;
+    @(negedge refclk);
+    reg_we = 1'b0;
+  endtask
+
+  task automatic read_register(input logic [2:0] address, output logic [7:0] data);
+    @(negedge refclk);
+    reg_addr = address;
+    @(negedge refclk);
+    data = reg_rdata;
+  endtask
+
+  function automatic logic [2:0] state_of(input logic [7:0] status);
+    return status[6:4];
+  endfunction
+
+  // wait for a state through STATUS reads
+  task automatic wait_state(input logic [2:0] state, input int limit, output logic reached);
+    logic [7:0] status;
+    reached = 1'b0;
+    for (int i = 0; i < limit; i += 2) begin
+      read_register(3'd2, status);
+      if (state_of(status) == state) begin
+        reached = 1'b1;
+        break;
+      end
+    end
+  endtask
+
+  task automatic wait_lock(input int limit, output logic locked);
+    locked = 1'b0;
+    for (int i = 0; i < limit; i++) begin
+      @(posedge refclk);
+      if (lock) begin
+        locked = 1'b1;
+        break;
+      end
+    end
+  endtask
+
+  // reset for four reference cycles and release
+  task automatic start();
+    #100;
+    rst_n = 1'b0;
+    #100;
+    watching = 1'b1;
+    cycles(4);
+    @(negedge refclk);
+    rst_n = 1'b1;
+    cycles(3);
+  endtask
+
+  task automatic lock_from_start(input string name);
+    logic locked;
+    wait_lock(LockLimit, locked);
+    check({name, " locks"}, locked);
+  endtask
+
+  task automatic pulse_oor();
+    @(negedge refclk);
+    oor = 1'b1;
+    @(negedge refclk);
+    oor = 1'b0;
+  endtask
+
+  // check the outputs that a reset or a disabled sequencer sets
+  task automatic check_idle(input string name, input logic bias);
+    check({name, ": LOCK low"}, lock === 1'b0);
+    check({name, ": PRESET high"}, preset === 1'b1);
+    check({name, ": PD_EN and FD_EN low"}, pd_en === 1'b0 && fd_en === 1'b0);
+    check({name, ": BIAS_EN"}, bias_en === bias);
+    check({name, ": CAL_FAIL and ALARM low"}, cal_fail === 1'b0 && alarm === 1'b0);
+  endtask
+
+  task automatic check_status(input string name, input logic [7:0] expected, input logic [7:0] mask);
+    logic [7:0] status;
+    read_register(3'd2, status);
+    check($sformatf("%s: STATUS %02h, expected %02h under %02h", name, status, expected, mask),
+          (status & mask) === (expected & mask));
+  endtask
+
+  // reset in the middle of a step
+  task automatic reset_during(input logic [2:0] state, input string name);
+    logic reached, locked;
+    start();
+    wait_state(state, 600, reached);
+    check({name, ": step reached"}, reached);
+    cycles(20);
+    #(ReferencePs / 4.0);
+    rst_n = 1'b0;
+    #10;
+    check_idle({name, " at reset"}, 1'b0);
+    check({name, ": BAND back at 8"}, band === 4'd8);
+    cycles(3);
+    @(negedge refclk);
+    rst_n = 1'b1;
+    cycles(3);
+    check_status({name, " after release"}, {1'b0, StateBias, 4'b0000}, 8'hff);
+    wait_lock(LockLimit, locked);
+    check({name, ": locks again"}, locked);
+    check_status({name, " in lock"}, {1'b0, StateLock, 4'b0001}, 8'hff);
+  endtask
+
+  // a CTRL write during the search
+  task automatic write_during_search(input string name);
+    logic reached, locked;
+    logic [7:0] data;
+    start();
+    if (name == "manual_during_search") write_register(3'd1, 8'h05);
+    wait_state(StateSearch, 100, reached);
+    check("search reached", reached);
+    cycles(50);
+
+    if (name == "restart_during_search") begin
+      write_register(3'd0, 8'h0b);
+      cycles(2);
+      check_status("restart", {1'b0, StateBias, 4'b0000}, 8'hff);
+      check("restart: BAND back at 8", band === 4'd8);
+      lock_from_start("restart");
+      check_status("restart in lock", {1'b0, StateLock, 4'b0001}, 8'hff);
+    end else if (name == "enable_low_during_search") begin
+      write_register(3'd0, 8'h08);
+      cycles(3);
+      check_idle("disabled", 1'b0);
+      check_status("disabled", {1'b0, StateOff, 4'b0000}, 8'hff);
+      cycles(100);
+      check_status("still disabled", {1'b0, StateOff, 4'b0000}, 8'hff);
+      write_register(3'd0, 8'h09);
+      lock_from_start("enabled again");
+      check_status("enabled again in lock", {1'b0, StateLock, 4'b0001}, 8'hff);
+    end else if (name == "manual_during_search") begin
+      write_register(3'd0, 8'h0d);
+      wait_state(StateClose, 40, reached);
+      check("manual: closure within 40 cycles", reached);
+      check("manual: BAND is BAND_SET", band === 4'd5);
+      lock_from_start("manual");
+      check("manual: BAND still BAND_SET", band === 4'd5);
+      check_status("manual in lock", {1'b0, StateLock, 4'b0001}, 8'hff);
+      read_register(3'd3, data);
+      check("manual: BAND register", data === 8'h05);
+    end else if (name == "hold_during_search") begin
+      write_register(3'd0, 8'h19);
+      wait_state(StateHold, 400, reached);
+      check("hold: search ends in HOLD", reached);
+      check("hold: PD_EN and FD_EN low", pd_en === 1'b0 && fd_en === 1'b0);
+      cycles(300);
+      check_status("hold kept", {1'b0, StateHold, 4'b0000}, 8'hf7);
+      check("hold: LOCK low", lock === 1'b0);
+      write_register(3'd0, 8'h09);
+      lock_from_start("hold released");
+      check_status("hold released in lock", {1'b0, StateLock, 4'b0001}, 8'hf7);
+    end
+  endtask
+
+  // losses of lock from OOR, each a set number of cycles after the lock before
+  task automatic losses(input int count, input int spacing);
+    logic locked, reached;
+    lock_from_start("first lock");
+    for (int loss = 1; loss <= count; loss++) begin
+      cycles(spacing);
+      pulse_oor();
+      cycles(4);
+      check($sformatf("loss %0d: LOCK low", loss), lock === 1'b0);
+      if (loss == 1) begin
+        check_status("first loss closes again", {1'b0, StateClose, 4'b0010}, 8'hff);
+        check("first loss: PRESET low", preset === 1'b0);
+      end else if (loss == 2) begin
+        check_status("second loss repeats the search", {1'b0, StateSearch, 4'b0010}, 8'hff);
+      end else begin
+        check("third loss sets CAL_FAIL", cal_fail === 1'b1);
+      end
+      if (loss < 3) begin
+        wait_lock(LockLimit, locked);
+        check($sformatf("loss %0d: locks again", loss), locked);
+      end
+    end
+  endtask
+
+  task automatic count_clears();
+    logic locked;
+    lock_from_start("first lock");
+    cycles(100);
+    pulse_oor();
+    cycles(4);
+    check_status("first loss closes again", {1'b0, StateClose, 4'b0010}, 8'hff);
+    wait_lock(LockLimit, locked);
+    check("first loss: locks again", locked);
+    cycles(HealthyCycles + 50);
+    pulse_oor();
+    cycles(4);
+    check_status("after 1,024 good cycles a loss only closes again", {1'b0, StateClose, 4'b0010}, 8'hff);
+    wait_lock(LockLimit, locked);
+    check("locks again", locked);
+    cycles(100);
+    pulse_oor();
+    cycles(4);
+    check_status("the next loss repeats the search", {1'b0, StateSearch, 4'b0010}, 8'hff);
+    wait_lock(LockLimit, locked);
+    check("locks after the search", locked);
+    check("no CAL_FAIL", cal_fail === 1'b0);
+  endtask
+
+  // monitor alarm in lock with HOLD low, from a +1 % step
+  task automatic alarm_in_lock();
+    logic locked;
+    int waited;
+    lock_from_start("first lock");
+    cycles(100);
+    divider_scale = 1.01;
+    waited = 0;
+    while (!alarm && waited < 2 * MonitorCycles) begin
+      @(posedge refclk);
+      waited++;
+    end
+    check("alarm within the first full window", alarm === 1'b1 && waited < MonitorCycles);
+    divider_scale = 1.0;
+    cycles(4);
+    check("alarm: LOCK low", lock === 1'b0);
+    check_status("alarm: closure again with LOL_STICKY", {1'b0, StateClose, 4'b1010}, 8'hff);
+    wait_lock(LockLimit, locked);
+    check("alarm: locks again", locked);
+    check("alarm: no CAL_FAIL", cal_fail === 1'b0);
+  endtask
+
+  // frequency step under HOLD, 0.55 of a window after HOLD
+  task automatic monitor_step(input int step_ppm, input logic alarmed);
+    int waited;
+    lock_from_start("first lock");
+    cycles(200);
+    write_register(3'd0, 8'h19);
+    cycles(MonitorCycles * 55 / 100 - 1);
+    divider_scale = 1.0 + step_ppm * 1e-6;
+    waited = 0;
+    while (!alarm && waited < 3 * MonitorCycles) begin
+      @(posedge refclk);
+      waited++;
+    end
+    if (alarmed) begin
+      check($sformatf("step of %0d ppm alarms within two windows", step_ppm),
+            alarm === 1'b1 && waited <= 2 * MonitorCycles);
+    end else begin
+      check($sformatf("step of %0d ppm never alarms in three windows", step_ppm), alarm === 1'b0);
+    end
+    check_status("monitor step: HOLD kept", {1'b0, StateHold, 4'b0000}, 8'hf7);
+    check("monitor step: LOCK and CAL_FAIL low", lock === 1'b0 && cal_fail === 1'b0);
+  endtask
+
+  // oscillator stopped under HOLD
+  task automatic stopped_under_hold();
+    int waited;
+    lock_from_start("first lock");
+    cycles(200);
+    write_register(3'd0, 8'h19);
+    cycles(300);
+    divider_runs = 1'b0;
+    waited = 0;
+    while (!cal_fail && waited < 3 * MonitorCycles) begin
+      @(posedge refclk);
+      waited++;
+    end
+    check("stopped under HOLD: CAL_FAIL within two windows", cal_fail === 1'b1 && waited <= 2 * MonitorCycles);
+    check("stopped under HOLD: LOCK low", lock === 1'b0);
+  endtask
+
+  // reference stopped in lock at a level for a time, then back
+  task automatic reference_gap(input logic level, input realtime gap_ps);
+    logic locked;
+    longint edges_at_stop;
+    realtime stopped_at;
+    int waited;
+    lock_from_start("first lock");
+    // stop 300 cycles into the first monitor window
+    cycles(300);
+    if (level) @(posedge refclk);
+    else @(negedge refclk);
+    stopped_at = $realtime;
+    edges_at_stop = div8_edges;
+    reference_runs = 1'b0;
+    fork
+      wait (lock === 1'b0);
+      #(100 * ReferencePs);
+    join_any
+    disable fork;
+    check($sformatf("LOCK falls within %0d DIV8 cycles of the last reference edge (%0d)",
+                    DivWatchLimit, div8_edges - edges_at_stop),
+          lock === 1'b0 && div8_edges - edges_at_stop <= DivWatchLimit);
+    #(gap_ps - ($realtime - stopped_at));
+    check("reference level held", refclk === level);
+    check("LOCK low through the gap", lock === 1'b0);
+    reference_runs = 1'b1;
+    wait_lock(LockLimit, locked);
+    check("locks again after the gap", locked);
+    check_status("after the gap: LOCK and LOL_STICKY", {1'b0, StateLock, 4'b0011}, 8'hff);
+    // stay two monitor windows in lock, where the wrapped count set CAL_FAIL before
+    waited = 0;
+    while (lock && !cal_fail && !alarm && waited < 2 * MonitorCycles + 100) begin
+      @(posedge refclk);
+      waited++;
+    end
+    check("two windows in lock after the gap, no CAL_FAIL or ALARM",
+          lock === 1'b1 && cal_fail === 1'b0 && alarm === 1'b0);
+  endtask
+
+  initial begin
+    int step_ppm, gap_ns, level, alarmed;
+    if (!$value$plusargs("scenario=%s", scenario)) scenario = "";
+    if (!$value$plusargs("step_ppm=%d", step_ppm)) step_ppm = 0;
+    if (!$value$plusargs("alarm=%d", alarmed)) alarmed = 0;
+    if (!$value$plusargs("gap_ns=%d", gap_ns)) gap_ns = 0;
+    if (!$value$plusargs("level=%d", level)) level = 0;
+    $display("scenario %s", scenario);
+
+    if (scenario == "reset_during_search") begin
+      reset_during(StateSearch, "reset in search");
+    end else if (scenario == "reset_during_closure") begin
+      reset_during(StateClose, "reset in closure");
+    end else if (scenario == "restart_during_search" || scenario == "enable_low_during_search"
+                 || scenario == "manual_during_search" || scenario == "hold_during_search") begin
+      write_during_search(scenario);
+    end else if (scenario == "two_losses") begin
+      start();
+      losses(2, 100);
+    end else if (scenario == "three_losses") begin
+      start();
+      losses(3, 100);
+    end else if (scenario == "loss_count_clears") begin
+      start();
+      count_clears();
+    end else if (scenario == "alarm_in_lock") begin
+      start();
+      alarm_in_lock();
+    end else if (scenario == "monitor_step" && step_ppm != 0) begin
+      start();
+      monitor_step(step_ppm, alarmed != 0);
+    end else if (scenario == "stopped_under_hold") begin
+      start();
+      stopped_under_hold();
+    end else if (scenario == "reference_gap" && gap_ns > 0) begin
+      start();
+      reference_gap(level != 0, gap_ns * 1000.0);
+    end else begin
+      $display("unknown scenario or missing setting");
+      failures++;
+    end
+
+    check("no unknown output after reset", unknowns == 0);
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule
