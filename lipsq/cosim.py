@@ -677,8 +677,10 @@ def judge_icarus(case, figures):
 
 EXPECTATIONS = {"lock", "cal_fail", "cal_fail_within", "band", "lock_time_max_us", "relock_after",
                 "read_values", "alarm_step_cycle", "alarm_windows_max", "lock_low_between",
-                "quiet_windows", "search_repeats"}
-STIMULUS_KEYS = {"cycles", "writes", "reads", "frequency_steps", "phase_jumps", "stopped"}
+                "quiet_windows", "search_repeats", "lock_fall_div8_max", "relock_after_stops",
+                "cal_fail_between"}
+STIMULUS_KEYS = {"cycles", "writes", "reads", "frequency_steps", "phase_jumps", "stopped",
+                 "reference_stops", "resets", "sharpness", "max_step_s"}
 
 
 def load_case(path):
@@ -703,7 +705,15 @@ def load_case(path):
     if not expect or set(expect) - EXPECTATIONS:
         raise CosimError(f"case {path.name} has a bad expectation {sorted(set(expect) - EXPECTATIONS)}")
     params = data.get("params", {})
-    merged(params)
+    period = 1.0 / merged(params)["fref_hz"]
+    for stop in stimulus.get("reference_stops", []):
+        if len(stop) != 3:
+            raise CosimError(f"case {path.name} has a bad reference stop {stop!r}")
+        stop_interval(stop, period)
+    for name, low, high in (("sharpness", 5.0, 200.0), ("max_step_s", 10e-12, 2e-9)):
+        value = stimulus.get(name, low)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not low <= value <= high:
+            raise CosimError(f"case {path.name} has {name} {value!r} outside {low:g} to {high:g}")
     return Case(
         name=path.stem,
         about=data["about"],
@@ -715,6 +725,10 @@ def load_case(path):
             frequency_steps=[tuple(step) for step in stimulus.get("frequency_steps", [])],
             phase_jumps=[tuple(jump) for jump in stimulus.get("phase_jumps", [])],
             stopped=bool(stimulus.get("stopped", False)),
+            reference_stops=[tuple(stop) for stop in stimulus.get("reference_stops", [])],
+            resets=[tuple(reset) for reset in stimulus.get("resets", [])],
+            sharpness=float(stimulus.get("sharpness", SHARPNESS)),
+            max_step_s=float(stimulus.get("max_step_s", MAX_STEP_S)),
         ),
         expect=expect,
     )
@@ -737,6 +751,44 @@ def _icarus_case(path, data):
         raise CosimError(f"case {path.name} names a missing testbench {data['testbench']}")
     return Case(path.stem, data["about"], {}, Stimulus(cycles=0), expect, "icarus", str(testbench),
                 scenario, settings)
+
+
+def div8_cycles(result, start, end):
+    """DIV8 cycles between two times, from the oscillator's phase (two a cycle of I)."""
+    if not result.time[0] <= start <= end <= result.time[-1]:
+        raise CosimError(f"DIV8 cycles asked between {start:.3e} and {end:.3e} s, outside the run")
+    turns = np.interp([start, end], result.time, result.turns)
+    return 2.0 * float(turns[1] - turns[0])
+
+
+def judge_stop(case, result, stop):
+    """Misses of one reference stop: LOCK's fall after the last edge, and the relock after it."""
+    events = result.events
+    period = result.period
+    start, end = stop_interval(stop, period)
+    # The last edge before the freeze is a quarter of a cycle earlier at either level.
+    last_edge = start - 0.25 * period
+    misses = []
+    if level(events, "lock_d", last_edge) != 1:
+        return [f"LOCK was low when the reference stopped at cycle {stop[0]}"]
+    fell = [time for time in falls(events, "lock_d") if time > last_edge]
+    if not fell or fell[0] > end:
+        return [f"LOCK stayed high through the stop at cycle {stop[0]}"]
+    if "lock_fall_div8_max" in case.expect:
+        cycles = div8_cycles(result, last_edge, fell[0])
+        print(f"{case.name}: LOCK fell {cycles:.1f} DIV8 cycles after the last reference edge", flush=True)
+        if cycles > case.expect["lock_fall_div8_max"]:
+            misses.append(f"LOCK fell {cycles:.1f} DIV8 cycles after the reference stopped")
+    if case.expect.get("relock_after_stops"):
+        rose = [time for time in rises(events, "lock_d") if time > fell[0]]
+        if rose and rose[0] < end:
+            misses.append(f"LOCK rose while the reference was stopped at cycle {stop[0]}")
+        elif not rose:
+            misses.append(f"LOCK did not rise again after the stop at cycle {stop[0]}")
+        else:
+            print(f"{case.name}: lock again {(rose[0] - end) / period:.0f} cycles after the reference returned",
+                  flush=True)
+    return misses
 
 
 def judge(case, result):
@@ -808,6 +860,18 @@ def judge(case, result):
                 misses.append(f"{alarms} alarms in lock")
         except CosimError as error:
             misses.append(f"quiet windows: {error}")
+
+    if "cal_fail_between" in expect:
+        start, stop = expect["cal_fail_between"]
+        if not cal_fail or not (start + 0.5) * period < cal_fail[0] < (stop + 0.5) * period:
+            misses.append(f"CAL_FAIL did not rise between cycles {start} and {stop}")
+
+    # reference stops
+    if "lock_fall_div8_max" in expect or expect.get("relock_after_stops"):
+        if not result.stimulus.reference_stops:
+            misses.append("no reference stop to judge")
+        for stop in result.stimulus.reference_stops:
+            misses += judge_stop(case, result, stop)
 
     # search repeated after the second failure
     if expect.get("search_repeats"):
