@@ -184,6 +184,33 @@ ALARM, and releasing HOLD enters closure without counting a failure. The
 monitor counts DIV8 over 1,024 reference cycles and alarms at more than 10
 counts from 2,048.
 
+If the reference stops, high or low, a watchdog clocked by DIV8 lowers LOCK,
+PD_EN and FD_EN within 16 DIV8 cycles, so VCTRL stays on the filter
+capacitors. When the reference returns, the sequencer starts again from the
+Bias step without counting a failure, and sets LOL_STICKY if it was in lock.
+The monitor reports a stopped oscillator when the DIV8 domain fails to echo
+its window toggle, and sets CAL_FAIL. OOR enters through two synchroniser
+flops.
+
+A write during the band search takes effect as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Write
+     - Result
+   * - RESTART
+     - the Bias step starts again at band 8 (or BAND_SET under MANUAL_BAND)
+   * - ENABLE low
+     - state 0, BIAS_EN, PD_EN and FD_EN low, PRESET high, until ENABLE is set
+   * - MANUAL_BAND
+     - BAND_SET is loaded at once, and closure starts 8 cycles later
+   * - HOLD
+     - the search ends in HOLD with LOCK low, and closure starts when HOLD is
+       cleared, with no failure counted
+   * - RST_N low
+     - every output takes its reset value at once
+
 The model bench co-simulates this logic with the behavioural loop and prints
 the lock time from reset at a 250 MHz reference, band search included (table
 below).

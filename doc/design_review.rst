@@ -549,3 +549,67 @@ runs.
        drift from the least fine range and stays positive at every corner and
        crossing but ss_fast_passives.
      - Ring bench, row ``hold_margin``; ``make crossings``.
+
+Review of the corners
+---------------------
+
+These rows concern the control logic. Every case named in the last column
+passes on the repaired logic, and the Icarus cases that test a fix
+(``manual_band_write`` and the four ``reference_gap_*`` cases) fail on the
+first logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 56
+     - With the reference stopped for 20 µs in lock, LOCK stayed high and
+       ALARM low while VCTRL ran to the window's end. After a gap of 29.7 µs
+       the 14-bit window count wrapped to about 514, the monitor read a
+       stopped oscillator and CAL_FAIL rose for good.
+     - major
+     - A watchdog in the DIV8 domain sees the reference's toggle through two
+       flops and, after 8 quiet DIV8 cycles, lowers LOCK, PD_EN and FD_EN at
+       once, so VCTRL stays on the filter capacitors. When the reference
+       returns, the sequencer starts again from the Bias step without
+       counting a failure and sets LOL_STICKY if it was in lock. A gap
+       restarts the lock and monitor windows, and a stopped oscillator is
+       judged from the DIV8 domain's echo of a per-window toggle.
+     - Logic bench cases ``reference_stop_high_2us`` and
+       ``reference_stop_low_2us`` in the behavioural loop (LOCK falls 12 and
+       11 DIV8 cycles after the last reference edge, relock at band 7
+       without CAL_FAIL), the Icarus cases ``reference_gap_high_20us``,
+       ``reference_gap_high_29p7us``, ``reference_gap_low_20us`` and
+       ``reference_gap_low_29p7us`` (relock and two monitor windows without
+       CAL_FAIL or ALARM), and the planted fault ``logic_watchdog``.
+   * - 57
+     - OOR, set by fd's flop on the buffered reference, was sampled by one
+       flop on REFCLK that fed the state, the failure count, the timer and
+       the sticky flag.
+     - moderate
+     - Two synchroniser flops on OOR. The flow's constraints must still name
+       OOR and the Gray crossing.
+     - Logic bench cases ``phase_jump``, ``two_losses``, ``three_losses``
+       and ``loss_count_clears``. The flow's timing report is not built yet.
+   * - 58
+     - The logic bench had no case for a reset, a register write or a
+       stopped oscillator during the search, for repeated losses of lock, or
+       for monitor steps near the 0.5 % threshold. CTRL = 0x0D written during
+       the search closed at band 4, where the search stood, not at BAND_SET.
+     - moderate
+     - MANUAL_BAND during the search loads BAND_SET and closes there. HOLD
+       during the search ends the search in HOLD. RESTART and ENABLE low
+       keep their usual meaning, and a reset acts at once.
+     - Logic bench cases ``manual_during_search``, ``manual_band_write``,
+       ``manual_band_lock``, ``restart_during_search``,
+       ``enable_low_during_search``, ``hold_during_search``,
+       ``reset_during_search``, ``reset_during_closure``,
+       ``stopped_search_step3``, ``stopped_under_hold``, ``alarm_in_lock``,
+       ``monitor_up_0p4``, ``monitor_down_0p4``, ``monitor_up_0p6`` and
+       ``monitor_down_0p6``. The Icarus reset test runs DIV8 on a period
+       unrelated to the reference.

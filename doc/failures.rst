@@ -408,6 +408,30 @@ Stopped oscillator read as a clock
    DIV8 sat on the digital threshold and chattered. The start phase is now
    added outside idt.
 
+Reference gap flops with two asynchronous loads
+   The flop pair that holds a reference gap in the reference domain first had
+   the pin reset and the watchdog as separate asynchronous inputs. Yosys's
+   slang reader stops on that ("multiple asynchronous loads unsupported").
+   The pair now has one asynchronous set, the OR of the watchdog and the
+   inverted pin reset, and clears on the same edge that releases the reset
+   synchroniser.
+
+VCTRL at a rail after a reference gap
+   The first watchdog cleared only LOCK. The detectors stayed on, so with the
+   reference stopped high for 20 µs the behavioural VCTRL, which has no rail,
+   rose to 2.14 V (and fell to -2.26 V when stopped low for 29.7 µs). C1
+   discharges through Rz and the preset switch with a time constant of about
+   200 ns, so the Bias step's 32-cycle preset left VCTRL at about 0.46 V when
+   the search began, and the search chose band 8 instead of 7. PD_EN and
+   FD_EN now fall with LOCK in a gap, VCTRL stays on the filter capacitors,
+   and the search after the gap chooses band 7.
+
+Unknown outputs in the scenario testbench
+   Icarus's $isunknown on a concatenation of the outputs reported an unknown
+   value at every reference edge, though every bit printed as 0 or 1. The
+   testbench now reduces the outputs with XOR and compares the result with x,
+   as the reset test does.
+
 Crossings
 ---------
 

@@ -37,7 +37,6 @@ DEFAULTS = {
 
 VHIGH = 0.7
 SHARPNESS = 60.0
-MAX_STEP_S = 100e-12
 LOCK_ERROR_S = 10e-12
 RESET_CYCLES = 2
 REGISTER_STATUS = 2
@@ -74,8 +73,6 @@ class Stimulus:
     reference_stops: list = field(default_factory=list)
     # (cycle, cycles): RST_N low from a quarter into the cycle for the given cycles
     resets: list = field(default_factory=list)
-    sharpness: float = SHARPNESS
-    max_step_s: float = MAX_STEP_S
 
 
 @dataclass
@@ -256,14 +253,13 @@ def deck(params, stimulus, library):
         step += [(time, step[-1][1]), (time + 1e-9, relative)]
 
     fref = values["fref_hz"]
-    sharpness = stimulus.sharpness
-    shape = f"{vhalf}*(1+tanh({sharpness:.6g}*sin(2*pi*({fref:.9e}*(time-{{delay}})-v(refphase)))))"
+    shape = f"{vhalf}*(1+tanh({SHARPNESS}*sin(2*pi*({fref:.9e}*(time-{{delay}})-v(refphase)))))"
     lines = [
         "Lipsq behavioural loop with the control logic co-simulated",
         f".model osc lipsq_band_osc f_top={values['f_top_hz']:.6e} band_step={values['band_step']:.6g}"
         f" fine_per_v={values['fine_per_v']:.6g} vmid={values['vmid_v']:.6g} vhigh={VHIGH}"
         f" window_low={values['window_low_v']:.6g} window_high={values['window_high_v']:.6g}"
-        f" sharpness={sharpness:.6g} td={td:.6e} phase0={stimulus.phase0}",
+        f" sharpness={SHARPNESS} td={td:.6e} phase0={stimulus.phase0}",
         "",
         "* reference and its copy delayed by td",
         f"Vphase refphase 0 PWL({_pwl(phase)})",
@@ -322,7 +318,7 @@ def deck(params, stimulus, library):
         "",
         f".ic v(vctrl)={values['vctrl_start_v']:.6g} v(nz)={values['vctrl_start_v']:.6g}",
         ".option method=gear",
-        f".tran 1n {stop:.6e} 0 {stimulus.max_step_s:.6e} uic",
+        f".tran 1n {stop:.6e} 0 100p uic",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -680,7 +676,7 @@ EXPECTATIONS = {"lock", "cal_fail", "cal_fail_within", "band", "lock_time_max_us
                 "quiet_windows", "search_repeats", "lock_fall_div8_max", "relock_after_stops",
                 "cal_fail_between"}
 STIMULUS_KEYS = {"cycles", "writes", "reads", "frequency_steps", "phase_jumps", "stopped",
-                 "reference_stops", "resets", "sharpness", "max_step_s"}
+                 "reference_stops", "resets"}
 
 
 def load_case(path):
@@ -710,10 +706,6 @@ def load_case(path):
         if len(stop) != 3:
             raise CosimError(f"case {path.name} has a bad reference stop {stop!r}")
         stop_interval(stop, period)
-    for name, low, high in (("sharpness", 5.0, 200.0), ("max_step_s", 10e-12, 2e-9)):
-        value = stimulus.get(name, low)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not low <= value <= high:
-            raise CosimError(f"case {path.name} has {name} {value!r} outside {low:g} to {high:g}")
     return Case(
         name=path.stem,
         about=data["about"],
@@ -727,8 +719,6 @@ def load_case(path):
             stopped=bool(stimulus.get("stopped", False)),
             reference_stops=[tuple(stop) for stop in stimulus.get("reference_stops", [])],
             resets=[tuple(reset) for reset in stimulus.get("resets", [])],
-            sharpness=float(stimulus.get("sharpness", SHARPNESS)),
-            max_step_s=float(stimulus.get("max_step_s", MAX_STEP_S)),
         ),
         expect=expect,
     )

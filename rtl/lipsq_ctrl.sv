@@ -87,7 +87,7 @@ module lipsq_ctrl #(
   logic                  oor_q;
   logic                  ref_toggle_q, ref_lost;
   logic [1:0]            ref_gap_q;
-  logic                  gap_set, ref_gap, lock_q;
+  logic                  gap_set, ref_gap, lock_q, pd_en_q, fd_en_q;
   logic [6:0]            oor_low_q;
 
   logic [CountWidth-1:0] search_count, search_length, search_target;
@@ -479,8 +479,8 @@ module lipsq_ctrl #(
       BIAS_EN  <= 1'b0;
       SETTLE   <= 1'b0;
       PRESET   <= 1'b1;
-      PD_EN    <= 1'b0;
-      FD_EN    <= 1'b0;
+      pd_en_q  <= 1'b0;
+      fd_en_q  <= 1'b0;
       lock_q   <= 1'b0;
       CAL_FAIL <= 1'b0;
     end else begin
@@ -488,15 +488,19 @@ module lipsq_ctrl #(
       SETTLE   <= state_q == StateBias;
       PRESET   <= state_q == StateOff || state_q == StateBias || state_q == StateSearch
                   || state_q == StateFail;
-      PD_EN    <= state_q == StateClose || state_q == StateLock;
-      FD_EN    <= state_q == StateClose || state_q == StateLock;
+      pd_en_q  <= state_q == StateClose || state_q == StateLock;
+      fd_en_q  <= state_q == StateClose || state_q == StateLock;
       lock_q   <= state_q == StateLock;
       CAL_FAIL <= state_q == StateFail;
     end
   end
 
-  // drop LOCK at once in a reference gap
+  // drop LOCK and open the loop at once in a reference gap
+  // With the detectors off VCTRL stays on the filter capacitors instead of
+  // running to a rail, so the search after the gap starts from a settled preset.
   assign LOCK = lock_q && !ref_gap;
+  assign PD_EN = pd_en_q && !ref_gap;
+  assign FD_EN = fd_en_q && !ref_gap;
 
   assign BAND = band_q;
   assign ALARM = alarm_q;

@@ -370,12 +370,13 @@ def test_reset_pulses_follow_the_release():
             cosim._reset_points(cosim.Stimulus(cycles=100, resets=resets), PERIOD)
 
 
-def test_deck_takes_the_stop_sharpness_and_step(tmp_path):
-    stimulus = cosim.Stimulus(cycles=100, reference_stops=[(10, 5, "high")], sharpness=20.0, max_step_s=1e-9)
-    text = cosim.deck({}, stimulus, tmp_path / "logic.so")
-    assert "tanh(20*sin" in text and "sharpness=20 " in text and "tanh(60" not in text
-    assert next(line for line in text.splitlines() if line.startswith(".tran")).endswith("1.000000e-09 uic")
-    assert f"{15.25 * PERIOD:.6e} 5" in next(line for line in text.splitlines() if line.startswith("Vphase"))
+def test_deck_ramps_the_reference_phase_through_a_stop(tmp_path):
+    stimulus = cosim.Stimulus(cycles=100, reference_stops=[(10, 5, "high")], resets=[(50, 3)])
+    text = cosim.deck({"fref_hz": 1 / PERIOD}, stimulus, tmp_path / "logic.so")
+    phase = next(line for line in text.splitlines() if line.startswith("Vphase"))
+    assert f"{10.25 * PERIOD:.6e} 0 {15.25 * PERIOD:.6e} 5" in phase
+    reset = next(line for line in text.splitlines() if line.startswith("Vrstn"))
+    assert f"{53.25 * PERIOD:.6e} 0" in reset
 
 
 def test_div8_cycles_known_answer():
@@ -469,9 +470,8 @@ def test_garbled_scenario_case_fails(tmp_path, text):
 @pytest.mark.parametrize("stimulus", [
     "reference_stops = [[100, 50, 'middle']]",
     "reference_stops = [[100, 50]]",
-    "sharpness = 1.0",
-    "max_step_s = 1e-6",
-    "sharpness = 'soft'",
+    "reference_stops = [[100, 0, 'high']]",
+    "sharpness = 20.0",
 ])
 def test_garbled_stop_stimulus_fails(tmp_path, stimulus):
     path = tmp_path / "case.toml"

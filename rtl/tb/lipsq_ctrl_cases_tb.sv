@@ -391,6 +391,7 @@ module lipsq_ctrl_cases_tb;
     #(gap_ps - ($realtime - stopped_at));
     check("reference level held", refclk === level);
     check("LOCK low through the gap", lock === 1'b0);
+    check("detectors off through the gap", pd_en === 1'b0 && fd_en === 1'b0);
     reference_runs = 1'b1;
     wait_lock(LockLimit, locked);
     check("locks again after the gap", locked);

@@ -6,4 +6,4 @@ settings = { gap_ns = 29700, level = 0 }
 
 [expect]
 failures = 0
-checks_min = 8
+checks_min = 9
