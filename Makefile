@@ -64,7 +64,7 @@ logic: models
 
 logic-reset:
 	@mkdir -p build/logic/reset
-	iverilog -g2012 -o build/logic/reset/testbench.vvp rtl/lipsq_div_count.sv rtl/lipsq_ctrl.sv rtl/tb/lipsq_ctrl_tb.sv
+	iverilog -g2012 -I rtl/tb -o build/logic/reset/testbench.vvp rtl/lipsq_div_count.sv rtl/lipsq_ctrl.sv rtl/tb/lipsq_ctrl_tb.sv
 	vvp -n build/logic/reset/testbench.vvp
 
 # block studies

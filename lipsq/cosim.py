@@ -612,7 +612,8 @@ def run_icarus(testbench, folder, sources=None, figures=RESET_FIGURES, plusargs=
     sources = [str(path) for path in (sources or RTL)]
     image = folder / "testbench.vvp"
     image.unlink(missing_ok=True)
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), *sources, str(testbench)],
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(Path(testbench).parent), "-o", str(image),
+                               *sources, str(testbench)],
                               capture_output=True, text=True, stdin=subprocess.DEVNULL)
     (folder / "iverilog.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0 or not image.is_file():

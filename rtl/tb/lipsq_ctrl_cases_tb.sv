@@ -17,16 +17,7 @@ module lipsq_ctrl_cases_tb;
   localparam logic [2:0] StateLock = 3'd4;
   localparam logic [2:0] StateHold = 3'd5;
 
-  logic       refclk = 1'b0;
-  logic       div8 = 1'b0;
-  logic       oor = 1'b0;
-  logic       rst_n = 1'b1;
-  logic [2:0] reg_addr = 3'd0;
-  logic [7:0] reg_wdata = 8'h00;
-  logic       reg_we = 1'b0;
-  logic [7:0] reg_rdata;
-  logic [3:0] band;
-  logic       preset, settle, bias_en, pd_en, fd_en, lock, alarm, cal_fail;
+  `include "lipsq_ctrl_port.svh"
   logic [19:0] outputs;
 
   logic        reference_runs = 1'b1;
@@ -38,26 +29,6 @@ module lipsq_ctrl_cases_tb;
   int          checks = 0;
   longint      div8_edges = 0;
   string       scenario;
-
-  lipsq_ctrl u_dut (
-    .REFCLK   (refclk),
-    .RST_N    (rst_n),
-    .DIV8     (div8),
-    .OOR      (oor),
-    .REG_ADDR (reg_addr),
-    .REG_WDATA(reg_wdata),
-    .REG_WE   (reg_we),
-    .REG_RDATA(reg_rdata),
-    .BAND     (band),
-    .PRESET   (preset),
-    .SETTLE   (settle),
-    .BIAS_EN  (bias_en),
-    .PD_EN    (pd_en),
-    .FD_EN    (fd_en),
-    .LOCK     (lock),
-    .ALARM    (alarm),
-    .CAL_FAIL (cal_fail)
-  );
 
   // run the reference, which holds its level while stopped
   always begin
@@ -88,7 +59,7 @@ module lipsq_ctrl_cases_tb;
     checks++;
     if (passed !== 1'b1) begin
       failures++;
-      $display("check %s FAIL at %0t ps", name, $time);
+      $display("check %s FAIL at %0.1f ns", name, $realtime / 1000.0);
     end else begin
       $display("check %s ok", name);
     end
@@ -96,22 +67,6 @@ module lipsq_ctrl_cases_tb;
 
   task automatic cycles(input int count);
     repeat (count) @(posedge refclk);
-  endtask
-
-  task automatic write_register(input logic [2:0] address, input logic [7:0] data);
-    @(negedge refclk);
-    reg_addr = address;
-    reg_wdata = data;
-    reg_we = 1'b1;
-    @(negedge refclk);
-    reg_we = 1'b0;
-  endtask
-
-  task automatic read_register(input logic [2:0] address, output logic [7:0] data);
-    @(negedge refclk);
-    reg_addr = address;
-    @(negedge refclk);
-    data = reg_rdata;
   endtask
 
   function automatic logic [2:0] state_of(input logic [7:0] status);
