@@ -294,7 +294,6 @@ module lipsq_ctrl #(
   // can't tell, because it is taken modulo the counter's length.
   assign mon_stopped = mon_judge && (echo_sync_q[1] != window_toggle_q);
 
-
   // step the sequencer
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -325,15 +324,16 @@ module lipsq_ctrl #(
         lol_sticky_q <= 1'b0;
       end else if (ref_gap && !(state_q == StateHold || state_q == StateFail)) begin
         // Start again from Bias after a reference gap, as RESTART does, because
-        // every count in flight spans the gap and VCTRL has run to a rail. The
-        // gap is the reference's fault, so it counts no failure.
+        // every count in flight spans the gap. The gap is the reference's
+        // fault, so it counts no failure.
         state_q      <= StateBias;
         timer_q      <= 11'd1;
         band_q       <= manual_q ? band_set_q : StartBand;
         fail_count_q <= '0;
         if (state_q == StateLock) lol_sticky_q <= 1'b1;
       end else if (lock_stopped || mon_stopped) begin
-        // A count below half its target means a stopped oscillator or divider.
+        // A lock count below half its target, or a window toggle that DIV8 never
+        // echoed, means a stopped oscillator or divider.
         state_q <= StateFail;
       end else begin
         unique case (state_q)
