@@ -71,8 +71,6 @@ class Stimulus:
     # (cycle, cycles, "high" or "low"): the reference freezes in that level
     # within the cycle and resumes on its own grid after the given cycles
     reference_stops: list = field(default_factory=list)
-    # (cycle, cycles): RST_N low from a quarter into the cycle for the given cycles
-    resets: list = field(default_factory=list)
 
 
 @dataclass
@@ -193,23 +191,10 @@ def reference_phase(stimulus, period):
     return points
 
 
-def _reset_points(stimulus, period):
-    """PWL points of RST_N: low until the release, then low again for each reset pulse."""
-    release = RESET_CYCLES * period
-    edge = 20e-12
-    points = [(0.0, 0.0), (release, 0.0), (release + edge, 1.0)]
-    for cycle, cycles in sorted(stimulus.resets):
-        start = (cycle + 0.25) * period
-        if start <= points[-1][0] or cycles < 1:
-            raise CosimError(f"bad reset pulse {(cycle, cycles)!r}")
-        stop = start + cycles * period
-        points += [(start, 1.0), (start + edge, 0.0), (stop, 0.0), (stop + edge, 1.0)]
-    return points
-
-
 def _bit_sources(stimulus, period):
     """PWL lines for the reset and the register port."""
-    lines = [f"Vrstn rstn 0 PWL({_pwl(_reset_points(stimulus, period))})"]
+    release = RESET_CYCLES * period
+    lines = [f"Vrstn rstn 0 PWL(0 0 {release:.6e} 0 {release + 20e-12:.6e} 1)"]
     levels = {name: [(0.0, 0.0)] for name in LOGIC_INPUTS[4:]}
     edge = 20e-12
     accesses = [(cycle, address, data) for cycle, address, data in stimulus.writes]
@@ -677,7 +662,7 @@ EXPECTATIONS = {"lock", "cal_fail", "cal_fail_within", "band", "lock_time_max_us
                 "quiet_windows", "search_repeats", "lock_fall_div8_max", "relock_after_stops",
                 "cal_fail_between"}
 STIMULUS_KEYS = {"cycles", "writes", "reads", "frequency_steps", "phase_jumps", "stopped",
-                 "reference_stops", "resets"}
+                 "reference_stops"}
 
 
 def load_case(path):
@@ -719,7 +704,6 @@ def load_case(path):
             phase_jumps=[tuple(jump) for jump in stimulus.get("phase_jumps", [])],
             stopped=bool(stimulus.get("stopped", False)),
             reference_stops=[tuple(stop) for stop in stimulus.get("reference_stops", [])],
-            resets=[tuple(reset) for reset in stimulus.get("resets", [])],
         ),
         expect=expect,
     )

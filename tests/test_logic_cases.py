@@ -40,25 +40,11 @@ def test_bad_reference_stop_fails(stops, jumps):
         cosim.reference_phase(cosim.Stimulus(cycles=100, reference_stops=stops, phase_jumps=jumps), PERIOD)
 
 
-def test_reset_pulses_follow_the_release():
-    points = cosim._reset_points(cosim.Stimulus(cycles=100, resets=[(50, 3)]), PERIOD)
-    release = cosim.RESET_CYCLES * PERIOD
-    assert [value for _, value in points] == [0, 0, 1, 1, 0, 0, 1]
-    assert points[1][0] == pytest.approx(release)
-    assert points[4][0] - points[3][0] == pytest.approx(20e-12)
-    assert points[5][0] == pytest.approx(53.25 * PERIOD)
-    for resets in ([(1, 3)], [(50, 0)], [(50, 3), (51, 3)]):
-        with pytest.raises(cosim.CosimError):
-            cosim._reset_points(cosim.Stimulus(cycles=100, resets=resets), PERIOD)
-
-
 def test_deck_ramps_the_reference_phase_through_a_stop(tmp_path):
-    stimulus = cosim.Stimulus(cycles=100, reference_stops=[(10, 5, "high")], resets=[(50, 3)])
+    stimulus = cosim.Stimulus(cycles=100, reference_stops=[(10, 5, "high")])
     text = cosim.deck({"fref_hz": 1 / PERIOD}, stimulus, tmp_path / "logic.so")
     phase = next(line for line in text.splitlines() if line.startswith("Vphase"))
     assert f"{10.25 * PERIOD:.6e} 0 {15.25 * PERIOD:.6e} 5" in phase
-    reset = next(line for line in text.splitlines() if line.startswith("Vrstn"))
-    assert f"{53.25 * PERIOD:.6e} 0" in reset
 
 
 def test_div8_cycles_known_answer():
