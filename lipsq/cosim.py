@@ -67,6 +67,9 @@ class Stimulus:
     phase_jumps: list = field(default_factory=list)
     stopped: bool = False
     phase0: float = 0.37
+    # (cycle, cycles, "high" or "low"): the reference freezes in that level
+    # within the cycle and resumes on its own grid after the given cycles
+    reference_stops: list = field(default_factory=list)
 
 
 @dataclass
@@ -125,6 +128,36 @@ def _pwl(points):
     return " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
 
 
+STOP_PHASE = {"high": 0.25, "low": 0.75}
+
+
+def stop_interval(stop, period):
+    """Start and end in seconds of a reference stop given as (cycle, cycles, level)."""
+    cycle, cycles, level = stop
+    if level not in STOP_PHASE or cycles < 1 or cycle < 0:
+        raise CosimError(f"bad reference stop {stop!r}")
+    start = (cycle + STOP_PHASE[level]) * period
+    return start, start + cycles * period
+
+
+def reference_phase(stimulus, period):
+    """PWL points of the reference phase in cycles, from its jumps and stops.
+
+    A stop ramps the phase at the reference frequency, so the reference's
+    argument stands still and the source needs no time steps until it resumes.
+    """
+    moves = [((cycle + 0.5) * period, 50e-12, jump) for cycle, jump in stimulus.phase_jumps]
+    for stop in stimulus.reference_stops:
+        start, end = stop_interval(stop, period)
+        moves.append((start, end - start, float(stop[1])))
+    points = [(0.0, 0.0)]
+    for start, length, change in sorted(moves):
+        if start <= points[-1][0]:
+            raise CosimError("reference phase moves overlap")
+        points += [(start, points[-1][1]), (start + length, points[-1][1] + change)]
+    return points
+
+
 def _bit_sources(stimulus, period):
     """PWL lines for the reset and the register port."""
     release = RESET_CYCLES * period
@@ -164,11 +197,8 @@ def deck(params, stimulus, library):
     vhalf = VHIGH / 2
     td = values["td_s"]
 
-    # reference phase in cycles, stepped by the phase jumps
-    phase = [(0.0, 0.0)]
-    for cycle, jump in sorted(stimulus.phase_jumps):
-        time = (cycle + 0.5) * period
-        phase += [(time, phase[-1][1]), (time + 50e-12, phase[-1][1] + jump)]
+    # reference phase in cycles, moved by the phase jumps and stops
+    phase = reference_phase(stimulus, period)
     step = [(0.0, -1.0 if stimulus.stopped else 0.0)]
     for cycle, relative in sorted(stimulus.frequency_steps):
         time = (cycle + 0.5) * period
@@ -352,6 +382,9 @@ def reference_edges(result):
         jumps[cycles > cycle + 1] += jump
     edges = (cycles + jumps) * period
     keep = (edges >= result.time[0]) & (edges <= result.time[-1])
+    for stop in result.stimulus.reference_stops:
+        start, end = stop_interval(stop, period)
+        keep &= (edges < start) | (edges > end)
     return edges[keep], np.interp(edges[keep], result.time, result.turns)
 
 
@@ -514,29 +547,48 @@ class Case:
     expect: dict
     kind: str = "loop"
     testbench: str = ""
+    scenario: str = ""
+    settings: dict = field(default_factory=dict)
 
 
 ICARUS_EXPECTATIONS = {"register_failures", "register_checks_min"}
+SCENARIO_EXPECTATIONS = {"failures", "checks_min"}
+RESET_FIGURES = ("reset_unknowns", "register_checks", "register_failures")
+SCENARIO_FIGURES = ("checks", "failures")
 
 
-def run_icarus(testbench, folder, sources=None):
-    """Run the Icarus testbench of lipsq_ctrl; return its printed figures."""
+def run_icarus(testbench, folder, sources=None, figures=RESET_FIGURES, plusargs=()):
+    """Run an Icarus testbench of lipsq_ctrl; return its printed figures."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     sources = [str(path) for path in (sources or RTL)]
     image = folder / "testbench.vvp"
     image.unlink(missing_ok=True)
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), *sources, str(testbench)],
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(Path(testbench).parent), "-o", str(image),
+                               *sources, str(testbench)],
                               capture_output=True, text=True, stdin=subprocess.DEVNULL)
     (folder / "iverilog.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0 or not image.is_file():
         raise CosimError(f"Icarus compile failed; see {folder / 'iverilog.log'}")
-    ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True,
+    ran = subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True,
                          stdin=subprocess.DEVNULL, cwd=folder)
     (folder / "vvp.log").write_text(ran.stdout + ran.stderr)
     if ran.returncode != 0:
         raise CosimError(f"Icarus run failed; see {folder / 'vvp.log'}")
-    return parse_figures(ran.stdout, ("reset_unknowns", "register_checks", "register_failures"))
+    return parse_figures(ran.stdout, figures)
+
+
+def plusargs(case):
+    """Plusargs that select a scenario of the Icarus testbench and its settings."""
+    return [f"+scenario={case.scenario}", *(f"+{key}={value}" for key, value in sorted(case.settings.items()))]
+
+
+def run_icarus_case(case, folder):
+    """Run one Icarus case and return its misses."""
+    if not case.scenario:
+        return judge_icarus(case, run_icarus(case.testbench, folder))
+    figures = run_icarus(case.testbench, folder, figures=SCENARIO_FIGURES, plusargs=plusargs(case))
+    return judge_scenario(case, figures)
 
 
 def parse_figures(text, names):
@@ -553,6 +605,15 @@ def parse_figures(text, names):
     return figures
 
 
+def judge_scenario(case, figures):
+    misses = []
+    if figures["failures"] > case.expect["failures"]:
+        misses.append(f"{figures['failures']} checks of {case.scenario} failed")
+    if figures["checks"] < case.expect["checks_min"]:
+        misses.append(f"only {figures['checks']} checks of {case.scenario} ran")
+    return misses
+
+
 def judge_icarus(case, figures):
     misses = []
     expect = case.expect
@@ -565,8 +626,10 @@ def judge_icarus(case, figures):
 
 EXPECTATIONS = {"lock", "cal_fail", "cal_fail_within", "band", "lock_time_max_us", "relock_after",
                 "read_values", "alarm_step_cycle", "alarm_windows_max", "lock_low_between",
-                "quiet_windows", "search_repeats"}
-STIMULUS_KEYS = {"cycles", "writes", "reads", "frequency_steps", "phase_jumps", "stopped"}
+                "quiet_windows", "search_repeats", "lock_fall_div8_max", "relock_after_stops",
+                "cal_fail_between"}
+STIMULUS_KEYS = {"cycles", "writes", "reads", "frequency_steps", "phase_jumps", "stopped",
+                 "reference_stops"}
 
 
 def load_case(path):
@@ -580,11 +643,7 @@ def load_case(path):
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise CosimError(f"case {path.name} can't be read: {error}") from error
     if data.get("kind") == "icarus":
-        expect = data.get("expect", {})
-        if set(expect) != ICARUS_EXPECTATIONS or set(data) - {"about", "kind", "testbench", "expect"}:
-            raise CosimError(f"case {path.name} is not a complete Icarus case")
-        return Case(path.stem, data["about"], {}, Stimulus(cycles=0), expect, "icarus",
-                    str(spice.ROOT / data["testbench"]))
+        return _icarus_case(path, data)
     known = {"about", "params", "stimulus", "expect"}
     if set(data) - known or not {"about", "stimulus", "expect"} <= set(data):
         raise CosimError(f"case {path.name} needs about, stimulus and expect, and nothing else")
@@ -595,7 +654,11 @@ def load_case(path):
     if not expect or set(expect) - EXPECTATIONS:
         raise CosimError(f"case {path.name} has a bad expectation {sorted(set(expect) - EXPECTATIONS)}")
     params = data.get("params", {})
-    merged(params)
+    period = 1.0 / merged(params)["fref_hz"]
+    for stop in stimulus.get("reference_stops", []):
+        if len(stop) != 3:
+            raise CosimError(f"case {path.name} has a bad reference stop {stop!r}")
+        stop_interval(stop, period)
     return Case(
         name=path.stem,
         about=data["about"],
@@ -607,9 +670,67 @@ def load_case(path):
             frequency_steps=[tuple(step) for step in stimulus.get("frequency_steps", [])],
             phase_jumps=[tuple(jump) for jump in stimulus.get("phase_jumps", [])],
             stopped=bool(stimulus.get("stopped", False)),
+            reference_stops=[tuple(stop) for stop in stimulus.get("reference_stops", [])],
         ),
         expect=expect,
     )
+
+
+def _icarus_case(path, data):
+    expect = data.get("expect", {})
+    scenario = data.get("scenario", "")
+    settings = data.get("settings", {})
+    wanted = SCENARIO_EXPECTATIONS if scenario else ICARUS_EXPECTATIONS
+    known = {"about", "kind", "testbench", "expect", "scenario", "settings"}
+    if (set(expect) != wanted or set(data) - known or not {"about", "testbench"} <= set(data)
+            or not isinstance(scenario, str) or (settings and not scenario)):
+        raise CosimError(f"case {path.name} is not a complete Icarus case")
+    for key, value in settings.items():
+        if not re.fullmatch(r"[a-z_]+", key) or isinstance(value, bool) or not isinstance(value, int):
+            raise CosimError(f"case {path.name} has a bad setting {key} = {value!r}")
+    testbench = spice.ROOT / data["testbench"]
+    if not testbench.is_file():
+        raise CosimError(f"case {path.name} names a missing testbench {data['testbench']}")
+    return Case(path.stem, data["about"], {}, Stimulus(cycles=0), expect, "icarus", str(testbench),
+                scenario, settings)
+
+
+def div8_cycles(result, start, end):
+    """DIV8 cycles between two times, from the oscillator's phase (two a cycle of I)."""
+    if not result.time[0] <= start <= end <= result.time[-1]:
+        raise CosimError(f"DIV8 cycles asked between {start:.3e} and {end:.3e} s, outside the run")
+    turns = np.interp([start, end], result.time, result.turns)
+    return 2.0 * float(turns[1] - turns[0])
+
+
+def judge_stop(case, result, stop):
+    """Misses of one reference stop: LOCK's fall after the last edge, and the relock after it."""
+    events = result.events
+    period = result.period
+    start, end = stop_interval(stop, period)
+    # The last edge before the freeze is a quarter of a cycle earlier at either level.
+    last_edge = start - 0.25 * period
+    misses = []
+    if level(events, "lock_d", last_edge) != 1:
+        return [f"LOCK was low when the reference stopped at cycle {stop[0]}"]
+    fell = [time for time in falls(events, "lock_d") if time > last_edge]
+    if not fell or fell[0] > end:
+        return [f"LOCK stayed high through the stop at cycle {stop[0]}"]
+    if "lock_fall_div8_max" in case.expect:
+        cycles = div8_cycles(result, last_edge, fell[0])
+        print(f"{case.name}: LOCK fell {cycles:.1f} DIV8 cycles after the last reference edge", flush=True)
+        if cycles > case.expect["lock_fall_div8_max"]:
+            misses.append(f"LOCK fell {cycles:.1f} DIV8 cycles after the reference stopped")
+    if case.expect.get("relock_after_stops"):
+        rose = [time for time in rises(events, "lock_d") if time > fell[0]]
+        if rose and rose[0] < end:
+            misses.append(f"LOCK rose while the reference was stopped at cycle {stop[0]}")
+        elif not rose:
+            misses.append(f"LOCK did not rise again after the stop at cycle {stop[0]}")
+        else:
+            print(f"{case.name}: lock again {(rose[0] - end) / period:.0f} cycles after the reference returned",
+                  flush=True)
+    return misses
 
 
 def judge(case, result):
@@ -681,6 +802,18 @@ def judge(case, result):
                 misses.append(f"{alarms} alarms in lock")
         except CosimError as error:
             misses.append(f"quiet windows: {error}")
+
+    if "cal_fail_between" in expect:
+        start, stop = expect["cal_fail_between"]
+        if not cal_fail or not (start + 0.5) * period < cal_fail[0] < (stop + 0.5) * period:
+            misses.append(f"CAL_FAIL did not rise between cycles {start} and {stop}")
+
+    # reference stops
+    if "lock_fall_div8_max" in expect or expect.get("relock_after_stops"):
+        if not result.stimulus.reference_stops:
+            misses.append("no reference stop to judge")
+        for stop in result.stimulus.reference_stops:
+            misses += judge_stop(case, result, stop)
 
     # search repeated after the second failure
     if expect.get("search_repeats"):
