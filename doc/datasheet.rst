@@ -173,26 +173,74 @@ After RST_N rises the sequencer runs these steps at the reference rate.
      - 64
      - LOCK rises with OOR low and the last 32-cycle count within 64 ± 2
 
+The model bench co-simulates this logic with the behavioural loop and prints
+the lock time from reset at a 250 MHz reference, band search included (table
+below).
+
 Loss of lock (an OOR sample high, or a monitor alarm outside HOLD) clears
 LOCK, sets LOL_STICKY and restarts closure. A second failure repeats the band
 search, and a third sets CAL_FAIL. CAL_FAIL is set at once when one of the
 first three search counts is below 8, when one of the last two or a lock
 count is below half its target, and when the search ends at band 0 or 15
-more than 11 counts of 128 from its target. HOLD lowers PD_EN and FD_EN and leaves VCTRL
-on the filter capacitors. Under HOLD, LOCK stays low and an alarm sets only
-ALARM, and releasing HOLD enters closure without counting a failure. The
-monitor counts DIV8 over 1,024 reference cycles and alarms at more than 10
-counts from 2,048.
+more than 11 counts of 128 from its target. The 32-cycle lock windows run in
+closure, lock and HOLD, so a stopped oscillator or divider there sets
+CAL_FAIL within 64 reference cycles, long before a monitor window ends.
+
+HOLD lowers PD_EN and FD_EN and leaves VCTRL on the filter capacitors. Under
+HOLD, LOCK stays low and an alarm sets only ALARM, and releasing HOLD enters
+closure without counting a failure. The monitor counts DIV8 over 1,024
+reference cycles and alarms at more than 10 counts from 2,048. It runs in
+lock and in a HOLD entered from lock. A HOLD entered from the search or from
+closure holds an oscillator that has not locked, so the monitor stays off
+there and ALARM is not set. OOR enters through two synchroniser flops.
+
+Reference gaps
+--------------
 
 If the reference stops, high or low, a watchdog clocked by DIV8 lowers LOCK,
 PD_EN and FD_EN within 16 DIV8 cycles, so VCTRL stays on the filter
-capacitors. When the reference returns, the sequencer starts again from the
-Bias step without counting a failure, and sets LOL_STICKY if it was in lock.
-The monitor reports a stopped oscillator when the DIV8 domain fails to echo
-its window toggle, and sets CAL_FAIL. OOR enters through two synchroniser
-flops.
+capacitors. The gap ends two reference edges after the watchdog sees the
+reference again, and the sequencer then acts on the state it was in. A gap
+never counts a failure.
 
-A write during the band search takes effect as follows.
+.. list-table::
+   :header-rows: 1
+
+   * - State at the gap
+     - After the reference returns
+   * - Bias, band search
+     - the Bias step starts again at band 8 (or BAND_SET under MANUAL_BAND)
+   * - Closure, lock
+     - closure starts again at the same band with new lock windows and PRESET
+       low, and a gap in lock sets LOL_STICKY
+   * - HOLD
+     - HOLD is kept and the monitor window starts again
+   * - Fail
+     - CAL_FAIL stays set until RESTART, ENABLE low or reset
+
+After a gap in closure or lock the usual closure time-out applies, so the band
+search is repeated only after a time-out that is the second failure. PRESET
+stays low because the VCTRL held on the capacitors is nearer the lock than
+the preset. The detectors and preset switches leak 6.5 nA in all at ff and
+125 °C (schematic, ``make pdvi-skew`` and ``make current-path``). At the ff
+gain that moves the held frequency by about 0.2 % in 8 µs, so about 0.5 % in
+a 20 µs gap, while closure from the preset must remove a search error of up
+to 7 %. If a longer gap lets VCTRL drift further, closure times out and the
+failure count takes over.
+
+While the reference runs, only a stopped DIV8 domain can keep the gap flag
+set. When the flag is seen on 16 reference edges with no run of 256
+flag-free cycles between them, the sequencer enters the fail state and sets
+CAL_FAIL. This also catches a DIV8 near a quarter or an eighth of its lock
+rate, which aliases in the watchdog and sets the flag in bursts. A gap
+leaves the flag set for only a few edges after the reference returns, because
+the watchdog sees the reference within three DIV8 edges and the flag clears
+two reference edges later.
+
+Writes during the search
+------------------------
+
+A write during the Bias step or the band search takes effect as follows.
 
 .. list-table::
    :header-rows: 1
@@ -203,17 +251,15 @@ A write during the band search takes effect as follows.
      - the Bias step starts again at band 8 (or BAND_SET under MANUAL_BAND)
    * - ENABLE low
      - state 0, BIAS_EN, PD_EN and FD_EN low, PRESET high, until ENABLE is set
-   * - MANUAL_BAND
+   * - MANUAL_BAND set
      - BAND_SET is loaded at once, and closure starts 8 cycles later
+   * - MANUAL_BAND cleared before closure
+     - band 8 is loaded, and the search starts from its first decision
    * - HOLD
-     - the search ends in HOLD with LOCK low, and closure starts when HOLD is
-       cleared, with no failure counted
+     - the search ends in HOLD with LOCK low and the monitor off, and closure
+       starts when HOLD is cleared, with no failure counted
    * - RST_N low
      - every output takes its reset value at once
-
-The model bench co-simulates this logic with the behavioural loop and prints
-the lock time from reset at a 250 MHz reference, band search included (table
-below).
 
 Sign-off figures
 ----------------

@@ -41,6 +41,8 @@ module lipsq_ctrl #(
   localparam int unsigned MonitorCycles = 1024;
   localparam int unsigned MonitorMargin = 10;
   localparam int unsigned WatchCycles = 8;
+  localparam int unsigned GapLimit = 16;
+  localparam int unsigned GapFreeCycles = 256;
 
   // DIV8 gives two edges a reference cycle in lock
   localparam int unsigned ShortTarget = 2 * ShortCycles;
@@ -88,6 +90,9 @@ module lipsq_ctrl #(
   logic                  ref_toggle_q, ref_lost;
   logic [1:0]            ref_gap_q;
   logic                  gap_set, ref_gap, lock_q, pd_en_q, fd_en_q;
+  logic [4:0]            gap_cycles_q;
+  logic [7:0]            gap_free_q;
+  logic                  gap_stuck;
   logic [6:0]            oor_low_q;
 
   logic [CountWidth-1:0] search_count, search_length, search_target;
@@ -101,19 +106,17 @@ module lipsq_ctrl #(
   logic [CountWidth-1:0] lock_start_q, lock_count;
   logic                  lock_judge, lock_stopped;
 
-  logic                  mon_active, mon_running_q;
+  logic                  mon_active, mon_running_q, hold_locked_q;
   logic [10:0]           mon_timer_q;
   logic [CountWidth-1:0] mon_start_q, mon_count, mon_count_q;
-  logic                  mon_judge, mon_alarm, mon_stopped;
-  logic                  window_toggle_q, window_echo;
-  logic [1:0]            echo_sync_q;
+  logic                  mon_judge, mon_alarm;
 
   logic [7:0] read_data;
 
   // distance of a count from its target
-  function automatic logic [CountWidth-1:0] distance(logic [CountWidth-1:0] count,
-                                                     logic [CountWidth-1:0] target);
-    return (count > target) ? count - target : target - count;
+  function automatic logic [CountWidth-1:0] distance(input logic [CountWidth-1:0] count,
+                                                     input logic [CountWidth-1:0] target);
+    distance = (count > target) ? count - target : target - count;
   endfunction
 
   // release the reset on the reference
@@ -142,10 +145,8 @@ module lipsq_ctrl #(
     .rst_ni         (RST_N),
     .div8_i         (DIV8),
     .ref_toggle_i   (ref_toggle_q),
-    .window_toggle_i(window_toggle_q),
     .count_o        (div_count),
-    .ref_lost_o     (ref_lost),
-    .window_echo_o  (window_echo)
+    .ref_lost_o     (ref_lost)
   );
 
   // hold a reference gap until two edges after the reference returns
@@ -160,6 +161,30 @@ module lipsq_ctrl #(
   end
 
   assign ref_gap = ref_gap_q[1];
+
+  // count reference edges that find the gap flag still set
+  // Only a stopped DIV8 domain keeps the flag set while the reference runs.
+  // The count clears after 256 cycles free of the flag, not at once, because a
+  // DIV8 near a quarter or an eighth of its lock rate aliases in the watchdog
+  // and sets the flag in short bursts.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      gap_cycles_q <= '0;
+      gap_free_q   <= '0;
+    end else if (!enable_q || restart_q) begin
+      gap_cycles_q <= '0;
+      gap_free_q   <= '0;
+    end else if (ref_gap) begin
+      gap_free_q <= '0;
+      if (!gap_stuck) gap_cycles_q <= gap_cycles_q + 1'b1;
+    end else if (gap_free_q == 8'(GapFreeCycles - 1)) begin
+      gap_cycles_q <= '0;
+    end else begin
+      gap_free_q <= gap_free_q + 1'b1;
+    end
+  end
+
+  assign gap_stuck = gap_cycles_q == 5'(GapLimit);
 
   // synchronise OOR
   // fd's flop sets OOR from the buffered reference, tens of picoseconds after
@@ -252,8 +277,10 @@ module lipsq_ctrl #(
   // judge 1,024-cycle monitor windows
   // A window starts when LOCK rises or HOLD is entered, and the first full
   // window after that is the first one judged. A reference gap restarts the
-  // window, because its count would span the gap.
-  assign mon_active = monitor_q && (state_q == StateLock || state_q == StateHold);
+  // window, because its count would span the gap. A HOLD entered from the
+  // search or closure holds an unlocked oscillator, so the monitor stays off there.
+  assign mon_active = monitor_q
+                      && (state_q == StateLock || (state_q == StateHold && hold_locked_q));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -261,28 +288,19 @@ module lipsq_ctrl #(
       mon_timer_q     <= '0;
       mon_start_q     <= '0;
       mon_count_q     <= '0;
-      window_toggle_q <= 1'b0;
     end else if (!mon_active || ref_gap) begin
       mon_running_q <= 1'b0;
     end else if (!mon_running_q || state_q != state_prev_q) begin
-      mon_running_q   <= 1'b1;
-      mon_timer_q     <= 11'd1;
-      mon_start_q     <= div_count;
-      window_toggle_q <= ~window_toggle_q;
+      mon_running_q <= 1'b1;
+      mon_timer_q   <= 11'd1;
+      mon_start_q   <= div_count;
     end else if (mon_judge) begin
-      mon_count_q     <= mon_count;
-      mon_timer_q     <= 11'd1;
-      mon_start_q     <= div_count;
-      window_toggle_q <= ~window_toggle_q;
+      mon_count_q <= mon_count;
+      mon_timer_q <= 11'd1;
+      mon_start_q <= div_count;
     end else begin
       mon_timer_q <= mon_timer_q + 1'b1;
     end
-  end
-
-  // bring the DIV8 domain's echo of the window toggle back
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) echo_sync_q <= 2'b00;
-    else echo_sync_q <= {echo_sync_q[0], window_echo};
   end
 
   assign mon_count = div_count - mon_start_q;
@@ -290,27 +308,26 @@ module lipsq_ctrl #(
                      && (mon_timer_q == 11'(MonitorCycles));
   assign mon_alarm = mon_judge && (distance(mon_count, CountWidth'(MonitorTarget))
                                    > CountWidth'(MonitorMargin));
-  // A DIV8 domain that did not echo the window's toggle has stopped. The count
-  // can't tell, because it is taken modulo the counter's length.
-  assign mon_stopped = mon_judge && (echo_sync_q[1] != window_toggle_q);
 
   // step the sequencer
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state_q      <= StateOff;
-      state_prev_q <= StateOff;
-      timer_q      <= '0;
-      step_q       <= '0;
-      counting_q   <= 1'b0;
-      band_q       <= StartBand;
-      kept_band_q  <= StartBand;
-      start_q      <= '0;
-      kept_count_q <= '0;
-      fail_count_q <= '0;
-      oor_low_q    <= '0;
-      lol_sticky_q <= 1'b0;
+      state_q       <= StateOff;
+      state_prev_q  <= StateOff;
+      timer_q       <= '0;
+      step_q        <= '0;
+      counting_q    <= 1'b0;
+      band_q        <= StartBand;
+      kept_band_q   <= StartBand;
+      start_q       <= '0;
+      kept_count_q  <= '0;
+      fail_count_q  <= '0;
+      oor_low_q     <= '0;
+      lol_sticky_q  <= 1'b0;
+      hold_locked_q <= 1'b0;
     end else begin
       state_prev_q <= state_q;
+      if (state_q != StateHold) hold_locked_q <= state_q == StateLock;
       timer_q <= timer_q + 1'b1;
       if (write_status && REG_WDATA[1]) lol_sticky_q <= 1'b0;
 
@@ -322,18 +339,23 @@ module lipsq_ctrl #(
         band_q       <= manual_q ? band_set_q : StartBand;
         fail_count_q <= '0;
         lol_sticky_q <= 1'b0;
-      end else if (ref_gap && !(state_q == StateHold || state_q == StateFail)) begin
-        // Start again from Bias after a reference gap, as RESTART does, because
-        // every count in flight spans the gap. The gap is the reference's
-        // fault, so it counts no failure.
-        state_q      <= StateBias;
-        timer_q      <= 11'd1;
-        band_q       <= manual_q ? band_set_q : StartBand;
-        fail_count_q <= '0;
+      end else if (gap_stuck) begin
+        state_q <= StateFail;
+      end else if (ref_gap && (state_q == StateClose || state_q == StateLock)) begin
+        // Close again at the same band after a reference gap. PRESET stays low
+        // so that closure starts from the VCTRL that the capacitors held, which
+        // is nearer the lock than the preset. The gap counts no failure.
+        state_q   <= StateClose;
+        timer_q   <= 11'd1;
+        oor_low_q <= '0;
         if (state_q == StateLock) lol_sticky_q <= 1'b1;
-      end else if (lock_stopped || mon_stopped) begin
-        // A lock count below half its target, or a window toggle that DIV8 never
-        // echoed, means a stopped oscillator or divider.
+      end else if (ref_gap && (state_q == StateBias || state_q == StateSearch)) begin
+        // start the search again, because its counts span the gap
+        state_q <= StateBias;
+        timer_q <= 11'd1;
+        band_q  <= manual_q ? band_set_q : StartBand;
+      end else if (lock_stopped) begin
+        // A lock count below half its target means a stopped oscillator or divider.
         state_q <= StateFail;
       end else begin
         unique case (state_q)
@@ -350,8 +372,13 @@ module lipsq_ctrl #(
             if (manual_q && (counting_q || band_q != band_set_q)) begin
               // take BAND_SET, also when MANUAL_BAND is written during the search
               band_q     <= band_set_q;
+              step_q     <= '0;
               counting_q <= 1'b0;
               timer_q    <= 11'd1;
+            end else if (!manual_q && !counting_q && step_q == '0 && band_q != StartBand) begin
+              // search from band 8 when MANUAL_BAND is cleared before closure
+              band_q  <= StartBand;
+              timer_q <= 11'd1;
             end else if (!counting_q) begin
               if (timer_q == 11'(SettleCycles)) begin
                 if (manual_q) begin

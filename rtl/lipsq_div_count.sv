@@ -9,10 +9,8 @@ module lipsq_div_count #(
   input  logic             rst_ni,
   input  logic             div8_i,
   input  logic             ref_toggle_i,
-  input  logic             window_toggle_i,
   output logic [Width-1:0] count_o,
-  output logic             ref_lost_o,
-  output logic             window_echo_o
+  output logic             ref_lost_o
 );
 
   localparam int unsigned QuietWidth = $clog2(WatchCycles + 1);
@@ -23,7 +21,6 @@ module lipsq_div_count #(
   logic [2:0]            ref_sync_q;
   logic [QuietWidth-1:0] quiet_q;
   logic                  ref_lost_q;
-  logic [1:0]            window_sync_q;
 
   // release the reset on DIV8
   // A stopped divider keeps the counter in reset, which reads as a count of zero.
@@ -86,13 +83,5 @@ module lipsq_div_count #(
   end
 
   assign ref_lost_o = ref_lost_q;
-
-  // echo the monitor's window toggle, which only a running DIV8 can do
-  always_ff @(posedge div8_i or negedge div_reset_q[1]) begin
-    if (!div_reset_q[1]) window_sync_q <= '0;
-    else window_sync_q <= {window_sync_q[0], window_toggle_i};
-  end
-
-  assign window_echo_o = window_sync_q[1];
 
 endmodule

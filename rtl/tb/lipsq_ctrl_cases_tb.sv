@@ -9,6 +9,7 @@ module lipsq_ctrl_cases_tb;
   localparam int HealthyCycles = 1024;
   localparam int LockLimit = 700;
   localparam int DivWatchLimit = 16;
+  localparam int CloseCycles = 814;
 
   localparam logic [2:0] StateOff = 3'd0;
   localparam logic [2:0] StateBias = 3'd1;
@@ -16,6 +17,7 @@ module lipsq_ctrl_cases_tb;
   localparam logic [2:0] StateClose = 3'd3;
   localparam logic [2:0] StateLock = 3'd4;
   localparam logic [2:0] StateHold = 3'd5;
+  localparam logic [2:0] StateFail = 3'd6;
 
   `include "lipsq_ctrl_port.svh"
   logic [19:0] outputs;
@@ -203,12 +205,40 @@ module lipsq_ctrl_cases_tb;
       check("hold: search ends in HOLD", reached);
       check("hold: PD_EN and FD_EN low", pd_en === 1'b0 && fd_en === 1'b0);
       cycles(300);
-      check_status("hold kept", {1'b0, StateHold, 4'b0000}, 8'hf7);
+      check_status("hold kept", {1'b0, StateHold, 4'b0000}, 8'hff);
       check("hold: LOCK low", lock === 1'b0);
       write_register(3'd0, 8'h09);
       lock_from_start("hold released");
-      check_status("hold released in lock", {1'b0, StateLock, 4'b0001}, 8'hf7);
+      check_status("hold released in lock", {1'b0, StateLock, 4'b0001}, 8'hff);
     end
+  endtask
+
+  // MANUAL_BAND cleared before closure: in Bias, in the manual settle, or in a search that had taken BAND_SET
+  task automatic manual_cleared(input int phase);
+    logic reached, locked;
+    logic [3:0] searched;
+    lock_from_start("first lock");
+    searched = band;
+    cycles(100);
+    write_register(3'd1, 8'h0d);
+    if (phase == 2) begin
+      write_register(3'd0, 8'h0b);
+      wait_state(StateSearch, 100, reached);
+      cycles(50);
+      write_register(3'd0, 8'h0d);
+      cycles(2);
+      check("BAND_SET taken during the search", band === 4'd13);
+    end else begin
+      write_register(3'd0, 8'h0f);
+      if (phase == 1) wait_state(StateSearch, 100, reached);
+      else cycles(5);
+      check_status("manual restart", {1'b0, phase == 1 ? StateSearch : StateBias, 4'b0000}, 8'hff);
+    end
+    write_register(3'd0, 8'h09);
+    wait_lock(LockLimit, locked);
+    check("locks after MANUAL_BAND cleared", locked);
+    check($sformatf("band %0d as from reset, found %0d", searched, band), band === searched);
+    check_status("in lock without LOL_STICKY", {1'b0, StateLock, 4'b0001}, 8'hff);
   endtask
 
   // losses of lock from OOR, each a set number of cycles after the lock before
@@ -305,7 +335,7 @@ module lipsq_ctrl_cases_tb;
   endtask
 
   // oscillator stopped under HOLD
-  task automatic stopped_under_hold();
+  task automatic stopped_under_hold(input int latest);
     int waited;
     lock_from_start("first lock");
     cycles(200);
@@ -317,8 +347,118 @@ module lipsq_ctrl_cases_tb;
       @(posedge refclk);
       waited++;
     end
-    check("stopped under HOLD: CAL_FAIL within two windows", cal_fail === 1'b1 && waited <= 2 * MonitorCycles);
+    check($sformatf("stopped under HOLD: CAL_FAIL after %0d cycles, at most %0d", waited, latest),
+          cal_fail === 1'b1 && waited <= latest);
     check("stopped under HOLD: LOCK low", lock === 1'b0);
+  endtask
+
+  // HOLD written during the search or closure, the held oscillator 1 % fast
+  task automatic hold_unlocked(input int from);
+    logic reached, locked;
+    start();
+    if (from == 0) begin
+      wait_state(StateSearch, 100, reached);
+      cycles(20);
+    end else begin
+      wait_state(StateClose, LockLimit, reached);
+    end
+    check("step reached", reached);
+    write_register(3'd0, 8'h19);
+    wait_state(StateHold, 400, reached);
+    check("ends in HOLD", reached);
+    divider_scale = 1.01;
+    cycles(2 * MonitorCycles + 100);
+    check_status("two windows in HOLD without ALARM", {1'b0, StateHold, 4'b0000}, 8'hff);
+    divider_scale = 1.0;
+    write_register(3'd0, 8'h09);
+    lock_from_start("hold released");
+    check_status("in lock without ALARM", {1'b0, StateLock, 4'b0001}, 8'hff);
+    cycles(2 * MonitorCycles + 100);
+    check_status("two windows later", {1'b0, StateLock, 4'b0001}, 8'hff);
+  endtask
+
+  // DIV8 stops during a reference gap in lock
+  task automatic stopped_in_gap();
+    int waited;
+    lock_from_start("first lock");
+    cycles(300);
+    @(posedge refclk);
+    reference_runs = 1'b0;
+    #200000;
+    check("LOCK low in the gap", lock === 1'b0);
+    divider_runs = 1'b0;
+    #200000;
+    reference_runs = 1'b1;
+    waited = 0;
+    while (!cal_fail && waited < 20 * MonitorCycles) begin
+      @(posedge refclk);
+      waited++;
+    end
+    check($sformatf("CAL_FAIL %0d reference cycles after the return, at most 24", waited),
+          cal_fail === 1'b1 && waited <= 24);
+    check("LOCK, PD_EN and FD_EN low", lock === 1'b0 && pd_en === 1'b0 && fd_en === 1'b0);
+  endtask
+
+  // DIV8 far below its lock rate from reset, where the watchdog can alias
+  task automatic slow_divider(input int ratio_permille);
+    int waited;
+    divider_scale = ratio_permille / 1000.0;
+    start();
+    waited = 0;
+    while (!cal_fail && waited < 5000) begin
+      @(posedge refclk);
+      waited++;
+    end
+    check($sformatf("DIV8 at %0d/1000 of its lock rate: CAL_FAIL after %0d cycles, at most 5,000",
+                    ratio_permille, waited), cal_fail === 1'b1);
+    check_status("fail state", {1'b0, StateFail, 4'b0100}, 8'hf5);
+  endtask
+
+  // reference gap in lock: closure again at the same band
+  task automatic gap_closes(input realtime gap_ps, input logic timeouts);
+    logic locked;
+    logic [3:0] kept;
+    logic preset_seen, band_moved;
+    int waited;
+    lock_from_start("first lock");
+    kept = band;
+    cycles(300);
+    @(posedge refclk);
+    #(ReferencePs / 4.0);
+    reference_runs = 1'b0;
+    #(gap_ps);
+    if (timeouts) oor = 1'b1;
+    reference_runs = 1'b1;
+    cycles(4);
+    check_status("closure again after the gap, with LOL_STICKY", {1'b0, StateClose, 4'b0010}, 8'hff);
+
+    // watch PRESET, SETTLE and BAND every cycle
+    preset_seen = 1'b0;
+    band_moved = 1'b0;
+    waited = 0;
+    while (waited < (timeouts ? 2 * CloseCycles - 20 : LockLimit) && !lock) begin
+      @(negedge refclk);
+      preset_seen |= preset || settle;
+      band_moved |= band !== kept;
+      waited++;
+    end
+    check("PRESET and SETTLE low", !preset_seen);
+    check($sformatf("closure at band %0d", kept), !band_moved);
+    if (!timeouts) begin
+      check($sformatf("lock %0d cycles after the return, at most 200", waited), lock === 1'b1 && waited <= 200);
+      check_status("in lock with LOL_STICKY", {1'b0, StateLock, 4'b0011}, 8'hff);
+    end else begin
+      check_status("closure still after one time-out", {1'b0, StateClose, 4'b0010}, 8'hff);
+      cycles(40);
+      check_status("the second time-out repeats the search", {1'b0, StateSearch, 4'b0010}, 8'hff);
+      check("PRESET high in the search", preset === 1'b1);
+      waited = 0;
+      while (!cal_fail && waited < 3 * CloseCycles) begin
+        @(posedge refclk);
+        waited++;
+      end
+      check("the third time-out sets CAL_FAIL", cal_fail === 1'b1);
+    end
   endtask
 
   // reference stopped in lock at a level for a time, then back
@@ -362,12 +502,17 @@ module lipsq_ctrl_cases_tb;
   endtask
 
   initial begin
-    int step_ppm, gap_ns, level, alarmed;
+    int step_ppm, gap_ns, level, alarmed, phase, from, latest, ratio_permille, timeouts;
     if (!$value$plusargs("scenario=%s", scenario)) scenario = "";
     if (!$value$plusargs("step_ppm=%d", step_ppm)) step_ppm = 0;
     if (!$value$plusargs("alarm=%d", alarmed)) alarmed = 0;
     if (!$value$plusargs("gap_ns=%d", gap_ns)) gap_ns = 0;
     if (!$value$plusargs("level=%d", level)) level = 0;
+    if (!$value$plusargs("phase=%d", phase)) phase = 0;
+    if (!$value$plusargs("from=%d", from)) from = 0;
+    if (!$value$plusargs("latest=%d", latest)) latest = 2 * MonitorCycles;
+    if (!$value$plusargs("ratio_permille=%d", ratio_permille)) ratio_permille = 0;
+    if (!$value$plusargs("timeouts=%d", timeouts)) timeouts = 0;
     $display("scenario %s", scenario);
 
     if (scenario == "reset_during_search") begin
@@ -394,10 +539,23 @@ module lipsq_ctrl_cases_tb;
       monitor_step(step_ppm, alarmed != 0);
     end else if (scenario == "stopped_under_hold") begin
       start();
-      stopped_under_hold();
+      stopped_under_hold(latest);
     end else if (scenario == "reference_gap" && gap_ns > 0) begin
       start();
       reference_gap(level != 0, gap_ns * 1000.0);
+    end else if (scenario == "manual_cleared") begin
+      start();
+      manual_cleared(phase);
+    end else if (scenario == "hold_unlocked") begin
+      hold_unlocked(from);
+    end else if (scenario == "stopped_in_gap") begin
+      start();
+      stopped_in_gap();
+    end else if (scenario == "slow_divider" && ratio_permille > 0) begin
+      slow_divider(ratio_permille);
+    end else if (scenario == "gap_closes" && gap_ns > 0) begin
+      start();
+      gap_closes(gap_ns * 1000.0, timeouts != 0);
     end else begin
       $display("unknown scenario or missing setting");
       failures++;

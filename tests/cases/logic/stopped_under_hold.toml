@@ -1,4 +1,4 @@
-about = "DIV8 stops under HOLD: the window echo fails and CAL_FAIL rises within two monitor windows, in Icarus"
+about = "DIV8 stops under HOLD: CAL_FAIL rises within two monitor windows, in Icarus"
 kind = "icarus"
 testbench = "rtl/tb/lipsq_ctrl_cases_tb.sv"
 scenario = "stopped_under_hold"

@@ -1,0 +1,9 @@
+about = "HOLD written at the start of closure, the held oscillator 1 % fast for two monitor windows: ALARM stays low in HOLD and in the lock after HOLD clears, in Icarus"
+kind = "icarus"
+testbench = "rtl/tb/lipsq_ctrl_cases_tb.sv"
+scenario = "hold_unlocked"
+settings = { from = 1 }
+
+[expect]
+failures = 0
+checks_min = 7
