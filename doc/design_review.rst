@@ -620,3 +620,92 @@ first logic.
        ``monitor_up_0p4``, ``monitor_down_0p4``, ``monitor_up_0p6`` and
        ``monitor_down_0p6``. The Icarus reset test runs DIV8 on a period
        unrelated to the reference.
+
+Review of the gap handling
+--------------------------
+
+The logic change of rows 56 to 58 was read again with a testbench that
+models DIV8 for each band and drives OOR from the band's reach, and every
+fault was reproduced there. Each case named in the last column fails on the
+logic before the fix and passes after it, except ``stopped_under_hold_64``,
+which passes on both because the check that row 74 removes never acted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 70
+     - After lock, BAND_SET = 13 and a RESTART with MANUAL_BAND, then
+       MANUAL_BAND cleared in the 8-cycle manual settle. The binary search
+       started from band 13, wrapped to band 1 and closed at band 5, timed
+       out twice and set LOL_STICKY, and a single OOR sample later set
+       CAL_FAIL. A clear in the Bias step did the same.
+     - moderate
+     - With MANUAL_BAND clear, at the first decision and not yet counting,
+       the search loads band 8 and restarts its settle. Taking BAND_SET
+       during the search also returns the search to its first decision.
+     - Icarus cases ``manual_cleared_in_bias``,
+       ``manual_cleared_in_settle`` and ``manual_cleared_in_search``.
+   * - 71
+     - The reference stopped in lock, DIV8 stopped 200 ns later and the
+       reference came back. Only a DIV8 edge could clear the gap flag, so
+       the sequencer stayed in Bias with PRESET high and no CAL_FAIL for
+       100 µs. DIV8 held near 0.25 or 0.125 of its lock rate aliased in the
+       watchdog with the same result.
+     - minor
+     - Reference edges that find the gap flag set are counted, and the
+       count clears only after 256 flag-free cycles. At 16 the sequencer
+       enters the fail state.
+     - Icarus cases ``stopped_in_gap``, ``slow_divider_0p125``,
+       ``slow_divider_0p24`` and ``slow_divider_0p25``.
+   * - 72
+     - HOLD written 20 cycles into the search with the preset 1 % fast. The
+       first monitor window in that HOLD set ALARM, which was still set in
+       the lock after HOLD cleared and two windows later. The search error
+       may reach 7 %, so this was the usual outcome, and the case
+       ``hold_during_search`` had masked ALARM.
+     - minor
+     - The monitor runs in lock and in a HOLD entered from lock only. A
+       HOLD entered from the search or closure holds an oscillator that has
+       not locked, so the monitor stays off there. ``hold_during_search``
+       now checks ALARM.
+     - Icarus cases ``hold_search_alarm``, ``hold_closure_alarm`` and
+       ``hold_during_search``.
+   * - 73
+     - Four missing reference edges in lock sent the sequencer to the Bias
+       step and the band search. Relock took about 2.6 µs instead of 1.4 µs,
+       the band could change, and PRESET overwrote the VCTRL that the
+       capacitors had held. The datasheet said that every gap restarts from
+       Bias, but a gap in HOLD or in the fail state kept that state.
+     - minor
+     - A gap in closure or lock restarts closure at the same band with new
+       lock windows and PRESET low, and only the usual closure time-outs
+       lead back to the search. PRESET stays low because 6.5 nA of leakage
+       moves the held frequency by about 0.5 % in 20 µs at ff, against a
+       search error of up to 7 % from the preset. The datasheet gives the
+       result of a gap in each state.
+     - Icarus cases ``gap_in_lock_16ns``, ``gap_in_lock_2us`` and
+       ``gap_closure_timeouts``. In the behavioural-loop cases
+       ``reference_stop_high_2us`` and ``reference_stop_low_2us`` LOCK now
+       rises 0.28 µs after the reference returns, through closure alone at
+       band 7, where it took 1.46 µs through Bias and the search (logic
+       bench at tt, model).
+   * - 74
+     - The 32-cycle lock windows run in closure, lock and HOLD and set
+       CAL_FAIL within 64 cycles of a stopped DIV8, so the monitor's check
+       of the DIV8 domain's echo, judged after 1,024 cycles, could never act.
+       With it removed every case still passed, yet the datasheet credited
+       the monitor.
+     - minor
+     - The echo and its window toggle are removed from both domains, and
+       the datasheet says that the lock windows detect a stopped
+       oscillator. No stop is judged from a count that spans a gap, because
+       a gap restarts the lock windows.
+     - Icarus cases ``stopped_under_hold_64`` (CAL_FAIL within 68 cycles)
+       and ``stopped_under_hold``, behavioural-loop case
+       ``stopped_in_lock``.

@@ -423,14 +423,21 @@ VCTRL at a rail after a reference gap
    discharges through Rz and the preset switch with a time constant of about
    200 ns, so the Bias step's 32-cycle preset left VCTRL at about 0.46 V when
    the search began, and the search chose band 8 instead of 7. PD_EN and
-   FD_EN now fall with LOCK in a gap, VCTRL stays on the filter capacitors,
-   and the search after the gap chooses band 7.
+   FD_EN now fall with LOCK in a gap, so VCTRL stays on the filter
+   capacitors, and closure after the gap starts from that VCTRL at band 7
+   with PRESET low.
 
 Unknown outputs in the scenario testbench
    Icarus's $isunknown on a concatenation of the outputs reported an unknown
    value at every reference edge, though every bit printed as 0 or 1. The
    testbench now reduces the outputs with XOR and compares the result with x,
    as the reset test does.
+
+Distance function refused by Yosys's own parser
+   Yosys's read_verilog -sv stopped at the ``return`` of the count distance
+   function in lipsq_ctrl, though slang and Verilator read it. The function
+   now declares its arguments as inputs and assigns its result to its name,
+   which both front ends accept.
 
 Crossings
 ---------

@@ -284,10 +284,10 @@ module lipsq_ctrl #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      mon_running_q   <= 1'b0;
-      mon_timer_q     <= '0;
-      mon_start_q     <= '0;
-      mon_count_q     <= '0;
+      mon_running_q <= 1'b0;
+      mon_timer_q   <= '0;
+      mon_start_q   <= '0;
+      mon_count_q   <= '0;
     end else if (!mon_active || ref_gap) begin
       mon_running_q <= 1'b0;
     end else if (!mon_running_q || state_q != state_prev_q) begin
@@ -524,7 +524,7 @@ module lipsq_ctrl #(
 
   // drop LOCK and open the loop at once in a reference gap
   // With the detectors off VCTRL stays on the filter capacitors instead of
-  // running to a rail, so the search after the gap starts from a settled preset.
+  // running to a rail, so closure after the gap starts near the lock.
   assign LOCK = lock_q && !ref_gap;
   assign PD_EN = pd_en_q && !ref_gap;
   assign FD_EN = fd_en_q && !ref_gap;
