@@ -99,6 +99,14 @@ module lipsq_ctrl_cases_tb;
     end
   endtask
 
+  task automatic wait_cal_fail(input int limit, output int waited);
+    waited = 0;
+    while (!cal_fail && waited < limit) begin
+      @(posedge refclk);
+      waited++;
+    end
+  endtask
+
   // reset for four reference cycles and release
   task automatic start();
     #100;
@@ -213,7 +221,7 @@ module lipsq_ctrl_cases_tb;
     end
   endtask
 
-  // MANUAL_BAND cleared before closure: in Bias, in the manual settle, or in a search that had taken BAND_SET
+  // MANUAL_BAND cleared in Bias, in the manual settle, or after the search took BAND_SET
   task automatic manual_cleared(input int phase);
     logic reached, locked;
     logic [3:0] searched;
@@ -342,11 +350,7 @@ module lipsq_ctrl_cases_tb;
     write_register(3'd0, 8'h19);
     cycles(300);
     divider_runs = 1'b0;
-    waited = 0;
-    while (!cal_fail && waited < 3 * MonitorCycles) begin
-      @(posedge refclk);
-      waited++;
-    end
+    wait_cal_fail(3 * MonitorCycles, waited);
     check($sformatf("stopped under HOLD: CAL_FAIL after %0d cycles, at most %0d", waited, latest),
           cal_fail === 1'b1 && waited <= latest);
     check("stopped under HOLD: LOCK low", lock === 1'b0);
@@ -389,11 +393,7 @@ module lipsq_ctrl_cases_tb;
     divider_runs = 1'b0;
     #200000;
     reference_runs = 1'b1;
-    waited = 0;
-    while (!cal_fail && waited < 20 * MonitorCycles) begin
-      @(posedge refclk);
-      waited++;
-    end
+    wait_cal_fail(1000, waited);
     check($sformatf("CAL_FAIL %0d reference cycles after the return, at most 24", waited),
           cal_fail === 1'b1 && waited <= 24);
     check("LOCK, PD_EN and FD_EN low", lock === 1'b0 && pd_en === 1'b0 && fd_en === 1'b0);
@@ -404,11 +404,7 @@ module lipsq_ctrl_cases_tb;
     int waited;
     divider_scale = ratio_permille / 1000.0;
     start();
-    waited = 0;
-    while (!cal_fail && waited < 5000) begin
-      @(posedge refclk);
-      waited++;
-    end
+    wait_cal_fail(5000, waited);
     check($sformatf("DIV8 at %0d/1000 of its lock rate: CAL_FAIL after %0d cycles, at most 5,000",
                     ratio_permille, waited), cal_fail === 1'b1);
     check_status("fail state", {1'b0, StateFail, 4'b0100}, 8'hf5);
@@ -452,11 +448,7 @@ module lipsq_ctrl_cases_tb;
       cycles(40);
       check_status("the second time-out repeats the search", {1'b0, StateSearch, 4'b0010}, 8'hff);
       check("PRESET high in the search", preset === 1'b1);
-      waited = 0;
-      while (!cal_fail && waited < 3 * CloseCycles) begin
-        @(posedge refclk);
-        waited++;
-      end
+      wait_cal_fail(3 * CloseCycles, waited);
       check("the third time-out sets CAL_FAIL", cal_fail === 1'b1);
     end
   endtask
