@@ -16,6 +16,8 @@ RTL = [spice.ROOT / "rtl" / "lipsq_div_count.sv", spice.ROOT / "rtl" / "lipsq_ct
 WRAPPER = spice.ROOT / "rtl" / "cosim" / "lipsq_ctrl_cosim.v"
 OSCILLATOR = spice.VERILOG_A / "lipsq_band_osc.osdi"
 
+SHARPNESS = 60.0
+
 DEFAULTS = {
     "fref_hz": 250e6,
     "f_top_hz": 6.5e9,
@@ -24,6 +26,12 @@ DEFAULTS = {
     "vmid_v": 0.325,
     "ip_a": 13e-6,
     "td_s": 15e-12,
+    # measured near-lock gain, fitted into the gates; plain gates (Ip/π) without it
+    "kpd_a_per_rad": None,
+    # relative offset of the oscillator from the start, as the Bias step leaves the coarse current
+    "search_offset": 0.0,
+    # edge sharpness of every clock; fitted gates need sharper edges than the logic cases
+    "sharpness": SHARPNESS,
     "r_ohm": 4.6e3,
     "c1_f": 36e-12,
     "c2_f": 1.2e-12,
@@ -36,7 +44,6 @@ DEFAULTS = {
 }
 
 VHIGH = 0.7
-SHARPNESS = 60.0
 LOCK_ERROR_S = 10e-12
 RESET_CYCLES = 2
 REGISTER_STATUS = 2
@@ -96,13 +103,127 @@ def merged(params):
     values = {**DEFAULTS, **params}
     if values["vctrl_start_v"] is None:
         values["vctrl_start_v"] = values["vmid_v"]
+    if values["kpd_a_per_rad"] is None:
+        values["kpd_a_per_rad"] = values["ip_a"] / math.pi
+        plain = True
+    else:
+        plain = False
     for key, value in values.items():
         if not isinstance(value, (int, float)) or not math.isfinite(value):
             raise CosimError(f"loop parameter {key} is not a number: {value!r}")
-    for key in ("fref_hz", "f_top_hz", "ip_a", "r_ohm", "c1_f", "c2_f", "preset_r_ohm"):
+    for key in ("fref_hz", "f_top_hz", "ip_a", "td_s", "kpd_a_per_rad", "r_ohm", "c1_f", "c2_f", "preset_r_ohm",
+                "sharpness"):
         if values[key] <= 0:
             raise CosimError(f"loop parameter {key} must be positive")
+    if plain:
+        values["gate_td_s"], values["inner_a"] = values["td_s"], 0.0
+    else:
+        values["gate_td_s"], values["inner_a"] = fit_gates(values["ip_a"], values["td_s"], values["kpd_a_per_rad"],
+                                                           values["fref_hz"], values["sharpness"])
     return values
+
+
+def detector_lines(values):
+    """The merged detector as gate logic, with the inner pair when the gates are fitted."""
+    ip, inner = values["ip_a"], values["inner_a"]
+    high = VHIGH
+    gates = f"v(pd_en_a)*(1-v(divq)/{high})"
+    plain = f"v(ref)/{high}*(1-v(divid)/{high})-v(divi)/{high}*(1-v(refd)/{high})"
+    lines = ["* merged detector as gate logic: UP = REF.!Id.!Q, DN = I.!REFd.!Q"]
+    if inner == 0:
+        return lines + [f"Bpd 0 vctrl I={ip:.6e}*{gates}*({plain})"]
+    pair = (f"v(ref)/{high}*(1-v(divi)/{high})*(1-v(refd)/{high})"
+            f"-v(divi)/{high}*(1-v(ref)/{high})*(1-v(divid)/{high})")
+    return lines + [
+        "* inner pair REF.!I.!REFd and I.!REF.!Id, for the measured gain near lock",
+        f"Bpd 0 vctrl I={gates}*({ip:.6e}*({plain})+{inner:.6e}*({pair}))",
+    ]
+
+
+def clock_level(cycles, sharpness):
+    """Level of a deck clock, 0 to 1, at a phase in cycles: the smooth limiter of the deck's sources."""
+    return 0.5 * (1 + np.tanh(sharpness * np.sin(2 * np.pi * np.asarray(cycles, dtype=float))))
+
+
+GATE_POINTS = 40000
+
+
+def gate_currents(skews_s, fref_hz, gate_td_s, ip_a, inner_a, sharpness):
+    """Mean detector current of the deck's gates over one cycle at each skew (I lagging REF), in A."""
+    phase = np.arange(GATE_POINTS) / GATE_POINTS
+    delay = gate_td_s * fref_hz
+    ref, refd = clock_level(phase, sharpness), clock_level(phase - delay, sharpness)
+    currents = []
+    for skew in np.atleast_1d(np.asarray(skews_s, dtype=float)):
+        lag = skew * fref_hz
+        i = clock_level(phase - lag, sharpness)
+        idelayed = clock_level(phase - lag - delay, sharpness)
+        q = clock_level(phase - lag - 0.25, sharpness)
+        plain = ref * (1 - idelayed) - i * (1 - refd)
+        pair = ref * (1 - i) * (1 - refd) - i * (1 - ref) * (1 - idelayed)
+        currents.append(float(np.mean((1 - q) * (ip_a * plain + inner_a * pair))))
+    return np.array(currents)
+
+
+def sweep_skews_ps():
+    """Skews of the detector sweep at VMID, without its repeated lock cycle."""
+    from lipsq import detector
+
+    return sorted(set(detector.sweep_skews(detector.INNER_SKEWS_PS, detector.OUTER_SKEWS_PS)))
+
+
+def gate_figures(fref_hz, gate_td_s, ip_a, inner_a, sharpness):
+    """Kpd in A/rad and td in s of the deck's gates, fitted as the detector sweep fits pdvi."""
+    from lipsq import detector
+
+    skews = sweep_skews_ps()
+    currents = gate_currents(np.array(skews) * 1e-12, fref_hz, gate_td_s, ip_a, inner_a, sharpness) * 1e6
+    fit = detector.fit_characteristic(skews, currents)
+    return detector.gain_per_radian(fit["slope_inner"], fref_hz), fit["td"] * 1e-12
+
+
+def fit_gates(ip_a, td_s, kpd_a_per_rad, fref_hz, sharpness):
+    """Gate delay and inner current with which the deck's smooth gates give the measured Kpd and td.
+
+    The deck's edges are smooth, so plain gates with the measured td fall
+    short of Ip/π; the fit runs on the deck's own edge shape and fits its
+    slopes over the skews of the detector sweep. At the logic cases'
+    sharpness of 60 an edge takes about 20 ps at 250 MHz, too slow to hold the
+    measured slope within ±td, so the model bench runs sharper edges.
+    """
+    from scipy import optimize
+
+    from lipsq import detector, model
+
+    start_td, _ = model.detector_gates(ip_a, td_s, kpd_a_per_rad)
+    skews = np.array(sweep_skews_ps(), dtype=float)
+
+    # take the inner line over the skews that the sweep's own fit takes at this td
+    inner = np.abs(skews) <= td_s * 1e12 / 2
+    if inner.sum() < 3:
+        inner = np.zeros(skews.size, dtype=bool)
+        inner[np.argsort(np.abs(skews), kind="stable")[:3]] = True
+
+    def inner_for(gate_td):
+        # the inner slope is linear in the inner current
+        plain = gate_currents(skews[inner] * 1e-12, fref_hz, gate_td, ip_a, 0.0, sharpness)
+        pair = gate_currents(skews[inner] * 1e-12, fref_hz, gate_td, 0.0, 1.0, sharpness)
+        target = kpd_a_per_rad * 2 * np.pi * fref_hz * 1e-12
+        plain_slope, _ = detector.fit_line(skews[inner], plain)
+        pair_slope, _ = detector.fit_line(skews[inner], pair)
+        return (target - plain_slope) / pair_slope
+
+    def td_error(gate_td):
+        currents = gate_currents(skews * 1e-12, fref_hz, gate_td, ip_a, inner_for(gate_td), sharpness) * 1e6
+        return detector.fit_outer(skews, currents)["td"] * 1e-12 - td_s
+
+    low, high = 0.2 * start_td, 4 * start_td
+    try:
+        gate_td = optimize.brentq(td_error, low, high, xtol=1e-16)
+    except ValueError as error:
+        raise CosimError(f"no gate delay between {low * 1e12:.1f} and {high * 1e12:.1f} ps gives "
+                         f"td = {td_s * 1e12:.2f} ps and Kpd = {kpd_a_per_rad * 1e6:.3f} uA/rad") from error
+    return gate_td, inner_for(gate_td)
 
 
 def build_logic(folder, sources=None):
@@ -195,26 +316,27 @@ def deck(params, stimulus, library):
     period = 1.0 / values["fref_hz"]
     stop = stimulus.cycles * period
     vhalf = VHIGH / 2
-    td = values["td_s"]
+    td = values["gate_td_s"]
 
     # reference phase in cycles, stepped by the phase jumps
     phase = [(0.0, 0.0)]
     for cycle, jump in sorted(stimulus.phase_jumps):
         time = (cycle + 0.5) * period
         phase += [(time, phase[-1][1]), (time + 50e-12, phase[-1][1] + jump)]
-    step = [(0.0, -1.0 if stimulus.stopped else 0.0)]
+    step = [(0.0, -1.0 if stimulus.stopped else values["search_offset"])]
     for cycle, relative in sorted(stimulus.frequency_steps):
         time = (cycle + 0.5) * period
         step += [(time, step[-1][1]), (time + 1e-9, relative)]
 
     fref = values["fref_hz"]
-    shape = f"{vhalf}*(1+tanh({SHARPNESS}*sin(2*pi*({fref:.9e}*(time-{{delay}})-v(refphase)))))"
+    sharpness = values["sharpness"]
+    shape = f"{vhalf}*(1+tanh({sharpness:g}*sin(2*pi*({fref:.9e}*(time-{{delay}})-v(refphase)))))"
     lines = [
         "Lipsq behavioural loop with the control logic co-simulated",
         f".model osc lipsq_band_osc f_top={values['f_top_hz']:.6e} band_step={values['band_step']:.6g}"
         f" fine_per_v={values['fine_per_v']:.6g} vmid={values['vmid_v']:.6g} vhigh={VHIGH}"
         f" window_low={values['window_low_v']:.6g} window_high={values['window_high_v']:.6g}"
-        f" sharpness={SHARPNESS} td={td:.6e} phase0={stimulus.phase0}",
+        f" sharpness={sharpness:g} td={td:.6e} phase0={stimulus.phase0}",
         "",
         "* reference and its copy delayed by td",
         f"Vphase refphase 0 PWL({_pwl(phase)})",
@@ -232,12 +354,8 @@ def deck(params, stimulus, library):
     for node in ("ref", "refd", "divi", "divq", "divid", "div8"):
         lines.append(f"C{node} {node} 0 5f")
     ip = values["ip_a"]
+    lines += ["", *detector_lines(values), ""]
     lines += [
-        "",
-        "* merged detector as gate logic: UP = REF.!Id.!Q, DN = I.!REFd.!Q",
-        f"Bpd 0 vctrl I={ip:.6e}*v(pd_en_a)*(1-v(divq)/{VHIGH})*("
-        f"v(ref)/{VHIGH}*(1-v(divid)/{VHIGH})-v(divi)/{VHIGH}*(1-v(refd)/{VHIGH}))",
-        "",
         "* frequency detector: tri-state PFD of REF and I, current only while OOR is high",
         f"Aadc [ref divi divq div8] [ref_d i_d q_d div8_d] sense",
         f".model sense adc_bridge in_low={vhalf} in_high={vhalf} rise_delay=1e-12 fall_delay=1e-12",

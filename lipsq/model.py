@@ -52,6 +52,11 @@ class Loop:
         return 1.0 / self.fref_hz
 
     @property
+    def gates(self):
+        """Gate delay and inner current of the time-domain detector, from Ip, td and Kpd."""
+        return detector_gates(self.ip_a, self.td_s, self.kpd_a_per_rad)
+
+    @property
     def zero_hz(self):
         return 1.0 / (2 * math.pi * self.r_ohm * self.c1_f)
 
@@ -163,23 +168,47 @@ def phase_margin_deg(loop):
     return float(180.0 + open_loop_phase_deg(loop, np.array([crossover_hz(loop)]))[0])
 
 
+def detector_gates(ip_a, td_s, kpd_a_per_rad):
+    """Gate delay in s and inner current in A that give the merged detector its measured shape.
+
+    The measured detector keeps the outer line Ip·(|Δt| + td)/T, but its
+    slope near lock is steeper than the 2·Ip/T of plain gates. The gates
+    therefore run on a shorter delay, td/(g - 1), and a third pair of windows
+    (REF·!I·!REFd and I·!REF·!Id) adds (g - 2)·Ip within that delay, where
+    g = 2π·Kpd/Ip. The mean current then rises as g·Ip·Δt/T up to the delay
+    and follows the outer line beyond it.
+    """
+    values = (ip_a, td_s, kpd_a_per_rad)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) and value > 0 for value in values):
+        raise ValueError(f"Ip, td and Kpd must be positive and finite, not {values!r}")
+    slope = 2 * math.pi * kpd_a_per_rad / ip_a
+    if slope <= 1.05:
+        raise ValueError(f"a near-lock gain of {slope:.3f} Ip/(2π) lies under the outer slope; "
+                         "Kpd and Ip do not describe one detector")
+    return td_s / (slope - 1), (slope - 2) * ip_a
+
+
 def _detector_pulses(loop, error_s):
     """Current pulses of one reference cycle as (start, stop, amps), times from the reference edge.
 
     UP = REF·!Id·!Q and DN = I·!REFd·!Q, with the divider edge at error_s (a
-    positive error lags). Q from the previous divider cycle cuts the windows
-    beyond ±90°, where the frequency detector adds Ip from edge to edge.
+    positive error lags) and the gate delay of detector_gates. The inner pair
+    adds its current from the first edge to the second, for at most the gate
+    delay. Q from the previous divider cycle cuts the windows beyond ±90°,
+    where the frequency detector adds Ip from edge to edge.
     """
-    period, td, ip = loop.period_s, loop.td_s, loop.ip_a
+    period, ip = loop.period_s, loop.ip_a
+    td, inner = loop.gates
     quarter, half = period / 4, period / 2
     error = (error_s + half) % period - half
     pulses = [
         (max(0.0, error - quarter), min(half, error + td), ip),
         (max(error, td - half), min(td, error + quarter), -ip),
+        (max(0.0, error - quarter), min(error, td), inner) if error > 0 else (error, min(0.0, error + td), -inner),
     ]
     if loop.frequency_detector and abs(error) > quarter:
         pulses.append((0.0, error, ip) if error > 0 else (error, 0.0, -ip))
-    return [(start, stop, amps) for start, stop, amps in pulses if stop > start]
+    return [(start, stop, amps) for start, stop, amps in pulses if stop > start and amps != 0]
 
 
 class _Segment:
