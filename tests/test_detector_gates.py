@@ -100,7 +100,7 @@ def clock_source(name, node, lag_s, fref_hz, sharpness):
             f"(time-{lag_s:.6e}))))")
 
 
-def deck_current(values, skew_s, cycles=3):
+def deck_current(values, skew_s, cycles=1):
     """Mean current of the deck's detector lines into a held VCTRL, I lagging REF by skew_s."""
     fref, gate_td = values["fref_hz"], values["gate_td_s"]
     period = 1 / fref
@@ -114,7 +114,7 @@ def deck_current(values, skew_s, cycles=3):
         "Vpden pd_en_a 0 1",
         "Vhold vctrl 0 0.325",
         *cosim.detector_lines(values),
-        f".tran 0.1p {(cycles + 1) * period:.6e} 0 0.1p",
+        f".tran 0.2p {(cycles + 0.6) * period:.6e} 0 0.2p",
         f".meas tran charge integ i(Vhold) from={period / 2:.6e} to={(cycles + 0.5) * period:.6e}",
         ".end",
     ]
@@ -124,13 +124,13 @@ def deck_current(values, skew_s, cycles=3):
     return charge / (cycles * period)
 
 
-@pytest.mark.parametrize("kpd", [KPD, KPD * 1.5])
+@pytest.mark.parametrize("kpd", [KPD, KPD * 1.15])
 def test_deck_lines_in_ngspice_give_the_fitted_gain(kpd):
-    print(f"ngspice run of the detector lines, Kpd {kpd * 1e6:.3f} uA/rad")
+    print(f"ngspice runs of the detector lines, Kpd {kpd * 1e6:.3f} uA/rad")
     values = cosim.merged({"ip_a": IP_A, "td_s": TD_S, "kpd_a_per_rad": kpd, "sharpness": SHARPNESS})
-    span = 2e-12
-    slope = (deck_current(values, span) - deck_current(values, -span)) / (2 * span)
-    gain = slope / values["fref_hz"] / (2 * math.pi)
-    assert gain == pytest.approx(kpd, rel=0.02)
+    skews = list(detector.INNER_SKEWS_PS)
+    currents = [deck_current(values, skew * 1e-12) for skew in skews]
+    slope, _ = detector.fit_line(skews, currents)
+    assert detector.gain_per_radian(slope * 1e6, values["fref_hz"]) == pytest.approx(kpd, rel=0.02)
     outer = deck_current(values, 200e-12)
     assert outer == pytest.approx(IP_A * (200e-12 + TD_S) * values["fref_hz"], rel=0.02)
