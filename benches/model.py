@@ -1,6 +1,7 @@
 """Loop model bench of Lipsq, fitted to the blocks at one corner."""
 
 import argparse
+import dataclasses
 import os
 import resource
 import sys
@@ -8,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lipsq import cosim, detector, fit, model, noise, spice  # noqa: E402
+from lipsq import cosim, current, detector, fit, model, noise, spice  # noqa: E402
 
 CELLS = ["refbuf", "pdvi", "fd", "lpf", "ringsrc", "ring", "clkbuf", "tspc_div2", "ms_div2", "bias"]
 REFERENCES_HZ = (250e6, 312.5e6)
@@ -16,6 +17,11 @@ LOCK_REFERENCE_HZ = 250e6
 JITTER_REFERENCE_HZ = 312.5e6
 DIVIDE = 16
 SUPPLY_STEP_V = 0.020
+# white supply noise for the figure beside the estimate
+SUPPLY_NOISE_V_RTHZ = noise.SUPPLY_NOISE_V_RTHZ
+# Edges of the behavioural loop's clocks, sharp enough to hold the measured
+# detector slope within ±td (an edge of about 2 ps at 250 MHz).
+COSIM_SHARPNESS = 400.0
 
 
 def measure_blocks(corner, folder):
@@ -77,10 +83,10 @@ def build_loop(blocks, fref_hz):
     )
 
 
-def model_parameters(blocks, fref_hz):
-    """Parameters of the behavioural loop, from the fit of this corner."""
+def model_parameters(blocks, fref_hz, start=None):
+    """Parameters of the behavioural loop, from the fit of this corner and the measured start."""
     ring, detection = blocks["ring"], blocks["detector"]
-    return {
+    parameters = {
         "fref_hz": fref_hz,
         "f_top_hz": ring["f_top_hz"],
         "band_step": ring["band_step"],
@@ -88,9 +94,41 @@ def model_parameters(blocks, fref_hz):
         "vmid_v": fit.VMID,
         "ip_a": detection["ip_ua"] * 1e-6,
         "td_s": detection["td_ps"] * 1e-12,
+        "kpd_a_per_rad": detection["kpd_a_per_rad"],
+        "sharpness": COSIM_SHARPNESS,
         "r_ohm": blocks["r_ohm"],
         "c1_f": blocks["c1_f"],
         "c2_f": blocks["c2_f"],
+    }
+    if start is not None:
+        parameters.update(vmid_v=start["vmid_v"], vctrl_start_v=start["vctrl_start_v"],
+                          search_offset=start["search_offset"])
+    return parameters
+
+
+def start_figures(settle, gain):
+    """VMID, VCTRL and the oscillator's offset at the end of the Bias step, from the bias step runs.
+
+    The coarse filter opens at the end of the Bias step and then moves over
+    tens of microseconds, so the coarse current's error at that moment holds
+    through the search and the closure. It moves the oscillator by the ring's
+    d ln f / d ln IRING.
+    """
+    needed = ("settled_vmid_v", "settled_iring_a", "end_vctrl_v", "end_iring_a")
+    missing = [name for name in needed if name not in settle]
+    if missing:
+        raise ValueError(f"the Bias step runs lack {', '.join(missing)}")
+    if not (settle["settled_iring_a"] > 0 and settle["end_iring_a"] > 0):
+        raise ValueError("the ring current of the Bias step runs is not positive")
+    if not 0.05 < gain < 5:
+        raise ValueError(f"d ln f / d ln IRING of {gain} is not a ring's")
+    ratio = settle["end_iring_a"] / settle["settled_iring_a"]
+    return {
+        "vmid_v": settle["settled_vmid_v"],
+        "vctrl_start_v": settle["end_vctrl_v"],
+        "preset_error_mv": 1e3 * (settle["end_vctrl_v"] - settle["settled_vmid_v"]),
+        "bias_end_pct": 100 * (ratio - 1),
+        "search_offset": ratio ** gain - 1,
     }
 
 
@@ -157,15 +195,34 @@ def main(argv=None):
     band, _, vlock = band_at(blocks, JITTER_REFERENCE_HZ)
     print(f"model {args.corner}: noise sources and impulse sensitivity at band {band}, VCTRL {vlock:.3f} V",
           flush=True)
-    result = noise.estimate(args.corner, folder / "jitter", band, vlock,
-                            open_loop_gain=lambda freq: model.open_loop_gain(loop, freq),
-                            filter_values={"resistance": blocks["r_ohm"], "c1": blocks["c1_f"], "c2": blocks["c2_f"]},
-                            report=lambda line: print(line, flush=True))
+    measured = noise.measure_sources(args.corner, folder / "jitter", band, vlock,
+                                     report=lambda line: print(line, flush=True))
+    # close the loop with the ring current pole measured at the jitter point
+    closed = dataclasses.replace(loop, pole_hz=measured.path["pole_hz"])
+    result = noise.budget(measured, open_loop_gain=lambda freq: model.open_loop_gain(closed, freq),
+                          filter_values={"resistance": blocks["r_ohm"], "c1": blocks["c1_f"], "c2": blocks["c2_f"]},
+                          detector_td_s=detection["td_ps"] * 1e-12, pushing_hz_per_v=ring["pushing_hz_per_v"],
+                          supply_noise_v_rthz=SUPPLY_NOISE_V_RTHZ)
     for line in noise.report_lines(result):
         print(line)
 
+    # measure VMID, the preset and the coarse current at the end of the Bias step
+    print(f"model {args.corner}: bias, ringsrc and filter through the Bias step, and settled", flush=True)
+    before = children_cpu_s()
+    start = start_figures(current.settle_run(args.corner, folder / "start"), result.figures["dlnf_dlni"])
+    start_cpu = children_cpu_s() - before
+    print(f"start_vmid_v = {start['vmid_v']:.4f}")
+    print(f"start_vctrl_v = {start['vctrl_start_v']:.4f}")
+    print(f"start_preset_error_mv = {start['preset_error_mv']:.3f}")
+    print(f"start_bias_end_pct = {start['bias_end_pct']:.3f}")
+    print(f"start_search_offset_pct = {100 * start['search_offset']:.3f}")
+
     # run the behavioural loop with the logic co-simulated
-    params = model_parameters(blocks, LOCK_REFERENCE_HZ)
+    params = model_parameters(blocks, LOCK_REFERENCE_HZ, start)
+    values = cosim.merged(params)
+    print(f"model {args.corner}: behavioural detector gates of {values['gate_td_s'] * 1e12:.2f} ps "
+          f"and an inner pair of {values['inner_a'] * 1e6:.3f} uA give Kpd "
+          f"{detection['kpd_a_per_rad'] * 1e6:.4f} uA/rad and td {detection['td_ps']:.2f} ps", flush=True)
     before = children_cpu_s()
     logic = cosim.loop_figures(params, folder / "cosim",
                                report=lambda line: print(f"model {args.corner}: {line}", flush=True))
@@ -179,6 +236,7 @@ def main(argv=None):
     print(f"ring_cpu_s = {ring['cpu_s']:.1f}")
     print(f"detector_cpu_s = {detection['cpu_s']:.1f}")
     print(f"jitter_cpu_s = {result.cpu_s:.1f}")
+    print(f"start_cpu_s = {start_cpu:.1f}")
     print(f"logic_cpu_s = {logic_cpu:.1f}")
     print(f"bench_cpu_s = {own.ru_utime + own.ru_stime + children_cpu_s():.1f}")
     return 0

@@ -35,7 +35,7 @@ DEFAULTS = {
     "r_ohm": 4.6e3,
     "c1_f": 36e-12,
     "c2_f": 1.2e-12,
-    # preset switch resistance and the voltage on both capacitors at reset
+    # preset switch resistance, and the voltage that it holds and that both capacitors start from
     "preset_r_ohm": 1e3,
     "vctrl_start_v": None,
     # control window, beyond which the oscillator no longer tunes
@@ -376,8 +376,8 @@ def deck(params, stimulus, library):
         f"Rz vctrl nz {values['r_ohm']:.6e}",
         f"C1 nz 0 {values['c1_f']:.6e}",
         f"C2 vctrl 0 {values['c2_f']:.6e}",
-        f"Vmid vmid 0 {values['vmid_v']:.6g}",
-        f"Bpreset vctrl vmid I=v(preset_a)*(v(vctrl)-v(vmid))/{values['preset_r_ohm']:.6e}",
+        f"Vpreset vpreset 0 {values['vctrl_start_v']:.6g}",
+        f"Bpreset vctrl vpreset I=v(preset_a)*(v(vctrl)-v(vpreset))/{values['preset_r_ohm']:.6e}",
         "",
         "* control logic",
         *_bit_sources(stimulus, period),
@@ -643,6 +643,11 @@ def loop_figures(params, folder, report=lambda line: None):
     params = {**params, "fref_hz": 250e6}
     hold = HOLD_CYCLE + QUIET_WINDOWS * MONITOR_CYCLES
     stimulus, up_step, clear, down_step = both_steps_stimulus(hold)
+
+    # step from the oscillator's offset, which holds for the whole run
+    offset = merged(params)["search_offset"]
+    stimulus.frequency_steps = [(cycle, (1 + offset) * (1 + relative) - 1)
+                                for cycle, relative in stimulus.frequency_steps]
     report("reset to lock at 250 MHz with the logic, eight monitor windows in lock, a +1 % and a -1 % step under HOLD")
     result = run(params, stimulus, Path(folder) / "monitor", library)
     settled = until(result, hold)

@@ -97,6 +97,27 @@ def current_noise_phase_psd(freq_hz, carrier_hz, gain, relative_psd):
     return (carrier_hz * gain) ** 2 * np.asarray(relative_psd, dtype=float) / freq ** 2
 
 
+def edge_jitter_psd(freq_hz, reference_hz, sigma_s):
+    """Phase density (rad^2/Hz) at the detector of a white time error of sigma_s rms on each reference edge.
+
+    One sample a reference cycle spreads the variance evenly from 0 to fref/2.
+    """
+    freq = _grid(freq_hz)
+    if not (math.isfinite(sigma_s) and sigma_s >= 0 and reference_hz > 0):
+        raise BudgetError("edge jitter needs a finite, non-negative time error and a positive reference")
+    if sigma_s > 0.1 / reference_hz:
+        raise BudgetError(f"an edge jitter of {sigma_s} s is a tenth of the cycle or more; give it in s")
+    return np.full(freq.shape, 8 * math.pi ** 2 * reference_hz * sigma_s ** 2)
+
+
+def supply_noise_phase_psd(freq_hz, pushing_hz_per_v, noise_v_rthz):
+    """Phase density (rad^2/Hz) of the free-running ring from a white supply noise through its pushing."""
+    freq = _grid(freq_hz)
+    if not (math.isfinite(pushing_hz_per_v) and math.isfinite(noise_v_rthz) and noise_v_rthz >= 0):
+        raise BudgetError("supply noise needs a finite pushing and a non-negative density")
+    return (pushing_hz_per_v * noise_v_rthz) ** 2 / freq ** 2
+
+
 def phase_floor_psd(freq_hz, dbc):
     """A flat phase floor, as for a reference given in dBc/Hz."""
     return np.full(_grid(freq_hz).shape, float(phase_psd_from_dbc(dbc)))

@@ -448,6 +448,96 @@ def interpolate_loglog(freq, density, target):
     return np.exp(np.interp(np.log(target), np.log(freq), np.log(density)))
 
 
+# reference buffer
+
+REFBUF_NOISE = """Lipsq refbuf noise at its switching point
+HEADER
+NETLIST
+Vdd vdd 0 {vdd}
+
+* one copy held at its switching point, one driven by the reference source
+Vin in 0 dc 0.35 ac 1
+Xheld vdd 0 in out refbuf
+Xpd_held vdd 0 out detector_input
+Xfd_held vdd 0 out detector_input
+Cwire_held out 0 1f
+Vedge source 0 pulse(0 {vdd} 100p 30p 30p 1n 4n)
+Rsource source edge_in 50
+Xedge vdd 0 edge_in edge_out refbuf
+Xpd_edge vdd 0 edge_out detector_input
+Xfd_edge vdd 0 edge_out detector_input
+Cwire_edge edge_out 0 1f
+
+* REF inputs of pdvi and fd
+.subckt detector_input VDD VSS A
+Nn Y A VSS VSS nmos_lvt l=20n nfin=2
+Np Y A VDD VDD pmos_lvt l=20n nfin=2
+.ends detector_input
+
+.csparam half={vdd/2}
+.csparam supply={vdd}
+.option sparse
+.control
+* find the input that puts the output at half the supply
+dc vin 0 $&supply 0.5m
+meas dc trip when v(out)=half
+let low = trip - 0.05
+let high = trip + 0.05
+set low_level = "$&low"
+set high_level = "$&high"
+set trip_level = "$&trip"
+alter @vin[dc] = $&trip
+
+* output noise at that point and its gain from the input
+noise v(out) vin dec 10 1k 1000g
+setplot noise1
+let gain = abs(onoise_spectrum[0]/inoise_spectrum[0])
+print gain
+setplot noise2
+let noise_total = onoise_total
+print noise_total
+
+* slope of the driven input through the switching point
+tran 0.5p 0.6n
+meas tran t_low when v(edge_in)=$low_level rise=1
+meas tran t_high when v(edge_in)=$high_level rise=1
+let slew = 0.1/(t_high - t_low)
+let trip = $trip_level
+print trip slew
+.endc
+.end
+"""
+
+
+def refbuf_deck(corner, temperature=None):
+    text = REFBUF_NOISE.replace("HEADER", spice.header(corner, temperature=temperature))
+    return text.replace("NETLIST", spice.netlist(["refbuf"]))
+
+
+def refbuf_jitter(runs, corner, temperature=None):
+    """Edge jitter of refbuf from its noise at the switching point.
+
+    The output noise over the gain at the switching point is the input noise
+    within the buffer's own bandwidth; over the slope of the reference at the
+    input (30 ps edges through 50 ohm) it is a time error at each edge.
+    """
+    runs.report(f"jitter {corner}: .noise of refbuf at its switching point")
+    log = runs.run("refbuf", refbuf_deck(corner, temperature))
+    values = {name: printed(log, name) for name in ("noise_total", "gain", "trip", "slew")}
+    return {**values, **{"sigma_s": edge_jitter_s(values["noise_total"], values["gain"], values["slew"])}}
+
+
+def edge_jitter_s(output_noise_v, gain, slew_v_per_s):
+    """Time error of an edge, in s rms, from the output noise, the gain and the input's slope."""
+    values = (output_noise_v, gain, slew_v_per_s)
+    if not all(math.isfinite(value) for value in values):
+        raise NoiseError("refbuf noise, gain or slope is not finite")
+    if output_noise_v <= 0 or gain < 1 or slew_v_per_s <= 0:
+        raise NoiseError(f"refbuf noise {output_noise_v:g} V, gain {gain:g} and slope {slew_v_per_s:g} V/s "
+                         "do not describe a buffer at its switching point")
+    return output_noise_v / gain / slew_v_per_s
+
+
 # noise of the current path, VMID and the detector
 
 SOURCE_NOISE = """Lipsq noise of TITLE
@@ -521,7 +611,8 @@ def source_noise_deck(corner, kind, vctrl, vmid, rload, vring, iring, temperatur
         prints = "i(vmeter) v(vring) i(vdet_up) i(vdet_dn) v(vmid_bias)"
         analyses = [f"noise v(iring) vctrl {frequencies}", "setplot noise1", "wrdata iring.txt onoise_spectrum",
                     f"noise v(idet_up) vctrl {frequencies}", "setplot noise3", "wrdata up.txt onoise_spectrum",
-                    f"noise v(idet_dn) vctrl {frequencies}", "setplot noise5", "wrdata dn.txt onoise_spectrum"]
+                    f"noise v(idet_dn) vctrl {frequencies}", "setplot noise5", "wrdata dn.txt onoise_spectrum",
+                    *POLE_ANALYSIS]
     else:
         raise NoiseError(f"unknown noise deck {kind!r}")
     text = SOURCE_NOISE.replace("TITLE", "VMID" if kind == "vmid" else "the ring and detector currents")
@@ -533,6 +624,17 @@ def source_noise_deck(corner, kind, vctrl, vmid, rload, vring, iring, temperatur
     for key, value in replace.items():
         text = text.replace(key, value)
     return text
+
+
+# ring current pole: VCTRL alone drives the small-signal run
+POLE_ANALYSIS = [
+    "alter @vdd[acmag] = 0",
+    "ac dec 40 1meg 100g",
+    "meas ac pole_gain_low find vm(iring) at=1meg",
+    "let pole_gain_3db = pole_gain_low/sqrt(2)",
+    "meas ac pole_hz when vm(iring)=$&pole_gain_3db fall=1",
+    "print pole_hz",
+]
 
 
 def printed(log, name):
@@ -548,11 +650,15 @@ def printed(log, name):
 PLAN_FILTER = {"resistance": 4.6e3, "c1": 36e-12, "c2": 1.2e-12}
 DIVIDE = 16
 DETECTOR_TD_S = 15e-12
-RING_CURRENT_POLE_HZ = 300e6
-REFERENCE_FLOOR_DBC = -150.0
 ISF_SCATTER_MAX_PCT = 10.0
-# Not simulated: the plan's allowance for each, taken whole into the total.
-ALLOWANCES_PS = {"dividers": 0.3, "buffers": 0.3}
+# Not simulated, each named as an allowance: the reference source's floor and
+# the dividers' edge jitter at the detector enter like the reference, while
+# the output buffers add after the loop.
+REFERENCE_FLOOR_DBC = -150.0
+DIVIDER_EDGE_PS = 0.3
+BUFFERS_PS = 0.3
+# White supply noise for the figure beside the estimate, in V/sqrt(Hz)
+SUPPLY_NOISE_V_RTHZ = 10e-9
 
 
 @dataclass
@@ -738,12 +844,16 @@ def path_noise(runs, corner, vctrl, rload, vring, iring, temperature=None):
     ip = (abs(printed(log, "i(vdet_up)")) + abs(printed(log, "i(vdet_dn)"))) / 2
     if ip < 1e-6:
         raise NoiseError(f"the detector's on current is {ip * 1e6:.3f} uA; its windows did not open")
+    pole = printed(log, "pole_hz")
+    if not 10e6 < pole < 50e9:
+        raise NoiseError(f"the ring current pole at {pole / 1e6:.1f} MHz is not a current source's")
     spectra = {"vmid": vmid_psd}
     for name in ("iring", "up", "dn"):
         spectrum_freq, spectra[name] = read_spectrum(runs.folder / "current" / f"{name}.txt")
         if not np.array_equal(spectrum_freq, freq):
             raise NoiseError(f"the {name} spectrum has other frequencies than VMID's")
-    return {"freq": freq, "vmid": vmid, "iring": iring_op, "ip": ip, **{f"{k}_psd": v for k, v in spectra.items()}}
+    return {"freq": freq, "vmid": vmid, "iring": iring_op, "ip": ip, "pole_hz": pole,
+            **{f"{k}_psd": v for k, v in spectra.items()}}
 
 
 @dataclass
@@ -754,6 +864,7 @@ class Measurements:
     isf: dict
     ring_psd: np.ndarray
     path: dict
+    refbuf: dict
     celsius: float
     rscale: float
     cscale: float
@@ -769,17 +880,20 @@ def measure_sources(corner, folder, band, vctrl, temperature=None, report=print)
     isf = ring_isf(runs, corner, band, vctrl, gain["period"], temperature)
     ring_psd = ring_phase_noise(runs, corner, isf, -gain["gain"] / isf["iring"], temperature)
     path = path_noise(runs, corner, vctrl, gain["rload"], isf["vring"], isf["iring"], temperature)
-    return Measurements(corner, Path(folder), gain, isf, ring_psd, path, header_value(header, "temp"),
+    refbuf = refbuf_jitter(runs, corner, temperature)
+    return Measurements(corner, Path(folder), gain, isf, ring_psd, path, refbuf, header_value(header, "temp"),
                         header_value(header, "rscale"), header_value(header, "cscale"), sum(runs.cpu.values()))
 
 
-def budget(measured, open_loop_gain=None, filter_values=None, detector_td_s=DETECTOR_TD_S):
+def budget(measured, open_loop_gain=None, filter_values=None, detector_td_s=DETECTOR_TD_S, pushing_hz_per_v=None,
+           supply_noise_v_rthz=SUPPLY_NOISE_V_RTHZ):
     """Jitter budget from the measurements.
 
     open_loop_gain is a callable of frequency (Hz) giving the loop's L(f); by
-    default it is built from the loop equations with the measured Kvco and Ip.
-    filter_values holds resistance, c1 and c2 as placed at the corner, by
-    default the plan's values scaled to the corner.
+    default it is built from the loop equations with the measured Kvco, Ip
+    and ring current pole. filter_values holds resistance, c1 and c2 as placed
+    at the corner, by default the plan's values scaled to the corner. With
+    pushing_hz_per_v, the supply noise is estimated beside the total.
     """
     gain, isf, path = measured.gain, measured.isf, measured.path
     notes = []
@@ -787,6 +901,7 @@ def budget(measured, open_loop_gain=None, filter_values=None, detector_td_s=DETE
     # place every source on the budget's grid
     grid = jitter.grid()
     freq, carrier, kvco = path["freq"], isf["carrier"], gain["kvco"]
+    reference_hz = carrier / DIVIDE
     relative = interpolate_loglog(freq, path["iring_psd"], grid) / path["iring"] ** 2
     duty = detector_td_s * carrier / DIVIDE
     if filter_values is None:
@@ -794,6 +909,7 @@ def budget(measured, open_loop_gain=None, filter_values=None, detector_td_s=DETE
                          "c1": PLAN_FILTER["c1"] * measured.cscale, "c2": PLAN_FILTER["c2"] * measured.cscale}
         notes.append("filter values of the plan, scaled to the corner")
     resistance, c1, c2 = filter_values["resistance"], filter_values["c1"], filter_values["c2"]
+    refbuf_ps = measured.refbuf["sigma_s"] * 1e12
     sources = [
         jitter.Source("ring", "oscillator", interpolate_loglog(NOISE_FREQUENCIES_HZ, measured.ring_psd, grid),
                       "ISF from charge kicks and .noise of the devices on the taps"),
@@ -805,22 +921,37 @@ def budget(measured, open_loop_gain=None, filter_values=None, detector_td_s=DETE
                       jitter.resistor_noise_at_control(grid, resistance, c1, c2, measured.celsius),
                       "4kTR of the filter resistor, analytic"),
         jitter.Source("pdvi", "detector", duty * interpolate_loglog(freq, path["up_psd"] + path["dn_psd"], grid),
-                      f".noise of the UP and DN currents when on, times the on time of td = "
-                      f"{detector_td_s * 1e12:.0f} ps a reference cycle"),
-        jitter.Source("reference", "reference", jitter.phase_floor_psd(grid, REFERENCE_FLOOR_DBC),
-                      f"estimate: a {REFERENCE_FLOOR_DBC:.0f} dBc/Hz reference floor"),
+                      f".noise of the UP and DN currents when on, times the on time of the measured td = "
+                      f"{detector_td_s * 1e12:.1f} ps a reference cycle"),
+        jitter.Source("refbuf", "reference", jitter.edge_jitter_psd(grid, reference_hz, refbuf_ps * 1e-12),
+                      f".noise of refbuf at its switching point, {refbuf_ps * 1e3:.1f} fs rms an edge, "
+                      "shaped like the reference"),
+        jitter.Source("reference_allowance", "reference", jitter.phase_floor_psd(grid, REFERENCE_FLOOR_DBC),
+                      f"allowance, not simulated: a {REFERENCE_FLOOR_DBC:.0f} dBc/Hz floor of the reference source"),
+        jitter.Source("dividers_allowance", "reference",
+                      jitter.edge_jitter_psd(grid, reference_hz, DIVIDER_EDGE_PS * 1e-12),
+                      f"allowance, not simulated: {DIVIDER_EDGE_PS} ps rms white edge jitter of I at the detector, "
+                      "shaped like the reference"),
     ]
-    allowances = [jitter.Allowance(name, value, "estimate: the plan's allowance, not simulated")
-                  for name, value in ALLOWANCES_PS.items()]
+    allowances = [jitter.Allowance("buffers_allowance", BUFFERS_PS,
+                                   f"allowance, not simulated: {BUFFERS_PS} ps rms of the output buffers, "
+                                   "added after the loop")]
 
     # close the loop and integrate
     kpd = path["ip"] / math.pi
     if open_loop_gain is None:
-        open_loop_gain = jitter.charge_pump_open_loop(kpd, kvco, resistance, c1, c2, DIVIDE, RING_CURRENT_POLE_HZ)
-        notes.append("open-loop gain from the loop equations with the measured Kvco and Ip")
-    result = jitter.integrate(grid, sources, open_loop_gain, carrier, DIVIDE, kvco, kpd,
-                              lambda f: jitter.filter_impedance(f, resistance, c1, c2), allowances)
+        open_loop_gain = jitter.charge_pump_open_loop(kpd, kvco, resistance, c1, c2, DIVIDE, path["pole_hz"])
+        notes.append("open-loop gain from the loop equations with the measured Kvco, Ip and ring current pole")
+    impedance = lambda f: jitter.filter_impedance(f, resistance, c1, c2)  # noqa: E731
+    result = jitter.integrate(grid, sources, open_loop_gain, carrier, DIVIDE, kvco, kpd, impedance, allowances)
     write_phase_noise(measured.folder / "phase_noise.txt", grid, sources, result)
+
+    # add the stated supply noise through the pushing, beside the estimate
+    supply = None
+    if pushing_hz_per_v is not None:
+        psd = jitter.supply_noise_phase_psd(grid, pushing_hz_per_v, supply_noise_v_rthz)
+        supply = jitter.integrate(grid, [jitter.Source("supply", "oscillator", psd)], open_loop_gain, carrier,
+                                  DIVIDE, kvco, kpd, impedance).shares_ps["supply"]
 
     # figures at 1 MHz
     one_mhz = np.array([1e6])
@@ -834,6 +965,7 @@ def budget(measured, open_loop_gain=None, filter_values=None, detector_td_s=DETE
         "dlnf_dlni": gain["gain"],
         "kvco_ghz_per_v": kvco / 1e9,
         "ring_load_ohm": gain["rload"],
+        "ring_current_pole_mhz": path["pole_hz"] / 1e6,
         "vring_isf_fs_per_fc": -gain["gain"] / path["iring"],
         "vmid_v": path["vmid"],
         "ip_ua": path["ip"] * 1e6,
@@ -843,19 +975,27 @@ def budget(measured, open_loop_gain=None, filter_values=None, detector_td_s=DETE
         "ring_ringsrc_noise_dbc": 10 * math.log10(10 ** (ring_1mhz / 10) + 10 ** (source_1mhz / 10)),
         "isf_peak_fs_per_fc": float(np.max(np.abs(isf["isf"]))),
         "isf_scatter_pct": isf["scatter_pct"],
+        "refbuf_edge_fs": refbuf_ps * 1e3,
+        "detector_td_ps": detector_td_s * 1e12,
         "phase_margin_deg": jitter.check_open_loop(grid, open_loop_gain(grid)),
         "jitter_rms_ps": result.total_ps,
     }
     for name, value in result.shares_ps.items():
         figures[f"jitter_{name}_ps"] = value
+    if supply is not None:
+        figures["supply_noise_nv_rthz"] = supply_noise_v_rthz * 1e9
+        figures["jitter_supply_ps"] = supply
+        figures["jitter_with_supply_noise_ps"] = math.hypot(result.total_ps, supply)
+        notes.append(f"jitter_with_supply_noise_ps adds a white supply noise of {supply_noise_v_rthz * 1e9:.0f} "
+                     f"nV/sqrt(Hz) through the measured pushing of {pushing_hz_per_v / 1e9:.3f} GHz/V")
     return Estimate(figures, result, measured.cpu_s, notes)
 
 
 def estimate(corner, folder, band, vctrl, open_loop_gain=None, filter_values=None, temperature=None,
-             detector_td_s=DETECTOR_TD_S, report=print):
+             detector_td_s=DETECTOR_TD_S, report=print, pushing_hz_per_v=None):
     """Jitter estimate at one corner, band and VCTRL, from simulated sensitivities and device noise."""
     measured = measure_sources(corner, folder, band, vctrl, temperature, report)
-    return budget(measured, open_loop_gain, filter_values, detector_td_s)
+    return budget(measured, open_loop_gain, filter_values, detector_td_s, pushing_hz_per_v)
 
 
 def report_lines(result):

@@ -151,3 +151,26 @@ def test_source_needs_its_gains():
     freq = jitter.grid()
     with pytest.raises(jitter.BudgetError):
         jitter.integrate(freq, [jitter.Source("vmid", "control", np.full(freq.size, 1e-16))], None, CARRIER)
+
+
+def test_edge_jitter_density_integrates_to_its_variance():
+    fref, sigma = 312.5e6, 0.3e-12
+    freq = np.linspace(1.0, fref / 2, 1001)
+    psd = jitter.edge_jitter_psd(freq, fref, sigma)
+    assert np.trapezoid(psd, freq) == pytest.approx((2 * np.pi * fref * sigma) ** 2, rel=1e-3)
+    assert jitter.edge_jitter_psd(freq, fref, 2 * sigma)[0] == pytest.approx(4 * psd[0])
+
+
+@pytest.mark.parametrize("sigma", [-1e-12, float("nan"), 0.3])
+def test_garbled_edge_jitter_fails(sigma):
+    with pytest.raises(jitter.BudgetError):
+        jitter.edge_jitter_psd(np.array([1e6]), 312.5e6, sigma)
+
+
+def test_supply_noise_density_of_known_pushing():
+    freq = np.array([1e5, 1e6])
+    psd = jitter.supply_noise_phase_psd(freq, 1e9, 10e-9)
+    assert psd == pytest.approx((1e9 * 10e-9) ** 2 / freq ** 2)
+    assert jitter.supply_noise_phase_psd(freq, -1e9, 10e-9) == pytest.approx(psd)
+    with pytest.raises(jitter.BudgetError):
+        jitter.supply_noise_phase_psd(freq, 1e9, -1e-9)

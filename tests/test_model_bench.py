@@ -63,11 +63,42 @@ def test_doubled_detector_current_raises_the_bandwidth():
 def test_parameters_of_the_behavioural_loop():
     parameters = bench.model_parameters(blocks(), 250e6)
     assert set(parameters) == {"fref_hz", "f_top_hz", "band_step", "fine_per_v", "vmid_v", "ip_a", "td_s",
-                               "r_ohm", "c1_f", "c2_f"}
+                               "kpd_a_per_rad", "sharpness", "r_ohm", "c1_f", "c2_f"}
     assert parameters["fref_hz"] == 250e6
     assert parameters["ip_a"] == pytest.approx(13e-6)
     assert parameters["td_s"] == pytest.approx(15e-12)
+    assert parameters["kpd_a_per_rad"] == pytest.approx(13e-6 / math.pi)
     assert parameters["c1_f"] == pytest.approx(36e-12)
+    start = {"vmid_v": 0.3081, "vctrl_start_v": 0.3090, "search_offset": 0.002}
+    measured = bench.model_parameters(blocks(), 250e6, start)
+    assert (measured["vmid_v"], measured["vctrl_start_v"], measured["search_offset"]) == (0.3081, 0.3090, 0.002)
+    cosim.merged(measured)
+
+
+SETTLE = {"settled_vmid_v": 0.3251, "settled_iring_a": 3.848e-3, "end_vctrl_v": 0.3252, "end_iring_a": 3.886e-3}
+
+
+def test_start_of_a_known_bias_step():
+    start = bench.start_figures(SETTLE, 0.64)
+    assert start["vmid_v"] == 0.3251
+    assert start["vctrl_start_v"] == 0.3252
+    assert start["preset_error_mv"] == pytest.approx(0.1)
+    assert start["bias_end_pct"] == pytest.approx(100 * (3.886 / 3.848 - 1))
+    assert start["search_offset"] == pytest.approx((3.886 / 3.848) ** 0.64 - 1)
+
+
+def test_start_offset_follows_the_sign_and_the_gain():
+    low = bench.start_figures(dict(SETTLE, end_iring_a=3.810e-3), 0.64)
+    assert low["search_offset"] < 0 < bench.start_figures(SETTLE, 0.64)["search_offset"]
+    doubled = bench.start_figures(SETTLE, 1.28)["search_offset"]
+    assert doubled == pytest.approx(2 * bench.start_figures(SETTLE, 0.64)["search_offset"], rel=0.02)
+
+
+@pytest.mark.parametrize("settle, gain", [({k: v for k, v in SETTLE.items() if k != "end_iring_a"}, 0.64),
+                                          (dict(SETTLE, settled_iring_a=-1e-3), 0.64), (SETTLE, 64.0)])
+def test_garbled_bias_step_fails(settle, gain):
+    with pytest.raises(ValueError):
+        bench.start_figures(settle, gain)
 
 
 def test_bench_prints_every_figure(monkeypatch, capsys, tmp_path):
@@ -77,9 +108,12 @@ def test_bench_prints_every_figure(monkeypatch, capsys, tmp_path):
                               leakage_na=0.1, cpu_s=2.0)
     monkeypatch.setattr(bench, "measure_blocks", lambda corner, folder: fitted)
     budget = SimpleNamespace(notes={"ring": "kicks"}, shares_ps={"ring": 1.5}, percent=lambda name: 100.0)
-    estimate = SimpleNamespace(notes=[], budget=budget, figures={"jitter_rms_ps": 1.5, "ringsrc_noise_dbc": -91.0},
-                               cpu_s=3.0)
-    monkeypatch.setattr(noise, "estimate", lambda *args, **kwargs: estimate)
+    estimate = SimpleNamespace(notes=[], budget=budget, cpu_s=3.0,
+                               figures={"jitter_rms_ps": 1.5, "ringsrc_noise_dbc": -91.0, "dlnf_dlni": 0.64})
+    measured = SimpleNamespace(path={"pole_hz": 1e9})
+    monkeypatch.setattr(noise, "measure_sources", lambda *args, **kwargs: measured)
+    monkeypatch.setattr(noise, "budget", lambda *args, **kwargs: estimate)
+    monkeypatch.setattr(bench.current, "settle_run", lambda corner, folder: SETTLE)
     logic = {"lock_time_us": 1.8, "monitor_alarm_windows": 1.45, "monitor_false_alarms": 0, "cpu_s": 4.0}
     monkeypatch.setattr(cosim, "loop_figures", lambda params, folder, report: logic)
     assert bench.main(["--corner", "tt", "--folder", str(tmp_path)]) == 0
@@ -87,7 +121,8 @@ def test_bench_prints_every_figure(monkeypatch, capsys, tmp_path):
     for name in ("bandwidth_min_mhz", "bandwidth_max_mhz", "phase_margin_min_deg", "supply_step_error_deg",
                  "ip_spread_pct", "band", "kvco_ghz_per_v", "kpd_ua_per_rad", "ip_ua", "td_ps",
                  "pushing_ghz_per_v", "bench_cpu_s", "jitter_rms_ps", "ringsrc_noise_dbc", "lock_time_us",
-                 "monitor_alarm_windows", "monitor_false_alarms", "jitter_cpu_s", "logic_cpu_s"):
+                 "monitor_alarm_windows", "monitor_false_alarms", "jitter_cpu_s", "logic_cpu_s", "start_vmid_v",
+                 "start_search_offset_pct", "start_cpu_s"):
         assert float(printed[name]) == float(printed[name])
     assert float(printed["lock_time_us"]) == pytest.approx(1.8)
     assert float(printed["bandwidth_min_mhz"]) < float(printed["bandwidth_max_mhz"])

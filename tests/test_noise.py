@@ -216,7 +216,7 @@ wrdata spectrum.txt onoise_spectrum
     assert density == pytest.approx(np.full(4, 4 * 1.380649e-23 * 300.0 * 500.0), rel=1e-3)
 
 
-def synthetic(tmp_path, iring_noise=485e-12, gain=0.58):
+def synthetic(tmp_path, iring_noise=485e-12, gain=0.58, refbuf_s=50e-15):
     freq = np.logspace(3, 9, 25)
     flat = np.ones(freq.size)
     return noise.Measurements(
@@ -225,8 +225,9 @@ def synthetic(tmp_path, iring_noise=485e-12, gain=0.58):
         isf={"isf": np.full(24, 300.0), "scatter_pct": 1.0, "carrier": 5.0e9},
         ring_psd=2e-9 * (1e6 / noise.NOISE_FREQUENCIES_HZ) ** 2,
         path={"freq": freq, "vmid": 0.305, "iring": 3.57e-3, "ip": 13e-6, "vmid_psd": 1e-16 * flat,
-              "iring_psd": iring_noise ** 2 * flat, "up_psd": 1e-23 * flat, "dn_psd": 1e-23 * flat},
-        celsius=125.0, rscale=1.2, cscale=1.2, cpu_s=0.0)
+              "iring_psd": iring_noise ** 2 * flat, "up_psd": 1e-23 * flat, "dn_psd": 1e-23 * flat,
+              "pole_hz": 1e9},
+        refbuf={"sigma_s": refbuf_s}, celsius=125.0, rscale=1.2, cscale=1.2, cpu_s=0.0)
 
 
 def test_budget_of_known_measurements(tmp_path):
@@ -270,3 +271,67 @@ def test_header_values_on_one_or_several_lines():
         noise.header_value(header, "wire")
     with pytest.raises(noise.NoiseError):
         noise.header_value(header + ".param rscale=0.8\n", "rscale")
+
+
+def test_budget_names_every_share_that_is_not_simulated(tmp_path):
+    shares = noise.budget(synthetic(tmp_path)).budget.shares_ps
+    assert {"reference_allowance", "dividers_allowance", "buffers_allowance", "refbuf"} <= set(shares)
+    assert not {"reference", "dividers", "buffers"} & set(shares)
+    assert shares["buffers_allowance"] == pytest.approx(noise.BUFFERS_PS)
+
+
+def test_divider_edge_jitter_is_low_passed_by_the_loop(tmp_path):
+    # white edge jitter at 312.5 MHz, times 16 in phase, passes only within the loop's bandwidth
+    share = noise.budget(synthetic(tmp_path)).budget.shares_ps["dividers_allowance"]
+    print(f"dividers: {noise.DIVIDER_EDGE_PS} ps an edge gives {share:.3f} ps at the output")
+    assert 0.03 < share < 0.5 * noise.DIVIDER_EDGE_PS
+
+
+def test_refbuf_share_follows_its_edge_jitter(tmp_path):
+    low = noise.budget(synthetic(tmp_path, refbuf_s=50e-15)).budget.shares_ps["refbuf"]
+    high = noise.budget(synthetic(tmp_path, refbuf_s=100e-15)).budget.shares_ps["refbuf"]
+    assert high == pytest.approx(2 * low, rel=1e-9)
+    dividers = noise.budget(synthetic(tmp_path)).budget.shares_ps["dividers_allowance"]
+    assert low == pytest.approx(dividers * 50e-15 / (noise.DIVIDER_EDGE_PS * 1e-12), rel=1e-9)
+
+
+@pytest.mark.parametrize("pushing", [1e9, -1e9])
+def test_supply_noise_is_printed_beside_the_total(tmp_path, pushing):
+    figures = noise.budget(synthetic(tmp_path), pushing_hz_per_v=pushing).figures
+    doubled = noise.budget(synthetic(tmp_path), pushing_hz_per_v=2 * pushing).figures
+    assert figures["supply_noise_nv_rthz"] == pytest.approx(10.0)
+    assert doubled["jitter_supply_ps"] == pytest.approx(2 * figures["jitter_supply_ps"], rel=1e-9)
+    assert figures["jitter_with_supply_noise_ps"] == pytest.approx(
+        math.hypot(figures["jitter_rms_ps"], figures["jitter_supply_ps"]))
+    assert figures["jitter_rms_ps"] == noise.budget(synthetic(tmp_path)).figures["jitter_rms_ps"]
+    assert "jitter_supply_ps" not in noise.budget(synthetic(tmp_path)).figures
+
+
+def test_measured_pole_moves_the_margin(tmp_path):
+    fast = synthetic(tmp_path)
+    slow = synthetic(tmp_path)
+    slow.path["pole_hz"] = 0.3e9
+    assert noise.budget(fast).figures["phase_margin_deg"] > noise.budget(slow).figures["phase_margin_deg"] + 0.3
+
+
+@pytest.mark.parametrize("values", [(1e-3, 700.0, 2e10), (2e-3, 700.0, 2e10), (1e-3, 700.0, 4e10)])
+def test_refbuf_edge_jitter_of_known_noise(values):
+    noise_v, gain, slew = values
+    assert noise.edge_jitter_s(noise_v, gain, slew) == pytest.approx(noise_v / gain / slew)
+
+
+@pytest.mark.parametrize("values", [(0.0, 700.0, 2e10), (1e-3, 0.5, 2e10), (1e-3, 700.0, -2e10),
+                                    (float("nan"), 700.0, 2e10)])
+def test_garbled_refbuf_figures_fail(values):
+    with pytest.raises(noise.NoiseError):
+        noise.edge_jitter_s(*values)
+
+
+def test_refbuf_noise_run(tmp_path):
+    print("refbuf at its switching point at tt")
+    runs = noise.Runs(tmp_path, print)
+    values = noise.refbuf_jitter(runs, "tt")
+    print(values)
+    assert 0.2 < values["trip"] < 0.5
+    assert values["gain"] > 10
+    assert 1e-16 < values["sigma_s"] < 1e-12
