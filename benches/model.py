@@ -106,6 +106,21 @@ def model_parameters(blocks, fref_hz, start=None):
     return parameters
 
 
+def bias_step(corner, folder):
+    """The Bias step runs of bias, ringsrc and the filter, at a 10 ps step and at 5 ps if that collapses.
+
+    At tt the 10 ps run gave the same currents and voltages to seven digits
+    as the 5 ps run, in 60 % of its CPU time.
+    """
+    try:
+        return current.settle_run(corner, folder, max_step_s=10e-12)
+    except spice.SpiceError as error:
+        if "collapsed" not in str(error):
+            raise
+        print(f"model {corner}: {error}; rerun at 5 ps", flush=True)
+        return current.settle_run(corner, folder, max_step_s=5e-12)
+
+
 def start_figures(settle, gain):
     """VMID, VCTRL and the oscillator's offset at the end of the Bias step, from the bias step runs.
 
@@ -209,7 +224,7 @@ def main(argv=None):
     # measure VMID, the preset and the coarse current at the end of the Bias step
     print(f"model {args.corner}: bias, ringsrc and filter through the Bias step, and settled", flush=True)
     before = children_cpu_s()
-    start = start_figures(current.settle_run(args.corner, folder / "start"), result.figures["dlnf_dlni"])
+    start = start_figures(bias_step(args.corner, folder / "start"), result.figures["dlnf_dlni"])
     start_cpu = children_cpu_s() - before
     print(f"start_vmid_v = {start['vmid_v']:.4f}")
     print(f"start_vctrl_v = {start['vctrl_start_v']:.4f}")

@@ -322,6 +322,16 @@ Time step collapse outside this design
    0.883 ps) and trap at 2 ps did not (1.041 ps), so the settling run now
    falls back from 2 ps to 1.5 ps with Gear, and to 1 ps only after that.
 
+Behavioural detector short of the measured gain
+   The behavioural loop modelled pdvi as gates with Ip and td, which gives
+   Ip/π near lock (3.72 uA/rad at tt) against the 4.53 uA/rad that pdvi
+   measures and that the bandwidth rows use. Its clocks also take about
+   20 ps for an edge at 250 MHz, so the plain gates reached only about 0.87
+   of Ip/π. The gates now run on a shorter delay with an inner pair of
+   windows, fitted to the measured inner slope and td on the deck's own edge
+   shape, and the model bench runs the clocks with edges of about 2 ps. At
+   the old edges no gates can hold the measured slope, and the fit says so.
+
 Model agreement from a mean offset
    The model's step response took the ring's offset as the mean CK0
    frequency over the cycles in lock, less 5 GHz (4.27, 1.34 and 4.94 MHz at

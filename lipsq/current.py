@@ -199,7 +199,7 @@ def noise_run(corner, folder):
     return values
 
 
-def settle_deck(corner, settled=False, step_s=BIAS_STEP_S, method="trap", rise=20e-12):
+def settle_deck(corner, settled=False, step_s=BIAS_STEP_S, method="trap", rise=20e-12, max_step_s=5e-12):
     """Power-up from BIAS_EN rising, SETTLE high for the Bias step, PRESET high.
 
     The loop filter starts at 0 V, from the operating point with EN low. With
@@ -239,7 +239,7 @@ def settle_deck(corner, settled=False, step_s=BIAS_STEP_S, method="trap", rise=2
                   "print settled_iring_a settled_vmid_v"]
     else:
         lines += [
-            f"tran 5p {stop:.4e} 0 5p",
+            f"tran {max_step_s:.4e} {stop:.4e} 0 {max_step_s:.4e}",
             f"meas tran end_iring_a find i(Vmeter) at={end:.4e}",
             f"meas tran end_vctrl_v find v(vctrl) at={end:.4e}",
             f"meas tran end_vmid_v find v(vmid) at={end:.4e}",
@@ -258,12 +258,12 @@ STEP_MEASURES = ["end_iring_a", "end_vctrl_v", "end_vmid_v", "late_iring_a"]
 SETTLE_ATTEMPTS = (("trap", 20e-12), ("gear", 20e-12), ("trap", 50e-12), ("gear", 50e-12))
 
 
-def settle_run(corner, folder):
+def settle_run(corner, folder, max_step_s=5e-12):
     values = parse_measures(spice.run(settle_deck(corner, settled=True), folder, "settled"), SETTLED_MEASURES)
     errors = []
     for method, rise in SETTLE_ATTEMPTS:
         try:
-            log = spice.run(settle_deck(corner, method=method, rise=rise), folder, "step")
+            log = spice.run(settle_deck(corner, method=method, rise=rise, max_step_s=max_step_s), folder, "step")
         except spice.SpiceError as error:
             if "timestep too small" not in str(error).lower():
                 raise

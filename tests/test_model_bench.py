@@ -113,7 +113,7 @@ def test_bench_prints_every_figure(monkeypatch, capsys, tmp_path):
     measured = SimpleNamespace(path={"pole_hz": 1e9})
     monkeypatch.setattr(noise, "measure_sources", lambda *args, **kwargs: measured)
     monkeypatch.setattr(noise, "budget", lambda *args, **kwargs: estimate)
-    monkeypatch.setattr(bench.current, "settle_run", lambda corner, folder: SETTLE)
+    monkeypatch.setattr(bench.current, "settle_run", lambda corner, folder, max_step_s: SETTLE)
     logic = {"lock_time_us": 1.8, "monitor_alarm_windows": 1.45, "monitor_false_alarms": 0, "cpu_s": 4.0}
     monkeypatch.setattr(cosim, "loop_figures", lambda params, folder, report: logic)
     assert bench.main(["--corner", "tt", "--folder", str(tmp_path)]) == 0
