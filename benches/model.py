@@ -19,9 +19,9 @@ DIVIDE = 16
 SUPPLY_STEP_V = 0.020
 # white supply noise for the figure beside the estimate
 SUPPLY_NOISE_V_RTHZ = noise.SUPPLY_NOISE_V_RTHZ
-# Rising edges of the behavioural loop's detector clocks, sharp enough to hold
-# the measured detector slope within ±td (about 2 ps at 250 MHz)
-COSIM_RISE_SHARPNESS = 400.0
+# Edges of the behavioural loop's clocks, sharp enough to hold the measured
+# detector slope within ±td (an edge of about 2 ps at 250 MHz).
+COSIM_SHARPNESS = 400.0
 
 
 def measure_blocks(corner, folder):
@@ -95,7 +95,7 @@ def model_parameters(blocks, fref_hz, start=None):
         "ip_a": detection["ip_ua"] * 1e-6,
         "td_s": detection["td_ps"] * 1e-12,
         "kpd_a_per_rad": detection["kpd_a_per_rad"],
-        "rise_sharpness": COSIM_RISE_SHARPNESS,
+        "sharpness": COSIM_SHARPNESS,
         "r_ohm": blocks["r_ohm"],
         "c1_f": blocks["c1_f"],
         "c2_f": blocks["c2_f"],

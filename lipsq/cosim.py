@@ -30,10 +30,8 @@ DEFAULTS = {
     "kpd_a_per_rad": None,
     # relative offset of the oscillator from the start, as the Bias step leaves the coarse current
     "search_offset": 0.0,
-    # edge sharpness of every clock, and of the rising edges of REF, I and their delayed copies
-    # Fitted gates need sharper rising edges than the logic cases.
+    # edge sharpness of every clock; fitted gates need sharper edges than the logic cases
     "sharpness": SHARPNESS,
-    "rise_sharpness": None,
     "r_ohm": 4.6e3,
     "c1_f": 36e-12,
     "c2_f": 1.2e-12,
@@ -105,8 +103,6 @@ def merged(params):
     values = {**DEFAULTS, **params}
     if values["vctrl_start_v"] is None:
         values["vctrl_start_v"] = values["vmid_v"]
-    if values["rise_sharpness"] is None:
-        values["rise_sharpness"] = values["sharpness"]
     if values["kpd_a_per_rad"] is None:
         values["kpd_a_per_rad"] = values["ip_a"] / math.pi
         plain = True
@@ -116,15 +112,14 @@ def merged(params):
         if not isinstance(value, (int, float)) or not math.isfinite(value):
             raise CosimError(f"loop parameter {key} is not a number: {value!r}")
     for key in ("fref_hz", "f_top_hz", "ip_a", "td_s", "kpd_a_per_rad", "r_ohm", "c1_f", "c2_f", "preset_r_ohm",
-                "sharpness", "rise_sharpness"):
+                "sharpness"):
         if values[key] <= 0:
             raise CosimError(f"loop parameter {key} must be positive")
     if plain:
         values["gate_td_s"], values["inner_a"] = values["td_s"], 0.0
     else:
         values["gate_td_s"], values["inner_a"] = fit_gates(values["ip_a"], values["td_s"], values["kpd_a_per_rad"],
-                                                           values["fref_hz"], values["sharpness"],
-                                                           values["rise_sharpness"])
+                                                           values["fref_hz"], values["sharpness"])
     return values
 
 
@@ -145,38 +140,24 @@ def detector_lines(values):
     ]
 
 
-def clock_level(cycles, sharpness, rise_sharpness=None):
-    """Level of a deck clock, 0 to 1, at a phase in cycles: the smooth limiter of the deck's sources.
-
-    The limiter's gain moves from sharpness at the falling edge to
-    rise_sharpness at the rising edge.
-    """
-    angle = 2 * np.pi * np.asarray(cycles, dtype=float)
-    rise = sharpness if rise_sharpness is None else rise_sharpness
-    return 0.5 * (1 + np.tanh(np.sin(angle) * (sharpness + (rise - sharpness) * 0.5 * (1 + np.cos(angle)))))
-
-
-def clock_expression(angle, sharpness, rise_sharpness):
-    """The same limiter as a B-source expression of an angle in radians."""
-    if rise_sharpness == sharpness:
-        return f"{VHIGH / 2}*(1+tanh({sharpness:g}*sin({angle})))"
-    return (f"{VHIGH / 2}*(1+tanh(sin({angle})*({sharpness:g}+{rise_sharpness - sharpness:g}*0.5*"
-            f"(1+cos({angle})))))")
+def clock_level(cycles, sharpness):
+    """Level of a deck clock, 0 to 1, at a phase in cycles: the smooth limiter of the deck's sources."""
+    return 0.5 * (1 + np.tanh(sharpness * np.sin(2 * np.pi * np.asarray(cycles, dtype=float))))
 
 
 GATE_POINTS = 40000
 
 
-def gate_currents(skews_s, fref_hz, gate_td_s, ip_a, inner_a, sharpness, rise_sharpness):
+def gate_currents(skews_s, fref_hz, gate_td_s, ip_a, inner_a, sharpness):
     """Mean detector current of the deck's gates over one cycle at each skew (I lagging REF), in A."""
     phase = np.arange(GATE_POINTS) / GATE_POINTS
     delay = gate_td_s * fref_hz
-    ref, refd = clock_level(phase, sharpness, rise_sharpness), clock_level(phase - delay, sharpness, rise_sharpness)
+    ref, refd = clock_level(phase, sharpness), clock_level(phase - delay, sharpness)
     currents = []
     for skew in np.atleast_1d(np.asarray(skews_s, dtype=float)):
         lag = skew * fref_hz
-        i = clock_level(phase - lag, sharpness, rise_sharpness)
-        idelayed = clock_level(phase - lag - delay, sharpness, rise_sharpness)
+        i = clock_level(phase - lag, sharpness)
+        idelayed = clock_level(phase - lag - delay, sharpness)
         q = clock_level(phase - lag - 0.25, sharpness)
         plain = ref * (1 - idelayed) - i * (1 - refd)
         pair = ref * (1 - i) * (1 - refd) - i * (1 - ref) * (1 - idelayed)
@@ -191,25 +172,24 @@ def sweep_skews_ps():
     return sorted(set(detector.sweep_skews(detector.INNER_SKEWS_PS, detector.OUTER_SKEWS_PS)))
 
 
-def gate_figures(fref_hz, gate_td_s, ip_a, inner_a, sharpness, rise_sharpness):
+def gate_figures(fref_hz, gate_td_s, ip_a, inner_a, sharpness):
     """Kpd in A/rad and td in s of the deck's gates, fitted as the detector sweep fits pdvi."""
     from lipsq import detector
 
     skews = sweep_skews_ps()
-    currents = gate_currents(np.array(skews) * 1e-12, fref_hz, gate_td_s, ip_a, inner_a, sharpness,
-                             rise_sharpness) * 1e6
+    currents = gate_currents(np.array(skews) * 1e-12, fref_hz, gate_td_s, ip_a, inner_a, sharpness) * 1e6
     fit = detector.fit_characteristic(skews, currents)
     return detector.gain_per_radian(fit["slope_inner"], fref_hz), fit["td"] * 1e-12
 
 
-def fit_gates(ip_a, td_s, kpd_a_per_rad, fref_hz, sharpness, rise_sharpness):
+def fit_gates(ip_a, td_s, kpd_a_per_rad, fref_hz, sharpness):
     """Gate delay and inner current with which the deck's smooth gates give the measured Kpd and td.
 
     The deck's edges are smooth, so plain gates with the measured td fall
     short of Ip/π; the fit runs on the deck's own edge shape and fits its
     slopes over the skews of the detector sweep. At the logic cases'
     sharpness of 60 an edge takes about 20 ps at 250 MHz, too slow to hold the
-    measured slope within ±td, so the model bench runs sharper rising edges.
+    measured slope within ±td, so the model bench runs sharper edges.
     """
     from scipy import optimize
 
@@ -226,16 +206,15 @@ def fit_gates(ip_a, td_s, kpd_a_per_rad, fref_hz, sharpness, rise_sharpness):
 
     def inner_for(gate_td):
         # the inner slope is linear in the inner current
-        plain = gate_currents(skews[inner] * 1e-12, fref_hz, gate_td, ip_a, 0.0, sharpness, rise_sharpness)
-        pair = gate_currents(skews[inner] * 1e-12, fref_hz, gate_td, 0.0, 1.0, sharpness, rise_sharpness)
+        plain = gate_currents(skews[inner] * 1e-12, fref_hz, gate_td, ip_a, 0.0, sharpness)
+        pair = gate_currents(skews[inner] * 1e-12, fref_hz, gate_td, 0.0, 1.0, sharpness)
         target = kpd_a_per_rad * 2 * np.pi * fref_hz * 1e-12
         plain_slope, _ = detector.fit_line(skews[inner], plain)
         pair_slope, _ = detector.fit_line(skews[inner], pair)
         return (target - plain_slope) / pair_slope
 
     def td_error(gate_td):
-        currents = gate_currents(skews * 1e-12, fref_hz, gate_td, ip_a, inner_for(gate_td), sharpness,
-                                 rise_sharpness) * 1e6
+        currents = gate_currents(skews * 1e-12, fref_hz, gate_td, ip_a, inner_for(gate_td), sharpness) * 1e6
         return detector.fit_outer(skews, currents)["td"] * 1e-12 - td_s
 
     low, high = 0.2 * start_td, 4 * start_td
@@ -351,14 +330,13 @@ def deck(params, stimulus, library):
 
     fref = values["fref_hz"]
     sharpness = values["sharpness"]
-    angle = f"2*pi*({fref:.9e}*(time-{{delay}})-v(refphase))"
-    shape = clock_expression(angle, sharpness, values["rise_sharpness"])
+    shape = f"{vhalf}*(1+tanh({sharpness:g}*sin(2*pi*({fref:.9e}*(time-{{delay}})-v(refphase)))))"
     lines = [
         "Lipsq behavioural loop with the control logic co-simulated",
         f".model osc lipsq_band_osc f_top={values['f_top_hz']:.6e} band_step={values['band_step']:.6g}"
         f" fine_per_v={values['fine_per_v']:.6g} vmid={values['vmid_v']:.6g} vhigh={VHIGH}"
         f" window_low={values['window_low_v']:.6g} window_high={values['window_high_v']:.6g}"
-        f" sharpness={sharpness:g} rise_sharpness={values['rise_sharpness']:g} td={td:.6e} phase0={stimulus.phase0}",
+        f" sharpness={sharpness:g} td={td:.6e} phase0={stimulus.phase0}",
         "",
         "* reference and its copy delayed by td",
         f"Vphase refphase 0 PWL({_pwl(phase)})",

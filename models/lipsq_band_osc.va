@@ -15,13 +15,11 @@ module lipsq_band_osc(vctrl, b0, b1, b2, b3, fstep, vss, divi, divq, divid, div8
     parameter real vbit = 1.0 from (0:inf);
     parameter real vhigh = 0.7 from (0:inf);
     parameter real sharpness = 60.0 from (0:inf);
-    // rising edges of I and its delayed copy, for the detector; zero keeps sharpness
-    parameter real rise_sharpness = 0.0 from [0:inf);
     parameter real td = 15e-12 from [0:inf);
     parameter real phase0 = 0.0 from [0:1);
     parameter real rout = 100.0 from (0:inf);
 
-    real band, fine, freq, turns, lag, rise;
+    real band, fine, freq, turns, lag;
 
     analog begin
         // band code from the four bits, band 0 fastest
@@ -50,15 +48,9 @@ module lipsq_band_osc(vctrl, b0, b1, b2, b3, fstep, vss, divi, divq, divid, div8
         lag = freq / 16.0 * td;
 
         // outputs through a source resistance, edges from a smooth limiter
-        // The limiter's gain moves from sharpness at the falling edge to rise at the rising edge of I.
-        rise = sharpness;
-        if (rise_sharpness > 0.0)
-            rise = rise_sharpness;
-        I(divi, vss) <+ (V(divi, vss) - 0.5 * vhigh * (1.0 + tanh(sin(2.0 * `M_PI * turns)
-                         * (sharpness + (rise - sharpness) * 0.5 * (1.0 + cos(2.0 * `M_PI * turns)))))) / rout;
+        I(divi, vss) <+ (V(divi, vss) - 0.5 * vhigh * (1.0 + tanh(sharpness * sin(2.0 * `M_PI * turns)))) / rout;
         I(divq, vss) <+ (V(divq, vss) - 0.5 * vhigh * (1.0 + tanh(sharpness * sin(2.0 * `M_PI * (turns - 0.25))))) / rout;
-        I(divid, vss) <+ (V(divid, vss) - 0.5 * vhigh * (1.0 + tanh(sin(2.0 * `M_PI * (turns - lag))
-                          * (sharpness + (rise - sharpness) * 0.5 * (1.0 + cos(2.0 * `M_PI * (turns - lag))))))) / rout;
+        I(divid, vss) <+ (V(divid, vss) - 0.5 * vhigh * (1.0 + tanh(sharpness * sin(2.0 * `M_PI * (turns - lag))))) / rout;
         I(div8, vss) <+ (V(div8, vss) - 0.5 * vhigh * (1.0 + tanh(sharpness * sin(4.0 * `M_PI * turns)))) / rout;
     end
 endmodule

@@ -10,8 +10,7 @@ from lipsq import cosim, detector, model, spice
 
 # pdvi at tt from the model bench, scaled to the replica's current
 IP_A, TD_S, KPD = 11.733e-6, 13.40e-12, 4.5257e-6
-RISE = 400.0
-SLOW = cosim.SHARPNESS
+SHARPNESS = 400.0
 
 
 def loop(**changes):
@@ -69,8 +68,8 @@ def test_garbled_detector_figures_fail(values):
 
 
 def test_deck_gates_give_the_measured_gain_and_td():
-    gate_td, inner = cosim.fit_gates(IP_A, TD_S, KPD, 250e6, SLOW, RISE)
-    kpd, td = cosim.gate_figures(250e6, gate_td, IP_A, inner, SLOW, RISE)
+    gate_td, inner = cosim.fit_gates(IP_A, TD_S, KPD, 250e6, SHARPNESS)
+    kpd, td = cosim.gate_figures(250e6, gate_td, IP_A, inner, SHARPNESS)
     print(f"deck gates: delay {gate_td * 1e12:.2f} ps, inner {inner * 1e6:.3f} uA, "
           f"Kpd {kpd * 1e6:.4f} uA/rad, td {td * 1e12:.3f} ps")
     assert kpd == pytest.approx(KPD, rel=1e-6)
@@ -78,14 +77,14 @@ def test_deck_gates_give_the_measured_gain_and_td():
 
 
 def test_deck_gates_at_half_the_gain_differ():
-    fitted = cosim.fit_gates(IP_A, TD_S, KPD, 250e6, SLOW, RISE)
-    plain, _ = cosim.gate_figures(250e6, TD_S, IP_A, 0.0, SLOW, RISE)
-    assert cosim.gate_figures(250e6, fitted[0], IP_A, fitted[1], SLOW, RISE)[0] / plain > 1.15
+    fitted = cosim.fit_gates(IP_A, TD_S, KPD, 250e6, SHARPNESS)
+    plain, _ = cosim.gate_figures(250e6, TD_S, IP_A, 0.0, SHARPNESS)
+    assert cosim.gate_figures(250e6, *fitted[:1], IP_A, fitted[1], SHARPNESS)[0] / plain > 1.15
 
 
 def test_slow_edges_cannot_hold_the_gain():
     with pytest.raises(cosim.CosimError, match="no gate delay"):
-        cosim.fit_gates(13.1e-6, 9.1e-12, 4.83e-6, 250e6, SLOW, SLOW)
+        cosim.fit_gates(13.1e-6, 9.1e-12, 4.83e-6, 250e6, cosim.SHARPNESS)
 
 
 def test_unfitted_deck_keeps_plain_gates():
@@ -96,9 +95,9 @@ def test_unfitted_deck_keeps_plain_gates():
     assert "divid" in lines[-1] and "inner" not in lines[-1]
 
 
-def clock_source(name, node, lag_s, values):
-    angle = f"2*pi*{values['fref_hz']:.9e}*(time-{lag_s:.6e})"
-    return f"B{name} {node} 0 V={cosim.clock_expression(angle, values['sharpness'], values['rise_sharpness'])}"
+def clock_source(name, node, lag_s, fref_hz, sharpness):
+    return (f"B{name} {node} 0 V={cosim.VHIGH / 2}*(1+tanh({sharpness:g}*sin(2*pi*{fref_hz:.9e}*"
+            f"(time-{lag_s:.6e}))))")
 
 
 def deck_current(values, skew_s, cycles=1):
@@ -107,11 +106,11 @@ def deck_current(values, skew_s, cycles=1):
     period = 1 / fref
     lines = [
         "Detector gates of the behavioural loop",
-        clock_source("ref", "ref", 0.0, values),
-        clock_source("refd", "refd", gate_td, values),
-        clock_source("divi", "divi", skew_s, values),
-        clock_source("divid", "divid", skew_s + gate_td, values),
-        clock_source("divq", "divq", skew_s + period / 4, dict(values, rise_sharpness=values["sharpness"])),
+        clock_source("ref", "ref", 0.0, fref, values["sharpness"]),
+        clock_source("refd", "refd", gate_td, fref, values["sharpness"]),
+        clock_source("divi", "divi", skew_s, fref, values["sharpness"]),
+        clock_source("divid", "divid", skew_s + gate_td, fref, values["sharpness"]),
+        clock_source("divq", "divq", skew_s + period / 4, fref, values["sharpness"]),
         "Vpden pd_en_a 0 1",
         "Vhold vctrl 0 0.325",
         *cosim.detector_lines(values),
@@ -128,19 +127,10 @@ def deck_current(values, skew_s, cycles=1):
 @pytest.mark.parametrize("kpd", [KPD, KPD * 1.15])
 def test_deck_lines_in_ngspice_give_the_fitted_gain(kpd):
     print(f"ngspice runs of the detector lines, Kpd {kpd * 1e6:.3f} uA/rad")
-    values = cosim.merged({"ip_a": IP_A, "td_s": TD_S, "kpd_a_per_rad": kpd, "rise_sharpness": RISE})
+    values = cosim.merged({"ip_a": IP_A, "td_s": TD_S, "kpd_a_per_rad": kpd, "sharpness": SHARPNESS})
     skews = list(detector.INNER_SKEWS_PS)
     currents = [deck_current(values, skew * 1e-12) for skew in skews]
     slope, _ = detector.fit_line(skews, currents)
     assert detector.gain_per_radian(slope * 1e6, values["fref_hz"]) == pytest.approx(kpd, rel=0.02)
     outer = deck_current(values, 200e-12)
     assert outer == pytest.approx(IP_A * (200e-12 + TD_S) * values["fref_hz"], rel=0.02)
-
-
-@pytest.mark.parametrize("rise", [60.0, 400.0])
-def test_clock_expression_matches_the_fitted_level(rise):
-    angle = np.linspace(-np.pi, np.pi, 9)
-    text = cosim.clock_expression("x", 60.0, rise)
-    levels = [eval(text.replace("^", "**"), {"tanh": np.tanh, "sin": np.sin, "cos": np.cos, "x": value})
-              for value in angle]
-    assert np.array(levels) == pytest.approx(cosim.VHIGH * cosim.clock_level(angle / (2 * np.pi), 60.0, rise))
