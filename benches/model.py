@@ -22,6 +22,9 @@ SUPPLY_NOISE_V_RTHZ = noise.SUPPLY_NOISE_V_RTHZ
 # Edges of the behavioural loop's clocks, sharp enough to hold the measured
 # detector slope within ±td (an edge of about 2 ps at 250 MHz).
 COSIM_SHARPNESS = 400.0
+# Trap integration gave the same lock time and monitor figures at tt as Gear,
+# in 56 % of the CPU time, and pays for the sharper edges.
+COSIM_METHOD = "trap"
 
 
 def measure_blocks(corner, folder):
@@ -96,6 +99,7 @@ def model_parameters(blocks, fref_hz, start=None):
         "td_s": detection["td_ps"] * 1e-12,
         "kpd_a_per_rad": detection["kpd_a_per_rad"],
         "sharpness": COSIM_SHARPNESS,
+        "method": COSIM_METHOD,
         "r_ohm": blocks["r_ohm"],
         "c1_f": blocks["c1_f"],
         "c2_f": blocks["c2_f"],

@@ -519,10 +519,11 @@ Model
 -----
 
 The model bench fits the ring (band law, gain and supply pushing at the band
-for 5.0 GHz), the detector (Ip and td, the slope within ±td/2, scaled to the
-replica's current) and the filter as placed at the corner. Its loop is
-impulse-sampled. The figures are from the same sign-off run (model fitted to
-the schematic).
+for 5.0 GHz), the detector (Ip and td from the outer lines, and the gain near
+lock from the slope within ±td/2, scaled to the replica's current) and the
+filter as placed at the corner. Its loop is impulse-sampled. The figures are
+from ``signoff sim`` runs of the model bench at tt, ss and ff on this
+release (model fitted to the schematic).
 
 .. list-table::
    :header-rows: 1
@@ -547,22 +548,75 @@ the schematic).
      - 4.53 uA/rad
      - 4.06 uA/rad
      - 4.83 uA/rad
+   * - Gates of the time-domain detector: delay, inner pair
+     - 9.36 ps, 5.07 uA
+     - 12.77 ps, 4.04 uA
+     - FF_GATES
    * - Bandwidth at 250 and 312.5 MHz
      - 7.56, 9.51 MHz
      - 6.59, 8.30 MHz
      - 7.79, 9.35 MHz
+   * - Supply step of 20 mV, peak phase error
+     - 7.52°
+     - SS_STEP
+     - FF_STEP
+   * - VMID, and VCTRL less VMID at the end of the Bias step
+     - 0.3251 V, 0.11 mV
+     - SS_VMID
+     - FF_VMID
+   * - Coarse current at the end of the Bias step, and the oscillator's offset
+     - +0.090 %, +0.058 %
+     - SS_BIAS
+     - FF_BIAS
    * - Lock time from reset at 250 MHz, band search included
-     - 1.96 us
-     - 1.81 us
-     - 1.86 us
+     - 1.61 us
+     - SS_LOCK
+     - FF_LOCK
 
-The jitter estimate at ss, 5.0 GHz, from 10 kHz to 100 MHz, is 1.74 ps in
-all: ringsrc and bias 1.34 ps, the filter resistor 0.78 ps, the ring's own
-devices 0.65 ps, pdvi 0.13 ps, VMID 0.05 ps and a -150 dBc/Hz reference
-floor 0.07 ps, with 0.3 ps each allowed for the dividers and the output
-buffers, which are not simulated. It comes from .noise of the sources at
-their bias points and from the ring's response to charge kicks, because
-ngspice has no periodic noise analysis.
+Every time-domain model runs the detector that the bandwidth rows describe:
+the behavioural loop behind the lock time and the monitor, the trajectory
+behind the supply step, and the loop bench's agreement. Gates with Ip and td
+alone give Ip/π near lock, about 18 % below the measured gain. The gates
+therefore run on a shorter delay, and a third pair of windows (REF·!I·!REFd
+and I·!REF·!Id) adds current only within that delay. The delay and the pair's
+current are fitted so that the mean current rises with the measured slope
+near lock and follows the measured outer line, Ip·(|Δt| + td)/T, beyond. The
+behavioural loop fits them on the shape of its own clocks over the skews of
+the detector sweep, with edges of about 2 ps at 250 MHz. At the 20 ps edges
+that the logic cases use, no gate delay holds the measured slope.
+
+The lock time starts where the transistors leave the loop at the end of the
+Bias step. The bench runs bias, ringsrc and the filter through the Bias step
+(BIAS_EN, SETTLE and PRESET as the sequencer drives them) and at their
+operating point. The behavioural loop takes the settled VMID as the centre of
+the oscillator's tuning, the preset holds VCTRL where the transistor preset
+left it, and the coarse current's error at the end of the step offsets the
+oscillator through the ring's d ln f / d ln IRING. The coarse filter then
+moves over tens of microseconds, so the offset is held for the whole run.
+
+The jitter estimate at 5.0 GHz, from 10 kHz to 100 MHz, comes from .noise of
+the sources at their bias points and from the ring's response to charge
+kicks, because ngspice has no periodic noise analysis. A share that is not
+simulated is an allowance and carries ``allowance`` in its name. The loop
+that shapes every share takes the measured td and the measured pole of the
+ring current, which is that of ringsrc into the ring's small-signal load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share
+     - How it reaches the output
+     - tt
+     - ss
+     - ff
+JITTER_ROWS
+
+jitter_rms_ps is the sign-off figure and leaves the supply out. The bench
+also prints jitter_with_supply_noise_ps, which adds a white supply noise of
+10 nV/sqrt(Hz) from 10 kHz to 100 MHz, about what a 0.7 V on-die regulator
+leaves on its output, through the measured pushing at the band for 5.0 GHz.
+With it the estimate is TT_SUPPLY, SS_SUPPLY and FF_SUPPLY ps at tt, ss and
+ff.
 
 The model's sampling is checked against the behavioural loop in ngspice (the
 Verilog-A band oscillator, the merged detector as gate logic, the filter and

@@ -32,6 +32,8 @@ DEFAULTS = {
     "search_offset": 0.0,
     # edge sharpness of every clock; fitted gates need sharper edges than the logic cases
     "sharpness": SHARPNESS,
+    # integration method of the run
+    "method": "gear",
     "r_ohm": 4.6e3,
     "c1_f": 36e-12,
     "c2_f": 1.2e-12,
@@ -108,7 +110,11 @@ def merged(params):
         plain = True
     else:
         plain = False
+    if values["method"] not in ("gear", "trap"):
+        raise CosimError(f"integration method {values['method']!r} is neither gear nor trap")
     for key, value in values.items():
+        if key == "method":
+            continue
         if not isinstance(value, (int, float)) or not math.isfinite(value):
             raise CosimError(f"loop parameter {key} is not a number: {value!r}")
     for key in ("fref_hz", "f_top_hz", "ip_a", "td_s", "kpd_a_per_rad", "r_ohm", "c1_f", "c2_f", "preset_r_ohm",
@@ -390,7 +396,7 @@ def deck(params, stimulus, library):
         ".model drive dac_bridge out_low=0 out_high=1 t_rise=20e-12 t_fall=20e-12",
         "",
         f".ic v(vctrl)={values['vctrl_start_v']:.6g} v(nz)={values['vctrl_start_v']:.6g}",
-        ".option method=gear",
+        f".option method={values['method']}",
         f".tran 1n {stop:.6e} 0 100p uic",
         ".control",
         "set wr_singlescale",

@@ -134,3 +134,9 @@ def test_deck_lines_in_ngspice_give_the_fitted_gain(kpd):
     assert detector.gain_per_radian(slope * 1e6, values["fref_hz"]) == pytest.approx(kpd, rel=0.02)
     outer = deck_current(values, 200e-12)
     assert outer == pytest.approx(IP_A * (200e-12 + TD_S) * values["fref_hz"], rel=0.02)
+
+
+def test_unknown_integration_method_fails():
+    with pytest.raises(cosim.CosimError, match="neither"):
+        cosim.merged({"method": "euler"})
+    assert cosim.merged({"method": "trap"})["method"] == "trap"

@@ -63,7 +63,7 @@ def test_doubled_detector_current_raises_the_bandwidth():
 def test_parameters_of_the_behavioural_loop():
     parameters = bench.model_parameters(blocks(), 250e6)
     assert set(parameters) == {"fref_hz", "f_top_hz", "band_step", "fine_per_v", "vmid_v", "ip_a", "td_s",
-                               "kpd_a_per_rad", "sharpness", "r_ohm", "c1_f", "c2_f"}
+                               "kpd_a_per_rad", "sharpness", "method", "r_ohm", "c1_f", "c2_f"}
     assert parameters["fref_hz"] == 250e6
     assert parameters["ip_a"] == pytest.approx(13e-6)
     assert parameters["td_s"] == pytest.approx(15e-12)
