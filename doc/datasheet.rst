@@ -551,32 +551,32 @@ release (model fitted to the schematic).
    * - Gates of the time-domain detector: delay, inner pair
      - 9.36 ps, 5.07 uA
      - 12.77 ps, 4.04 uA
-     - FF_GATES
+     - 6.77 ps, 4.49 uA
    * - Bandwidth at 250 and 312.5 MHz
      - 7.56, 9.51 MHz
      - 6.59, 8.30 MHz
      - 7.79, 9.35 MHz
    * - Supply step of 20 mV, peak phase error
      - 7.52°
-     - SS_STEP
-     - FF_STEP
+     - 17.64°
+     - 21.00°
    * - VMID, and VCTRL less VMID at the end of the Bias step
      - 0.3251 V, 0.11 mV
-     - SS_VMID
-     - FF_VMID
+     - 0.3081 V, 0.17 mV
+     - 0.3421 V, 0.02 mV
    * - Coarse current at the end of the Bias step, and the oscillator's offset
      - +0.090 %, +0.058 %
-     - SS_BIAS
-     - FF_BIAS
+     - -0.147 %, -0.085 %
+     - +0.029 %, +0.019 %
    * - Lock time from reset at 250 MHz, band search included
      - 1.61 us
-     - SS_LOCK
-     - FF_LOCK
+     - 1.84 us
+     - 1.85 us
 
 Every time-domain model runs the detector that the bandwidth rows describe:
 the behavioural loop behind the lock time and the monitor, the trajectory
 behind the supply step, and the loop bench's agreement. Gates with Ip and td
-alone give Ip/π near lock, about 18 % below the measured gain. The gates
+alone give Ip/π near lock, 14 to 18 % below the measured gain. The gates
 therefore run on a shorter delay, and a third pair of windows (REF·!I·!REFd
 and I·!REF·!Id) adds current only within that delay. The delay and the pair's
 current are fitted so that the mean current rises with the measured slope
@@ -609,13 +609,67 @@ ring current, which is that of ringsrc into the ring's small-signal load.
      - tt
      - ss
      - ff
-JITTER_ROWS
+   * - ring
+     - ISF from 20 charge kicks and .noise of the tap devices, high-passed by the loop
+     - 0.435 ps
+     - 0.643 ps
+     - 0.338 ps
+   * - ringsrc
+     - .noise of the ring current from ringsrc and bias, through d ln f / d ln IRING, high-passed
+     - 1.182 ps
+     - 1.329 ps
+     - 1.103 ps
+   * - filter_resistor
+     - 4kTR of the filter resistor, analytic, through Kvco
+     - 0.679 ps
+     - 0.770 ps
+     - 0.634 ps
+   * - pdvi
+     - .noise of the UP and DN currents while on, for the measured td a cycle
+     - 0.116 ps
+     - 0.135 ps
+     - 0.098 ps
+   * - vmid
+     - .noise of VMID, through Kvco
+     - 0.051 ps
+     - 0.052 ps
+     - 0.060 ps
+   * - refbuf
+     - .noise at its switching point over the reference's slope (6.4, 11.0 and 5.8 fs an edge), shaped like the reference
+     - 0.002 ps
+     - 0.003 ps
+     - 0.002 ps
+   * - reference_allowance
+     - a -150 dBc/Hz floor of the reference source, shaped like the reference
+     - 0.080 ps
+     - 0.074 ps
+     - 0.083 ps
+   * - dividers_allowance
+     - 0.3 ps rms of white edge jitter of I at the detector, shaped like the reference
+     - 0.085 ps
+     - 0.077 ps
+     - 0.087 ps
+   * - buffers_allowance
+     - 0.3 ps rms, added after the loop
+     - 0.300 ps
+     - 0.300 ps
+     - 0.300 ps
+   * - jitter_rms_ps
+     - root sum of squares
+     - 1.472 ps
+     - 1.702 ps
+     - 1.361 ps
+   * - Ring current pole
+     - measured at the jitter point
+     - 9.15 GHz
+     - 6.23 GHz
+     - 11.5 GHz
 
 jitter_rms_ps is the sign-off figure and leaves the supply out. The bench
 also prints jitter_with_supply_noise_ps, which adds a white supply noise of
 10 nV/sqrt(Hz) from 10 kHz to 100 MHz, about what a 0.7 V on-die regulator
 leaves on its output, through the measured pushing at the band for 5.0 GHz.
-With it the estimate is TT_SUPPLY, SS_SUPPLY and FF_SUPPLY ps at tt, ss and
+With it the estimate is 1.474, 1.709 and 1.378 ps at tt, ss and
 ff.
 
 The model's sampling is checked against the behavioural loop in ngspice (the
