@@ -239,9 +239,12 @@ def main(argv=None):
     # run the behavioural loop with the logic co-simulated
     params = model_parameters(blocks, LOCK_REFERENCE_HZ, start)
     values = cosim.merged(params)
+    gate_kpd, gate_td = cosim.gate_figures(values["fref_hz"], values["gate_td_s"], values["ip_a"], values["inner_a"],
+                                           values["sharpness"])
     print(f"model {args.corner}: behavioural detector gates of {values['gate_td_s'] * 1e12:.2f} ps "
-          f"and an inner pair of {values['inner_a'] * 1e6:.3f} uA give Kpd "
-          f"{detection['kpd_a_per_rad'] * 1e6:.4f} uA/rad and td {detection['td_ps']:.2f} ps", flush=True)
+          f"and an inner pair of {values['inner_a'] * 1e6:.3f} uA", flush=True)
+    print(f"cosim_kpd_ua_per_rad = {gate_kpd * 1e6:.4f}")
+    print(f"cosim_td_ps = {gate_td * 1e12:.2f}")
     before = children_cpu_s()
     logic = cosim.loop_figures(params, folder / "cosim",
                                report=lambda line: print(f"model {args.corner}: {line}", flush=True))

@@ -122,9 +122,10 @@ def test_bench_prints_every_figure(monkeypatch, capsys, tmp_path):
                  "ip_spread_pct", "band", "kvco_ghz_per_v", "kpd_ua_per_rad", "ip_ua", "td_ps",
                  "pushing_ghz_per_v", "bench_cpu_s", "jitter_rms_ps", "ringsrc_noise_dbc", "lock_time_us",
                  "monitor_alarm_windows", "monitor_false_alarms", "jitter_cpu_s", "logic_cpu_s", "start_vmid_v",
-                 "start_search_offset_pct", "start_cpu_s"):
+                 "start_search_offset_pct", "start_cpu_s", "cosim_kpd_ua_per_rad", "cosim_td_ps"):
         assert float(printed[name]) == float(printed[name])
     assert float(printed["lock_time_us"]) == pytest.approx(1.8)
+    assert float(printed["cosim_kpd_ua_per_rad"]) == pytest.approx(13 / math.pi, rel=1e-3)
     assert float(printed["bandwidth_min_mhz"]) < float(printed["bandwidth_max_mhz"])
 
 
