@@ -22,8 +22,9 @@ SUPPLY_NOISE_V_RTHZ = noise.SUPPLY_NOISE_V_RTHZ
 # Edges of the behavioural loop's clocks, sharp enough to hold the measured
 # detector slope within ±td (an edge of about 2 ps at 250 MHz).
 COSIM_SHARPNESS = 400.0
-# Trap integration gave the same lock time and monitor figures at tt as Gear,
-# in 56 % of the CPU time, and pays for the sharper edges.
+# Trap integration runs the behavioural loop in 56 to 64 % of Gear's CPU time,
+# which pays for the sharper edges. Against Gear it moved the lock time by 0,
+# +28 and +4 ns at tt, ss and ff, and the monitor figures not at all.
 COSIM_METHOD = "trap"
 
 
@@ -110,19 +111,24 @@ def model_parameters(blocks, fref_hz, start=None):
     return parameters
 
 
-def bias_step(corner, folder):
-    """The Bias step runs of bias, ringsrc and the filter, at a 10 ps step and at 5 ps if that collapses.
+# largest steps of the Bias step run, the first that does not collapse taken
+BIAS_STEPS_S = (10e-12, 8e-12, 5e-12)
 
-    At tt the 10 ps run gave the same currents and voltages to seven digits
-    as the 5 ps run, in 60 % of its CPU time.
+
+def bias_step(corner, folder):
+    """The Bias step runs of bias, ringsrc and the filter, at the largest step that does not collapse.
+
+    The runs at 10 ps (tt, ss) and 8 ps (ff) gave the same currents and
+    voltages at the end of the step to six digits as at 5 ps, in half to
+    two thirds of the CPU time.
     """
-    try:
-        return current.settle_run(corner, folder, max_step_s=10e-12)
-    except spice.SpiceError as error:
-        if "collapsed" not in str(error):
-            raise
-        print(f"model {corner}: {error}; rerun at 5 ps", flush=True)
-        return current.settle_run(corner, folder, max_step_s=5e-12)
+    for step in BIAS_STEPS_S:
+        try:
+            return current.settle_run(corner, folder, max_step_s=step)
+        except spice.SpiceError as error:
+            if "collapsed" not in str(error) or step == BIAS_STEPS_S[-1]:
+                raise
+            print(f"model {corner}: {error} at {step * 1e12:.0f} ps", flush=True)
 
 
 def start_figures(settle, gain):

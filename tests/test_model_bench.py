@@ -135,3 +135,26 @@ def test_bench_refuses_a_falling_tuning_curve(monkeypatch, tmp_path):
     monkeypatch.setattr(bench, "measure_blocks", lambda corner, folder: fitted)
     with pytest.raises(ValueError, match="falls"):
         bench.main(["--corner", "tt", "--folder", str(tmp_path)])
+
+
+def test_bias_step_falls_back_to_a_smaller_step(monkeypatch, tmp_path):
+    tried = []
+
+    def settle_run(corner, folder, max_step_s):
+        tried.append(max_step_s)
+        if max_step_s > 6e-12:
+            raise bench.spice.SpiceError("the Bias step collapsed its time step with trap 20 ps")
+        return SETTLE
+
+    monkeypatch.setattr(bench.current, "settle_run", settle_run)
+    assert bench.bias_step("ff", tmp_path) == SETTLE
+    assert tried == [10e-12, 8e-12, 5e-12]
+
+
+def test_bias_step_that_collapses_at_every_step_fails(monkeypatch, tmp_path):
+    def settle_run(corner, folder, max_step_s):
+        raise bench.spice.SpiceError("the Bias step collapsed its time step with trap 20 ps")
+
+    monkeypatch.setattr(bench.current, "settle_run", settle_run)
+    with pytest.raises(bench.spice.SpiceError, match="collapsed"):
+        bench.bias_step("ff", tmp_path)
