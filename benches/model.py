@@ -20,7 +20,7 @@ SUPPLY_STEP_V = 0.020
 # white supply noise for the figure beside the estimate
 SUPPLY_NOISE_V_RTHZ = noise.SUPPLY_NOISE_V_RTHZ
 # Edges of the behavioural loop's clocks, sharp enough to hold the measured
-# detector slope within ±td (an edge of about 2 ps at 250 MHz).
+# detector slope within ±td (an edge of about 3 ps at 250 MHz).
 COSIM_SHARPNESS = 400.0
 # Trap integration runs the behavioural loop in 56 to 64 % of Gear's CPU time,
 # which pays for the sharper edges. Against Gear it moved the lock time by 0,

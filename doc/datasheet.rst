@@ -579,11 +579,11 @@ behind the supply step, and the loop bench's agreement. Gates with Ip and td
 alone give Ip/π near lock, 14 to 18 % below the measured gain. The gates
 therefore run on a shorter delay, and a third pair of windows (REF·!I·!REFd
 and I·!REF·!Id) adds current only within that delay. The delay and the pair's
-current are fitted so that the mean current rises with the measured slope
-near lock and follows the measured outer line, Ip·(|Δt| + td)/T, beyond. The
+current are fitted so that the mean current rises with the measured slope near
+lock and follows the measured outer line, Ip·(|Δt| + td)/T, beyond. The
 behavioural loop fits them on the shape of its own clocks over the skews of
-the detector sweep, with edges of about 2 ps at 250 MHz. At the 20 ps edges
-that the logic cases use, no gate delay holds the measured slope.
+the detector sweep, with edges of about 3 ps (10 to 90 %) at 250 MHz. At the
+20 ps edges that the logic cases use, no gate delay holds the measured slope.
 
 The lock time starts where the transistors leave the loop at the end of the
 Bias step. The bench runs bias, ringsrc and the filter through the Bias step

@@ -329,7 +329,7 @@ Behavioural detector short of the measured gain
    20 ps for an edge at 250 MHz, so the plain gates reached only about 0.87
    of Ip/π. The gates now run on a shorter delay with an inner pair of
    windows, fitted to the measured inner slope and td on the deck's own edge
-   shape, and the model bench runs the clocks with edges of about 2 ps. At
+   shape, and the model bench runs the clocks with edges of about 3 ps. At
    the old edges no gates can hold the measured slope, and the fit says so.
 
 Model agreement from a mean offset
