@@ -68,11 +68,11 @@ def main(argv=None):
     ip = measured.path["ip"]
     loop = model.Loop(fref_hz=measured.isf["carrier"] / noise.DIVIDE, kvco_hz_per_v=measured.gain["kvco"], ip_a=ip,
                       td_s=noise.DETECTOR_TD_S, kpd_a_per_rad=ip / math.pi, r_ohm=r, c1_f=c1, c2_f=c2,
-                      divide=noise.DIVIDE)
+                      divide=noise.DIVIDE, pole_hz=measured.path["pole_hz"])
     result = noise.budget(measured, lambda freq: model.open_loop_gain(loop, freq),
                           {"resistance": r, "c1": c1, "c2": c2})
-    result.notes.append("open-loop gain of the loop model, impulse-sampled, with the measured Kvco and Ip "
-                        "and the filter of the netlist")
+    result.notes.append("open-loop gain of the loop model, impulse-sampled, with the measured Kvco, Ip and "
+                        "ring current pole and the filter of the netlist")
     for line in noise.report_lines(result):
         print(line)
     search_cpu = sum(runs.cpu.values())
