@@ -325,12 +325,13 @@ Time step collapse outside this design
 Behavioural detector short of the measured gain
    The behavioural loop modelled pdvi as gates with Ip and td, which gives
    Ip/π near lock (3.72 uA/rad at tt) against the 4.53 uA/rad that pdvi
-   measures and that the bandwidth rows use. Its clocks also take about
-   20 ps for an edge at 250 MHz, so the plain gates reached only about 0.87
-   of Ip/π. The gates now run on a shorter delay with an inner pair of
-   windows, fitted to the measured inner slope and td on the deck's own edge
-   shape, and the model bench runs the clocks with edges of about 3 ps. At
-   the old edges no gates can hold the measured slope, and the fit says so.
+   measures and that the bandwidth rows use. Its clocks also take about 20 ps
+   for an edge at 250 MHz, so the plain gates ran at 3.14, 3.09 and 3.15
+   uA/rad at tt, ss and ff, 65 to 76 % of the measured gain. The gates now run
+   on a shorter delay with an inner pair of windows, fitted to the measured
+   inner slope and td on the deck's own edge shape, and the model bench runs
+   the clocks with edges of about 3 ps. At the old edges no gates can hold the
+   measured slope, and the fit says so.
 
 Model agreement from a mean offset
    The model's step response took the ring's offset as the mean CK0
