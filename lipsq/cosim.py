@@ -1,6 +1,7 @@
 """Behavioural loop of Lipsq with the control logic co-simulated."""
 
 import fcntl
+import functools
 import hashlib
 import math
 import re
@@ -188,6 +189,9 @@ def gate_figures(fref_hz, gate_td_s, ip_a, inner_a, sharpness):
     return detector.gain_per_radian(fit["slope_inner"], fref_hz), fit["td"] * 1e-12
 
 
+# Every deck and reading of one run merges the same parameters, and a fit
+# costs seconds, so the fits are kept for the process.
+@functools.lru_cache(maxsize=32)
 def fit_gates(ip_a, td_s, kpd_a_per_rad, fref_hz, sharpness):
     """Gate delay and inner current with which the deck's smooth gates give the measured Kpd and td.
 
