@@ -665,12 +665,11 @@ ring current, which is that of ringsrc into the ring's small-signal load.
      - 6.23 GHz
      - 11.5 GHz
 
-jitter_rms_ps is the sign-off figure and leaves the supply out. The bench
-also prints jitter_with_supply_noise_ps, which adds a white supply noise of
-10 nV/sqrt(Hz) from 10 kHz to 100 MHz, about what a 0.7 V on-die regulator
-leaves on its output, through the measured pushing at the band for 5.0 GHz.
-With it the estimate is 1.474, 1.709 and 1.378 ps at tt, ss and
-ff.
+jitter_rms_ps is the sign-off figure and leaves the supply out. Beside it the
+bench prints jitter_with_supply_noise_ps for a stated white supply noise of 10
+nV/sqrt(Hz), taken through the measured pushing at the band for 5.0 GHz and
+high-passed by the loop. The supply adds 0.081, 0.164 and 0.218 ps, and the
+estimate with it is 1.474, 1.709 and 1.378 ps at tt, ss and ff.
 
 The model's sampling is checked against the behavioural loop in ngspice (the
 Verilog-A band oscillator, the merged detector as gate logic, the filter and
