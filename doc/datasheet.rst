@@ -592,10 +592,11 @@ Model
 -----
 
 The model bench fits the ring (band law, gain and supply pushing at the band
-for 5.0 GHz), the detector (Ip and td, the slope within ±td/2, scaled to the
-replica's current) and the filter as placed at the corner. Its loop is
-impulse-sampled. The figures are from the same sign-off run (model fitted to
-the schematic).
+for 5.0 GHz), the detector (Ip and td from the outer lines, and the gain near
+lock from the slope within ±td/2, scaled to the replica's current) and the
+filter as placed at the corner. Its loop is impulse-sampled. The figures are
+from ``signoff sim`` runs of the model bench at tt, ss and ff on this
+release (model fitted to the schematic).
 
 .. list-table::
    :header-rows: 1
@@ -620,22 +621,128 @@ the schematic).
      - 4.53 uA/rad
      - 4.06 uA/rad
      - 4.83 uA/rad
+   * - Gates of the time-domain detector: delay, inner pair
+     - 9.36 ps, 5.07 uA
+     - 12.77 ps, 4.04 uA
+     - 6.77 ps, 4.49 uA
    * - Bandwidth at 250 and 312.5 MHz
      - 7.56, 9.51 MHz
      - 6.59, 8.30 MHz
      - 7.79, 9.35 MHz
+   * - Supply step of 20 mV, peak phase error
+     - 7.52°
+     - 17.64°
+     - 21.00°
+   * - VMID, and VCTRL less VMID at the end of the Bias step
+     - 0.3251 V, 0.11 mV
+     - 0.3081 V, 0.17 mV
+     - 0.3421 V, 0.02 mV
+   * - Coarse current at the end of the Bias step, and the oscillator's offset
+     - +0.090 %, +0.058 %
+     - -0.147 %, -0.085 %
+     - +0.029 %, +0.019 %
    * - Lock time from reset at 250 MHz, band search included
-     - 1.96 us
-     - 1.81 us
-     - 1.86 us
+     - 1.61 us
+     - 1.84 us
+     - 1.85 us
 
-The jitter estimate at ss, 5.0 GHz, from 10 kHz to 100 MHz, is 1.74 ps in
-all: ringsrc and bias 1.34 ps, the filter resistor 0.78 ps, the ring's own
-devices 0.65 ps, pdvi 0.13 ps, VMID 0.05 ps and a -150 dBc/Hz reference
-floor 0.07 ps, with 0.3 ps each allowed for the dividers and the output
-buffers, which are not simulated. It comes from .noise of the sources at
-their bias points and from the ring's response to charge kicks, because
-ngspice has no periodic noise analysis.
+Every time-domain model runs the detector that the bandwidth rows describe:
+the behavioural loop behind the lock time and the monitor, the trajectory
+behind the supply step, and the loop bench's agreement. Gates with Ip and td
+alone give Ip/π near lock, 14 to 18 % below the measured gain. The gates
+therefore run on a shorter delay, and a third pair of windows (REF·!I·!REFd
+and I·!REF·!Id) adds current only within that delay. The delay and the pair's
+current are fitted so that the mean current rises with the measured slope near
+lock and follows the measured outer line, Ip·(|Δt| + td)/T, beyond. The
+behavioural loop fits them on the shape of its own clocks over the skews of
+the detector sweep, with edges of about 3 ps (10 to 90 %) at 250 MHz. At the
+20 ps edges that the logic cases use, no gate delay holds the measured slope.
+
+The lock time starts where the transistors leave the loop at the end of the
+Bias step. The bench runs bias, ringsrc and the filter through the Bias step
+(BIAS_EN, SETTLE and PRESET as the sequencer drives them) and at their
+operating point. The behavioural loop takes the settled VMID as the centre of
+the oscillator's tuning, the preset holds VCTRL where the transistor preset
+left it, and the coarse current's error at the end of the step offsets the
+oscillator through the ring's d ln f / d ln IRING. The coarse filter then
+moves over tens of microseconds, so the offset is held for the whole run.
+
+The jitter estimate at 5.0 GHz, from 10 kHz to 100 MHz, comes from .noise of
+the sources at their bias points and from the ring's response to charge
+kicks, because ngspice has no periodic noise analysis. A share that is not
+simulated is an allowance and carries ``allowance`` in its name. The loop
+that shapes every share takes the measured td and the measured pole of the
+ring current, which is that of ringsrc into the ring's small-signal load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share
+     - How it reaches the output
+     - tt
+     - ss
+     - ff
+   * - ring
+     - ISF from 20 charge kicks and .noise of the tap devices, high-passed by the loop
+     - 0.435 ps
+     - 0.643 ps
+     - 0.338 ps
+   * - ringsrc
+     - .noise of the ring current from ringsrc and bias, through d ln f / d ln IRING, high-passed
+     - 1.182 ps
+     - 1.329 ps
+     - 1.103 ps
+   * - filter_resistor
+     - 4kTR of the filter resistor, analytic, through Kvco
+     - 0.679 ps
+     - 0.770 ps
+     - 0.634 ps
+   * - pdvi
+     - .noise of the UP and DN currents while on, for the measured td a cycle
+     - 0.116 ps
+     - 0.135 ps
+     - 0.098 ps
+   * - vmid
+     - .noise of VMID, through Kvco
+     - 0.051 ps
+     - 0.052 ps
+     - 0.060 ps
+   * - refbuf
+     - .noise at its switching point over the reference's slope (6.4, 11.0 and 5.8 fs an edge), shaped like the reference
+     - 0.002 ps
+     - 0.003 ps
+     - 0.002 ps
+   * - reference_allowance
+     - a -150 dBc/Hz floor of the reference source, shaped like the reference
+     - 0.080 ps
+     - 0.074 ps
+     - 0.083 ps
+   * - dividers_allowance
+     - 0.3 ps rms of white edge jitter of I at the detector, shaped like the reference
+     - 0.085 ps
+     - 0.077 ps
+     - 0.087 ps
+   * - buffers_allowance
+     - 0.3 ps rms, added after the loop
+     - 0.300 ps
+     - 0.300 ps
+     - 0.300 ps
+   * - jitter_rms_ps
+     - root sum of squares
+     - 1.472 ps
+     - 1.702 ps
+     - 1.361 ps
+   * - Ring current pole
+     - measured at the jitter point
+     - 9.15 GHz
+     - 6.23 GHz
+     - 11.5 GHz
+
+jitter_rms_ps is the sign-off figure and leaves the supply out. Beside it the
+bench prints jitter_with_supply_noise_ps for a stated white supply noise of 10
+nV/sqrt(Hz), taken through the measured pushing at the band for 5.0 GHz and
+high-passed by the loop. The supply adds 0.081, 0.164 and 0.218 ps, and the
+estimate with it is 1.474, 1.709 and 1.378 ps at tt, ss and ff.
 
 The model's sampling is checked against the behavioural loop in ngspice (the
 Verilog-A band oscillator, the merged detector as gate logic, the filter and
