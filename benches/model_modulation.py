@@ -8,10 +8,24 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lipsq import model, modulation, spice  # noqa: E402
+from lipsq import cosim, model, modulation, spice  # noqa: E402
 
 REFERENCES_HZ = (250e6, 312.5e6)
 RELATIVE = (0.3, 0.8, 0.9, 1.0, 1.1, 1.25)
+# Fit the behavioural detector's gates to Ip/π on sharp edges, as the model
+# bench does, because plain gates on the logic cases' smooth edges run at 0.76
+# to 0.90 of that gain and the check would compare two different loops.
+SHARPNESS = 400.0
+# Step through every rising edge of I at 1 ps. At the deck's 100 ps step the
+# detector windows' charge came out about 10 % high, and the behavioural loop's
+# bandwidth with it.
+EDGE_STEP_S = 1e-12
+
+
+def loop_parameters(fref):
+    """The plan's loop at a reference, with the detector fitted to Kpd = Ip/π."""
+    ip = cosim.DEFAULTS["ip_a"]
+    return {"fref_hz": fref, "kpd_a_per_rad": ip / math.pi, "sharpness": SHARPNESS, "edge_step_s": EDGE_STEP_S}
 
 
 def main(argv=None):
@@ -26,7 +40,7 @@ def main(argv=None):
         print(f"modulation: {fref / 1e6:g} MHz reference, {len(RELATIVE)} tones of "
               f"{modulation.AMPLITUDE_S * 1e12:.0f} ps", flush=True)
         try:
-            points, loop = modulation.sweep({"fref_hz": fref}, RELATIVE, folder / name)
+            points, loop = modulation.sweep(loop_parameters(fref), RELATIVE, folder / name)
             measured = modulation.bandwidth_from_points(points)
         except (spice.SpiceError, ValueError) as error:
             print(f"model modulation bench failed: {error}")

@@ -522,3 +522,22 @@ Operating point at -40 °C after the boost repair
    block had found it. Both benches now rerun such a run with 1 GOhm shunts,
    which move the ring current by nanoamperes. The sign-off corners did not
    need the rerun.
+
+Model check passed by two errors that cancelled
+-----------------------------------------------
+
+The bench ``modulation`` compared the model's bandwidth with the -3 dB point
+of the behavioural loop and found +3.7 % and -2.0 %. Once the behavioural
+detector's gates were fitted to the model's gain (Kpd = Ip/π), the same
+bench gave -9.7 % and -12.9 %: on the logic cases' smooth edges the plain
+gates had run at 0.76 to 0.90 of Ip/π, and at the deck's 100 ps largest step
+the detector windows, which last about td, gave about 10 % too much charge.
+One tone at 6.22 MHz and 250 MHz read -2.63 dB at a 100 ps step, -2.89 dB at
+10 ps, -2.97 dB at 3 ps and -3.09 dB at 1 ps, against -3.12 dB from the model.
+The oscillator model now bounds the step to 1 ps while a rising edge of I is
+near (within 3 % of its cycle), which gave -3.09 dB at an eighth of the CPU
+time of a 1 ps step everywhere, and the bench runs the fitted gates at that
+step: -0.53 % at 250 MHz and -0.71 % at 312.5 MHz (bench ``modulation``,
+model against the behavioural loop). The logic cases and the model bench's
+lock and monitor runs keep the 100 ps step, because their figures are
+counts and lock times, not the small-signal gain.

@@ -34,6 +34,8 @@ DEFAULTS = {
     "sharpness": SHARPNESS,
     # integration method of the run
     "method": "gear",
+    # largest time step through the rising edges of I, none when zero
+    "edge_step_s": 0.0,
     "r_ohm": 4.6e3,
     "c1_f": 36e-12,
     "c2_f": 1.2e-12,
@@ -124,6 +126,8 @@ def merged(params):
                 "sharpness"):
         if values[key] <= 0:
             raise CosimError(f"loop parameter {key} must be positive")
+    if values["edge_step_s"] < 0:
+        raise CosimError("loop parameter edge_step_s must not be negative")
     if plain:
         values["gate_td_s"], values["inner_a"] = values["td_s"], 0.0
     else:
@@ -343,7 +347,8 @@ def deck(params, stimulus, library):
         f".model osc lipsq_band_osc f_top={values['f_top_hz']:.6e} band_step={values['band_step']:.6g}"
         f" fine_per_v={values['fine_per_v']:.6g} vmid={values['vmid_v']:.6g} vhigh={VHIGH}"
         f" window_low={values['window_low_v']:.6g} window_high={values['window_high_v']:.6g}"
-        f" sharpness={sharpness:g} td={td:.6e} phase0={stimulus.phase0}",
+        f" sharpness={sharpness:g} td={td:.6e} phase0={stimulus.phase0}"
+        f" edge_step={values['edge_step_s']:.6e}",
         "",
         "* reference and its copy delayed by td",
         f"Vphase refphase 0 PWL({_pwl(phase)})",

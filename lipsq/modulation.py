@@ -81,12 +81,12 @@ def transfer(time, turns, params, freq_hz):
 
 
 def locked_loop(params, vlock_v):
-    """The model of the behavioural loop at its lock point: Kpd = Ip/π, no ring current pole."""
+    """The model of the behavioural loop at its lock point, with the deck's Kpd and no ring current pole."""
     values = cosim.merged(params)
     fine = values["fine_per_v"]
     kvco = 16 * values["fref_hz"] * fine / (1 + fine * (vlock_v - values["vmid_v"]))
     return model.Loop(fref_hz=values["fref_hz"], kvco_hz_per_v=kvco, ip_a=values["ip_a"], td_s=values["td_s"],
-                      kpd_a_per_rad=values["ip_a"] / math.pi, r_ohm=values["r_ohm"], c1_f=values["c1_f"],
+                      kpd_a_per_rad=values["kpd_a_per_rad"], r_ohm=values["r_ohm"], c1_f=values["c1_f"],
                       c2_f=values["c2_f"], pole_hz=math.inf, vlock_v=vlock_v)
 
 

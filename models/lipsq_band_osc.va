@@ -19,6 +19,10 @@ module lipsq_band_osc(vctrl, b0, b1, b2, b3, fstep, vss, divi, divq, divid, div8
     parameter real phase0 = 0.0 from [0:1);
     parameter real rout = 100.0 from (0:inf);
 
+    // time step bound through each rising edge of I, none when edge_step is 0
+    parameter real edge_step = 0.0 from [0:inf);
+    parameter real edge_window = 0.03 from (0:0.25);
+
     real band, fine, freq, turns, lag;
 
     analog begin
@@ -43,6 +47,11 @@ module lipsq_band_osc(vctrl, b0, b1, b2, b3, fstep, vss, divi, divq, divid, div8
         // initial conditions (uic) drops the initial value of idt.
         V(cycles, vss) <+ phase0 + idt(freq / 16.0, 0.0);
         turns = V(cycles, vss);
+
+        // bound the step while a rising edge of I is near, where the detector windows open in lock
+        // The windows last only td, so a 100 ps step across them misjudges their charge.
+        if (edge_step > 0.0 && abs(turns - floor(turns + 0.5)) < edge_window)
+            $bound_step(edge_step);
 
         // I delayed by the detector's td, as a phase lag at the present frequency
         lag = freq / 16.0 * td;

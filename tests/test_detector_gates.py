@@ -140,3 +140,9 @@ def test_unknown_integration_method_fails():
     with pytest.raises(cosim.CosimError, match="neither"):
         cosim.merged({"method": "euler"})
     assert cosim.merged({"method": "trap"})["method"] == "trap"
+
+
+def test_edge_step_is_off_by_default_and_never_negative():
+    assert cosim.merged({})["edge_step_s"] == 0.0
+    with pytest.raises(cosim.CosimError, match="edge_step_s"):
+        cosim.merged({"edge_step_s": -1e-12})

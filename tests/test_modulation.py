@@ -124,3 +124,19 @@ def test_modulation_bench_fails_without_the_logic_library(tmp_path, monkeypatch,
     monkeypatch.setattr(cosim, "LIBRARY", tmp_path / "absent.so")
     assert bench.main(["--folder", str(tmp_path)]) == 1
     assert "model modulation bench failed: missing logic library" in capsys.readouterr().out
+
+
+def test_model_of_the_behavioural_loop_takes_the_decks_gain():
+    loop = modulation.locked_loop({"fref_hz": 312.5e6, "kpd_a_per_rad": 1.2 * 13e-6 / math.pi, "sharpness": 400.0},
+                                   0.325)
+    assert loop.kpd_a_per_rad == pytest.approx(1.2 * 13e-6 / math.pi)
+
+
+def test_modulation_bench_runs_the_gain_and_step_of_its_model():
+    bench = importlib.import_module("benches.model_modulation")
+    params = bench.loop_parameters(250e6)
+    assert params["kpd_a_per_rad"] == pytest.approx(cosim.DEFAULTS["ip_a"] / math.pi)
+    text, _ = modulation.tone_deck(params, 5e6, "logic.so")
+    card = [line for line in text.split("\n") if line.startswith(".model osc")][0]
+    assert "edge_step=1.000000e-12" in card
+    assert "sharpness=400" in card
