@@ -3,6 +3,7 @@
 import argparse
 import concurrent.futures
 import dataclasses
+import math
 import os
 import re
 import resource
@@ -15,22 +16,25 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import model as model_bench  # noqa: E402
-from lipsq import fallback, fit, measure, model, spice  # noqa: E402
+from lipsq import detector, fallback, fit, measure, model, spice  # noqa: E402
 
 TARGET_HZ = fallback.DIVIDE * fallback.REFERENCE_HZ
 PERIOD_S = 1 / fallback.REFERENCE_HZ
 START_ERROR_DEG = 10.0
 STEP_DEG = 10.0
 FIT_OFFSETS_V = (-0.03, 0.0, 0.03)
-ANCHOR_CYCLES = 2
 SETTLING_CYCLES = 80
 LOCKED_CYCLES = 10
-STEP_CYCLES = 20
+STEP_CYCLES = 10
 DRIFT_CYCLES = 10
 # cycles after the handover that the comparison leaves out
 HANDOVER_CYCLES = 2
-# time after the anchor run's first reference edge before its ring is counted
-ANCHOR_SETTLE_S = 1e-9
+# Time after the anchor run's first reference edge from which its divider
+# edges and ring are taken. The transistor ring needs about 4 ns to settle from
+# its kick, while the fitted ring runs settled from the operating point.
+ANCHOR_START_S = {"transistor": PERIOD_S, "settling": 0.0}
+# time after the first divider edge that the anchor run still covers
+ANCHOR_TAIL_S = 0.2e-9
 WHOLE_CYCLES = 125
 # Largest time step and integration method of each kind of run, and what it
 # falls back to when the step collapses. Both decks collapse at 4 ps and more,
@@ -39,7 +43,7 @@ WHOLE_CYCLES = 125
 # It keeps Gear throughout, because trap at 2 ps moved the ff drift by 0.16 ps.
 INTEGRATION = {
     "transistor": [("2p", "trap"), ("1p", "trap")],
-    "settling": [("2p", "gear"), ("1.5p", "gear"), ("1p", "gear")],
+    "settling": [("20p", "gear"), ("2p", "gear"), ("1.5p", "gear"), ("1p", "gear")],
 }
 
 BIAS_DECK = """Lipsq bias operating point
@@ -94,7 +98,7 @@ class Runner:
 
     def loop(self, name, kind, **deck):
         """Run one loop deck; on a collapsing time step, rerun it and every later one at a finer step."""
-        osdi = [spice.VERILOG_A / "lipsq_ring.osdi"] if kind == "settling" else []
+        osdi = [spice.VERILOG_A / f"{name}.osdi" for name in ("lipsq_ring", "lipsq_step_guard")] if kind == "settling" else []
         settings = self.settings[kind]
         while True:
             setting = settings[0]
@@ -117,6 +121,17 @@ class Runner:
         self.add_cpu(name, cpu)
         columns = fallback.TRANSISTOR_COLUMNS if kind == "transistor" else fallback.WAVE_COLUMNS
         return fallback.read_wave(self.folder / name, columns)
+
+
+def loop_blocks(corner, ring, detection):
+    """Blocks of the loop model: the ring and detector as measured, the filter as placed at the corner."""
+    header = spice.header(corner)
+    rscale = fit.header_parameter(header, "rscale")
+    cscale = fit.header_parameter(header, "cscale")
+    r, c1, c2 = fit.filter_values(spice.netlist(fallback.CELLS), rscale, cscale)
+    at_replica = fit.detector_at_replica(detection, ring["unit_up_a"], ring["unit_dn_a"])
+    return {"ring": ring, "detector": at_replica, "r_ohm": r, "c1_f": c1, "c2_f": c2,
+            "rscale": rscale, "cscale": cscale}
 
 
 def children_cpu_s():
@@ -151,13 +166,18 @@ def phase_track(runner, wave, enable_at):
 
 
 def anchor_run(runner, name, kind, band, vctrl, vc1, fit=None, vmid=fallback.VMID):
-    """A run with the detectors held off, to find where the divider's edges fall."""
+    """A run with the detectors held off, to find where the divider's edges fall.
+
+    It ends just after the first divider edge that follows its start time.
+    """
     first = 1e-9
-    reference = fallback.reference_pwl(first, ANCHOR_CYCLES + 2, runner.vdd)
-    stop = first + (ANCHOR_CYCLES + 1.5) * PERIOD_S
+    start = first + ANCHOR_START_S[kind]
+    stop = start + PERIOD_S + ANCHOR_TAIL_S
+    reference = fallback.reference_pwl(first, math.ceil((stop - first) / PERIOD_S) + 1, runner.vdd)
     wave = runner.loop(name, kind, band=band, vctrl=vctrl, vc1=vc1, stop_s=stop, reference=reference,
                        enable_at=stop * 2, fit=fit, vmid=vmid)
     wave["reference_first_edge"] = first
+    wave["start"] = start
     return wave
 
 
@@ -180,17 +200,22 @@ def main(argv=None):
     vmid = settled_vmid(args.corner, folder / "bias")
     print(f"loop {args.corner}: VMID {vmid:.4f} V", flush=True)
 
-    # measure and fit the blocks as the model bench does
-    blocks = model_bench.measure_blocks(args.corner, folder / "blocks")
-    band = blocks["ring"]["band"]
+    # search the band and measure the ring's gain there
+    print(f"loop {args.corner}: band search and ring gain", flush=True)
+    ring = fit.measure_ring(args.corner, folder / "blocks" / "ring", pushing=False)
+    band = ring["band"]
     print(f"band = {band}")
 
-    # fit the ring about the preset
-    print(f"loop {args.corner}: ring points at band {band}", flush=True)
+    # fit the ring about the preset, with the detector sweep beside it
+    print(f"loop {args.corner}: ring points at band {band} and the detector sweep", flush=True)
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        sweep = pool.submit(detector.near_lock, args.corner, folder / "blocks" / "detector", fallback.REFERENCE_HZ)
         jobs = [pool.submit(runner.ring, f"fit{index}", band, vmid + offset)
                 for index, offset in enumerate(FIT_OFFSETS_V)]
         points = [job.result() for job in jobs]
+        detection = sweep.result()
+    blocks = loop_blocks(args.corner, ring, detection)
+    runner.add_cpu("blocks", ring["cpu_s"] + detection["cpu_s"])
     preset, gain = fallback.solve_preset(points, TARGET_HZ)
     if not fallback.WINDOW[0] <= preset <= fallback.WINDOW[1]:
         raise spice.SpiceError(f"preset {preset:.3f} V lies outside the control window")
@@ -208,7 +233,7 @@ def main(argv=None):
     # settling run with the fitted ring
     print(f"loop {args.corner}: settling run, {SETTLING_CYCLES} cycles with the fitted ring", flush=True)
     wave = anchor_run(runner, "settling_anchor", "settling", band, preset, preset, fit, vmid)
-    after = wave["reference_first_edge"] + PERIOD_S
+    after = wave["start"]
     error = START_ERROR_DEG / 360 * PERIOD_S
     first, reference = anchored_reference(runner, wave, after, error, SETTLING_CYCLES + 1)
     enable_at = first - 0.3e-9
@@ -232,7 +257,7 @@ def main(argv=None):
           f"{STEP_DEG:.0f} degree step", flush=True)
     wave = anchor_run(runner, "anchor", "transistor", band, settled_vctrl, settled_vc1, vmid=vmid)
     anchor = wave
-    after = wave["reference_first_edge"] + PERIOD_S
+    after = wave["start"]
     step_s = STEP_DEG / 360 * PERIOD_S
     cycles = LOCKED_CYCLES + STEP_CYCLES
     if args.spur_reltol is not None:
@@ -252,6 +277,7 @@ def main(argv=None):
 
     print(f"max_step_ps = {float(runner.settings['transistor'][0][0].rstrip('p')):.2f}")
     print(f"settling_max_step_ps = {float(runner.settings['settling'][0][0].rstrip('p')):.2f}")
+    print(f"blocks_cpu_s = {sum(runner.cpu[name] for name in ('blocks', 'fit0', 'fit1', 'fit2')):.1f}")
     print(f"settling_cpu_s = {runner.cpu['settling'] + runner.cpu['settling_anchor']:.1f}")
     print(f"transistor_cpu_s = {runner.cpu['transistor'] + runner.cpu['anchor']:.1f}")
     print(f"bench_cpu_s = {children_cpu_s():.1f}")
@@ -260,7 +286,7 @@ def main(argv=None):
 
 def locked_ripple(runner, anchor, settled_error, vctrl, vc1, band, vmid, gain, reltol):
     """Ripple and spur of the cycles in lock at a tighter tolerance."""
-    after = anchor["reference_first_edge"] + PERIOD_S
+    after = anchor["start"]
     first, reference = anchored_reference(runner, anchor, after, -settled_error, LOCKED_CYCLES + 1)
     enable_at = first - 0.3e-9
     stop = first + (LOCKED_CYCLES + 0.5) * PERIOD_S
@@ -287,7 +313,7 @@ def whole_loop(runner, band, preset, vmid):
     """The whole transistor loop from the preset with the start error, for the whole count of cycles."""
     print(f"loop {runner.corner}: whole transistor loop, {WHOLE_CYCLES} cycles from the preset", flush=True)
     wave = anchor_run(runner, "whole_anchor", "transistor", band, preset, preset, vmid=vmid)
-    after = wave["reference_first_edge"] + PERIOD_S
+    after = wave["start"]
     error = START_ERROR_DEG / 360 * PERIOD_S
     first, reference = anchored_reference(runner, wave, after, error, WHOLE_CYCLES + 1)
     enable_at = first - 0.3e-9
@@ -390,7 +416,7 @@ def compare_step(runner, wave, anchor, loop, errors, enable_at, step_s):
     ck0 = ck0[(ck0 >= start_time) & (ck0 < end_time)]
     mean_offset = measure.frequency(ck0) - fallback.DIVIDE * fallback.REFERENCE_HZ
     offset, anchor_hz, anchor_v = fallback.open_loop_offset_hz(
-        anchor, runner.vdd, loop, anchor["reference_first_edge"] + ANCHOR_SETTLE_S)
+        anchor, runner.vdd, loop, anchor["start"])
     pre_step = float(np.mean(errors[HANDOVER_CYCLES:LOCKED_CYCLES + 1]))
     start = {
         "phase_error_s": float(errors[LOCKED_CYCLES]) - pre_step,

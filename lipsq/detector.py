@@ -448,3 +448,38 @@ def measure(corner, folder, reference_hz=312.5e6, hot=False):
     takes only the leakage at the corner.
     """
     return sweep(corner, folder, reference_hz, hot=hot)["figures"]
+
+
+def near_lock_figures(by_skew, reference_hz):
+    """Ip of each branch, td and the near-lock gain from the mean currents of the VMID sweep."""
+    period_ps = 1e12 / reference_hz
+    skews = sorted(by_skew)
+    mid = fit_characteristic(skews, [by_skew[skew] for skew in skews])
+    figures = {
+        "ip_up_ua": mid["slope_up"] * period_ps,
+        "ip_dn_ua": mid["slope_dn"] * period_ps,
+        "td_ps": mid["td"],
+        "kpd_a_per_rad": gain_per_radian(mid["slope_inner"], reference_hz),
+    }
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise ValueError(f"{name} is not finite")
+    return figures
+
+
+def near_lock(corner, folder, reference_hz=312.5e6):
+    """Detector figures that the loop model takes, from the VMID sweep alone.
+
+    The sweeps at the window's ends and the leakage runs are left out, because
+    only the model bench's rows use them.
+    """
+    cells_text = spice.netlist(["pdvi", "fd", "lpf"])
+    period_ps = 1e12 / reference_hz
+    cycle_ps = min(SWEEP_CYCLE_PS, period_ps)
+    skews = sweep_skews(INNER_SKEWS_PS, OUTER_SKEWS_PS)
+    lengths = [cycle_ps] * (len(skews) - 1) + [period_ps]
+    currents, _, cpu = run_skews(corner, Path(folder) / "skew_mid", ["mid"], skews, cycle_ps, period_ps,
+                                 cells_text, lengths)
+    figures = near_lock_figures(currents["mid"], reference_hz)
+    figures["cpu_s"] = cpu
+    return figures

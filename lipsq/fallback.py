@@ -236,6 +236,15 @@ def reference_pwl(first_edge, cycles, vdd, period=1 / REFERENCE_HZ, step_cycle=N
     return " ".join(f"{time:.6e} {value:.4f}" for time, value in points)
 
 
+# The settling deck runs at a large step between edges, and at EDGE_STEP through
+# every edge and the detector windows that follow it. A step of 4 ps or more
+# into an edge makes Newton fail beyond recovery (see Design failures), so the
+# fitted ring bounds the step around its own divided edges, and a guard on the
+# buffered reference and on PD_EN does so around theirs.
+EDGE_STEP = "2p"
+GUARDED = ("ref", "PD_EN")
+
+
 def settling_top(fit, vdd):
     """Top level with the ring, its buffers and the dividers replaced by the fitted ring."""
     text = (spice.ROOT / "circuits" / "lipsq_pll.sp").read_text()
@@ -246,6 +255,7 @@ def settling_top(fit, vdd):
         if re.match(r"^Cw\w*\s+(divck|divib|divqb|spare\d)\s", line, re.IGNORECASE):
             continue
         if line.lower().startswith(".ends"):
+            kept += [f"Nguard{node.lower()} {node} VSS step_guard" for node in GUARDED]
             kept += [
                 "Nring vring VSS divi divq DIV8 ring_fit",
                 "Rck0 CK0 VSS 1meg",
@@ -255,7 +265,9 @@ def settling_top(fit, vdd):
             ]
         kept.append(line)
     card = " ".join(f"{key}={value:.8g}" for key, value in fit.items() if key in FIT_KEYS)
-    return "\n".join([f".model ring_fit lipsq_ring {card} vhigh={vdd}", *kept])
+    models = [f".model ring_fit lipsq_ring {card} vhigh={vdd} edge_step={EDGE_STEP}",
+              f".model step_guard lipsq_step_guard edge_step={EDGE_STEP}"]
+    return "\n".join([*models, *kept])
 
 
 FIT_KEYS = ("v0", "i0", "ni", "f0", "nf")

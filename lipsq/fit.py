@@ -256,8 +256,12 @@ def next_bands(seen, targets_hz, bands=BANDS, trust=TRUST_MARGIN):
     return [], chosen
 
 
-def measure_ring(corner, folder, target_hz=TARGET_HZ, vmid=VMID, other_targets_hz=()):
-    """Band for the target at VMID, bands of the other targets, band law, Kvco and pushing at the target's band."""
+def measure_ring(corner, folder, target_hz=TARGET_HZ, vmid=VMID, other_targets_hz=(), pushing=True):
+    """Band for the target at VMID, bands of the other targets, band law, Kvco and pushing at the target's band.
+
+    Without pushing, the two supply runs are left out and the result has no
+    pushing_hz_per_v.
+    """
     runs = RingRuns(corner, folder)
     seen = {}
     targets = [target_hz, *other_targets_hz]
@@ -291,14 +295,14 @@ def measure_ring(corner, folder, target_hz=TARGET_HZ, vmid=VMID, other_targets_h
             "high": pool.submit(runs.frequency, "kvco_high", band, high, f_band),
         }
         gain = {key: job.result() for key, job in jobs.items()}
-        jobs = {
-            "down": pool.submit(runs.frequency, "supply_down", band, vmid, f_band, -PUSH_VOLTS),
-            "up": pool.submit(runs.frequency, "supply_up", band, vmid, f_band, PUSH_VOLTS),
-        }
-        supply = {key: job.result() for key, job in jobs.items()}
+        if pushing:
+            jobs = {
+                "down": pool.submit(runs.frequency, "supply_down", band, vmid, f_band, -PUSH_VOLTS),
+                "up": pool.submit(runs.frequency, "supply_up", band, vmid, f_band, PUSH_VOLTS),
+            }
+            supply = {key: job.result() for key, job in jobs.items()}
     kvco = (gain["high"] - gain["low"]) / (high - low)
-    pushing = (supply["up"] - supply["down"]) / (2 * PUSH_VOLTS)
-    return {
+    result = {
         "band": band,
         "f_band_hz": f_band,
         "bands_hz": dict(sorted(seen.items())),
@@ -307,11 +311,13 @@ def measure_ring(corner, folder, target_hz=TARGET_HZ, vmid=VMID, other_targets_h
         "band_step": step,
         "kvco_hz_per_v": kvco,
         "fine_per_v": kvco / f_band,
-        "pushing_hz_per_v": pushing,
         "unit_up_a": runs.probes[f"band{band:02d}"][0],
         "unit_dn_a": runs.probes[f"band{band:02d}"][1],
         "cpu_s": runs.cpu,
     }
+    if pushing:
+        result["pushing_hz_per_v"] = (supply["up"] - supply["down"]) / (2 * PUSH_VOLTS)
+    return result
 
 
 # Unit device of the detector bias, as in ringsrc and the detector bench
@@ -325,7 +331,7 @@ def detector_at_replica(figures, unit_up_a, unit_dn_a, bench_bias_ua=UNIT_BIAS_U
     loop biases them from the replica of IRING. UP follows the PMOS unit and DN
     the NMOS unit, so each branch is scaled by its own unit current.
     """
-    required = ("ip_up_ua", "ip_dn_ua", "td_ps", "kpd_a_per_rad", "ip_spread_pct")
+    required = ("ip_up_ua", "ip_dn_ua", "td_ps", "kpd_a_per_rad")
     missing = [name for name in required if name not in figures]
     if missing:
         raise ValueError(f"detector figures lack {', '.join(missing)}")
@@ -334,16 +340,18 @@ def detector_at_replica(figures, unit_up_a, unit_dn_a, bench_bias_ua=UNIT_BIAS_U
     up = unit_up_a * 1e6 / bench_bias_ua
     dn = unit_dn_a * 1e6 / bench_bias_ua
     ip_up, ip_dn = figures["ip_up_ua"] * up, figures["ip_dn_ua"] * dn
-    return {
+    result = {
         "ip_up_ua": ip_up,
         "ip_dn_ua": ip_dn,
         "ip_ua": (ip_up + ip_dn) / 2,
         "td_ps": figures["td_ps"],
         "kpd_a_per_rad": figures["kpd_a_per_rad"] * (up + dn) / 2,
-        "ip_spread_pct": figures["ip_spread_pct"],
         "replica_up_scale": up,
         "replica_dn_scale": dn,
     }
+    if "ip_spread_pct" in figures:
+        result["ip_spread_pct"] = figures["ip_spread_pct"]
+    return result
 
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}

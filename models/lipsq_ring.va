@@ -24,7 +24,12 @@ module lipsq_ring(vring, vss, divi, divq, div8);
     parameter real cout = 10.0e-15 from [0:inf);
     parameter real phase0 = 0.0;
 
-    real vpos, freq, theta;
+    // time step bound through the divided edges, none when edge_step is 0
+    parameter real edge_step = 0.0 from [0:inf);
+    parameter real edge_before = 0.1 from [0:`M_PI / 4.0];
+    parameter real edge_after = 0.2 from [0:`M_PI / 4.0];
+
+    real vpos, freq, theta, quarter;
 
     analog begin
         // ring load on its supply node
@@ -41,6 +46,12 @@ module lipsq_ring(vring, vss, divi, divq, div8);
         // phase in cycles of the oscillator
         V(phase) <+ idt(freq, 0.0);
         theta = 2.0 * `M_PI * V(phase) + phase0;
+
+        // bound the step from just before each divided edge until the detectors have answered it
+        // Every edge of DIVI, DIVQ and DIV8 falls where theta/16 is a whole quarter turn.
+        quarter = theta / 16.0 - `M_PI / 2.0 * floor(theta / (8.0 * `M_PI));
+        if (edge_step > 0.0 && (quarter < edge_after || quarter > `M_PI / 2.0 - edge_before))
+            $bound_step(edge_step);
 
         // divided outputs, edges from a smooth limiter
         I(divi, vss) <+ (V(divi, vss) - 0.5 * vhigh * (1.0 + tanh(sharpness * sin(theta / 16.0)))) / rout

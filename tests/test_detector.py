@@ -205,3 +205,23 @@ def test_skew_deck_with_cycles_of_their_own():
         detector.skew_deck("tt", ["mid"], skews, 500.0, "* cells", [1000.0, 1000.0, 500.0, 500.0, PERIOD_PS])
     with pytest.raises(ValueError, match="length"):
         detector.skew_deck("tt", ["mid"], skews, 500.0, "* cells", [1000.0])
+
+
+@pytest.mark.parametrize("up_ua, dn_ua", [(14.0, 12.0), (12.0, 14.0)])
+def test_near_lock_figures_of_an_ideal_detector(up_ua, dn_ua):
+    by_skew = dict(zip(SKEWS, characteristic(SKEWS, up_ua=up_ua, dn_ua=dn_ua)))
+    figures = detector.near_lock_figures(by_skew, 1e12 / PERIOD_PS)
+    assert figures["ip_up_ua"] == pytest.approx(up_ua, rel=1e-6)
+    assert figures["ip_dn_ua"] == pytest.approx(dn_ua, rel=1e-6)
+    assert figures["td_ps"] == pytest.approx(15.0, rel=1e-6)
+    slope = (up_ua + dn_ua) / PERIOD_PS
+    assert figures["kpd_a_per_rad"] == pytest.approx(slope * 1e-6 / 1e-12 * PERIOD_PS * 1e-12 / (2 * math.pi))
+
+
+def test_near_lock_figures_refuse_a_garbled_sweep():
+    by_skew = dict(zip(SKEWS, characteristic(SKEWS)))
+    with pytest.raises(ValueError):
+        detector.near_lock_figures({skew: -value for skew, value in by_skew.items()}, 1e12 / PERIOD_PS)
+    by_skew[SKEWS[0]] = float("nan")
+    with pytest.raises(ValueError):
+        detector.near_lock_figures(by_skew, 1e12 / PERIOD_PS)

@@ -100,6 +100,15 @@ def test_settling_top_replaces_the_ring_and_dividers():
     assert "Xringsrc " in text and "Xpdvi " in text
 
 
+def test_settling_top_bounds_the_step_at_every_edge():
+    text = fallback.settling_top(fallback.fit_ring(ring_points()), 0.7)
+    assert "edge_step=2p" in text.split(".model ring_fit", 1)[1].splitlines()[0]
+    assert ".model step_guard lipsq_step_guard edge_step=2p" in text
+    body = text.split(".subckt lipsq_pll", 1)[1]
+    assert "Nguardref ref VSS step_guard" in body
+    assert "Nguardpd_en PD_EN VSS step_guard" in body
+
+
 def test_resolution_floor():
     assert fallback.resolution_floor(0.3) == pytest.approx(301e-6)
     assert fallback.resolution_floor(-0.3) == pytest.approx(301e-6)

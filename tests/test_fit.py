@@ -235,3 +235,43 @@ def test_steered_search_serves_two_targets():
 def test_steered_search_with_a_bad_law_fails():
     with pytest.raises(ValueError):
         search({band: 5.0e9 for band in range(16)}, [5.0e9])
+
+
+def fake_ring_runs(monkeypatch, table, gain_per_v=0.9, pushing_per_v=0.3):
+    """Ring runs answered from a band table, with a known fine gain and pushing; returns the run names."""
+    names = []
+
+    def frequency(self, name, band, vctrl, expected_hz, supply_offset=0.0, retried=False):
+        names.append(name)
+        self.probes[name] = (13e-6, 12e-6)
+        return table[band] * (1 + gain_per_v * (vctrl - fit.VMID) + pushing_per_v * supply_offset)
+
+    monkeypatch.setattr(fit.RingRuns, "frequency", frequency)
+    return names
+
+
+def test_ring_with_pushing_measures_gain_and_pushing(monkeypatch, tmp_path):
+    table = law()
+    names = fake_ring_runs(monkeypatch, table)
+    ring = fit.measure_ring("tt", tmp_path)
+    assert ring["band"] == 3
+    assert ring["fine_per_v"] == pytest.approx(0.9)
+    assert ring["pushing_hz_per_v"] == pytest.approx(0.3 * table[3])
+    assert {"supply_down", "supply_up", "kvco_low", "kvco_high"} <= set(names)
+
+
+def test_ring_without_pushing_leaves_out_the_supply_runs(monkeypatch, tmp_path):
+    table = law()
+    names = fake_ring_runs(monkeypatch, table)
+    ring = fit.measure_ring("tt", tmp_path, pushing=False)
+    assert ring["band"] == 3
+    assert ring["kvco_hz_per_v"] == pytest.approx(0.9 * table[3])
+    assert "pushing_hz_per_v" not in ring
+    assert not [name for name in names if name.startswith("supply")]
+
+
+def test_detector_without_the_spread_keeps_the_other_figures():
+    figures = {key: value for key, value in DETECTOR.items() if key != "ip_spread_pct"}
+    result = fit.detector_at_replica(figures, 26e-6, 13e-6)
+    assert "ip_spread_pct" not in result
+    assert result["ip_ua"] == pytest.approx((26.0 + 12.0) / 2)
