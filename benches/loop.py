@@ -219,7 +219,7 @@ def main(argv=None):
     preset, gain = fallback.solve_preset(points, TARGET_HZ)
     if not fallback.WINDOW[0] <= preset <= fallback.WINDOW[1]:
         raise spice.SpiceError(f"preset {preset:.3f} V lies outside the control window")
-    fit = fallback.fit_ring(points)
+    ring_fit = fallback.fit_ring(points)
     for point in points:
         print(f"  VCTRL {point['vctrl_v']:.3f} V: {point['f_hz'] / 1e9:.4f} GHz, "
               f"IRING {point['iring_a'] * 1e3:.3f} mA, VRING {point['vring_v']:.4f} V", flush=True)
@@ -232,14 +232,14 @@ def main(argv=None):
 
     # settling run with the fitted ring
     print(f"loop {args.corner}: settling run, {SETTLING_CYCLES} cycles with the fitted ring", flush=True)
-    wave = anchor_run(runner, "settling_anchor", "settling", band, preset, preset, fit, vmid)
+    wave = anchor_run(runner, "settling_anchor", "settling", band, preset, preset, ring_fit, vmid)
     after = wave["start"]
     error = START_ERROR_DEG / 360 * PERIOD_S
     first, reference = anchored_reference(runner, wave, after, error, SETTLING_CYCLES + 1)
     enable_at = first - 0.3e-9
     stop = first + (SETTLING_CYCLES + 0.5) * PERIOD_S
     wave = runner.loop("settling", "settling", band=band, vctrl=preset, vc1=preset, stop_s=stop,
-                       reference=reference, enable_at=enable_at, fit=fit, vmid=vmid)
+                       reference=reference, enable_at=enable_at, fit=ring_fit, vmid=vmid)
     times, errors = phase_track(runner, wave, enable_at)
     np.savetxt(folder / "settling_phase_error.txt", np.column_stack([times, errors]), header="time_s phase_error_s")
     print(f"settling_start_error_ps = {errors[0] * 1e12:.2f}")
