@@ -443,20 +443,33 @@ divides from a quarter of its lowest to twice its highest input.
 Loop bench runs
 ---------------
 
-The loop bench measures and fits the blocks as the model bench does, then
-makes two runs at a 312.5 MHz reference. The settling run replaces the ring,
-its buffers and the dividers by a Verilog-A load on VRING whose current and
-frequency are power laws of VRING, fitted to three transistor runs of the ring
-at the chosen band. ringsrc, bias, the detectors, the filter and refbuf stay
-transistors. It starts from the preset with the divider 10° late and runs 80
-reference cycles. The transistor run of every block starts from the settling
-run's VCTRL, C1 voltage and phase, runs ten cycles in lock, then the
-reference steps 10° earlier and it runs 20 cycles more. The model's step
-response starts from the transistor run's phase error, VCTRL and C1 voltage
-at the step. Its ring offset from the fitted gain is measured open-loop in the
+The loop bench measures the nominal blocks that its model takes, each in its
+own folder: the band search for 5.0 GHz and the ring's gain at that band, and
+the detector's Ip, td and near-lock gain from the sweep at the window centre.
+The filter values are read from the netlist at the corner. It leaves the
+mismatch seeds, the supply pushing, the sweeps at the window's ends and the
+leakage to the ring and model benches. It then makes two runs at a 312.5 MHz
+reference. The settling run replaces the ring, its buffers and the dividers
+by a Verilog-A load on VRING whose current and frequency are power laws of
+VRING, fitted to three transistor runs of the ring at the chosen band.
+ringsrc, bias, the detectors, the filter and refbuf stay transistors. It
+starts from the preset with the divider 10° late and runs 80 reference
+cycles, at a 20 ps largest step between edges and 2 ps through every divider
+and reference edge and the detector windows after it. The transistor run of
+every block starts from the settling run's VCTRL, C1 voltage and phase, runs
+ten cycles in lock, then the reference steps 10° earlier and it runs 12
+cycles more. These hold most of the step's energy, and at ss the lag is
+still 46 % of its first value after ten of them, close to the half that the
+correction sign asks for. The model's step response
+starts from the transistor run's phase error, VCTRL and C1 voltage at the
+step. Its ring offset from the fitted gain is measured open-loop in the
 anchor run that places the reference, with the detectors held off, at the
-handover VCTRL, so it owes nothing to the model. The figures below are from
-the same run as the table above (schematic).
+handover VCTRL, so it owes nothing to the model. Each anchor run ends just
+after the divider edge that it places the reference against. The transistor
+ring needs about 4 ns to settle from its kick, so its anchor run counts from
+one reference period after its first edge, while the fitted ring runs settled
+from the operating point. The figures below are from the same run as the
+table above (schematic).
 
 The whole loop on transistors, with no fitted ring, runs outside the
 sign-off as ``make loop-corners CORNER=tt``: every block from the preset with

@@ -322,6 +322,41 @@ Time step collapse outside this design
    0.883 ps) and trap at 2 ps did not (1.041 ps), so the settling run now
    falls back from 2 ps to 1.5 ps with Gear, and to 1 ps only after that.
 
+CPU time of the loop decks
+   In the clean-clone sign-off the settling run cost about 3 s of CPU time a
+   simulated nanosecond and the transistor run about 11 s, against 3.7 s for
+   the first transistor loop. Short runs at tt, each alone on a core, showed
+   where it goes. Both decks take every step at the 2 ps largest step, none
+   rejected, and the device models take about 90 % of the time. The settling
+   deck (257 FinFETs and the fitted ring) needed 2.25 Newton iterations a
+   step and 2.0 s a nanosecond. The transistor deck (438 FinFETs) needed 3.5
+   iterations a step and 7.6 s a nanosecond with the detectors held off. Its
+   iterations did not move with abstol, vntol or Gear, so they are set by the
+   ring's switching. The first transistor loop had about 370 devices, and
+   the same run costs up to twice as much with every core busy. The rest is
+   the step. Between edges the settling deck is quiet, but any largest step
+   above 2 ps failed: at 10 ps about 20 ps after the first divider edge and
+   at the detector enable, at 4 ps after 32 ns. Both are the collapse of
+   Time step collapse outside this design, which only a short step into an
+   edge avoids. The settling deck now runs at a 20 ps largest step and keeps
+   2 ps from just before each edge until the detectors have answered it. The
+   fitted ring bounds the step around its own divided edges (``$bound_step``),
+   and a guard model (``lipsq_step_guard``) does so while the buffered reference
+   or PD_EN moves. The 80 cycles at tt then took 43,281 steps and 211 s, and
+   gave 0.6256 ps of drift against 0.6268 ps at 2 ps throughout, each phase
+   error within 0.18 ps (schematic, settling run).
+
+Slow tail of the settling run
+   From its 10° start at tt the settling run pulls in to -13.0 ps by cycle
+   37 and then relaxes toward about -3.3 ps with a time constant near 210 ns,
+   close to R·C1 (166 ns). The tail is the charge that the pull-in leaves on
+   C1, so neither the preset nor the detector offset sets it. The fitted ring
+   at the preset ran at 4.99997 GHz with the detectors held off (6.5 µV of
+   VCTRL from lock), and the first phase error was 89.09 ps against 88.89 ps.
+   The drift over the last ten cycles is 1.30, 1.16, 0.85, 0.77 and 0.645 ps
+   after 50, 60, 70, 75 and 80 cycles, so the run keeps 80 cycles, which cost
+   about 2.5 s of CPU time each at the new step.
+
 Model agreement from a mean offset
    The model's step response took the ring's offset as the mean CK0
    frequency over the cycles in lock, less 5 GHz (4.27, 1.34 and 4.94 MHz at

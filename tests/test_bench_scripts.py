@@ -23,3 +23,37 @@ def test_loop_bench_refuses_a_looser_spur_tolerance(tmp_path):
         loop.main(["--corner", "tt", "--folder", str(tmp_path), "--spur-reltol", "1e-2"])
     with pytest.raises(ValueError):
         loop.main(["--corner", "tt", "--folder", str(tmp_path), "--spur-reltol", "0"])
+
+
+class AnchorRunner:
+    """Stands in for the loop bench's runner and keeps the deck arguments of one run."""
+
+    vdd = 0.7
+
+    def loop(self, name, kind, **deck):
+        self.deck = deck
+        return {}
+
+
+@pytest.mark.parametrize("kind, start_s", [("transistor", 1e-9 + 3.2e-9), ("settling", 1e-9)])
+def test_anchor_run_ends_one_period_after_its_start(kind, start_s):
+    loop = importlib.import_module("benches.loop")
+    runner = AnchorRunner()
+    wave = loop.anchor_run(runner, "anchor", kind, 4, 0.34, 0.34)
+    assert wave["start"] == pytest.approx(start_s)
+    assert runner.deck["stop_s"] == pytest.approx(start_s + 3.2e-9 + loop.ANCHOR_TAIL_S)
+    assert runner.deck["enable_at"] > runner.deck["stop_s"]
+    rising = [float(time) for time in runner.deck["reference"].split()[0::2]][1::4]
+    assert rising[0] == pytest.approx(1e-9)
+    assert rising[-1] >= runner.deck["stop_s"] - 3.2e-9
+
+
+def test_loop_blocks_take_the_filter_and_scale_the_detector():
+    loop = importlib.import_module("benches.loop")
+    ring = {"unit_up_a": 26e-6, "unit_dn_a": 13e-6}
+    detection = {"ip_up_ua": 13.0, "ip_dn_ua": 12.0, "td_ps": 15.0, "kpd_a_per_rad": 4e-6}
+    blocks = loop.loop_blocks("tt", ring, detection)
+    assert blocks["detector"]["ip_ua"] == pytest.approx((26.0 + 12.0) / 2)
+    assert (blocks["r_ohm"], blocks["c1_f"], blocks["c2_f"]) == pytest.approx((4.6e3, 36e-12, 1.2e-12))
+    with pytest.raises(ValueError):
+        loop.loop_blocks("tt", ring, {key: value for key, value in detection.items() if key != "td_ps"})
