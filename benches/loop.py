@@ -101,7 +101,9 @@ class Runner:
 
     def loop(self, name, kind, **deck):
         """Run one loop deck; on a collapsing time step, rerun it and every later one at a finer step."""
-        osdi = [spice.VERILOG_A / f"{name}.osdi" for name in ("lipsq_ring", "lipsq_step_guard")] if kind == "settling" else []
+        osdi = []
+        if kind == "settling":
+            osdi = [spice.VERILOG_A / f"{model_name}.osdi" for model_name in ("lipsq_ring", "lipsq_step_guard")]
         settings = self.settings[kind]
         while True:
             setting = settings[0]
