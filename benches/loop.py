@@ -23,7 +23,7 @@ PERIOD_S = 1 / fallback.REFERENCE_HZ
 START_ERROR_DEG = 10.0
 STEP_DEG = 10.0
 FIT_OFFSETS_V = (-0.03, 0.0, 0.03)
-SETTLING_CYCLES = 80
+SETTLING_CYCLES = 96
 LOCKED_CYCLES = 10
 STEP_CYCLES = 12
 DRIFT_CYCLES = 10
@@ -39,14 +39,14 @@ WHOLE_CYCLES = 125
 # Largest time step and integration method of each kind of run, and what it
 # falls back to when the step collapses. Both decks collapse when they step
 # into an edge at 4 ps and more, and now and then at 2 ps with fast or cold
-# devices. The settling deck holds 2 ps through every edge on its own (see
-# fallback.EDGE_STEP), so it runs at 20 ps between edges. The collapse
-# depends on the exact sequence of steps, so the settling deck tries 1.5 ps
-# before 1 ps. It keeps Gear throughout, because trap at 2 ps moved the ff
-# drift by 0.16 ps.
+# devices. The settling deck holds a short step through every edge on its own
+# (see fallback.EDGE_STEP), so it runs at 20 ps between edges. The collapse
+# depends on the exact sequence of steps, so the settling deck tries 10 ps
+# between edges, then 1.5 ps and 1 ps throughout. It keeps Gear, because trap
+# at 2 ps moved the ff drift by 0.16 ps.
 INTEGRATION = {
     "transistor": [("2p", "trap"), ("1p", "trap")],
-    "settling": [("20p", "gear"), ("2p", "gear"), ("1.5p", "gear"), ("1p", "gear")],
+    "settling": [("20p", "gear"), ("10p", "gear"), ("1.5p", "gear"), ("1p", "gear")],
 }
 
 BIAS_DECK = """Lipsq bias operating point

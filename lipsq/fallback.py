@@ -240,8 +240,13 @@ def reference_pwl(first_edge, cycles, vdd, period=1 / REFERENCE_HZ, step_cycle=N
 # every edge and the detector windows that follow it. A step of 4 ps or more
 # into an edge makes Newton fail beyond recovery (see Design failures), so the
 # fitted ring bounds the step around its own divided edges, and a guard on the
-# buffered reference and on PD_EN does so around theirs.
-EDGE_STEP = "2p"
+# buffered reference and on PD_EN does so around theirs. At ff a 2 ps step
+# through the edges moved the settling run's phase error by up to 1.7 ps from
+# a 1 ps step, and 1.5 ps by 0.34 ps.
+EDGE_STEP = "1.5p"
+# Held for 150 ps after a divided edge and about 220 ps after the reference,
+# because at ss the detector windows still switched 100 ps after the divider.
+EDGE_CARDS = {"ring": "edge_after=0.3", "guard": "tau=45p"}
 GUARDED = ("ref", "PD_EN")
 
 
@@ -265,8 +270,8 @@ def settling_top(fit, vdd):
             ]
         kept.append(line)
     card = " ".join(f"{key}={value:.8g}" for key, value in fit.items() if key in FIT_KEYS)
-    models = [f".model ring_fit lipsq_ring {card} vhigh={vdd} edge_step={EDGE_STEP}",
-              f".model step_guard lipsq_step_guard edge_step={EDGE_STEP}"]
+    models = [f".model ring_fit lipsq_ring {card} vhigh={vdd} edge_step={EDGE_STEP} {EDGE_CARDS['ring']}",
+              f".model step_guard lipsq_step_guard edge_step={EDGE_STEP} {EDGE_CARDS['guard']}"]
     return "\n".join([*models, *kept])
 
 

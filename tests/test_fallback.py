@@ -102,8 +102,8 @@ def test_settling_top_replaces_the_ring_and_dividers():
 
 def test_settling_top_bounds_the_step_at_every_edge():
     text = fallback.settling_top(fallback.fit_ring(ring_points()), 0.7)
-    assert "edge_step=2p" in text.split(".model ring_fit", 1)[1].splitlines()[0]
-    assert ".model step_guard lipsq_step_guard edge_step=2p" in text
+    assert "edge_step=1.5p edge_after=0.3" in text.split(".model ring_fit", 1)[1].splitlines()[0]
+    assert ".model step_guard lipsq_step_guard edge_step=1.5p tau=45p" in text
     body = text.split(".subckt lipsq_pll", 1)[1]
     assert "Nguardref ref VSS step_guard" in body
     assert "Nguardpd_en PD_EN VSS step_guard" in body
