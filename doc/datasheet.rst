@@ -453,9 +453,9 @@ reference. The settling run replaces the ring, its buffers and the dividers
 by a Verilog-A load on VRING whose current and frequency are power laws of
 VRING, fitted to three transistor runs of the ring at the chosen band.
 ringsrc, bias, the detectors, the filter and refbuf stay transistors. It
-starts from the preset with the divider 10° late and runs 80 reference
-cycles, at a 20 ps largest step between edges and 2 ps through every divider
-and reference edge and the detector windows after it. The transistor run of
+starts from the preset with the divider 10° late and runs 96 reference
+cycles, at a 20 ps largest step between edges and 1.5 ps through every
+divider and reference edge and the detector windows after it. The transistor run of
 every block starts from the settling run's VCTRL, C1 voltage and phase, runs
 ten cycles in lock, then the reference steps 10° earlier and it runs 12
 cycles more. These hold most of the step's energy, and at ss the lag is

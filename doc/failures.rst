@@ -338,13 +338,22 @@ CPU time of the loop decks
    above 2 ps failed: at 10 ps about 20 ps after the first divider edge and
    at the detector enable, at 4 ps after 32 ns. Both are the collapse of
    Time step collapse outside this design, which only a short step into an
-   edge avoids. The settling deck now runs at a 20 ps largest step and keeps
-   2 ps from just before each edge until the detectors have answered it. The
-   fitted ring bounds the step around its own divided edges (``$bound_step``),
-   and a guard model (``lipsq_step_guard``) does so while the buffered reference
-   or PD_EN moves. The 80 cycles at tt then took 43,281 steps and 211 s, and
-   gave 0.6256 ps of drift against 0.6268 ps at 2 ps throughout, each phase
-   error within 0.18 ps (schematic, settling run).
+   edge avoids.
+
+   The settling deck now runs at a 20 ps largest step and keeps 1.5 ps from
+   just before each edge until the detectors have answered it. The fitted
+   ring bounds the step around its own divided edges (``$bound_step``), and a
+   guard model (``lipsq_step_guard``) does so while the buffered reference or
+   PD_EN moves. With 2 ps through the edges, the 80 cycles at tt took 43,281
+   steps and 211 s, and gave 0.6256 ps of drift against 0.6268 ps at 2 ps
+   throughout. At ff the edge step matters. The phase error of the same
+   settling deck moved by up to 1.7 ps between 2 ps and 1 ps through the
+   edges (drift 1.24 and 1.59 ps), and by 0.34 ps between 1.5 ps and 1 ps,
+   while 20 ps between the edges moved it by 0.32 ps at most against 1.5 ps
+   throughout. A window that let the step grow 100 ps after a divider edge
+   collapsed at ss, where the detector still switched, so the ring holds the
+   short step 150 ps after its edges and the guard about 220 ps after the
+   reference (schematic, settling runs).
 
 Slow tail of the settling run
    From its 10° start at tt the settling run pulls in to -13.0 ps by cycle
@@ -354,8 +363,11 @@ Slow tail of the settling run
    at the preset ran at 4.99997 GHz with the detectors held off (6.5 µV of
    VCTRL from lock), and the first phase error was 89.09 ps against 88.89 ps.
    The drift over the last ten cycles is 1.30, 1.16, 0.85, 0.77 and 0.645 ps
-   after 50, 60, 70, 75 and 80 cycles, so the run keeps 80 cycles, which cost
-   about 2.5 s of CPU time each at the new step.
+   after 50, 60, 70, 75 and 80 cycles. At ff the pull-in reaches -19.2 ps at
+   cycle 43 and recovers at 0.5 ps a cycle until about cycle 68, where it
+   slows to 0.15 ps a cycle, so the last ten of 80 cycles follow that bend and
+   gave 1.59 to 1.75 ps. The run now takes 96 cycles, which cost a few
+   seconds of CPU time each at the new step (schematic, settling runs).
 
 Model agreement from a mean offset
    The model's step response took the ring's offset as the mean CK0

@@ -240,14 +240,16 @@ def reference_pwl(first_edge, cycles, vdd, period=1 / REFERENCE_HZ, step_cycle=N
 # every edge and the detector windows that follow it. A step of 4 ps or more
 # into an edge makes Newton fail beyond recovery (see Design failures), so the
 # fitted ring bounds the step around its own divided edges, and a guard on the
-# buffered reference and on PD_EN does so around theirs. At ff a 2 ps step
+# reference input, the buffered reference and PD_EN does so around theirs. A
+# guard on the buffered reference alone let the step collapse on the
+# reference buffer's input. At ff a 2 ps step
 # through the edges moved the settling run's phase error by up to 1.7 ps from
 # a 1 ps step, and 1.5 ps by 0.34 ps.
 EDGE_STEP = "1.5p"
 # Held for 150 ps after a divided edge and about 220 ps after the reference,
 # because at ss the detector windows still switched 100 ps after the divider.
 EDGE_CARDS = {"ring": "edge_after=0.3", "guard": "tau=45p"}
-GUARDED = ("ref", "PD_EN")
+GUARDED = ("REFCLK", "ref", "PD_EN")
 
 
 def settling_top(fit, vdd):

@@ -105,6 +105,7 @@ def test_settling_top_bounds_the_step_at_every_edge():
     assert "edge_step=1.5p edge_after=0.3" in text.split(".model ring_fit", 1)[1].splitlines()[0]
     assert ".model step_guard lipsq_step_guard edge_step=1.5p tau=45p" in text
     body = text.split(".subckt lipsq_pll", 1)[1]
+    assert "Nguardrefclk REFCLK VSS step_guard" in body
     assert "Nguardref ref VSS step_guard" in body
     assert "Nguardpd_en PD_EN VSS step_guard" in body
 
