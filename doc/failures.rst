@@ -343,8 +343,8 @@ CPU time of the loop decks
    The settling deck now runs at a 20 ps largest step and keeps 1.5 ps from
    just before each edge until the detectors have answered it. The fitted
    ring bounds the step around its own divided edges (``$bound_step``), and a
-   guard model (``lipsq_step_guard``) does so while the buffered reference or
-   PD_EN moves. With 2 ps through the edges, the 80 cycles at tt took 43,281
+   guard model (``lipsq_step_guard``) does so while REFCLK, the buffered
+   reference or PD_EN moves. With 2 ps through the edges, the 80 cycles at tt took 43,281
    steps and 211 s, and gave 0.6256 ps of drift against 0.6268 ps at 2 ps
    throughout. At ff the edge step matters. The phase error of the same
    settling deck moved by up to 1.7 ps between 2 ps and 1 ps through the
@@ -353,7 +353,9 @@ CPU time of the loop decks
    throughout. A window that let the step grow 100 ps after a divider edge
    collapsed at ss, where the detector still switched, so the ring holds the
    short step 150 ps after its edges and the guard about 220 ps after the
-   reference (schematic, settling runs).
+   reference. A guard on the buffered reference alone let the step collapse
+   at tt on the reference buffer's input, 44.7 ns into the run, so the guard
+   also watches REFCLK (schematic, settling runs).
 
 Slow tail of the settling run
    From its 10° start at tt the settling run pulls in to -13.0 ps by cycle
