@@ -458,9 +458,9 @@ cycles, at a 20 ps largest step between edges and 1.5 ps through every
 divider and reference edge and the detector windows after it. The transistor run of
 every block starts from the settling run's VCTRL, C1 voltage and phase, runs
 ten cycles in lock, then the reference steps 10° earlier and it runs 12
-cycles more. These hold most of the step's energy, and at ss the lag is
-still 46 % of its first value after ten of them, close to the half that the
-correction sign asks for. The model's step response
+cycles more. These hold most of the step's energy. At ss the lag is still
+49 % of its first value after ten of them, close to the half that the
+correction sign asks for, so the run takes two more. The model's step response
 starts from the transistor run's phase error, VCTRL and C1 voltage at the
 step. Its ring offset from the fitted gain is measured open-loop in the
 anchor run that places the reference, with the detectors held off, at the
@@ -468,8 +468,11 @@ handover VCTRL, so it owes nothing to the model. Each anchor run ends just
 after the divider edge that it places the reference against. The transistor
 ring needs about 4 ns to settle from its kick, so its anchor run counts from
 one reference period after its first edge, while the fitted ring runs settled
-from the operating point. The figures below are from the same run as the
-table above (schematic).
+from the operating point. The figures below are from ``signoff sim
+signoff/lipsq.toml loop`` at each corner, with two benches at once on four
+cores (schematic). At ff the transistor run's step collapsed at 2 ps, and it
+was rerun at 1 ps. The whole bench's CPU time there includes the attempt
+that collapsed.
 
 The whole loop on transistors, with no fitted ring, runs outside the
 sign-off as ``make loop-corners CORNER=tt``: every block from the preset with
@@ -494,30 +497,30 @@ drift over the last ten cycles and 3.50 mW, in 2,582 s of CPU time
      - 4.21
      - 5.95
    * - Settling run: drift over the last ten cycles
-     - 0.63 ps
-     - 0.62 ps
-     - 1.35 ps
+     - 0.61 ps
+     - 0.53 ps
+     - 0.43 ps
    * - Transistor ring against the fit at handover (anchor run)
-     - 2.52 MHz
-     - 1.73 MHz
-     - 4.27 MHz
+     - 3.31 MHz
+     - 2.30 MHz
+     - 4.15 MHz
    * - Divider lag after the step, first and last cycle
-     - 77.0, -11.6 ps
-     - 79.6, -4.5 ps
-     - 72.2, -19.9 ps
+     - 77.9, 15.8 ps
+     - 81.2, 30.0 ps
+     - 71.4, 3.3 ps
    * - VCTRL ripple at fref, and the run's resolution
-     - 41 and 345 uV
-     - 4 and 320 uV
-     - 68 and 337 uV
-   * - Largest time step
-     - 2 ps
-     - 2 ps
-     - 2 ps (settling run 1.5 ps)
-   * - CPU time: settling run, transistor run and whole bench with the block
-       fits, in the clean-clone run of .ci/run
-     - 818, 1081, 1965 s
-     - 826, 1083, 1973 s
-     - 1180, 1165, 2439 s
+     - 44 and 345 uV
+     - 0.2 and 320 uV
+     - 87 and 337 uV
+   * - Largest time step: transistor run, settling run between edges
+     - 2, 20 ps
+     - 2, 20 ps
+     - 1, 20 ps
+   * - CPU time: block measurements with the ring points, settling run,
+       transistor run and whole bench
+     - 102, 396, 430, 928 s
+     - 103, 362, 432, 898 s
+     - 108, 404, 799, 1636 s
 
 The spur in the table above is the larger of the measured ripple and the
 run's resolution (reltol times VCTRL plus vntol) through the oscillator gain,
