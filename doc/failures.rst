@@ -322,6 +322,18 @@ Time step collapse outside this design
    0.883 ps) and trap at 2 ps did not (1.041 ps), so the settling run now
    falls back from 2 ps to 1.5 ps with Gear, and to 1 ps only after that.
 
+Model agreement from a mean offset
+   The model's step response took the ring's offset as the mean CK0
+   frequency over the cycles in lock, less 5 GHz (4.27, 1.34 and 4.94 MHz at
+   tt, ss and ff). The loop was still pulling the ring in after the handover,
+   so that mean mixed the loop's own transient into the offset (agreement
+   14.4, 1.3 and 25.0 %). An offset fitted so that the model follows the
+   pre-step errors gave 6.4, 2.3 and 11.2 %, but such a fit also absorbs any
+   error of the model's gains, so it was dropped. The offset
+   now comes from the anchor run with the detectors held off, at the
+   handover VCTRL: 3.48, 0.34 and 4.46 MHz, and 6.9, 11.5 and 19.6 % on the
+   transistor runs of the clean-clone sign-off.
+
 CPU time of the loop decks
    In the clean-clone sign-off the settling run cost about 3 s of CPU time a
    simulated nanosecond and the transistor run about 11 s, against 3.7 s for
@@ -370,18 +382,6 @@ Slow tail of the settling run
    slows to 0.15 ps a cycle, so the last ten of 80 cycles follow that bend and
    gave 1.59 to 1.75 ps. The run now takes 96 cycles, which cost a few
    seconds of CPU time each at the new step (schematic, settling runs).
-
-Model agreement from a mean offset
-   The model's step response took the ring's offset as the mean CK0
-   frequency over the cycles in lock, less 5 GHz (4.27, 1.34 and 4.94 MHz at
-   tt, ss and ff). The loop was still pulling the ring in after the handover,
-   so that mean mixed the loop's own transient into the offset (agreement
-   14.4, 1.3 and 25.0 %). An offset fitted so that the model follows the
-   pre-step errors gave 6.4, 2.3 and 11.2 %, but such a fit also absorbs any
-   error of the model's gains, so it was dropped. The offset
-   now comes from the anchor run with the detectors held off, at the
-   handover VCTRL: 3.48, 0.34 and 4.46 MHz, and 6.9, 11.5 and 19.6 % on the
-   transistor runs of the clean-clone sign-off.
 
 Count window on a divider edge
    The first count of CK0 edges opened half an oscillator period after the
