@@ -239,12 +239,11 @@ def reference_pwl(first_edge, cycles, vdd, period=1 / REFERENCE_HZ, step_cycle=N
 # The settling deck runs at a large step between edges, and at EDGE_STEP through
 # every edge and the detector windows that follow it. A step of 4 ps or more
 # into an edge makes Newton fail beyond recovery (see Design failures), so the
-# fitted ring bounds the step around its own divided edges, and a guard on the
-# reference input, the buffered reference and PD_EN does so around theirs. A
-# guard on the buffered reference alone let the step collapse on the
-# reference buffer's input. At ff a 2 ps step
-# through the edges moved the settling run's phase error by up to 1.7 ps from
-# a 1 ps step, and 1.5 ps by 0.34 ps.
+# fitted ring bounds the step around its own divided edges, and a guard on
+# REFCLK, the buffered reference and PD_EN does so around theirs. Without the
+# guard on REFCLK the step collapsed on the reference buffer's input. At ff a
+# 2 ps step through the edges moved the phase error by up to 1.7 ps from a
+# 1 ps step, and 1.5 ps by 0.34 ps.
 EDGE_STEP = "1.5p"
 # Held for 150 ps after a divided edge and about 220 ps after the reference,
 # because at ss the detector windows still switched 100 ps after the divider.
