@@ -345,6 +345,55 @@ Model agreement from a mean offset
    handover VCTRL: 3.48, 0.34 and 4.46 MHz, and 6.9, 11.5 and 19.6 % on the
    transistor runs of the clean-clone sign-off.
 
+CPU time of the loop decks
+   In the clean-clone sign-off the settling run cost about 3 s of CPU time a
+   simulated nanosecond and the transistor run about 11 s, against 3.7 s for
+   the first transistor loop. Short runs at tt, each alone on a core, showed
+   where it goes. Both decks take every step at the 2 ps largest step, none
+   rejected, and the device models take about 90 % of the time. The settling
+   deck (257 FinFETs and the fitted ring) needed 2.25 Newton iterations a
+   step and 2.0 s a nanosecond. The transistor deck (438 FinFETs) needed 3.5
+   iterations a step and 7.6 s a nanosecond with the detectors held off. Its
+   iterations did not move with abstol, vntol or Gear, so they are set by the
+   ring's switching. The first transistor loop had about 370 devices, and
+   the same run costs up to twice as much with every core busy. The rest is
+   the step. Between edges the settling deck is quiet, but any largest step
+   above 2 ps failed: at 10 ps about 20 ps after the first divider edge and
+   at the detector enable, at 4 ps after 32 ns. Both are the collapse of
+   Time step collapse outside this design, which only a short step into an
+   edge avoids.
+
+   The settling deck now runs at a 20 ps largest step and keeps 1.5 ps from
+   just before each edge until the detectors have answered it. The fitted
+   ring bounds the step around its own divided edges (``$bound_step``), and a
+   guard model (``lipsq_step_guard``) does so while REFCLK, the buffered
+   reference or PD_EN moves. With 2 ps through the edges, the 80 cycles at tt took 43,281
+   steps and 211 s, and gave 0.6256 ps of drift against 0.6268 ps at 2 ps
+   throughout. At ff the edge step matters. The phase error of the same
+   settling deck moved by up to 1.7 ps between 2 ps and 1 ps through the
+   edges (drift 1.24 and 1.59 ps), and by 0.34 ps between 1.5 ps and 1 ps,
+   while 20 ps between the edges moved it by 0.32 ps at most against 1.5 ps
+   throughout. A window that let the step grow 100 ps after a divider edge
+   collapsed at ss, where the detector still switched, so the ring holds the
+   short step 150 ps after its edges and the guard about 220 ps after the
+   reference. A guard on the buffered reference alone let the step collapse
+   at tt on the reference buffer's input, 44.7 ns into the run, so the guard
+   also watches REFCLK (schematic, settling runs).
+
+Slow tail of the settling run
+   From its 10° start at tt the settling run pulls in to -13.0 ps by cycle
+   37 and then relaxes toward about -3.3 ps with a time constant near 210 ns,
+   close to R·C1 (166 ns). The tail is the charge that the pull-in leaves on
+   C1, so neither the preset nor the detector offset sets it. The fitted ring
+   at the preset ran at 4.99997 GHz with the detectors held off (6.5 µV of
+   VCTRL from lock), and the first phase error was 89.09 ps against 88.89 ps.
+   The drift over the last ten cycles is 1.30, 1.16, 0.85, 0.77 and 0.645 ps
+   after 50, 60, 70, 75 and 80 cycles. At ff the pull-in reaches -19.2 ps at
+   cycle 43 and recovers at 0.5 ps a cycle until about cycle 68, where it
+   slows to 0.15 ps a cycle, so the last ten of 80 cycles follow that bend and
+   gave 1.59 to 1.75 ps. The run now takes 96 cycles, which cost a few
+   seconds of CPU time each at the new step (schematic, settling runs).
+
 Count window on a divider edge
    The first count of CK0 edges opened half an oscillator period after the
    divider edge and counted 161, because the divider's delay puts CK0 edges
