@@ -43,9 +43,10 @@ WHOLE_CYCLES = 125
 # (see fallback.EDGE_STEP), so it runs at 20 ps between edges. The collapse
 # depends on the exact sequence of steps, so the settling deck tries 10 ps
 # between edges, then 1.5 ps and 1 ps throughout. It keeps Gear, because trap
-# at 2 ps moved the ff drift by 0.16 ps.
+# at 2 ps moved the ff drift by 0.16 ps. The transistor deck tries 1.5 ps
+# before 1 ps for the same reason.
 INTEGRATION = {
-    "transistor": [("2p", "trap"), ("1p", "trap")],
+    "transistor": [("2p", "trap"), ("1.5p", "trap"), ("1p", "trap")],
     "settling": [("20p", "gear"), ("10p", "gear"), ("1.5p", "gear"), ("1p", "gear")],
 }
 

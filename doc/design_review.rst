@@ -560,10 +560,15 @@ runs.
 Review of the corners
 ---------------------
 
-These rows concern the control logic. Every case named in the last column
-passes on the repaired logic, and the Icarus cases that test a fix
-(``manual_band_write`` and the four ``reference_gap_*`` cases) fail on the
-first logic.
+The loop signed off at tt, ss and ff was read again as at a design review,
+with short runs of single blocks, DC mismatch runs of the bias, an Icarus
+testbench of the logic and a reading of every figure's code. The rows below
+are those of the logic, the model, the benches and the records. Rows 49 to
+55 and 65 to 68, which concern the coarse reference, the detector replica and
+the loop gain over the spread of parts, are open and stand in
+``signoff/pending``. Every logic case named in the last column passes on the
+repaired logic, and the Icarus cases that test a fix (``manual_band_write``
+and the four ``reference_gap_*`` cases) fail on the first logic.
 
 .. list-table::
    :header-rows: 1
@@ -620,6 +625,109 @@ first logic.
        ``monitor_up_0p4``, ``monitor_down_0p4``, ``monitor_up_0p6`` and
        ``monitor_down_0p6``. The Icarus reset test runs DIV8 on a period
        unrelated to the reference.
+   * - 59
+     - Bandwidth and margin took the measured near-lock gain (4.53 µA/rad at
+       tt), but the behavioural loop behind lock time and the monitor, and
+       the trajectory behind the supply step and the agreement, ran the
+       detector as plain gates with Ip and td. In theory that is Ip/π
+       (3.72 µA/rad at tt), and on the deck's 20 ps clock edges it was
+       3.14, 3.09 and 3.15 µA/rad at tt, ss and ff. The behavioural loop
+       also started VCTRL at 0.325 V, while VMID measured 0.3251, 0.3081 and
+       0.3421 V.
+     - moderate
+     - The time-domain detector's gates are fitted to the measured gain and
+       td: a shorter gate delay and an inner pair of windows near lock. The
+       behavioural loop fits its own gates on its edge shape and runs 3 ps
+       edges in the model bench, so it runs 4.53, 4.06 and 4.83 µA/rad. The
+       lock-time run starts from the model bench's own operating point of
+       bias and its own run of the Bias step (preset error and coarse-current
+       error, the latter as an oscillator offset through d ln f/d ln IRING).
+     - tests/test_detector_gates.py (gain equal to the measured Kpd, a gain
+       off by two fails, the deck's gate lines in ngspice); model bench, rows
+       ``lock_time``, ``monitor_alarm``, ``monitor_quiet``, ``supply_step``,
+       and loop bench, row ``model_agreement``.
+   * - 60
+     - The jitter estimate held the dividers and buffers at 0.3 ps each as
+       plan values, a fixed -150 dBc/Hz reference floor, td = 15 ps against
+       17.6 ps measured at ss and a 300 MHz ring-current pole. Divider noise
+       was added unshaped at the output, and refbuf and supply noise were
+       absent.
+     - moderate
+     - Every share that is not simulated carries ``allowance`` in its name.
+       The dividers' allowance is white edge jitter of I at the detector,
+       shaped like the reference. refbuf is simulated at its switching point
+       and shaped like the reference. td and the ring-current pole are the
+       measured ones. Beside ``jitter_rms_ps`` the bench prints the jitter
+       with a white supply noise of 10 nV/√Hz through the measured pushing.
+     - Model bench, each share printed; tests/test_noise.py and
+       tests/test_jitter.py.
+   * - 61
+     - The hold ledger took the largest move from the corner's own point, so
+       a part searched at -40 °C and 0.665 V and run at 125 °C and 0.735 V
+       was not judged (ss margin 0.31 % against 0.74 %).
+     - minor
+     - Open. The ledger takes the span between the search's end and the
+       operating end with the coarse reference's repair.
+     - Listed in ``signoff/pending`` as ``hold_ledger_span``.
+   * - 62
+     - lipsq/spice.py kept the outputs of ngspice runs in build/cache, keyed
+       by the deck's content, so the loop bench read the ring and detector
+       runs that the model bench had written, and the fault copies read the
+       main run's. The logic, model and modulation benches loaded one shared
+       Verilator build.
+     - major
+     - No result cache. Every bench runs its own decks in its own folder.
+       ``make logic-library`` builds the co-simulated logic before the
+       sign-off, as the Verilog-A models are built, and each bench refuses a
+       library older than its sources. A planted logic fault rebuilds it in
+       its copy.
+     - tests/test_logic.py (a missing or stale library fails), and the
+       clean-clone runs' CPU figures in the datasheet.
+   * - 63
+     - The clean-clone run took 68 minutes and 218.5 CPU-minutes on 8 cores,
+       so a machine with 2 cores would need over 110 minutes against CI's 120.
+       The settling run cost 3.7 s of CPU a simulated nanosecond with no
+       transistor ring and the transistor run 11 s.
+     - critical
+     - See row 69.
+     - See row 69.
+   * - 64
+     - Records that were not true: the pending line and README gave 61
+       minutes and 203 CPU-minutes against 60, the modulation bench judged
+       its own row, tests skipped without Icarus or Verilator, .ci/run
+       installed none of its apt packages, the README did not call the spur
+       figures bounds, the oscillator notes described the first oscillator in
+       the present tense, early review rows said "not built yet" and named
+       make targets that do not exist, the detector fault's comment said the
+       gain fell by more than half at ff (52 % is left), and lipsq/spice.py
+       defaulted PDK_ROOT to one machine's path.
+     - moderate
+     - Each record corrected. ``make setup`` installs the pinned Python
+       packages and names any missing tool, and .ci/run runs it after its
+       apt step. A missing PDK_ROOT stops a run with an error naming it.
+     - tests/test_setup.py, tests/test_logic.py, tests/test_modulation.py,
+       and reading.
+   * - 69
+     - ROW69
+     - critical
+     - FIX69
+     - COVER69
+   * - 75
+     - Once the behavioural detector ran at the model's gain, the bench
+       ``modulation`` gave -9.7 % and -12.9 % where it had given +3.7 % and
+       -2.0 %. Its plain gates had run at 0.76 to 0.90 of Ip/π, and its
+       100 ps step overstated the charge of the td-wide windows by about
+       10 %, so two errors had cancelled. One tone at 6.22 MHz read -2.63,
+       -2.89, -2.97 and -3.09 dB at steps of 100, 10, 3 and 1 ps, against
+       -3.12 dB from the model.
+     - major
+     - The oscillator model bounds the step to 1 ps near each rising edge of
+       I, and the bench runs the fitted gates there: -0.53 % at 250 MHz and
+       -0.71 % at 312.5 MHz. The model's own error in the bandwidth ledger is
+       therefore under 1 %, not 3.7 %.
+     - Bench ``modulation``, row ``model_modulation``;
+       tests/test_modulation.py.
+
 
 Review of the gap handling
 --------------------------
