@@ -23,6 +23,7 @@ RUNS = {
 LOOP_RUNS = {
     "lock_drift_ps": "loop bench, settling run (fitted ring and dividers, other blocks schematic)",
     "agreement_error_pct": "loop bench, model against the transistor run",
+    "ref_spur_dbc": "loop bench, transistor run of every block (schematic), upper bound at the run's resolution",
 }
 ESTIMATES = {"jitter_rms_ps", "ringsrc_noise_dbc"}
 

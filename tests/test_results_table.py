@@ -84,3 +84,8 @@ def test_csv_of_the_doubled_column(tmp_path):
     text = (tmp_path / "results.csv").read_text().splitlines()
     assert text[0] == "Row,Limit,tt,ss,ff,Margin,\"Margin, wires doubled\",Run"
     assert text[1].startswith("power,at most 20.0 mW,3.27,-,-,16.73 mW,16.69 mW,")
+
+
+def test_spur_is_named_an_upper_bound():
+    assert "upper bound" in results.run_of("loop.ref_spur_dbc")
+    assert "upper bound" not in results.run_of("loop.power_mw")
