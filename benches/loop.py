@@ -49,6 +49,9 @@ INTEGRATION = {
     "transistor": [("2p", "trap"), ("1.5p", "trap"), ("1p", "trap")],
     "settling": [("20p", "gear"), ("10p", "gear"), ("1.5p", "gear"), ("1p", "gear")],
 }
+# what ngspice says when a deck's operating point fails, and the option that mends it
+OPERATING_POINT_FAILED = "The operating point could not be simulated successfully"
+SHUNTS = "rshunt=1e9"
 
 BIAS_DECK = """Lipsq bias operating point
 HEADER
@@ -100,6 +103,14 @@ class Runner:
         point["vctrl_v"] = vctrl
         return point
 
+    def shunt(self, kind):
+        """Add 1 GOhm shunts to every later deck of a kind; False when it has them already."""
+        with self.lock:
+            if "rshunt" in self.options[kind] or kind == "transistor":
+                return False
+            self.options[kind] = " ".join(part for part in (self.options[kind], SHUNTS) if part)
+            return True
+
     def loop(self, name, kind, **deck):
         """Run one loop deck; on a collapsing time step, rerun it and every later one at a finer step."""
         osdi = []
@@ -115,6 +126,11 @@ class Runner:
                 _, cpu = spice.run_timed(text, self.folder / name, "deck", osdi)
                 break
             except spice.SpiceError as error:
+                # rerun a failed operating point with 1 GOhm shunts, as the ring bench does
+                # The settling deck's operating point failed at ff with doubled wire loads.
+                if OPERATING_POINT_FAILED in str(error) and self.shunt(kind):
+                    print(f"  {name}: operating point failed, rerun with 1 GOhm shunts", flush=True)
+                    continue
                 if "timestep too small" not in str(error).lower():
                     raise
                 with self.lock:

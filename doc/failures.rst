@@ -590,3 +590,15 @@ step: -0.53 % at 250 MHz and -0.71 % at 312.5 MHz (bench ``modulation``,
 model against the behavioural loop). The logic cases and the model bench's
 lock and monitor runs keep the 100 ps step, because their figures are
 counts and lock times, not the small-signal gain.
+
+Settling deck's operating point with doubled wire loads
+-------------------------------------------------------
+
+With every wire load doubled, the settling run's anchor deck at ff failed
+its operating point ("Transient op failed", trouble with node refclk) at
+every largest step from 20 ps to 1 ps, so the loop bench stopped there. The
+same deck with 1 GOhm from every node to ground (rshunt=1e9) found its
+operating point and ran at 20 ps. The loop bench now reruns a settling deck
+whose operating point fails with those shunts, as the ring and quadrature
+benches do, and keeps them for the later settling decks of that run. The
+transistor deck always carries them.

@@ -57,3 +57,53 @@ def test_loop_blocks_take_the_filter_and_scale_the_detector():
     assert (blocks["r_ohm"], blocks["c1_f"], blocks["c2_f"]) == pytest.approx((4.6e3, 36e-12, 1.2e-12))
     with pytest.raises(ValueError):
         loop.loop_blocks("tt", ring, {key: value for key, value in detection.items() if key != "td_ps"})
+
+
+def fake_runs(monkeypatch, loop, failures):
+    """ngspice stand-in that fails with each message in turn, then passes; keeps every deck's text."""
+    decks, messages = [], list(failures)
+
+    def run_timed(text, folder, name, osdi):
+        decks.append(text)
+        if messages:
+            raise loop.spice.SpiceError(messages.pop(0))
+        return "", 1.0
+
+    monkeypatch.setattr(loop.spice, "run_timed", run_timed)
+    monkeypatch.setattr(loop.fallback, "loop_deck", lambda corner, kind, max_step, method, options, **deck:
+                        f"{kind} {max_step} {method} [{options}]")
+    monkeypatch.setattr(loop.fallback, "read_wave", lambda folder, columns: {})
+    return decks
+
+
+OPERATING_POINT = ("ngspice reported: Error: Transient op failed, timestep too small | "
+                   "Error: The operating point could not be simulated successfully.")
+
+
+def test_failed_operating_point_reruns_the_same_step_with_shunts(monkeypatch, tmp_path):
+    loop = importlib.import_module("benches.loop")
+    decks = fake_runs(monkeypatch, loop, [OPERATING_POINT])
+    runner = loop.Runner("tt", tmp_path)
+    runner.loop("settling_anchor", "settling")
+    assert decks == ["settling 20p gear []", "settling 20p gear [rshunt=1e9]"]
+    runner.loop("settling", "settling")
+    assert decks[-1] == "settling 20p gear [rshunt=1e9]"
+
+
+def test_operating_point_that_fails_with_shunts_falls_back_a_step(monkeypatch, tmp_path):
+    loop = importlib.import_module("benches.loop")
+    decks = fake_runs(monkeypatch, loop, [OPERATING_POINT, OPERATING_POINT])
+    runner = loop.Runner("tt", tmp_path)
+    runner.loop("settling_anchor", "settling")
+    assert decks == ["settling 20p gear []", "settling 20p gear [rshunt=1e9]", "settling 10p gear [rshunt=1e9]"]
+
+
+def test_transistor_deck_has_its_shunts_and_other_errors_stop(monkeypatch, tmp_path):
+    loop = importlib.import_module("benches.loop")
+    decks = fake_runs(monkeypatch, loop, [OPERATING_POINT])
+    runner = loop.Runner("tt", tmp_path)
+    runner.loop("anchor", "transistor")
+    assert decks == ["transistor 2p trap []", "transistor 1.5p trap []"]
+    fake_runs(monkeypatch, loop, ["ngspice reported: Error: unknown subckt ring"])
+    with pytest.raises(loop.spice.SpiceError, match="unknown subckt"):
+        loop.Runner("tt", tmp_path).loop("settling", "settling")
