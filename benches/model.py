@@ -243,20 +243,26 @@ def main(argv=None):
     print(f"start_search_offset_pct = {100 * start['search_offset']:.3f}")
 
     # run the behavioural loop with the logic co-simulated
-    params = model_parameters(blocks, LOCK_REFERENCE_HZ, start)
-    values = cosim.merged(params)
-    gate_kpd, gate_td = cosim.gate_figures(values["fref_hz"], values["gate_td_s"], values["ip_a"], values["inner_a"],
-                                           values["sharpness"])
-    print(f"model {args.corner}: behavioural detector gates of {values['gate_td_s'] * 1e12:.2f} ps "
-          f"and an inner pair of {values['inner_a'] * 1e6:.3f} uA", flush=True)
-    print(f"cosim_kpd_ua_per_rad = {gate_kpd * 1e6:.4f}")
-    print(f"cosim_td_ps = {gate_td * 1e12:.2f}")
+    # A detector that the gates can't represent, or a loop that never settles,
+    # leaves the lock and monitor rows without a figure, so they fail, while the
+    # rows measured above keep theirs.
     before = children_cpu_s()
-    logic = cosim.loop_figures(params, folder / "cosim",
-                               report=lambda line: print(f"model {args.corner}: {line}", flush=True))
-    print(f"lock_time_us = {logic['lock_time_us']:.3f}")
-    print(f"monitor_alarm_windows = {logic['monitor_alarm_windows']:.2f}")
-    print(f"monitor_false_alarms = {logic['monitor_false_alarms']}")
+    try:
+        params = model_parameters(blocks, LOCK_REFERENCE_HZ, start)
+        values = cosim.merged(params)
+        gate_kpd, gate_td = cosim.gate_figures(values["fref_hz"], values["gate_td_s"], values["ip_a"], values["inner_a"],
+                                               values["sharpness"])
+        print(f"model {args.corner}: behavioural detector gates of {values['gate_td_s'] * 1e12:.2f} ps "
+              f"and an inner pair of {values['inner_a'] * 1e6:.3f} uA", flush=True)
+        print(f"cosim_kpd_ua_per_rad = {gate_kpd * 1e6:.4f}")
+        print(f"cosim_td_ps = {gate_td * 1e12:.2f}")
+        logic = cosim.loop_figures(params, folder / "cosim",
+                                   report=lambda line: print(f"model {args.corner}: {line}", flush=True))
+        print(f"lock_time_us = {logic['lock_time_us']:.3f}")
+        print(f"monitor_alarm_windows = {logic['monitor_alarm_windows']:.2f}")
+        print(f"monitor_false_alarms = {logic['monitor_false_alarms']}")
+    except cosim.CosimError as error:
+        print(f"model {args.corner}: lock and monitor figures not measured: {error}", flush=True)
     logic_cpu = children_cpu_s() - before
 
     # account the CPU time of the bench

@@ -7,7 +7,7 @@ import pytest
 from types import SimpleNamespace
 
 from benches import model as bench
-from lipsq import cosim, fit, model, noise
+from lipsq import cosim, fit, model, noise, spice
 
 
 def blocks(fine_per_v=0.7, ip_ua=13.0):
@@ -101,7 +101,8 @@ def test_garbled_bias_step_fails(settle, gain):
         bench.start_figures(settle, gain)
 
 
-def test_bench_prints_every_figure(monkeypatch, capsys, tmp_path):
+def patch_bench(monkeypatch, logic):
+    """The model bench with every block measurement stood in for, and the behavioural loop as given."""
     fitted = blocks()
     fitted["ring"].update(cpu_s=1.0)
     fitted["detector"].update(ip_up_ua=13.0, ip_dn_ua=13.0, replica_up_scale=1.0, replica_dn_scale=1.0,
@@ -114,8 +115,12 @@ def test_bench_prints_every_figure(monkeypatch, capsys, tmp_path):
     monkeypatch.setattr(noise, "measure_sources", lambda *args, **kwargs: measured)
     monkeypatch.setattr(noise, "budget", lambda *args, **kwargs: estimate)
     monkeypatch.setattr(bench.current, "settle_run", lambda corner, folder, max_step_s: SETTLE)
-    logic = {"lock_time_us": 1.8, "monitor_alarm_windows": 1.45, "monitor_false_alarms": 0, "cpu_s": 4.0}
-    monkeypatch.setattr(cosim, "loop_figures", lambda params, folder, report: logic)
+    monkeypatch.setattr(cosim, "loop_figures", logic)
+
+
+def test_bench_prints_every_figure(monkeypatch, capsys, tmp_path):
+    patch_bench(monkeypatch, lambda params, folder, report: {"lock_time_us": 1.8, "monitor_alarm_windows": 1.45,
+                                                               "monitor_false_alarms": 0, "cpu_s": 4.0})
     assert bench.main(["--corner", "tt", "--folder", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     for name in ("bandwidth_min_mhz", "bandwidth_max_mhz", "phase_margin_min_deg", "supply_step_error_deg",
@@ -158,3 +163,26 @@ def test_bias_step_that_collapses_at_every_step_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(bench.current, "settle_run", settle_run)
     with pytest.raises(bench.spice.SpiceError, match="collapsed"):
         bench.bias_step("ff", tmp_path)
+
+
+def test_a_loop_that_never_settles_leaves_only_its_own_rows_without_a_figure(monkeypatch, capsys, tmp_path):
+    def never_settles(params, folder, report):
+        raise cosim.CosimError("phase error not within 10 ps for the last 64 cycles")
+
+    patch_bench(monkeypatch, never_settles)
+    assert bench.main(["--corner", "tt", "--folder", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    printed = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    assert "lock and monitor figures not measured: phase error not within 10 ps" in out
+    for name in ("lock_time_us", "monitor_alarm_windows", "monitor_false_alarms"):
+        assert name not in printed
+    assert float(printed["bandwidth_min_mhz"]) > 0
+
+
+def test_a_simulator_failure_in_the_behavioural_loop_still_stops_the_bench(monkeypatch, tmp_path):
+    def fails(params, folder, report):
+        raise spice.SpiceError("ngspice reported: Error: no such vector")
+
+    patch_bench(monkeypatch, fails)
+    with pytest.raises(spice.SpiceError):
+        bench.main(["--corner", "tt", "--folder", str(tmp_path)])
