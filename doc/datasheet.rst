@@ -264,11 +264,10 @@ A write during the Bias step or the band search takes effect as follows.
 Sign-off figures
 ----------------
 
-The table comes from ``signoff sim signoff/lipsq.toml`` of every bench at tt,
-ss and ff (the decks and seeds of ``signoff run``) on the circuits of this
+The table comes from the clean-clone run of .ci/run held to two cores (its
+``signoff run signoff/lipsq.toml``, see CPU time) on the circuits of this
 release, and is written by doc/results_table.py into doc/results.csv, with the
-margin of the rerun with doubled wire loads beside it. The clean-clone
-``signoff run`` gave the same value for every row and corner that it judges. The margin is the
+margin of the rerun with doubled wire loads beside it. The margin is the
 least distance to the limit over the judged corners, negative where the row
 is missed. Rows that are missed stand in signoff/pending with their reasons.
 The jitter and ringsrc noise rows are estimates from simulated sensitivities
@@ -293,9 +292,9 @@ against 2 %. Their figures are in the table below.
      - ff
    * - Jitter at 5.0 GHz (estimate)
      - 4 ps, goal 2 ps
-     - 1.51 ps
-     - 1.74 ps
-     - 1.41 ps
+     - 1.47 ps
+     - 1.70 ps
+     - 1.36 ps
    * - Power in lock
      - goal 5 mW
      - 3.95 mW
@@ -318,10 +317,18 @@ Wire loads doubled
 No block is drawn on this kit, so layout is stood in for by the wire
 estimate, 0.15 fF on every local net, and every row is run again with all of
 those loads doubled (``make wire-doubling``, which sets ``wire`` to 2 through
-``-D wires=doubled``). Both runs are ``signoff sim`` of every bench at tt, ss
-and ff on the same circuits (schematic, and the model fitted to it). Every
-row met at wire 1 is met at wire 2; ringsrc_noise misses at both. The margin is in the row's unit, with its
-share of the limit in parentheses where that makes sense.
+``-D wires=doubled``). Wire 1 is the clean-clone run of .ci/run held to two
+cores, and wire 2 is ``signoff sim`` of every bench at tt, ss and ff with
+``-D wires=doubled`` on the same circuits (schematic, and the model fitted to
+it). In that run the loop bench at ff stopped on a failed operating point of
+its settling deck, so its ff figures come from a rerun of that bench alone
+after the repair that reruns such a deck with 1 GOhm shunts (Design failures,
+section Settling deck's operating point with doubled wire loads). Every row
+met at wire 1 is met at wire 2, and ringsrc_noise misses at both. The lock
+drift at ff rises from 0.43 to 1.64 ps with the wire loads doubled, the
+smallest margin of the table (0.36 ps against 2 ps). The margin is in the
+row's unit, with its share of the limit in parentheses where that makes
+sense.
 
 .. include:: wire_doubling.rst
 
@@ -541,11 +548,10 @@ handover VCTRL, so it owes nothing to the model. Each anchor run ends just
 after the divider edge that it places the reference against. The transistor
 ring needs about 4 ns to settle from its kick, so its anchor run counts from
 one reference period after its first edge, while the fitted ring runs settled
-from the operating point. The figures below are from ``signoff sim
-signoff/lipsq.toml loop`` at each corner, with two benches at once on four
-cores (schematic). At ff the transistor run's step collapsed at 2 ps, and it
-was rerun at 1 ps. The whole bench's CPU time there includes the attempt
-that collapsed.
+from the operating point. The figures below are from the clean-clone run of
+.ci/run held to two cores (schematic). At ff the transistor run's step
+collapsed at 2 ps, and it was rerun at 1.5 ps. The whole bench's CPU time
+there includes the attempt that collapsed.
 
 The whole loop on transistors, with no fitted ring, runs outside the
 sign-off as ``make loop-corners CORNER=tt``: every block from the preset with
@@ -576,24 +582,24 @@ drift over the last ten cycles and 3.50 mW, in 2,582 s of CPU time
    * - Transistor ring against the fit at handover (anchor run)
      - 3.31 MHz
      - 2.30 MHz
-     - 4.15 MHz
+     - 4.28 MHz
    * - Divider lag after the step, first and last cycle
      - 77.9, 15.8 ps
      - 81.2, 30.0 ps
-     - 71.4, 3.3 ps
+     - 72.2, 4.1 ps
    * - VCTRL ripple at fref, and the run's resolution
      - 44 and 345 uV
      - 0.2 and 320 uV
-     - 87 and 337 uV
+     - 82 and 337 uV
    * - Largest time step: transistor run, settling run between edges
      - 2, 20 ps
      - 2, 20 ps
-     - 1, 20 ps
+     - 1.5, 20 ps
    * - CPU time: block measurements with the ring points, settling run,
        transistor run and whole bench
-     - 102, 396, 430, 928 s
-     - 103, 362, 432, 898 s
-     - 108, 404, 799, 1636 s
+     - 61, 377, 436, 874 s
+     - 73, 377, 450, 900 s
+     - 81, 348, 473, 1195 s
 
 The spur in the table above is the larger of the measured ripple and the
 run's resolution (reltol times VCTRL plus vntol) through the oscillator gain,
@@ -761,41 +767,98 @@ high-passed by the loop. The supply adds 0.081, 0.164 and 0.218 ps, and the
 estimate with it is 1.474, 1.709 and 1.378 ps at tt, ss and ff.
 
 The model's sampling is checked against the behavioural loop in ngspice (the
-Verilog-A band oscillator, the merged detector as gate logic, the filter and
-lipsq_ctrl co-simulated). Once the loop has locked, the reference phase is
-swept by a 5 ps sine at six tones from 0.3 to 1.25 times the model's
-bandwidth, and the divider's phase is fitted at each tone. The bench
-``modulation`` (``make model-modulation``) prints both -3 dB points, and the
-own row ``model_modulation`` allows them to differ by 10 %. With the plan's
-loop values the behavioural loop gives 5.90 MHz at 250 MHz and 8.07 MHz at
-312.5 MHz, and the model 6.12 and 7.90 MHz (+3.7 % and -2.0 %).
+Verilog-A band oscillator, the merged detector as gate logic fitted to
+Kpd = Ip/π on 3 ps edges, the filter and lipsq_ctrl co-simulated). Once the
+loop has locked, the reference phase is swept by a 5 ps sine at six tones
+from 0.3 to 1.25 times the model's bandwidth, and the divider's phase is
+fitted at each tone. The oscillator model bounds the time step to 1 ps near
+each rising edge of I, because at the deck's 100 ps step the td-wide detector
+windows gave about 10 % too much charge. The bench ``modulation`` (``make
+model-modulation``) prints both -3 dB points, and the own row
+``model_modulation`` allows them to differ by 10 %. With the plan's loop
+values the behavioural loop gives 6.15 MHz at 250 MHz and 7.96 MHz at
+312.5 MHz, and the model 6.12 and 7.90 MHz (-0.5 % and -0.7 %, clean-clone
+run held to two cores).
 
 CPU time
 --------
 
-The sign-off runs its benches on half the cores (``SIGNOFF_JOBS``), because
-each bench runs up to two simulations at once. With every core busy a loop
-transistor run took 918 to 939 s of CPU time, and 590 s in a run on four
-jobs, but the clean-clone run on four jobs took 1081 s for it. Every bench
-runs each of its decks itself, in its own folder. The co-simulated logic is
-built by ``make logic-library`` before the sign-off, as the Verilog-A models
-are, and the logic, model and modulation benches refuse a library that is
-missing or older than its sources.
+CI aims at 30 minutes and must finish within 120, and a machine may have only
+2 cores, so the whole of .ci/run must stay under 170 CPU-minutes and finish
+within 105 minutes when held to two cores. Every bench runs each of its decks
+itself, in its own folder, and no bench reads what another bench or an
+earlier run wrote. The co-simulated logic is built by ``make
+logic-library`` before the sign-off, as the Verilog-A models are, and the
+logic, model and modulation benches refuse a library that is missing or
+older than its sources. The sign-off runs its benches on half the cores of a
+larger machine and on both cores of a 2-core one (``SIGNOFF_JOBS``), because
+each bench runs up to two simulations at once.
 
-The clean-clone run of .ci/run on the release's circuits took 61 minutes of
-wall time and 203 CPU-minutes (user and system time of every process) on 8
-cores, the four planted faults included, and ended in SIGNOFF OPEN. Its
-benches took, in CPU-minutes at tt, ss and ff: loop 32.7, 32.9 and 40.7,
-model 6.3, 6.6 and 6.7, ring 5.8, 4.8 and 8.0, quadrature 4.8, 4.5 and 4.8,
-logic 5.7 and modulation 2.4. The planted detector fault reran the model
-bench in 5.2, 4.7 and 4.4 CPU-minutes. That run still kept a cache of
-ngspice outputs, from which the fault's unchanged ring runs and the loop
-benches' repeated ring and detector runs were taken at no CPU time, so a run
-without it costs more than these figures. The loop benches set the wall time: the sign-off started them 8
-minutes in, after the first ring and model runs, and the one at ff ran 40
-minutes of the 49 that the benches took. The same transistor run of the loop cost between 590 and
-1081 s of CPU time in different runs on this machine, so these figures move
-by that much from run to run.
+A clean clone of the release's circuits ran .ci/run held to two cores
+(``taskset -c 0,1 bash .ci/run``, with an empty HOME and CI=true, so that
+nproc said 2 and the sign-off ran two jobs) in 64.8 minutes of wall time and
+115.9 CPU-minutes (user and system time of every process, 113.8 and 2.1).
+The doubled-wire run of ``make wire-doubling`` ran beside it on the other six
+cores for its first 21 minutes, and a rerun of its ff loop bench on four of
+them for 20 minutes later on. The spec items took 51 minutes and the five
+planted faults 13. The table gives each bench's CPU time in that run, as the
+bench printed it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (CPU-minutes)
+     - tt
+     - ss
+     - ff
+   * - loop: block measurements, settling run, transistor run
+     - 1.0, 6.3, 7.3
+     - 1.2, 6.3, 7.5
+     - 1.4, 5.8, 7.9
+   * - loop, whole bench
+     - 14.6
+     - 15.0
+     - 19.9
+   * - model (jitter runs 0.7 to 0.9, behavioural loop 1.2 to 1.5)
+     - 3.7
+     - 3.5
+     - 3.8
+   * - ring
+     - 4.5
+     - 3.9
+     - 5.0
+   * - quadrature
+     - 2.5
+     - 2.3
+     - 2.7
+   * - logic (55 cases, no corner)
+     - 4.0
+     - -
+     - -
+   * - modulation (12 tones, no corner)
+     - 3.2
+     - -
+     - -
+   * - fault ring_tap_load (quadrature bench)
+     - 2.8
+     - 2.5
+     - 3.2
+   * - faults logic_farther_code and logic_watchdog (logic bench)
+     - 4.2, 3.9
+     - -
+     - -
+
+At ff the transistor run's step collapsed at 2 ps and it was rerun at 1.5 ps,
+so its figure includes the attempt that collapsed. In that run the planted
+detector fault stopped the model bench at the behavioural loop's gate fit,
+after the bandwidth figures, so the fault was not caught and the run ended in
+SIGNOFF FAIL. The model bench now leaves only the lock and monitor rows
+without a figure when the behavioural loop's gates can't represent the
+detector or the loop never settles, and the fault's model runs at tt, ss and
+ff (``signoff sim`` on a patched copy) gave bandwidth_min_mhz 3.55, 3.13 and
+4.45 MHz against 6. The whole .ci/run was not repeated after that change. The
+same deck's CPU time moves by up to a third between runs with the load of the
+machine, so these figures move with it.
 
 Blocks
 ------

@@ -708,10 +708,27 @@ and the four ``reference_gap_*`` cases) fail on the first logic.
      - tests/test_setup.py, tests/test_logic.py, tests/test_modulation.py,
        and reading.
    * - 69
-     - ROW69
+     - The runs took 203 to 218 CPU-minutes, the loop bench 111 of them (33,
+       33 and 41 at tt, ss and ff), and the same transistor run cost 590 to
+       1081 s. ngspice's statistics then showed every step of both loop decks
+       at the 2 ps largest step, 2.25 Newton iterations a step in the
+       settling deck and 3.5 in the transistor deck, and device evaluation
+       about 90 % of the time. A larger step made Newton fail at an edge, but
+       between edges the settling deck is quiet.
      - critical
-     - FIX69
-     - COVER69
+     - The loop bench measures only the nominal blocks that it uses. The
+       settling run steps at 20 ps between edges and 1.5 ps through every
+       divider and reference edge and the detector windows after it, bounded
+       by the fitted ring and a step guard on REFCLK, the buffered reference
+       and PD_EN, and runs 96 cycles, because its tail relaxes with about
+       210 ns. Each anchor run ends just after the edge that it places. The
+       transistor run keeps ten cycles in lock and twelve after the step, and
+       tries 1.5 ps before 1 ps when its step collapses. The logic bench runs
+       the long reference gaps in Icarus. A clean clone's .ci/run held to two
+       cores took 64.8 minutes and 115.9 CPU-minutes, the loop bench 14.6,
+       15.0 and 19.9 of them.
+     - The datasheet's section CPU time, from that run, and each bench's own
+       CPU figure.
    * - 75
      - Once the behavioural detector ran at the model's gain, the bench
        ``modulation`` gave -9.7 % and -12.9 % where it had given +3.7 % and

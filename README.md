@@ -52,18 +52,18 @@ row is judged at fewer corners.
 | bandwidth_low | at least 6.0 MHz | 7.563 | 6.59 | 7.785 | 0.59 MHz | 0.371 MHz | model bench, model fitted to the schematic |
 | bandwidth_high | at most 10.0 MHz | 9.513 | 8.295 | 9.348 | 0.487 MHz | 0.826 MHz | model bench, model fitted to the schematic |
 | phase_margin | at least 55.0 deg | 67.94 | 67.07 | 66.65 | 11.65 deg | 11.54 deg | model bench, model fitted to the schematic |
-| jitter | at most 4.0 ps | - | 1.7396 | - | 2.26 ps | 2.255 ps | model bench, model fitted to the schematic, estimate |
-| lock_time | at most 3.0 us | 1.96 | 1.808 | 1.864 | 1.04 us | 1.184 us | model bench, model fitted to the schematic |
+| jitter | at most 4.0 ps | - | 1.7015 | - | 2.298 ps | 2.291 ps | model bench, model fitted to the schematic, estimate |
+| lock_time | at most 3.0 us | 1.612 | 1.844 | 1.852 | 1.148 us | 1.18 us | model bench, model fitted to the schematic |
 | monitor_alarm | at most 2 | 1.45 | 1.45 | 1.45 | 0.55 | 0.55 | model bench, model fitted to the schematic |
 | monitor_quiet | at most 0 | 0.0 | 0.0 | 0.0 | 0 | 0 | model bench, model fitted to the schematic |
 | quadrature_error | at most 4.0 deg | 1.4808 | 1.5412 | 1.4464 | 2.459 deg | 2.452 deg | quadrature bench, 20 mismatch seeds, schematic |
-| reference_spur | at most -35.0 dBc | -51.08 | -53.34 | -49.88 | 14.88 dBc | 14.87 dBc | loop bench, transistor run of every block (schematic) |
-| power | at most 20.0 mW | 3.954 | - | - | 16.05 mW | 16.02 mW | loop bench, transistor run of every block (schematic) |
-| lock_typical | at most 2.0 ps | 0.6268 | - | - | 1.373 ps | 1.111 ps | loop bench, settling run (fitted ring and dividers, other blocks schematic) |
-| lock_corners | at most 2.0 ps | 0.6268 | 0.6177 | 1.3503 | 0.6497 ps | 1.003 ps | loop bench, settling run (fitted ring and dividers, other blocks schematic) |
-| model_agreement | at most 20.0 % | 5.04 | 11.11 | 15.1 | 4.9 % | 3.86 % | loop bench, model against the transistor run |
+| reference_spur | at most -35.0 dBc | -51.08 | -53.34 | -49.88 | 14.88 dBc | 14.88 dBc | loop bench, transistor run of every block (schematic), upper bound at the run's resolution |
+| power | at most 20.0 mW | 3.9537 | - | - | 16.05 mW | 16.02 mW | loop bench, transistor run of every block (schematic) |
+| lock_typical | at most 2.0 ps | 0.612 | - | - | 1.388 ps | 1.323 ps | loop bench, settling run (fitted ring and dividers, other blocks schematic) |
+| lock_corners | at most 2.0 ps | 0.612 | 0.5318 | 0.425 | 1.388 ps | 0.3628 ps | loop bench, settling run (fitted ring and dividers, other blocks schematic) |
+| model_agreement | at most 20.0 % | 4.12 | 1.06 | 6.07 | 13.93 % | 15.72 % | loop bench, model against the transistor run |
 | logic_bench | at most 0 | 0.0 | - | - | 0 | 0 | logic bench, RTL around the behavioural loop |
-| logic_cases | at least 6 | 18.0 | - | - | 12 | 12 | logic bench, RTL around the behavioural loop |
+| logic_cases | at least 6 | 55.0 | - | - | 49 | 49 | logic bench, RTL around the behavioural loop |
 | logic_reset | at most 0 | 0.0 | - | - | 0 | 0 | logic bench, RTL around the behavioural loop |
 | setup_slack | at least 0.0 ns | no figure | - | - | no figure | no figure at tt | flow bench |
 | hold_slack | at least 0.0 ns | no figure | - | - | no figure | no figure at tt | flow bench |
@@ -77,23 +77,33 @@ row is judged at fewer corners.
 | ring_start | at most 0 | 0.0 | 0.0 | 0.0 | 0 | 0 | ring bench, schematic |
 | ringsrc_noise | at most -90.0 dBc/Hz | -85.5038 | -85.6535 | -85.1004 | -4.9 dBc/Hz | -4.881 dBc/Hz | model bench, model fitted to the schematic, estimate |
 | detector_current_spread | at most 10.0 % | 1.82 | 4.64 | 1.37 | 5.36 % | 5.35 % | model bench, model fitted to the schematic |
-| supply_step | at most 45.0 deg | 7.53 | 17.65 | 21.0 | 24 deg | 24.24 deg | model bench, model fitted to the schematic |
-| model_modulation | at most 10.0 % | 3.72 | - | - | 6.28 % | 6.28 % | modulation bench, model against the behavioural loop |
+| supply_step | at most 45.0 deg | 7.52 | 17.64 | 21.0 | 24 deg | 24.24 deg | model bench, model fitted to the schematic |
+| model_modulation | at most 10.0 % | 0.71 | - | - | 9.29 % | 9.29 % | modulation bench, model against the behavioural loop |
 | count_error | at most 0 | 0.0 | 0.0 | 0.0 | 0 | 0 | loop bench, transistor run of every block (schematic) |
 | division_error | at most 0 | 0.0 | 0.0 | 0.0 | 0 | 0 | loop bench, transistor run of every block (schematic) |
 | correction_sign | at least 1 | 1.0 | 1.0 | 1.0 | 0 | 0 | loop bench, transistor run of every block (schematic) |
 <!-- end of results -->
 
 Still open, with their figures in signoff/pending: the current noise of
-ringsrc and bias (about -85.5 dBc/Hz against -90), the bandwidth's margin
-against the model's own error, the detector's mismatch and the spread of Ip
-over the control window, two crossings of the specification's ranges (slow
-process with fast passives, where ringsrc runs out of headroom, and the supply
-step at fast process with slow passives), the OpenROAD flow of the logic,
-fractional-N and the datasheet plots. Every row met at wire 1 is also met with
-the wire loads doubled. The clean-clone run of .ci/run ended in SIGNOFF OPEN
-with all four planted faults caught, in 61 minutes and 203 CPU-minutes on 8
-cores, just over the aims of 60 minutes and about 200 CPU-minutes.
+ringsrc and bias (about -85.5 dBc/Hz against -90), the mismatch of the
+coarse reference and of the detector's replica, the oscillator gain at the
+control window's ends and the bandwidth ledger that rests on them, the supply
+pushing's step response, the hold ledger's span, two crossings of the
+specification's ranges (slow process with fast passives, where ringsrc runs
+out of headroom, and the supply step at fast process with slow passives), the
+OpenROAD flow of the logic, fractional-N and the datasheet plots. Every row
+met at wire 1 is also met with the wire loads doubled. The reference spur is
+an upper bound, the larger of the measured ripple and the run's resolution
+through the oscillator gain.
+
+The table comes from a clean clone's .ci/run held to two cores, which took
+64.8 minutes and 115.9 CPU-minutes against the limits of 105 minutes and 170
+CPU-minutes (CI aims at 30 minutes). Its spec items ended in SIGNOFF OPEN
+(31 of 36 items, the five misses listed), but one of the five planted faults,
+the detector window, stopped the model bench before its bandwidth figure
+counted, so that run ended in SIGNOFF FAIL. The model bench was mended after
+it, and the fault's model runs alone give 3.55, 3.13 and 4.45 MHz against the
+6 MHz row. The datasheet's section CPU time gives each bench's share.
 
 ![Lock at tt](doc/plots/lock_transient.png)
 
