@@ -856,7 +856,10 @@ SIGNOFF FAIL. The model bench now leaves only the lock and monitor rows
 without a figure when the behavioural loop's gates can't represent the
 detector or the loop never settles, and the fault's model runs at tt, ss and
 ff (``signoff sim`` on a patched copy) gave bandwidth_min_mhz 3.55, 3.13 and
-4.45 MHz against 6. The whole .ci/run was not repeated after that change. The
+4.45 MHz against 6. A clean clone of the mended release then ran .ci/run on
+8 cores (four sign-off jobs) in 31.9 minutes and 112.0 CPU-minutes, ended in
+SIGNOFF OPEN with all five planted faults caught (356 s for the faults), and
+gave the same figures as the table. It was not repeated held to two cores. The
 same deck's CPU time moves by up to a third between runs with the load of the
 machine, so these figures move with it.
 

@@ -103,7 +103,10 @@ CPU-minutes (CI aims at 30 minutes). Its spec items ended in SIGNOFF OPEN
 the detector window, stopped the model bench before its bandwidth figure
 counted, so that run ended in SIGNOFF FAIL. The model bench was mended after
 it, and the fault's model runs alone give 3.55, 3.13 and 4.45 MHz against the
-6 MHz row. The datasheet's section CPU time gives each bench's share.
+6 MHz row. A clean clone of the mended main then ran .ci/run on 8 cores in
+31.9 minutes and 112.0 CPU-minutes and ended in SIGNOFF OPEN, with all five
+planted faults caught. The datasheet's section CPU time gives each bench's
+share.
 
 ![Lock at tt](doc/plots/lock_transient.png)
 
