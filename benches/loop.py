@@ -145,17 +145,6 @@ class Runner:
         return fallback.read_wave(self.folder / name, columns)
 
 
-def loop_blocks(corner, ring, detection):
-    """Blocks of the loop model: the ring and detector as measured, the filter as placed at the corner."""
-    header = spice.header(corner)
-    rscale = fit.header_parameter(header, "rscale")
-    cscale = fit.header_parameter(header, "cscale")
-    r, c1, c2 = fit.filter_values(spice.netlist(fallback.CELLS), rscale, cscale)
-    at_replica = fit.detector_at_replica(detection, ring["unit_up_a"], ring["unit_dn_a"])
-    return {"ring": ring, "detector": at_replica, "r_ohm": r, "c1_f": c1, "c2_f": c2,
-            "rscale": rscale, "cscale": cscale}
-
-
 def children_cpu_s():
     """CPU time of every simulator run of the bench, the block measurements too."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -236,7 +225,7 @@ def main(argv=None):
                 for index, offset in enumerate(FIT_OFFSETS_V)]
         points = [job.result() for job in jobs]
         detection = sweep.result()
-    blocks = loop_blocks(args.corner, ring, detection)
+    blocks = model_bench.assemble_blocks(args.corner, ring, detection)
     runner.add_cpu("blocks", ring["cpu_s"] + detection["cpu_s"])
     preset, gain = fallback.solve_preset(points, TARGET_HZ)
     if not fallback.WINDOW[0] <= preset <= fallback.WINDOW[1]:

@@ -28,23 +28,28 @@ COSIM_SHARPNESS = 400.0
 COSIM_METHOD = "trap"
 
 
-def measure_blocks(corner, folder):
-    """Ring, detector and filter of the corner, measured and fitted."""
+def assemble_blocks(corner, ring, detection):
+    """Blocks of the loop model: the ring and detector as measured, the filter as placed at the corner."""
     header = spice.header(corner)
     rscale = fit.header_parameter(header, "rscale")
     cscale = fit.header_parameter(header, "cscale")
     r, c1, c2 = fit.filter_values(spice.netlist(CELLS), rscale, cscale)
+    at_replica = fit.detector_at_replica(detection, ring["unit_up_a"], ring["unit_dn_a"])
+    return {"ring": ring, "detector": at_replica, "r_ohm": r, "c1_f": c1, "c2_f": c2,
+            "rscale": rscale, "cscale": cscale}
 
+
+def measure_blocks(corner, folder):
+    """Ring, detector and filter of the corner, measured and fitted."""
     print(f"model {corner}: ring band search, gain and pushing", flush=True)
     others = [DIVIDE * fref for fref in REFERENCES_HZ if abs(DIVIDE * fref - fit.TARGET_HZ) >= 1.0]
     ring = fit.measure_ring(corner, folder / "ring", other_targets_hz=others)
     print(f"model {corner}: detector skew sweep and leakage", flush=True)
     before = children_cpu_s()
     figures = detector.measure(corner, folder / "detector")
-    at_replica = fit.detector_at_replica(figures, ring["unit_up_a"], ring["unit_dn_a"])
-    at_replica.update(leakage_na=figures["leakage_na"], cpu_s=children_cpu_s() - before)
-    return {"ring": ring, "detector": at_replica, "r_ohm": r, "c1_f": c1, "c2_f": c2,
-            "rscale": rscale, "cscale": cscale}
+    blocks = assemble_blocks(corner, ring, figures)
+    blocks["detector"].update(leakage_na=figures["leakage_na"], cpu_s=children_cpu_s() - before)
+    return blocks
 
 
 def children_cpu_s():

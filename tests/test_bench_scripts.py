@@ -48,15 +48,15 @@ def test_anchor_run_ends_one_period_after_its_start(kind, start_s):
     assert rising[-1] >= runner.deck["stop_s"] - 3.2e-9
 
 
-def test_loop_blocks_take_the_filter_and_scale_the_detector():
-    loop = importlib.import_module("benches.loop")
+def test_blocks_take_the_filter_and_scale_the_detector():
+    model_bench = importlib.import_module("benches.model")
     ring = {"unit_up_a": 26e-6, "unit_dn_a": 13e-6}
     detection = {"ip_up_ua": 13.0, "ip_dn_ua": 12.0, "td_ps": 15.0, "kpd_a_per_rad": 4e-6}
-    blocks = loop.loop_blocks("tt", ring, detection)
+    blocks = model_bench.assemble_blocks("tt", ring, detection)
     assert blocks["detector"]["ip_ua"] == pytest.approx((26.0 + 12.0) / 2)
     assert (blocks["r_ohm"], blocks["c1_f"], blocks["c2_f"]) == pytest.approx((4.6e3, 36e-12, 1.2e-12))
     with pytest.raises(ValueError):
-        loop.loop_blocks("tt", ring, {key: value for key, value in detection.items() if key != "td_ps"})
+        model_bench.assemble_blocks("tt", ring, {key: value for key, value in detection.items() if key != "td_ps"})
 
 
 def fake_runs(monkeypatch, loop, failures):
