@@ -602,3 +602,17 @@ operating point and ran at 20 ps. The loop bench now reruns a settling deck
 whose operating point fails with those shunts, as the ring and quadrature
 benches do, and keeps them for the later settling decks of that run. The
 transistor deck always carries them.
+
+Model bench stopped by a detector that its gates could not represent
+---------------------------------------------------------------------
+
+In the clean-clone run held to two cores the planted detector fault (a slow
+UP window, Kpd down to 45 % and td to 4.3 ps at tt) made the behavioural
+loop's gate fit fail at tt and ss ("no gate delay ... gives td = 4.26 ps"),
+and at ff the loop never settled within 10 ps. The model bench exited 1
+after it had printed the bandwidth, so the sign-off took no figure from it,
+the fault was not caught and the run ended in SIGNOFF FAIL. The behavioural
+loop's figures are now the only ones left out when that happens, so their
+rows fail for want of a figure while the bandwidth rows keep theirs, and a
+simulator error still stops the bench. On a patched copy the fault then
+gave bandwidth_min_mhz 3.55, 3.13 and 4.45 MHz at tt, ss and ff.
