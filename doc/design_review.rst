@@ -834,3 +834,107 @@ which passes on both because the check that row 74 removes never acted.
      - Icarus cases ``stopped_under_hold_64`` (CAL_FAIL within 68 cycles)
        and ``stopped_under_hold``, behavioural-loop case
        ``stopped_in_lock``.
+
+Review of the coarse reference
+------------------------------
+
+The plan for the coarse reference (Oscillator core, section Coarse
+reference under mismatch) went to one reviewer with only the specification,
+the plan of the whole design and its first text. The reviewer built one
+instance of it on the kit and ran it in ngspice. The plan was then fixed
+as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 76
+     - With no current the reference voltage is 0 V, Pc is off and the
+       amplifier sees no error, and its ``nmos_slvt`` input pair cannot
+       conduct with both inputs at 0 V. EN low lifts the gate line into
+       exactly this state: the coarse copy carried 0 to 0.002 mA at 102 ns
+       at tt, ss and ff, against 2.2 to 2.8 mA settled, and a 600 µA pulse
+       into Nv did not start it.
+     - high
+     - A start-up pull-down on the gate line, released by the voltage of
+       Rref, and a ``pmos_slvt`` input pair that conducts at 0 V.
+     - Ring bench starts from a supply ramp and from BIAS_EN rising, and
+       the Bias step over 20 seeds.
+   * - 77
+     - The planned 1.8 % left out the positive feedback through Nv (more
+       current raises its gate-source voltage, a gain of 1.29 to 1.44 on
+       the offsets of that side), the copy Pn and the second device of the
+       input pair. One-sigma runs gave 2.49 % at -40 °C from bias alone.
+       A true 1.8 % fails the 20-seed row in 42 % of seed sets.
+     - high
+     - Aim at a true 1.45 % for IRING, count every device and the gain
+       through Nv, and degenerate Pc and Pn with 0.1 V in resistors
+       (1.81 % down to 0.70 % for the three mirror devices in the
+       reviewer's runs).
+     - Ring bench iring_sigma over 20 seeds.
+   * - 78
+     - VMID from the reference's divider moves by -27 to +32 mV over
+       process and -18 to +25 mV over the passives, so the narrow side of
+       the 0.20 to 0.45 V window keeps 6.9 % of fine range against 14 %.
+     - high
+     - VMID stays the divider of VDD until the follower headroom of
+       ``ringsrc`` allows a reference-derived VMID. The supply pushing of
+       finding 52 stays open.
+     - Not covered yet, listed as supply_pushing in ``signoff/pending``.
+   * - 79
+     - With VMID on the same divider the fine path takes 0.607 of the
+       reference's tilt back, so +4 % of IRING needs +10.2 % from Nv, and
+       Nv at 20 to 30 µA a fin leaves Pn 0.07 to 0.10 V at 0.665 V. The
+       tilt also follows the passives, by 1.0 to 1.3 % of drift.
+     - high
+     - VMID off the divider (row 78). Nv above its zero-temperature-
+       coefficient density within Pn's headroom, with a small density-ratio
+       current for the rest, and the tilt run at both passive crossings.
+     - Ring bench temperature_drift_pct at three sigma; crossing runs.
+   * - 80
+     - Mirror offsets left a tilt sigma of 0.54 % from bias alone, so three
+       sigma takes 1.0 to 1.8 % of the 1.7 % drift row.
+     - medium
+     - Degeneration, which cut the tilt sigma of the mirror devices from
+       0.56 to 0.12 % in the reviewer's runs.
+     - Ring bench tilt_sigma over 20 seeds.
+   * - 81
+     - The switch that shorts the filter resistor had 190 to 350 Ohm, 22 to
+       33 ns with 96 pF. A boost tail behind the input pair added no
+       current, and three time constants leave 5 %. The step ended 2.8 to
+       10.5 % short at 102.4 ns.
+     - medium
+     - A switch of about 30 Ohm, a boost that pulls the gate line directly,
+       and 5.3 time constants after it lets go.
+     - Ring bench bias_settle at the mean plus three sample sigmas.
+   * - 82
+     - An ``nmos_slvt`` input pair at the reference voltage left its tail
+       51 to 125 mV, and a reference of 0.3 V or more at every corner left
+       Pc 0.25 V at ss, -40 °C, 0.665 V and rscale 0.8.
+     - medium
+     - A ``pmos_slvt`` input stage comparing taps near 0.15 V.
+     - Ring bench at ss and the crossing runs.
+   * - 83
+     - With the filter resistor open the loop ran at several GHz and
+       peaked 9.4 dB at ff, -40 °C, cscale 0.8.
+     - medium
+     - 2 pF on the amplifier output.
+     - Bias step transients at the three corners (ring bench).
+   * - 84
+     - Nv's voltage follows its own 1/rscale current, so the coarse current
+       rises 35.5 % at rscale 0.8 and 44 % with three sigma, not 25 %.
+     - medium
+     - Headroom shown at that current.
+     - ``make crossings`` at slow process with fast passives.
+   * - 85
+     - Pc and Nv alone draw 1.18 mA, and an amplifier that meets the time
+       constant brings bias to about 1.15 mW at tt.
+     - low
+     - Degeneration lets Pc carry less current for the same error, and the
+       power is measured.
+     - Loop bench power_mw.

@@ -42,6 +42,114 @@ start-up and the Bias step at every corner. The mismatch of the coarse
 reference and the supply pushing of the present bias are open findings of
 the design review (findings 49 and 52 of the review of the corners).
 
+Coarse reference under mismatch
+-------------------------------
+
+This section is the plan for the coarse reference that replaces the
+threshold-step reference of ``bias``. A first version was reviewed as an
+architecture change, and design review rows 76 to 85 hold what the review
+found. The plan below carries the fixes.
+
+Errors to beat
+~~~~~~~~~~~~~~
+
+A threshold offset δ on one device of a mirror moves the copied current by
+δ·gm/I. For ``pmos_lvt`` at l = 80 nm, gm/I falls from 13.4 to 8.9 /V at
+2.5 µA a fin and from 9.6 to 6.4 /V at 5 µA a fin between -40 and 125 °C
+(DC runs at tt), so a mirror offset also tilts the current by about a third
+of its error at -40 °C. At a fixed current the error of one device hardly
+depends on its density, about 0.32/√(I/µA) in moderate or strong inversion.
+One-sigma runs on each device at tt put the present bias at 28.6 % (-40 °C)
+and 21.9 % (125 °C) of IRING and a 7.1 % tilt, mainly from the 8- and
+14-fin reference pair and its 8-fin mirror. ``ringsrc`` alone gives 1.7 %
+and 1.2 % of IRING and a 0.51 % tilt.
+
+A 20-seed sample sigma passes a row at the budget over 1.37 in 95 % of seed
+sets only if the true sigma is 1.45 % or less for IRING, so the design aims
+at that, with about 1.0 % from ``bias`` and 1.0 % from ``ringsrc``.
+
+Reference
+~~~~~~~~~
+
+The reference voltage is the gate-source voltage of an ``nmos_lvt`` diode
+Nv in strong inversion, fed by a degenerated copy Pn of the coarse current.
+A single-stage amplifier with a ``pmos_slvt`` input pair compares a tap of
+Nv's divider with a tap of Rref, both near 0.15 V, and drives the gate line
+ahead of the coarse filter. Its input pair conducts with both inputs at
+0 V. Pc, a ``pmos_lvt`` l = 80 nm device on the gate line at the density of
+the ``ringsrc`` copies, carries the current of Rref, so the coarse current
+is VGS(Nv)·k/Rref and follows the resistor as before. A 2 pF capacitor on
+the amplifier output sets the loop's dominant pole once the filter
+resistor is open.
+
+Pc and Pn carry 0.1 V across source resistors. The resistors carry no
+mismatch and scale with rscale while the current scales with 1/rscale, so
+the drop is the same at every passive corner. The drop cuts a device's
+error per volt of offset from gm/I to 1/(0.1 V + I/gm), about 2.4 times,
+and its temperature change about three times. More current into Nv raises
+VGS(Nv) and so the reference, which multiplies the offsets on that side by
+about 1.35, and the sizes count it. Bias draws at most 1 mW.
+
+Start-up
+~~~~~~~~
+
+With no current VREF is 0 V and the loop sees no error, so a zero-current
+state exists and EN low puts the block in it. A start-up pull-down on the
+gate line acts while the tap of Rref is under about half its value and is
+released by that voltage, never by a timer, so every supply ramp and every
+BIAS_EN rising leaves it.
+
+Temperature
+~~~~~~~~~~~
+
+Nv runs above its zero-temperature-coefficient density (about 10 µA a fin
+at tt), so its gate-source voltage rises with temperature. Its density is
+chosen for the nominal drift, within the drain voltage that Pn keeps at
+0.665 V. What that density cannot give comes from a small current set by
+the density ratio of two matched devices in moderate inversion, summed into
+Rref. No device that sets the tilt is off or below threshold, and the tilt
+is run at both passive crossings, because Nv's density follows 1/rscale.
+
+Degeneration leaves the tilt's sigma at about 0.3 of the mirror errors
+that remain, mainly in ``ringsrc``. The tilt_sigma row may stay open with
+its figure.
+
+VMID
+~~~~
+
+VMID stays the divider of VDD in this change. A VMID from the reference
+moves by -27 to +32 mV over process and by -18 to +25 mV over the passive
+spread, and the window's top at 0.665 V has no room for a rise at the slow
+process, so it waits for the follower headroom of ``ringsrc``. The supply
+pushing of finding 52 stays open.
+
+Bias step
+~~~~~~~~~
+
+During the Bias step the coarse filter resistor is shorted by a switch of
+about 30 Ohm, so its R·C stays under 3 ns, and the loop settles the 80 pF
+(times cscale) capacitor with that capacitor as its dominant pole and a
+time constant of 12 ns or less at every corner. The start-up pull-down also
+slews the gate line from VDD, and it lets go once the tap of Rref passes
+its threshold, well ahead of the step's end. After that the same devices
+settle the gate line as hold it after the step, and at least 5.3 time
+constants (0.5 %) must pass before the step ends at every seed.
+
+Headroom
+~~~~~~~~
+
+Pc has VDD less the Rref voltage and its 0.1 V drop across it. At rscale
+0.8 the coarse current rises about 35 % (Nv's voltage rises with its own
+current), 44 % with three sigma of mismatch, so ``ringsrc``'s headroom is
+shown at that current in the crossing runs.
+
+Checks
+~~~~~~
+
+The ring bench judges IRING's and the tilt's sigma over 20 seeds and every
+range, drift, hold and Bias-step row at three sample sigmas. The crossings
+rerun ``make crossings`` at both passive crossings.
+
 The first oscillator
 --------------------
 
