@@ -5,9 +5,9 @@ from pathlib import Path
 
 import numpy as np
 
-from lipsq import measure, spice
+from lipsq import measure, mismatch, spice
+from lipsq.mismatch import SIGMA_ONE_FIN_V, subcircuits
 
-SIGMA_ONE_FIN_V = 0.015
 LOAD = "10f"
 VCTRL_OHM = 100
 # Codes and enables come from logic outputs of about 1 kohm.
@@ -51,97 +51,16 @@ PORTS = {
 }
 
 
-class Subcircuit:
-    def __init__(self, name, ports, lines):
-        self.name = name
-        self.ports = ports
-        self.lines = lines
-
-    def devices(self):
-        """Index and fin count of every device line."""
-        found = []
-        for index, line in enumerate(self.lines):
-            first = line.split()[0].upper()
-            if first.startswith(("M", "X")):
-                raise ValueError(f"{self.name}: {line.split()[0]} takes no per-instance mismatch here")
-            if not first.startswith("N"):
-                continue
-            if re.search(r"\bdelvtrand\s*=", line, re.IGNORECASE):
-                raise ValueError(f"{self.name}: {line.split()[0]} already sets delvtrand")
-            fins = re.search(r"\bnfin\s*=\s*(\d+)\b", line, re.IGNORECASE)
-            if not fins or int(fins.group(1)) < 1:
-                raise ValueError(f"{self.name}: {line.split()[0]} has no numeric fin count")
-            found.append((index, int(fins.group(1))))
-        return found
-
-    def copy(self, name, offsets):
-        """Text of the subcircuit under a new name, each device's threshold offset in volts."""
-        devices = self.devices()
-        if len(offsets) != len(devices):
-            raise ValueError(f"{self.name}: {len(offsets)} offsets for {len(devices)} devices")
-        lines = list(self.lines)
-        for (index, _), offset in zip(devices, offsets):
-            lines[index] = f"{lines[index]} delvtrand={offset:.6e}"
-        return "\n".join([f".subckt {name} {' '.join(self.ports)}", *lines, f".ends {name}"])
-
-
-def subcircuits(text):
-    """Subcircuits of a netlist by lower-case name, comments dropped and continuations joined."""
-    joined = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not joined:
-                raise ValueError("netlist starts with a continuation line")
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line)
-    found, current = {}, None
-    for line in joined:
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if current is not None:
-                raise ValueError(f"subcircuit {current.name} has no .ends")
-            ports = [word for word in words[2:] if "=" not in word]
-            current = Subcircuit(words[1].lower(), ports, [])
-        elif keyword == ".ends":
-            if current is None:
-                raise ValueError(".ends without .subckt")
-            found[current.name] = current
-            current = None
-        elif current is not None:
-            current.lines.append(line)
-    if current is not None:
-        raise ValueError(f"subcircuit {current.name} has no .ends")
-    return found
-
-
 def draw(seed, cells, scope="all"):
-    """Threshold offsets of every device of one copy, by instance, from the copy's own seed.
-
-    Every device is drawn whatever the scope, so a scope keeps the same values
-    on the devices that it leaves on.
-    """
+    """Threshold offsets of every device of one copy, by instance, from the copy's own seed."""
     if scope not in SCOPES:
         raise ValueError(f"unknown mismatch scope {scope!r}")
-    rng = np.random.default_rng(seed)
-    offsets = {}
-    for instance, cell in INSTANCES:
-        fins = np.array([count for _, count in cells[cell].devices()], dtype=float)
-        values = rng.standard_normal(fins.size) * SIGMA_ONE_FIN_V / np.sqrt(fins)
-        offsets[instance] = values if cell in SCOPES[scope] else np.zeros(fins.size)
-    return offsets
+    return mismatch.draw(seed, cells, INSTANCES, SCOPES[scope])
 
 
 def connect(cell, ports, tap=None):
     nets = PORTS.get(cell, {"VDD": "VDD", "VSS": "VSS", "IN": f"p{tap}", "OUT": f"o{tap}"})
-    unknown = [port for port in ports if port.upper() not in nets]
-    if unknown:
-        raise ValueError(f"{cell} has ports {unknown} that the quadrature deck does not drive")
-    return " ".join(nets[port.upper()] for port in ports)
+    return mismatch.connect(cell, ports, nets, "quadrature deck")
 
 
 def copy_text(name, cells, offsets):
@@ -159,12 +78,10 @@ def copy_text(name, cells, offsets):
     # give every instance its own devices
     for instance, cell in INSTANCES:
         tap = int(instance[4:]) if cell == "clkbuf" else None
-        values = offsets[instance]
-        if np.any(values != 0):
-            local = f"{cell}_{name}_{instance[1:].lower()}"
-            definitions.append(cells[cell].copy(local, values))
-        else:
-            local = cells[cell].name
+        definition, local = mismatch.local_cell(cells, cell, f"{cell}_{name}_{instance[1:].lower()}",
+                                                offsets[instance])
+        if definition:
+            definitions.append(definition)
         lines.append(f"{instance} {connect(cell, cells[cell].ports, tap)} {local}")
 
     # load every buffer alike, and the nets between blocks with wire
@@ -249,23 +166,8 @@ def read_waves(folder, parts):
 
 def read_state(path, copy):
     """Node voltages of one copy at the last point of an ASCII raw file, keyed without the copy's prefix."""
-    path = Path(path)
-    if not path.is_file():
-        raise spice.SpiceError(f"no state written in {path.parent}")
-    lines = path.read_text().splitlines()
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split()[-1])
-        start = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-    except (StopIteration, ValueError) as error:
-        raise spice.SpiceError(f"state file {path} is garbled") from error
-    names = [lines[start + index].split()[1] for index in range(count)]
-    numbers = [line.split()[-1] for line in lines[values_at:] if line.strip()]
-    if len(numbers) < count or len(numbers) % count:
-        raise spice.SpiceError(f"state file {path} is cut short")
-    last = [float(value) for value in numbers[-count:]]
     prefix = f"v(x{copy}."
-    state = {name[len(prefix):-1]: value for name, value in zip(names, last)
+    state = {name[len(prefix):-1]: value for name, value in spice.last_point(path).items()
              if name.startswith(prefix) and "#" not in name}
     if not state:
         raise spice.SpiceError(f"state file {path} holds no node of copy {copy}")

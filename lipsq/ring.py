@@ -3,6 +3,7 @@
 import concurrent.futures
 import re
 import threading
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +14,7 @@ CELLS = ["ringsrc", "ring", "clkbuf", "bias", "lpf"]
 BANDS = 16
 VMID = 0.325
 WINDOW = (0.20, 0.45)
+VOLTAGES = (WINDOW[0], VMID, WINDOW[1])
 TARGET_HZ = 5.0e9
 TEMPERATURE_ENDS = (-40, 125)
 SUPPLY_ENDS = (0.665, 0.735)
@@ -71,15 +73,25 @@ FALLBACK_DIVIDERS = [1, 2, 4]
 STARTS = ("low", "common_mode", "ramp", "enable")
 KINDS = ("frequency", "settled") + STARTS
 
-BENCH = """
-* logic drivers
-* The band lines carry up to 1024 switch fins and SETTLE several hundred. With
-* 2-fin drivers the band lines bounced and the time step collapsed on them.
+# The band lines carry up to 1024 switch fins and SETTLE several hundred. With
+# 2-fin drivers the band lines bounced and the time step collapsed on them.
+DRIVER = """* logic driver
 .subckt driver VDD VSS IN OUT
 Np OUT IN VDD VDD pmos_lvt l=20n nfin=16
 Nn OUT IN VSS VSS nmos_lvt l=20n nfin=16
 .ends driver
+"""
 
+DETECTOR_LOADS = """* detector bias loads of pdvi and fd, drains at the window centre
+Vpdrain pdrain 0 0.325
+Vndrain ndrain 0 0.325
+Npu1 pdrain ipb vdd vdd pmos_lvt l=40n nfin=4
+Npu2 pdrain ipb vdd vdd pmos_lvt l=40n nfin=4
+Nnu1 ndrain inb 0 0 nmos_lvt l=40n nfin=4
+Nnu2 ndrain inb 0 0 nmos_lvt l=40n nfin=4
+"""
+
+BENCH = DRIVER + """
 * supply
 Vdd vdd 0 SUPPLY
 
@@ -120,14 +132,7 @@ Cl5 o5 0 10f
 Cl6 o6 0 10f
 Cl7 o7 0 10f
 
-* detector bias loads of pdvi and fd, drains at the window centre
-Vpdrain pdrain 0 0.325
-Vndrain ndrain 0 0.325
-Npu1 pdrain ipb vdd vdd pmos_lvt l=40n nfin=4
-Npu2 pdrain ipb vdd vdd pmos_lvt l=40n nfin=4
-Nnu1 ndrain inb 0 0 nmos_lvt l=40n nfin=4
-Nnu2 ndrain inb 0 0 nmos_lvt l=40n nfin=4
-
+""" + DETECTOR_LOADS + """
 * wire load on the nets between blocks
 Cwvctrl vctrl 0 {0.15f*wire}
 Cwvmid vmid 0 {0.15f*wire}
@@ -160,6 +165,14 @@ COLUMNS = [f"p{tap}" for tap in range(8)] + ["vring", "vctrl", "vmid", "iring"]
 
 class RingError(spice.SpiceError):
     pass
+
+
+@dataclass(frozen=True)
+class Point:
+    """Frequency of a running ring, with its mean current and supply over the measured cycles."""
+    frequency: float
+    iring: float
+    vring: float
 
 
 # Corner header
@@ -247,8 +260,7 @@ def deck(corner, band, kind, vctrl=VMID, temperature=None, vdd=None, period=None
             start = enable_time()
             replace["NBIAS"] = enable_source(start)
             end = start + BIAS_STEP_S
-            replace["NSETTLE"] = (f"pwl(0 {{vdd}} {start:.4e} {{vdd}} {start + EDGE_S:.4e} 0 "
-                                  f"{end:.4e} 0 {end + EDGE_S:.4e} {{vdd}})")
+            replace["NSETTLE"] = settle_source(start)
             initial = ""
             stop = end + 0.1e-9
     step /= step_divider
@@ -275,6 +287,12 @@ def enable_source(start):
     for index in range(1, int(round(EDGE_HOLD_S / EDGE_POINT_S)) + 1):
         points.append((start + EDGE_S + index * EDGE_POINT_S, "0"))
     return "pwl(" + " ".join(f"{time:.4e} {value}" for time, value in points) + ")"
+
+
+def settle_source(start):
+    """PWL of the SETTLE driver input, which holds SETTLE high from start to the end of the Bias step."""
+    end = start + BIAS_STEP_S
+    return f"pwl(0 {{vdd}} {start:.4e} {{vdd}} {start + EDGE_S:.4e} 0 {end:.4e} 0 {end + EDGE_S:.4e} {{vdd}})"
 
 
 def start_deadline():
@@ -516,14 +534,16 @@ class Runner:
             print(f"  {name}: {frequency / 1e9:.3f} GHz, rerun at {FREQUENCY_STEPS_PER_CYCLE} steps of its cycle",
                   flush=True)
             period = 1 / frequency
-        start = wave["time"][-1] - MEASURE_CYCLES / frequency
-        vctrl_seen = mean_between(wave["time"], wave["vctrl"], start, wave["time"][-1])
+        stop = wave["time"][-1]
+        start = stop - MEASURE_CYCLES / frequency
+        vctrl_seen = mean_between(wave["time"], wave["vctrl"], start, stop)
         if abs(vctrl_seen - vctrl) > 1e-3:
             raise RingError(f"{name}: VCTRL sat at {vctrl_seen:.4f} V, not {vctrl} V")
-        return frequency
+        return Point(frequency, cycle_mean(wave["time"], wave["iring"], wave["p0"], start, stop),
+                     cycle_mean(wave["time"], wave["vring"], wave["p0"], start, stop))
 
     def frequency(self, band, vctrl, temperature=None, vdd=None, expected=None):
-        """Future of the frequency of one band at one VCTRL, run once per condition.
+        """Future of the Point of one band at one VCTRL, run once per condition.
 
         expected is a measured frequency the run is sized for; by default the
         bank's nominal frequency scaled by the corner's capacitors, which can

@@ -147,6 +147,28 @@ def run_timed(deck_text, folder, name="deck", osdi=()):
     return text, usage.ru_utime + usage.ru_stime
 
 
+def last_point(path):
+    """Every vector of an ASCII raw file at its last point, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"no state written in {path.parent}")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split()[-1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+        names = [lines[start + index].split()[1] for index in range(count)]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise SpiceError(f"state file {path} is garbled") from error
+    numbers = [line.split()[-1] for line in lines[values_at:] if line.strip()]
+    if len(numbers) < count or len(numbers) % count:
+        raise SpiceError(f"state file {path} is cut short")
+    try:
+        return {name: float(value) for name, value in zip(names, numbers[-count:])}
+    except ValueError as error:
+        raise SpiceError(f"state file {path} is garbled") from error
+
+
 def shunted(text):
     """The same deck with 1 GOhm instead of 1 TOhm from every node to ground."""
     if text.count("rshunt=1e12") != 1:

@@ -75,10 +75,7 @@ def drift_pct(frequencies):
     return 100 * (values.max() - values.min()) / values.mean()
 
 
-def largest_move_pct(reference, frequencies):
-    """Largest move of the frequencies away from the reference, in percent of it."""
-    values = np.asarray(frequencies, dtype=float)
-    if values.ndim != 1 or values.size < 1:
-        raise ValueError("need one or more frequencies in a flat list")
-    values = _frequencies(np.append(values, reference))[:-1]
-    return float(100 * np.max(np.abs(values / reference - 1)))
+def span_pct(frequencies):
+    """Largest ratio between any two of the frequencies, less one, in percent."""
+    values = _frequencies(frequencies)
+    return float(100 * (values.max() / values.min() - 1))

@@ -1,9 +1,10 @@
+import json
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from lipsq import measure, quadrature, spice
+from lipsq import measure, mismatch, quadrature, spice
 
 CASES = Path(__file__).parent / "cases"
 PERIOD = 200e-12
@@ -142,46 +143,9 @@ def test_correction_moves_only_the_driven_output():
         quadrature.corrected_spacings([90, 90, 90], [50] * 3, [0] * 3, PERIOD, 60e-12, -50.0)
 
 
-def test_subcircuit_copy_gives_each_device_its_offset():
-    cells = quadrature.subcircuits((CASES / "quadrature_cells.sp").read_text())
-    assert sorted(cells) == ["other", "pair"]
-    pair = cells["pair"]
-    assert pair.ports == ["A", "B", "VSS"]
-    assert [fins for _, fins in pair.devices()] == [4, 16]
-    text = pair.copy("pair_s1", [0.0075, -0.00375])
-    assert text.startswith(".subckt pair_s1 A B VSS\n")
-    assert "nfin=4 delvtrand=7.500000e-03" in text
-    assert "nfin=16 delvtrand=-3.750000e-03" in text
-    assert "Cw1 B VSS {0.15f*wire}\n" in text
-    assert text.endswith(".ends pair_s1")
-    with pytest.raises(ValueError):
-        pair.copy("pair_s1", [0.001])
-
-
-@pytest.mark.parametrize("line", [
-    "Nn2 B A VSS VSS nmos_lvt l=20n",
-    "Nn2 B A VSS VSS nmos_lvt l=20n nfin=2 delvtrand=0.01",
-    "Xinner A B inv",
-    "M1 B A VSS VSS nch",
-])
-def test_devices_without_their_own_draw_fail(line):
-    cells = quadrature.subcircuits(f".subckt bad A B VSS\n{line}\n.ends bad\n")
-    with pytest.raises(ValueError):
-        cells["bad"].devices()
-
-
-def test_garbled_netlists_fail():
-    with pytest.raises(ValueError):
-        quadrature.subcircuits(".subckt open A\nR1 A 0 1k\n")
-    with pytest.raises(ValueError):
-        quadrature.subcircuits("R1 A 0 1k\n.ends x\n")
-    with pytest.raises(ValueError):
-        quadrature.subcircuits("+ nfin=2\n")
-
-
 def many_devices(count, fins):
     lines = "\n".join(f"Nd{index} D G VSS VSS nmos_lvt l=20n nfin={fins}" for index in range(count))
-    body = {cell: quadrature.subcircuits(f".subckt {cell} D G VSS\n{lines}\n.ends {cell}\n")[cell]
+    body = {cell: mismatch.subcircuits(f".subckt {cell} D G VSS\n{lines}\n.ends {cell}\n")[cell]
             for cell in ["bias", "ringsrc", "ring", "clkbuf"]}
     return body
 
@@ -210,8 +174,20 @@ def test_draw_is_fixed_by_seed_and_shared_by_scopes():
         quadrature.draw(3, cells, "nokit")
 
 
+def test_draws_are_those_of_the_quadrature_bench_before_the_shared_module():
+    # quadrature_draws.json holds the draws of every seed and scope as the
+    # quadrature bench made them before the drawing moved to lipsq.mismatch
+    cells = mismatch.subcircuits((CASES / "mismatch_cells.sp").read_text())
+    recorded = json.loads((CASES / "quadrature_draws.json").read_text())
+    for scope in ["all", "ring", "buffers"]:
+        for seed, values in recorded[scope].items():
+            for instance, offsets in quadrature.draw(int(seed), cells, scope).items():
+                assert np.array_equal(offsets, values.get(instance, np.zeros(offsets.size))), (scope, seed, instance)
+    assert len(recorded["all"]) == 20
+
+
 def test_copy_fails_on_an_unknown_port():
-    cells = quadrature.subcircuits(
+    cells = mismatch.subcircuits(
         ".subckt ring VRING VSS EXTRA\nN1 VRING VSS VSS VSS nmos_lvt l=20n nfin=2\n.ends ring\n")
     with pytest.raises(ValueError):
         quadrature.connect("ring", cells["ring"].ports)
@@ -296,7 +272,7 @@ def test_cubic_crossings_fail_on_garbled_traces():
 
 def test_deck_runs_at_the_step_and_keeps_only_the_probes():
     netlist = spice.netlist(quadrature.CELLS)
-    copies = {"n": (0.325, quadrature.draw(0, quadrature.subcircuits(netlist), "none"), {"p0": 0.1})}
+    copies = {"n": (0.325, quadrature.draw(0, mismatch.subcircuits(netlist), "none"), {"p0": 0.1})}
     text = quadrature.deck("* header", netlist, copies, 3, 0.7, 0.9e-9, 0.2e-9, ["v(xn.o0)"])
     assert ".tran 2.000e-12 9.000000e-10 2.000000e-10 2.000e-12" in text
     assert ".save v(xn.o0)" in text and "klu" in text

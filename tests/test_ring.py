@@ -202,10 +202,12 @@ def test_runner_measures_and_reruns_a_fast_ring(tmp_path, monkeypatch):
     decks = fake_ngspice(monkeypatch, 6.0e9)
     runner = ring.Runner("tt", tmp_path)
     try:
-        assert runner.frequency(5, 0.325, expected=4.0e9).result() == pytest.approx(6.0e9, rel=1e-3)
+        point = runner.frequency(5, 0.325, expected=4.0e9).result()
+        assert point.frequency == pytest.approx(6.0e9, rel=1e-3)
+        assert (point.iring, point.vring) == pytest.approx((3.7e-3, 0.42))
         assert len(decks) == 2
         assert decks[1][0] == pytest.approx(1 / 6.0e9 / ring.FREQUENCY_STEPS_PER_CYCLE, rel=1e-3)
-        assert runner.frequency(5, 0.325, 25).result() == pytest.approx(6.0e9, rel=1e-3)
+        assert runner.frequency(5, 0.325, 25).result().frequency == pytest.approx(6.0e9, rel=1e-3)
         assert len(decks) == 2
     finally:
         runner.close()
@@ -215,7 +217,7 @@ def test_runner_reruns_a_short_run_at_twice_the_length(tmp_path, monkeypatch):
     decks = fake_ngspice(monkeypatch, 3.0e9)
     runner = ring.Runner("tt", tmp_path)
     try:
-        assert runner.frequency(5, 0.325, expected=4.5e9).result() == pytest.approx(3.0e9, rel=1e-3)
+        assert runner.frequency(5, 0.325, expected=4.5e9).result().frequency == pytest.approx(3.0e9, rel=1e-3)
         assert [stop for _, stop in decks] == pytest.approx([10 / 4.5e9, 20 / 4.5e9], rel=1e-3)
     finally:
         runner.close()
@@ -261,9 +263,9 @@ def test_runner_falls_back_to_gmin_stepping(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run_timed", run_timed)
     runner = ring.Runner("tt", tmp_path)
     try:
-        assert runner.frequency(5, 0.325, expected=5.0e9).result() == pytest.approx(5.0e9, rel=1e-3)
+        assert runner.frequency(5, 0.325, expected=5.0e9).result().frequency == pytest.approx(5.0e9, rel=1e-3)
         assert options == [True, False] and len(decks) == 1
-        assert runner.frequency(6, 0.325, expected=5.0e9).result() == pytest.approx(5.0e9, rel=1e-3)
+        assert runner.frequency(6, 0.325, expected=5.0e9).result().frequency == pytest.approx(5.0e9, rel=1e-3)
         assert options == [True, False, False] and len(decks) == 2
     finally:
         runner.close()

@@ -72,11 +72,11 @@ def test_drift_of_known_frequencies():
     assert tuning.drift_pct([5.1e9, 4.9e9]) == pytest.approx(4.0)
 
 
-def test_largest_move_is_found_in_either_direction():
-    assert tuning.largest_move_pct(5.0e9, [5.05e9, 4.9e9]) == pytest.approx(2.0)
-    assert tuning.largest_move_pct(5.0e9, [4.9e9, 5.05e9]) == pytest.approx(2.0)
-    assert tuning.largest_move_pct(5.0e9, [5.15e9, 4.95e9]) == pytest.approx(3.0)
-    assert tuning.largest_move_pct(5.0e9, [4.95e9, 5.15e9]) == pytest.approx(3.0)
+def test_span_takes_the_largest_ratio_in_any_order():
+    assert tuning.span_pct([5.0e9, 5.05e9, 4.9e9]) == pytest.approx(100 * (5.05 / 4.9 - 1))
+    assert tuning.span_pct([4.9e9, 5.0e9, 5.05e9]) == pytest.approx(100 * (5.05 / 4.9 - 1))
+    assert tuning.span_pct([5.1e9, 5.0e9]) == pytest.approx(2.0)
+    assert tuning.span_pct([5.0e9, 5.1e9]) == pytest.approx(2.0)
 
 
 def test_garbled_frequency_lists_fail():
@@ -89,6 +89,6 @@ def test_garbled_frequency_lists_fail():
     with pytest.raises(ValueError):
         tuning.drift_pct([5e9, 0.0])
     with pytest.raises(ValueError):
-        tuning.largest_move_pct(0.0, [5e9])
+        tuning.span_pct([5e9, 0.0])
     with pytest.raises(ValueError):
-        tuning.largest_move_pct(5e9, [])
+        tuning.span_pct([5e9])

@@ -1,4 +1,4 @@
-* Two small cells for the quadrature deck tests
+* Two small cells for the mismatch copy tests
 .subckt pair A B VSS
 *.PININFO A:I B:O VSS:B
 * input device
