@@ -563,10 +563,11 @@ Review of the corners
 The loop signed off at tt, ss and ff was read again as at a design review,
 with short runs of single blocks, DC mismatch runs of the bias, an Icarus
 testbench of the logic and a reading of every figure's code. The rows below
-are those of the logic, the model, the benches and the records. Rows 49 to
-55 and 65 to 68, which concern the coarse reference, the detector replica and
+are those of the logic, the model, the benches and the records. Rows 50 to
+55 and 65 to 67, which concern the coarse reference, the detector replica and
 the loop gain over the spread of parts, are open and stand in
-``signoff/pending``. Every logic case named in the last column passes on the
+``signoff/pending``. The rows that row 49 asks for are judged, and the coarse
+reference that must meet them is still open. Every logic case named in the last column passes on the
 repaired logic, and the Icarus cases that test a fix (``manual_band_write``
 and the four ``reference_gap_*`` cases) fail on the first logic.
 
@@ -579,6 +580,28 @@ and the four ``reference_gap_*`` cases) fail on the first logic.
      - Severity
      - Fix
      - Covered by
+   * - 49
+     - DC at tt with the ring as a 38 Ohm load and 15 mV/√nfin on every
+       device of bias. One sigma on the 8-fin diode Nnr1 moved IRING by
+       -15.6 %, and 100 seeds spread IRING by 22.9 % sigma at tt (24.6 % at
+       ss, 28.0 % fast and hot) and its tilt from -40 to 125 °C by 8.4 %.
+       Eleven seeds at tt drifted 1.25 to 12.3 % against 1.7 %, and over 20
+       seeds the Bias step ended 10.5 % sigma from the settled current,
+       because the 80 boost copies do not carry the offsets of the diodes
+       that hold the gate line afterwards. The ring bench judged range,
+       overlap, drift, hold and the Bias step on a part without offsets.
+     - critical
+     - Open for the design. The coarse reference must be redesigned for a
+       sigma of IRING of at most 2.5 % and of its tilt of at most 0.3 %,
+       with its devices sized by fin count and the gate line set by the same
+       devices before and after the Bias step.
+     - Ring bench over 20 fixed seeds of bias and ringsrc, rows
+       ``range_low``, ``range_high``, ``band_overlap``,
+       ``range_low_extremes``, ``range_high_extremes``,
+       ``temperature_drift``, ``hold_margin`` and ``bias_settle`` at the mean
+       less or plus three sample sigmas, and rows ``iring_sigma`` and
+       ``tilt_sigma``. The present bias misses them at tt, ss and ff, and
+       they stand in ``signoff/pending``.
    * - 56
      - With the reference stopped for 20 µs in lock, LOCK stayed high and
        ALARM low while VCTRL ran to the window's end. After a gap of 29.7 µs
@@ -666,9 +689,12 @@ and the four ``reference_gap_*`` cases) fail on the first logic.
        a part searched at -40 °C and 0.665 V and run at 125 °C and 0.735 V
        was not judged (ss margin 0.31 % against 0.74 %).
      - minor
-     - Open. The ledger takes the span between the search's end and the
-       operating end with the coarse reference's repair.
-     - Listed in ``signoff/pending`` as ``hold_ledger_span``.
+     - For each seed the ledger takes the span, the largest frequency ratio
+       between any two of the four temperature and supply ends and the
+       corner's own point, at the band for 5.0 GHz and VMID. The span enters
+       at the mean plus three sample sigmas over the seeds.
+     - Ring bench, row ``hold_margin`` (``hold_span_pct`` printed, and
+       ``hold_span_nominal_pct`` for the part without offsets).
    * - 62
      - lipsq/spice.py kept the outputs of ngspice runs in build/cache, keyed
        by the deck's content, so the loop bench read the ring and detector
@@ -707,6 +733,26 @@ and the four ``reference_gap_*`` cases) fail on the first logic.
        apt step. A missing PDK_ROOT stops a run with an error naming it.
      - tests/test_setup.py, tests/test_logic.py, tests/test_modulation.py,
        and reading.
+   * - 68
+     - The worst of 20 seeds averages 1.87 sigma, so a design at 1.6 times
+       the IRING budget passed rows sized for three sigma in 54 % of seed
+       sets, and at twice the budget in 25 %. A sample sigma of 2.5 % over
+       20 seeds is consistent with a true 3.4 % at 95 % confidence. The hold
+       ledger also left out the tilt's three sigma (0.9 %) and the fine range
+       lost when IRING is three sigma high (0.84 %).
+     - major
+     - Each row that the offsets of bias and ringsrc move is judged at the
+       mean less or plus three sample sigmas over the 20 seeds, a signed
+       figure (drift, Bias step) at the larger magnitude of the two. The
+       sigmas of IRING and of its tilt are own rows at their budgets over
+       1.37, 1.8 and 0.22 %. The hold ledger takes the least fine range at
+       the mean less three sigmas and the span at the mean plus three sigmas,
+       which carry both debits. The fine range of ±14 % and the model bench's
+       ``kpd_sigma`` are not built yet.
+     - Ring bench, rows ``iring_sigma``, ``tilt_sigma`` and the rows of
+       row 49; tests/test_ring_seeds.py (each figure of a part and each row
+       at three sigmas from known seeds, in both orders, and a seed without
+       a value fails the bench).
    * - 69
      - The runs took 203 to 218 CPU-minutes, the loop bench 111 of them (33,
        33 and 41 at tt, ss and ff), and the same transistor run cost 590 to

@@ -16,10 +16,12 @@ CELLS = ["bias", "ringsrc", "lpf"]
 INSTANCES = [("Xbias", "bias"), ("Xsrc", "ringsrc")]
 SCOPE = ("bias", "ringsrc")
 SIGMAS = 3.0
-# Copies of one Bias-step deck. The transient costs about 0.7 s of CPU a copy
-# at the 0.5 ns step, a little more in larger decks.
+# Copies of one Bias-step deck, about 0.9 s of CPU a copy. At a 0.5 ns largest
+# step the time step collapsed 0.4 ns after BIAS_EN rose at ff, and 50 ps ran.
+# A deck whose step still collapses is rerun at each finer step in turn.
 STEP_COPIES = 7
-STEP_MAX_S = 0.5e-9
+STEP_MAX_S = 50e-12
+STEP_DIVIDERS = (1, 10)
 PRINT_CHUNK = 40
 NODESET_CHUNK = 8
 
@@ -372,7 +374,7 @@ def dc_deck(header, netlist_text, parts, loads, seeds, nodes=None, state=False):
     return "\n".join(lines) + "\n"
 
 
-def step_deck(header, netlist_text, parts, load, seeds):
+def step_deck(header, netlist_text, parts, load, seeds, step=STEP_MAX_S):
     """Transient of every seed's part from BIAS_EN rising to the end of the Bias step, PRESET high."""
     start = ring.enable_time()
     stop = start + ring.BIAS_STEP_S + 0.1e-9
@@ -387,7 +389,7 @@ def step_deck(header, netlist_text, parts, load, seeds):
     probes = [f"i(vm_{copy})" for copy in copies]
     lines += [".save " + " ".join(probes),
               ".option method=trap rshunt=1e12 klu",
-              f".tran {STEP_MAX_S:.3e} {stop:.4e} 0 {STEP_MAX_S:.3e}",
+              f".tran {step:.3e} {stop:.4e} 0 {step:.3e}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata wave0.txt " + " ".join(probes), ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -509,7 +511,16 @@ class Seeds:
     def _step(self, name, load, seeds):
         print(f"ring {self.runner.corner}: Bias step of seeds {seeds[0]} to {seeds[-1]}", flush=True)
         header = ring.header(self.runner.corner)
-        _, folder = self._run(name, step_deck(header, self.netlist, self.parts, load, seeds))
+        for divider in STEP_DIVIDERS:
+            try:
+                _, folder = self._run(name, step_deck(header, self.netlist, self.parts, load, seeds,
+                                                      STEP_MAX_S / divider))
+                break
+            except SeedError as error:
+                if "timestep too small" not in str(error).lower() or divider == STEP_DIVIDERS[-1]:
+                    raise
+                (self.runner.folder / name / "deck.log").rename(self.runner.folder / name / f"collapsed_{divider}.log")
+                print(f"  {name}: time step collapsed, rerun at a finer step", flush=True)
         wave = quadrature.read_waves(folder, 1)
         end = ring.enable_time() + ring.BIAS_STEP_S
         found = {}

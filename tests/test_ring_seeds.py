@@ -331,7 +331,7 @@ def test_bias_step_deck_presets_vctrl_and_steps_the_enables():
     assert f"Vnsettle nsettle 0 {ring.settle_source(ring.enable_time())}\n" in text
     assert "Xs01_b15_preset vdd nbias nsettle 0 vctrl_s01_b15_preset" in text
     assert "Vc_" not in text
-    assert ".tran 5.000e-10 1.2820e-07 0 5.000e-10\n" in text
+    assert ".tran 5.000e-11 1.2820e-07 0 5.000e-11\n" in text
     assert "wrdata wave0.txt i(vm_s00_b15_preset) i(vm_s01_b15_preset)\n" in text
 
 
@@ -471,3 +471,44 @@ def test_operating_points_of_the_circuits_with_and_without_a_start(tmp_path):
     assert ring_seeds.read_currents(log, ["s00_b15_325mv"])["s00_b15_325mv"] == pytest.approx(plain["s00_b15_325mv"])
     assert started == pytest.approx(plain, rel=1e-4)
     assert abs(plain["s01_b15_325mv"] / plain["s00_b15_325mv"] - 1) > 1e-3
+
+
+def fake_bias_step(monkeypatch, collapses):
+    """ngspice whose Bias step collapses at the first steps given, then writes each copy's current."""
+    steps = []
+
+    def run_timed(text, folder, name, osdi=()):
+        step = float(text.split("\n.tran ")[1].split()[0])
+        steps.append(step)
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "deck.log").write_text("log")
+        if len(steps) <= collapses:
+            raise spice.SpiceError("ngspice reported: doAnalyses: TRAN:  Timestep too small")
+        probes = text.split("\nwrdata wave0.txt ")[1].split("\n")[0].split()
+        time = np.linspace(0, 129e-9, 200)
+        columns = [time] + [np.full_like(time, 4e-3 + 1e-4 * index) for index in range(len(probes))]
+        np.savetxt(folder / "wave0.txt", np.column_stack(columns), header="time " + " ".join(probes), comments="")
+        return "", 1.0
+
+    monkeypatch.setattr(spice, "run_timed", run_timed)
+    return steps
+
+
+def test_bias_step_reruns_a_collapsed_step_finer(tmp_path, monkeypatch):
+    steps = fake_bias_step(monkeypatch, collapses=1)
+    seeds = seeds_runner(tmp_path, monkeypatch)
+    found = {}
+    for job in seeds.bias_step(ring_seeds.Load(15, None, 0.31, 24.0)):
+        found.update(job.result())
+    assert found == {0: pytest.approx(4.0e-3), 1: pytest.approx(4.1e-3), 2: pytest.approx(4.2e-3),
+                     3: pytest.approx(4.3e-3)}
+    assert steps == pytest.approx([50e-12, 5e-12])
+    assert (tmp_path / "seeds_bias_step_0" / "collapsed_1.log").is_file()
+
+
+def test_bias_step_that_collapses_at_every_step_fails(tmp_path, monkeypatch):
+    fake_bias_step(monkeypatch, collapses=2)
+    seeds = seeds_runner(tmp_path, monkeypatch)
+    with pytest.raises(ring_seeds.SeedError):
+        seeds.bias_step(ring_seeds.Load(15, None, 0.31, 24.0))[0].result()
