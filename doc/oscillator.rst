@@ -38,9 +38,17 @@ Present design
     charges the loop filter through the preset switch.
 
 The ring bench judges range, overlap, fine range, drift, the hold ledger,
-start-up and the Bias step at every corner. The mismatch of the coarse
-reference and the supply pushing of the present bias are open findings of
-the design review (findings 49 and 52 of the review of the corners).
+start-up and the Bias step at every corner. Range, overlap, drift, the hold
+ledger and the Bias step are judged over 20 fixed mismatch seeds of bias and
+ringsrc, each row at the mean less or plus three sample sigmas, and the
+sigmas of IRING and of its temperature tilt are rows of their own. Each seed
+is a DC operating point of bias and ringsrc with the ring replaced by its
+load line on VRING, fitted to the transistor ring runs of the band, and its
+current moves the band's measured frequency through the band's d ln f/d ln
+IRING. The Bias step of each seed is a transient of bias, ringsrc and the
+filter on the same load line. The present coarse reference misses these rows
+(Design failures, section Current path), and its supply pushing is an open
+finding of the design review (finding 52 of the review of the corners).
 
 The first oscillator
 --------------------

@@ -16,11 +16,15 @@ CELLS = ["bias", "ringsrc", "lpf"]
 INSTANCES = [("Xbias", "bias"), ("Xsrc", "ringsrc")]
 SCOPE = ("bias", "ringsrc")
 SIGMAS = 3.0
-# Copies of one Bias-step deck, about 0.9 s of CPU a copy. At a 0.5 ns largest
-# step the time step collapsed 0.4 ns after BIAS_EN rose at ff, and 50 ps ran.
-# A deck whose step still collapses is rerun at each finer step in turn.
+# Copies of one Bias-step deck. Breakpoints every 20 ps hold the step short for
+# the first 2 ns after BIAS_EN rises and 0.5 ns is the largest step after them,
+# because at a 0.5 ns step throughout the step collapsed 0.4 ns after the edge
+# at ff, and a 50 ps step throughout cost 28 s a deck there against 13 s. A
+# deck whose step still collapses is rerun with both ten times finer.
 STEP_COPIES = 7
-STEP_MAX_S = 50e-12
+STEP_MAX_S = 0.5e-9
+GUARD_STEP_S = 20e-12
+GUARD_S = 2e-9
 STEP_DIVIDERS = (1, 10)
 PRINT_CHUNK = 40
 NODESET_CHUNK = 8
@@ -348,11 +352,11 @@ def nodeset_lines(copies):
             for first in range(0, len(items), NODESET_CHUNK)]
 
 
-def dc_deck(header, netlist_text, parts, loads, seeds, nodes=None, state=False):
+def dc_deck(header, netlist_text, parts, loads, seeds, starts=None, state=False):
     """Operating point of every seed's part on every load line, printing each ring current.
 
-    nodes maps a control voltage (None where preset) to the nodes that start
-    every copy at it.
+    starts maps (seed, VCTRL), VCTRL None where preset, to the nodes that
+    start that seed's copies at that control voltage.
     """
     lines = ["Ring current of bias and ringsrc over mismatch seeds", header, netlist_text, ring.DRIVER]
     lines += [parts[seed] for seed in seeds]
@@ -362,9 +366,9 @@ def dc_deck(header, netlist_text, parts, loads, seeds, nodes=None, state=False):
         for load in loads:
             # EN high, SETTLE low, and PRESET high only where the filter sets VCTRL
             lines += copy_lines(seed, load, ["0", "vdd", "0" if load.vctrl is None else "vdd"])
-            copies.append((copy_name(seed, load), load.vctrl))
-    if nodes:
-        lines += nodeset_lines([(copy, nodes[vctrl]) for copy, vctrl in copies])
+            copies.append((copy_name(seed, load), (seed, load.vctrl)))
+    if starts:
+        lines += nodeset_lines([(copy, starts[key]) for copy, key in copies])
     lines += [".option rshunt=1e12 klu", ".control", "op"]
     for first in range(0, len(copies), PRINT_CHUNK):
         lines.append("print " + " ".join(f"i(vm_{copy})" for copy, _ in copies[first:first + PRINT_CHUNK]))
@@ -374,14 +378,24 @@ def dc_deck(header, netlist_text, parts, loads, seeds, nodes=None, state=False):
     return "\n".join(lines) + "\n"
 
 
-def step_deck(header, netlist_text, parts, load, seeds, step=STEP_MAX_S):
+def step_guard(start, divider=1):
+    """PWL of a source that only sets breakpoints, every GUARD_STEP_S for GUARD_S from start."""
+    count = int(round(GUARD_S / GUARD_STEP_S * divider))
+    return "pwl(0 0 " + " ".join(f"{start + index * GUARD_STEP_S / divider:.5e} 0"
+                                 for index in range(count + 1)) + ")"
+
+
+def step_deck(header, netlist_text, parts, load, seeds, divider=1):
     """Transient of every seed's part from BIAS_EN rising to the end of the Bias step, PRESET high."""
     start = ring.enable_time()
     stop = start + ring.BIAS_STEP_S + 0.1e-9
+    step = STEP_MAX_S / divider
     lines = ["Bias step of bias and ringsrc over mismatch seeds", header, netlist_text, ring.DRIVER]
     lines += [parts[seed] for seed in seeds]
     lines += ["Vdd vdd 0 {vdd}", f"Vnbias nbias 0 {ring.enable_source(start)}",
-              f"Vnsettle nsettle 0 {ring.settle_source(start)}"]
+              f"Vnsettle nsettle 0 {ring.settle_source(start)}",
+              f"Vguard guard 0 {step_guard(start + ring.EDGE_S + ring.EDGE_HOLD_S, divider)}",
+              "Rguard guard 0 1meg"]
     copies = []
     for seed in seeds:
         lines += copy_lines(seed, load, ["nbias", "nsettle", "0"])
@@ -412,21 +426,20 @@ def read_currents(log, copies):
     return currents
 
 
-def read_nodes(path, copy):
-    """Node voltages of one copy at its operating point, keyed without the copy's prefix.
+def copy_nodes(point, copy):
+    """Node voltages of one copy in an operating point read by spice.last_point, keyed without its prefix.
 
     Internal device nodes are left out, and VCTRL and VRING keep their own
     names at the top level.
     """
-    found = spice.last_point(path)
     prefix = f"v(x{copy}."
-    nodes = {name[len(prefix):-1]: value for name, value in found.items()
+    nodes = {name[len(prefix):-1]: value for name, value in point.items()
              if name.startswith(prefix) and "#" not in name}
     for node in ("vctrl", "vring"):
         name = f"v({node}_{copy})"
-        if name not in found:
+        if name not in point:
             raise SeedError(f"the operating point of {copy} has no {node}")
-        nodes[node] = found[name]
+        nodes[node] = point[name]
     if len(nodes) < 3:
         raise SeedError(f"the operating point of {copy} holds none of its part's nodes")
     return nodes
@@ -477,28 +490,39 @@ class Seeds:
     def _currents(self, name, temperature, vdd, loads):
         label = self.runner.label(temperature, vdd)
         header = ring.header(self.runner.corner, temperature, vdd)
+        seeds = (NOMINAL_SEED,) + self.seeds
 
-        # solve the nominal part once at each control voltage, to start every copy from its nodes
-        probes = {}
+        # solve the nominal part once at each control voltage
+        firsts = {}
         for load in loads:
-            probes.setdefault(load.vctrl, load)
+            firsts.setdefault(load.vctrl, load)
         print(f"ring {self.runner.corner}: seed operating points at {label}, nominal part", flush=True)
-        _, folder = self._run(f"{name}_nominal", dc_deck(header, self.netlist, self.parts, list(probes.values()),
+        _, folder = self._run(f"{name}_nominal", dc_deck(header, self.netlist, self.parts, list(firsts.values()),
                                                          [NOMINAL_SEED], state=True))
-        nodes = {vctrl: read_nodes(folder / "state.raw", copy_name(NOMINAL_SEED, load))
-                 for vctrl, load in probes.items()}
+        point = spice.last_point(folder / "state.raw")
+        nominal = {vctrl: copy_nodes(point, copy_name(NOMINAL_SEED, load)) for vctrl, load in firsts.items()}
+        starts = {(seed, vctrl): nodes for seed in seeds for vctrl, nodes in nominal.items()}
 
         # every seed on each load line, one deck a line
         # ngspice's nodeset load grows with the product of nodesets and nodes,
         # so one deck of 210 copies took 115 s of CPU where ten of 21 took 5 s.
-        seeds = (NOMINAL_SEED,) + self.seeds
+        # The first line at each control voltage starts every seed from the
+        # nominal part, and the others from the seed's own solution there,
+        # because at -40 C the seeds far from nominal sent each deck into gmin
+        # stepping (5 s a deck at ff).
+        ordered = list(firsts.values()) + [load for load in loads if firsts[load.vctrl] is not load]
         currents = {seed: {} for seed in seeds}
         print(f"ring {self.runner.corner}: {len(seeds)} parts on {len(loads)} load lines at {label}", flush=True)
-        for load in loads:
-            log, _ = self._run(f"{name}_{load.name}", dc_deck(header, self.netlist, self.parts, [load], seeds, nodes))
+        for load in ordered:
+            first = firsts[load.vctrl] is load
+            log, folder = self._run(f"{name}_{load.name}", dc_deck(header, self.netlist, self.parts, [load], seeds,
+                                                                   starts, state=first))
             found = read_currents(log, [copy_name(seed, load) for seed in seeds])
             for seed in seeds:
                 currents[seed][load.name] = found[copy_name(seed, load)]
+            if first:
+                point = spice.last_point(folder / "state.raw")
+                starts.update({(seed, load.vctrl): copy_nodes(point, copy_name(seed, load)) for seed in seeds})
         return currents
 
     def currents(self, name, loads, temperature=None, vdd=None):
@@ -513,8 +537,7 @@ class Seeds:
         header = ring.header(self.runner.corner)
         for divider in STEP_DIVIDERS:
             try:
-                _, folder = self._run(name, step_deck(header, self.netlist, self.parts, load, seeds,
-                                                      STEP_MAX_S / divider))
+                _, folder = self._run(name, step_deck(header, self.netlist, self.parts, load, seeds, divider))
                 break
             except SeedError as error:
                 if "timestep too small" not in str(error).lower() or divider == STEP_DIVIDERS[-1]:

@@ -310,15 +310,16 @@ def test_part_connects_each_block_by_port_name():
 
 def test_operating_point_deck_holds_every_seed_on_every_load():
     loads = [ring_seeds.Load(4, 0.325, 0.3, 25.0), ring_seeds.Load(15, None, 0.31, 24.0)]
-    nodes = {0.325: {"vmid": 0.325, "xbias.d": 0.3, "vctrl": 0.325, "vring": 0.4},
-             None: {"vmid": 0.326, "xbias.d": 0.3, "vctrl": 0.325, "vring": 0.4}}
+    nodes = {(seed, 0.325): {"vmid": 0.325, "xbias.d": 0.3, "vctrl": 0.325, "vring": 0.4} for seed in (0, 1)}
+    nodes.update({(seed, None): {"vmid": 0.326 + seed / 1000, "xbias.d": 0.3, "vctrl": 0.325, "vring": 0.4}
+                  for seed in (0, 1)})
     text = ring_seeds.dc_deck("* header", "* cells", part_texts(), loads, [0, 1], nodes)
     assert "Xs01_b04_325mv vdd 0 vdd vdd vctrl_s01_b04_325mv vring_s01_b04_325mv part_s01\n" in text
     assert "Xs01_b15_preset vdd 0 vdd 0 vctrl_s01_b15_preset vring_s01_b15_preset part_s01\n" in text
     assert "Vc_s00_b04_325mv vctrl_s00_b04_325mv 0 0.325\n" in text and "Vc_s00_b15_preset" not in text
     assert "Rl_s01_b15_preset line_s01_b15_preset zero_s01_b15_preset 24\n" in text
     assert "Vz_s01_b04_325mv zero_s01_b04_325mv 0 0.3\n" in text
-    assert "v(xs01_b15_preset.vmid)=0.326" in text and "v(vring_s00_b04_325mv)=0.4" in text
+    assert "v(xs01_b15_preset.vmid)=0.327" in text and "v(xs00_b15_preset.vmid)=0.326" in text and "v(vring_s00_b04_325mv)=0.4" in text
     assert "print i(vm_s00_b04_325mv) i(vm_s00_b15_preset) i(vm_s01_b04_325mv) i(vm_s01_b15_preset)\n" in text
     assert "write state.raw" not in text
     assert "write state.raw" in ring_seeds.dc_deck("* header", "* cells", part_texts(), loads, [0], state=True)
@@ -331,7 +332,14 @@ def test_bias_step_deck_presets_vctrl_and_steps_the_enables():
     assert f"Vnsettle nsettle 0 {ring.settle_source(ring.enable_time())}\n" in text
     assert "Xs01_b15_preset vdd nbias nsettle 0 vctrl_s01_b15_preset" in text
     assert "Vc_" not in text
-    assert ".tran 5.000e-11 1.2820e-07 0 5.000e-11\n" in text
+    assert ".tran 5.000e-10 1.2820e-07 0 5.000e-10\n" in text
+    guard = text.split("Vguard guard 0 pwl(")[1].split(")")[0].split()
+    times = np.array([float(value) for value in guard[0::2]])
+    assert times[1] == pytest.approx(0.17e-9) and times[-1] == pytest.approx(2.17e-9)
+    assert np.diff(times[1:]) == pytest.approx(np.full(times.size - 2, 20e-12))
+    finer = ring_seeds.step_deck("* header", "* cells", part_texts(), load, [0, 1], divider=10)
+    assert ".tran 5.000e-11 1.2820e-07 0 5.000e-11\n" in finer
+    assert finer.split("Vguard guard 0 pwl(")[1].split(")")[0].count(" 0") == 10 * (len(times) - 2) + 2
     assert "wrdata wave0.txt i(vm_s00_b15_preset) i(vm_s01_b15_preset)\n" in text
 
 
@@ -359,13 +367,14 @@ def test_a_seed_without_a_current_fails(log):
 
 
 def test_nodes_of_the_solved_copy():
-    nodes = ring_seeds.read_nodes(CASES / "ring_seeds_op.raw", "s00_b04_325mv")
+    point = spice.last_point(CASES / "ring_seeds_op.raw")
+    nodes = ring_seeds.copy_nodes(point, "s00_b04_325mv")
     assert nodes == {"vmid": pytest.approx(0.3251), "xbias.d": pytest.approx(0.2995),
                      "vctrl": pytest.approx(0.325), "vring": pytest.approx(0.4022)}
     with pytest.raises(ring_seeds.SeedError):
-        ring_seeds.read_nodes(CASES / "ring_seeds_op.raw", "s01_b04_325mv")
-    with pytest.raises(spice.SpiceError):
-        ring_seeds.read_nodes(CASES / "absent.raw", "s00_b04_325mv")
+        ring_seeds.copy_nodes(point, "s01_b04_325mv")
+    with pytest.raises(ring_seeds.SeedError):
+        ring_seeds.copy_nodes({"v(vctrl_s00_b04_325mv)": 0.325, "v(vring_s00_b04_325mv)": 0.4}, "s00_b04_325mv")
 
 
 class FakeRunner:
@@ -400,23 +409,27 @@ class FakeRunner:
 
 
 def fake_operating_points(monkeypatch, leave_out=None):
-    """ngspice that solves the probe with a state file and prints a current for each copy but one."""
+    """ngspice that writes each copy's VMID as 0.3 V plus a millivolt a seed and a current for each copy but one."""
+    decks = []
+
     def run_timed(text, folder, name, osdi=()):
+        decks.append(text)
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         copies = [line.split()[0][3:] for line in text.splitlines() if line.startswith("Vm_")]
         if "write state.raw" in text:
-            names = [f"v(x{copy}.vmid)" for copy in copies] + [f"v({node}_{copy})" for copy in copies
-                                                                  for node in ("vctrl", "vring")]
-            lines = ["Title: fake", f"No. Variables: {len(names)}", "No. Points: 1", "Variables:"]
-            lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-            lines += ["Values:", " 0\t0.3"] + ["\t0.3"] * (len(names) - 1)
+            values = {f"v(x{copy}.vmid)": 0.3 + int(copy[1:3]) / 1000 for copy in copies}
+            values.update({f"v({node}_{copy})": 0.3 for copy in copies for node in ("vctrl", "vring")})
+            lines = ["Title: fake", f"No. Variables: {len(values)}", "No. Points: 1", "Variables:"]
+            lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(values)]
+            lines += ["Values:"] + [f"{' 0' if index == 0 else ''}\t{value}" for index, value in enumerate(values.values())]
             (folder / "state.raw").write_text("\n".join(lines) + "\n")
         log = "".join(f"i(vm_{copy}) = {4e-3 * (1 + int(copy[1:3]) / 100):.6e}\n" for copy in copies
                       if copy != leave_out)
         return log, 0.5
 
     monkeypatch.setattr(spice, "run_timed", run_timed)
+    return decks
 
 
 def seeds_runner(tmp_path, monkeypatch):
@@ -425,12 +438,21 @@ def seeds_runner(tmp_path, monkeypatch):
 
 
 def test_seed_runs_give_every_seed_its_current(tmp_path, monkeypatch):
-    fake_operating_points(monkeypatch)
+    decks = fake_operating_points(monkeypatch)
     seeds = seeds_runner(tmp_path, monkeypatch)
-    loads = [ring_seeds.Load(4, 0.325, 0.3, 25.0), ring_seeds.Load(15, None, 0.31, 24.0)]
+    loads = [ring_seeds.Load(4, 0.325, 0.3, 25.0), ring_seeds.Load(5, 0.325, 0.3, 25.0),
+             ring_seeds.Load(15, None, 0.31, 24.0)]
     found = seeds.currents("seeds_corner", loads).result()
     assert found[2]["b15_preset"] == pytest.approx(4.08e-3) and found[0]["b04_325mv"] == pytest.approx(4e-3)
-    assert sorted(seeds.runner.cpu) == ["seeds_corner_b04_325mv", "seeds_corner_b15_preset", "seeds_corner_nominal"]
+    assert found[3]["b05_325mv"] == pytest.approx(4.12e-3)
+    assert sorted(seeds.runner.cpu) == ["seeds_corner_b04_325mv", "seeds_corner_b05_325mv",
+                                        "seeds_corner_b15_preset", "seeds_corner_nominal"]
+
+    # the nominal part starts the first line at each voltage, each seed's own solution the others
+    assert [deck.count("Vm_") for deck in decks] == [2, 4, 4, 4]
+    first, later = (next(deck for deck in decks if f"Vm_s02_{name} " in deck) for name in ("b04_325mv", "b05_325mv"))
+    assert "v(xs02_b04_325mv.vmid)=0.3 " in first and "write state.raw" in first
+    assert "v(xs02_b05_325mv.vmid)=0.302 " in later and "write state.raw" not in later
 
 
 def test_a_seed_whose_run_gave_no_value_fails_the_runs(tmp_path, monkeypatch):
@@ -462,7 +484,8 @@ def test_operating_points_of_the_circuits_with_and_without_a_start(tmp_path):
     load = ring_seeds.Load(15, 0.325, 0.30, 26.0)
     header = spice.header("tt")
     log = spice.run(ring_seeds.dc_deck(header, netlist, parts, [load], [0], state=True), tmp_path / "probe")
-    nodes = {0.325: ring_seeds.read_nodes(tmp_path / "probe" / "state.raw", "s00_b15_325mv")}
+    solved = ring_seeds.copy_nodes(spice.last_point(tmp_path / "probe" / "state.raw"), "s00_b15_325mv")
+    nodes = {(0, 0.325): solved, (1, 0.325): solved}
     plain = ring_seeds.read_currents(spice.run(ring_seeds.dc_deck(header, netlist, parts, [load], [0, 1]),
                                                tmp_path / "plain"), ["s00_b15_325mv", "s01_b15_325mv"])
     started = ring_seeds.read_currents(spice.run(ring_seeds.dc_deck(header, netlist, parts, [load], [0, 1], nodes),
@@ -503,7 +526,7 @@ def test_bias_step_reruns_a_collapsed_step_finer(tmp_path, monkeypatch):
         found.update(job.result())
     assert found == {0: pytest.approx(4.0e-3), 1: pytest.approx(4.1e-3), 2: pytest.approx(4.2e-3),
                      3: pytest.approx(4.3e-3)}
-    assert steps == pytest.approx([50e-12, 5e-12])
+    assert steps == pytest.approx([0.5e-9, 0.05e-9])
     assert (tmp_path / "seeds_bias_step_0" / "collapsed_1.log").is_file()
 
 

@@ -84,11 +84,17 @@ row is judged at fewer corners.
 | correction_sign | at least 1 | 1.0 | 1.0 | 1.0 | 0 | 0 | loop bench, transistor run of every block (schematic) |
 <!-- end of results -->
 
+The ring rows of the table were judged on a part without offsets. The ring
+bench now judges range, overlap, drift, the hold ledger and the Bias step at
+the mean less or plus three sample sigmas over 20 fixed mismatch seeds of
+bias and ringsrc, with the sigmas of IRING and of its temperature tilt as
+rows of their own, and the present coarse reference misses most of them.
+
 Still open, with their figures in signoff/pending: the current noise of
 ringsrc and bias (about -85.5 dBc/Hz against -90), the mismatch of the
 coarse reference and of the detector's replica, the oscillator gain at the
 control window's ends and the bandwidth ledger that rests on them, the supply
-pushing's step response, the hold ledger's span, two crossings of the
+pushing's step response, two crossings of the
 specification's ranges (slow process with fast passives, where ringsrc runs
 out of headroom, and the supply step at fast process with slow passives), the
 OpenROAD flow of the logic, fractional-N and the datasheet plots. Every row
