@@ -23,9 +23,9 @@ from lipsq import ring, ring_seeds, spice, tuning  # noqa: E402
 #   four starts of band 15, the supply ramp 41 ns long and the one from
 #   BIAS_EN rising 128 ns long for the Bias step. The common-mode start ends
 #   in the settled state whose ring current the Bias step is judged against.
-# Then bias, ringsrc and lpf of 20 mismatch seeds and the nominal part, the
-# ring replaced by its load line at each of those points: operating points,
-# one deck a point, and three transients of the Bias step.
+# Then bias, ringsrc and lpf of the nominal part and 20 mismatch seeds, with the
+# ring replaced by its load line at each of those points: an operating point
+# deck a point, and three transients of the Bias step.
 VOLTAGES = ring.VOLTAGES
 
 
@@ -174,10 +174,11 @@ def measure_corner(runner):
     seed_figures(seeds.seeds, measured, currents, step_ends, shapes, plan, search_error)
 
     seed_cpu = sum(cpu for name, cpu in runner.cpu.items() if name.startswith("seeds_"))
+    step_cpu = sum(cpu for name, cpu in runner.cpu.items() if name.startswith("seeds_bias_step"))
     start_cpu = sum(cpu for name, cpu in runner.cpu.items() if name.startswith("start_"))
     print(f"  ngspice CPU: {start_cpu:.0f} s in the starts, "
           f"{sum(runner.cpu.values()) - start_cpu - seed_cpu:.0f} s in the frequency runs, "
-          f"{seed_cpu:.0f} s in the mismatch seeds")
+          f"{seed_cpu - step_cpu:.0f} s in the seeds' operating points and {step_cpu:.0f} s in their Bias step")
     print(f"ngspice_runs = {runner.decks}")
     print(f"seed_cpu_s = {seed_cpu:.1f}")
     # CPU of every ngspice process, reruns included
@@ -215,6 +216,8 @@ def seed_figures(seeds, measured, currents, step_ends, shapes, plan, search_erro
         print(f"{name} = {figures[name]:.3f}")
     print(f"hold_span_pct = {figures['hold_span_pct']:.3f}")
     print(f"hold_spare_pct = {ring.SPARE_PCT:.3f}")
+    print(f"  hold ledger: fine range {figures['fine_min_pct']:.3f} less search error {search_error:.3f}, "
+          f"span {figures['hold_span_pct']:.3f} and spare {ring.SPARE_PCT:.3f} %")
     print(f"hold_margin_pct = {figures['hold_margin_pct']:.3f}")
     print(f"bias_settle_pct = {figures['bias_settle_pct']:.3f}")
 

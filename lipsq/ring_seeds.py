@@ -35,8 +35,6 @@ PORTS = {
                 "EN": "bias_en", "VRING": "vring", "IPB": "ipb", "INB": "inb"},
     "lpf": {"VCTRL": "vctrl", "VMID": "vmid", "PRESET": "preset", "VSS": "0"},
 }
-
-
 CORNER = (None, None)
 
 
@@ -135,7 +133,9 @@ def loads(points, shapes, preset_band=None):
         ohm = shapes[band]["ohm"]
         found.append(Load(band, vctrl, point.vring - ohm * point.iring, ohm))
     if preset_band is not None:
-        middle = next(load for load in found if load.band == preset_band and load.vctrl == ring.VMID)
+        middle = next((load for load in found if load.band == preset_band and load.vctrl == ring.VMID), None)
+        if middle is None:
+            raise ValueError(f"band {preset_band} has no point at VMID for the preset")
         found.append(Load(preset_band, None, middle.v0, middle.ohm))
     return found
 
@@ -218,10 +218,13 @@ def part_figures(seed, measured, currents, step_ends, shapes, plan):
     step. plan gives the band for 5.0 GHz, the conditions of the four
     temperature and supply ends, (temperature, condition) of each drift
     point, and the band of the Bias step.
-    Each point's frequency moves by the seed's current ratio through its
-    band's gain at the corner. At the ends that gain stands in for the
-    band's own gain there, which differs by a few percent, so the frequency
-    error is a few percent of the seed's own move.
+    Each point's frequency moves by the seed's current ratio raised to its
+    band's d ln f / d ln IRING at the corner, a local slope that holds for
+    small moves. At the temperature and supply ends the corner's slope
+    stands in for the band's own slope there, which the bench does not
+    measure. The slope differs by under a tenth between tt, ss and ff
+    (0.59 to 0.69), so a seed's move at an end is good to about a tenth of
+    itself.
     """
     def frequency(condition, band, vctrl):
         gain = shapes[band]["gains"][ring.VOLTAGES.index(vctrl)]

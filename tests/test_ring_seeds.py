@@ -82,6 +82,8 @@ def test_loads_pass_through_their_points_with_the_band_slope():
     assert loads[-1].name == "b01_preset" and loads[-1].v0 == middle.v0 and loads[-1].vctrl is None
     with pytest.raises(ValueError):
         ring_seeds.loads({(0, 0.2): ring.Point(4e9, 0.0, 0.4)}, shapes)
+    with pytest.raises(ValueError):
+        ring_seeds.loads({(0, 0.2): corner[0, 0.2]}, shapes, preset_band=0)
 
 
 # Statistics
