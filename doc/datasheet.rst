@@ -863,6 +863,11 @@ gave the same figures as the table. It was not repeated held to two cores. The
 same deck's CPU time moves by up to a third between runs with the load of the
 machine, so these figures move with it.
 
+The ring bench's 20 mismatch seeds of bias and ringsrc came after the
+clean-clone run. In ``signoff sim signoff/lipsq.toml ring`` at tt, ss and ff
+they took 89, 74 and 82 s of CPU (operating points 55, 48 and 45 s, Bias
+step 34, 26 and 37 s), in a ring bench of 319, 256 and 366 s.
+
 Blocks
 ------
 

@@ -240,6 +240,72 @@ Detector current against the plan's 13 uA
    diode is now 5 fins against the 4-fin units, for Ip of about 10.7 uA and
    8.79 MHz.
 
+Coarse reference under mismatch
+   With 15 mV/√nfin on every device of bias and ringsrc, the ring bench over
+   20 fixed seeds gave the figures below for the threshold-step reference
+   (``signoff sim signoff/lipsq.toml ring`` at each corner, schematic with
+   the ring as its load line). Each row is taken at the mean less or plus
+   three sample sigmas.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure (limit)
+        - tt
+        - ss
+        - ff
+      * - Lowest frequency (at most 4.0 GHz)
+        - 3.27
+        - 2.15
+        - 5.01
+      * - Highest frequency (at least 5.0 GHz)
+        - 5.42
+        - 4.24
+        - 7.48
+      * - Least band overlap (at least 3 %)
+        - -6.40
+        - -10.02
+        - 0.04
+      * - Band 15 at 0.20 V, temperature and supply ends (at most 4.0 GHz)
+        - 3.27
+        - 2.17
+        - 5.12
+      * - Band 0 at 0.45 V, temperature and supply ends (at least 5.0 GHz)
+        - 5.15
+        - 3.86
+        - 7.25
+      * - Drift -40 to 125 °C (at most 1.7 %)
+        - 12.38
+        - 12.58
+        - 11.43
+      * - Hold margin (at least 0 %)
+        - -22.12
+        - -20.57
+        - -19.98
+      * - Bias step from settled (at most 0.5 %)
+        - 19.53
+        - 13.50
+        - 24.99
+      * - Sigma of IRING (at most 1.8 %)
+        - 22.16
+        - 16.47
+        - 23.70
+      * - Sigma of the tilt of IRING (at most 0.22 %)
+        - 5.47
+        - 6.93
+        - 5.20
+
+   The reference puts a threshold step of about 62 mV across Rref and
+   mirrors it through 8- and 10-fin devices, so one sigma on the 8-fin
+   diode moved IRING by 15.6 % (Design review, finding 49). Its temperature shaping comes from the
+   off-state current of a 104-fin p-channel device and two sram diodes below
+   threshold, which every offset moves, so the tilt spreads as well. The 80
+   boost legs of the Bias step do not carry the offsets of the diodes that
+   hold the gate line afterwards, so each seed ends the step at its own
+   distance from settled. The fix is a redesign of the coarse reference for
+   the sigmas of the budget, and the rows stand in signoff/pending until
+   then.
+
 Ring
 ----
 
@@ -442,6 +508,27 @@ Buffer share over its budget
    The buffers' spacing sigma is 0.44 to 0.53° against the 0.4° budget of
    the plan, about 0.17 ps a buffer. The row is met, because the ring's share
    is small.
+
+Ring bench seeds
+----------------
+
+Operating points of many copies
+   One deck of 210 copies of bias and ringsrc, each started by .nodeset from
+   the nominal part, took 115 s of CPU in 16 Newton iterations, because
+   ngspice's nodeset load grows with the product of nodesets and nodes. One
+   deck a load line with 21 copies takes about 0.5 s. At -40 °C at ff the
+   seeds far from nominal sent every such deck into gmin stepping (5 s a
+   deck), so the first line at each control voltage now starts from the
+   nominal part and the others from each seed's own solution there. The
+   seeds then took 45 to 55 s of operating points a corner.
+
+Bias step at a long time step
+   With a 0.5 ns largest step the transient of seven copies from BIAS_EN
+   rising collapsed 0.4 ns after the edge at ff, in the filter switch's
+   control node. A 50 ps step throughout ran, at 28 s a deck. Breakpoints
+   every 20 ps for the first 2 ns after the edge, then 0.5 ns, ran at 13 s,
+   and each seed's current at the end of the step agreed with the 50 ps run
+   within 2e-7 of itself.
 
 Jitter estimate
 ---------------
