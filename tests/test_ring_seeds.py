@@ -284,11 +284,13 @@ def cells():
     return mismatch.subcircuits((CASES / "mismatch_cells.sp").read_text())
 
 
-def part_texts(seeds=(0, 1)):
-    found = cells()
-    return {seed: ring_seeds.part_text(ring_seeds.part_name(seed), found,
-                                       mismatch.draw(seed, found, ring_seeds.INSTANCES, ring_seeds.SCOPE if seed else ()))
-            for seed in seeds}
+def part_texts(found=None, seeds=(0, 1)):
+    found = found or cells()
+    parts = {}
+    for seed in seeds:
+        offsets = mismatch.draw(seed, found, ring_seeds.INSTANCES, ring_seeds.SCOPE if seed else ())
+        parts[seed] = ring_seeds.part_text(ring_seeds.part_name(seed), found, offsets)
+    return parts
 
 
 def test_part_connects_each_block_by_port_name():
@@ -321,7 +323,8 @@ def test_operating_point_deck_holds_every_seed_on_every_load():
     assert "Vc_s00_b04_325mv vctrl_s00_b04_325mv 0 0.325\n" in text and "Vc_s00_b15_preset" not in text
     assert "Rl_s01_b15_preset line_s01_b15_preset zero_s01_b15_preset 24\n" in text
     assert "Vz_s01_b04_325mv zero_s01_b04_325mv 0 0.3\n" in text
-    assert "v(xs01_b15_preset.vmid)=0.327" in text and "v(xs00_b15_preset.vmid)=0.326" in text and "v(vring_s00_b04_325mv)=0.4" in text
+    assert "v(xs01_b15_preset.vmid)=0.327" in text and "v(xs00_b15_preset.vmid)=0.326" in text
+    assert "v(vring_s00_b04_325mv)=0.4" in text
     assert "print i(vm_s00_b04_325mv) i(vm_s00_b15_preset) i(vm_s01_b04_325mv) i(vm_s01_b15_preset)\n" in text
     assert "write state.raw" not in text
     assert "write state.raw" in ring_seeds.dc_deck("* header", "* cells", part_texts(), loads, [0], state=True)
@@ -424,7 +427,8 @@ def fake_operating_points(monkeypatch, leave_out=None):
             values.update({f"v({node}_{copy})": 0.3 for copy in copies for node in ("vctrl", "vring")})
             lines = ["Title: fake", f"No. Variables: {len(values)}", "No. Points: 1", "Variables:"]
             lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(values)]
-            lines += ["Values:"] + [f"{' 0' if index == 0 else ''}\t{value}" for index, value in enumerate(values.values())]
+            lines.append("Values:")
+            lines += [f"{' 0' if index == 0 else ''}\t{value}" for index, value in enumerate(values.values())]
             (folder / "state.raw").write_text("\n".join(lines) + "\n")
         log = "".join(f"i(vm_{copy}) = {4e-3 * (1 + int(copy[1:3]) / 100):.6e}\n" for copy in copies
                       if copy != leave_out)
@@ -479,10 +483,7 @@ def test_seeds_refuse_the_nominal_seed_and_repeats(tmp_path, monkeypatch):
 def test_operating_points_of_the_circuits_with_and_without_a_start(tmp_path):
     print("ring seeds: nominal part and seed 1 on one load line, tt")
     netlist = spice.netlist(ring_seeds.CELLS)
-    found = mismatch.subcircuits(netlist)
-    parts = {seed: ring_seeds.part_text(ring_seeds.part_name(seed), found,
-                                        mismatch.draw(seed, found, ring_seeds.INSTANCES, ring_seeds.SCOPE if seed else ()))
-             for seed in (0, 1)}
+    parts = part_texts(mismatch.subcircuits(netlist))
     load = ring_seeds.Load(15, 0.325, 0.30, 26.0)
     header = spice.header("tt")
     log = spice.run(ring_seeds.dc_deck(header, netlist, parts, [load], [0], state=True), tmp_path / "probe")
