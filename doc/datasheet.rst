@@ -885,10 +885,11 @@ the block studies named in the last column, on the schematic at tt.
      - ``make ring-centring``
    * - ringsrc
      - coarse share from the filtered gate line, fine share through
-       followers and Rvi of 785 Ohm, replica for Ip = IRING/337 at 25 °C,
-       10 % more of IRING at 125 °C and 7 % less at -40 °C
-     - 25
-     - 0.63 mW beyond the ring's own current
+       followers, Rvi of 268 Ohm and a mirror of 2, replica for
+       Ip = IRING/333 at 25 °C, 10 % more of IRING at 125 °C and 7 % less
+       at -40 °C
+     - 28
+     - 2.0 mW beyond the ring's own current
      - ``make current-path``, ``make loop-gain``
    * - bias
      - threshold-difference coarse reference with start-up, an sram

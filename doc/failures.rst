@@ -240,6 +240,66 @@ Detector current against the plan's 13 uA
    diode is now 5 fins against the 4-fin units, for Ip of about 10.7 uA and
    8.79 MHz.
 
+VCTRL-side follower at a mirror gain of 2
+   With the fine mirror cut from 6 to 2 (Rvi 262 Ohm) the VCTRL-side
+   follower failed at both window ends in DC runs at tt. At 0.20 V its shunt
+   carried 1.08 mA and lifted D1 to within 26 mV of S1, and at 0.45 V and
+   -40 °C its tail on the coarse gate line had 67 mV left, so the gain fell
+   to 16 % of the centre. The tail now runs in weak inversion from its own
+   diode, and the shunt is a wide 20 nm slvt device.
+
+Long VMID-side shunt at 600 fins
+   A 320 nm shunt of 600 fins lifted D2 to within 50 mV of S2 at 125 °C and
+   VCTRL 0.45 V, which crushed the input device, and the gain there was 0.85
+   of the centre. The shunt and its copy now have 2000 fins.
+
+Temperature slope lost with the long channels
+   With a 320 nm shunt and copy, IRING's rise from -40 to 125 °C at a fixed
+   VCTRL fell from 4.2 to 2.0 to 2.8 %, because part of it had come from the
+   drain-induced barrier lowering of the 40 nm shunt. 127 slvt fins in the
+   fine mirror's diode restore 4.2 %. IRING still bends more over
+   temperature than before, and the ring bench's drift at tt is 1.45 %
+   against 1.06 % (open).
+
+Mirror at 320 nm
+   A 320 nm fine mirror lost gain at VCTRL 0.45 V when hot (0.83 of the
+   centre), and a DC deck with 35 copies of bias and ringsrc failed its
+   operating point at -40 °C with a NaN in gmin stepping. The mirror is
+   240 nm long.
+
+Follower bias degenerated without the tail's bias
+   Degenerating the follower-bias sinks raised their gate line, so the
+   undegenerated sink that biases the VCTRL-side tail drew 125 uA and the
+   tail 3.8 mA. The figures of that round were void. That sink is now
+   degenerated in proportion, for 32 uA and a tail of 1 mA.
+
+Temperature slope from an input offset
+   Unequal densities of the two input devices give an offset that rises in
+   proportion to temperature. Used for IRING's slope, its current through Rvi
+   starved the VCTRL-side shunt when hot, and the gain at VCTRL 0.45 V at ss
+   fell to 0.68 of the centre. The slvt fins in the mirror diode give the slope
+   instead.
+
+Bend of the temperature slope with 80 nm shunts
+   80 nm shunts cut IRING's bend over temperature by up to 0.57 %, but to
+   keep IRING, its gain and its slope they needed a mirror of 1.6, Rvi of
+   193 Ohm, an input offset and 2.16 mW. The 1 mA tail could not carry the larger
+   current of Rvi, and the gain at VCTRL 0.45 V fell to 0.76 of the centre at
+   tt and 0.55 at ss. Not taken.
+
+ringsrc noise at ff
+   The model bench puts ringsrc_noise at -89.4, -89.8 and -87.9 dBc/Hz at tt,
+   ss and ff against -90. ringsrc's own noise power fell by about 4.7 dB, but
+   at ff the bias block's coarse filter resistor is 40 % of what remains.
+   Open.
+
+Detector replica against the 1.5 % budget
+   A diode that sets a detector unit's gate line to 1.5 % sigma needs about
+   1 mA at the unit's density, and a 4-fin unit's own 7.5 mV of threshold
+   sigma moves Ip by 12 to 15 % at -40 °C. Within 2 mW the replica is three times and the IPB diode
+   twelve times the previous size, and Ip spreads 3.0 % (INB) and 5.9 %
+   (IPB) sigma at 25 °C from ringsrc's offsets. Open.
+
 Ring
 ----
 
