@@ -602,6 +602,72 @@ and the four ``reference_gap_*`` cases) fail on the first logic.
        less or plus three sample sigmas, and rows ``iring_sigma`` and
        ``tilt_sigma``. The present bias misses them at tt, ss and ff, and
        they stand in ``signoff/pending``.
+   * - 50
+     - DC at tt with ringsrc's offsets only over 20 seeds: the PMOS unit on
+       IPB spread 17.0 % sigma of IRING/M and the NMOS unit on INB 7.7 %, so
+       with pdvi's own units the bandwidth spreads 9 to 11 % sigma against
+       margins of 9.8 % (ss, low) and 4.9 % (tt, high).
+     - high
+     - Partly mended. The replica is three times and the IPB diode with its
+       sink twelve times the first design's, which leaves 3.0 % (INB) and
+       5.9 % (IPB) sigma at tt. The 1.5 % budget needs a change of the
+       detector's own units as well.
+     - Not built yet: Kpd over 20 seeds in the model bench
+       (``detector_mismatch`` in ``signoff/pending``). The DC figures come
+       from exploration runs outside the benches.
+   * - 51
+     - Slow process, fast passives, 125 °C, 0.665 V: the coarse current rose
+       to 4.18 mA with the resistor, VRING to 0.438 V, and the bias cascodes
+       and ringsrc's output devices ran out of drain voltage (drift 3.71 %,
+       hold margin -5.51 %, bandwidth 5.66 MHz, supply step 76.8°).
+     - high
+     - Open. ringsrc's VCTRL-side tail now keeps 0.18 V there against
+       0.15 V of saturation, but the coarse copy and the fine mirror's
+       output still have 0.227 V against 0.31 V. The headroom waits for the
+       coarse reference (rows 76 to 85).
+     - ``make crossings`` at slow process with fast passives, not rerun
+       (``crossing_ss_fast_passives`` in ``signoff/pending``).
+   * - 52
+     - The ringsrc output devices left IRING moving +92 to +223 %/V of
+       supply with VMID held, and the VMID divider cancelled it only near
+       tt. Open-loop steps of 20 mV gave a fast change of the opposite sign
+       to the static pushing at tt.
+     - medium
+     - Open. VMID stays the divider of VDD (row 78).
+     - Not built yet (``supply_pushing`` in ``signoff/pending``).
+   * - 53
+     - ss, band 0: 3.28 and 2.79 GHz/V at VCTRL 0.20 and 0.45 V against 4.17
+       in the middle, because the tails left saturation, so a loop near a
+       window end after warming ran at about 4.5 to 5 MHz.
+     - high
+     - Partly mended. ringsrc's VCTRL-side tail runs in weak inversion on
+       its own diode, and its fine gain at 0.20 and 0.45 V is now 0.93 and
+       0.95 of the centre value at tt, 0.94 and 0.86 at ss and 0.86 and
+       0.99 at ff (DC, VRING held). The ends at ss and ff still lose 14 %.
+     - ``tests/test_ringsrc_replica.py`` holds the tt ends within 10 %. The
+       bandwidth rows over the hold range are not built yet
+       (``loop_gain_window`` in ``signoff/pending``).
+   * - 54
+     - The hot tilt of bias came from a 104-fin p-channel device held off
+       and two sram diodes below threshold, whose spread the models do not
+       bound.
+     - medium
+     - Open for the coarse reference (rows 76 to 85), whose tilt comes from
+       densities of devices in strong or moderate inversion.
+     - Ring bench ``tilt_sigma`` and ``temperature_drift`` over 20 seeds,
+       missed by the present bias and listed in ``signoff/pending``.
+   * - 55
+     - .noise of IRING at tt gave about -86 dBc/Hz at 1 MHz, nearly all
+       channel noise of the VMID-side path that the 6x fine mirror
+       multiplied.
+     - medium
+     - ringsrc's fine mirror gains 2 on long channels, with Rvi at
+       267.7 Ohm and three to ten times the fins on the VMID-side path, for
+       2.0 mW of its own at tt. The model bench gives -89.4 dBc/Hz at tt,
+       -89.8 at ss and -87.9 at ff. At ff the coarse filter resistor of
+       bias is 40 % of what remains.
+     - Model bench ``ringsrc_noise``, still missed and listed in
+       ``signoff/pending``.
    * - 56
      - With the reference stopped for 20 µs in lock, LOCK stayed high and
        ALARM low while VCTRL ran to the window's end. After a gap of 29.7 µs
@@ -733,6 +799,25 @@ and the four ``reference_gap_*`` cases) fail on the first logic.
        apt step. A missing PDK_ROOT stops a run with an error naming it.
      - tests/test_setup.py, tests/test_logic.py, tests/test_modulation.py,
        and reading.
+   * - 66
+     - If the same devices must set the gate line before and after the
+       Bias step, the 24 µA coarse diode alone settles the 96 pF filter with
+       a time constant of 200 to 340 ns, longer than the 102 to 128 ns step.
+     - high
+     - Open for the coarse reference (rows 76 and 81): more current in the
+       gate-line device, a boost that lets go early, and 5.3 time constants
+       after it.
+     - Ring bench ``bias_settle`` at the mean plus three sample sigmas,
+       missed by the present bias and listed in ``signoff/pending``.
+   * - 67
+     - With a resistor-free coarse current the fine range falls from ±12 %
+       to ±10 % at rscale 1.2, where the search error peaks at 7.0 %.
+     - high
+     - The coarse current stays referred to the resistor in the plan of
+       the coarse reference, so the fine range keeps its value over the
+       passive spread.
+     - Ring bench ``hold_margin`` at ss and the crossing runs, once the
+       coarse reference is built.
    * - 68
      - The worst of 20 seeds averages 1.87 sigma, so a design at 1.6 times
        the IRING budget passed rows sized for three sigma in 54 % of seed
@@ -909,7 +994,8 @@ as below.
      - high
      - A start-up pull-down on the gate line, released by the voltage of
        Rref, and a ``pmos_slvt`` input pair that conducts at 0 V.
-     - Ring bench starts from a supply ramp and from BIAS_EN rising, and
+     - Not built yet (bias_mismatch in ``signoff/pending``). To be
+       covered by: ring bench starts from a supply ramp and from BIAS_EN rising, and
        the Bias step over 20 seeds.
    * - 77
      - The planned 1.8 % left out the positive feedback through Nv (more
@@ -922,7 +1008,8 @@ as below.
        through Nv, and degenerate Pc and Pn with 0.1 V in resistors
        (1.81 % down to 0.70 % for the three mirror devices in the
        reviewer's runs).
-     - Ring bench iring_sigma over 20 seeds.
+     - Not built yet (bias_mismatch in ``signoff/pending``). To be
+       covered by: ring bench iring_sigma over 20 seeds.
    * - 78
      - VMID from the reference's divider moves by -27 to +32 mV over
        process and -18 to +25 mV over the passives, so the narrow side of
@@ -941,14 +1028,16 @@ as below.
      - VMID off the divider (row 78). Nv above its zero-temperature-
        coefficient density within Pn's headroom, with a small density-ratio
        current for the rest, and the tilt run at both passive crossings.
-     - Ring bench temperature_drift_pct at three sigma; crossing runs.
+     - Not built yet (bias_mismatch in ``signoff/pending``). To be
+       covered by: ring bench temperature_drift_pct at three sigma; crossing runs.
    * - 80
      - Mirror offsets left a tilt sigma of 0.54 % from bias alone, so three
        sigma takes 1.0 to 1.8 % of the 1.7 % drift row.
      - medium
      - Degeneration, which cut the tilt sigma of the mirror devices from
        0.56 to 0.12 % in the reviewer's runs.
-     - Ring bench tilt_sigma over 20 seeds.
+     - Not built yet (bias_mismatch in ``signoff/pending``). To be
+       covered by: ring bench tilt_sigma over 20 seeds.
    * - 81
      - The switch that shorts the filter resistor had 190 to 350 Ohm, 22 to
        33 ns with 96 pF. A boost tail behind the input pair added no
@@ -957,30 +1046,35 @@ as below.
      - medium
      - A switch of about 30 Ohm, a boost that pulls the gate line directly,
        and 5.3 time constants after it lets go.
-     - Ring bench bias_settle at the mean plus three sample sigmas.
+     - Not built yet (bias_mismatch in ``signoff/pending``). To be
+       covered by: ring bench bias_settle at the mean plus three sample sigmas.
    * - 82
      - An ``nmos_slvt`` input pair at the reference voltage left its tail
        51 to 125 mV, and a reference of 0.3 V or more at every corner left
        Pc 0.25 V at ss, -40 °C, 0.665 V and rscale 0.8.
      - medium
      - A ``pmos_slvt`` input stage comparing taps near 0.15 V.
-     - Ring bench at ss and the crossing runs.
+     - Not built yet (bias_mismatch in ``signoff/pending``). To be
+       covered by: ring bench at ss and the crossing runs.
    * - 83
      - With the filter resistor open the loop ran at several GHz and
        peaked 9.4 dB at ff, -40 °C, cscale 0.8.
      - medium
      - 2 pF on the amplifier output.
-     - Bias step transients at the three corners (ring bench).
+     - Not built yet (bias_mismatch in ``signoff/pending``). To be
+       covered by: bias step transients at the three corners (ring bench).
    * - 84
      - Nv's voltage follows its own 1/rscale current, so the coarse current
        rises 35.5 % at rscale 0.8 and 44 % with three sigma, not 25 %.
      - medium
      - Headroom shown at that current.
-     - ``make crossings`` at slow process with fast passives.
+     - Not built yet (bias_mismatch in ``signoff/pending``). To be
+       covered by: ``make crossings`` at slow process with fast passives.
    * - 85
      - Pc and Nv alone draw 1.18 mA, and an amplifier that meets the time
        constant brings bias to about 1.15 mW at tt.
      - low
      - Degeneration lets Pc carry less current for the same error, and the
        power is measured.
-     - Loop bench power_mw.
+     - Not built yet (bias_mismatch in ``signoff/pending``). To be
+       covered by: loop bench power_mw.

@@ -84,14 +84,19 @@ row is judged at fewer corners.
 | correction_sign | at least 1 | 1.0 | 1.0 | 1.0 | 0 | 0 | loop bench, transistor run of every block (schematic) |
 <!-- end of results -->
 
-The ring rows of the table were judged on a part without offsets. The ring
-bench now judges range, overlap, drift, the hold ledger and the Bias step at
-the mean less or plus three sample sigmas over 20 fixed mismatch seeds of
-bias and ringsrc, with the sigmas of IRING and of its temperature tilt as
-rows of their own, and the present coarse reference misses most of them.
+The table comes from the clean-clone run of the design before two later
+changes, so its ring rows were judged on a part without offsets and its
+ringsrc rows are those of the fine mirror of 6. The ring bench now judges
+range, overlap, drift, the hold ledger and the Bias step at the mean less or
+plus three sample sigmas over 20 fixed mismatch seeds of bias and ringsrc,
+with the sigmas of IRING and of its temperature tilt as rows of their own,
+and the present coarse reference misses most of them. ringsrc now has a
+fine mirror of 2, and the model bench puts its current noise at -89.4,
+-89.8 and -87.9 dBc/Hz at tt, ss and ff. The figures of both changes at
+every corner are in signoff/pending and in the oscillator notes.
 
 Still open, with their figures in signoff/pending: the current noise of
-ringsrc and bias (about -85.5 dBc/Hz against -90), the mismatch of the
+ringsrc and bias (-87.9 dBc/Hz at ff against -90), the mismatch of the
 coarse reference and of the detector's replica, the oscillator gain at the
 control window's ends and the bandwidth ledger that rests on them, the supply
 pushing's step response, two crossings of the
