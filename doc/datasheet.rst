@@ -264,10 +264,12 @@ A write during the Bias step or the band search takes effect as follows.
 Sign-off figures
 ----------------
 
-The table comes from the clean-clone run of .ci/run held to two cores (its
-``signoff run signoff/lipsq.toml``, see CPU time) on the circuits of this
-release, and is written by doc/results_table.py into doc/results.csv, with the
-margin of the rerun with doubled wire loads beside it. The margin is the
+The table comes from the clean-clone run of .ci/run on commit 316c74e (its
+``signoff run signoff/lipsq.toml``, 8 cores) and is written by
+doc/results_table.py into doc/results.csv. The ring rows are judged at the
+mean less or plus three sample sigmas over 20 fixed mismatch seeds of bias
+and ringsrc. The rerun with doubled wire loads (section Wire loads doubled)
+was made on an earlier design and was not repeated. The margin is the
 least distance to the limit over the judged corners, negative where the row
 is missed. Rows that are missed stand in signoff/pending with their reasons.
 The jitter and ringsrc noise rows are estimates from simulated sensitivities
