@@ -380,6 +380,15 @@ Bias step at the slow corner
    short at ss (0.14 % at 128 ns), against 0.002 % at tt and 0.02 % at ff.
    Open.
 
+Ring bench with the best candidate
+   The ring bench at tt with the best candidate in place of the
+   threshold-step reference gave a drift of 1.79 % against 1.7 % (band 4 at
+   4.743, 4.790 and 4.829 GHz at -40, 25 and 125 °C), because its IRING
+   rises 5.3 % from -40 to 125 °C with VRING held, against 4.2 % for the
+   threshold-step reference. The supply-ramp start gave no full-swing cycle
+   in its window, the other three starts ran, the Bias step ended 0.002 %
+   from settled and the hold margin was 2.80 %. Open.
+
 Loop bench
 ----------
 
