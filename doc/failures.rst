@@ -410,14 +410,14 @@ Drift over temperature after the re-centring
    exponential in its threshold, and the kit has no mismatch model, so only
    its corner spread is covered.
 
-Coarse reference under mismatch
--------------------------------
+Search for a new coarse reference
+---------------------------------
 
 These entries come from the search for a reference that replaces the
 threshold-step reference of ``bias``. None of the candidates below is in
 ``circuits/bias.sp``, which still holds the threshold-step reference. The
-candidates and their DC, mismatch and Bias-step runs were made with ringsrc
-as it stands, VRING held at 0.40 V (or the ring as 38 Ohm in the Bias-step
+candidates and their DC, mismatch and Bias-step runs were made with the
+ringsrc of the fine mirror of 6, VRING held at 0.40 V (or the ring as 38 Ohm in the Bias-step
 runs) and VCTRL at 0.325 V.
 
 VMID from the reference divider
