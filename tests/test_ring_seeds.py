@@ -496,7 +496,8 @@ def test_operating_points_of_the_circuits_with_and_without_a_start(tmp_path):
     assert 1e-3 < plain["s00_b15_325mv"] < 10e-3
     assert ring_seeds.read_currents(log, ["s00_b15_325mv"])["s00_b15_325mv"] == pytest.approx(plain["s00_b15_325mv"])
     assert started == pytest.approx(plain, rel=1e-4)
-    assert abs(plain["s01_b15_325mv"] / plain["s00_b15_325mv"] - 1) > 1e-3
+    # seed 1 moves IRING by about 0.06 % here, several times the solver's agreement
+    assert abs(plain["s01_b15_325mv"] / plain["s00_b15_325mv"] - 1) > 3e-4
 
 
 def fake_bias_step(monkeypatch, collapses):
