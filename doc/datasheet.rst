@@ -899,13 +899,14 @@ the block studies named in the last column, on the schematic at tt.
      - 2.0 mW beyond the ring's own current
      - ``make current-path``, ``make loop-gain``
    * - bias
-     - threshold-difference coarse reference with start-up, an sram
-       diode pair and an off-state p-channel device that set its temperature
-       slope, 13 kHz coarse filter and filtered VMID, both shorted by SETTLE,
-       and an n-channel boost switch for the Bias step
-     - 50
-     - 0.073 mW
-     - ``make current-path``, ``make bias-tilt``
+     - self-biased VGS/R coarse reference on a long reference device, with
+       start-up and a match of the gate leakage on both sides of the 13 kHz
+       coarse filter, filtered VMID from a divider of VDD, both filters
+       shorted by SETTLE, and 24 copies of the gate-line diode and its sink
+       for the Bias step
+     - 42
+     - 0.73 mW
+     - ring bench, ``make current-path``
    * - clkbuf (8)
      - AC-coupled self-biased tap buffer for 10 fF
      - 4 each
