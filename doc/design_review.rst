@@ -591,17 +591,19 @@ and the four ``reference_gap_*`` cases) fail on the first logic.
        that hold the gate line afterwards. The ring bench judged range,
        overlap, drift, hold and the Bias step on a part without offsets.
      - critical
-     - Open for the design. The coarse reference must be redesigned for a
-       sigma of IRING of at most 2.5 % and of its tilt of at most 0.3 %,
-       with its devices sized by fin count and the gate line set by the same
-       devices before and after the Bias step.
+     - The coarse reference is a self-biased VGS/R loop (Oscillator core,
+       section Coarse reference). Only its reference device (1200 fins at
+       l = 320 nm), Nm1 and Nm1's feed reach IRING, and the boost legs sit
+       inside the loop, so the gate line settles on the same devices before
+       and after the Bias step.
      - Ring bench over 20 fixed seeds of bias and ringsrc, rows
        ``range_low``, ``range_high``, ``band_overlap``,
        ``range_low_extremes``, ``range_high_extremes``,
        ``temperature_drift``, ``hold_margin`` and ``bias_settle`` at the mean
        less or plus three sample sigmas, and rows ``iring_sigma`` and
-       ``tilt_sigma``. The present bias misses them at tt, ss and ff, and
-       they stand in ``signoff/pending``.
+       ``tilt_sigma``. The range, overlap, Bias-step and iring_sigma rows
+       are met at tt, ss and ff; the drift at ff, the hold margin at ss and
+       tilt_sigma miss and stand in ``signoff/pending``.
    * - 50
      - DC at tt with ringsrc's offsets only over 20 seeds: the PMOS unit on
        IPB spread 17.0 % sigma of IRING/M and the NMOS unit on INB 7.7 %, so
@@ -652,10 +654,11 @@ and the four ``reference_gap_*`` cases) fail on the first logic.
        and two sram diodes below threshold, whose spread the models do not
        bound.
      - medium
-     - Open for the coarse reference (rows 76 to 85), whose tilt comes from
-       densities of devices in strong or moderate inversion.
-     - Ring bench ``tilt_sigma`` and ``temperature_drift`` over 20 seeds,
-       missed by the present bias and listed in ``signoff/pending``.
+     - The tilt comes from the density of Nm1 in moderate inversion, and no
+       device of bias is off or below threshold in normal operation.
+     - Ring bench ``tilt_sigma`` and ``temperature_drift`` over 20 seeds.
+       tilt_sigma misses by ringsrc's own share, and the drift misses at
+       ff, both listed in ``signoff/pending``.
    * - 55
      - .noise of IRING at tt gave about -86 dBc/Hz at 1 MHz, nearly all
        channel noise of the VMID-side path that the 6x fine mirror
@@ -804,20 +807,21 @@ and the four ``reference_gap_*`` cases) fail on the first logic.
        Bias step, the 24 µA coarse diode alone settles the 96 pF filter with
        a time constant of 200 to 340 ns, longer than the 102 to 128 ns step.
      - high
-     - Open for the coarse reference (rows 76 and 81): more current in the
-       gate-line device, a boost that lets go early, and 5.3 time constants
-       after it.
-     - Ring bench ``bias_settle`` at the mean plus three sample sigmas,
-       missed by the present bias and listed in ``signoff/pending``.
+     - The boost adds 24 copies of the gate-line diode and of its sink, so
+       the loop settles the shorted filter with a time constant of about
+       4 ns and needs no release before the step ends. The gate leakage of
+       the ringsrc copies across the filter resistor is matched on the
+       reference side.
+     - Ring bench ``bias_settle`` at the mean plus three sample sigmas, met
+       at tt, ss and ff.
    * - 67
      - With a resistor-free coarse current the fine range falls from ±12 %
        to ±10 % at rscale 1.2, where the search error peaks at 7.0 %.
      - high
-     - The coarse current stays referred to the resistor in the plan of
-       the coarse reference, so the fine range keeps its value over the
-       passive spread.
-     - Ring bench ``hold_margin`` at ss and the crossing runs, once the
-       coarse reference is built.
+     - The coarse current, VGS/Rref, is referred to the resistor, so the
+       fine range keeps its value over the passive spread.
+     - Ring bench ``hold_margin`` at ss (missed, in ``signoff/pending``)
+       and the crossing runs.
    * - 68
      - The worst of 20 seeds averages 1.87 sigma, so a design at 1.6 times
        the IRING budget passed rows sized for three sigma in 54 % of seed
@@ -973,7 +977,9 @@ The plan for the coarse reference (Oscillator core, section Coarse
 reference under mismatch) went to one reviewer with only the specification,
 the plan of the whole design and its first text. The reviewer built one
 instance of it on the kit and ran it in ngspice. The plan was then fixed
-as below.
+as below. The reference was built in another form, a self-biased VGS/R loop
+without an amplifier, and the last column says how each finding stands in
+it.
 
 .. list-table::
    :header-rows: 1
@@ -994,9 +1000,10 @@ as below.
      - high
      - A start-up pull-down on the gate line, released by the voltage of
        Rref, and a ``pmos_slvt`` input pair that conducts at 0 V.
-     - Not built yet (bias_mismatch in ``signoff/pending``). To be
-       covered by: ring bench starts from a supply ramp and from BIAS_EN rising, and
-       the Bias step over 20 seeds.
+     - Built as a start-up that lifts Y, the high-impedance node of the
+       self-biased loop, while X (the voltage of Rref) is under about
+       0.2 V. Ring bench starts from a supply ramp and from BIAS_EN rising
+       (``ring_start`` 0 at tt, ss and ff) and the Bias step over 20 seeds.
    * - 77
      - The planned 1.8 % left out the positive feedback through Nv (more
        current raises its gate-source voltage, a gain of 1.29 to 1.44 on
@@ -1008,8 +1015,10 @@ as below.
        through Nv, and degenerate Pc and Pn with 0.1 V in resistors
        (1.81 % down to 0.70 % for the three mirror devices in the
        reviewer's runs).
-     - Not built yet (bias_mismatch in ``signoff/pending``). To be
-       covered by: ring bench iring_sigma over 20 seeds.
+     - Built without an amplifier: every device was counted by one-sigma
+       runs (Oscillator core, section Coarse reference), and the reference
+       device is long instead of degenerated. Ring bench ``iring_sigma``,
+       0.51 to 0.86 % at tt, ss and ff.
    * - 78
      - VMID from the reference's divider moves by -27 to +32 mV over
        process and -18 to +25 mV over the passives, so the narrow side of
@@ -1028,16 +1037,19 @@ as below.
      - VMID off the divider (row 78). Nv above its zero-temperature-
        coefficient density within Pn's headroom, with a small density-ratio
        current for the rest, and the tilt run at both passive crossings.
-     - Not built yet (bias_mismatch in ``signoff/pending``). To be
-       covered by: ring bench temperature_drift_pct at three sigma; crossing runs.
+     - VMID stays on the divider of VDD (row 78). Nm1 runs below its
+       zero-temperature density and the fine share gives the rise. Ring
+       bench ``temperature_drift``, missed at ff (``signoff/pending``), and
+       the crossing runs.
    * - 80
      - Mirror offsets left a tilt sigma of 0.54 % from bias alone, so three
        sigma takes 1.0 to 1.8 % of the 1.7 % drift row.
      - medium
      - Degeneration, which cut the tilt sigma of the mirror devices from
        0.56 to 0.12 % in the reviewer's runs.
-     - Not built yet (bias_mismatch in ``signoff/pending``). To be
-       covered by: ring bench tilt_sigma over 20 seeds.
+     - Ring bench ``tilt_sigma``, 0.28 to 0.30 % at tt, ss and ff against
+       0.22 %. Bias alone gives 0.18 % and ringsrc alone 0.24 % (DC, tt),
+       so the row stays in ``signoff/pending``.
    * - 81
      - The switch that shorts the filter resistor had 190 to 350 Ohm, 22 to
        33 ns with 96 pF. A boost tail behind the input pair added no
@@ -1046,35 +1058,39 @@ as below.
      - medium
      - A switch of about 30 Ohm, a boost that pulls the gate line directly,
        and 5.3 time constants after it lets go.
-     - Not built yet (bias_mismatch in ``signoff/pending``). To be
-       covered by: ring bench bias_settle at the mean plus three sample sigmas.
+     - The boost is 24 copies of the gate-line diode and its sink inside
+       the loop, and the filter switch is unchanged. Ring bench
+       ``bias_settle`` at the mean plus three sample sigmas, met at tt, ss
+       and ff.
    * - 82
      - An ``nmos_slvt`` input pair at the reference voltage left its tail
        51 to 125 mV, and a reference of 0.3 V or more at every corner left
        Pc 0.25 V at ss, -40 °C, 0.665 V and rscale 0.8.
      - medium
      - A ``pmos_slvt`` input stage comparing taps near 0.15 V.
-     - Not built yet (bias_mismatch in ``signoff/pending``). To be
-       covered by: ring bench at ss and the crossing runs.
+     - Built without an input pair. The reference device keeps 0.29 V at
+       ss and 0.665 V. Ring bench at ss and the crossing runs.
    * - 83
      - With the filter resistor open the loop ran at several GHz and
        peaked 9.4 dB at ff, -40 °C, cscale 0.8.
      - medium
      - 2 pF on the amplifier output.
-     - Not built yet (bias_mismatch in ``signoff/pending``). To be
-       covered by: bias step transients at the three corners (ring bench).
+     - Built without an amplifier, with 10 pF at Y as the loop's dominant
+       pole. A 2 µA step into X settles without ringing at tt, ss and ff
+       (transient exploration runs), and the ring bench's Bias step covers
+       the shorted filter at the three corners.
    * - 84
      - Nv's voltage follows its own 1/rscale current, so the coarse current
        rises 35.5 % at rscale 0.8 and 44 % with three sigma, not 25 %.
      - medium
      - Headroom shown at that current.
-     - Not built yet (bias_mismatch in ``signoff/pending``). To be
-       covered by: ``make crossings`` at slow process with fast passives.
+     - ``make crossings`` at slow process with fast passives.
    * - 85
      - Pc and Nv alone draw 1.18 mA, and an amplifier that meets the time
        constant brings bias to about 1.15 mW at tt.
      - low
      - Degeneration lets Pc carry less current for the same error, and the
        power is measured.
-     - Not built yet (bias_mismatch in ``signoff/pending``). To be
-       covered by: loop bench power_mw.
+     - The long reference device carries 0.82 mA at tt, and bias draws
+       0.73 mW at tt, 0.60 mW at ss and 0.93 mW at ff (DC, 25 °C). Loop
+       bench ``power``.
