@@ -537,6 +537,22 @@ class Seeds:
 
     def _step(self, name, load, seeds):
         print(f"ring {self.runner.corner}: Bias step of seeds {seeds[0]} to {seeds[-1]}", flush=True)
+        try:
+            return self._step_deck(name, load, seeds)
+        except SeedError as error:
+            if len(seeds) == 1 or not ("timestep too small" in str(error).lower()
+                                       or "operating point" in str(error).lower()):
+                raise
+
+        # split a deck that neither its shunts nor a finer step solve
+        # A few copies of the part in one deck failed where each alone solved.
+        half = (len(seeds) + 1) // 2
+        print(f"  {name}: no solution with {len(seeds)} copies, rerun as two decks", flush=True)
+        found = self._step(f"{name}a", load, seeds[:half])
+        found.update(self._step(f"{name}b", load, seeds[half:]))
+        return found
+
+    def _step_deck(self, name, load, seeds):
         header = ring.header(self.runner.corner)
         for divider in STEP_DIVIDERS:
             try:

@@ -534,8 +534,20 @@ def test_bias_step_reruns_a_collapsed_step_finer(tmp_path, monkeypatch):
     assert (tmp_path / "seeds_bias_step_0" / "collapsed_1.log").is_file()
 
 
-def test_bias_step_that_collapses_at_every_step_fails(tmp_path, monkeypatch):
-    fake_bias_step(monkeypatch, collapses=2)
+def test_bias_step_that_collapses_at_both_steps_reruns_as_two_decks(tmp_path, monkeypatch):
+    steps = fake_bias_step(monkeypatch, collapses=2)
+    seeds = seeds_runner(tmp_path, monkeypatch)
+    found = seeds.bias_step(ring_seeds.Load(15, None, 0.31, 24.0))[0].result()
+
+    # each half deck starts its copies at 4.0 mA again
+    assert found == {0: pytest.approx(4.0e-3), 1: pytest.approx(4.1e-3), 2: pytest.approx(4.0e-3),
+                     3: pytest.approx(4.1e-3)}
+    assert steps == pytest.approx([0.5e-9, 0.05e-9, 0.5e-9, 0.5e-9])
+    assert (tmp_path / "seeds_bias_step_0a").is_dir() and (tmp_path / "seeds_bias_step_0b").is_dir()
+
+
+def test_bias_step_that_collapses_for_a_single_seed_fails(tmp_path, monkeypatch):
+    fake_bias_step(monkeypatch, collapses=100)
     seeds = seeds_runner(tmp_path, monkeypatch)
     with pytest.raises(ring_seeds.SeedError):
         seeds.bias_step(ring_seeds.Load(15, None, 0.31, 24.0))[0].result()
