@@ -515,6 +515,111 @@ Ring bench with the best candidate
    in its window, the other three starts ran, the Bias step ended 0.002 %
    from settled and the hold margin was 2.80 %. Open.
 
+Fine range at the slow corner
+-----------------------------
+
+These entries come from widening the fine range of ``ringsrc`` to meet the
+hold ledger at ss, where the present design leaves -1.28 %. Neither
+candidate is in ``circuits/ringsrc.sp``. Each one kept IRING at VMID within
+1.6 % of the present design, in DC runs of bias and ringsrc with the ring as
+38 Ohm (schematic), and lowered Ip by about the factor by which the fine
+range rose, so that Kvco·Ip stays where it is. The loop filter is
+unchanged. The table gives the ring bench (schematic, 20 mismatch seeds, each row at
+the mean less or plus three sample sigmas) and the model bench (model
+fitted to the schematic), with the figures at tt, ss and ff in that order.
+The bandwidth pairs are the least and the greatest over both reference
+ends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 31 23 23 23
+
+   * - Figure (limit)
+     - Present design
+     - Mirror of 2.5
+     - Mirror of 2.65, 60 slvt diode fins
+   * - Least fine range (%)
+     - 12.67, 9.36, 14.69
+     - 16.07, 11.66, 19.00
+     - 16.64, 11.98, 20.08
+   * - Hold margin (at least 0 %)
+     - 1.07, -1.28, 2.35
+     - 2.74, 0.83, 4.81
+     - 3.98, 0.55, 6.67
+   * - Drift (at most 1.7 %)
+     - 1.46, 1.57, 2.70
+     - 2.43, 1.03, 3.68
+     - 1.56, 1.67, 2.85
+   * - Sigma of the tilt (at most 0.22 %)
+     - 0.29, 0.28, 0.30
+     - 0.34, 0.33, 0.36
+     - 0.35, 0.34, 0.38
+   * - Bandwidth (6 to 10 MHz)
+     - 7.49 and 9.42, 6.74 and 8.48, 7.50 and 9.08
+     - 7.41 and 9.31, 6.17 and 8.58, 7.25 and 8.75
+     - 7.44 and 9.36, 6.15 and 8.55, 7.43 and 8.99
+   * - Phase margin (at least 55°)
+     - 68.0, 66.9, 66.4
+     - 68.0, 66.8, 66.1
+     - 68.0, 66.9, 66.3
+   * - Ringsrc noise at 1 MHz (at most -90 dBc/Hz)
+     - -89.65, -90.09, -87.80
+     - -88.30, -88.47, -86.88
+     - -88.14, -88.30, -86.71
+   * - Supply step (at most 45°)
+     - 32.5, 5.7, 42.5
+     - 43.6, 14.2, 55.8
+     - 44.7, 15.9, 56.8
+   * - Jitter (at most 4 ps)
+     - 1.15, 1.34, 1.12
+     - 1.36, 1.57, 1.35
+     - 1.38, 1.60, 1.38
+
+Fine mirror of 2.5
+   The fine mirror's output went from 1894 to 2368 fins, the coarse copy
+   from 1108 to 986 fins and the replica's coarse part from 60 to 44 fins,
+   for Ip of about IRING/415 at tt. The hold margin at ss rose to 0.83 %, but
+   the drift at tt rose to 2.43 %, because the fine share's own rise with
+   temperature now weighs more in IRING. In the DC runs the tilt of IRING
+   at VMID from -40 to 125 °C went from 3.44, 3.50 and 4.08 % to 4.62, 4.64
+   and 5.34 % at tt, ss and ff. The supply step at ff reached 55.8°, and
+   the ringsrc noise rose by 0.9 to 1.6 dB.
+
+Fine mirror of 2.65 with fewer slvt diode fins
+   The mirror diode went from 700 lvt and 127 slvt fins to 830 and 60, which
+   brought the tilt back to 3.47, 3.61 and 4.08 % in the same DC runs, and
+   the output to 2508 fins for a gain of 2.65. The coarse copy had 950 fins
+   and the replica 41 and 109 fins, for Ip of about IRING/425 at tt. The
+   hold ledger was met at every corner, with 0.55 % at ss, and the drift at
+   tt came back to 1.56 %, but the drift at ss rose to 1.67 %. The supply
+   step at ff reached 56.8°, and the ringsrc noise rose by 1.1 to 1.8 dB, so
+   the candidate was not taken.
+
+Supply step and noise that grow with the fine range
+   The model bench takes the supply step from the static pushing, whose
+   larger term is VMID's. VMID is 0.465 of VDD, and the fine path turns a
+   move of VMID into IRING just as it turns a move of VCTRL, so the pushing
+   grows with Kvco while the lower Ip holds the bandwidth, and the phase error
+   grows with it. The pushing at ff went from -2.51 to -3.18 GHz/V with the
+   mirror of 2.5. The rest of the current path pushes the other way. With
+   the VMID input of ringsrc held at 0.308 V, IRING at ss and 125 °C
+   rose 3.5 % from 0.665 to 0.735 V instead of falling 2.3 % (DC runs as
+   above), so a VMID that does not follow VDD needs the rest of the path to
+   push less as well. The largest noise sources, the VMID-side shunt
+   and its copy, run in weak inversion at about 0.3 µA a fin, and twice
+   their length lowered their noise by only 7 % (DC exploration as above),
+   so at a fixed power the noise grows with the mirror gain. Open.
+
+Lower mirror gain with more current
+   A DC and .noise exploration with a mirror gain of 1.6, Rvi of 174 Ohm, the
+   VMID-side tail at 457 fins and the VCTRL-side tail at 5000 fins held the
+   relative noise of IRING at 1 MHz to -156.5, -157.0 and -155.3 dB at tt,
+   ss and ff, against -156.4, -156.5 and -155.4 dB for the present design
+   (the DC runs above, with .noise). It raised the own power of ringsrc
+   from 1.98 to 2.53 mW at tt in the same deck, and its fine share at ss was
+   ±18.9 % against ±20.8 % for the mirror of 2.5, because the followers'
+   gm·Rvi falls with Rvi. It was not run on the benches.
+
 Loop bench
 ----------
 
