@@ -20,7 +20,8 @@ TEMPERATURE_ENDS = (-40, 125)
 SUPPLY_ENDS = (0.665, 0.735)
 SEARCH_COUNT = 128
 SPARE_PCT = 1.0
-BIAS_STEP_S = 128e-9
+# Bias step, 32 reference cycles at the fastest reference, 312.5 MHz
+BIAS_STEP_S = 32 / 312.5e6
 SETTLE_WINDOW_S = 1e-9
 
 # A band's period from its bank code, for the run length and time step only.

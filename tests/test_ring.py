@@ -43,7 +43,7 @@ def test_start_decks():
     enable = ring.deck("tt", 15, "enable", period=300e-12)
     assert "Vnbias nbias 0 pwl(0.0000e+00 {vdd} 1.0000e-10 {vdd} 1.0200e-10 {vdd*0.9000} " in enable
     assert "1.2000e-10 {vdd*0.0000} 1.2200e-10 0 " in enable and "1.7000e-10 0)\n" in enable
-    assert "1.2810e-07 0 1.2812e-07 {vdd})" in enable and ".tran 7.5000e-12 1.2820e-07 " in enable
+    assert "1.0250e-07 0 1.0252e-07 {vdd})" in enable and ".tran 7.5000e-12 1.0260e-07 " in enable
     low = ring.deck("tt", 15, "low", period=300e-12)
     assert ".tran 7.5000e-12 7.4000e-09 " in low
 

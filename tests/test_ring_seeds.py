@@ -337,13 +337,13 @@ def test_bias_step_deck_presets_vctrl_and_steps_the_enables():
     assert f"Vnsettle nsettle 0 {ring.settle_source(ring.enable_time())}\n" in text
     assert "Xs01_b15_preset vdd nbias nsettle 0 vctrl_s01_b15_preset" in text
     assert "Vc_" not in text
-    assert ".tran 5.000e-10 1.2820e-07 0 5.000e-10\n" in text
+    assert ".tran 5.000e-10 1.0260e-07 0 5.000e-10\n" in text
     guard = text.split("Vguard guard 0 pwl(")[1].split(")")[0].split()
     times = np.array([float(value) for value in guard[0::2]])
     assert times[1] == pytest.approx(0.17e-9) and times[-1] == pytest.approx(2.17e-9)
     assert np.diff(times[1:]) == pytest.approx(np.full(times.size - 2, 20e-12))
     finer = ring_seeds.step_deck("* header", "* cells", part_texts(), load, [0, 1], divider=10)
-    assert ".tran 5.000e-11 1.2820e-07 0 5.000e-11\n" in finer
+    assert ".tran 5.000e-11 1.0260e-07 0 5.000e-11\n" in finer
     assert finer.split("Vguard guard 0 pwl(")[1].split(")")[0].count(" 0") == 10 * (len(times) - 2) + 2
     assert "wrdata wave0.txt i(vm_s00_b15_preset) i(vm_s01_b15_preset)\n" in text
 
