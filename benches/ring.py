@@ -87,7 +87,9 @@ def measure_corner(runner):
                                     for code in range(ring.BANDS) for index, volts in enumerate(VOLTAGES)}}
     shapes = ring_seeds.band_shapes(measured[ring_seeds.CORNER])
     corner_loads = ring_seeds.loads(measured[ring_seeds.CORNER], shapes, preset_band=ring.START_BAND)
-    step_jobs = seeds.bias_step(next(load for load in corner_loads if load.vctrl is None))
+    preset_load = next(load for load in corner_loads if load.vctrl is None)
+    step_jobs = seeds.bias_step(preset_load)
+    disable_job = seeds.disable(preset_load)
     seed_jobs = {ring_seeds.CORNER: seeds.currents("seeds_corner", corner_loads)}
 
     # range at the temperature and supply ends
@@ -164,6 +166,10 @@ def measure_corner(runner):
     print(f"preset_error_mv = {preset_error * 1e3:.3f}")
     print(f"bias_settle_nominal_pct = {ring.settle_pct(iring_end, iring_settled):.3f}")
 
+    # ring current left 1 us after BIAS_EN falls, the part without offsets on its load line
+    left = disable_job.result()
+    print(f"bias_disable_pct = {max(left.values()):.3f}")
+
     # figures over the mismatch seeds
     currents = {condition: job.result() for condition, job in seed_jobs.items()}
     step_ends = {}
@@ -175,10 +181,12 @@ def measure_corner(runner):
 
     seed_cpu = sum(cpu for name, cpu in runner.cpu.items() if name.startswith("seeds_"))
     step_cpu = sum(cpu for name, cpu in runner.cpu.items() if name.startswith("seeds_bias_step"))
+    disable_cpu = runner.cpu.get("seeds_disable", 0.0)
     start_cpu = sum(cpu for name, cpu in runner.cpu.items() if name.startswith("start_"))
     print(f"  ngspice CPU: {start_cpu:.0f} s in the starts, "
           f"{sum(runner.cpu.values()) - start_cpu - seed_cpu:.0f} s in the frequency runs, "
-          f"{seed_cpu - step_cpu:.0f} s in the seeds' operating points and {step_cpu:.0f} s in their Bias step")
+          f"{seed_cpu - step_cpu - disable_cpu:.0f} s in the seeds' operating points, {step_cpu:.0f} s in their "
+          f"Bias step and {disable_cpu:.0f} s in the disable run")
     print(f"ngspice_runs = {runner.decks}")
     print(f"seed_cpu_s = {seed_cpu:.1f}")
     # CPU of every ngspice process, reruns included

@@ -26,6 +26,10 @@ STEP_MAX_S = 0.5e-9
 GUARD_STEP_S = 20e-12
 GUARD_S = 2e-9
 STEP_DIVIDERS = (1, 10)
+# BIAS_EN falls this long after the Bias step, and the ring current is read
+# this long after that
+DISABLE_AFTER_S = 100e-9
+DISABLE_RUN_S = 1e-6
 PRINT_CHUNK = 40
 NODESET_CHUNK = 8
 
@@ -412,6 +416,48 @@ def step_deck(header, netlist_text, parts, load, seeds, divider=1):
     return "\n".join(lines) + "\n"
 
 
+def disable_source(start, off):
+    """PWL of the BIAS_EN driver input: BIAS_EN rises at start and falls at off."""
+    rising = ring.enable_source(start)[len("pwl("):-1]
+    return f"pwl({rising} {off:.4e} 0 {off + ring.EDGE_S:.4e} {{vdd}})"
+
+
+def disable_deck(header, netlist_text, parts, load, seeds, divider=1):
+    """Transient of each seed's part through the Bias step and on, with BIAS_EN falling DISABLE_AFTER_S later."""
+    start = ring.enable_time()
+    step = STEP_MAX_S / divider
+    off = start + ring.BIAS_STEP_S + DISABLE_AFTER_S
+    stop = off + DISABLE_RUN_S
+    lines = ["BIAS_EN falling after the Bias step", header, netlist_text, ring.DRIVER]
+    lines += [parts[seed] for seed in seeds]
+    lines += ["Vdd vdd 0 {vdd}", f"Vnbias nbias 0 {disable_source(start, off)}",
+              f"Vnsettle nsettle 0 {ring.settle_source(start)}",
+              f"Vguard guard 0 {step_guard(start + ring.EDGE_S + ring.EDGE_HOLD_S, divider)}",
+              "Rguard guard 0 1meg"]
+    copies = []
+    for seed in seeds:
+        lines += copy_lines(seed, load, ["nbias", "nsettle", "0"])
+        copies.append(copy_name(seed, load))
+    probes = [f"i(vm_{copy})" for copy in copies]
+    lines += [".save " + " ".join(probes),
+              ".option method=trap rshunt=1e12 klu",
+              f".tran {step:.3e} {stop:.4e} 0 {step:.3e}",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              "wrdata wave0.txt " + " ".join(probes), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def disabled_share_pct(time, current, off, stop, window=ring.SETTLE_WINDOW_S):
+    """Ring current over the last window before stop, in percent of that over the window before off."""
+    if not (off + window <= stop):
+        raise ValueError("the run ends before the current after BIAS_EN falls can be read")
+    before = ring.mean_between(time, current, off - window, off)
+    after = ring.mean_between(time, current, stop - window, stop)
+    if not (math.isfinite(before) and math.isfinite(after)) or before == 0:
+        raise ValueError("the ring current before BIAS_EN falls is zero or not finite")
+    return float(100 * abs(after) / abs(before))
+
+
 def read_currents(log, copies):
     """Ring current of each copy from the printed operating point; a missing or garbled one fails."""
     currents = {}
@@ -552,17 +598,20 @@ class Seeds:
         found.update(self._step(f"{name}b", load, seeds[half:]))
         return found
 
-    def _step_deck(self, name, load, seeds):
-        header = ring.header(self.runner.corner)
+    def _finest(self, name, build):
+        """Run the deck that build(divider) writes, at a finer step where the time step collapses."""
         for divider in STEP_DIVIDERS:
             try:
-                _, folder = self._run(name, step_deck(header, self.netlist, self.parts, load, seeds, divider))
-                break
+                return self._run(name, build(divider))[1]
             except SeedError as error:
                 if "timestep too small" not in str(error).lower() or divider == STEP_DIVIDERS[-1]:
                     raise
                 (self.runner.folder / name / "deck.log").rename(self.runner.folder / name / f"collapsed_{divider}.log")
                 print(f"  {name}: time step collapsed, rerun at a finer step", flush=True)
+
+    def _step_deck(self, name, load, seeds):
+        header = ring.header(self.runner.corner)
+        folder = self._finest(name, lambda divider: step_deck(header, self.netlist, self.parts, load, seeds, divider))
         wave = quadrature.read_waves(folder, 1)
         end = ring.enable_time() + ring.BIAS_STEP_S
         found = {}
@@ -572,6 +621,26 @@ class Seeds:
                 raise SeedError(f"{name}: the Bias step wrote no ring current of seed {seed}")
             found[seed] = ring.mean_between(wave["time"], wave[probe], end - ring.SETTLE_WINDOW_S, end)
         return found
+
+    def _disable(self, name, load, seeds):
+        print(f"ring {self.runner.corner}: BIAS_EN falling after the Bias step, seeds {seeds[0]} to {seeds[-1]}",
+              flush=True)
+        header = ring.header(self.runner.corner)
+        folder = self._finest(name, lambda divider: disable_deck(header, self.netlist, self.parts, load, seeds,
+                                                                  divider))
+        wave = quadrature.read_waves(folder, 1)
+        off = ring.enable_time() + ring.BIAS_STEP_S + DISABLE_AFTER_S
+        found = {}
+        for seed in seeds:
+            probe = f"i(vm_{copy_name(seed, load)})"
+            if probe not in wave:
+                raise SeedError(f"{name}: the disable run wrote no ring current of seed {seed}")
+            found[seed] = disabled_share_pct(wave["time"], wave[probe], off, off + DISABLE_RUN_S)
+        return found
+
+    def disable(self, load, seeds=(NOMINAL_SEED,)):
+        """Future of {seed: ring current left after BIAS_EN falls, in percent of the running current}."""
+        return self.runner.pool.submit(self._disable, "seeds_disable", load, tuple(seeds))
 
     def bias_step(self, load):
         """Futures of {seed: IRING over the last nanosecond of the Bias step}, a few seeds a deck."""

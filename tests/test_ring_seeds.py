@@ -551,3 +551,54 @@ def test_bias_step_that_collapses_for_a_single_seed_fails(tmp_path, monkeypatch)
     seeds = seeds_runner(tmp_path, monkeypatch)
     with pytest.raises(ring_seeds.SeedError):
         seeds.bias_step(ring_seeds.Load(15, None, 0.31, 24.0))[0].result()
+
+
+def test_disabled_share_reads_the_current_before_and_after_bias_en_falls():
+    # the current falls 10 ns after BIAS_EN
+    time = np.linspace(0, 2e-6, 20001)
+    current = np.where(time < 1.01e-6, 4e-3, 4e-5)
+    assert ring_seeds.disabled_share_pct(time, current, 1e-6, 2e-6) == pytest.approx(1.0, rel=1e-6)
+
+    # a current that rises after BIAS_EN falls reads over 100 %
+    assert ring_seeds.disabled_share_pct(time, 4.04e-3 - current, 1e-6, 2e-6) == pytest.approx(1e4, rel=1e-6)
+
+
+def test_disabled_share_refuses_a_short_run_or_a_bad_current():
+    time = np.linspace(0, 2e-6, 20001)
+    with pytest.raises(ValueError):
+        ring_seeds.disabled_share_pct(time, np.full_like(time, 4e-3), 1.9995e-6, 2e-6)
+    with pytest.raises(ValueError):
+        ring_seeds.disabled_share_pct(time, np.zeros_like(time), 1e-6, 2e-6)
+    broken = np.full_like(time, 4e-3)
+    broken[-5] = np.nan
+    with pytest.raises((ValueError, ring.RingError)):
+        ring_seeds.disabled_share_pct(time, broken, 1e-6, 2e-6)
+
+
+def test_disable_deck_drops_bias_en_after_the_bias_step(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "netlist", lambda names: (CASES / "mismatch_cells.sp").read_text())
+    seeds = ring_seeds.Seeds(FakeRunner(tmp_path), seeds=(1, 2, 3))
+    load = ring_seeds.Load(15, None, 0.31, 24.0)
+    text = ring_seeds.disable_deck("* header", seeds.netlist, seeds.parts, load, [0])
+    off = ring.enable_time() + ring.BIAS_STEP_S + ring_seeds.DISABLE_AFTER_S
+    assert f" {off:.4e} 0 {off + ring.EDGE_S:.4e} {{vdd}})\n" in text
+    assert f".tran 5.000e-10 {off + ring_seeds.DISABLE_RUN_S:.4e} 0 5.000e-10\n" in text
+    assert "Xs00_b15_preset vdd nbias nsettle 0 vctrl_s00_b15_preset" in text and "Xs01_" not in text
+
+
+def test_disable_run_gives_the_share_left_of_each_seed(tmp_path, monkeypatch):
+    def run_timed(text, folder, name, osdi=()):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "deck.log").write_text("log")
+        probes = text.split("\nwrdata wave0.txt ")[1].split("\n")[0].split()
+        off = ring.enable_time() + ring.BIAS_STEP_S + ring_seeds.DISABLE_AFTER_S
+        time = np.linspace(0, off + ring_seeds.DISABLE_RUN_S, 4001)
+        columns = [time] + [np.where(time < off + 10e-9, 4e-3, 4e-6 * (index + 1)) for index in range(len(probes))]
+        np.savetxt(folder / "wave0.txt", np.column_stack(columns), header="time " + " ".join(probes), comments="")
+        return "", 1.0
+
+    monkeypatch.setattr(spice, "run_timed", run_timed)
+    seeds = seeds_runner(tmp_path, monkeypatch)
+    found = seeds.disable(ring_seeds.Load(15, None, 0.31, 24.0), seeds=(0, 2)).result()
+    assert found == {0: pytest.approx(0.1, rel=1e-3), 2: pytest.approx(0.2, rel=1e-3)}
