@@ -868,3 +868,108 @@ loop's figures are now the only ones left out when that happens, so their
 rows fail for want of a figure while the bandwidth rows keep theirs, and a
 simulator error still stops the bench. On a patched copy the fault then
 gave bandwidth_min_mhz 3.55, 3.13 and 4.45 MHz at tt, ss and ff.
+
+Drift at the fast corner
+------------------------
+
+With the VGS/R coarse reference the ring bench gave a drift of 2.70 % at ff
+against 1.7 %, while tt and ss gave 1.46 and 1.57 %. IRING rose 4.0, 3.7 and
+5.0 % from -40 to 125 °C at tt, ss and ff. The DC figures below come from
+bias and ringsrc with VRING held at 0.40 V and VCTRL at 0.325 V (DC
+exploration, schematic), with Rref set again for each variant so that IRING
+stays at 3.79 mA at tt and 25 °C. None of the three candidates is in
+``circuits/bias.sp``.
+
+Tilt set by the passive spread
+   The high tilt at ff comes from the fast passives of that corner, not from
+   the fast devices. With rscale at 1.0 at every corner the block as built
+   rises 5.0 % at ss and 2.5 % at ff. The current follows 1/rscale, so Nm1
+   runs 25 % denser at ff and 17 % less dense at ss, and its gate voltage
+   falls less with temperature where it is denser. Nm1 with 142 fins in
+   place of 114 brings ff alone to 2.3 %. Over 300 DC variants of the sizes,
+   flavours and lengths of Nm1, Npn and Npc, flavour mixes within each, and
+   Rsn put the ss and ff tilts on opposite sides of the tt tilt, and the two
+   distances from tt added to about 0.4 % or more, except for the variants
+   of the next entry. A tilt at ff 1.5 % below tt with ss within 0.3 % of
+   tt is therefore out of reach of these devices. The ring bench's drift at
+   ss has the opposite sign to ff (band 0 falls from 5.205 to 5.149 GHz), so
+   ss would gain from a larger tilt. A reference whose current density does
+   not follow rscale would lower ff and raise ss together. Open. It is the
+   same need as in the entry on ss_fast_passives under Crossings.
+
+Tilt shaped by lost drain voltage
+   The variants that did reach the target at ff did so by starving a device
+   of drain voltage at ss. Nm1 in nmos_sram (197 fins) gave 3.8, 7.5 and
+   3.4 % at tt, ss and ff, because VREF rose to 0.50 V at ss and Npc's
+   intrinsic gain fell to 3 at 125 °C (15 in the block as built). A Widlar
+   current of two nmos_lvt devices at a density ratio of 8, sourced into
+   Rref through a p-channel mirror, put ss 0.02 % above tt and ff 0.96 %
+   below it only while its wide device had 0.09 to 0.14 V of drain voltage.
+   With an 800-fin mirror diode, which leaves it 0.23 V, ss was 1.9 % above
+   tt and ff 0.7 % below. Neither was taken further.
+
+Three candidates on the ring bench
+   Candidate 1 has Npc at l = 240 nm (1200 fins, 1.07 mA), Npn in pmos_rvt
+   (800 fins, 77 µA) and Nm1 at 153 fins, with Rref at 312 Ω. The shorter
+   Npc lowers the tilt at ff against ss, and the rvt feed puts VREF at
+   0.335 V, so Npc keeps 0.32 V of drain voltage at ss. Npc's smaller gate
+   and the wider Npn change the leakage that Rg carries, and ICOARSE sat
+   0.24 mV above GP at tt and 25 °C instead of 0.18 mV, which moved the end
+   of the Bias step at tt and ff. Candidate 2 adds Rg at 96 kOhm and Nm1 at
+   155 fins. It cancels that offset to under 0.05 mV, but the Bias step then
+   ends up to 0.49 % below settled, because the Bias step of the block as
+   built is matched to the offset that 48 kOhm leaves (0.07 to 0.43 mV at the
+   corner temperatures), not to zero. Candidate 3 has Rg at 64 kOhm, which
+   restores those offsets within 0.04 mV, and Nm1 at 155 fins (Rref
+   311.8 Ω). It lowers the drift at every corner, but ff still misses, and the
+   hold margin at ss is 0.014 % lower, the overlap at ss 0.14 % lower and
+   tilt_sigma up to 0.002 % higher, so it was not taken into the design. Bias alone spreads IRING by 0.70 %
+   and the tilt by 0.18 % over 20 seeds at tt (DC exploration), and the
+   block draws 0.90 mW at tt and 1.15 mW at ff, against 0.73 and 0.93 mW.
+
+.. list-table:: Candidates at tt, ss and ff (ring bench, schematic, mean and three sample sigmas over 20 seeds; the tilt row from DC exploration)
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Figure
+     - As built
+     - Candidate 1
+     - Candidate 2
+     - Candidate 3
+   * - IRING tilt, -40 to 125 °C (%)
+     - 3.96, 3.73, 4.98
+     - 3.85, 3.97, 4.55
+     - 3.91, 4.05, 4.57
+     - 3.76, 3.89, 4.45
+   * - temperature_drift (%)
+     - 1.461, 1.567, 2.703
+     - 1.382, 1.464, 2.455
+     - 1.423, 1.425, 2.473
+     - 1.333, 1.509, 2.396
+   * - bias_settle (%)
+     - 0.094, 0.255, 0.069
+     - 0.126, 0.188, 0.090
+     - 0.222, 0.489, 0.135
+     - 0.082, 0.247, 0.062
+   * - hold_margin (%)
+     - 1.074, -1.280, 2.347
+     - 1.161, -1.248, 2.594
+     - 1.129, -1.193, 2.584
+     - 1.218, -1.294, 2.652
+   * - iring_sigma (%)
+     - 0.690, 0.505, 0.863
+     - 0.683, 0.496, 0.861
+     - 0.683, 0.495, 0.861
+     - 0.683, 0.495, 0.861
+   * - tilt_sigma (%)
+     - 0.287, 0.281, 0.304
+     - 0.288, 0.278, 0.307
+     - 0.288, 0.278, 0.307
+     - 0.288, 0.278, 0.306
+   * - band_overlap (%)
+     - 16.196, 8.405, 21.836
+     - 16.220, 8.257, 21.857
+     - 16.213, 8.230, 21.866
+     - 16.214, 8.268, 21.840
+
+Every candidate started from every start (ring_start 0) at each corner.
