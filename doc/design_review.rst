@@ -1094,3 +1094,104 @@ it.
      - The long reference device carries 0.82 mA at tt, and bias draws
        0.73 mW at tt, 0.60 mW at ss and 0.93 mW at ff (DC, 25 °C). Loop
        bench ``power``.
+
+Review of the built coarse reference
+------------------------------------
+
+The coarse reference as built (Oscillator core, section Coarse reference)
+went to one reviewer with the specification, the plan of the whole design,
+its description and the netlists of bias and of the two blocks it drives.
+The reviewer ran it in ngspice on the kit with VRING held at 0.40 V and
+found start-up from BIAS_EN rising at 24 corners and from 48 supply ramps,
+one stable state while enabled at every corner, a phase margin of at least
+74° in both modes, SETTLE falling and the gate-leakage match within their
+claims. The ring frequency, doubled wire loads, unequal resistor and
+capacitor scales, SETTLE high while BIAS_EN is low and BIAS_EN falling
+during the Bias step were not checked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 86
+     - BIAS_EN falling with SETTLE low left IRING at 3.43 to 4.61 mA 1.6 µs
+       later at tt and ss with fast passives, and 2.18 mA at ss, 125 °C,
+       0.665 V, rscale 1.2, because the boost, driven by SETTLE or not EN,
+       switched its 24 sink legs on when disabled and kept the loop alive.
+     - major
+     - The boost runs only while BIAS_EN is high. IRING then falls to
+       2.8 µA or less within 1 µs at the four failing corners (transient
+       exploration runs).
+     - Ring bench row ``bias_disable``, the ring current 1 µs after
+       BIAS_EN falls, at tt, ss and ff.
+   * - 87
+     - Slow process, 125 °C, 0.665 V, rscale 0.8: Nm2 kept 91 mV and Npn
+       74 mV, the reference loop's gain fell to 0.80, an offset on Npd
+       moved IRING by 1.15 %, and 6 of 20 seeds ended the Bias step more
+       than 0.5 % from settled.
+     - major
+     - Nm2 is 160 fins over 200 Ohm instead of 64 fins over 800 Ohm, so
+       there it keeps 0.12 V and Npn 0.18 V (DC). VREF then regulates at
+       0.46 V, and IRING rises to 6.5 mA with the VCTRL at VMID.
+     - ``make crossings`` at ss_fast_passives, where ringsrc's headroom is
+       still short (``crossing_ss_fast_passives`` in ``signoff/pending``).
+   * - 88
+     - IRING's rise from -40 to 125 °C at VMID spans -0.17 % (ff, 0.665 V,
+       rscale 1.2) to +9.22 % (ss, 0.735 V, rscale 0.8), and +6.80, +4.08
+       and +2.01 % at tt for rscale 0.8, 1.0 and 1.2, because Nm1's density
+       follows the current and so the resistor.
+     - major
+     - Open. The sizes, flavours and lengths of Nm1, Npn and Npc and a
+       density-ratio current did not remove it (Design failures, section
+       Drift at the fast corner). It needs a density of Nm1 that does not
+       follow the resistor.
+     - Ring bench ``temperature_drift`` at ff (rscale 0.8), missed and
+       listed in ``signoff/pending``, and the crossing runs.
+   * - 89
+     - The coarse current follows the resistor, 2.68 to 5.60 mA of IRING
+       over the corners, while the plan's table of blocks asks for a
+       reference that follows neither the supply nor the absolute
+       resistor.
+     - major
+     - Kept. The plan's section Mismatch and finding 67 prefer a current
+       referred to the resistor, so that the fine range holds over the
+       passive spread, and ask for headroom at both passive crossings.
+     - Ring bench range rows at ss (rscale 1.2) and ff (rscale 0.8), and
+       the crossing runs.
+   * - 90
+     - bias draws 1.04 mW at ss, 0.7 V, rscale 0.8, and 1.13 mW at 0.735 V
+       and 125 °C, over its 1 mW.
+     - minor
+     - Open, with the headroom at that crossing (row 87).
+     - Oscillator core, section Coarse reference.
+   * - 91
+     - At ss, 125 °C, 0.665 V, rscale 1.2 the part without offsets needed
+       100.3 ns to stay within 0.5 %, with 6 % overshoot, and seed 5 was
+       0.67 % off at 102.4 ns, the Bias step at 312.5 MHz, while the ring
+       bench judged it at 128 ns.
+     - minor
+     - The wider sink of row 87 settles the ss step within 0.05 % at
+       102.4 ns (transient exploration runs), and the ring bench judges
+       the Bias step at 32 cycles of 312.5 MHz.
+     - Ring bench ``bias_settle`` at 102.4 ns over 20 seeds.
+   * - 92
+     - SETTLE is a port of bias that the plan's table of blocks does not
+       name, and the description does not say when it falls.
+     - minor
+     - lipsq_ctrl drives SETTLE high in the Bias state only, so it is low
+       whenever BIAS_EN is low. The datasheet's ports and start-up
+       sequence give it.
+     - Reading ``rtl/lipsq_ctrl.sv`` and the datasheet.
+   * - 93
+     - The reviewer's 20 seeds gave IRING 1.33 % and its tilt 0.37 % sigma
+       at tt and -40 °C against the quoted 0.83 % and 0.29 %.
+     - minor
+     - The description gives the sum of the one-sigma runs (about 1.1 %)
+       beside both samples.
+     - Ring bench ``iring_sigma`` and ``tilt_sigma`` over the project's 20
+       seeds.
