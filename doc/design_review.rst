@@ -1137,7 +1137,7 @@ during the Bias step were not checked.
      - major
      - Nm2 is 160 fins over 200 Ohm instead of 64 fins over 800 Ohm, so
        there it keeps 0.12 V and Npn 0.18 V (DC). VREF then regulates at
-       0.46 V, and IRING rises to 6.5 mA with the VCTRL at VMID.
+       0.46 V, and IRING rises to 6.5 mA with VCTRL at VMID.
      - ``make crossings`` at ss_fast_passives, where ringsrc's headroom is
        still short (``crossing_ss_fast_passives`` in ``signoff/pending``).
    * - 88
