@@ -392,14 +392,13 @@ def step_guard(start, divider=1):
                                  for index in range(count + 1)) + ")"
 
 
-def step_deck(header, netlist_text, parts, load, seeds, divider=1):
-    """Transient of every seed's part from BIAS_EN rising to the end of the Bias step, PRESET high."""
+def _enable_deck(title, header, netlist_text, parts, load, seeds, enable, stop, divider):
+    """Transient of every seed's part with BIAS_EN from enable, SETTLE high through the Bias step, PRESET high."""
     start = ring.enable_time()
-    stop = start + ring.BIAS_STEP_S + 0.1e-9
     step = STEP_MAX_S / divider
-    lines = ["Bias step of bias and ringsrc over mismatch seeds", header, netlist_text, ring.DRIVER]
+    lines = [title, header, netlist_text, ring.DRIVER]
     lines += [parts[seed] for seed in seeds]
-    lines += ["Vdd vdd 0 {vdd}", f"Vnbias nbias 0 {ring.enable_source(start)}",
+    lines += ["Vdd vdd 0 {vdd}", f"Vnbias nbias 0 {enable}",
               f"Vnsettle nsettle 0 {ring.settle_source(start)}",
               f"Vguard guard 0 {step_guard(start + ring.EDGE_S + ring.EDGE_HOLD_S, divider)}",
               "Rguard guard 0 1meg"]
@@ -414,6 +413,13 @@ def step_deck(header, netlist_text, parts, load, seeds, divider=1):
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata wave0.txt " + " ".join(probes), ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def step_deck(header, netlist_text, parts, load, seeds, divider=1):
+    """Transient of every seed's part from BIAS_EN rising to the end of the Bias step, PRESET high."""
+    start = ring.enable_time()
+    return _enable_deck("Bias step of bias and ringsrc over mismatch seeds", header, netlist_text, parts, load,
+                        seeds, ring.enable_source(start), start + ring.BIAS_STEP_S + 0.1e-9, divider)
 
 
 def disable_source(start, off):
@@ -425,26 +431,9 @@ def disable_source(start, off):
 def disable_deck(header, netlist_text, parts, load, seeds, divider=1):
     """Transient of each seed's part through the Bias step and on, with BIAS_EN falling DISABLE_AFTER_S later."""
     start = ring.enable_time()
-    step = STEP_MAX_S / divider
     off = start + ring.BIAS_STEP_S + DISABLE_AFTER_S
-    stop = off + DISABLE_RUN_S
-    lines = ["BIAS_EN falling after the Bias step", header, netlist_text, ring.DRIVER]
-    lines += [parts[seed] for seed in seeds]
-    lines += ["Vdd vdd 0 {vdd}", f"Vnbias nbias 0 {disable_source(start, off)}",
-              f"Vnsettle nsettle 0 {ring.settle_source(start)}",
-              f"Vguard guard 0 {step_guard(start + ring.EDGE_S + ring.EDGE_HOLD_S, divider)}",
-              "Rguard guard 0 1meg"]
-    copies = []
-    for seed in seeds:
-        lines += copy_lines(seed, load, ["nbias", "nsettle", "0"])
-        copies.append(copy_name(seed, load))
-    probes = [f"i(vm_{copy})" for copy in copies]
-    lines += [".save " + " ".join(probes),
-              ".option method=trap rshunt=1e12 klu",
-              f".tran {step:.3e} {stop:.4e} 0 {step:.3e}",
-              ".control", "set wr_singlescale", "set wr_vecnames", "run",
-              "wrdata wave0.txt " + " ".join(probes), ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return _enable_deck("BIAS_EN falling after the Bias step", header, netlist_text, parts, load, seeds,
+                        disable_source(start, off), off + DISABLE_RUN_S, divider)
 
 
 def disabled_share_pct(time, current, off, stop, window=ring.SETTLE_WINDOW_S):

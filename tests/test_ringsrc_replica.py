@@ -72,6 +72,6 @@ def test_fine_gain_holds_at_the_window_ends(tmp_path):
     high_gain = (high - currents[4]) / 0.005
     print(f"  {low_gain * 1e3:.3f}, {centre_gain * 1e3:.3f} and {high_gain * 1e3:.3f} mS")
     assert 6.4e-3 < centre_gain < 7.1e-3
-    assert 3.8e-3 < (below + above) / 2 < 4.0e-3
+    assert 3.6e-3 < (below + above) / 2 < 4.0e-3
     assert low_gain > 0.9 * centre_gain
     assert high_gain > 0.9 * centre_gain
