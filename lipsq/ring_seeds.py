@@ -26,6 +26,10 @@ STEP_MAX_S = 0.5e-9
 GUARD_STEP_S = 20e-12
 GUARD_S = 2e-9
 STEP_DIVIDERS = (1, 10)
+# At 102.4 ns the step collapsed at SETTLE falling at tt even ten times finer,
+# and breakpoints every EDGE_POINT_S across the edge let it through.
+EDGE_BEFORE_S = 0.1e-9
+EDGE_AFTER_S = 0.2e-9
 # BIAS_EN falls this long after the Bias step, and the ring current is read
 # this long after that
 DISABLE_AFTER_S = 100e-9
@@ -392,8 +396,18 @@ def step_guard(start, divider=1):
                                  for index in range(count + 1)) + ")"
 
 
-def _enable_deck(title, header, netlist_text, parts, load, seeds, enable, stop, divider):
-    """Transient of every seed's part with BIAS_EN from enable, SETTLE high through the Bias step, PRESET high."""
+def edge_guard(edge):
+    """PWL of a source that only sets breakpoints, every EDGE_POINT_S from EDGE_BEFORE_S ahead of an edge."""
+    first = edge - EDGE_BEFORE_S
+    count = int(round((EDGE_BEFORE_S + EDGE_AFTER_S) / ring.EDGE_POINT_S))
+    return "pwl(0 0 " + " ".join(f"{first + index * ring.EDGE_POINT_S:.5e} 0" for index in range(count + 1)) + ")"
+
+
+def _enable_deck(title, header, netlist_text, parts, load, seeds, enable, stop, divider, edges):
+    """Transient of every seed's part with BIAS_EN from enable, SETTLE high through the Bias step, PRESET high.
+
+    edges are the times of the later driver edges, each stepped through finely.
+    """
     start = ring.enable_time()
     step = STEP_MAX_S / divider
     lines = [title, header, netlist_text, ring.DRIVER]
@@ -402,6 +416,8 @@ def _enable_deck(title, header, netlist_text, parts, load, seeds, enable, stop, 
               f"Vnsettle nsettle 0 {ring.settle_source(start)}",
               f"Vguard guard 0 {step_guard(start + ring.EDGE_S + ring.EDGE_HOLD_S, divider)}",
               "Rguard guard 0 1meg"]
+    for index, edge in enumerate(edges):
+        lines += [f"Vedge{index} edge{index} 0 {edge_guard(edge)}", f"Redge{index} edge{index} 0 1meg"]
     copies = []
     for seed in seeds:
         lines += copy_lines(seed, load, ["nbias", "nsettle", "0"])
@@ -418,8 +434,9 @@ def _enable_deck(title, header, netlist_text, parts, load, seeds, enable, stop, 
 def step_deck(header, netlist_text, parts, load, seeds, divider=1):
     """Transient of every seed's part from BIAS_EN rising to the end of the Bias step, PRESET high."""
     start = ring.enable_time()
+    end = start + ring.BIAS_STEP_S
     return _enable_deck("Bias step of bias and ringsrc over mismatch seeds", header, netlist_text, parts, load,
-                        seeds, ring.enable_source(start), start + ring.BIAS_STEP_S + 0.1e-9, divider)
+                        seeds, ring.enable_source(start), end + 0.1e-9, divider, [end])
 
 
 def disable_source(start, off):
@@ -433,7 +450,7 @@ def disable_deck(header, netlist_text, parts, load, seeds, divider=1):
     start = ring.enable_time()
     off = start + ring.BIAS_STEP_S + DISABLE_AFTER_S
     return _enable_deck("BIAS_EN falling after the Bias step", header, netlist_text, parts, load, seeds,
-                        disable_source(start, off), off + DISABLE_RUN_S, divider)
+                        disable_source(start, off), off + DISABLE_RUN_S, divider, [start + ring.BIAS_STEP_S, off])
 
 
 def disabled_share_pct(time, current, off, stop, window=ring.SETTLE_WINDOW_S):

@@ -584,6 +584,7 @@ def test_disable_deck_drops_bias_en_after_the_bias_step(tmp_path, monkeypatch):
     assert f" {off:.4e} 0 {off + ring.EDGE_S:.4e} {{vdd}})\n" in text
     assert f".tran 5.000e-10 {off + ring_seeds.DISABLE_RUN_S:.4e} 0 5.000e-10\n" in text
     assert "Xs00_b15_preset vdd nbias nsettle 0 vctrl_s00_b15_preset" in text and "Xs01_" not in text
+    assert "Vedge1 edge1 0 pwl(0 0 " in text and f" {off + ring_seeds.EDGE_AFTER_S:.5e} 0)\n" in text
 
 
 def test_disable_run_gives_the_share_left_of_each_seed(tmp_path, monkeypatch):
