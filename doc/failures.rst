@@ -546,6 +546,14 @@ Start-up against the boost diodes
    Bias step at tt. The start-up now lifts Y through a 32-fin switch, the
    sinks then pull the line down, and the loop settles within about 50 ns.
 
+Tilt moved by the wider sink
+   Widening the gate-line diode's sink from 64 fins over 800 Ohm to 160
+   fins over 200 Ohm, for drain voltage at ss with fast passives, lowered Y
+   from 0.42 to 0.31 V and raised IRING's rise from -40 to 125 °C by about
+   1.1 % at every corner (DC, VRING held), which took the ring bench's drift
+   at tt to 1.77 %. Nm1 at 128 fins instead of 114 brings the rise back to
+   3.5 % at tt and the drift to 1.38 %.
+
 Bias step left by the gate leakage
    With the new reference the Bias step ended 0.26 % (tt), 0.41 % (ss) and
    0.14 % (ff) above the settled current, because the ringsrc gate leakage
@@ -839,6 +847,21 @@ Bias step at a long time step
    every 20 ps for the first 2 ns after the edge, then 0.5 ns, ran at 13 s,
    and each seed's current at the end of the step agreed with the 50 ps run
    within 2e-7 of itself.
+
+Seven copies of the self-biased reference
+   With the self-biased reference, decks of seven copies of the Bias step
+   at the ss_cold crossing failed their operating point even with 1 GOhm
+   shunts, while each copy alone solved, and any one of several small
+   changes to the circuit made the same deck solve. A deck that neither
+   its shunts nor a finer step solve is now rerun as two decks of half the
+   copies, down to one copy a deck.
+
+Bias step ending at SETTLE falling
+   With the Bias step at 102.4 ns the time step collapsed at SETTLE
+   falling, 0.1 ns before the end of the run, at tt even at a 50 ps step,
+   and a single copy still failed. Breakpoints every 2 ps from 0.1 ns
+   before to 0.2 ns after the edge let it through, and the disable run
+   steps through SETTLE falling and BIAS_EN falling alike.
 
 Jitter estimate
 ---------------

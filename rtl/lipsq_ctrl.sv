@@ -3,7 +3,7 @@
 module lipsq_ctrl #(
   // largest end-band count error, in counts of 128, that the fine range can still correct
   // The default takes the least fine range of the ring bench on the part without offsets,
-  // 9.62 % at ss, less 1 % (11.0 counts), rounded down. A part short of it fails in closure.
+  // 9.79 % at ss, less 1 % (11.2 counts), rounded down. A part short of it fails in closure.
   parameter int unsigned EndBandLimit = 11
 ) (
   input  logic       REFCLK,
