@@ -387,47 +387,47 @@ come from the model fitted at that crossing.
      - ss_fast_passives
      - ff_slow_passives
    * - Lowest frequency, all bands (at most 4.0 GHz)
-     - 1.48
-     - 3.56
-     - 3.47
-     - 2.73
-     - 1.73
+     - 1.56
+     - 3.43
+     - 3.30
+     - 3.24
+     - 1.52
    * - Highest frequency, all bands (at least 5.0 GHz)
-     - 5.51
-     - 11.17
-     - 11.22
-     - 8.45
-     - 6.79
+     - 5.70
+     - 10.83
+     - 10.73
+     - 9.19
+     - 5.90
    * - Least band overlap (at least 3 %)
-     - 14.4
-     - 9.7
-     - 13.0
-     - 5.2
-     - 22.7
+     - 15.5
+     - 12.3
+     - 15.3
+     - -1.1 (missed)
+     - 25.9
    * - Least fine range (plan 12 %)
-     - 12.4
-     - 9.2 (missed)
-     - 10.7 (missed)
-     - 7.3 (missed)
-     - 15.7
+     - 12.8
+     - 10.4 (missed)
+     - 11.8 (missed)
+     - 4.0 (missed)
+     - 17.0
    * - Drift -40 to 125 °C (at most 1.7 %)
-     - 0.58
-     - 1.33
-     - 0.25
-     - 3.71 (missed)
-     - 0.48
+     - 1.69
+     - 2.12 (missed)
+     - 2.68 (missed)
+     - 1.89 (missed)
+     - 3.68 (missed)
    * - Hold margin (at least 0 %)
-     - 3.28
-     - 0.68
-     - 2.29
-     - -5.51 (missed)
-     - 2.91
+     - 1.32
+     - -1.96 (missed)
+     - -0.69 (missed)
+     - -4.41 (missed)
+     - 1.32
    * - Bias step from settled (at most 0.5 %)
-     - 0.01
-     - 0.01
-     - 0.14
-     - 0.79 (missed)
-     - 0.11
+     - 0.06
+     - 0.16
+     - 0.15
+     - 0.23
+     - 0.06
    * - Start failures (none)
      - 0
      - 0
@@ -435,17 +435,23 @@ come from the model fitted at that crossing.
      - 0
      - 0
    * - Quadrature error, worst of 20 seeds (at most 4°)
-     - 1.70
-     - 1.48
-     - 1.37
-     - 1.43
-     - 1.62
+     - 1.98
+     - 1.75
+     - 1.61
+     - 1.58
+     - 1.93
+   * - Quadrature error, mean plus 3 sigma (stretch, 4°)
+     - 2.12
+     - 1.82
+     - 1.71
+     - 1.69
+     - 2.11
    * - Duty-cycle error, worst (stretch, 2 %)
-     - 0.41
-     - 0.67
-     - 0.61
-     - 0.79
-     - 0.40
+     - 0.43
+     - 0.69
+     - 0.64
+     - 0.78
+     - 0.49
    * - Detector current spread (at most 10 %)
      - 1.5
      - 3.2
@@ -474,45 +480,51 @@ come from the model fitted at that crossing.
      - not run
      - not run
      - not run
-     - 5.66 (missed), 6.65
-     - 7.54, 9.18
+     - 4.10 (missed), 4.86
+     - 7.05, 8.94
    * - Phase margin (at least 55°), model
      - not run
      - not run
      - not run
-     - 63.5
-     - 66.3
+     - 58.0
+     - 66.5
    * - Supply step (at most 45°), model
      - not run
      - not run
      - not run
-     - 76.8 (missed)
-     - 49.1 (missed)
+     - 22.8
+     - 70.6 (missed)
    * - ringsrc noise at 1 MHz (at most -90 dBc/Hz), estimate
      - not run
      - not run
      - not run
-     - -88.9 (missed)
-     - -83.9 (missed)
+     - -98.7
+     - -86.5 (missed)
    * - Jitter (at most 4 ps), estimate
      - not run
      - not run
      - not run
-     - 1.29
-     - 1.88
+     - 0.85
+     - 1.68
    * - Lock time (at most 3 µs), model
      - not run
      - not run
      - not run
-     - 1.80
-     - 1.98
+     - 2.54
+     - 1.94
 
 The ring, quadrature and detector figures are from the schematic, the model
-figures from the model fitted at that crossing, all from the runs of ``make
-crossings`` after the boost and td repairs. The misses at ss_fast_passives and
-the supply step at ff_slow_passives are not mended and stand in
-signoff/pending; their causes are in Design failures, section Crossings. At
--40 °C some operating points needed the benches' rerun with 1 GOhm shunts.
+figures from the model fitted at that crossing, all from one run of ``make
+crossings`` on the self-biased coarse reference (bias with Nm1 at 128 fins).
+The ring rows are judged over 20 mismatch seeds at three sample sigmas, as at
+the sign-off corners. The drift and hold misses at ff_hot_low, ff_hot and
+ff_slow_passives come with the fast process (design review finding 88, and
+Design failures, section Drift at the fast corner). At ss_fast_passives the
+coarse current rises with the resistor and the density of Nm1 to 6.0 mA of
+IRING at VMID, and ringsrc runs out of headroom there (band overlap, fine
+range, hold margin and the model's bandwidth). The supply step at
+ff_slow_passives is the open supply pushing (design review finding 52).
+These misses stand in signoff/pending under their crossing keys.
 
 Every divider stage divides by two from half its lowest to 1.2 times its
 highest input at all eight corners (first stage 2.0 to 6.0 GHz, then halving
