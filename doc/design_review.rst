@@ -625,10 +625,14 @@ and the four ``reference_gap_*`` cases) fail on the first logic.
      - high
      - Open. ringsrc's VCTRL-side tail now keeps 0.18 V there against
        0.15 V of saturation, but the coarse copy and the fine mirror's
-       output still have 0.227 V against 0.31 V. The headroom waits for the
-       coarse reference (rows 76 to 85).
-     - ``make crossings`` at slow process with fast passives, not rerun
-       (``crossing_ss_fast_passives`` in ``signoff/pending``).
+       output still have 0.227 V against 0.31 V. The self-biased reference
+       raises the current there further, to 6.0 mA of IRING at VMID
+       (row 87), so the headroom of ringsrc is what remains.
+     - ``make crossings`` at slow process with fast passives, rerun with
+       the self-biased reference: the Bias step (0.23 %) and the supply step
+       (22.8°) are met there, and the band overlap, hold margin, drift and
+       bandwidth still miss (``crossing_ss_fast_passives`` in
+       ``signoff/pending``).
    * - 52
      - The ringsrc output devices left IRING moving +92 to +223 %/V of
        supply with VMID held, and the VMID divider cancelled it only near
