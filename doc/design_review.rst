@@ -591,17 +591,19 @@ and the four ``reference_gap_*`` cases) fail on the first logic.
        that hold the gate line afterwards. The ring bench judged range,
        overlap, drift, hold and the Bias step on a part without offsets.
      - critical
-     - Open for the design. The coarse reference must be redesigned for a
-       sigma of IRING of at most 2.5 % and of its tilt of at most 0.3 %,
-       with its devices sized by fin count and the gate line set by the same
-       devices before and after the Bias step.
+     - The coarse reference is a self-biased VGS/R loop (Oscillator core,
+       section Coarse reference). Only its reference device (1200 fins at
+       l = 320 nm), Nm1 and Nm1's feed reach IRING, and the boost legs sit
+       inside the loop, so the gate line settles on the same devices before
+       and after the Bias step.
      - Ring bench over 20 fixed seeds of bias and ringsrc, rows
        ``range_low``, ``range_high``, ``band_overlap``,
        ``range_low_extremes``, ``range_high_extremes``,
        ``temperature_drift``, ``hold_margin`` and ``bias_settle`` at the mean
        less or plus three sample sigmas, and rows ``iring_sigma`` and
-       ``tilt_sigma``. The present bias misses them at tt, ss and ff, and
-       they stand in ``signoff/pending``.
+       ``tilt_sigma``. The range, overlap, Bias-step and iring_sigma rows
+       are met at tt, ss and ff; the drift at ff, the hold margin at ss and
+       tilt_sigma miss and stand in ``signoff/pending``.
    * - 50
      - DC at tt with ringsrc's offsets only over 20 seeds: the PMOS unit on
        IPB spread 17.0 % sigma of IRING/M and the NMOS unit on INB 7.7 %, so
@@ -623,10 +625,14 @@ and the four ``reference_gap_*`` cases) fail on the first logic.
      - high
      - Open. ringsrc's VCTRL-side tail now keeps 0.18 V there against
        0.15 V of saturation, but the coarse copy and the fine mirror's
-       output still have 0.227 V against 0.31 V. The headroom waits for the
-       coarse reference (rows 76 to 85).
-     - ``make crossings`` at slow process with fast passives, not rerun
-       (``crossing_ss_fast_passives`` in ``signoff/pending``).
+       output still have 0.227 V against 0.31 V. The self-biased reference
+       raises the current there further, to 6.0 mA of IRING at VMID
+       (row 87), so the headroom of ringsrc is what remains.
+     - ``make crossings`` at slow process with fast passives, rerun with
+       the self-biased reference: the Bias step (0.23 %) and the supply step
+       (22.8°) are met there, and the band overlap, hold margin, drift and
+       bandwidth still miss (``crossing_ss_fast_passives`` in
+       ``signoff/pending``).
    * - 52
      - The ringsrc output devices left IRING moving +92 to +223 %/V of
        supply with VMID held, and the VMID divider cancelled it only near
@@ -652,10 +658,11 @@ and the four ``reference_gap_*`` cases) fail on the first logic.
        and two sram diodes below threshold, whose spread the models do not
        bound.
      - medium
-     - Open for the coarse reference (rows 76 to 85), whose tilt comes from
-       densities of devices in strong or moderate inversion.
-     - Ring bench ``tilt_sigma`` and ``temperature_drift`` over 20 seeds,
-       missed by the present bias and listed in ``signoff/pending``.
+     - The tilt comes from the density of Nm1 in moderate inversion, and no
+       device of bias is off or below threshold in normal operation.
+     - Ring bench ``tilt_sigma`` and ``temperature_drift`` over 20 seeds.
+       tilt_sigma misses by ringsrc's own share, and the drift misses at
+       ff, both listed in ``signoff/pending``.
    * - 55
      - .noise of IRING at tt gave about -86 dBc/Hz at 1 MHz, nearly all
        channel noise of the VMID-side path that the 6x fine mirror
@@ -804,20 +811,21 @@ and the four ``reference_gap_*`` cases) fail on the first logic.
        Bias step, the 24 µA coarse diode alone settles the 96 pF filter with
        a time constant of 200 to 340 ns, longer than the 102 to 128 ns step.
      - high
-     - Open for the coarse reference (rows 76 and 81): more current in the
-       gate-line device, a boost that lets go early, and 5.3 time constants
-       after it.
-     - Ring bench ``bias_settle`` at the mean plus three sample sigmas,
-       missed by the present bias and listed in ``signoff/pending``.
+     - The boost adds 24 copies of the gate-line diode and of its sink, so
+       the loop settles the shorted filter with a time constant of about
+       4 ns and needs no release before the step ends. The gate leakage of
+       the ringsrc copies across the filter resistor is matched on the
+       reference side.
+     - Ring bench ``bias_settle`` at the mean plus three sample sigmas, met
+       at tt, ss and ff.
    * - 67
      - With a resistor-free coarse current the fine range falls from ±12 %
        to ±10 % at rscale 1.2, where the search error peaks at 7.0 %.
      - high
-     - The coarse current stays referred to the resistor in the plan of
-       the coarse reference, so the fine range keeps its value over the
-       passive spread.
-     - Ring bench ``hold_margin`` at ss and the crossing runs, once the
-       coarse reference is built.
+     - The coarse current, VGS/Rref, is referred to the resistor, so the
+       fine range keeps its value over the passive spread.
+     - Ring bench ``hold_margin`` at ss (missed, in ``signoff/pending``)
+       and the crossing runs.
    * - 68
      - The worst of 20 seeds averages 1.87 sigma, so a design at 1.6 times
        the IRING budget passed rows sized for three sigma in 54 % of seed
@@ -973,7 +981,9 @@ The plan for the coarse reference (Oscillator core, section Coarse
 reference under mismatch) went to one reviewer with only the specification,
 the plan of the whole design and its first text. The reviewer built one
 instance of it on the kit and ran it in ngspice. The plan was then fixed
-as below.
+as below. The reference was built in another form, a self-biased VGS/R loop
+without an amplifier, and the last column says how each finding stands in
+it.
 
 .. list-table::
    :header-rows: 1
@@ -994,9 +1004,10 @@ as below.
      - high
      - A start-up pull-down on the gate line, released by the voltage of
        Rref, and a ``pmos_slvt`` input pair that conducts at 0 V.
-     - Not built yet (bias_mismatch in ``signoff/pending``). To be
-       covered by: ring bench starts from a supply ramp and from BIAS_EN rising, and
-       the Bias step over 20 seeds.
+     - Built as a start-up that lifts Y, the high-impedance node of the
+       self-biased loop, while X (the voltage of Rref) is under about
+       0.2 V. Ring bench starts from a supply ramp and from BIAS_EN rising
+       (``ring_start`` 0 at tt, ss and ff) and the Bias step over 20 seeds.
    * - 77
      - The planned 1.8 % left out the positive feedback through Nv (more
        current raises its gate-source voltage, a gain of 1.29 to 1.44 on
@@ -1008,8 +1019,10 @@ as below.
        through Nv, and degenerate Pc and Pn with 0.1 V in resistors
        (1.81 % down to 0.70 % for the three mirror devices in the
        reviewer's runs).
-     - Not built yet (bias_mismatch in ``signoff/pending``). To be
-       covered by: ring bench iring_sigma over 20 seeds.
+     - Built without an amplifier: every device was counted by one-sigma
+       runs (Oscillator core, section Coarse reference), and the reference
+       device is long instead of degenerated. Ring bench ``iring_sigma``,
+       0.51 to 0.86 % at tt, ss and ff.
    * - 78
      - VMID from the reference's divider moves by -27 to +32 mV over
        process and -18 to +25 mV over the passives, so the narrow side of
@@ -1028,16 +1041,19 @@ as below.
      - VMID off the divider (row 78). Nv above its zero-temperature-
        coefficient density within Pn's headroom, with a small density-ratio
        current for the rest, and the tilt run at both passive crossings.
-     - Not built yet (bias_mismatch in ``signoff/pending``). To be
-       covered by: ring bench temperature_drift_pct at three sigma; crossing runs.
+     - VMID stays on the divider of VDD (row 78). Nm1 runs below its
+       zero-temperature density and the fine share gives the rise. Ring
+       bench ``temperature_drift``, missed at ff (``signoff/pending``), and
+       the crossing runs.
    * - 80
      - Mirror offsets left a tilt sigma of 0.54 % from bias alone, so three
        sigma takes 1.0 to 1.8 % of the 1.7 % drift row.
      - medium
      - Degeneration, which cut the tilt sigma of the mirror devices from
        0.56 to 0.12 % in the reviewer's runs.
-     - Not built yet (bias_mismatch in ``signoff/pending``). To be
-       covered by: ring bench tilt_sigma over 20 seeds.
+     - Ring bench ``tilt_sigma``, 0.28 to 0.30 % at tt, ss and ff against
+       0.22 %. Bias alone gives 0.18 % and ringsrc alone 0.24 % (DC, tt),
+       so the row stays in ``signoff/pending``.
    * - 81
      - The switch that shorts the filter resistor had 190 to 350 Ohm, 22 to
        33 ns with 96 pF. A boost tail behind the input pair added no
@@ -1046,35 +1062,140 @@ as below.
      - medium
      - A switch of about 30 Ohm, a boost that pulls the gate line directly,
        and 5.3 time constants after it lets go.
-     - Not built yet (bias_mismatch in ``signoff/pending``). To be
-       covered by: ring bench bias_settle at the mean plus three sample sigmas.
+     - The boost is 24 copies of the gate-line diode and its sink inside
+       the loop, and the filter switch is unchanged. Ring bench
+       ``bias_settle`` at the mean plus three sample sigmas, met at tt, ss
+       and ff.
    * - 82
      - An ``nmos_slvt`` input pair at the reference voltage left its tail
        51 to 125 mV, and a reference of 0.3 V or more at every corner left
        Pc 0.25 V at ss, -40 °C, 0.665 V and rscale 0.8.
      - medium
      - A ``pmos_slvt`` input stage comparing taps near 0.15 V.
-     - Not built yet (bias_mismatch in ``signoff/pending``). To be
-       covered by: ring bench at ss and the crossing runs.
+     - Built without an input pair. The reference device keeps 0.29 V at
+       ss and 0.665 V. Ring bench at ss and the crossing runs.
    * - 83
      - With the filter resistor open the loop ran at several GHz and
        peaked 9.4 dB at ff, -40 °C, cscale 0.8.
      - medium
      - 2 pF on the amplifier output.
-     - Not built yet (bias_mismatch in ``signoff/pending``). To be
-       covered by: bias step transients at the three corners (ring bench).
+     - Built without an amplifier, with 10 pF at Y as the loop's dominant
+       pole. A 2 µA step into X settles without ringing at tt, ss and ff
+       (transient exploration runs), and the ring bench's Bias step covers
+       the shorted filter at the three corners.
    * - 84
      - Nv's voltage follows its own 1/rscale current, so the coarse current
        rises 35.5 % at rscale 0.8 and 44 % with three sigma, not 25 %.
      - medium
      - Headroom shown at that current.
-     - Not built yet (bias_mismatch in ``signoff/pending``). To be
-       covered by: ``make crossings`` at slow process with fast passives.
+     - ``make crossings`` at slow process with fast passives.
    * - 85
      - Pc and Nv alone draw 1.18 mA, and an amplifier that meets the time
        constant brings bias to about 1.15 mW at tt.
      - low
      - Degeneration lets Pc carry less current for the same error, and the
        power is measured.
-     - Not built yet (bias_mismatch in ``signoff/pending``). To be
-       covered by: loop bench power_mw.
+     - The long reference device carries 0.82 mA at tt, and bias draws
+       0.73 mW at tt, 0.60 mW at ss and 0.93 mW at ff (DC, 25 °C). Loop
+       bench ``power``.
+
+Review of the built coarse reference
+------------------------------------
+
+The coarse reference as built (Oscillator core, section Coarse reference)
+went to one reviewer with the specification, the plan of the whole design,
+its description and the netlists of bias and of the two blocks it drives.
+The reviewer ran it in ngspice on the kit with VRING held at 0.40 V and
+found start-up from BIAS_EN rising at 24 corners and from 48 supply ramps,
+one stable state while enabled at every corner, a phase margin of at least
+74° in both modes, SETTLE falling and the gate-leakage match within their
+claims. The ring frequency, doubled wire loads, unequal resistor and
+capacitor scales, SETTLE high while BIAS_EN is low and BIAS_EN falling
+during the Bias step were not checked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 86
+     - BIAS_EN falling with SETTLE low left IRING at 3.43 to 4.61 mA 1.6 µs
+       later at tt and ss with fast passives, and 2.18 mA at ss, 125 °C,
+       0.665 V, rscale 1.2, because the boost, driven by SETTLE or not EN,
+       switched its 24 sink legs on when disabled and kept the loop alive.
+     - major
+     - The boost runs only while BIAS_EN is high. IRING then falls to
+       2.8 µA or less within 1 µs at the four failing corners (transient
+       exploration runs).
+     - Ring bench row ``bias_disable``, the ring current 1 µs after
+       BIAS_EN falls, at tt, ss and ff.
+   * - 87
+     - Slow process, 125 °C, 0.665 V, rscale 0.8: Nm2 kept 91 mV and Npn
+       74 mV, the reference loop's gain fell to 0.80, an offset on Npd
+       moved IRING by 1.15 %, and 6 of 20 seeds ended the Bias step more
+       than 0.5 % from settled.
+     - major
+     - Nm2 is 160 fins over 200 Ohm instead of 64 fins over 800 Ohm, so
+       there it keeps 0.12 V and Npn 0.18 V (DC). VREF then regulates at
+       0.46 V, and IRING rises to 6.5 mA with VCTRL at VMID.
+     - ``make crossings`` at ss_fast_passives, where ringsrc's headroom is
+       still short (``crossing_ss_fast_passives`` in ``signoff/pending``).
+   * - 88
+     - IRING's rise from -40 to 125 °C at VMID spans -0.17 % (ff, 0.665 V,
+       rscale 1.2) to +9.22 % (ss, 0.735 V, rscale 0.8), and +6.80, +4.08
+       and +2.01 % at tt for rscale 0.8, 1.0 and 1.2, because Nm1's density
+       follows the current and so the resistor.
+     - major
+     - Open. The sizes, flavours and lengths of Nm1, Npn and Npc and a
+       density-ratio current did not remove it (Design failures, section
+       Drift at the fast corner). It needs a density of Nm1 that does not
+       follow the resistor.
+     - Ring bench ``temperature_drift`` at ff (rscale 0.8), missed and
+       listed in ``signoff/pending``, and the crossing runs.
+   * - 89
+     - The coarse current follows the resistor, 2.68 to 5.60 mA of IRING
+       over the corners, while the plan's table of blocks asks for a
+       reference that follows neither the supply nor the absolute
+       resistor.
+     - major
+     - Kept. The plan's section Mismatch and finding 67 prefer a current
+       referred to the resistor, so that the fine range holds over the
+       passive spread, and ask for headroom at both passive crossings.
+     - Ring bench range rows at ss (rscale 1.2) and ff (rscale 0.8), and
+       the crossing runs.
+   * - 90
+     - bias draws 1.04 mW at ss, 0.7 V, rscale 0.8, and 1.13 mW at 0.735 V
+       and 125 °C, over its 1 mW.
+     - minor
+     - Open, with the headroom at that crossing (row 87).
+     - Oscillator core, section Coarse reference.
+   * - 91
+     - At ss, 125 °C, 0.665 V, rscale 1.2 the part without offsets needed
+       100.3 ns to stay within 0.5 %, with 6 % overshoot, and seed 5 was
+       0.67 % off at 102.4 ns, the Bias step at 312.5 MHz, while the ring
+       bench judged it at 128 ns.
+     - minor
+     - The wider sink of row 87 settles the ss step within 0.05 % at
+       102.4 ns (transient exploration runs), and the ring bench judges
+       the Bias step at 32 cycles of 312.5 MHz.
+     - Ring bench ``bias_settle`` at 102.4 ns over 20 seeds.
+   * - 92
+     - SETTLE is a port of bias that the plan's table of blocks does not
+       name, and the description does not say when it falls.
+     - minor
+     - lipsq_ctrl drives SETTLE high in the Bias state only, so it is low
+       whenever BIAS_EN is low. The datasheet's ports and start-up
+       sequence give it.
+     - Reading ``rtl/lipsq_ctrl.sv`` and the datasheet.
+   * - 93
+     - The reviewer's 20 seeds gave IRING 1.33 % and its tilt 0.37 % sigma
+       at tt and -40 °C against the quoted 0.83 % and 0.29 %.
+     - minor
+     - The description gives the sum of the one-sigma runs (about 1.1 %)
+       beside both samples.
+     - Ring bench ``iring_sigma`` and ``tilt_sigma`` over the project's 20
+       seeds.

@@ -26,6 +26,14 @@ STEP_MAX_S = 0.5e-9
 GUARD_STEP_S = 20e-12
 GUARD_S = 2e-9
 STEP_DIVIDERS = (1, 10)
+# At 102.4 ns the step collapsed at SETTLE falling at tt even ten times finer,
+# and breakpoints every EDGE_POINT_S across the edge let it through.
+EDGE_BEFORE_S = 0.1e-9
+EDGE_AFTER_S = 0.2e-9
+# BIAS_EN falls this long after the Bias step, and the ring current is read
+# this long after that
+DISABLE_AFTER_S = 100e-9
+DISABLE_RUN_S = 1e-6
 PRINT_CHUNK = 40
 NODESET_CHUNK = 8
 
@@ -388,17 +396,28 @@ def step_guard(start, divider=1):
                                  for index in range(count + 1)) + ")"
 
 
-def step_deck(header, netlist_text, parts, load, seeds, divider=1):
-    """Transient of every seed's part from BIAS_EN rising to the end of the Bias step, PRESET high."""
+def edge_guard(edge):
+    """PWL of a source that only sets breakpoints, every EDGE_POINT_S from EDGE_BEFORE_S ahead of an edge."""
+    first = edge - EDGE_BEFORE_S
+    count = int(round((EDGE_BEFORE_S + EDGE_AFTER_S) / ring.EDGE_POINT_S))
+    return "pwl(0 0 " + " ".join(f"{first + index * ring.EDGE_POINT_S:.5e} 0" for index in range(count + 1)) + ")"
+
+
+def _enable_deck(title, header, netlist_text, parts, load, seeds, enable, stop, divider, edges):
+    """Transient of every seed's part with BIAS_EN from enable, SETTLE high through the Bias step, PRESET high.
+
+    edges are the times of the later driver edges, each stepped through finely.
+    """
     start = ring.enable_time()
-    stop = start + ring.BIAS_STEP_S + 0.1e-9
     step = STEP_MAX_S / divider
-    lines = ["Bias step of bias and ringsrc over mismatch seeds", header, netlist_text, ring.DRIVER]
+    lines = [title, header, netlist_text, ring.DRIVER]
     lines += [parts[seed] for seed in seeds]
-    lines += ["Vdd vdd 0 {vdd}", f"Vnbias nbias 0 {ring.enable_source(start)}",
+    lines += ["Vdd vdd 0 {vdd}", f"Vnbias nbias 0 {enable}",
               f"Vnsettle nsettle 0 {ring.settle_source(start)}",
               f"Vguard guard 0 {step_guard(start + ring.EDGE_S + ring.EDGE_HOLD_S, divider)}",
               "Rguard guard 0 1meg"]
+    for index, edge in enumerate(edges):
+        lines += [f"Vedge{index} edge{index} 0 {edge_guard(edge)}", f"Redge{index} edge{index} 0 1meg"]
     copies = []
     for seed in seeds:
         lines += copy_lines(seed, load, ["nbias", "nsettle", "0"])
@@ -410,6 +429,39 @@ def step_deck(header, netlist_text, parts, load, seeds, divider=1):
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata wave0.txt " + " ".join(probes), ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def step_deck(header, netlist_text, parts, load, seeds, divider=1):
+    """Transient of every seed's part from BIAS_EN rising to the end of the Bias step, PRESET high."""
+    start = ring.enable_time()
+    end = start + ring.BIAS_STEP_S
+    return _enable_deck("Bias step of bias and ringsrc over mismatch seeds", header, netlist_text, parts, load,
+                        seeds, ring.enable_source(start), end + 0.1e-9, divider, [end])
+
+
+def disable_source(start, off):
+    """PWL of the BIAS_EN driver input: BIAS_EN rises at start and falls at off."""
+    rising = ring.enable_source(start)[len("pwl("):-1]
+    return f"pwl({rising} {off:.4e} 0 {off + ring.EDGE_S:.4e} {{vdd}})"
+
+
+def disable_deck(header, netlist_text, parts, load, seeds, divider=1):
+    """Transient of each seed's part through the Bias step and on, with BIAS_EN falling DISABLE_AFTER_S later."""
+    start = ring.enable_time()
+    off = start + ring.BIAS_STEP_S + DISABLE_AFTER_S
+    return _enable_deck("BIAS_EN falling after the Bias step", header, netlist_text, parts, load, seeds,
+                        disable_source(start, off), off + DISABLE_RUN_S, divider, [start + ring.BIAS_STEP_S, off])
+
+
+def disabled_share_pct(time, current, off, stop, window=ring.SETTLE_WINDOW_S):
+    """Ring current over the last window before stop, in percent of that over the window before off."""
+    if not (off + window <= stop):
+        raise ValueError("the run ends before the current after BIAS_EN falls can be read")
+    before = ring.mean_between(time, current, off - window, off)
+    after = ring.mean_between(time, current, stop - window, stop)
+    if not (math.isfinite(before) and math.isfinite(after)) or before == 0:
+        raise ValueError("the ring current before BIAS_EN falls is zero or not finite")
+    return float(100 * abs(after) / abs(before))
 
 
 def read_currents(log, copies):
@@ -537,16 +589,35 @@ class Seeds:
 
     def _step(self, name, load, seeds):
         print(f"ring {self.runner.corner}: Bias step of seeds {seeds[0]} to {seeds[-1]}", flush=True)
-        header = ring.header(self.runner.corner)
+        try:
+            return self._step_deck(name, load, seeds)
+        except SeedError as error:
+            if len(seeds) == 1 or not ("timestep too small" in str(error).lower()
+                                       or "operating point" in str(error).lower()):
+                raise
+
+        # split a deck that neither its shunts nor a finer step solve
+        # A few copies of the part in one deck failed where each alone solved.
+        half = (len(seeds) + 1) // 2
+        print(f"  {name}: no solution with {len(seeds)} copies, rerun as two decks", flush=True)
+        found = self._step(f"{name}a", load, seeds[:half])
+        found.update(self._step(f"{name}b", load, seeds[half:]))
+        return found
+
+    def _finest(self, name, build):
+        """Run the deck that build(divider) writes, at a finer step where the time step collapses."""
         for divider in STEP_DIVIDERS:
             try:
-                _, folder = self._run(name, step_deck(header, self.netlist, self.parts, load, seeds, divider))
-                break
+                return self._run(name, build(divider))[1]
             except SeedError as error:
                 if "timestep too small" not in str(error).lower() or divider == STEP_DIVIDERS[-1]:
                     raise
                 (self.runner.folder / name / "deck.log").rename(self.runner.folder / name / f"collapsed_{divider}.log")
                 print(f"  {name}: time step collapsed, rerun at a finer step", flush=True)
+
+    def _step_deck(self, name, load, seeds):
+        header = ring.header(self.runner.corner)
+        folder = self._finest(name, lambda divider: step_deck(header, self.netlist, self.parts, load, seeds, divider))
         wave = quadrature.read_waves(folder, 1)
         end = ring.enable_time() + ring.BIAS_STEP_S
         found = {}
@@ -556,6 +627,26 @@ class Seeds:
                 raise SeedError(f"{name}: the Bias step wrote no ring current of seed {seed}")
             found[seed] = ring.mean_between(wave["time"], wave[probe], end - ring.SETTLE_WINDOW_S, end)
         return found
+
+    def _disable(self, name, load, seeds):
+        print(f"ring {self.runner.corner}: BIAS_EN falling after the Bias step, seeds {seeds[0]} to {seeds[-1]}",
+              flush=True)
+        header = ring.header(self.runner.corner)
+        folder = self._finest(name, lambda divider: disable_deck(header, self.netlist, self.parts, load, seeds,
+                                                                  divider))
+        wave = quadrature.read_waves(folder, 1)
+        off = ring.enable_time() + ring.BIAS_STEP_S + DISABLE_AFTER_S
+        found = {}
+        for seed in seeds:
+            probe = f"i(vm_{copy_name(seed, load)})"
+            if probe not in wave:
+                raise SeedError(f"{name}: the disable run wrote no ring current of seed {seed}")
+            found[seed] = disabled_share_pct(wave["time"], wave[probe], off, off + DISABLE_RUN_S)
+        return found
+
+    def disable(self, load, seeds=(NOMINAL_SEED,)):
+        """Future of {seed: ring current left after BIAS_EN falls, in percent of the running current}."""
+        return self.runner.pool.submit(self._disable, "seeds_disable", load, tuple(seeds))
 
     def bias_step(self, load):
         """Futures of {seed: IRING over the last nanosecond of the Bias step}, a few seeds a deck."""

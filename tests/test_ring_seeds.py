@@ -337,13 +337,13 @@ def test_bias_step_deck_presets_vctrl_and_steps_the_enables():
     assert f"Vnsettle nsettle 0 {ring.settle_source(ring.enable_time())}\n" in text
     assert "Xs01_b15_preset vdd nbias nsettle 0 vctrl_s01_b15_preset" in text
     assert "Vc_" not in text
-    assert ".tran 5.000e-10 1.2820e-07 0 5.000e-10\n" in text
+    assert ".tran 5.000e-10 1.0260e-07 0 5.000e-10\n" in text
     guard = text.split("Vguard guard 0 pwl(")[1].split(")")[0].split()
     times = np.array([float(value) for value in guard[0::2]])
     assert times[1] == pytest.approx(0.17e-9) and times[-1] == pytest.approx(2.17e-9)
     assert np.diff(times[1:]) == pytest.approx(np.full(times.size - 2, 20e-12))
     finer = ring_seeds.step_deck("* header", "* cells", part_texts(), load, [0, 1], divider=10)
-    assert ".tran 5.000e-11 1.2820e-07 0 5.000e-11\n" in finer
+    assert ".tran 5.000e-11 1.0260e-07 0 5.000e-11\n" in finer
     assert finer.split("Vguard guard 0 pwl(")[1].split(")")[0].count(" 0") == 10 * (len(times) - 2) + 2
     assert "wrdata wave0.txt i(vm_s00_b15_preset) i(vm_s01_b15_preset)\n" in text
 
@@ -496,7 +496,8 @@ def test_operating_points_of_the_circuits_with_and_without_a_start(tmp_path):
     assert 1e-3 < plain["s00_b15_325mv"] < 10e-3
     assert ring_seeds.read_currents(log, ["s00_b15_325mv"])["s00_b15_325mv"] == pytest.approx(plain["s00_b15_325mv"])
     assert started == pytest.approx(plain, rel=1e-4)
-    assert abs(plain["s01_b15_325mv"] / plain["s00_b15_325mv"] - 1) > 1e-3
+    # seed 1 moves IRING by about 0.06 % here, several times the solver's agreement
+    assert abs(plain["s01_b15_325mv"] / plain["s00_b15_325mv"] - 1) > 3e-4
 
 
 def fake_bias_step(monkeypatch, collapses):
@@ -533,8 +534,72 @@ def test_bias_step_reruns_a_collapsed_step_finer(tmp_path, monkeypatch):
     assert (tmp_path / "seeds_bias_step_0" / "collapsed_1.log").is_file()
 
 
-def test_bias_step_that_collapses_at_every_step_fails(tmp_path, monkeypatch):
-    fake_bias_step(monkeypatch, collapses=2)
+def test_bias_step_that_collapses_at_both_steps_reruns_as_two_decks(tmp_path, monkeypatch):
+    steps = fake_bias_step(monkeypatch, collapses=2)
+    seeds = seeds_runner(tmp_path, monkeypatch)
+    found = seeds.bias_step(ring_seeds.Load(15, None, 0.31, 24.0))[0].result()
+
+    # each half deck starts its copies at 4.0 mA again
+    assert found == {0: pytest.approx(4.0e-3), 1: pytest.approx(4.1e-3), 2: pytest.approx(4.0e-3),
+                     3: pytest.approx(4.1e-3)}
+    assert steps == pytest.approx([0.5e-9, 0.05e-9, 0.5e-9, 0.5e-9])
+    assert (tmp_path / "seeds_bias_step_0a").is_dir() and (tmp_path / "seeds_bias_step_0b").is_dir()
+
+
+def test_bias_step_that_collapses_for_a_single_seed_fails(tmp_path, monkeypatch):
+    fake_bias_step(monkeypatch, collapses=100)
     seeds = seeds_runner(tmp_path, monkeypatch)
     with pytest.raises(ring_seeds.SeedError):
         seeds.bias_step(ring_seeds.Load(15, None, 0.31, 24.0))[0].result()
+
+
+def test_disabled_share_reads_the_current_before_and_after_bias_en_falls():
+    # the current falls 10 ns after BIAS_EN
+    time = np.linspace(0, 2e-6, 20001)
+    current = np.where(time < 1.01e-6, 4e-3, 4e-5)
+    assert ring_seeds.disabled_share_pct(time, current, 1e-6, 2e-6) == pytest.approx(1.0, rel=1e-6)
+
+    # a current that rises after BIAS_EN falls reads over 100 %
+    assert ring_seeds.disabled_share_pct(time, 4.04e-3 - current, 1e-6, 2e-6) == pytest.approx(1e4, rel=1e-6)
+
+
+def test_disabled_share_refuses_a_short_run_or_a_bad_current():
+    time = np.linspace(0, 2e-6, 20001)
+    with pytest.raises(ValueError):
+        ring_seeds.disabled_share_pct(time, np.full_like(time, 4e-3), 1.9995e-6, 2e-6)
+    with pytest.raises(ValueError):
+        ring_seeds.disabled_share_pct(time, np.zeros_like(time), 1e-6, 2e-6)
+    broken = np.full_like(time, 4e-3)
+    broken[-5] = np.nan
+    with pytest.raises((ValueError, ring.RingError)):
+        ring_seeds.disabled_share_pct(time, broken, 1e-6, 2e-6)
+
+
+def test_disable_deck_drops_bias_en_after_the_bias_step(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "netlist", lambda names: (CASES / "mismatch_cells.sp").read_text())
+    seeds = ring_seeds.Seeds(FakeRunner(tmp_path), seeds=(1, 2, 3))
+    load = ring_seeds.Load(15, None, 0.31, 24.0)
+    text = ring_seeds.disable_deck("* header", seeds.netlist, seeds.parts, load, [0])
+    off = ring.enable_time() + ring.BIAS_STEP_S + ring_seeds.DISABLE_AFTER_S
+    assert f" {off:.4e} 0 {off + ring.EDGE_S:.4e} {{vdd}})\n" in text
+    assert f".tran 5.000e-10 {off + ring_seeds.DISABLE_RUN_S:.4e} 0 5.000e-10\n" in text
+    assert "Xs00_b15_preset vdd nbias nsettle 0 vctrl_s00_b15_preset" in text and "Xs01_" not in text
+    assert "Vedge1 edge1 0 pwl(0 0 " in text and f" {off + ring_seeds.EDGE_AFTER_S:.5e} 0)\n" in text
+
+
+def test_disable_run_gives_the_share_left_of_each_seed(tmp_path, monkeypatch):
+    def run_timed(text, folder, name, osdi=()):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "deck.log").write_text("log")
+        probes = text.split("\nwrdata wave0.txt ")[1].split("\n")[0].split()
+        off = ring.enable_time() + ring.BIAS_STEP_S + ring_seeds.DISABLE_AFTER_S
+        time = np.linspace(0, off + ring_seeds.DISABLE_RUN_S, 4001)
+        columns = [time] + [np.where(time < off + 10e-9, 4e-3, 4e-6 * (index + 1)) for index in range(len(probes))]
+        np.savetxt(folder / "wave0.txt", np.column_stack(columns), header="time " + " ".join(probes), comments="")
+        return "", 1.0
+
+    monkeypatch.setattr(spice, "run_timed", run_timed)
+    seeds = seeds_runner(tmp_path, monkeypatch)
+    found = seeds.disable(ring_seeds.Load(15, None, 0.31, 24.0), seeds=(0, 2)).result()
+    assert found == {0: pytest.approx(0.1, rel=1e-3), 2: pytest.approx(0.2, rel=1e-3)}
