@@ -264,8 +264,8 @@ A write during the Bias step or the band search takes effect as follows.
 Sign-off figures
 ----------------
 
-The table comes from the clean-clone run of .ci/run on commit 316c74e (its
-``signoff run signoff/lipsq.toml``, 8 cores) and is written by
+The table comes from the clean-clone run of .ci/run on commit 13ce790 (its
+``signoff run signoff/lipsq.toml``, held to 6 cores) and is written by
 doc/results_table.py into doc/results.csv. The ring rows are judged at the
 mean less or plus three sample sigmas over 20 fixed mismatch seeds of bias
 and ringsrc. The rerun with doubled wire loads (section Wire loads doubled)
@@ -294,24 +294,27 @@ against 2 %. Their figures are in the table below.
      - ff
    * - Jitter at 5.0 GHz (estimate)
      - 4 ps, goal 2 ps
-     - 1.47 ps
-     - 1.70 ps
-     - 1.36 ps
+     - 1.15 ps
+     - 1.34 ps
+     - 1.13 ps
    * - Power in lock
      - goal 5 mW
-     - 3.95 mW
-     - 3.10 mW
-     - 4.97 mW
+     - 6.01 mW
+     - 4.75 mW
+     - 7.13 mW
    * - Quadrature error, mean plus 3 sigma
      - 4°
-     - 1.85°
-     - 2.03°
-     - 1.75°
+     - 1.80°
+     - 1.82°
+     - 1.83°
    * - Duty-cycle error, worst
      - 2 %
+     - 0.47 %
+     - 0.85 %
      - 0.44 %
-     - 0.84 %
-     - 0.53 %
+
+The power in lock rose from 5.38 to 6.01 mW at tt with the self-biased
+coarse reference, whose bias block draws 0.72 mW against 0.07 mW before.
 
 Wire loads doubled
 ------------------
@@ -808,15 +811,15 @@ older than its sources. The sign-off runs its benches on half the cores of a
 larger machine and on both cores of a 2-core one (``SIGNOFF_JOBS``), because
 each bench runs up to two simulations at once.
 
-A clean clone of the release's circuits ran .ci/run held to two cores
-(``taskset -c 0,1 bash .ci/run``, with an empty HOME and CI=true, so that
-nproc said 2 and the sign-off ran two jobs) in 64.8 minutes of wall time and
-115.9 CPU-minutes (user and system time of every process, 113.8 and 2.1).
-The doubled-wire run of ``make wire-doubling`` ran beside it on the other six
-cores for its first 21 minutes, and a rerun of its ff loop bench on four of
-them for 20 minutes later on. The spec items took 51 minutes and the five
-planted faults 13. The table gives each bench's CPU time in that run, as the
-bench printed it.
+A clean clone of commit 13ce790 ran .ci/run held to two cores (``taskset
+-c 0,1 bash .ci/run``, with an empty HOME and CI=true, so that nproc said 2
+and the sign-off ran two jobs) in 43.9 minutes of wall time and 81.6
+CPU-minutes (user and system time of every process, 79.9 and 1.7). A second
+clean clone ran it beside that one on the other six cores for its first 21
+minutes (20.8 minutes and 78.8 CPU-minutes, three sign-off jobs), and both
+ended in SIGNOFF OPEN with the same figures. In the two-core run the spec
+items took 34 minutes and the five planted faults 10. The table gives each
+bench's CPU time in that run, as the bench printed it.
 
 .. list-table::
    :header-rows: 1
@@ -826,61 +829,50 @@ bench printed it.
      - ss
      - ff
    * - loop: block measurements, settling run, transistor run
-     - 1.0, 6.3, 7.3
-     - 1.2, 6.3, 7.5
-     - 1.4, 5.8, 7.9
+     - 0.8, 3.8, 4.7
+     - 0.7, 3.7, 4.9
+     - 0.9, 4.1, 4.8
    * - loop, whole bench
-     - 14.6
-     - 15.0
-     - 19.9
-   * - model (jitter runs 0.7 to 0.9, behavioural loop 1.2 to 1.5)
-     - 3.7
-     - 3.5
-     - 3.8
-   * - ring
-     - 4.5
-     - 3.9
-     - 5.0
-   * - quadrature
-     - 2.5
-     - 2.3
+     - 9.3
+     - 9.3
+     - 9.8
+   * - model (jitter runs 0.5 to 0.6)
      - 2.7
-   * - logic (55 cases, no corner)
+     - 2.5
+     - 2.8
+   * - ring (seeds' Bias step 2.5, 0.5 and 0.6)
+     - 6.2
+     - 2.9
      - 4.0
+   * - quadrature
+     - 2.1
+     - 1.8
+     - 2.1
+   * - logic (55 cases, no corner)
+     - 3.0
      - -
      - -
    * - modulation (12 tones, no corner)
-     - 3.2
+     - 2.8
      - -
      - -
    * - fault ring_tap_load (quadrature bench)
-     - 2.8
-     - 2.5
-     - 3.2
+     - 2.1
+     - 2.4
+     - 1.8
+   * - fault pdvi_window (model bench)
+     - 1.7
+     - 3.1
+     - 1.7
    * - faults logic_farther_code and logic_watchdog (logic bench)
-     - 4.2, 3.9
+     - 3.1, 3.0
      - -
      - -
 
-At ff the transistor run's step collapsed at 2 ps and it was rerun at 1.5 ps,
-so its figure includes the attempt that collapsed. In that run the planted
-detector fault stopped the model bench at the behavioural loop's gate fit,
-after the bandwidth figures, so the fault was not caught and the run ended in
-SIGNOFF FAIL. The model bench now leaves only the lock and monitor rows
-without a figure when the behavioural loop's gates can't represent the
-detector or the loop never settles, and the fault's model runs at tt, ss and
-ff (``signoff sim`` on a patched copy) gave bandwidth_min_mhz 3.55, 3.13 and
-4.45 MHz against 6. A clean clone of the mended release then ran .ci/run on
-8 cores (four sign-off jobs) in 31.9 minutes and 112.0 CPU-minutes, ended in
-SIGNOFF OPEN with all five planted faults caught (356 s for the faults), and
-gave the same figures as the table. It was not repeated held to two cores. The
-same deck's CPU time moves by up to a third between runs with the load of the
-machine, so these figures move with it.
-
-The ring bench's 20 mismatch seeds of bias and ringsrc came after the
-clean-clone run. In ``signoff sim signoff/lipsq.toml ring`` at tt, ss and ff
-they took 89, 74 and 82 s of CPU (operating points 55, 48 and 45 s, Bias
-step 34, 26 and 37 s), in a ring bench of 319, 256 and 366 s.
+At tt the seeds' Bias-step decks and the disable run collapsed their time
+step at 0.5 ns and ran again at 50 ps, which is most of the ring bench's CPU
+there. The same deck's CPU time moves by up to a third between
+runs with the load of the machine, so these figures move with it.
 
 Blocks
 ------
@@ -916,8 +908,8 @@ the block studies named in the last column, on the schematic at tt.
        coarse filter, filtered VMID from a divider of VDD, both filters
        shorted by SETTLE, and 24 copies of the gate-line diode and its sink
        for the Bias step
-     - 42
-     - 0.73 mW
+     - 44
+     - 0.72 mW
      - ring bench, ``make current-path``
    * - clkbuf (8)
      - AC-coupled self-biased tap buffer for 10 fF

@@ -1022,7 +1022,7 @@ it.
      - Built without an amplifier: every device was counted by one-sigma
        runs (Oscillator core, section Coarse reference), and the reference
        device is long instead of degenerated. Ring bench ``iring_sigma``,
-       0.51 to 0.86 % at tt, ss and ff.
+       0.68 to 1.17 % at tt, ss and ff.
    * - 78
      - VMID from the reference's divider moves by -27 to +32 mV over
        process and -18 to +25 mV over the passives, so the narrow side of
@@ -1051,9 +1051,9 @@ it.
      - medium
      - Degeneration, which cut the tilt sigma of the mirror devices from
        0.56 to 0.12 % in the reviewer's runs.
-     - Ring bench ``tilt_sigma``, 0.28 to 0.30 % at tt, ss and ff against
-       0.22 %. Bias alone gives 0.18 % and ringsrc alone 0.24 % (DC, tt),
-       so the row stays in ``signoff/pending``.
+     - Ring bench ``tilt_sigma``, 0.36 to 0.43 % at tt, ss and ff against
+       0.22 %. Bias alone gives 0.18 % and ringsrc alone 0.24 to 0.29 %
+       (DC, tt), so the row stays in ``signoff/pending``.
    * - 81
      - The switch that shorts the filter resistor had 190 to 350 Ohm, 22 to
        33 ns with 96 pF. A boost tail behind the input pair added no
@@ -1095,8 +1095,8 @@ it.
      - low
      - Degeneration lets Pc carry less current for the same error, and the
        power is measured.
-     - The long reference device carries 0.82 mA at tt, and bias draws
-       0.73 mW at tt, 0.60 mW at ss and 0.93 mW at ff (DC, 25 °C). Loop
+     - The long reference device carries 0.79 mA at tt, and bias draws
+       0.72 mW at tt, 0.59 mW at ss and 0.92 mW at ff (DC, 25 °C). Loop
        bench ``power``.
 
 Review of the built coarse reference
