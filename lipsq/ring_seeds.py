@@ -389,18 +389,20 @@ def dc_deck(header, netlist_text, parts, loads, seeds, starts=None, state=False)
     return "\n".join(lines) + "\n"
 
 
+def breakpoints(first, spacing, count):
+    """PWL of a source that only sets breakpoints, count + 1 of them spacing apart from first."""
+    return "pwl(0 0 " + " ".join(f"{first + index * spacing:.5e} 0" for index in range(count + 1)) + ")"
+
+
 def step_guard(start, divider=1):
-    """PWL of a source that only sets breakpoints, every GUARD_STEP_S for GUARD_S from start."""
-    count = int(round(GUARD_S / GUARD_STEP_S * divider))
-    return "pwl(0 0 " + " ".join(f"{start + index * GUARD_STEP_S / divider:.5e} 0"
-                                 for index in range(count + 1)) + ")"
+    """Breakpoints every GUARD_STEP_S for GUARD_S from start."""
+    return breakpoints(start, GUARD_STEP_S / divider, int(round(GUARD_S / GUARD_STEP_S * divider)))
 
 
 def edge_guard(edge):
-    """PWL of a source that only sets breakpoints, every EDGE_POINT_S from EDGE_BEFORE_S ahead of an edge."""
-    first = edge - EDGE_BEFORE_S
-    count = int(round((EDGE_BEFORE_S + EDGE_AFTER_S) / ring.EDGE_POINT_S))
-    return "pwl(0 0 " + " ".join(f"{first + index * ring.EDGE_POINT_S:.5e} 0" for index in range(count + 1)) + ")"
+    """Breakpoints every EDGE_POINT_S from EDGE_BEFORE_S ahead of an edge to EDGE_AFTER_S after it."""
+    return breakpoints(edge - EDGE_BEFORE_S, ring.EDGE_POINT_S,
+                       int(round((EDGE_BEFORE_S + EDGE_AFTER_S) / ring.EDGE_POINT_S)))
 
 
 def _enable_deck(title, header, netlist_text, parts, load, seeds, enable, stop, divider, edges):
