@@ -167,6 +167,8 @@ def measure_corner(runner):
     print(f"bias_settle_nominal_pct = {ring.settle_pct(iring_end, iring_settled):.3f}")
 
     # ring current left 1 us after BIAS_EN falls, the part without offsets on its load line
+    # Disabled, every current path of bias is held off by a switch, so the
+    # threshold offsets move only leakage here and the seeds are not run.
     left = disable_job.result()
     print(f"bias_disable_pct = {max(left.values()):.3f}")
 

@@ -554,6 +554,19 @@ Tilt moved by the wider sink
    at tt to 1.77 %. Nm1 at 128 fins instead of 114 brings the rise back to
    3.5 % at tt and the drift to 1.38 %.
 
+Loop kept alive after BIAS_EN fell
+   The boost's control followed the filter switch's, which is closed while
+   disabled, so BIAS_EN falling switched the 24 sink legs on and the loop
+   held IRING at 2.2 to 4.6 mA at tt and ss with fast passives (review
+   finding 86). The boost now runs only while BIAS_EN is high, and IRING
+   falls to a few µA within 1 µs.
+
+Bias step judged at the slower reference
+   The ring bench ended the Bias step at 128 ns, 32 cycles at 250 MHz,
+   while at 312.5 MHz it lasts 102.4 ns, and one seed at ss was 0.67 %
+   from settled there on the first self-biased netlist (review finding 91).
+   The bench now ends it at 102.4 ns.
+
 Bias step left by the gate leakage
    With the new reference the Bias step ended 0.26 % (tt), 0.41 % (ss) and
    0.14 % (ff) above the settled current, because the ringsrc gate leakage
