@@ -99,7 +99,8 @@ counter in its own domain and read through a two-flop synchronizer.
      - from the analog top level
    * - REG_ADDR[2:0], REG_WDATA[7:0], REG_WE
      - input
-     - register port, synchronous to REFCLK
+     - register port, synchronous to REFCLK. It takes writes from the third
+       REFCLK rising edge after RST_N rises, and earlier writes are ignored.
    * - REG_RDATA[7:0]
      - output
      - read data, registered one REFCLK edge after REG_ADDR
